@@ -1,0 +1,284 @@
+# ------------------------------------------------------------------------------
+# cells.py            Families, static states and the state preamble
+# ------------------------------------------------------------------------------
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
+from . import logic
+from .spice import read_raw, run
+
+HERE = Path(__file__).parent
+DECKS = Environment(loader=FileSystemLoader(HERE / "decks"),
+                    undefined=StrictUndefined, keep_trailing_newline=True)
+FAMILY = re.compile(r"^(?P<family>[A-Z_]+?)x\d")
+
+
+class StateError(RuntimeError):
+    pass
+
+
+def load_toml(name):
+    with open(HERE / name, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def method():
+    return load_toml("method.toml")
+
+
+def families():
+    return load_toml("families.toml")
+
+
+def family_of(cell):
+    match = FAMILY.match(cell)
+    table = families()
+    if not match or match.group("family") not in table:
+        raise StateError(f"{cell}: no family in families.toml matches")
+    name = match.group("family")
+    return name, table[name]
+
+
+@dataclass
+class State:
+    cell: str
+    levels: dict            # input pin -> 0 or 1
+    variables: dict         # state variable -> 0 or 1
+    outputs: dict = field(default_factory=dict)
+
+    @property
+    def name(self):
+        parts = [f"{pin}{value}" for pin, value in self.levels.items()]
+        first = next(iter(self.variables))
+        parts.append(f"{first}{self.variables[first]}")
+        return "_".join(parts)
+
+
+def input_pins(family):
+    return [pin for pin, role in family["pins"].items() if role != "output"]
+
+
+def output_pins(family):
+    return [pin for pin, role in family["pins"].items() if role == "output"]
+
+
+def _variables(family, bit):
+    first, second = family["variables"]
+    return {first: bit, second: 1 - bit}
+
+
+def _outputs(family, variables, levels):
+    values = dict(levels, **variables)
+    return {pin: logic.evaluate(text, values)
+            for pin, text in family["functions"].items()}
+
+
+def states(cell):
+    """Every static state of the cell, in a fixed order."""
+    _, family = family_of(cell)
+    pins = input_pins(family)
+    found = []
+    for combo in itertools.product((0, 1), repeat=len(pins)):
+        levels = dict(zip(pins, combo))
+        if family["group"] == "latch" and logic.evaluate(family["enable"], levels):
+            bits = [logic.evaluate(family["data_in"], levels)]
+        elif family["group"] in ("ff", "latch"):
+            bits = [0, 1]
+        else:
+            raise StateError(f"{cell}: state group {family['group']} is not handled")
+        for bit in bits:
+            variables = _variables(family, bit)
+            found.append(State(cell, levels, variables,
+                               _outputs(family, variables, levels)))
+    return found
+
+
+def find_state(cell, name):
+    for state in states(cell):
+        if state.name == name:
+            return state
+    raise StateError(f"{cell} has no static state {name}")
+
+
+# ------------------------------------------------------------------------------
+# Preamble schedule
+# ------------------------------------------------------------------------------
+def _nearest(candidates, levels):
+    return min(candidates,
+               key=lambda combo: sum(combo[pin] != levels[pin] for pin in levels))
+
+
+def _clock_pin(family):
+    expression = family["clocked_on"] if family["group"] == "ff" else family["enable"]
+    pins = logic.names(expression)
+    if len(pins) != 1:
+        raise StateError(f"clock expression '{expression}' needs exactly one pin")
+    return pins[0], expression
+
+
+def schedule(state, constants=None):
+    """Input moves of the preamble as {pin: [(time_ps, level), ...]}."""
+    constants = constants or method()["states"]
+    _, family = family_of(state.cell)
+    pins = input_pins(family)
+    clock, expression = _clock_pin(family)
+    others = [pin for pin in pins if pin != clock]
+    bit = state.variables[family["variables"][0]]
+    active = {level: logic.evaluate(expression, {clock: level}) for level in (0, 1)}
+    open_level = 1 if active[1] else 0
+    edge = constants["edge_ps"]
+    hold = constants["hold_margin_ps"]
+
+    # data that writes the wanted bit
+    function = family["next_state"] if family["group"] == "ff" else family["data_in"]
+    writers = []
+    for combo in itertools.product((0, 1), repeat=len(others)):
+        values = dict(zip(others, combo))
+        if logic.evaluate(function, dict(values, **{clock: open_level})) == bit:
+            writers.append(values)
+    if not writers:
+        raise StateError(f"{state.cell} {state.name}: no input writes the bit")
+    data = _nearest(writers, {pin: state.levels[pin] for pin in others})
+
+    moves = {pin: [(0.0, data[pin])] for pin in others}
+    first = 4 * edge
+    if family["group"] == "ff":
+        # capturing edge, and it is the last clock move where the state
+        # rests at the capturing level
+        moves[clock] = [(0.0, 1 - open_level), (first, open_level)]
+        last = first
+        if state.levels[clock] != open_level:
+            last = first + 6 * edge
+            moves[clock].append((last, 1 - open_level))
+    else:
+        if state.levels[clock] == open_level:
+            data = {pin: state.levels[pin] for pin in others}
+            moves = {pin: [(0.0, data[pin])] for pin in others}
+            moves[clock] = [(0.0, open_level)]
+            last = 0.0
+        else:
+            moves[clock] = [(0.0, open_level), (first, 1 - open_level)]
+            last = first
+    release = last + edge + hold
+    for pin in others:
+        if state.levels[pin] != moves[pin][-1][1]:
+            moves[pin].append((release, state.levels[pin]))
+    settle = constants["settle_steps"] * constants["settle_step_ps"]
+    stop = release + edge + settle
+    return moves, stop
+
+
+def pwl(moves, vdd, edge_ps):
+    points = []
+    for time, level in moves:
+        volts = level * vdd
+        if points:
+            points.append(f"{time:g}p {points[-1].split()[1]}")
+            points.append(f"{time + edge_ps:g}p {volts:g}")
+        else:
+            points.append(f"0 {volts:g}")
+    return " ".join(points)
+
+
+# ------------------------------------------------------------------------------
+# Run folder pieces shared by every deck of a state
+# ------------------------------------------------------------------------------
+def render(template, **values):
+    return DECKS.get_template(template).render(**values)
+
+
+def nodeset_lines(voltages, ports):
+    lines = []
+    for name, volts in voltages.items():
+        if "#" in name or name in ports:
+            continue
+        lines.append(f".nodeset v({name})={volts:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def final_voltages(raw_path, check_steps, tolerance):
+    plot = read_raw(raw_path)[0]
+    time = plot["time"]
+    voltages = {}
+    unsettled = []
+    for name, values in plot.items():
+        if not name.startswith("v("):
+            continue
+        node = name[2:-1]
+        tail = values[np.searchsorted(time, time[-1] - check_steps * 1e-12):]
+        if np.ptp(tail) > tolerance and "#" not in node:
+            unsettled.append((node, float(np.ptp(tail))))
+        voltages[node] = float(values[-1])
+    if unsettled:
+        node, move = max(unsettled, key=lambda item: item[1])
+        raise StateError(f"{len(unsettled)} nodes not settled, worst {node} "
+                         f"moved {move * 1e3:.2f} mV")
+    return voltages
+
+
+def expected_levels(state, vdd):
+    _, family = family_of(state.cell)
+    expected = {pin: value * vdd for pin, value in state.outputs.items()}
+    storage = family.get("storage", {}).get(state.cell, {})
+    for node, variable in storage.items():
+        inverted = variable.startswith("!")
+        value = state.variables[variable.lstrip("!")]
+        expected[f"x1.{node.lower()}"] = (1 - value if inverted else value) * vdd
+    return expected
+
+
+def check_levels(state, voltages, vdd, share):
+    for node, want in expected_levels(state, vdd).items():
+        key = node.lower()
+        if key not in voltages:
+            raise StateError(f"{state.cell} {state.name}: node {node} not in results")
+        if abs(voltages[key] - want) > share * vdd:
+            raise StateError(f"{state.cell} {state.name}: {node} at "
+                             f"{voltages[key]:.3f} V, state wants {want:.2f} V")
+
+
+# ------------------------------------------------------------------------------
+# Preamble run
+# ------------------------------------------------------------------------------
+def rails(ports):
+    supply = [port for port in ports if port.upper() == "VDD"]
+    ground = [port for port in ports if port.upper() == "VSS"]
+    if len(supply) != 1 or len(ground) != 1:
+        raise StateError(f"ports {ports} need one VDD and one VSS")
+    return supply[0], ground[0]
+
+
+def run_preamble(netlist, state, corner_name, folder, load_ff):
+    from .corners import corner, model_card
+
+    constants = method()["states"]
+    setting = corner(corner_name)
+    vdd = setting["vdd"]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cell.sp").write_text(netlist.text)
+
+    moves, stop = schedule(state, constants)
+    supply, ground = rails(netlist.ports)
+    sources = [{"port": ground, "value": "0"}, {"port": supply, "value": f"{vdd:g}"}]
+    for pin, pin_moves in moves.items():
+        sources.append({"port": pin,
+                        "value": f"PWL({pwl(pin_moves, vdd, constants['edge_ps'])})"})
+    loads = [{"port": pin, "farads": f"{load_ff:g}f"} for pin in state.outputs]
+    deck = render("preamble.sp", cell=state.cell, state=state.name,
+                  corner=corner_name, model=model_card(corner_name),
+                  temp=setting["temp"], sources=sources, loads=loads,
+                  ports=netlist.ports, step=f"{constants['settle_step_ps']:g}p",
+                  stop=f"{stop:g}p")
+    run(deck, folder, "preamble")
+    voltages = final_voltages(folder / "preamble.raw",
+                              constants["settle_check_steps"],
+                              constants["settle_tol_v"])
+    check_levels(state, voltages, vdd, constants["rail_share"])
+    return voltages

@@ -1,0 +1,152 @@
+# ------------------------------------------------------------------------------
+# shipped.py          Reading the kit's shipped Liberty
+# ------------------------------------------------------------------------------
+import os
+from functools import lru_cache
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from .corners import corner
+from .netlist import FLAVOURS, flavour
+
+# header attributes carried into the written library
+HEADER_ATTRIBUTES = (
+    "delay_model", "time_unit", "voltage_unit", "current_unit",
+    "pulling_resistance_unit", "leakage_power_unit",
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "nom_process", "nom_temperature",
+    "nom_voltage", "default_operating_conditions",
+)
+
+
+class ShippedError(RuntimeError):
+    pass
+
+
+def flow_home():
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise ShippedError("FLOW_HOME is not set")
+    return Path(home)
+
+
+def library_path(cell_or_flavour, corner_name):
+    suffix = cell_or_flavour if cell_or_flavour in FLAVOURS else flavour(cell_or_flavour)
+    threshold = FLAVOURS[suffix][1]
+    lib = corner(corner_name)["lib"]
+    return (flow_home() / "platforms/asap7/lib/NLDM" /
+            f"asap7sc7p5t_SEQ_{threshold}_{lib}_nldm_220123.lib")
+
+
+@lru_cache(maxsize=16)
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ShippedError(f"shipped Liberty missing: {path}")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:
+        # the parser names the line and column where it stopped
+        raise ShippedError(f"{path}: cannot parse: {error}") from error
+
+
+def _value(attribute):
+    text = str(attribute)
+    return text.strip('"')
+
+
+def header(cell_or_flavour, corner_name):
+    lib = load(library_path(cell_or_flavour, corner_name))
+    found = {}
+    for name in HEADER_ATTRIBUTES:
+        if lib[name] is None:
+            raise ShippedError(f"shipped header has no {name}")
+        found[name] = _value(lib[name])
+    unit = lib["capacitive_load_unit"]
+    found["capacitive_load_unit"] = (float(unit[0]), str(unit[1]))
+    found["voltage_map"] = {}
+    for attribute in lib.attributes:
+        if attribute.name == "voltage_map":
+            net, volts = attribute.value
+            found["voltage_map"][str(net)] = float(volts)
+    conditions = lib.get_groups("operating_conditions")
+    if len(conditions) != 1:
+        raise ShippedError("shipped header needs exactly one operating_conditions group")
+    found["operating_conditions"] = {
+        "name": str(conditions[0].args[0]),
+        "process": float(conditions[0]["process"]),
+        "temperature": float(conditions[0]["temperature"]),
+        "voltage": float(conditions[0]["voltage"]),
+    }
+    return found
+
+
+def _indices(group, name):
+    if group[name] is None:
+        return None
+    return [float(x) for x in group.get_array(name).ravel()]
+
+
+def cell_group(cell, corner_name):
+    lib = load(library_path(cell, corner_name))
+    found = lib.get_groups("cell", cell)
+    if not found:
+        raise ShippedError(f"{cell} not in {library_path(cell, corner_name)}")
+    return found[0]
+
+
+def input_slews(cell, corner_name):
+    """index_1 of the input pins' timing tables; one index is expected."""
+    seen = set()
+    for pin in cell_group(cell, corner_name).get_groups("pin"):
+        if str(pin["direction"]) != "input":
+            continue
+        for timing in pin.get_groups("timing"):
+            for table in timing.groups:
+                index = _indices(table, "index_1")
+                if index:
+                    seen.add(tuple(index))
+    if len(seen) != 1:
+        raise ShippedError(f"{cell}: input tables carry {len(seen)} slew indices")
+    return list(seen.pop())
+
+
+def least_output_load(cell, corner_name):
+    loads = []
+    for pin in cell_group(cell, corner_name).get_groups("pin"):
+        if str(pin["direction"]) != "output":
+            continue
+        for timing in pin.get_groups("timing"):
+            for table in timing.groups:
+                index = _indices(table, "index_2")
+                if index and table.group_name in ("cell_rise", "cell_fall",
+                                                  "rise_transition", "fall_transition"):
+                    loads.append(min(index))
+    if not loads:
+        raise ShippedError(f"{cell}: no output table with a load index")
+    return min(loads)
+
+
+def area(cell, corner_name):
+    return float(cell_group(cell, corner_name)["area"])
+
+
+def pin_capacitances(cell, corner_name):
+    found = {}
+    for pin in cell_group(cell, corner_name).get_groups("pin"):
+        if str(pin["direction"]) != "input":
+            continue
+        entry = {}
+        for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            if pin[name] is not None:
+                entry[name] = float(pin[name])
+        for name in ("rise_capacitance_range", "fall_capacitance_range"):
+            for attribute in pin.attributes:
+                if attribute.name == name:
+                    entry[name] = tuple(float(x) for x in attribute.value)
+        found[str(pin.args[0])] = entry
+    return found

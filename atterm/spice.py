@@ -1,0 +1,104 @@
+# ------------------------------------------------------------------------------
+# spice.py            ngspice runs and raw file reading
+# ------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|"
+                           r"could not be simulated|timestep too small",
+                           re.IGNORECASE | re.MULTILINE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def write_spiceinit(folder):
+    # ngspice reads .spiceinit from the working folder; without the thread
+    # setting it runs two OpenMP threads whatever OMP_NUM_THREADS says
+    osdi = kit_root() / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SpiceError(f"OSDI model library missing: {osdi}")
+    text = f"set num_threads=1\nosdi {osdi}\n"
+    (Path(folder) / ".spiceinit").write_text(text)
+
+
+def run(deck_text, folder, name="deck"):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True)
+    log.write_text(proc.stdout)
+    if proc.returncode != 0:
+        raise SpiceError(f"ngspice exit {proc.returncode} on {deck}, see {log}")
+    found = NGSPICE_ERROR.search(proc.stdout)
+    if found:
+        raise SpiceError(f"ngspice error on {deck}: {found.group(0).strip()} "
+                         f"(see {log})")
+    return proc.stdout
+
+
+# ------------------------------------------------------------------------------
+# Raw files
+# ------------------------------------------------------------------------------
+def read_raw(path):
+    """Read an ngspice binary raw file into a list of plots (dicts of arrays)."""
+    data = Path(path).read_bytes()
+    plots = []
+    pos = 0
+    while pos < len(data):
+        header = {}
+        names = []
+        while True:
+            end = data.index(b"\n", pos)
+            line = data[pos:end].decode("latin-1")
+            pos = end + 1
+            if line.startswith("Binary:") or line.startswith("Values:"):
+                binary = line.startswith("Binary:")
+                break
+            if line.startswith("Variables:"):
+                count = int(header["No. Variables"])
+                for _ in range(count):
+                    end = data.index(b"\n", pos)
+                    fields = data[pos:end].decode("latin-1").split()
+                    pos = end + 1
+                    names.append(fields[1].lower())
+                continue
+            if ":" in line:
+                key, value = line.split(":", 1)
+                header[key.strip()] = value.strip()
+        if not binary:
+            raise SpiceError(f"{path}: ASCII raw files are not read")
+        count = len(names)
+        rows = int(header["No. Points"])
+        complex_data = "complex" in header.get("Flags", "").lower()
+        dtype = np.complex128 if complex_data else np.float64
+        size = rows * count * np.dtype(dtype).itemsize
+        block = np.frombuffer(data[pos:pos + size], dtype=dtype)
+        if block.size != rows * count:
+            raise SpiceError(f"{path}: raw file cut short")
+        pos += size
+        block = block.reshape(rows, count)
+        plot = {name: block[:, k] for k, name in enumerate(names)}
+        plot["__plotname__"] = header.get("Plotname", "")
+        plots.append(plot)
+    if not plots:
+        raise SpiceError(f"{path}: no plot in raw file")
+    return plots

@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------------------
+# state.py            One cell, corner and state: preamble and measurements
+# ------------------------------------------------------------------------------
+import json
+import os
+import resource
+import time
+from pathlib import Path
+
+from . import cells, pincap, shipped
+from .corners import corner, model_card
+from .netlist import extract
+
+
+def _watch(state, vdd):
+    return [node.lower() for node in cells.expected_levels(state, vdd)]
+
+
+def write_json(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".part")
+    partial.write_text(json.dumps(data, indent=1) + "\n")
+    os.replace(partial, path)
+
+
+def run_state(cell, corner_name, state_name, folder, matrix=False):
+    started = time.time()
+    netlist = extract(cell)
+    state = cells.find_state(cell, state_name)
+    setting = corner(corner_name)
+    vdd = setting["vdd"]
+    header = shipped.header(cell, corner_name)
+    slews = shipped.input_slews(cell, corner_name)
+    load_ff = shipped.least_output_load(cell, corner_name)
+    folder = Path(folder)
+
+    voltages = cells.run_preamble(netlist, state, corner_name, folder, load_ff)
+    (folder / "nodeset.inc").write_text(cells.nodeset_lines(voltages, [p.lower() for p in netlist.ports]))
+
+    watch = _watch(state, vdd)
+    curves, initial = pincap.measure_state(
+        netlist, state, corner_name, folder, header, slews, load_ff, vdd,
+        setting["temp"], model_card(corner_name), watch)
+    for values in initial:
+        cells.check_levels(state, values, vdd, cells.method()["states"]["rail_share"])
+
+    result = {
+        "cell": cell, "corner": corner_name, "state": state.name,
+        "levels": state.levels, "variables": state.variables,
+        "outputs": state.outputs, "vdd": vdd, "temp": setting["temp"],
+        "load_ff": load_ff, "slews_ps": slews,
+        "output_levels_v": {pin: voltages[pin.lower()] for pin in state.outputs},
+        "pincap": curves,
+    }
+    if matrix:
+        from . import matrix as matrix_module
+        result["matrix"] = matrix_module.solve_state(
+            netlist, state, corner_name, folder, voltages)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["run"] = {"wall_s": round(time.time() - started, 2),
+                     "child_cpu_s": round(usage.ru_utime + usage.ru_stime, 2),
+                     "transients": sum(len(c["slews_ps"]) for c in curves)}
+    write_json(folder / "result.json", result)
+    return result
