@@ -54,12 +54,34 @@ def run_state(cell, corner_name, state_name, folder, matrix=False):
         "pincap": curves,
     }
     if matrix:
-        from . import matrix as matrix_module
-        result["matrix"] = matrix_module.solve_state(
-            netlist, state, corner_name, folder, voltages)
+        result["matrix"] = _matrix(netlist, state, corner_name, folder, voltages)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["run"] = {"wall_s": round(time.time() - started, 2),
                      "child_cpu_s": round(usage.ru_utime + usage.ru_stime, 2),
                      "transients": sum(len(c["slews_ps"]) for c in curves)}
     write_json(folder / "result.json", result)
+    return result
+
+
+def _matrix(netlist, state, corner_name, folder, voltages):
+    from . import matrix
+    return matrix.solve_state(netlist, state, corner_name, folder, voltages)
+
+
+def run_matrix(cell, corner_name, state_name, folder):
+    """Matrix forms of a state whose preamble has run in the same folder."""
+    started = time.time()
+    folder = Path(folder)
+    netlist = extract(cell)
+    state = cells.find_state(cell, state_name)
+    constants = cells.method()["states"]
+    voltages = cells.final_voltages(folder / "preamble.raw",
+                                    constants["settle_check_steps"],
+                                    constants["settle_tol_v"])
+    result = {"cell": cell, "corner": corner_name, "state": state.name,
+              "matrix": _matrix(netlist, state, corner_name, folder, voltages)}
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["run"] = {"wall_s": round(time.time() - started, 2),
+                     "child_cpu_s": round(usage.ru_utime + usage.ru_stime, 2)}
+    write_json(folder / "matrix.json", result)
     return result

@@ -1,0 +1,66 @@
+# ------------------------------------------------------------------------------
+# Makefile            Characterization targets per cell, corner and state
+# ------------------------------------------------------------------------------
+PYTHON ?= .venv/bin/python
+ATTERM := $(PYTHON) -m atterm.cli
+BUILD  := build
+
+CORNERS := tt
+CELLS_tt := DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_SL
+
+# one make target per cell, corner and state
+states_of = $(shell $(ATTERM) states $(1))
+STATE_JSON = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),\
+  $(foreach state,$(call states_of,$(cell)),$(BUILD)/runs/$(corner)/$(cell)/$(state)/result.json)))
+
+# CI matrix sample: the first and the last state of each cell
+sample_of = $(firstword $(call states_of,$(1))) $(lastword $(call states_of,$(1)))
+MATRIX_SAMPLE = $(foreach cell,$(CELLS_tt),\
+  $(foreach state,$(call sample_of,$(cell)),$(BUILD)/runs/tt/$(cell)/$(state)/matrix.json))
+MATRIX_ALL = $(foreach cell,$(CELLS_tt),\
+  $(foreach state,$(call states_of,$(cell)),$(BUILD)/runs/tt/$(cell)/$(state)/matrix.json))
+
+CELL_LIBS = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),$(BUILD)/cells/$(corner)/$(cell).lib))
+LIBS = $(foreach corner,$(CORNERS),$(BUILD)/lib/atterm_$(corner).lib)
+
+SOURCES = $(wildcard atterm/*.py atterm/*.toml atterm/decks/*.sp)
+
+.PHONY: all lib states matrix-sample matrices clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: lib
+lib: $(LIBS)
+states: $(STATE_JSON)
+matrix-sample: $(MATRIX_SAMPLE)
+matrices: $(MATRIX_ALL)
+
+# ------------------------------------------------------------------------------
+# Stages 1 to 4
+# ------------------------------------------------------------------------------
+$(BUILD)/runs/%/result.json: $(SOURCES)
+	@corner=$(word 1,$(subst /, ,$*)); cell=$(word 2,$(subst /, ,$*)); state=$(word 3,$(subst /, ,$*)); \
+	$(ATTERM) state $$cell $$state --corner $$corner --folder $(@D)
+
+$(BUILD)/runs/%/matrix.json: $(BUILD)/runs/%/result.json
+	@corner=$(word 1,$(subst /, ,$*)); cell=$(word 2,$(subst /, ,$*)); state=$(word 3,$(subst /, ,$*)); \
+	$(ATTERM) matrix $$cell $$state --corner $$corner --folder $(@D)
+
+# ------------------------------------------------------------------------------
+# Stage 5 and the library
+# ------------------------------------------------------------------------------
+define cell_rules
+$(BUILD)/cells/$(1)/$(2).lib: $(filter $(BUILD)/runs/$(1)/$(2)/%,$(STATE_JSON))
+	$(ATTERM) cell-lib $(2) --corner $(1) --runs $(BUILD)/runs --out $$@
+endef
+
+define corner_rules
+$(BUILD)/lib/atterm_$(1).lib: $(foreach cell,$(CELLS_$(1)),$(BUILD)/cells/$(1)/$(cell).lib)
+	$(ATTERM) merge $(CELLS_$(1)) --corner $(1) --out $$@
+endef
+
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),$(eval $(call cell_rules,$(corner),$(cell)))))
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,102 @@
+# ------------------------------------------------------------------------------
+# cli.py              The atterm command
+# ------------------------------------------------------------------------------
+import argparse
+import sys
+
+from . import cells
+from .netlist import NetlistError, check_kit, extract, netlist_path
+
+
+def _states(args):
+    for state in cells.states(args.cell):
+        print(state.name)
+
+
+def _check(args):
+    check_kit(args.kit)
+    failed = []
+    for cell in args.cells:
+        try:
+            extract(cell, args.kit)
+        except NetlistError as error:
+            failed.append(str(error))
+    for message in failed:
+        print(f"atterm: {message}", file=sys.stderr)
+    if failed:
+        sys.exit(1)
+    for cell in args.cells:
+        print(f"{cell} {netlist_path(cell, args.kit)}")
+
+
+def _state(args):
+    from .state import run_state
+    run_state(args.cell, args.corner, args.state, args.folder, matrix=args.matrix)
+
+
+def _matrix(args):
+    from .state import run_matrix
+    run_matrix(args.cell, args.corner, args.state, args.folder)
+
+
+def _cell_lib(args):
+    from . import liberty
+    liberty.write_cell(args.cell, args.corner, args.runs, args.out)
+
+
+def _merge(args):
+    from . import liberty
+    liberty.merge(args.corner, args.cells, args.out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="atterm")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("states", help="list the static states of a cell")
+    command.add_argument("cell")
+    command.set_defaults(run=_states)
+
+    command = commands.add_parser("check", help="find cells in the kit netlists")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--kit", default="asap7")
+    command.set_defaults(run=_check)
+
+    command = commands.add_parser("state", help="preamble and measurements of one state")
+    command.add_argument("cell")
+    command.add_argument("state")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--folder", required=True)
+    command.add_argument("--matrix", action="store_true")
+    command.set_defaults(run=_state)
+
+    command = commands.add_parser("matrix", help="terminal matrix of one state")
+    command.add_argument("cell")
+    command.add_argument("state")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--folder", required=True)
+    command.set_defaults(run=_matrix)
+
+    command = commands.add_parser("cell-lib", help="Liberty of one cell from its states")
+    command.add_argument("cell")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--runs", required=True)
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=_cell_lib)
+
+    command = commands.add_parser("merge", help="one library per corner")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=_merge)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except Exception as error:
+        print(f"atterm: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
