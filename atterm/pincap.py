@@ -29,6 +29,8 @@ def threshold_charge(time, volts, current_in, vdd, lower, upper):
     """Charge into the pin while it moves between the two thresholds, over swing."""
     if len(time) < 3:
         raise PinCapError("waveform has fewer than three points")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(current_in))):
+        raise PinCapError("waveform holds a value that is not a number")
     rising = volts[-1] > volts[0]
     low, high = lower * vdd, upper * vdd
     first, last = (low, high) if rising else (high, low)

@@ -1,0 +1,44 @@
+# ------------------------------------------------------------------------------
+# conftest.py         Listed misses and shared fixtures
+# ------------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+PENDING = ROOT / "signoff" / "pending"
+
+
+def pending_rows():
+    rows = {}
+    if not PENDING.is_file():
+        return rows
+    for line in PENDING.read_text().splitlines():
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        key, _, reason = text.partition(" ")
+        rows[key] = reason.strip()
+    return rows
+
+
+def pytest_configure(config):
+    config.addinivalue_line(
+        "markers", "miss(case): a case that runs as a strict expected failure "
+        "while signoff/pending lists miss:CASE")
+
+
+def pytest_collection_modifyitems(config, items):
+    # a listed miss must still fail; once it passes while listed, the strict
+    # mark turns it into a failure, so the row has to come off the list
+    rows = pending_rows()
+    for item in items:
+        for mark in item.iter_markers("miss"):
+            key = f"miss:{mark.args[0]}"
+            if key in rows:
+                item.add_marker(pytest.mark.xfail(strict=True, reason=f"{key} {rows[key]}"))
+
+
+@pytest.fixture(scope="session")
+def root():
+    return ROOT

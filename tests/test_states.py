@@ -1,0 +1,105 @@
+# ------------------------------------------------------------------------------
+# test_states.py      Static states and the preamble order
+# ------------------------------------------------------------------------------
+import pytest
+
+from atterm import cells, logic
+
+SAMPLE = {"DFFHQNx2_ASAP7_75t_R": 8, "DHLx1_ASAP7_75t_SL": 6}
+
+
+@pytest.mark.parametrize("cell, count", SAMPLE.items())
+def test_state_count(cell, count):
+    names = [state.name for state in cells.states(cell)]
+    assert len(names) == count
+    assert len(set(names)) == count
+
+
+def test_latch_transparent_states_have_one_bit():
+    for state in cells.states("DHLx1_ASAP7_75t_SL"):
+        if state.levels["CLK"] == 1:
+            assert state.variables["IQ"] == state.levels["D"]
+
+
+def test_flop_outputs_follow_function():
+    for state in cells.states("DFFHQNx2_ASAP7_75t_R"):
+        assert state.outputs["QN"] == state.variables["IQN"]
+        assert state.variables["IQNN"] == 1 - state.variables["IQN"]
+
+
+def replay(cell, moves, constants):
+    """Apply the preamble moves to the Liberty state group, edge by edge."""
+    _, family = cells.family_of(cell)
+    events = sorted({time for pin_moves in moves.values() for time, _ in pin_moves})
+    levels = {pin: pin_moves[0][1] for pin, pin_moves in moves.items()}
+    bit = None
+    clock_moves = []
+    data_moves = []
+    for time in events:
+        before = dict(levels)
+        for pin, pin_moves in moves.items():
+            for when, level in pin_moves:
+                if when == time:
+                    levels[pin] = level
+        changed = [pin for pin in levels if levels[pin] != before[pin]]
+        if family["group"] == "ff":
+            if not logic.evaluate(family["clocked_on"], before) and \
+                    logic.evaluate(family["clocked_on"], levels):
+                bit = logic.evaluate(family["next_state"], before)
+        if family["group"] == "latch" and logic.evaluate(family["enable"], levels):
+            bit = logic.evaluate(family["data_in"], levels)
+        for pin in changed:
+            (clock_moves if family["pins"][pin] == "clock" else data_moves).append(time)
+    return levels, bit, clock_moves, data_moves
+
+
+@pytest.mark.parametrize("cell", SAMPLE)
+def test_preamble_writes_the_bit_then_moves_data(cell):
+    constants = cells.method()["states"]
+    _, family = cells.family_of(cell)
+    for state in cells.states(cell):
+        moves, stop = cells.schedule(state, constants)
+        levels, bit, clock_moves, data_moves = replay(cell, moves, constants)
+        assert levels == state.levels, state.name
+        assert bit == state.variables[family["variables"][0]], state.name
+        if clock_moves and data_moves:
+            # data moves only once the element is opaque and the hold margin has passed
+            assert min(data_moves) >= max(clock_moves) + constants["edge_ps"] + \
+                constants["hold_margin_ps"], state.name
+        settle = constants["settle_steps"] * constants["settle_step_ps"]
+        assert stop >= max([0] + clock_moves + data_moves) + settle
+
+
+def test_flop_resting_high_captures_last():
+    constants = cells.method()["states"]
+    state = cells.find_state("DFFHQNx2_ASAP7_75t_R", "CLK1_D0_IQN1")
+    moves, _ = cells.schedule(state, constants)
+    assert moves["CLK"][-1][1] == 1
+    assert moves["D"][0][1] == 0
+
+
+def test_unknown_state_fails():
+    with pytest.raises(cells.StateError, match="CLK2"):
+        cells.find_state("DFFHQNx2_ASAP7_75t_R", "CLK2_D0_IQN0")
+
+
+def test_unknown_family_fails():
+    with pytest.raises(cells.StateError, match="family"):
+        cells.states("NOPEx1_ASAP7_75t_R")
+
+
+def test_level_check_rejects_the_wrong_bit():
+    state = cells.find_state("DFFHQNx2_ASAP7_75t_R", "CLK0_D0_IQN1")
+    good = {"qn": 0.7, "x1.n_m9_g": 0.7, "x1.n_m11_g": 0.0}
+    cells.check_levels(state, good, 0.7, 0.10)
+    for node, volts in [("qn", 0.62), ("x1.n_m9_g", 0.62), ("x1.n_m11_g", 0.08)]:
+        with pytest.raises(cells.StateError, match=f"(?i){node}"):
+            cells.check_levels(state, dict(good, **{node: volts}), 0.7, 0.10)
+    for node, volts in [("qn", 0.64), ("x1.n_m11_g", 0.06)]:
+        cells.check_levels(state, dict(good, **{node: volts}), 0.7, 0.10)
+
+
+def test_level_check_needs_every_node():
+    state = cells.find_state("DFFHQNx2_ASAP7_75t_R", "CLK0_D0_IQN1")
+    with pytest.raises(cells.StateError, match="not in results"):
+        cells.check_levels(state, {"qn": 0.7}, 0.7, 0.10)
