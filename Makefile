@@ -2,6 +2,7 @@
 # Makefile            Characterization targets per cell, corner and state
 # ------------------------------------------------------------------------------
 PYTHON ?= .venv/bin/python
+VENV   := .venv/installed
 ATTERM := $(PYTHON) -m atterm.cli
 BUILD  := build
 
@@ -25,15 +26,35 @@ LIBS = $(foreach corner,$(CORNERS),$(BUILD)/lib/atterm_$(corner).lib)
 
 SOURCES = $(wildcard atterm/*.py atterm/*.toml atterm/decks/*.sp)
 
-.PHONY: all lib states matrix-sample matrices clean
+.PHONY: all setup lib states matrix-sample matrices check clean \
+        lib-built states-built matrix-sample-built matrices-built
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: lib
-lib: $(LIBS)
-states: $(STATE_JSON)
-matrix-sample: $(MATRIX_SAMPLE)
-matrices: $(MATRIX_ALL)
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+# The state lists come from the package, so every target that needs them runs
+# in a second make once the virtual environment exists.
+setup: $(VENV)
+
+$(VENV): pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --disable-pip-version-check -q -e '.[test]'
+	touch $@
+
+lib states matrix-sample matrices: $(VENV)
+	$(MAKE) --no-print-directory $@-built
+
+lib-built: $(LIBS)
+states-built: $(STATE_JSON)
+matrix-sample-built: $(MATRIX_SAMPLE)
+matrices-built: $(MATRIX_ALL)
+
+check: $(VENV)
+	bash tests/check.sh
 
 # ------------------------------------------------------------------------------
 # Stages 1 to 4

@@ -1,0 +1,100 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# check.sh            Every test, build and sign-off step, decided at the end
+# ==============================================================================
+set -u
+cd "$(dirname "$0")/.."
+
+PYTHON=${PYTHON:-.venv/bin/python}
+JOBS=${JOBS:-$(nproc)}
+export TMPDIR=/tmp
+mkdir -p build/ci
+passed=0
+failed=0
+failures=()
+
+# ------------------------------------------------------------------------------
+# Steps
+# ------------------------------------------------------------------------------
+step() {
+    local name=$1
+    shift
+    echo "=== $name: $*"
+    local started=$SECONDS
+    if "$@"; then
+        passed=$((passed + 1))
+        echo "=== $name passed in $((SECONDS - started)) s"
+    else
+        failed=$((failed + 1))
+        failures+=("$name")
+        echo "=== $name FAILED in $((SECONDS - started)) s"
+    fi
+}
+
+step lib make -j"$JOBS" lib
+step matrix-sample make -j"$JOBS" matrix-sample
+
+# pytest counts its own cases; a listed miss runs as a strict expected failure
+echo "=== pytest"
+"$PYTHON" -m pytest -q -rxX --junitxml=build/ci/pytest.xml
+pytest_status=$?
+read -r tests_passed tests_failed tests_expected < <("$PYTHON" - <<'PY'
+import xml.etree.ElementTree as tree
+try:
+    root = tree.parse("build/ci/pytest.xml").getroot()
+except Exception:
+    print(0, 1, 0)
+    raise SystemExit
+suite = root if root.tag == "testsuite" else root.find("testsuite")
+total = int(suite.get("tests"))
+failures = int(suite.get("failures")) + int(suite.get("errors"))
+skipped = int(suite.get("skipped"))
+print(total - failures - skipped, failures + skipped, skipped)
+PY
+)
+# skipped cases are strict expected failures here, and nothing else skips
+tests_failed=$((tests_failed - tests_expected))
+if [ "$pytest_status" -ne 0 ] && [ "$tests_failed" -eq 0 ]; then
+    tests_failed=1
+fi
+[ "$tests_failed" -gt 0 ] && failures+=("pytest")
+
+echo "=== signoff"
+signoff run signoff/atterm.toml | tee build/ci/signoff.log
+signoff_status=${PIPESTATUS[0]}
+verdict=$(tail -n 1 build/ci/signoff.log)
+case "$verdict" in
+    "SIGNOFF PASS"*|"SIGNOFF OPEN"*)
+        if [ "$signoff_status" -eq 0 ]; then passed=$((passed + 1)); else failed=$((failed + 1)); failures+=("signoff"); fi ;;
+    *)
+        failed=$((failed + 1)); failures+=("signoff") ;;
+esac
+
+# ------------------------------------------------------------------------------
+# Pending list and accuracy gates
+# ------------------------------------------------------------------------------
+echo "=== signoff/pending"
+if [ -f signoff/pending ]; then
+    cat signoff/pending
+else
+    echo "(no pending file)"
+fi
+gates=$(grep -E '^(gate:|miss:(kit_median|unseen|paths?)[:_])' signoff/pending 2>/dev/null || true)
+if [ -n "$gates" ]; then
+    echo "=== accuracy gates stand on the pending list:"
+    echo "$gates"
+    failed=$((failed + 1))
+    failures+=("accuracy-gates")
+fi
+
+# ------------------------------------------------------------------------------
+# Verdict
+# ------------------------------------------------------------------------------
+echo
+echo "signoff: $verdict"
+echo "pytest: $tests_passed passed, $tests_failed failed, $tests_expected listed misses"
+if [ ${#failures[@]} -gt 0 ]; then
+    echo "failed steps: ${failures[*]}"
+fi
+echo "ci: $((passed + tests_passed)) passed, $((failed + tests_failed)) failed"
+[ ${#failures[@]} -eq 0 ]

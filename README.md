@@ -1,0 +1,42 @@
+# atterm
+
+atterm measures the terminal capacitance of ASAP7 sequential cells with ngspice on the kit's extracted transistor netlists and writes it as Liberty. Each static state of a cell is written by a preamble transient, and from that state the tool solves the terminal capacitance matrix by charge, energy and AC, and the Liberty pin capacitance by threshold charge at every slew of the cell's own input index. The written values are compared with the kit's shipped Liberty.
+
+## 1 Commands
+
+The two commands below set up a fresh machine. The first runs the main job, and the second runs every test, the build, signoff and the pending list.
+
+| command | what it does |
+|---|---|
+| `make -j$(nproc) lib` | creates `.venv`, characterizes every state of the sample at tt and writes `build/lib/atterm_tt.lib` |
+| `make check` | creates `.venv`, builds the library and the matrix sample, runs pytest and `signoff run signoff/atterm.toml`, prints `signoff/pending`, and ends with a line `ci: N passed, N failed` |
+
+`make matrices` solves the matrix at every state, outside CI. One state of one cell is run by `atterm state CELL STATE --corner tt --folder DIR`, and `atterm states CELL` lists the states.
+
+## 2 Tools
+
+The kit is read where it lies under `$PDK_ROOT/asap7` and the shipped Liberty under `$FLOW_HOME/platforms/asap7/lib/NLDM`. The following tools are used from the machine and are not installed by the project.
+
+| tool | use |
+|---|---|
+| ngspice | every simulation, with BSIM-CMG loaded through OSDI |
+| OpenSTA (`sta`), Yosys | read by signoff's liberty check |
+| signoff | the project's sign-off: `signoff run signoff/atterm.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending` |
+
+The Python packages are installed into `.venv` from `pyproject.toml`. They are numpy (waveform integration), liberty-parser (reading the shipped Liberty), Jinja2 (SPICE deck templates) and pytest.
+
+## 3 Layout
+
+| path | holds |
+|---|---|
+| `atterm/` | the package and the `atterm` command |
+| `atterm/decks/` | SPICE deck templates |
+| `atterm/families.toml` | cell families, pin roles, state groups and storage nodes |
+| `atterm/method.toml` | method constants |
+| `spec/limits.toml` | the specification's bounds (locked) |
+| `signoff/` | signoff configuration, locked limits and the pending list |
+| `lib/` | committed Liberty samples |
+| `tests/cases/`, `tests/faults/` | own test networks, deliberate test bugs |
+| `doc/` | datasheet and design review table |
+
+`signoff/pending` is the one list of what is not met or not built. No release is cut while it holds a row.
