@@ -1,19 +1,20 @@
 # ------------------------------------------------------------------------------
 # conftest.py         Listed misses and shared fixtures
 # ------------------------------------------------------------------------------
+import os
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-PENDING = ROOT / "signoff" / "pending"
 
 
 def pending_rows():
+    path = Path(os.environ.get("ATTERM_PENDING", ROOT / "signoff" / "pending"))
     rows = {}
-    if not PENDING.is_file():
+    if not path.is_file():
         return rows
-    for line in PENDING.read_text().splitlines():
+    for line in path.read_text().splitlines():
         text = line.strip()
         if not text or text.startswith("#"):
             continue
