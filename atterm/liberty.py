@@ -1,0 +1,395 @@
+# ------------------------------------------------------------------------------
+# liberty.py          Liberty of the measured cells and libraries
+# ------------------------------------------------------------------------------
+import json
+import math
+import os
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from . import cells, shipped
+from .corners import corner
+from .netlist import FLAVOURS, extract
+
+INDENT = "  "
+RULE = "-" * 76
+
+# header attributes in the order they are written
+UNITS = ("time_unit", "voltage_unit", "current_unit",
+         "pulling_resistance_unit", "leakage_power_unit")
+THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+              "output_threshold_pct_rise", "output_threshold_pct_fall",
+              "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+              "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall",
+              "slew_derate_from_library")
+NOMINAL = ("nom_process", "nom_temperature", "nom_voltage")
+WRITTEN = (("delay_model", "capacitive_load_unit") + UNITS + ("voltage_map",)
+           + THRESHOLDS + NOMINAL
+           + ("operating_conditions", "default_operating_conditions"))
+
+# state group attributes taken from the family, and whether they are quoted
+GROUP_KEYS = {
+    "ff":    (("clocked_on", True), ("next_state", True), ("clear", True),
+              ("preset", True), ("clear_preset_var1", False),
+              ("clear_preset_var2", False)),
+    "latch": (("enable", True), ("data_in", True), ("clear", True),
+              ("preset", True), ("clear_preset_var1", False),
+              ("clear_preset_var2", False)),
+}
+
+
+class LibertyError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Formatting
+# ------------------------------------------------------------------------------
+def number(value):
+    return f"{value:.6g}"
+
+
+def simple(name, value, quoted=False):
+    return f'{name} : "{value}";' if quoted else f"{name} : {value};"
+
+
+def complex_attribute(name, *values):
+    return f"{name} ({', '.join(values)});"
+
+
+def group(kind, argument, body):
+    return [f"{kind} ({argument}) {{"] + [INDENT + line for line in body] + ["}"]
+
+
+def banner(file_name, description):
+    return [f"/* {RULE}", f" * {file_name:<28}{description}", f" * {RULE} */"]
+
+
+def library_name(corner_name):
+    return f"atterm_{corner_name}"
+
+
+# ------------------------------------------------------------------------------
+# Shipped header of a corner
+# ------------------------------------------------------------------------------
+def corner_header(corner_name):
+    headers = {suffix: shipped.header(suffix, corner_name) for suffix in FLAVOURS}
+
+    # flavours agree on every written value
+    for suffix, header in headers.items():
+        missing = [key for key in WRITTEN if key not in header]
+        if missing:
+            raise LibertyError(f"shipped header of _{suffix} at {corner_name} "
+                               f"has no {', '.join(missing)}")
+
+    first, *others = headers
+    for suffix in others:
+        differing = [key for key in WRITTEN
+                     if headers[suffix][key] != headers[first][key]]
+        if differing:
+            raise LibertyError(f"shipped headers at {corner_name} differ between "
+                               f"_{first} and _{suffix} in {', '.join(differing)}")
+    header = headers[first]
+
+    # supply and temperature against the corner table
+    setting = corner(corner_name)
+    conditions = header["operating_conditions"]
+    if header["default_operating_conditions"] != conditions["name"]:
+        raise LibertyError(f"default_operating_conditions "
+                           f"{header['default_operating_conditions']} is not "
+                           f"the shipped group {conditions['name']}")
+    for name, value in (("nom_voltage", float(header["nom_voltage"])),
+                        ("operating voltage", conditions["voltage"])):
+        if not math.isclose(value, setting["vdd"], abs_tol=1e-9):
+            raise LibertyError(f"shipped {name} {value:g} V at {corner_name}, "
+                               f"corner table has {setting['vdd']:g} V")
+    for name, value in (("nom_temperature", float(header["nom_temperature"])),
+                        ("operating temperature", conditions["temperature"])):
+        if not math.isclose(value, setting["temp"], abs_tol=1e-9):
+            raise LibertyError(f"shipped {name} {value:g} C at {corner_name}, "
+                               f"corner table has {setting['temp']:g} C")
+    return header
+
+
+def header_lines(header):
+    scale, unit = header["capacitive_load_unit"]
+    lines = [simple("delay_model", header["delay_model"]),
+             complex_attribute("capacitive_load_unit", number(scale), unit)]
+    lines += [simple(name, header[name], quoted=True) for name in UNITS]
+    lines += [complex_attribute("voltage_map", net, number(volts))
+              for net, volts in header["voltage_map"].items()]
+    lines += [simple(name, header[name]) for name in THRESHOLDS + NOMINAL]
+    conditions = header["operating_conditions"]
+    lines += group("operating_conditions", conditions["name"], [
+        simple("process", number(conditions["process"])),
+        simple("temperature", number(conditions["temperature"])),
+        simple("voltage", number(conditions["voltage"])),
+    ])
+    lines.append(simple("default_operating_conditions",
+                        header["default_operating_conditions"]))
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Results of the states
+# ------------------------------------------------------------------------------
+def result_path(runs_folder, corner_name, cell, state_name):
+    return Path(runs_folder) / corner_name / cell / state_name / "result.json"
+
+
+def read_results(cell, corner_name, runs_folder):
+    _, family = cells.family_of(cell)
+    inputs = cells.input_pins(family)
+    results = []
+    for state in cells.states(cell):
+        path = result_path(runs_folder, corner_name, cell, state.name)
+        if not path.is_file():
+            raise LibertyError(f"{cell} {state.name} at {corner_name}: "
+                               f"result missing: {path}")
+        try:
+            result = json.loads(path.read_text())
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+            raise LibertyError(f"{path}: garbled result: {error}") from error
+        try:
+            check_result(result, cell, corner_name, state, inputs)
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise LibertyError(f"{path}: malformed result: "
+                               f"{type(error).__name__}: {error}") from error
+        except LibertyError as error:
+            raise LibertyError(f"{path}: {error}") from error
+        results.append(result)
+
+    slews = {tuple(result["slews_ps"]) for result in results}
+    if len(slews) != 1:
+        raise LibertyError(f"{cell} at {corner_name}: states were measured at "
+                           f"{len(slews)} different slew indices")
+    return results
+
+
+def _positive(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value) and value > 0)
+
+
+def check_result(result, cell, corner_name, state, inputs):
+    setting = corner(corner_name)
+    for key, want in (("cell", cell), ("corner", corner_name),
+                      ("state", state.name), ("levels", state.levels),
+                      ("variables", state.variables)):
+        if result[key] != want:
+            raise LibertyError(f"{key} is {result[key]!r}, expected {want!r}")
+    if not math.isclose(float(result["vdd"]), setting["vdd"], abs_tol=1e-9):
+        raise LibertyError(f"vdd {result['vdd']} V, corner has {setting['vdd']:g} V")
+    if not math.isclose(float(result["temp"]), setting["temp"], abs_tol=1e-9):
+        raise LibertyError(f"temp {result['temp']} C, corner has {setting['temp']:g} C")
+
+    slews = result["slews_ps"]
+    if not slews or not all(_positive(slew) for slew in slews):
+        raise LibertyError(f"slew index {slews!r} is empty or not positive")
+    curves = result["pincap"]
+    if not curves:
+        raise LibertyError("pincap is empty")
+
+    # one curve per input, on the edge that leaves its level
+    seen = set()
+    for curve in curves:
+        pin, edge = curve["pin"], curve["edge"]
+        if pin not in inputs:
+            raise LibertyError(f"pincap names {pin!r}, which is no input")
+        if pin in seen:
+            raise LibertyError(f"pincap holds {pin} twice")
+        seen.add(pin)
+        want = "rise" if state.levels[pin] == 0 else "fall"
+        if edge != want:
+            raise LibertyError(f"{pin} is measured {edge!r} from level "
+                               f"{state.levels[pin]}, expected {want!r}")
+        if curve["slews_ps"] != slews:
+            raise LibertyError(f"{pin} {edge} slews {curve['slews_ps']} "
+                               f"are not the index {slews}")
+        values = curve["c_free_ff"]
+        if len(values) != len(slews):
+            raise LibertyError(f"{pin} {edge} has {len(values)} values "
+                               f"for {len(slews)} slews")
+        bad = [value for value in values if not _positive(value)]
+        if bad:
+            raise LibertyError(f"{pin} {edge} has values that are not a "
+                               f"positive capacitance: {bad}")
+    missing = [pin for pin in inputs if pin not in seen]
+    if missing:
+        raise LibertyError(f"pincap has no curve for {', '.join(missing)}")
+
+
+# ------------------------------------------------------------------------------
+# Pin capacitance over states and slews
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Sample:
+    state: str
+    slew_ps: float
+    value_ff: float
+
+
+@dataclass
+class Edge:
+    samples: list
+
+    @property
+    def greatest(self):
+        return max(self.samples, key=lambda sample: sample.value_ff)
+
+
+def pin_edges(results, pins):
+    edges = {pin: {"rise": Edge([]), "fall": Edge([])} for pin in pins}
+    for result in results:
+        for curve in result["pincap"]:
+            edge = edges[curve["pin"]][curve["edge"]]
+            for slew, value in zip(curve["slews_ps"], curve["c_free_ff"]):
+                edge.samples.append(Sample(result["state"], slew, value))
+    for pin, both in edges.items():
+        for name, edge in both.items():
+            if not edge.samples:
+                raise LibertyError(f"{pin} has no {name} edge in any state")
+    return edges
+
+
+def capacitance_lines(edges):
+    rise = edges["rise"].greatest.value_ff
+    fall = edges["fall"].greatest.value_ff
+    return [simple("capacitance", number(max(rise, fall))),
+            simple("rise_capacitance", number(rise)),
+            simple("fall_capacitance", number(fall))]
+
+
+# ------------------------------------------------------------------------------
+# Cell group
+# ------------------------------------------------------------------------------
+def state_group_lines(cell, family):
+    kind = family["group"]
+    if kind not in GROUP_KEYS:
+        raise LibertyError(f"{cell}: state group {kind} is not written")
+    body = []
+    for key, quoted in GROUP_KEYS[kind]:
+        if key in family:
+            body.append(simple(key, family[key], quoted))
+    return group(kind, ",".join(family["variables"]), body)
+
+
+def cell_lines(cell, corner_name, results):
+    _, family = cells.family_of(cell)
+    netlist = extract(cell)
+    supply, ground = cells.rails(netlist.ports)
+    signals = [port for port in netlist.ports if port not in (supply, ground)]
+    if sorted(signals) != sorted(family["pins"]):
+        raise LibertyError(f"{cell}: netlist pins {signals} are not the "
+                           f"family's {list(family['pins'])}")
+    edges = pin_edges(results, cells.input_pins(family))
+
+    body = [simple("area", number(shipped.area(cell, corner_name)))]
+    body += group("pg_pin", supply, [simple("pg_type", "primary_power"),
+                                     simple("voltage_name", supply, quoted=True)])
+    body += group("pg_pin", ground, [simple("pg_type", "primary_ground"),
+                                     simple("voltage_name", ground, quoted=True)])
+    body += state_group_lines(cell, family)
+
+    # signal pins in netlist order
+    for pin in signals:
+        role = family["pins"][pin]
+        lines = [simple("direction", "output" if role == "output" else "input")]
+        if role == "clock":
+            lines.append(simple("clock", "true"))
+        if role == "output":
+            lines.append(simple("function", family["functions"][pin], quoted=True))
+        lines += [simple("related_power_pin", supply),
+                  simple("related_ground_pin", ground)]
+        if role != "output":
+            lines += capacitance_lines(edges[pin])
+        body += group("pin", pin, lines)
+    return group("cell", cell, body)
+
+
+# ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+def library_lines(file_name, description, name, header, cell_blocks):
+    lines = banner(file_name, description)
+    body = header_lines(header)
+    for block in cell_blocks:
+        body += block
+    return lines + group("library", name, body)
+
+
+def check_readable(path):
+    try:
+        return parse_liberty(Path(path).read_text())
+    except Exception as error:
+        raise LibertyError(f"{path}: does not parse: {error}") from error
+
+
+def write_atomic(path, lines, verify=check_readable):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle = tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=f".{path.name}.",
+                                         suffix=".part", delete=False)
+    try:
+        with handle:
+            for line in lines:
+                handle.write(line + "\n")
+        # NamedTemporaryFile creates mode 0600, so the umask is applied here
+        umask = os.umask(0)
+        os.umask(umask)
+        os.chmod(handle.name, 0o666 & ~umask)
+        if verify:
+            verify(handle.name)
+        os.replace(handle.name, path)
+    except BaseException:
+        os.unlink(handle.name)
+        raise
+
+
+def write_cell(cell, corner_name, runs_folder, out_path):
+    results = read_results(cell, corner_name, runs_folder)
+    header = corner_header(corner_name)
+    block = cell_lines(cell, corner_name, results)
+    write_atomic(out_path, library_lines(Path(out_path).name, "Generated by atterm cell-lib",
+                                         library_name(corner_name), header, [block]))
+
+
+def cell_block(path, cell, corner_name, header):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{cell}: cell library missing: {path}")
+    parsed = check_readable(path)
+    found = [str(item.args[0]) for item in parsed.get_groups("cell")]
+    if found != [cell]:
+        raise LibertyError(f"{path}: holds cells {found}, expected {cell}")
+
+    lines = path.read_text().splitlines()
+    opening = f"library ({library_name(corner_name)}) {{"
+    if opening not in lines:
+        raise LibertyError(f"{path}: no line '{opening}'")
+    start = lines.index(opening) + 1
+    head = [INDENT + line for line in header_lines(header)]
+    if lines[start:start + len(head)] != head:
+        raise LibertyError(f"{path}: header is not the shipped header of "
+                           f"{corner_name}, so the cell must be rebuilt")
+    body = lines[start + len(head):]
+    if not body or body[-1] != "}" or body[0] != f"{INDENT}cell ({cell}) {{":
+        raise LibertyError(f"{path}: cell group of {cell} not found after the header")
+    return [line[len(INDENT):] for line in body[:-1]]
+
+
+def merge(corner_name, cell_names, out_path, cells_folder=None):
+    out_path = Path(out_path)
+    if len(set(cell_names)) != len(cell_names):
+        raise LibertyError(f"cells listed twice: {cell_names}")
+    # The merge command names no cell folder, so it is taken from the build
+    # layout, where build/cells/CORNER sits beside build/lib.
+    folder = Path(cells_folder) if cells_folder else out_path.parent.parent / "cells" / corner_name
+    header = corner_header(corner_name)
+    blocks = [cell_block(folder / f"{cell}.lib", cell, corner_name, header)
+              for cell in cell_names]
+    write_atomic(out_path, library_lines(out_path.name, "Generated by make lib from atterm",
+                                         library_name(corner_name), header, blocks))

@@ -1,0 +1,312 @@
+# ------------------------------------------------------------------------------
+# test_liberty.py     Liberty writer and library merge
+# ------------------------------------------------------------------------------
+import copy
+import json
+
+import pytest
+from liberty.parser import parse_liberty
+
+from atterm import cells, liberty, shipped
+from atterm.liberty import LibertyError
+
+FLOP  = "DFFHQNx2_ASAP7_75t_R"
+LATCH = "DHLx1_ASAP7_75t_SL"
+SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+BASE  = 0.4
+PEAK  = 0.6
+
+HEADER = {
+    "delay_model": "table_lookup",
+    "capacitive_load_unit": (1.0, "ff"),
+    "time_unit": "1ps",
+    "voltage_unit": "1V",
+    "current_unit": "1mA",
+    "pulling_resistance_unit": "1kohm",
+    "leakage_power_unit": "1pW",
+    "voltage_map": {"VDD": 0.7, "VSS": 0.0},
+    "input_threshold_pct_rise": "50",
+    "input_threshold_pct_fall": "50",
+    "output_threshold_pct_rise": "50",
+    "output_threshold_pct_fall": "50",
+    "slew_lower_threshold_pct_rise": "10",
+    "slew_upper_threshold_pct_rise": "90",
+    "slew_lower_threshold_pct_fall": "10",
+    "slew_upper_threshold_pct_fall": "90",
+    "slew_derate_from_library": "1",
+    "nom_process": "1",
+    "nom_temperature": "25",
+    "nom_voltage": "0.7",
+    "operating_conditions": {"name": "PVT_0P7V_25C", "process": 1.0,
+                             "temperature": 25.0, "voltage": 0.7},
+    "default_operating_conditions": "PVT_0P7V_25C",
+}
+
+
+# ------------------------------------------------------------------------------
+# Fixtures
+# ------------------------------------------------------------------------------
+@pytest.fixture
+def fake_kit(monkeypatch):
+    """Header and area stand-ins, so the tests need no shipped Liberty."""
+    headers = {suffix: copy.deepcopy(HEADER) for suffix in ("R", "L", "SL")}
+    monkeypatch.setattr(shipped, "header", lambda flavour, corner: copy.deepcopy(headers[flavour]))
+    monkeypatch.setattr(shipped, "area", lambda cell, corner: 0.3)
+    return headers
+
+
+def result_of(state, value):
+    curves = []
+    for pin, level in state.levels.items():
+        edge = "rise" if level == 0 else "fall"
+        curves.append({"pin": pin, "edge": edge, "slews_ps": list(SLEWS),
+                       "c_free_ff": [value(state.name, pin, edge, slew) for slew in SLEWS]})
+    return {"cell": state.cell, "corner": "tt", "state": state.name,
+            "levels": state.levels, "variables": state.variables,
+            "outputs": state.outputs, "vdd": 0.7, "temp": 25.0, "load_ff": 1.44,
+            "slews_ps": list(SLEWS), "output_levels_v": {},
+            "pincap": curves, "run": {}}
+
+
+def write_runs(root, cell, value=lambda *_: BASE):
+    for state in cells.states(cell):
+        path = liberty.result_path(root, "tt", cell, state.name)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(result_of(state, value)))
+    return root
+
+
+def pin_values(path, cell, pin):
+    parsed = parse_liberty(path.read_text())
+    group = parsed.get_groups("cell", cell)[0].get_groups("pin", pin)[0]
+    return {name: float(group[name]) for name in
+            ("capacitance", "rise_capacitance", "fall_capacitance")}
+
+
+def states_with(cell, pin, level):
+    return [state.name for state in cells.states(cell) if state.levels[pin] == level]
+
+
+# ------------------------------------------------------------------------------
+# Greatest over states and slews
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("state_at", [0, -1])
+@pytest.mark.parametrize("slew_at", [0, -1])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_greatest_over_states_and_slews(tmp_path, fake_kit, state_at, slew_at, edge):
+    level = 0 if edge == "rise" else 1
+    where = states_with(FLOP, "CLK", level)[state_at]
+    slew = SLEWS[slew_at]
+
+    def value(state, pin, this_edge, this_slew):
+        if (state, pin, this_slew) == (where, "CLK", slew):
+            return PEAK
+        return BASE + 0.001 * SLEWS.index(this_slew)
+
+    runs = write_runs(tmp_path / "runs", FLOP, value)
+    out = tmp_path / "cell.lib"
+    liberty.write_cell(FLOP, "tt", runs, out)
+
+    found = pin_values(out, FLOP, "CLK")
+    other = "fall" if edge == "rise" else "rise"
+    assert found[f"{edge}_capacitance"] == pytest.approx(PEAK)
+    assert found[f"{other}_capacitance"] == pytest.approx(BASE + 0.006)
+    assert found["capacitance"] == pytest.approx(PEAK)
+    assert pin_values(out, FLOP, "D")["capacitance"] == pytest.approx(BASE + 0.006)
+
+
+def test_greatest_reports_its_state_and_slew(tmp_path):
+    where = states_with(FLOP, "D", 1)[-1]
+
+    def value(state, pin, edge, slew):
+        return 0.9 if (state, pin, slew) == (where, "D", SLEWS[2]) else BASE
+
+    results = liberty.read_results(FLOP, "tt", write_runs(tmp_path, FLOP, value))
+    edges = liberty.pin_edges(results, ["CLK", "D"])
+    assert edges["D"]["fall"].greatest == liberty.Sample(where, SLEWS[2], 0.9)
+    assert edges["D"]["rise"].greatest.value_ff == BASE
+
+
+def test_values_keep_six_digits(tmp_path, fake_kit):
+    runs = write_runs(tmp_path / "runs", LATCH, lambda *_: 0.123456789)
+    out = tmp_path / "cell.lib"
+    liberty.write_cell(LATCH, "tt", runs, out)
+    assert "rise_capacitance : 0.123457;" in out.read_text()
+
+
+# ------------------------------------------------------------------------------
+# Cell contents
+# ------------------------------------------------------------------------------
+def test_latch_group_and_outputs(tmp_path, fake_kit):
+    runs = write_runs(tmp_path / "runs", LATCH)
+    out = tmp_path / "cell.lib"
+    liberty.write_cell(LATCH, "tt", runs, out)
+
+    cell = parse_liberty(out.read_text()).get_groups("cell", LATCH)[0]
+    latch = cell.get_groups("latch")[0]
+    assert [str(arg) for arg in latch.args] == ["IQ", "IQN"]
+    assert str(latch["enable"]).strip('"') == "CLK"
+    assert str(latch["data_in"]).strip('"') == "D"
+    output = cell.get_groups("pin", "Q")[0]
+    assert str(output["function"]).strip('"') == "IQ"
+    assert output["capacitance"] is None
+    assert str(cell.get_groups("pin", "CLK")[0]["clock"]) == "true"
+    assert not any(group.group_name in ("timing", "internal_power", "leakage_power")
+                   for pin in cell.get_groups("pin") for group in pin.groups)
+
+
+# ------------------------------------------------------------------------------
+# Inputs that must fail
+# ------------------------------------------------------------------------------
+def test_missing_state_fails(tmp_path, fake_kit):
+    runs = write_runs(tmp_path / "runs", FLOP)
+    lost = cells.states(FLOP)[3].name
+    liberty.result_path(runs, "tt", FLOP, lost).unlink()
+    out = tmp_path / "cell.lib"
+    with pytest.raises(LibertyError, match=f"{lost}.*result missing"):
+        liberty.write_cell(FLOP, "tt", runs, out)
+    assert not out.exists()
+
+
+def test_garbled_result_fails(tmp_path, fake_kit):
+    runs = write_runs(tmp_path / "runs", FLOP)
+    path = liberty.result_path(runs, "tt", FLOP, cells.states(FLOP)[-1].name)
+    path.write_text(path.read_text()[:200])
+    out = tmp_path / "cell.lib"
+    with pytest.raises(LibertyError, match="garbled result"):
+        liberty.write_cell(FLOP, "tt", runs, out)
+    assert not out.exists()
+
+
+def test_empty_pincap_fails(tmp_path, fake_kit):
+    runs = write_runs(tmp_path / "runs", FLOP)
+    path = liberty.result_path(runs, "tt", FLOP, cells.states(FLOP)[0].name)
+    result = json.loads(path.read_text())
+    result["pincap"] = []
+    path.write_text(json.dumps(result))
+    with pytest.raises(LibertyError, match="pincap is empty"):
+        liberty.write_cell(FLOP, "tt", runs, tmp_path / "cell.lib")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda result: result["pincap"].pop(), "no curve for D"),
+    (lambda result: result["pincap"][0]["c_free_ff"].pop(), "6 values for 7 slews"),
+    (lambda result: result["pincap"][0]["c_free_ff"].__setitem__(2, 0.0), "not a positive"),
+    (lambda result: result["pincap"][0]["c_free_ff"].__setitem__(2, None), "not a positive"),
+    (lambda result: result["pincap"][0].__setitem__("edge", "fall"), "expected 'rise'"),
+    (lambda result: result.__setitem__("state", "CLK1_D1_IQN1"), "state is"),
+    (lambda result: result.__setitem__("vdd", 0.77), "vdd"),
+    (lambda result: result.pop("levels"), "malformed result"),
+])
+def test_damaged_result_fails(tmp_path, damage, message):
+    runs = write_runs(tmp_path, FLOP)
+    path = liberty.result_path(runs, "tt", FLOP, cells.states(FLOP)[0].name)
+    result = json.loads(path.read_text())
+    damage(result)
+    path.write_text(json.dumps(result))
+    with pytest.raises(LibertyError, match=message):
+        liberty.read_results(FLOP, "tt", runs)
+
+
+def test_unequal_slew_indices_fail(tmp_path):
+    runs = write_runs(tmp_path, FLOP)
+    path = liberty.result_path(runs, "tt", FLOP, cells.states(FLOP)[0].name)
+    result = json.loads(path.read_text())
+    result["slews_ps"] = SLEWS[:-1]
+    for curve in result["pincap"]:
+        curve["slews_ps"] = SLEWS[:-1]
+        curve["c_free_ff"] = curve["c_free_ff"][:-1]
+    path.write_text(json.dumps(result))
+    with pytest.raises(LibertyError, match="different slew indices"):
+        liberty.read_results(FLOP, "tt", runs)
+
+
+# ------------------------------------------------------------------------------
+# Shipped header
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("flavour", ["L", "SL"])
+def test_header_disagreement_fails(tmp_path, fake_kit, flavour):
+    fake_kit[flavour]["slew_upper_threshold_pct_fall"] = "80"
+    with pytest.raises(LibertyError, match=r"differ between _\w+ and _\w+ in slew_upper_threshold_pct_fall$"):
+        liberty.corner_header("tt")
+    out = tmp_path / "cell.lib"
+    with pytest.raises(LibertyError):
+        liberty.write_cell(FLOP, "tt", write_runs(tmp_path / "runs", FLOP), out)
+    assert not out.exists()
+
+
+def test_header_against_corner_table_fails(fake_kit):
+    for header in fake_kit.values():
+        header["nom_voltage"] = "0.77"
+    with pytest.raises(LibertyError, match="nom_voltage"):
+        liberty.corner_header("tt")
+
+
+def test_shipped_headers_agree_at_tt():
+    header = liberty.corner_header("tt")
+    assert header["capacitive_load_unit"] == (1.0, "ff")
+
+
+# ------------------------------------------------------------------------------
+# Atomic write
+# ------------------------------------------------------------------------------
+def broken_lines():
+    yield "library (x) {"
+    raise RuntimeError("stopped while writing")
+
+
+def test_interrupted_write_leaves_no_file(tmp_path):
+    out = tmp_path / "lib" / "atterm_tt.lib"
+    with pytest.raises(RuntimeError, match="stopped while writing"):
+        liberty.write_atomic(out, broken_lines())
+    assert list(out.parent.iterdir()) == []
+
+
+def test_interrupted_write_keeps_the_old_file(tmp_path):
+    out = tmp_path / "atterm_tt.lib"
+    out.write_text("old\n")
+    with pytest.raises(RuntimeError):
+        liberty.write_atomic(out, broken_lines())
+    with pytest.raises(LibertyError, match="does not parse"):
+        liberty.write_atomic(out, ["library (x) {", "  cell (y) {"])
+    assert out.read_text() == "old\n"
+    assert list(tmp_path.iterdir()) == [out]
+
+
+# ------------------------------------------------------------------------------
+# Merge
+# ------------------------------------------------------------------------------
+def build_cells(root):
+    for cell in (FLOP, LATCH):
+        write_runs(root / "runs", cell)
+        liberty.write_cell(cell, "tt", root / "runs", root / "cells" / "tt" / f"{cell}.lib")
+
+
+def test_merge_holds_every_cell(tmp_path, fake_kit):
+    build_cells(tmp_path)
+    out = tmp_path / "lib" / "atterm_tt.lib"
+    liberty.merge("tt", [FLOP, LATCH], out)
+
+    text = out.read_text()
+    assert "Generated by make lib from atterm" in "".join(text.splitlines()[:3])
+    parsed = parse_liberty(text)
+    assert str(parsed.args[0]) == "atterm_tt"
+    assert [str(cell.args[0]) for cell in parsed.get_groups("cell")] == [FLOP, LATCH]
+    assert pin_values(out, LATCH, "D")["capacitance"] == pytest.approx(BASE)
+
+
+def test_merge_missing_cell_fails(tmp_path, fake_kit):
+    build_cells(tmp_path)
+    (tmp_path / "cells" / "tt" / f"{LATCH}.lib").unlink()
+    out = tmp_path / "lib" / "atterm_tt.lib"
+    with pytest.raises(LibertyError, match=f"{LATCH}: cell library missing"):
+        liberty.merge("tt", [FLOP, LATCH], out)
+    assert not out.exists()
+
+
+def test_merge_stale_header_fails(tmp_path, fake_kit):
+    build_cells(tmp_path)
+    for header in fake_kit.values():
+        header["time_unit"] = "1ns"
+    with pytest.raises(LibertyError, match="header is not the shipped header"):
+        liberty.merge("tt", [FLOP, LATCH], tmp_path / "lib" / "atterm_tt.lib")
