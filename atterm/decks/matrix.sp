@@ -1,0 +1,29 @@
+* atterm terminal matrix {{ form }} {{ title }}
+{% if model %}.include "{{ model }}"
+{% endif %}.include "{{ device }}"
+{% if nodeset %}.include "{{ nodeset }}"
+{% endif %}{% if temp is not none %}.temp {{ temp }}
+{% endif %}.options {{ options }}
+.param lead={{ lead }} ramp={{ ramp }}
+.param{% for source in sources %} {{ source.on }}=0 {{ source.ac }}=0{% endfor %}
+
+* held ports, raised by on_k times delta
+{% for source in sources -%}
+V{{ source.port }} {{ source.port }} 0 DC {{ source.raised }} PWL(0 {{ source.level }} {lead} {{ source.level }} {lead+ramp} {{ source.raised }}) AC {{ source.ac_value }}
+{% endfor %}
+X1 {{ ports | join(' ') }} {{ subckt }}
+
+.control
+{% for step in steps -%}
+{% for setting in step.params -%}
+alterparam {{ setting }}
+{% endfor -%}
+{% if step.params %}reset
+{% endif -%}
+{% for analysis in step.analyses -%}
+{{ analysis.command }}
+write {{ analysis.raw }} {{ analysis.vectors | join(' ') }}
+{% endfor %}
+{% endfor -%}
+.endc
+.end
