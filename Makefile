@@ -24,7 +24,8 @@ MATRIX_ALL = $(foreach cell,$(CELLS_tt),\
 CELL_LIBS = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),$(BUILD)/cells/$(corner)/$(cell).lib))
 LIBS = $(foreach corner,$(CORNERS),$(BUILD)/lib/atterm_$(corner).lib)
 
-SOURCES = $(wildcard atterm/*.py atterm/*.toml atterm/decks/*.sp)
+SOURCES = $(filter-out atterm/liberty.py atterm/cli.py,$(wildcard atterm/*.py)) \
+          $(wildcard atterm/*.toml atterm/decks/*.sp)
 
 .PHONY: all setup lib states matrix-sample matrices check clean \
         lib-built states-built matrix-sample-built matrices-built

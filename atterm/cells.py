@@ -79,24 +79,51 @@ def _outputs(family, variables, levels):
             for pin, text in family["functions"].items()}
 
 
+def _forced(family, levels):
+    """Variables set by asserted asynchronous pins, or None where none is asserted."""
+    clear = "clear" in family and logic.evaluate(family["clear"], levels)
+    preset = "preset" in family and logic.evaluate(family["preset"], levels)
+    if clear and preset:
+        first, second = family["variables"]
+        values = {}
+        for variable, key in ((first, "clear_preset_var1"), (second, "clear_preset_var2")):
+            level = family.get(key)
+            if level not in ("L", "H"):
+                raise StateError(f"{key} = {level} is not a static level")
+            values[variable] = 1 if level == "H" else 0
+        return values
+    if clear:
+        return _variables(family, 0)
+    if preset:
+        return _variables(family, 1)
+    return None
+
+
 def states(cell):
     """Every static state of the cell, in a fixed order."""
     _, family = family_of(cell)
+    if family["group"] not in ("ff", "latch"):
+        raise StateError(f"{cell}: state group {family['group']} is not handled")
     pins = input_pins(family)
     found = []
     for combo in itertools.product((0, 1), repeat=len(pins)):
         levels = dict(zip(pins, combo))
-        if family["group"] == "latch" and logic.evaluate(family["enable"], levels):
-            bits = [logic.evaluate(family["data_in"], levels)]
-        elif family["group"] in ("ff", "latch"):
-            bits = [0, 1]
+        forced = _forced(family, levels)
+        if forced is not None:
+            choices = [forced]
+        elif family["group"] == "latch" and logic.evaluate(family["enable"], levels):
+            choices = [_variables(family, logic.evaluate(family["data_in"], levels))]
         else:
-            raise StateError(f"{cell}: state group {family['group']} is not handled")
-        for bit in bits:
-            variables = _variables(family, bit)
+            choices = [_variables(family, 0), _variables(family, 1)]
+        for variables in choices:
             found.append(State(cell, levels, variables,
                                _outputs(family, variables, levels)))
     return found
+
+
+def asynchronous_pins(family):
+    return [pin for pin, role in family["pins"].items()
+            if role in ("async_set", "async_reset")]
 
 
 def find_state(cell, name):
@@ -135,11 +162,19 @@ def schedule(state, constants=None):
     edge = constants["edge_ps"]
     hold = constants["hold_margin_ps"]
 
-    # data that writes the wanted bit
+    # asserted asynchronous pins write the bit themselves
+    if _forced(family, state.levels) is not None:
+        moves = {pin: [(0.0, state.levels[pin])] for pin in pins}
+        settle = constants["settle_steps"] * constants["settle_step_ps"]
+        return moves, edge + settle
+
+    # data that writes the wanted bit, with asynchronous pins left deasserted
     function = family["next_state"] if family["group"] == "ff" else family["data_in"]
     writers = []
-    for combo in itertools.product((0, 1), repeat=len(others)):
-        values = dict(zip(others, combo))
+    held = asynchronous_pins(family)
+    free = [pin for pin in others if pin not in held]
+    for combo in itertools.product((0, 1), repeat=len(free)):
+        values = dict(zip(free, combo), **{pin: state.levels[pin] for pin in held})
         if logic.evaluate(function, dict(values, **{clock: open_level})) == bit:
             writers.append(values)
     if not writers:
@@ -174,13 +209,17 @@ def schedule(state, constants=None):
     return moves, stop
 
 
-def pwl(moves, vdd, edge_ps):
+def pwl(moves, vdd, edge_ps, power_ps=0.0):
+    """PWL points of the moves, after a power-up ramp of power_ps from 0 V."""
     points = []
+    offset = 2 * power_ps
     for time, level in moves:
         volts = level * vdd
         if points:
-            points.append(f"{time:g}p {points[-1].split()[1]}")
-            points.append(f"{time + edge_ps:g}p {volts:g}")
+            points.append(f"{time + offset:g}p {points[-1].split()[1]}")
+            points.append(f"{time + offset + edge_ps:g}p {volts:g}")
+        elif power_ps:
+            points += ["0 0", f"{power_ps:g}p {volts:g}"]
         else:
             points.append(f"0 {volts:g}")
     return " ".join(points)
@@ -266,10 +305,16 @@ def run_preamble(netlist, state, corner_name, folder, load_ff):
 
     moves, stop = schedule(state, constants)
     supply, ground = rails(netlist.ports)
-    sources = [{"port": ground, "value": "0"}, {"port": supply, "value": f"{vdd:g}"}]
+    # Rails and inputs ramp up from 0 V. The operating point of the powered
+    # cell does not always converge from scratch (DLLx2_ASAP7_75t_R), and the
+    # unpowered one always does; the bit is written after the power-up.
+    power = constants["power_up_ps"]
+    stop += 2 * power
+    sources = [{"port": ground, "value": "0"},
+               {"port": supply, "value": f"PWL(0 0 {power:g}p {vdd:g})"}]
     for pin, pin_moves in moves.items():
         sources.append({"port": pin,
-                        "value": f"PWL({pwl(pin_moves, vdd, constants['edge_ps'])})"})
+                        "value": f"PWL({pwl(pin_moves, vdd, constants['edge_ps'], power)})"})
     loads = [{"port": pin, "farads": f"{load_ff:g}f"} for pin in state.outputs]
     deck = render("preamble.sp", cell=state.cell, state=state.name,
                   corner=corner_name, model=model_card(corner_name),

@@ -371,9 +371,10 @@ def summary(device, forms, records):
     }
 
 
-def solve(device, folder, analytic=None, settings=None):
+def solve(device, folder, analytic=None, settings=None, record=False):
     """Every form and check of one device. A missed check raises and leaves
-    no CSV behind."""
+    no CSV behind; with record set it is listed under "missed" instead, so
+    that the tests can judge it against the pending list."""
     folder = Path(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     forms = measure(device, folder, settings)
@@ -382,6 +383,9 @@ def solve(device, folder, analytic=None, settings=None):
     result = summary(device, forms, records)
     result["cpu_s"] = round(after.ru_utime + after.ru_stime
                             - before.ru_utime - before.ru_stime, 2)
+    result["missed"] = [item["check"] for item in records if not item["passed"]]
+    if result["missed"] and record:
+        return result
     checks.require(records)
     write_csv(folder / "matrix_charge.csv", device.ports, forms["charge"]["c"])
     write_csv(folder / "matrix_energy.csv", device.ports, forms["energy"]["c"])
@@ -438,6 +442,6 @@ def state_device(netlist, state, corner_name, folder, voltages):
                   watch=watch)
 
 
-def solve_state(netlist, state, corner_name, folder, voltages):
+def solve_state(netlist, state, corner_name, folder, voltages, record=False):
     device = state_device(netlist, state, corner_name, folder, voltages)
-    return solve(device, folder)
+    return solve(device, folder, record=record)

@@ -63,13 +63,15 @@ def run_state(cell, corner_name, state_name, folder, matrix=False):
     return result
 
 
-def _matrix(netlist, state, corner_name, folder, voltages):
+def _matrix(netlist, state, corner_name, folder, voltages, record=False):
     from . import matrix
-    return matrix.solve_state(netlist, state, corner_name, folder, voltages)
+    return matrix.solve_state(netlist, state, corner_name, folder, voltages,
+                              record=record)
 
 
 def run_matrix(cell, corner_name, state_name, folder):
-    """Matrix forms of a state whose preamble has run in the same folder."""
+    """Matrix forms of a state whose preamble has run in the same folder.
+    A missed check is recorded for the tests to judge, and no CSV is written."""
     started = time.time()
     folder = Path(folder)
     netlist = extract(cell)
@@ -79,7 +81,8 @@ def run_matrix(cell, corner_name, state_name, folder):
                                     constants["settle_check_steps"],
                                     constants["settle_tol_v"])
     result = {"cell": cell, "corner": corner_name, "state": state.name,
-              "matrix": _matrix(netlist, state, corner_name, folder, voltages)}
+              "matrix": _matrix(netlist, state, corner_name, folder, voltages,
+                                record=True)}
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["run"] = {"wall_s": round(time.time() - started, 2),
                      "child_cpu_s": round(usage.ru_utime + usage.ru_stime, 2)}
