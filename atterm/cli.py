@@ -46,7 +46,8 @@ def _cell_lib(args):
 
 def _merge(args):
     from . import liberty
-    liberty.merge(args.corner, args.cells, args.out)
+    folder = args.cells_folder or f"build/cells/{args.corner}"
+    liberty.merge(args.corner, args.cells, args.out, folder)
 
 
 def main(argv=None):
@@ -88,6 +89,8 @@ def main(argv=None):
     command.add_argument("cells", nargs="+")
     command.add_argument("--corner", default="tt")
     command.add_argument("--out", required=True)
+    command.add_argument("--cells", dest="cells_folder", metavar="DIR",
+                         help="per-cell libraries (default: build/cells/CORNER)")
     command.set_defaults(run=_merge)
 
     args = parser.parse_args(argv)

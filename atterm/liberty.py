@@ -41,6 +41,23 @@ GROUP_KEYS = {
 }
 
 
+# family keys that are no state group attribute
+FAMILY_KEYS = ("group", "variables", "pins", "functions", "storage", "clock_gating")
+CLEAR_PRESET_LEVELS = ("L", "H", "N", "T", "X")
+
+# pin roles and the clock-gating attribute each one carries on a gating cell
+ROLES = ("clock", "data", "scan_enable", "scan_in", "enable", "test",
+         "async_set", "async_reset", "output")
+GATING_PINS = {
+    "clock":  "clock_gate_clock_pin",
+    "enable": "clock_gate_enable_pin",
+    "test":   "clock_gate_test_pin",
+    "output": "clock_gate_out_pin",
+}
+GATING_KINDS = ("latch_posedge", "latch_posedge_precontrol",
+                "latch_negedge", "latch_negedge_precontrol")
+
+
 class LibertyError(RuntimeError):
     pass
 
@@ -270,6 +287,19 @@ def state_group_lines(cell, family):
     kind = family["group"]
     if kind not in GROUP_KEYS:
         raise LibertyError(f"{cell}: state group {kind} is not written")
+    known = FAMILY_KEYS + tuple(key for key, _ in GROUP_KEYS[kind])
+    unknown = [key for key in family if key not in known]
+    if unknown:
+        raise LibertyError(f"{cell}: family keys {', '.join(unknown)} are not "
+                           f"written in a {kind} group")
+    if len(family["variables"]) != 2:
+        raise LibertyError(f"{cell}: {kind} needs two variables, family has "
+                           f"{family['variables']}")
+    for key in ("clear_preset_var1", "clear_preset_var2"):
+        if key in family and family[key] not in CLEAR_PRESET_LEVELS:
+            raise LibertyError(f"{cell}: {key} {family[key]!r} is not one of "
+                               f"{' '.join(CLEAR_PRESET_LEVELS)}")
+
     body = []
     for key, quoted in GROUP_KEYS[kind]:
         if key in family:
@@ -277,8 +307,60 @@ def state_group_lines(cell, family):
     return group(kind, ",".join(family["variables"]), body)
 
 
+def check_roles(cell, family):
+    roles = family["pins"]
+    unknown = {pin: role for pin, role in roles.items() if role not in ROLES}
+    if unknown:
+        raise LibertyError(f"{cell}: unknown pin roles {unknown}")
+    clocks = [pin for pin, role in roles.items() if role == "clock"]
+    if len(clocks) != 1:
+        raise LibertyError(f"{cell}: needs exactly one clock pin, family has {clocks}")
+    outputs = [pin for pin, role in roles.items() if role == "output"]
+    missing = [pin for pin in outputs if pin not in family["functions"]]
+    if missing:
+        raise LibertyError(f"{cell}: outputs {', '.join(missing)} have no function")
+
+    if "clock_gating" not in family:
+        return
+    if family["clock_gating"] not in GATING_KINDS:
+        raise LibertyError(f"{cell}: clock_gating {family['clock_gating']} is "
+                           f"not one of {', '.join(GATING_KINDS)}")
+    if family["group"] != "latch":
+        raise LibertyError(f"{cell}: a {family['clock_gating']} cell needs a "
+                           f"latch group, family has {family['group']}")
+    for role in ("clock", "enable", "output"):
+        count = sum(1 for value in roles.values() if value == role)
+        if count != 1:
+            raise LibertyError(f"{cell}: a gating cell needs exactly one "
+                               f"{role} pin, family has {count}")
+    if any(role not in GATING_PINS for role in roles.values()):
+        raise LibertyError(f"{cell}: gating cell pins {roles} hold a role "
+                           f"with no clock_gate attribute")
+
+
+def pin_lines(family, pin, supply, ground, edges):
+    role = family["pins"][pin]
+    gating = "clock_gating" in family
+    lines = [simple("direction", "output" if role == "output" else "input")]
+    if role == "clock":
+        lines.append(simple("clock", "true"))
+    if gating:
+        lines.append(simple(GATING_PINS[role], "true"))
+    # The gated clock is written as function, not as the kit's state_function.
+    # OpenSTA keeps no function from state_function, and Yosys read_liberty
+    # without -lib stops on an output that has none.
+    if role == "output":
+        lines.append(simple("function", family["functions"][pin], quoted=True))
+    lines += [simple("related_power_pin", supply),
+              simple("related_ground_pin", ground)]
+    if role != "output":
+        lines += capacitance_lines(edges[pin])
+    return group("pin", pin, lines)
+
+
 def cell_lines(cell, corner_name, results):
     _, family = cells.family_of(cell)
+    check_roles(cell, family)
     netlist = extract(cell)
     supply, ground = cells.rails(netlist.ports)
     signals = [port for port in netlist.ports if port not in (supply, ground)]
@@ -288,6 +370,8 @@ def cell_lines(cell, corner_name, results):
     edges = pin_edges(results, cells.input_pins(family))
 
     body = [simple("area", number(shipped.area(cell, corner_name)))]
+    if "clock_gating" in family:
+        body.append(simple("clock_gating_integrated_cell", family["clock_gating"]))
     body += group("pg_pin", supply, [simple("pg_type", "primary_power"),
                                      simple("voltage_name", supply, quoted=True)])
     body += group("pg_pin", ground, [simple("pg_type", "primary_ground"),
@@ -296,17 +380,7 @@ def cell_lines(cell, corner_name, results):
 
     # signal pins in netlist order
     for pin in signals:
-        role = family["pins"][pin]
-        lines = [simple("direction", "output" if role == "output" else "input")]
-        if role == "clock":
-            lines.append(simple("clock", "true"))
-        if role == "output":
-            lines.append(simple("function", family["functions"][pin], quoted=True))
-        lines += [simple("related_power_pin", supply),
-                  simple("related_ground_pin", ground)]
-        if role != "output":
-            lines += capacitance_lines(edges[pin])
-        body += group("pin", pin, lines)
+        body += pin_lines(family, pin, supply, ground, edges)
     return group("cell", cell, body)
 
 
@@ -381,13 +455,13 @@ def cell_block(path, cell, corner_name, header):
     return [line[len(INDENT):] for line in body[:-1]]
 
 
-def merge(corner_name, cell_names, out_path, cells_folder=None):
+def merge(corner_name, cell_names, out_path, cells_folder):
     out_path = Path(out_path)
     if len(set(cell_names)) != len(cell_names):
         raise LibertyError(f"cells listed twice: {cell_names}")
-    # The merge command names no cell folder, so it is taken from the build
-    # layout, where build/cells/CORNER sits beside build/lib.
-    folder = Path(cells_folder) if cells_folder else out_path.parent.parent / "cells" / corner_name
+    folder = Path(cells_folder)
+    if not folder.is_dir():
+        raise LibertyError(f"cell folder missing: {folder}")
     header = corner_header(corner_name)
     blocks = [cell_block(folder / f"{cell}.lib", cell, corner_name, header)
               for cell in cell_names]

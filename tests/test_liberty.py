@@ -7,11 +7,17 @@ import json
 import pytest
 from liberty.parser import parse_liberty
 
-from atterm import cells, liberty, shipped
+from atterm import cells, cli, liberty, shipped
 from atterm.liberty import LibertyError
+from atterm.netlist import extract
 
 FLOP  = "DFFHQNx2_ASAP7_75t_R"
 LATCH = "DHLx1_ASAP7_75t_SL"
+SCAN  = "SDFHx2_ASAP7_75t_L"
+LOW   = "DLLx2_ASAP7_75t_R"
+GATE  = "ICGx3_ASAP7_75t_R"
+ASYNC = "DFFASRHQNx1_ASAP7_75t_SL"
+SAMPLE = (FLOP, SCAN, LATCH, LOW, GATE, ASYNC)
 SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
 BASE  = 0.4
 PEAK  = 0.6
@@ -87,6 +93,24 @@ def states_with(cell, pin, level):
     return [state.name for state in cells.states(cell) if state.levels[pin] == level]
 
 
+def built_cell(tmp_path, cell):
+    runs = write_runs(tmp_path / "runs", cell)
+    out = tmp_path / f"{cell}.lib"
+    liberty.write_cell(cell, "tt", runs, out)
+    return parse_liberty(out.read_text()).get_groups("cell", cell)[0]
+
+
+def text_of(group, name):
+    value = group[name]
+    return None if value is None else str(value).strip('"')
+
+
+def family_changed(monkeypatch, name, **changes):
+    table = cells.families()
+    table[name].update(changes)
+    monkeypatch.setattr(cells, "families", lambda: copy.deepcopy(table))
+
+
 # ------------------------------------------------------------------------------
 # Greatest over states and slews
 # ------------------------------------------------------------------------------
@@ -155,9 +179,111 @@ def test_latch_group_and_outputs(tmp_path, fake_kit):
                    for pin in cell.get_groups("pin") for group in pin.groups)
 
 
+@pytest.mark.parametrize("cell", SAMPLE)
+def test_pins_in_netlist_order(tmp_path, fake_kit, cell):
+    written = [str(pin.args[0]) for pin in built_cell(tmp_path, cell).get_groups("pin")]
+    ports = extract(cell).ports
+    assert written == [port for port in ports if port not in ("VDD", "VSS")]
+
+
+@pytest.mark.parametrize("cell", SAMPLE)
+def test_pin_attributes_by_role(tmp_path, fake_kit, cell):
+    _, family = cells.family_of(cell)
+    written = built_cell(tmp_path, cell)
+    for pin, role in family["pins"].items():
+        group = written.get_groups("pin", pin)[0]
+        assert text_of(group, "clock") == ("true" if role == "clock" else None)
+        if role == "output":
+            assert text_of(group, "direction") == "output"
+            assert text_of(group, "function") == family["functions"][pin]
+            assert group["capacitance"] is None
+        else:
+            assert text_of(group, "direction") == "input"
+            for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                assert float(group[name]) == pytest.approx(BASE)
+
+
+def test_scan_flop_group(tmp_path, fake_kit):
+    written = built_cell(tmp_path, SCAN)
+    flop = written.get_groups("ff")[0]
+    assert [str(arg) for arg in flop.args] == ["IQN", "IQNN"]
+    assert text_of(flop, "clocked_on") == "CLK"
+    assert text_of(flop, "next_state") == "!((SE * SI) + (!SE * D))"
+    assert written.get_groups("latch") == []
+    assert text_of(written.get_groups("pin", "QN")[0], "function") == "IQN"
+
+
+def test_low_latch_group(tmp_path, fake_kit):
+    written = built_cell(tmp_path, LOW)
+    latch = written.get_groups("latch")[0]
+    assert [str(arg) for arg in latch.args] == ["IQ", "IQN"]
+    assert text_of(latch, "enable") == "!CLK"
+    assert text_of(latch, "data_in") == "D"
+    assert text_of(written.get_groups("pin", "Q")[0], "function") == "IQ"
+
+
+def test_clock_gate_attributes(tmp_path, fake_kit):
+    written = built_cell(tmp_path, GATE)
+    assert text_of(written, "clock_gating_integrated_cell") == "latch_posedge_precontrol"
+    latch = written.get_groups("latch")[0]
+    assert [str(arg) for arg in latch.args] == ["IQ", "IQN"]
+    assert text_of(latch, "enable") == "!CLK"
+    assert text_of(latch, "data_in") == "ENA + SE"
+
+    expected = {"CLK": "clock_gate_clock_pin", "ENA": "clock_gate_enable_pin",
+                "SE": "clock_gate_test_pin", "GCLK": "clock_gate_out_pin"}
+    for pin, attribute in expected.items():
+        group = written.get_groups("pin", pin)[0]
+        for other in expected.values():
+            assert text_of(group, other) == ("true" if other == attribute else None)
+    output = written.get_groups("pin", "GCLK")[0]
+    assert text_of(output, "function") == "CLK * IQ"
+    assert output["state_function"] is None
+
+
+def test_no_gating_attributes_elsewhere(tmp_path, fake_kit):
+    for cell in (FLOP, SCAN, LATCH, LOW, ASYNC):
+        built_cell(tmp_path, cell)
+        assert "clock_gat" not in (tmp_path / f"{cell}.lib").read_text()
+
+
+def test_asynchronous_flop_group(tmp_path, fake_kit):
+    written = built_cell(tmp_path, ASYNC)
+    flop = written.get_groups("ff")[0]
+    assert [str(arg) for arg in flop.args] == ["IQN", "IQNN"]
+    assert text_of(flop, "clocked_on") == "CLK"
+    assert text_of(flop, "next_state") == "!D"
+    assert text_of(flop, "clear") == "!SETN"
+    assert text_of(flop, "preset") == "!RESETN"
+    assert text_of(flop, "clear_preset_var1") == "L"
+    assert text_of(flop, "clear_preset_var2") == "L"
+    text = (tmp_path / f"{ASYNC}.lib").read_text()
+    assert "clear_preset_var1 : L;" in text and "clear_preset_var2 : L;" in text
+
+
 # ------------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------------
+@pytest.mark.parametrize("name, changes, message", [
+    ("DFFASRHQN", {"clear_preset_var2": "Q"}, "clear_preset_var2 'Q' is not one of"),
+    ("DFFHQN", {"enable": "CLK"}, "family keys enable are not written in a ff group"),
+    ("DHL", {"clocked_on_also": "CLK"}, "family keys clocked_on_also"),
+    ("DHL", {"pins": {"CLK": "clock", "D": "reset", "Q": "output"}}, "unknown pin roles"),
+    ("DHL", {"pins": {"CLK": "data", "D": "data", "Q": "output"}}, "exactly one clock pin"),
+    ("DHL", {"functions": {}}, "outputs Q have no function"),
+    ("ICG", {"clock_gating": "latch_sideways"}, "clock_gating latch_sideways is not one of"),
+    ("ICG", {"pins": {"ENA": "data", "SE": "test", "CLK": "clock", "GCLK": "output"}},
+     "exactly one enable pin"),
+])
+def test_bad_family_fails(tmp_path, fake_kit, monkeypatch, name, changes, message):
+    cell = {"DFFASRHQN": ASYNC, "DFFHQN": FLOP, "DHL": LATCH, "ICG": GATE}[name]
+    # results are read first, as the states of a broken family may not exist
+    results = liberty.read_results(cell, "tt", write_runs(tmp_path / "runs", cell))
+    family_changed(monkeypatch, name, **changes)
+    with pytest.raises(LibertyError, match=message):
+        liberty.cell_lines(cell, "tt", results)
+
+
 def test_missing_state_fails(tmp_path, fake_kit):
     runs = write_runs(tmp_path / "runs", FLOP)
     lost = cells.states(FLOP)[3].name
@@ -285,7 +411,7 @@ def build_cells(root):
 def test_merge_holds_every_cell(tmp_path, fake_kit):
     build_cells(tmp_path)
     out = tmp_path / "lib" / "atterm_tt.lib"
-    liberty.merge("tt", [FLOP, LATCH], out)
+    liberty.merge("tt", [FLOP, LATCH], out, tmp_path / "cells" / "tt")
 
     text = out.read_text()
     assert "Generated by make lib from atterm" in "".join(text.splitlines()[:3])
@@ -300,7 +426,7 @@ def test_merge_missing_cell_fails(tmp_path, fake_kit):
     (tmp_path / "cells" / "tt" / f"{LATCH}.lib").unlink()
     out = tmp_path / "lib" / "atterm_tt.lib"
     with pytest.raises(LibertyError, match=f"{LATCH}: cell library missing"):
-        liberty.merge("tt", [FLOP, LATCH], out)
+        liberty.merge("tt", [FLOP, LATCH], out, tmp_path / "cells" / "tt")
     assert not out.exists()
 
 
@@ -309,4 +435,33 @@ def test_merge_stale_header_fails(tmp_path, fake_kit):
     for header in fake_kit.values():
         header["time_unit"] = "1ns"
     with pytest.raises(LibertyError, match="header is not the shipped header"):
-        liberty.merge("tt", [FLOP, LATCH], tmp_path / "lib" / "atterm_tt.lib")
+        liberty.merge("tt", [FLOP, LATCH], tmp_path / "lib" / "atterm_tt.lib",
+                      tmp_path / "cells" / "tt")
+
+
+def test_merge_reads_the_named_folder(tmp_path, fake_kit):
+    build_cells(tmp_path)
+    (tmp_path / "cells" / "tt").rename(tmp_path / "elsewhere")
+    out = tmp_path / "lib" / "atterm_tt.lib"
+    cli.main(["merge", FLOP, LATCH, "--corner", "tt", "--out", str(out),
+              "--cells", str(tmp_path / "elsewhere")])
+    parsed = parse_liberty(out.read_text())
+    assert [str(cell.args[0]) for cell in parsed.get_groups("cell")] == [FLOP, LATCH]
+
+
+def test_merge_defaults_to_the_build_folder(tmp_path, fake_kit, monkeypatch):
+    build_cells(tmp_path / "build")
+    monkeypatch.chdir(tmp_path)
+    cli.main(["merge", FLOP, LATCH, "--corner", "tt", "--out", "somewhere/atterm_tt.lib"])
+    parsed = parse_liberty((tmp_path / "somewhere" / "atterm_tt.lib").read_text())
+    assert [str(cell.args[0]) for cell in parsed.get_groups("cell")] == [FLOP, LATCH]
+
+
+def test_merge_missing_folder_fails(tmp_path, fake_kit, capsys):
+    build_cells(tmp_path)
+    out = tmp_path / "lib" / "atterm_tt.lib"
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["merge", FLOP, "--out", str(out), "--cells", str(tmp_path / "nowhere")])
+    assert stop.value.code == 1
+    assert "cell folder missing" in capsys.readouterr().err
+    assert not out.exists()
