@@ -2,7 +2,6 @@
 # matrix.py           Terminal capacitance matrix by charge, energy and AC
 # ------------------------------------------------------------------------------
 import math
-import re
 import resource
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,10 +15,6 @@ from .spice import SpiceError, read_raw, run
 
 FEMTO = 1e15
 MICRO = 1e6
-
-# ngspice drops a netlist line it cannot read with no more than a warning
-DROPPED = re.compile(r"^Warning: .*(not a valid|unknown).*$", re.IGNORECASE | re.MULTILINE)
-
 
 class MatrixError(RuntimeError):
     pass
@@ -85,10 +80,7 @@ def _write_deck(device, form, steps, folder, ramp_ps, settings):
                   ramp=f"{ramp_ps:g}p",
                   sources=_sources(device, settings["delta_v"]),
                   ports=device.ports, subckt=device.name, steps=steps)
-    output = run(deck, folder, f"matrix_{form}")
-    dropped = DROPPED.search(output)
-    if dropped:
-        raise MatrixError(f"{folder}/matrix_{form}.sp: {dropped.group(0).strip()}")
+    run(deck, folder, f"matrix_{form}")
 
 
 def _op(raw, device):

@@ -13,6 +13,10 @@ NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|"
                            re.IGNORECASE | re.MULTILINE)
 
 
+# ngspice drops a netlist line it cannot read with no more than a warning
+DROPPED = re.compile(r"^Warning: .*(not a valid|unknown).*$", re.IGNORECASE | re.MULTILINE)
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -48,10 +52,11 @@ def run(deck_text, folder, name="deck"):
     log.write_text(proc.stdout)
     if proc.returncode != 0:
         raise SpiceError(f"ngspice exit {proc.returncode} on {deck}, see {log}")
-    found = NGSPICE_ERROR.search(proc.stdout)
-    if found:
-        raise SpiceError(f"ngspice error on {deck}: {found.group(0).strip()} "
-                         f"(see {log})")
+    for pattern in (NGSPICE_ERROR, DROPPED):
+        found = pattern.search(proc.stdout)
+        if found:
+            raise SpiceError(f"ngspice error on {deck}: {found.group(0).strip()} "
+                             f"(see {log})")
     return proc.stdout
 
 

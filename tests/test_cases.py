@@ -178,7 +178,7 @@ def test_non_reciprocal_needs_its_analytic_matrix(tmp_path):
 def test_broken_netlist_fails(tmp_path):
     device, _ = load("two_lead")
     device.text = device.text.replace("C1 a b 1f", "C1 a b")
-    with pytest.raises(MatrixError, match="not a valid"):
+    with pytest.raises(SpiceError, match="not a valid"):
         matrix.charge_form(device, tmp_path)
     device.text = device.text.replace("C1 a b", "X1 a b nowhere")
     with pytest.raises(SpiceError):

@@ -79,3 +79,10 @@ def test_garbled_shipped_library_names_the_line(tmp_path, monkeypatch):
     broken.write_text("library (x) {\n  time_unit : \"1ps\";\n  cell (A) {\n    area : ;\n")
     with pytest.raises(shipped.ShippedError, match="line"):
         shipped.load(str(broken))
+
+
+def test_dropped_netlist_line_fails(tmp_path):
+    from atterm.spice import SpiceError, run
+    deck = "* dropped line\nV1 a 0 1\nR1 a 0 1k\nC1 a 0\n.op\n.end\n"
+    with pytest.raises(SpiceError, match="not a valid"):
+        run(deck, tmp_path, "dropped")
