@@ -84,5 +84,24 @@ endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),$(eval $(call cell_rules,$(corner),$(cell)))))
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
+# ------------------------------------------------------------------------------
+# One cell again
+# ------------------------------------------------------------------------------
+# make cell-lib CELL=... CORNER=... reruns the states of one cell and remakes its
+# Liberty and the library. Every state target depends on the whole package, so
+# the other cells' Liberty files are held old with -o to avoid simulating them.
+.PHONY: cell-lib cell-lib-built
+
+cell-lib: $(VENV)
+	$(MAKE) --no-print-directory $@-built
+
+cell-lib-built:
+	@test -n "$(CELL)" -a -n "$(filter $(CELL),$(CELLS_$(CORNER)))" || \
+	  { echo "cell-lib: CELL must be one of CELLS_$(CORNER) ($(CELLS_$(CORNER)))"; exit 1; }
+	rm -f $(BUILD)/runs/$(CORNER)/$(CELL)/*/result.json
+	$(MAKE) --no-print-directory \
+	  $(foreach cell,$(filter-out $(CELL),$(CELLS_$(CORNER))),-o $(BUILD)/cells/$(CORNER)/$(cell).lib) \
+	  $(BUILD)/lib/atterm_$(CORNER).lib
+
 clean:
 	rm -rf $(BUILD)
