@@ -27,8 +27,8 @@ LIBS = $(foreach corner,$(CORNERS),$(BUILD)/lib/atterm_$(corner).lib)
 SOURCES = $(filter-out atterm/liberty.py atterm/cli.py,$(wildcard atterm/*.py)) \
           $(wildcard atterm/*.toml atterm/decks/*.sp)
 
-.PHONY: all setup lib states matrix-sample matrices check clean \
-        lib-built states-built matrix-sample-built matrices-built
+.PHONY: all setup lib states matrix-sample matrices proof check clean \
+        lib-built states-built matrix-sample-built matrices-built proof-built
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -46,13 +46,18 @@ $(VENV): pyproject.toml
 	.venv/bin/pip install --disable-pip-version-check -q -e '.[test]'
 	touch $@
 
-lib states matrix-sample matrices: $(VENV)
+lib states matrix-sample matrices proof: $(VENV)
 	$(MAKE) --no-print-directory $@-built
 
 lib-built: $(LIBS)
 states-built: $(STATE_JSON)
 matrix-sample-built: $(MATRIX_SAMPLE)
 matrices-built: $(MATRIX_ALL)
+
+# checks of section 6 add their targets to PROOF in mk/*.mk
+PROOF :=
+proof-built: lib-built
+	$(if $(PROOF),$(MAKE) --no-print-directory $(PROOF),@echo "proof: no targets")
 
 check: $(VENV)
 	bash tests/check.sh
@@ -102,6 +107,11 @@ cell-lib-built:
 	$(MAKE) --no-print-directory \
 	  $(foreach cell,$(filter-out $(CELL),$(CELLS_$(CORNER))),-o $(BUILD)/cells/$(CORNER)/$(cell).lib) \
 	  $(BUILD)/lib/atterm_$(CORNER).lib
+
+# ------------------------------------------------------------------------------
+# Playback, paths and mapping
+# ------------------------------------------------------------------------------
+include $(wildcard mk/*.mk)
 
 clean:
 	rm -rf $(BUILD)

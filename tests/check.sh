@@ -33,6 +33,7 @@ step() {
 
 step lib make -j"$JOBS" lib
 step matrix-sample make -j"$JOBS" matrix-sample
+step proof make -j"$JOBS" proof
 
 # pytest counts its own cases; a listed miss runs as a strict expected failure
 echo "=== pytest"
