@@ -121,6 +121,31 @@ def states(cell):
     return found
 
 
+def after_edge(state, pin):
+    """The state that the Liberty function gives once the pin has moved."""
+    _, family = family_of(state.cell)
+    before = dict(state.levels)
+    levels = dict(before, **{pin: 1 - before[pin]})
+    variables = dict(state.variables)
+    forced = _forced(family, levels)
+    if forced is not None:
+        variables = forced
+    elif family["group"] == "ff":
+        clock = family["clocked_on"]
+        if not logic.evaluate(clock, before) and logic.evaluate(clock, levels):
+            variables = _variables(family, logic.evaluate(family["next_state"], before))
+        elif _forced(family, before) is not None:
+            # releasing a clear or preset leaves the bit it forced
+            variables = _variables(family, state.variables[family["variables"][0]])
+    elif logic.evaluate(family["enable"], levels):
+        variables = _variables(family, logic.evaluate(family["data_in"], levels))
+    return State(state.cell, levels, variables, _outputs(family, variables, levels))
+
+
+def output_switches(state, pin):
+    return after_edge(state, pin).outputs != state.outputs
+
+
 def asynchronous_pins(family):
     return [pin for pin, role in family["pins"].items()
             if role in ("async_set", "async_reset")]

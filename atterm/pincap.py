@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .cells import family_of, input_pins, rails, render, method
+from .cells import family_of, input_pins, method, output_switches, rails, render
 from .spice import SpiceError, read_raw, run
 
 
@@ -54,21 +54,12 @@ def _crossing(time, sense, level):
     return time[k - 1] + fraction * (time[k] - time[k - 1])
 
 
-def measure_state(netlist, state, corner_name, folder, header, slews, load_ff,
-                  vdd, temp, model, watch):
-    """Threshold capacitance of every input from one state at every slew."""
-    constants = method()["pincap"]
-    _, family = family_of(state.cell)
-    supply, ground = rails(netlist.ports)
-    pins = []
+def _points(state, header, slews, pins_slews, constants, prefix):
     points = []
-    for port in input_pins(family):
-        level = state.levels[port]
-        edge = "rise" if level == 0 else "fall"
-        pins.append({"port": port, "before": f"{level * vdd:g}",
-                     "after": f"{(1 - level) * vdd:g}", "edge": edge})
+    for port, slew_list in pins_slews.items():
+        edge = "rise" if state.levels[port] == 0 else "fall"
         lower, upper, derate = thresholds(header, edge)
-        for slew in slews:
+        for slew in slew_list:
             ramp = ramp_ps(slew, lower, upper, derate)
             step = min(ramp / constants["steps_per_ramp"], constants["max_step_ps"])
             stop = constants["lead_ps"] + ramp + constants["tail_ps"]
@@ -76,17 +67,12 @@ def measure_state(netlist, state, corner_name, folder, header, slews, load_ff,
                            "start": f"{constants['lead_ps']:g}p",
                            "ramp": f"{ramp:.6g}p", "step": f"{step:.4g}p",
                            "stop": f"{stop:.6g}p",
-                           "raw": f"pc_{port}_{edge}_{slew:g}.raw"})
-    loads = [{"port": pin, "farads": f"{load_ff:g}f"} for pin in state.outputs]
-    deck = render("pincap.sp", cell=state.cell, state=state.name,
-                  corner=corner_name, model=model, temp=temp, pins=pins,
-                  ground=ground, supply=supply, vdd=f"{vdd:g}", loads=loads,
-                  ports=netlist.ports, points=points, watch=watch,
-                  options=method()["spice"]["options"])
-    run(deck, folder, "pincap")
+                           "raw": f"{prefix}_{port}_{edge}_{slew:g}.raw"})
+    return points
 
-    curves = {}
-    initial = []
+
+def _measure(points, folder, header, vdd, watch):
+    found = []
     for point in points:
         path = Path(folder) / point["raw"]
         if not path.is_file():
@@ -98,10 +84,64 @@ def measure_state(netlist, state, corner_name, folder, header, slews, load_ff,
         # outside, so the current into the pin is its negative
         capacitance = threshold_charge(plot["time"], plot[f"v({port})"],
                                        -plot[f"i(v{port})"], vdd, lower, upper)
-        key = (point["port"], point["edge"])
-        curves.setdefault(key, {"pin": point["port"], "edge": point["edge"],
+        initial = {node: float(plot[f"v({node})"][0]) for node in watch}
+        found.append((point, capacitance * 1e15, initial))
+    return found
+
+
+def measure_state(netlist, state, corner_name, folder, header, slews, load_ff,
+                  vdd, temp, model, watch, output_levels=None):
+    """Threshold capacitance of every input from one state at every slew, with
+    the outputs free and, where output_levels are given, held."""
+    constants = method()["pincap"]
+    _, family = family_of(state.cell)
+    supply, ground = rails(netlist.ports)
+    inputs = input_pins(family)
+    pins = []
+    for port in inputs:
+        level = state.levels[port]
+        pins.append({"port": port, "before": f"{level * vdd:g}",
+                     "after": f"{(1 - level) * vdd:g}"})
+    common = dict(cell=state.cell, state=state.name, corner=corner_name,
+                  model=model, temp=temp, pins=pins, ground=ground,
+                  supply=supply, vdd=f"{vdd:g}", ports=netlist.ports,
+                  watch=watch, options=method()["spice"]["options"])
+
+    # output free, loaded by the cell's least table load
+    points = _points(state, header, slews, {port: slews for port in inputs},
+                     constants, "pc")
+    loads = [{"port": pin, "farads": f"{load_ff:g}f"} for pin in state.outputs]
+    run(render("pincap.sp", loads=loads, holds=[], points=points, **common),
+        folder, "pincap")
+    curves = {}
+    initial = []
+    for point, capacitance, values in _measure(points, folder, header, vdd, watch):
+        key = point["port"]
+        curves.setdefault(key, {"pin": key, "edge": point["edge"],
                                 "slews_ps": [], "c_free_ff": []})
         curves[key]["slews_ps"].append(point["slew"])
-        curves[key]["c_free_ff"].append(capacitance * 1e15)
-        initial.append({node: float(plot[f"v({node})"][0]) for node in watch})
+        curves[key]["c_free_ff"].append(capacitance)
+        initial.append(values)
+
+    # output held at its level before the edge: every slew where the free
+    # edge switches an output, else the middle slew alone
+    if output_levels is not None:
+        middle = constants["middle_slew_ps"]
+        if middle not in slews:
+            raise PinCapError(f"middle slew {middle} ps is not in the index {slews}")
+        plan = {}
+        for port in inputs:
+            switches = output_switches(state, port)
+            curves[port]["output_switches"] = switches
+            plan[port] = slews if switches else [middle]
+        points = _points(state, header, slews, plan, constants, "ph")
+        holds = [{"port": pin, "volts": f"{output_levels[pin]:.6g}"}
+                 for pin in state.outputs]
+        run(render("pincap.sp", loads=[], holds=holds, points=points, **common),
+            folder, "pincap_held")
+        for point, capacitance, values in _measure(points, folder, header, vdd, watch):
+            curve = curves[point["port"]]
+            curve.setdefault("held_slews_ps", []).append(point["slew"])
+            curve.setdefault("c_held_ff", []).append(capacitance)
+            initial.append(values)
     return list(curves.values()), initial

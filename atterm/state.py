@@ -41,7 +41,8 @@ def run_state(cell, corner_name, state_name, folder, matrix=False):
     watch = _watch(state, vdd)
     curves, initial = pincap.measure_state(
         netlist, state, corner_name, folder, header, slews, load_ff, vdd,
-        setting["temp"], model_card(corner_name), watch)
+        setting["temp"], model_card(corner_name), watch,
+        output_levels={pin: voltages[pin.lower()] for pin in state.outputs})
     for values in initial:
         cells.check_levels(state, values, vdd, cells.method()["states"]["rail_share"])
 
@@ -58,7 +59,8 @@ def run_state(cell, corner_name, state_name, folder, matrix=False):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["run"] = {"wall_s": round(time.time() - started, 2),
                      "child_cpu_s": round(usage.ru_utime + usage.ru_stime, 2),
-                     "transients": sum(len(c["slews_ps"]) for c in curves)}
+                     "transients": sum(len(c["slews_ps"]) + len(c.get("held_slews_ps", []))
+                                       for c in curves)}
     write_json(folder / "result.json", result)
     return result
 

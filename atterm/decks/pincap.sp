@@ -12,9 +12,11 @@ V{{ supply }} {{ supply }} 0 {{ vdd }}
 {% for pin in pins -%}
 V{{ pin.port }} {{ pin.port }} 0 PWL(0 {{ pin.before }} 'start_{{ pin.port }}' {{ pin.before }} 'start_{{ pin.port }}+ramp_{{ pin.port }}' {{ pin.after }})
 {% endfor %}
-* output loads
+* output loads or holds
 {% for load in loads -%}
 CL{{ load.port }} {{ load.port }} 0 {{ load.farads }}
+{% endfor %}{% for hold in holds -%}
+VH{{ hold.port }} {{ hold.port }} 0 {{ hold.volts }}
 {% endfor %}
 X1 {{ ports | join(' ') }} {{ cell }}
 
