@@ -340,11 +340,10 @@ def check_roles(cell, family):
 
 def pin_lines(family, pin, supply, ground, edges):
     role = family["pins"][pin]
-    gating = "clock_gating" in family
     lines = [simple("direction", "output" if role == "output" else "input")]
     if role == "clock":
         lines.append(simple("clock", "true"))
-    if gating:
+    if "clock_gating" in family:
         lines.append(simple(GATING_PINS[role], "true"))
     # The gated clock is written as function, not as the kit's state_function.
     # OpenSTA keeps no function from state_function, and Yosys read_liberty
