@@ -103,3 +103,45 @@ def test_level_check_needs_every_node():
     state = cells.find_state("DFFHQNx2_ASAP7_75t_R", "CLK0_D0_IQN1")
     with pytest.raises(cells.StateError, match="not in results"):
         cells.check_levels(state, {"qn": 0.7}, 0.7, 0.10)
+
+
+# ------------------------------------------------------------------------------
+# State after one edge
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("name, pin, switches", [
+    ("CLK0_D0_IQN0", "CLK", True),     # captures !D = 1
+    ("CLK0_D0_IQN1", "CLK", False),
+    ("CLK1_D0_IQN0", "CLK", False),    # falling clock captures nothing
+    ("CLK0_D1_IQN0", "D", False),
+])
+def test_flop_output_after_edge(name, pin, switches):
+    state = cells.find_state("DFFHQNx2_ASAP7_75t_R", name)
+    assert cells.output_switches(state, pin) is switches
+
+
+def test_latch_follows_data_only_while_open():
+    open_state = cells.find_state("DHLx1_ASAP7_75t_SL", "CLK1_D0_IQ0")
+    closed = cells.find_state("DHLx1_ASAP7_75t_SL", "CLK0_D0_IQ0")
+    assert cells.output_switches(open_state, "D")
+    assert not cells.output_switches(closed, "D")
+    # opening the latch with data unlike the bit
+    assert cells.output_switches(cells.find_state("DHLx1_ASAP7_75t_SL", "CLK0_D1_IQ0"), "CLK")
+
+
+def test_clock_gate_output_follows_clock_when_enabled():
+    enabled = cells.find_state("ICGx3_ASAP7_75t_R", "ENA1_SE0_CLK0_IQ1")
+    disabled = cells.find_state("ICGx3_ASAP7_75t_R", "ENA0_SE0_CLK0_IQ0")
+    assert cells.after_edge(enabled, "CLK").outputs == {"GCLK": 1}
+    assert not cells.output_switches(disabled, "CLK")
+
+
+def test_asynchronous_release_and_assert():
+    cell = "DFFASRHQNx1_ASAP7_75t_SL"
+    both = cells.find_state(cell, "CLK0_D0_RESETN0_SETN0_IQN0")
+    # releasing SETN leaves RESETN asserted, which presets IQN
+    assert cells.after_edge(both, "SETN").variables == {"IQN": 1, "IQNN": 0}
+    # releasing RESETN leaves SETN asserted, which clears IQN
+    assert cells.after_edge(both, "RESETN").variables == {"IQN": 0, "IQNN": 1}
+    free = cells.find_state(cell, "CLK0_D0_RESETN1_SETN1_IQN1")
+    assert cells.after_edge(free, "SETN").outputs == {"QN": 0}
+    assert not cells.output_switches(free, "RESETN")
