@@ -27,7 +27,7 @@ LIBS = $(foreach corner,$(CORNERS),$(BUILD)/lib/atterm_$(corner).lib)
 SOURCES = $(filter-out atterm/liberty.py atterm/cli.py,$(wildcard atterm/*.py)) \
           $(wildcard atterm/*.toml atterm/decks/*.sp)
 
-.PHONY: all setup lib states matrix-sample matrices proof check clean \
+.PHONY: all setup lib states matrix-sample matrices proof check reports clean \
         lib-built states-built matrix-sample-built matrices-built proof-built
 .DELETE_ON_ERROR:
 .SECONDARY:
@@ -61,6 +61,12 @@ proof-built: lib-built
 
 check: $(VENV)
 	bash tests/check.sh
+
+# committed reports, from the state results of the CI set
+reports: $(VENV)
+	$(ATTERM) report states $(CELLS_tt) --corner tt --out reports/states_tt.md
+	$(ATTERM) report miller $(CELLS_tt) --corner tt --out reports/miller_tt.md
+	$(ATTERM) report matrix $(CELLS_tt) --corner tt --out reports/matrix_tt.md
 
 # ------------------------------------------------------------------------------
 # Stages 1 to 4

@@ -50,6 +50,12 @@ def _merge(args):
     liberty.merge(args.corner, args.cells, args.out, folder)
 
 
+def _report(args):
+    from . import reports
+    write = {"miller": reports.miller, "states": reports.states, "matrix": reports.matrix}
+    write[args.kind](args.runs, args.corner, args.cells, args.out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="atterm")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -92,6 +98,14 @@ def main(argv=None):
     command.add_argument("--cells", dest="cells_folder", metavar="DIR",
                          help="per-cell libraries (default: build/cells/CORNER)")
     command.set_defaults(run=_merge)
+
+    command = commands.add_parser("report", help="short report from the state results")
+    command.add_argument("kind", choices=["miller", "states", "matrix"])
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--runs", default="build/runs")
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=_report)
 
     args = parser.parse_args(argv)
     try:
