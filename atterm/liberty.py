@@ -257,6 +257,10 @@ class Edge:
     def greatest(self):
         return max(self.samples, key=lambda sample: sample.value_ff)
 
+    @property
+    def least(self):
+        return min(self.samples, key=lambda sample: sample.value_ff)
+
 
 def pin_edges(results, pins):
     edges = {pin: {"rise": Edge([]), "fall": Edge([])} for pin in pins}
@@ -275,9 +279,14 @@ def pin_edges(results, pins):
 def capacitance_lines(edges):
     rise = edges["rise"].greatest.value_ff
     fall = edges["fall"].greatest.value_ff
-    return [simple("capacitance", number(max(rise, fall))),
-            simple("rise_capacitance", number(rise)),
-            simple("fall_capacitance", number(fall))]
+    lines = [simple("capacitance", number(max(rise, fall))),
+             simple("rise_capacitance", number(rise))]
+    lines.append(complex_attribute("rise_capacitance_range",
+                                   number(edges["rise"].least.value_ff), number(rise)))
+    lines.append(simple("fall_capacitance", number(fall)))
+    lines.append(complex_attribute("fall_capacitance_range",
+                                   number(edges["fall"].least.value_ff), number(fall)))
+    return lines
 
 
 # ------------------------------------------------------------------------------

@@ -151,6 +151,56 @@ def test_greatest_reports_its_state_and_slew(tmp_path):
     assert edges["D"]["rise"].greatest.value_ff == BASE
 
 
+def pin_range(path, cell, pin, edge):
+    group = parse_liberty(path.read_text()).get_groups("cell", cell)[0].get_groups("pin", pin)[0]
+    found = [attribute.value for attribute in group.attributes
+             if attribute.name == f"{edge}_capacitance_range"]
+    assert len(found) == 1, f"{pin} has {len(found)} {edge} ranges"
+    return tuple(float(value) for value in found[0])
+
+
+# ------------------------------------------------------------------------------
+# Ranges over states and slews
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("order", ["least first", "greatest first"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_range_over_states_and_slews(tmp_path, fake_kit, order, edge):
+    level = 0 if edge == "rise" else 1
+    names = states_with(FLOP, "CLK", level)
+    low_state, high_state = (names[0], names[-1]) if order == "least first" else (names[-1], names[0])
+    low_slew, high_slew = (SLEWS[0], SLEWS[-1]) if order == "least first" else (SLEWS[-1], SLEWS[0])
+
+    def value(state, pin, this_edge, slew):
+        if (state, pin, slew) == (low_state, "CLK", low_slew):
+            return 0.21
+        if (state, pin, slew) == (high_state, "CLK", high_slew):
+            return 0.83
+        return 0.5
+
+    runs = write_runs(tmp_path / "runs", FLOP, value)
+    out = tmp_path / "cell.lib"
+    liberty.write_cell(FLOP, "tt", runs, out)
+    assert pin_range(out, FLOP, "CLK", edge) == pytest.approx((0.21, 0.83))
+    other = "fall" if edge == "rise" else "rise"
+    assert pin_range(out, FLOP, "CLK", other) == pytest.approx((0.5, 0.5))
+    # the shipped convention: the scalar is the greatest of its range
+    assert pin_values(out, FLOP, "CLK")[f"{edge}_capacitance"] == pytest.approx(0.83)
+
+
+def test_single_value_range(tmp_path, fake_kit):
+    runs = write_runs(tmp_path / "runs", LATCH, lambda *_: 0.37)
+    out = tmp_path / "cell.lib"
+    liberty.write_cell(LATCH, "tt", runs, out)
+    for pin in ("CLK", "D"):
+        for edge in ("rise", "fall"):
+            assert pin_range(out, LATCH, pin, edge) == pytest.approx((0.37, 0.37))
+
+
+def test_empty_state_set_fails():
+    with pytest.raises(LibertyError, match="no rise edge"):
+        liberty.pin_edges([], ["CLK"])
+
+
 def test_values_keep_six_digits(tmp_path, fake_kit):
     runs = write_runs(tmp_path / "runs", LATCH, lambda *_: 0.123456789)
     out = tmp_path / "cell.lib"
