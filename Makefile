@@ -7,7 +7,8 @@ ATTERM := $(PYTHON) -m atterm.cli
 BUILD  := build
 
 CORNERS := tt
-CELLS_tt := DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_SL
+CELLS_tt := DFFHQNx2_ASAP7_75t_R SDFHx2_ASAP7_75t_L DHLx1_ASAP7_75t_SL DLLx2_ASAP7_75t_R \
+            ICGx3_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_SL
 
 # one make target per cell, corner and state
 states_of = $(shell $(ATTERM) states $(1))
@@ -83,7 +84,7 @@ $(BUILD)/runs/%/matrix.json: $(BUILD)/runs/%/result.json
 # Stage 5 and the library
 # ------------------------------------------------------------------------------
 define cell_rules
-$(BUILD)/cells/$(1)/$(2).lib: $(filter $(BUILD)/runs/$(1)/$(2)/%,$(STATE_JSON))
+$(BUILD)/cells/$(1)/$(2).lib: $(filter $(BUILD)/runs/$(1)/$(2)/%,$(STATE_JSON)) atterm/liberty.py
 	$(ATTERM) cell-lib $(2) --corner $(1) --runs $(BUILD)/runs --out $$@
 endef
 

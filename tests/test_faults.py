@@ -167,3 +167,16 @@ def test_clk_length_doubled_changes_the_clock_devices(tmp_path):
         assert re.sub(r"L=\S+", "", a) == re.sub(r"L=\S+", "", b)
 
     assert after[UNTOUCHED] == before[UNTOUCHED]
+
+
+def test_range_swapped_reverses_every_range(tmp_path):
+    patch = ROOT / "tests" / "faults" / "range_swapped.patch"
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "atterm", copy / "atterm")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    before = (ROOT / "atterm" / "liberty.py").read_text().splitlines()
+    after = (copy / "atterm" / "liberty.py").read_text().splitlines()
+    changed = [line for line in after if line not in before]
+    assert len(changed) == 2
+    assert all("_capacitance_range" not in line and "least" in line for line in changed)
