@@ -56,6 +56,11 @@ def _report(args):
     write[args.kind](args.runs, args.corner, args.cells, args.out)
 
 
+def _unseen(args):
+    from .unseen import run_unseen
+    run_unseen(args.cell, args.corner, args.state, args.folder)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="atterm")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -106,6 +111,13 @@ def main(argv=None):
     command.add_argument("--runs", default="build/runs")
     command.add_argument("--out", required=True)
     command.set_defaults(run=_report)
+
+    command = commands.add_parser("unseen", help="model between the index points, one state")
+    command.add_argument("cell")
+    command.add_argument("state")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--folder", required=True)
+    command.set_defaults(run=_unseen)
 
     args = parser.parse_args(argv)
     try:

@@ -1,0 +1,31 @@
+# ------------------------------------------------------------------------------
+# unseen.mk           Pin capacitance between the index points, per state
+# ------------------------------------------------------------------------------
+UNSEEN_SOURCES = $(addprefix atterm/,unseen.py pincap.py method.toml decks/pincap.sp \
+                   decks/unseen_driver.sp decks/unseen_linear.sp) spec/limits.toml
+
+# every written corner, with the state lists read once
+UNSEEN_RESULTS := $(STATE_JSON)
+$(foreach corner,$(CORNERS),$(eval UNSEEN_JSON_$(corner) := \
+  $(patsubst %/result.json,%/unseen.json,$(filter $(BUILD)/runs/$(corner)/%,$(UNSEEN_RESULTS)))))
+UNSEEN_JSON := $(foreach corner,$(CORNERS),$(UNSEEN_JSON_$(corner)))
+
+PROOF += $(UNSEEN_JSON)
+
+.PHONY: unseen unseen-built
+
+unseen: $(VENV)
+	$(MAKE) --no-print-directory $@-built
+
+unseen-built: $(UNSEEN_JSON)
+
+# The driver states and resistances of a pin are chosen over every state of
+# the cell, so each target reads the results of all of them.
+define unseen_rules
+$(BUILD)/runs/$(1)/$(2)/%/unseen.json: $(BUILD)/runs/$(1)/$(2)/%/result.json \
+    $(filter $(BUILD)/runs/$(1)/$(2)/%,$(UNSEEN_RESULTS)) $(UNSEEN_SOURCES)
+	$(ATTERM) unseen $(2) $$* --corner $(1) --folder $$(@D)
+endef
+
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),\
+  $(eval $(call unseen_rules,$(corner),$(cell)))))
