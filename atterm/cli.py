@@ -61,6 +61,13 @@ def _unseen(args):
     run_unseen(args.cell, args.corner, args.state, args.folder)
 
 
+def _synth(args):
+    from . import synth
+    result = synth.run(args.lib, args.out)
+    print(f"synth: {result['proof']['equiv']} $equiv cells proven, "
+          f"{sum(result['cells'].values())} cells mapped")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="atterm")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -118,6 +125,11 @@ def main(argv=None):
     command.add_argument("--corner", default="tt")
     command.add_argument("--folder", required=True)
     command.set_defaults(run=_unseen)
+
+    command = commands.add_parser("synth", help="Yosys mapping and proof on the written library")
+    command.add_argument("--lib", required=True)
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=_synth)
 
     args = parser.parse_args(argv)
     try:
