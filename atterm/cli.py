@@ -39,6 +39,11 @@ def _matrix(args):
     run_matrix(args.cell, args.corner, args.state, args.folder)
 
 
+def _playback(args):
+    from .playback import run_state
+    run_state(args.cell, args.corner, args.state, args.folder)
+
+
 def _cell_lib(args):
     from . import liberty
     liberty.write_cell(args.cell, args.corner, args.runs, args.out)
@@ -95,6 +100,13 @@ def main(argv=None):
     command.add_argument("--corner", default="tt")
     command.add_argument("--folder", required=True)
     command.set_defaults(run=_matrix)
+
+    command = commands.add_parser("playback", help="matrix playback of one state")
+    command.add_argument("cell")
+    command.add_argument("state")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--folder", required=True)
+    command.set_defaults(run=_playback)
 
     command = commands.add_parser("cell-lib", help="Liberty of one cell from its states")
     command.add_argument("cell")
