@@ -25,8 +25,10 @@ MATRIX_ALL = $(foreach cell,$(CELLS_tt),\
 CELL_LIBS = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),$(BUILD)/cells/$(corner)/$(cell).lib))
 LIBS = $(foreach corner,$(CORNERS),$(BUILD)/lib/atterm_$(corner).lib)
 
-SOURCES = $(filter-out atterm/liberty.py atterm/cli.py,$(wildcard atterm/*.py)) \
-          $(wildcard atterm/*.toml atterm/decks/*.sp)
+# stage 1 to 4 sources; a change to any of them reruns every state
+SOURCES = $(addprefix atterm/,netlist.py spice.py cells.py logic.py pincap.py state.py \
+            shipped.py corners.py method.toml families.toml decks/preamble.sp decks/pincap.sp)
+MATRIX_SOURCES = $(addprefix atterm/,matrix.py checks.py decks/matrix.sp)
 
 .PHONY: all setup lib states matrix-sample matrices proof check reports clean \
         lib-built states-built matrix-sample-built matrices-built proof-built
@@ -76,7 +78,7 @@ $(BUILD)/runs/%/result.json: $(SOURCES)
 	@corner=$(word 1,$(subst /, ,$*)); cell=$(word 2,$(subst /, ,$*)); state=$(word 3,$(subst /, ,$*)); \
 	$(ATTERM) state $$cell $$state --corner $$corner --folder $(@D)
 
-$(BUILD)/runs/%/matrix.json: $(BUILD)/runs/%/result.json
+$(BUILD)/runs/%/matrix.json: $(BUILD)/runs/%/result.json $(MATRIX_SOURCES)
 	@corner=$(word 1,$(subst /, ,$*)); cell=$(word 2,$(subst /, ,$*)); state=$(word 3,$(subst /, ,$*)); \
 	$(ATTERM) matrix $$cell $$state --corner $$corner --folder $(@D)
 

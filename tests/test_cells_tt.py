@@ -6,7 +6,8 @@ import pytest
 from atterm import cells, shipped
 from atterm.netlist import extract
 
-SAMPLE = ["DFFHQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_SL"]
+SAMPLE = ["DFFHQNx2_ASAP7_75t_R", "SDFHx2_ASAP7_75t_L", "DHLx1_ASAP7_75t_SL",
+          "DLLx2_ASAP7_75t_R", "ICGx3_ASAP7_75t_R", "DFFASRHQNx1_ASAP7_75t_SL"]
 STATES = [(cell, state.name) for cell in SAMPLE for state in cells.states(cell)]
 
 

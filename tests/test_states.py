@@ -5,7 +5,8 @@ import pytest
 
 from atterm import cells, logic
 
-SAMPLE = {"DFFHQNx2_ASAP7_75t_R": 8, "DHLx1_ASAP7_75t_SL": 6}
+SAMPLE = {"DFFHQNx2_ASAP7_75t_R": 8, "SDFHx2_ASAP7_75t_L": 32, "DHLx1_ASAP7_75t_SL": 6,
+          "DLLx2_ASAP7_75t_R": 6, "ICGx3_ASAP7_75t_R": 12, "DFFASRHQNx1_ASAP7_75t_SL": 20}
 
 
 @pytest.mark.parametrize("cell, count", SAMPLE.items())
@@ -32,7 +33,8 @@ def replay(cell, moves, constants):
     _, family = cells.family_of(cell)
     events = sorted({time for pin_moves in moves.values() for time, _ in pin_moves})
     levels = {pin: pin_moves[0][1] for pin, pin_moves in moves.items()}
-    bit = None
+    forced = cells._forced(family, levels)
+    bit = None if forced is None else forced[family["variables"][0]]
     clock_moves = []
     data_moves = []
     for time in events:
@@ -48,6 +50,9 @@ def replay(cell, moves, constants):
                 bit = logic.evaluate(family["next_state"], before)
         if family["group"] == "latch" and logic.evaluate(family["enable"], levels):
             bit = logic.evaluate(family["data_in"], levels)
+        forced = cells._forced(family, levels)
+        if forced is not None:
+            bit = forced[family["variables"][0]]
         for pin in changed:
             (clock_moves if family["pins"][pin] == "clock" else data_moves).append(time)
     return levels, bit, clock_moves, data_moves
