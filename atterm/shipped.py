@@ -150,3 +150,29 @@ def pin_capacitances(cell, corner_name):
                     entry[name] = tuple(float(x) for x in attribute.value)
         found[str(pin.args[0])] = entry
     return found
+
+
+def convention_breaks(capacitances, tolerance=1e-6):
+    """Pins whose shipped values break the convention that capacitance is the
+    larger of rise and fall, and each of those the greatest of its range."""
+    breaks = []
+    for pin, entry in sorted(capacitances.items()):
+        missing = [name for name in ("capacitance", "rise_capacitance", "fall_capacitance",
+                                     "rise_capacitance_range", "fall_capacitance_range")
+                   if name not in entry]
+        if missing:
+            breaks.append(f"{pin}: no {', '.join(missing)}")
+            continue
+        larger = max(entry["rise_capacitance"], entry["fall_capacitance"])
+        if abs(entry["capacitance"] - larger) > tolerance * larger:
+            breaks.append(f"{pin}: capacitance {entry['capacitance']:g} is not the larger "
+                          f"of rise and fall ({larger:g})")
+        for edge in ("rise", "fall"):
+            least, greatest = entry[f"{edge}_capacitance_range"]
+            value = entry[f"{edge}_capacitance"]
+            if least > greatest:
+                breaks.append(f"{pin}: {edge} range ({least:g}, {greatest:g}) runs backwards")
+            elif abs(value - greatest) > tolerance * greatest:
+                breaks.append(f"{pin}: {edge}_capacitance {value:g} is not the greatest "
+                              f"of its range ({greatest:g})")
+    return breaks
