@@ -40,3 +40,34 @@ def test_rising_clock_spans_the_slew_dependence(root, built):
     assert written >= max(curve[160] for curve in rising) * (1 - 1e-6)
     assert written >= max(max(curve.values()) for curve in rising) * (1 - 1e-6)
     assert min(curve[5] for curve in rising) < 0.8 * written
+
+
+SAMPLE_CELLS = ["DFFHQNx2_ASAP7_75t_R", "SDFHx2_ASAP7_75t_L", "DHLx1_ASAP7_75t_SL",
+                "DLLx2_ASAP7_75t_R", "ICGx3_ASAP7_75t_R", "DFFASRHQNx1_ASAP7_75t_SL"]
+
+
+@pytest.mark.parametrize("cell", [pytest.param(cell, marks=pytest.mark.miss(f"miller_quiet:{cell}"))
+                                  for cell in SAMPLE_CELLS])
+def test_quiet_edges_have_no_miller_part(root, cell):
+    # where the edge leaves every output at its level, the held case at the
+    # middle slew must show a Miller part below the sign resolution
+    import tomllib
+    with open(root / "spec" / "limits.toml", "rb") as handle:
+        resolution_ff = tomllib.load(handle)["matrix"]["sign_resolution_af"] * 1e-3
+    worst = (0.0, None)
+    quiet = 0
+    for state in cells.states(cell):
+        path = root / "build" / "runs" / "tt" / cell / state.name / "result.json"
+        assert path.is_file(), f"{path} missing"
+        for curve in json.loads(path.read_text())["pincap"]:
+            if curve["output_switches"]:
+                continue
+            quiet += 1
+            free = dict(zip(curve["slews_ps"], curve["c_free_ff"]))
+            held = dict(zip(curve["held_slews_ps"], curve["c_held_ff"]))
+            assert list(held) == [40], f"{state.name} {curve['pin']}: held at {list(held)}"
+            part = free[40] - held[40]
+            if abs(part) > abs(worst[0]):
+                worst = (part, f"{state.name} {curve['pin']} {curve['edge']}")
+    assert quiet > 0
+    assert abs(worst[0]) <= resolution_ff, f"{worst[1]}: {worst[0] * 1e3:+.3f} aF"
