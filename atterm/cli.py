@@ -61,6 +61,21 @@ def _report(args):
     write[args.kind](args.runs, args.corner, args.cells, args.out)
 
 
+def _paths(args):
+    from .paths import run_state
+    run_state(args.cell, args.corner, args.state, args.folder, args.lib, args.runs)
+
+
+def _sta_paths(args):
+    from . import sta
+    sta.paths_report(args.cells, args.corner, args.lib, args.runs, args.out)
+
+
+def _sta_load(args):
+    from . import sta
+    sta.load_check(args.cells, args.corner, args.lib, args.out)
+
+
 def _unseen(args):
     from .unseen import run_unseen
     run_unseen(args.cell, args.corner, args.state, args.folder)
@@ -130,6 +145,30 @@ def main(argv=None):
     command.add_argument("--runs", default="build/runs")
     command.add_argument("--out", required=True)
     command.set_defaults(run=_report)
+
+    command = commands.add_parser("paths", help="timed inverter paths of one state")
+    command.add_argument("cell")
+    command.add_argument("state")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--folder", required=True)
+    command.add_argument("--lib", required=True, help="written library")
+    command.add_argument("--runs", required=True, help="run folders of every state")
+    command.set_defaults(run=_paths)
+
+    command = commands.add_parser("sta-paths", help="OpenSTA paths against ngspice")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--lib", required=True)
+    command.add_argument("--runs", required=True)
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=_sta_paths)
+
+    command = commands.add_parser("sta-load", help="OpenSTA load of every written pin")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--lib", required=True)
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=_sta_load)
 
     command = commands.add_parser("unseen", help="model between the index points, one state")
     command.add_argument("cell")
