@@ -214,7 +214,7 @@ def schedule(state, constants=None):
         moves[clock] = [(0.0, 1 - open_level), (first, open_level)]
         last = first
         if state.levels[clock] != open_level:
-            last = first + 6 * edge
+            last = first + constants["write_ps"]
             moves[clock].append((last, 1 - open_level))
     else:
         if state.levels[clock] == open_level:
@@ -223,8 +223,8 @@ def schedule(state, constants=None):
             moves[clock] = [(0.0, open_level)]
             last = 0.0
         else:
-            moves[clock] = [(0.0, open_level), (first, 1 - open_level)]
-            last = first
+            last = first + constants["write_ps"]
+            moves[clock] = [(0.0, open_level), (last, 1 - open_level)]
     release = last + edge + hold
     for pin in others:
         if state.levels[pin] != moves[pin][-1][1]:
