@@ -1,0 +1,51 @@
+# ------------------------------------------------------------------------------
+# paths.mk            Timed paths and the OpenSTA checks
+# ------------------------------------------------------------------------------
+PATHS_CORNERS := tt
+PATHS_SOURCES := atterm/paths.py atterm/liberty.py atterm/decks/paths.sp \
+                 atterm/method.toml spec/limits.toml
+STA_SOURCES   := atterm/sta.py atterm/paths.py sta/paths.tcl sta/load.tcl
+
+# one paths.json beside every result.json, with the state lists read once
+PATHS_RESULTS := $(STATE_JSON)
+$(foreach corner,$(PATHS_CORNERS),$(eval PATHS_JSON_$(corner) := \
+  $(patsubst %/result.json,%/paths.json,$(filter $(BUILD)/runs/$(corner)/%,$(PATHS_RESULTS)))))
+PATHS_JSON := $(foreach corner,$(PATHS_CORNERS),$(PATHS_JSON_$(corner)))
+STA_PATHS  := $(foreach corner,$(PATHS_CORNERS),$(BUILD)/proof/sta_paths_$(corner).json)
+STA_LOAD   := $(foreach corner,$(PATHS_CORNERS),$(BUILD)/proof/sta_load_$(corner).json)
+
+PROOF += $(PATHS_JSON) $(STA_PATHS) $(STA_LOAD)
+
+.PHONY: paths paths-built paths-cells
+
+paths: $(VENV)
+	$(MAKE) --no-print-directory $@-built
+
+paths-built: $(PATHS_JSON) $(STA_PATHS) $(STA_LOAD)
+
+# The gated state of a pin and edge is the one that holds the written value,
+# so each target reads the results of every state of the cell.
+define paths_rules
+$(BUILD)/runs/$(1)/$(2)/%/paths.json: $(BUILD)/runs/$(1)/$(2)/%/result.json \
+    $(filter $(BUILD)/runs/$(1)/$(2)/%,$(PATHS_RESULTS)) $(BUILD)/lib/atterm_$(1).lib $(PATHS_SOURCES)
+	$(ATTERM) paths $(2) $$* --corner $(1) --folder $$(@D) \
+	  --lib $(BUILD)/lib/atterm_$(1).lib --runs $(BUILD)/runs
+endef
+
+define sta_rules
+$(BUILD)/proof/sta_paths_$(1).json: $(PATHS_JSON_$(1)) $(BUILD)/lib/atterm_$(1).lib $(STA_SOURCES)
+	$(ATTERM) sta-paths $(CELLS_$(1)) --corner $(1) --lib $(BUILD)/lib/atterm_$(1).lib \
+	  --runs $(BUILD)/runs --out $$@
+
+$(BUILD)/proof/sta_load_$(1).json: $(BUILD)/lib/atterm_$(1).lib $(STA_SOURCES)
+	$(ATTERM) sta-load $(CELLS_$(1)) --corner $(1) --lib $$< --out $$@
+endef
+
+$(foreach corner,$(PATHS_CORNERS),$(foreach cell,$(CELLS_$(corner)),\
+  $(eval $(call paths_rules,$(corner),$(cell)))))
+$(foreach corner,$(PATHS_CORNERS),$(eval $(call sta_rules,$(corner))))
+
+# cell list of a corner for the tests; states_of= on the command line keeps
+# make from listing every state
+paths-cells:
+	@echo $(CELLS_$(CORNER))
