@@ -6,21 +6,26 @@ VENV   := .venv/installed
 ATTERM := $(PYTHON) -m atterm.cli
 BUILD  := build
 
-CORNERS := tt
+CORNERS := tt ff ss
 CELLS_tt := DFFHQNx2_ASAP7_75t_R SDFHx2_ASAP7_75t_L DHLx1_ASAP7_75t_SL DLLx2_ASAP7_75t_R \
             ICGx3_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_SL
+CELLS_ff := $(CELLS_tt)
+CELLS_ss := $(CELLS_tt)
 
 # one make target per cell, corner and state
 states_of = $(shell $(ATTERM) states $(1))
 STATE_JSON = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),\
   $(foreach state,$(call states_of,$(cell)),$(BUILD)/runs/$(corner)/$(cell)/$(state)/result.json)))
 
-# CI matrix sample: the first and the last state of each cell
+# CI matrix sample: the first and the last state of each cell at tt, the
+# first alone at ff and ss
 sample_of = $(firstword $(call states_of,$(1))) $(lastword $(call states_of,$(1)))
 MATRIX_SAMPLE = $(foreach cell,$(CELLS_tt),\
-  $(foreach state,$(call sample_of,$(cell)),$(BUILD)/runs/tt/$(cell)/$(state)/matrix.json))
-MATRIX_ALL = $(foreach cell,$(CELLS_tt),\
-  $(foreach state,$(call states_of,$(cell)),$(BUILD)/runs/tt/$(cell)/$(state)/matrix.json))
+  $(foreach state,$(call sample_of,$(cell)),$(BUILD)/runs/tt/$(cell)/$(state)/matrix.json)) \
+  $(foreach corner,$(filter-out tt,$(CORNERS)),$(foreach cell,$(CELLS_$(corner)),\
+  $(BUILD)/runs/$(corner)/$(cell)/$(firstword $(call states_of,$(cell)))/matrix.json))
+MATRIX_ALL = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),\
+  $(foreach state,$(call states_of,$(cell)),$(BUILD)/runs/$(corner)/$(cell)/$(state)/matrix.json)))
 
 CELL_LIBS = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),$(BUILD)/cells/$(corner)/$(cell).lib))
 LIBS = $(foreach corner,$(CORNERS),$(BUILD)/lib/atterm_$(corner).lib)
