@@ -88,6 +88,19 @@ def _synth(args):
           f"{sum(result['cells'].values())} cells mapped")
 
 
+def _findings(args):
+    from . import findings
+    cells_listed = args.cells or findings.makefile_cells(args.corner)
+    summary = findings.run(
+        args.corner, cells_listed,
+        args.lib or f"build/lib/atterm_{args.corner}.lib", args.runs,
+        args.out or f"build/findings/{args.corner}",
+        args.report or f"reports/findings_{args.corner}.md")
+    verdict = "met" if summary["gate_met"] else "missed"
+    print(f"findings at {args.corner}: {len(summary['findings'])} findings, kit median "
+          f"{summary['median_pct']:.2f}% against {summary['kit_median_pct']:g}% ({verdict})")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="atterm")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -181,6 +194,15 @@ def main(argv=None):
     command.add_argument("--lib", required=True)
     command.add_argument("--out", required=True)
     command.set_defaults(run=_synth)
+
+    command = commands.add_parser("findings", help="findings against the shipped Liberty")
+    command.add_argument("cells", nargs="*", help="default: CELLS_CORNER of the Makefile")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--lib", help="default: build/lib/atterm_CORNER.lib")
+    command.add_argument("--runs", default="build/runs")
+    command.add_argument("--out", help="default: build/findings/CORNER")
+    command.add_argument("--report", help="default: reports/findings_CORNER.md")
+    command.set_defaults(run=_findings)
 
     args = parser.parse_args(argv)
     try:

@@ -1,0 +1,669 @@
+# ------------------------------------------------------------------------------
+# findings.py         Written pin capacitance against the shipped Liberty
+# ------------------------------------------------------------------------------
+import bisect
+import json
+import math
+import re
+import statistics
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cells, liberty, shipped
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "spec" / "limits.toml"
+MAKEFILE = ROOT / "Makefile"
+
+EDGES = ("rise", "fall")
+SCALARS = ("capacitance", "rise_capacitance", "fall_capacitance")
+RANGES = ("rise_capacitance_range", "fall_capacitance_range")
+
+# compared value: (edge or None for both, extreme of the samples that sets it)
+ATTRIBUTES = {
+    "capacitance":                     (None,   "greatest"),
+    "rise_capacitance":                ("rise", "greatest"),
+    "fall_capacitance":                ("fall", "greatest"),
+    "rise_capacitance_range least":    ("rise", "least"),
+    "rise_capacitance_range greatest": ("rise", "greatest"),
+    "fall_capacitance_range least":    ("fall", "least"),
+    "fall_capacitance_range greatest": ("fall", "greatest"),
+}
+CROSSED = {
+    "rise_capacitance":                "fall_capacitance",
+    "fall_capacitance":                "rise_capacitance",
+    "rise_capacitance_range least":    "fall_capacitance_range least",
+    "rise_capacitance_range greatest": "fall_capacitance_range greatest",
+    "fall_capacitance_range least":    "rise_capacitance_range least",
+    "fall_capacitance_range greatest": "rise_capacitance_range greatest",
+}
+
+CAUSES = ("unit scale", "swapped edge", "Miller omission", "missing range", "unexplained")
+CONVENTION = "shipped convention"
+
+CLASSES = {
+    "clock":       "clock",
+    "data":        "data",
+    "scan_enable": "scan enable",
+    "scan_in":     "scan in",
+    "enable":      "clock-gate enable",
+    "test":        "clock-gate test",
+    "async_set":   "asynchronous set and reset",
+    "async_reset": "asynchronous set and reset",
+}
+CLASS_ORDER = list(dict.fromkeys(CLASSES.values()))
+
+# histogram bin edges of e in percent
+BIN_EDGES = (-50.0, -25.0, -10.0, -5.0, 0.0, 5.0, 10.0, 25.0, 50.0)
+BINS = (["below -50"]
+        + [f"{low:g} to {high:g}" for low, high in zip(BIN_EDGES, BIN_EDGES[1:])]
+        + ["above 50"])
+
+UNIT_FF = {"ff": 1.0, "pf": 1e3}
+WRITTEN_TOLERANCE = 1e-5        # written values carry six digits
+
+
+class FindingsError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Bounds
+# ------------------------------------------------------------------------------
+def limits(path=LIMITS):
+    path = Path(path)
+    if not path.is_file():
+        raise FindingsError(f"limits file missing: {path}")
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise FindingsError(f"{path}: {error}") from None
+    section = table.get("findings")
+    if section is None:
+        raise FindingsError(f"{path}: no [findings] section")
+    values = {}
+    for key in ("finding_pct", "kit_median_pct"):
+        value = section.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise FindingsError(f"{path}: [findings] {key} missing or not a "
+                                f"positive number")
+        values[key] = float(value)
+    return values
+
+
+def makefile_cells(corner_name, path=MAKEFILE):
+    path = Path(path)
+    if not path.is_file():
+        raise FindingsError(f"Makefile missing: {path}")
+    text = path.read_text().replace("\\\n", " ")
+
+    def expand(name, depth=0):
+        match = re.search(rf"^{re.escape(name)}\s*:?=(.*)$", text, re.MULTILINE)
+        if not match or depth > 4:
+            raise FindingsError(f"{path}: no {name}")
+        words = []
+        for word in match.group(1).split():
+            reference = re.fullmatch(r"\$\((\w+)\)", word)
+            words += expand(reference.group(1), depth + 1) if reference else [word]
+        return words
+
+    found = expand(f"CELLS_{corner_name}")
+    if not found or any("$" in word for word in found):
+        raise FindingsError(f"{path}: CELLS_{corner_name} is not a plain cell list")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Libraries
+# ------------------------------------------------------------------------------
+@dataclass
+class Side:
+    path: Path
+    unit_ff: float              # size of capacitive_load_unit in fF
+    pins: dict                  # input pin -> attribute -> value or range
+
+
+def unit_size(scale, name, where):
+    name = str(name).strip('"').lower()
+    if name not in UNIT_FF:
+        raise FindingsError(f"{where}: capacitive_load_unit {name!r} is not "
+                            f"one of {', '.join(UNIT_FF)}")
+    return float(scale) * UNIT_FF[name]
+
+
+def library_pins(parsed, cell, where):
+    found = parsed.get_groups("cell", cell)
+    if not found:
+        raise FindingsError(f"{cell} not in {where}")
+    pins = {}
+    for pin in found[0].get_groups("pin"):
+        if str(pin["direction"]) != "input":
+            continue
+        entry = {}
+        for name in SCALARS:
+            if pin[name] is not None:
+                entry[name] = float(pin[name])
+        for name in RANGES:
+            for attribute in pin.attributes:
+                if attribute.name == name:
+                    entry[name] = tuple(float(x) for x in attribute.value)
+        pins[str(pin.args[0])] = entry
+    return pins
+
+
+def read_library(path, cell):
+    """Any Liberty file: the written library, or a shipped one of the tests."""
+    path = Path(path)
+    try:
+        parsed = shipped.load(path)
+    except shipped.ShippedError as error:
+        raise FindingsError(str(error)) from error
+    unit = parsed["capacitive_load_unit"]
+    if unit is None or len(unit) != 2:
+        raise FindingsError(f"{path}: no capacitive_load_unit")
+    return Side(path, unit_size(unit[0], unit[1], path), library_pins(parsed, cell, path))
+
+
+def shipped_library(cell, corner_name):
+    scale, name = shipped.header(cell, corner_name)["capacitive_load_unit"]
+    path = shipped.library_path(cell, corner_name)
+    return Side(path, unit_size(scale, name, path),
+                shipped.pin_capacitances(cell, corner_name))
+
+
+def flatten(entry, where):
+    values = {name: entry[name] for name in SCALARS if name in entry}
+    for name in RANGES:
+        if name not in entry:
+            continue
+        if len(entry[name]) != 2:
+            raise FindingsError(f"{where}: {name} holds {len(entry[name])} values, not 2")
+        values[f"{name} least"], values[f"{name} greatest"] = entry[name]
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Measured samples
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Sample:
+    state: str
+    slew_ps: float
+    free_ff: float
+    held_ff: float | None       # None where the held case was not run
+
+
+def pin_samples(results):
+    samples = {}
+    for result in results:
+        for curve in result["pincap"]:
+            where = f"{result['state']} {curve['pin']} {curve['edge']}"
+            for key in ("held_slews_ps", "c_held_ff"):
+                if key not in curve:
+                    raise FindingsError(f"{where}: no {key}")
+            if len(curve["held_slews_ps"]) != len(curve["c_held_ff"]) \
+                    or not curve["c_held_ff"]:
+                raise FindingsError(f"{where}: held slews and values do not pair")
+            if len(curve["slews_ps"]) != len(curve["c_free_ff"]):
+                raise FindingsError(f"{where}: free slews and values do not pair")
+            if curve["edge"] not in EDGES:
+                raise FindingsError(f"{where}: edge is not rise or fall")
+            held = dict(zip(curve["held_slews_ps"], curve["c_held_ff"]))
+            edges = samples.setdefault(curve["pin"], {edge: [] for edge in EDGES})
+            for slew, value in zip(curve["slews_ps"], curve["c_free_ff"]):
+                edges[curve["edge"]].append(Sample(result["state"], slew, value,
+                                                   held.get(slew)))
+    return samples
+
+
+def extreme(samples, attribute):
+    edge, end = ATTRIBUTES[attribute]
+    pool = samples["rise"] + samples["fall"] if edge is None else samples[edge]
+    if not pool:
+        raise FindingsError(f"no {edge or 'rise or fall'} sample for {attribute}")
+    choose = max if end == "greatest" else min
+    return choose(pool, key=lambda sample: sample.free_ff)
+
+
+def spread(samples, edge):
+    values = [sample.free_ff for sample in samples[edge]]
+    return (max(values) - min(values)) / max(values)
+
+
+# ------------------------------------------------------------------------------
+# Comparison of one pin
+# ------------------------------------------------------------------------------
+def error(measured, reference):
+    return (measured - reference) / reference
+
+
+def power_of_ten(shipped_value, measured_value, bound):
+    """The power of ten k other than 0 that shipped / measured lies within
+    the bound of, or None."""
+    if shipped_value <= 0 or measured_value <= 0:
+        return None
+    ratio = shipped_value / measured_value
+    power = round(math.log10(ratio))
+    if power != 0 and abs(ratio / 10 ** power - 1) <= bound:
+        return power
+    return None
+
+
+@dataclass
+class Comparison:
+    cell: str
+    pin: str
+    pin_class: str
+    shipped: dict
+    measured: dict
+    errors: dict = field(default_factory=dict)
+    missing: dict = field(default_factory=dict)   # Liberty attribute -> side that has it
+    worst: str | None = None
+    sample: Sample | None = None
+    cause: str | None = None
+
+    @property
+    def finding(self):
+        return self.cause is not None
+
+
+def unit_scale(comparison, bound, units_differ):
+    if units_differ:
+        return True
+    both = [name for name in SCALARS
+            if name in comparison.shipped and name in comparison.measured]
+    powers = {power_of_ten(comparison.shipped[name], comparison.measured[name], bound)
+              for name in both}
+    return bool(both) and None not in powers and len(powers) == 1
+
+
+def swapped_edge(comparison, bound):
+    shipped_values, measured = comparison.shipped, comparison.measured
+    if not {"rise_capacitance", "fall_capacitance"} <= shipped_values.keys() & measured.keys():
+        return False
+    straight = any(abs(comparison.errors[name]) > bound
+                   for name in CROSSED if name in comparison.errors)
+    crossed = all(abs(error(measured[other], shipped_values[name])) <= bound
+                  for name, other in CROSSED.items()
+                  if name in shipped_values and other in measured)
+    return straight and crossed
+
+
+def miller_omission(comparison, bound):
+    # The held case runs only at slews where the edge switches an output. At
+    # any other slew the Miller part is nil, so the rule cannot hold there.
+    sample = comparison.sample
+    if comparison.worst not in comparison.errors or sample is None or sample.held_ff is None:
+        return False
+    reference = comparison.shipped[comparison.worst]
+    return (abs(error(sample.held_ff, reference)) <= bound
+            and comparison.errors[comparison.worst] > bound)
+
+
+def missing_range(comparison, samples, bound):
+    for edge in EDGES:
+        if f"{edge}_capacitance_range least" not in comparison.shipped \
+                and spread(samples, edge) > bound:
+            return True
+    scalars = [name for name in SCALARS if name in comparison.errors]
+    extremes = [name for name in comparison.errors if name not in SCALARS]
+    return (bool(scalars)
+            and all(abs(comparison.errors[name]) <= bound for name in scalars)
+            and any(abs(comparison.errors[name]) > bound for name in extremes))
+
+
+def likely_cause(comparison, samples, bound, units_differ):
+    rules = (
+        ("unit scale",      lambda: unit_scale(comparison, bound, units_differ)),
+        ("swapped edge",    lambda: swapped_edge(comparison, bound)),
+        ("Miller omission", lambda: miller_omission(comparison, bound)),
+        ("missing range",   lambda: missing_range(comparison, samples, bound)),
+    )
+    for cause, rule in rules:
+        if rule():
+            return cause
+    return "unexplained"
+
+
+def check_written(cell, pin, measured, samples, where):
+    for name, value in measured.items():
+        want = extreme(samples, name).free_ff
+        if abs(value - want) > WRITTEN_TOLERANCE * want:
+            raise FindingsError(f"{where}: {cell} {pin} {name} is {value:g} fF, the "
+                                f"state results give {want:.6g} fF, so the library "
+                                f"is older than the results")
+
+
+def compare_pin(cell, pin, pin_class, shipped_entry, measured_entry, samples,
+                bound, units_differ=False, where="written library"):
+    comparison = Comparison(cell, pin, pin_class,
+                            flatten(shipped_entry, f"shipped {cell} {pin}"),
+                            flatten(measured_entry, f"{where} {cell} {pin}"))
+    check_written(cell, pin, comparison.measured, samples, where)
+
+    # errors and attributes present on one side only
+    for name in ATTRIBUTES:
+        if name in comparison.shipped and name in comparison.measured:
+            comparison.errors[name] = error(comparison.measured[name], comparison.shipped[name])
+    for name in SCALARS + RANGES:
+        has_shipped = name in shipped_entry
+        if has_shipped != (name in measured_entry):
+            comparison.missing[name] = "shipped" if has_shipped else "measured"
+
+    # worst attribute and the state and slew that set it
+    if comparison.errors:
+        comparison.worst = max(comparison.errors, key=lambda name: abs(comparison.errors[name]))
+    elif comparison.missing:
+        comparison.worst = next(name for name in ATTRIBUTES
+                                if name.split()[0] in comparison.missing)
+    if comparison.worst is not None:
+        comparison.sample = extreme(samples, comparison.worst)
+
+    if comparison.missing or any(abs(e) > bound for e in comparison.errors.values()):
+        comparison.cause = likely_cause(comparison, samples, bound, units_differ)
+    return comparison
+
+
+# ------------------------------------------------------------------------------
+# Comparison of one cell
+# ------------------------------------------------------------------------------
+def pin_classes(cell):
+    _, family = cells.family_of(cell)
+    return {pin: CLASSES[role] for pin, role in family["pins"].items() if role in CLASSES}
+
+
+def compare_cell(cell, shipped_side, measured_side, results, bound):
+    """Comparisons of every input pin and the shipped convention breaks."""
+    classes = pin_classes(cell)
+    samples = pin_samples(results)
+    units_differ = not math.isclose(shipped_side.unit_ff, measured_side.unit_ff,
+                                    rel_tol=1e-9)
+    pins = list(measured_side.pins) + [pin for pin in shipped_side.pins
+                                       if pin not in measured_side.pins]
+    comparisons = []
+    for pin in pins:
+        if pin not in classes:
+            raise FindingsError(f"{cell}: pin {pin} has no input role in families.toml")
+        if pin not in samples:
+            raise FindingsError(f"{cell}: pin {pin} has no state results")
+        comparisons.append(compare_pin(cell, pin, classes[pin],
+                                       shipped_side.pins.get(pin, {}),
+                                       measured_side.pins.get(pin, {}),
+                                       samples[pin], bound, units_differ,
+                                       where=str(measured_side.path)))
+    breaks = shipped.convention_breaks(shipped_side.pins)
+    return comparisons, breaks
+
+
+# ------------------------------------------------------------------------------
+# Findings and histograms
+# ------------------------------------------------------------------------------
+def bin_of(pct):
+    # a bin holds its end nearer zero, so every error past the finding
+    # bound lands in a bin of its own
+    if pct < 0:
+        return bisect.bisect_right(BIN_EDGES, pct)
+    return max(bisect.bisect_left(BIN_EDGES, pct), BIN_EDGES.index(0.0) + 1)
+
+
+def histograms(comparisons):
+    counts = {}
+    for comparison in comparisons:
+        row = counts.setdefault(comparison.pin_class, [0] * len(BINS))
+        for value in comparison.errors.values():
+            row[bin_of(100 * value)] += 1
+    return {name: dict(zip(BINS, counts[name])) for name in CLASS_ORDER if name in counts}
+
+
+def median_pct(comparisons):
+    values = [abs(100 * e) for comparison in comparisons for e in comparison.errors.values()]
+    if not values:
+        raise FindingsError("no attribute was compared")
+    return statistics.median(values), len(values)
+
+
+def gate(median, kit_median_pct):
+    return median <= kit_median_pct
+
+
+def finding_of(corner_name, comparison, histogram):
+    worst, sample = comparison.worst, comparison.sample
+    shipped_value = comparison.shipped.get(worst)
+    measured_value = comparison.measured.get(worst)
+    return {
+        "corner":      corner_name,
+        "cell":        comparison.cell,
+        "pin":         comparison.pin,
+        "class":       comparison.pin_class,
+        "cause":       comparison.cause,
+        "attribute":   worst,
+        "state":       sample.state if sample else None,
+        "slew_ps":     sample.slew_ps if sample else None,
+        "shipped":     shipped_value,
+        "measured":    measured_value,
+        "e_pct":       (100 * comparison.errors[worst]
+                        if worst in comparison.errors else None),
+        "held_ff":     sample.held_ff if sample else None,
+        "missing":     comparison.missing,
+        "errors_pct":  {name: 100 * e for name, e in comparison.errors.items()},
+        "histogram":   histogram,
+    }
+
+
+def convention_finding(corner_name, cell, text, histograms_by_class, classes):
+    pin = text.split(":", 1)[0]
+    pin_class = classes.get(pin)
+    return {
+        "corner":    corner_name,
+        "cell":      cell,
+        "pin":       pin,
+        "class":     pin_class,
+        "cause":     CONVENTION,
+        "detail":    text,
+        "histogram": histograms_by_class.get(pin_class),
+    }
+
+
+def summarize(corner_name, compared, bound_pct, kit_median_pct):
+    """compared: [(cell, comparisons, breaks)]."""
+    every = [comparison for _, comparisons, _ in compared for comparison in comparisons]
+    by_class = histograms(every)
+    median, count = median_pct(every)
+    findings = []
+    for cell, comparisons, breaks in compared:
+        for comparison in comparisons:
+            if comparison.finding:
+                findings.append(finding_of(corner_name, comparison,
+                                           by_class[comparison.pin_class]))
+        classes = pin_classes(cell)
+        findings += [convention_finding(corner_name, cell, text, by_class, classes)
+                     for text in breaks]
+
+    worst = {}
+    for comparison in every:
+        for name, value in comparison.errors.items():
+            best = worst.get(comparison.pin_class)
+            if best is None or abs(value) > abs(best["e_pct"]) / 100:
+                worst[comparison.pin_class] = {"cell": comparison.cell, "pin": comparison.pin,
+                                               "attribute": name, "e_pct": 100 * value}
+    pins = [{"cell": comparison.cell, "pin": comparison.pin, "class": comparison.pin_class,
+             "finding": comparison.finding,
+             "errors_pct": {name: 100 * e for name, e in comparison.errors.items()},
+             "missing": comparison.missing}
+            for comparison in every]
+    return {
+        "corner":         corner_name,
+        "finding_pct":    bound_pct,
+        "kit_median_pct": kit_median_pct,
+        "median_pct":     median,
+        "compared":       count,
+        "gate_met":       gate(median, kit_median_pct),
+        "bins":           list(BINS),
+        "histograms":     by_class,
+        "worst":          {name: worst[name] for name in CLASS_ORDER if name in worst},
+        "pins":           pins,
+        "findings":       findings,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Outputs
+# ------------------------------------------------------------------------------
+def write_text(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f".{path.name}.part")
+    partial.write_text(text)
+    partial.replace(path)
+
+
+def class_file(name):
+    return "histogram_" + name.replace(" ", "_").replace("-", "_") + ".png"
+
+
+def write_plots(summary, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    written = []
+    for name, counts in summary["histograms"].items():
+        figure, axes = pyplot.subplots(figsize=(7, 3.2))
+        axes.bar(range(len(BINS)), [counts[label] for label in BINS], color="#4a6f8a")
+        axes.set_xticks(range(len(BINS)), BINS, rotation=35, ha="right", fontsize=8)
+        axes.set_ylabel("attributes")
+        axes.set_title(f"e = (measured - shipped) / shipped in %, {name} pins "
+                       f"at {summary['corner']}", fontsize=9)
+        figure.tight_layout()
+        path = Path(folder) / class_file(name)
+        partial = path.with_name(f".{path.name}.part.png")
+        figure.savefig(partial, dpi=100)
+        pyplot.close(figure)
+        partial.replace(path)
+        written.append(str(path))
+    return written
+
+
+def number(value):
+    return "absent" if value is None else f"{value:.4g}"
+
+
+def report_text(summary, command, library):
+    corner_name = summary["corner"]
+    verdict = "met" if summary["gate_met"] else "MISSED"
+    classes = list(summary["histograms"])
+    lines = [
+        f"Generated by `{command}` from `{library}`, the state results under "
+        "`build/runs` and the kit's shipped Liberty; do not edit.",
+        "",
+        f"# Findings at {corner_name}",
+        "",
+        "## 1 Kit median",
+        "",
+        "Each input pin of the written library is compared with the shipped library of "
+        "its flavour on capacitance, rise_capacitance, fall_capacitance and both ends "
+        "of each range, with e = (measured - shipped) / shipped. The median of abs(e) "
+        "over every compared attribute is given in the following table.",
+        "",
+        "| cells | attributes compared | median abs(e) | gate | result |",
+        "|---|---|---|---|---|",
+        f"| {len({pin['cell'] for pin in summary['pins']})} | {summary['compared']} "
+        f"| {summary['median_pct']:.2f}% | {summary['kit_median_pct']:g}% | {verdict} |",
+        "",
+        "## 2 Findings",
+        "",
+        f"A pin is a finding where abs(e) exceeds {summary['finding_pct']:g}% on any "
+        "attribute or an attribute is present in one library only. The attribute with "
+        "the largest gap, the state and slew that set its measured value, and the "
+        "likely cause of each finding are listed in the following table.",
+        "",
+    ]
+    findings = [finding for finding in summary["findings"] if finding["cause"] != CONVENTION]
+    if findings:
+        lines += ["| cell | pin | class | attribute | state | slew (ps) | shipped (fF) "
+                  "| measured (fF) | e | cause |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
+        for finding in findings:
+            e = "n/a" if finding["e_pct"] is None else f"{finding['e_pct']:+.1f}%"
+            lines.append(f"| {finding['cell']} | {finding['pin']} | {finding['class']} "
+                         f"| {finding['attribute']} | {finding['state']} "
+                         f"| {number(finding['slew_ps'])} | {number(finding['shipped'])} "
+                         f"| {number(finding['measured'])} | {e} | {finding['cause']} |")
+    else:
+        lines.append("No pin is a finding.")
+    breaks = [finding for finding in summary["findings"] if finding["cause"] == CONVENTION]
+    lines += ["", "A shipped pin whose capacitance is not the larger of rise and fall, or "
+              "whose rise or fall value is not the greatest of its range, is a finding too. "
+              + ("Such pins: " + "; ".join(f"{finding['cell']} {finding['detail']}"
+                                           for finding in breaks)
+                 if breaks else "No shipped pin of the sample breaks that convention") + ".",
+              ""]
+
+    lines += [
+        "## 3 Worst error per class",
+        "",
+        "The attribute of largest abs(e) in each pin class is given in the following table.",
+        "",
+        "| class | cell | pin | attribute | e |",
+        "|---|---|---|---|---|",
+    ]
+    for name, worst in summary["worst"].items():
+        lines.append(f"| {name} | {worst['cell']} | {worst['pin']} | {worst['attribute']} "
+                     f"| {worst['e_pct']:+.1f}% |")
+    lines += [
+        "",
+        "## 4 Error histograms",
+        "",
+        "The count of compared attributes per bin of e and pin class is given in the "
+        "following table. A bin holds its end nearer zero, so the bins past "
+        f"{summary['finding_pct']:g}% hold only attributes that miss. The same "
+        f"histograms are drawn in `build/findings/{corner_name}/histogram_*.png`.",
+        "",
+        "| e (%) | " + " | ".join(classes) + " |",
+        "|---|" + "---|" * len(classes),
+    ]
+    for label in BINS:
+        lines.append(f"| {label} | "
+                     + " | ".join(str(summary["histograms"][name][label]) for name in classes)
+                     + " |")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# One corner
+# ------------------------------------------------------------------------------
+def run(corner_name, cell_names, library, runs_folder, out_folder, report,
+        limits_path=LIMITS):
+    bounds = limits(limits_path)
+    bound = bounds["finding_pct"] / 100
+    if len(set(cell_names)) != len(cell_names):
+        raise FindingsError(f"cells listed twice: {cell_names}")
+
+    compared = []
+    shipped_paths = {}
+    for cell in cell_names:
+        shipped_side = shipped_library(cell, corner_name)
+        measured_side = read_library(library, cell)
+        try:
+            results = liberty.read_results(cell, corner_name, runs_folder)
+        except liberty.LibertyError as error:
+            raise FindingsError(str(error)) from error
+        comparisons, breaks = compare_cell(cell, shipped_side, measured_side, results, bound)
+        compared.append((cell, comparisons, breaks))
+        shipped_paths[cell] = str(shipped_side.path)
+
+    summary = summarize(corner_name, compared, bounds["finding_pct"], bounds["kit_median_pct"])
+    command = f"atterm findings --corner {corner_name}"
+    summary = {"generated": f"by {command}", "library": str(library),
+               "cells": list(cell_names), "shipped": shipped_paths, **summary}
+
+    folder = Path(out_folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    summary["plots"] = write_plots(summary, folder)
+    write_text(folder / "findings.json", json.dumps(summary, indent=1) + "\n")
+    if report:
+        write_text(report, report_text(summary, command, library))
+    return summary

@@ -23,7 +23,7 @@ The kit is read where it lies under `$PDK_ROOT/asap7` and the shipped Liberty un
 | OpenSTA (`sta`), Yosys | read by signoff's liberty check |
 | signoff | the project's sign-off: `signoff run signoff/atterm.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending` |
 
-The Python packages are installed into `.venv` from `pyproject.toml`. They are numpy (waveform integration), liberty-parser (reading the shipped Liberty), Jinja2 (SPICE deck templates) and pytest.
+The Python packages are installed into `.venv` from `pyproject.toml`. They are numpy (waveform integration), liberty-parser (reading the shipped Liberty), Jinja2 (SPICE deck templates), matplotlib (histograms of the findings) and pytest.
 
 ## 3 Layout
 
