@@ -18,7 +18,6 @@ from .spice import SpiceError, read_raw, run
 from .state import write_json
 
 LIMITS = Path(__file__).resolve().parent.parent / "spec" / "limits.toml"
-KINDS = ("capacitance", "delay", "slew")
 CLASSES = {
     "clock":       "clock",
     "data":        "data",
@@ -604,6 +603,7 @@ def run_unseen(cell, corner_name, state_name, folder):
                      "slew_ps": point["slew_ps"], "extreme": point["extreme"],
                      "kohm": point["kohm"], "nominal_kohm": point["nominal_kohm"],
                      "c_model_ff": model["c_model_ff"],
+                     "c_at_pin_ff": model["c_at_pin_ff"],
                      "c_at_source_ff": model["c_at_source_ff"],
                      "iterations": model["iterations"], "unit": "ps"}
             records.append(_record("delay", compare(model["delay_ps"], delay,

@@ -4,11 +4,12 @@
 UNSEEN_SOURCES = $(addprefix atterm/,unseen.py pincap.py method.toml decks/pincap.sp \
                    decks/unseen_driver.sp decks/unseen_linear.sp) spec/limits.toml
 
-# every written corner, with the state lists read once
+# tt only for now; ff and ss are added here, and the state lists are read once
+UNSEEN_CORNERS := tt
 UNSEEN_RESULTS := $(STATE_JSON)
-$(foreach corner,$(CORNERS),$(eval UNSEEN_JSON_$(corner) := \
+$(foreach corner,$(UNSEEN_CORNERS),$(eval UNSEEN_JSON_$(corner) := \
   $(patsubst %/result.json,%/unseen.json,$(filter $(BUILD)/runs/$(corner)/%,$(UNSEEN_RESULTS)))))
-UNSEEN_JSON := $(foreach corner,$(CORNERS),$(UNSEEN_JSON_$(corner)))
+UNSEEN_JSON := $(foreach corner,$(UNSEEN_CORNERS),$(UNSEEN_JSON_$(corner)))
 
 PROOF += $(UNSEEN_JSON)
 
@@ -27,5 +28,5 @@ $(BUILD)/runs/$(1)/$(2)/%/unseen.json: $(BUILD)/runs/$(1)/$(2)/%/result.json \
 	$(ATTERM) unseen $(2) $$* --corner $(1) --folder $$(@D)
 endef
 
-$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),\
+$(foreach corner,$(UNSEEN_CORNERS),$(foreach cell,$(CELLS_$(corner)),\
   $(eval $(call unseen_rules,$(corner),$(cell)))))

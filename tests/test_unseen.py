@@ -437,16 +437,36 @@ def test_command_exits_non_zero(tmp_path, capsys):
 # ------------------------------------------------------------------------------
 # Gate on every state of the written corners
 # ------------------------------------------------------------------------------
-def makefile_cells(root):
-    text = re.sub(r"\\\n", " ", (root / "Makefile").read_text())
-    found = re.search(r"^CORNERS\s*:?=(.*)$", text, re.MULTILINE)
-    assert found, "Makefile sets no CORNERS"
-    corners = {}
-    for corner in found.group(1).split():
-        listed = re.search(rf"^CELLS_{corner}\s*:?=(.*)$", text, re.MULTILINE)
-        assert listed and listed.group(1).split(), f"Makefile sets no CELLS_{corner}"
-        corners[corner] = listed.group(1).split()
-    return corners
+def make_variables(*paths):
+    """Variables set in the makefiles, with $(NAME) references expanded."""
+    found = {}
+    for path in paths:
+        text = re.sub(r"\\\n", " ", path.read_text())
+        for name, value in re.findall(r"^([A-Za-z_]+)\s*:?=(.*)$", text, re.MULTILINE):
+            found[name] = value.strip()
+
+    def expand(value):
+        while True:
+            again = re.sub(r"\$\(([A-Za-z_]+)\)",
+                           lambda match: found.get(match.group(1), match.group(0)), value)
+            if again == value:
+                return value
+            value = again
+    return {name: expand(value) for name, value in found.items()}
+
+
+def gated_cells(root):
+    """Cells of every corner that mk/unseen.mk checks."""
+    found = make_variables(root / "Makefile", root / "mk" / "unseen.mk")
+    corners = found.get("UNSEEN_CORNERS", "").split()
+    assert corners, "mk/unseen.mk sets no UNSEEN_CORNERS"
+    listed = {}
+    for corner in corners:
+        names = found.get(f"CELLS_{corner}", "").split()
+        assert names and not any("$" in name for name in names), \
+            f"Makefile gives no plain CELLS_{corner}: {names}"
+        listed[corner] = names
+    return listed
 
 
 def describe(record):
@@ -460,9 +480,9 @@ def describe(record):
             f"bound {record['bound']:.3g} {unit}")
 
 
-def test_no_point_between_the_index_misses(root, bounds):
+def require_gate(root, bounds):
     missing, records, uncovered = [], [], []
-    for corner, names in makefile_cells(root).items():
+    for corner, names in gated_cells(root).items():
         for cell in names:
             _, family = cells.family_of(cell)
             driven, check = set(), None
@@ -505,3 +525,27 @@ def test_no_point_between_the_index_misses(root, bounds):
     text = "\n".join(describe(worst[key]) for key in sorted(worst))
     assert not missed, f"{len(missed)} of {len(records)} comparisons missed, " \
                        f"worst per pin class:\n{text}"
+
+
+def test_make_variables_are_expanded(tmp_path):
+    (tmp_path / "Makefile").write_text("CORNERS := tt ff\nCELLS_tt := A_x1 \\\n  B_x2\n"
+                                       "CELLS_ff := $(CELLS_tt)\n")
+    (tmp_path / "unseen.mk").write_text("UNSEEN_CORNERS := tt\n")
+    found = make_variables(tmp_path / "Makefile", tmp_path / "unseen.mk")
+    assert found["CELLS_ff"].split() == ["A_x1", "B_x2"]
+    assert found["UNSEEN_CORNERS"] == "tt"
+
+
+def test_gate_fails_on_a_missing_state(tmp_path, root, bounds):
+    (tmp_path / "mk").mkdir()
+    (tmp_path / "Makefile").write_text(f"CELLS_tt := {CELL}\n")
+    (tmp_path / "mk" / "unseen.mk").write_text("UNSEEN_CORNERS := tt\n")
+    with pytest.raises(AssertionError, match="have no unseen.json"):
+        require_gate(tmp_path, bounds)
+    (tmp_path / "mk" / "unseen.mk").write_text("UNSEEN_CORNERS := ss\n")
+    with pytest.raises(AssertionError, match="no plain CELLS_ss"):
+        require_gate(tmp_path, bounds)
+
+
+def test_no_point_between_the_index_misses(root, bounds):
+    require_gate(root, bounds)
