@@ -254,6 +254,7 @@ def pwl(moves, vdd, edge_ps, power_ps=0.0):
 # Run folder pieces shared by every deck of a state
 # ------------------------------------------------------------------------------
 def render(template, **values):
+    values.setdefault("max_points", method()["spice"]["max_points"])
     return DECKS.get_template(template).render(**values)
 
 
@@ -345,7 +346,7 @@ def run_preamble(netlist, state, corner_name, folder, load_ff):
                   corner=corner_name, model=model_card(corner_name),
                   temp=setting["temp"], sources=sources, loads=loads,
                   ports=netlist.ports, step=f"{constants['settle_step_ps']:g}p",
-                  stop=f"{stop:g}p")
+                  stop=f"{stop:g}p", options=method()["spice"]["options"])
     run(deck, folder, "preamble")
     voltages = final_voltages(folder / "preamble.raw",
                               constants["settle_check_steps"],

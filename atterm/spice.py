@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|"
-                           r"could not be simulated|timestep too small",
+                           r"could not be simulated|timestep too small|simulation interrupted",
                            re.IGNORECASE | re.MULTILINE)
 
 

@@ -86,3 +86,11 @@ def test_dropped_netlist_line_fails(tmp_path):
     deck = "* dropped line\nV1 a 0 1\nR1 a 0 1k\nC1 a 0\n.op\n.end\n"
     with pytest.raises(SpiceError, match="not a valid"):
         run(deck, tmp_path, "dropped")
+
+
+def test_transient_past_its_point_count_fails(tmp_path):
+    from atterm.spice import SpiceError, run
+    deck = ("* point count\nV1 a 0 PWL(0 0 1n 1)\nR1 a b 1k\nC1 b 0 1p\n"
+            ".control\nstop after 5\ntran 1p 1n\n.endc\n.end\n")
+    with pytest.raises(SpiceError, match="interrupted"):
+        run(deck, tmp_path, "count")

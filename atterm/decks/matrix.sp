@@ -21,7 +21,8 @@ alterparam {{ setting }}
 {% if step.params %}reset
 {% endif -%}
 {% for analysis in step.analyses -%}
-{{ analysis.command }}
+{% if analysis.command.startswith("tran") %}stop after {{ max_points }}
+{% endif %}{{ analysis.command }}
 write {{ analysis.raw }} {{ analysis.vectors | join(' ') }}
 {% endfor %}
 {% endfor -%}

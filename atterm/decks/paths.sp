@@ -30,6 +30,7 @@ XL2 {{ ground }} {{ supply }} first_l pin_l {{ second }}
 CLIN pin_l 0 {{ linear }}
 
 .control
+stop after {{ max_points }}
 tran {{ step }} {{ stop }} 0 {{ step }}
 write {{ raw }} v(path_in) v(first_t) v({{ pin }}) v(first_l) v(pin_l){% for node in watch %} v({{ node }}){% endfor %}
 

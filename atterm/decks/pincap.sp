@@ -25,6 +25,7 @@ X1 {{ ports | join(' ') }} {{ cell }}
 alterparam start_{{ point.port }}={{ point.start }}
 alterparam ramp_{{ point.port }}={{ point.ramp }}
 reset
+stop after {{ max_points }}
 tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
 write {{ point.raw }} v({{ point.port }}) i(V{{ point.port }}){% for node in watch %} v({{ node }}){% endfor %}
 

@@ -25,6 +25,7 @@ alterparam rd={{ step.rd }}
 alterparam {{ setting }}
 {% endfor -%}
 reset
+stop after {{ max_points }}
 tran {{ step.step }} {{ step.stop }} 0 {{ step.step }}
 write {{ step.raw }} {{ vectors | join(' ') }}
 {% endfor -%}

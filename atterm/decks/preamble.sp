@@ -2,6 +2,7 @@
 .include "{{ model }}"
 .include "cell.sp"
 .temp {{ temp }}
+.options {{ options }}
 
 * rails and inputs
 {% for source in sources -%}
@@ -14,6 +15,7 @@ CL{{ load.port }} {{ load.port }} 0 {{ load.farads }}
 X1 {{ ports | join(' ') }} {{ cell }}
 
 .control
+stop after {{ max_points }}
 tran {{ step }} {{ stop }} 0 {{ step }}
 write preamble.raw all
 .endc

@@ -29,6 +29,7 @@ alterparam start_{{ point.port }}={{ point.start }}
 alterparam ramp_{{ point.port }}={{ point.ramp }}
 alterparam r_{{ point.port }}={{ point.ohms }}
 reset
+stop after {{ max_points }}
 tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
 write {{ point.raw }} v(src_{{ point.port }}) v({{ point.port }}){% for node in watch %} v({{ node }}){% endfor %}
 

@@ -15,6 +15,7 @@ alterparam ramp={{ point.ramp }}
 alterparam r={{ point.ohms }}
 alterparam c={{ point.farads }}
 reset
+stop after {{ max_points }}
 tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
 write {{ point.raw }} v(src) v(pin)
 {% endfor -%}
