@@ -2,12 +2,13 @@
 # checks.py           Terminal matrix checks against the specification
 # ------------------------------------------------------------------------------
 import math
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-LIMITS = Path(__file__).resolve().parent.parent / "spec" / "limits.toml"
+from . import spec
+
+LIMITS = spec.LIMITS
 KEYS = ("ac_symmetry_pct", "sign_resolution_af", "form_agreement_pct",
         "form_agreement_ff", "column_sum_pct", "frequency_agreement_pct",
         "frequency_agreement_af")
@@ -19,26 +20,7 @@ class CheckError(RuntimeError):
 
 
 def limits(path=LIMITS):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"limits file missing: {path}")
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"{path}: {error}") from None
-    section = table.get("matrix")
-    if section is None:
-        raise CheckError(f"{path}: no [matrix] section")
-    values = {}
-    for key in KEYS:
-        value = section.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value) or value < 0:
-            raise CheckError(f"{path}: [matrix] {key} missing or not a "
-                             f"non-negative number")
-        values[key] = float(value)
-    return values
+    return spec.read("matrix", KEYS, CheckError, path)
 
 
 # ------------------------------------------------------------------------------

@@ -6,14 +6,13 @@ import json
 import math
 import re
 import statistics
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, liberty, shipped
+from . import cells, liberty, shipped, spec
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "spec" / "limits.toml"
+LIMITS = spec.LIMITS
 MAKEFILE = ROOT / "Makefile"
 
 EDGES = ("rise", "fall")
@@ -72,26 +71,8 @@ class FindingsError(RuntimeError):
 # Bounds
 # ------------------------------------------------------------------------------
 def limits(path=LIMITS):
-    path = Path(path)
-    if not path.is_file():
-        raise FindingsError(f"limits file missing: {path}")
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise FindingsError(f"{path}: {error}") from None
-    section = table.get("findings")
-    if section is None:
-        raise FindingsError(f"{path}: no [findings] section")
-    values = {}
-    for key in ("finding_pct", "kit_median_pct"):
-        value = section.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value) or value <= 0:
-            raise FindingsError(f"{path}: [findings] {key} missing or not a "
-                                f"positive number")
-        values[key] = float(value)
-    return values
+    return spec.read("findings", ("finding_pct", "kit_median_pct"), FindingsError,
+                     path, positive=True)
 
 
 def makefile_cells(corner_name, path=MAKEFILE):

@@ -5,18 +5,17 @@ import json
 import math
 import resource
 import time
-import tomllib
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import cells, liberty, pincap
+from . import cells, liberty, pincap, spec
 from .corners import corner, model_card
 from .netlist import extract
 from .spice import SpiceError, read_raw, run
 from .state import write_json
 
-LIMITS = Path(__file__).resolve().parent.parent / "spec" / "limits.toml"
+LIMITS = spec.LIMITS
 LIMIT_KEYS = ("stage_pct", "stage_ps", "path_pct")
 LOAD_UNITS = {"ff": 1.0, "pf": 1e3}     # femtofarads per unit
 
@@ -26,26 +25,7 @@ class PathError(RuntimeError):
 
 
 def limits(path=LIMITS):
-    path = Path(path)
-    if not path.is_file():
-        raise PathError(f"limits file missing: {path}")
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise PathError(f"{path}: {error}") from None
-    section = table.get("playback")
-    if section is None:
-        raise PathError(f"{path}: no [playback] section")
-    values = {}
-    for key in LIMIT_KEYS:
-        value = section.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value) or value <= 0:
-            raise PathError(f"{path}: [playback] {key} missing or not a "
-                            f"positive number")
-        values[key] = float(value)
-    return values
+    return spec.read("playback", LIMIT_KEYS, PathError, path, positive=True)
 
 
 # ------------------------------------------------------------------------------

@@ -5,13 +5,12 @@ import json
 import math
 import resource
 import time as clock
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import checks
+from . import checks, spec
 from .cells import (StateError, check_levels, expected_levels, family_of,
                     find_state, input_pins, method, output_pins, rails, render)
 from .corners import corner, model_card
@@ -49,26 +48,7 @@ def constants():
 
 
 def limits(path=checks.LIMITS):
-    path = Path(path)
-    if not path.is_file():
-        raise PlaybackError(f"limits file missing: {path}")
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise PlaybackError(f"{path}: {error}") from None
-    section = table.get("playback")
-    if section is None:
-        raise PlaybackError(f"{path}: no [playback] section")
-    values = {}
-    for key in KEYS:
-        value = section.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value) or value <= 0:
-            raise PlaybackError(f"{path}: [playback] {key} missing or not a "
-                                f"positive number")
-        values[key] = float(value)
-    return values
+    return spec.read("playback", KEYS, PlaybackError, path, positive=True)
 
 
 # ------------------------------------------------------------------------------
