@@ -5,19 +5,18 @@ import json
 import math
 import resource
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import cells, pincap, shipped
+from . import cells, pincap, shipped, spec
 from .corners import corner, model_card
 from .netlist import extract
 from .spice import SpiceError, read_raw, run
 from .state import write_json
 
-LIMITS = Path(__file__).resolve().parent.parent / "spec" / "limits.toml"
+LIMITS = spec.LIMITS
 CLASSES = {
     "clock":       "clock",
     "data":        "data",
@@ -38,26 +37,8 @@ class UnseenError(RuntimeError):
 # Bounds and constants
 # ------------------------------------------------------------------------------
 def bounds(path=LIMITS):
-    path = Path(path)
-    if not path.is_file():
-        raise UnseenError(f"limits file missing: {path}")
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise UnseenError(f"{path}: {error}") from None
-    section = table.get("playback")
-    if section is None:
-        raise UnseenError(f"{path}: no [playback] section")
-    values = {}
-    for key in ("stage_pct", "stage_ps"):
-        value = section.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value) or value < 0:
-            raise UnseenError(f"{path}: [playback] {key} missing or not a "
-                              f"non-negative number")
-        values[key] = float(value)
-    return values
+    return spec.read("playback", ("stage_pct", "stage_ps"), UnseenError, path,
+                     positive=True)
 
 
 def constants():

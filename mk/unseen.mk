@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # unseen.mk           Pin capacitance between the index points, per state
 # ------------------------------------------------------------------------------
-UNSEEN_SOURCES = $(addprefix atterm/,unseen.py pincap.py method.toml decks/pincap.sp \
+UNSEEN_SOURCES = $(addprefix atterm/,unseen.py pincap.py spec.py method.toml decks/pincap.sp \
                    decks/unseen_driver.sp decks/unseen_linear.sp) spec/limits.toml
 
 # tt only for now; ff and ss are added here, and the state lists are read once
