@@ -258,6 +258,29 @@ def render(template, **values):
     return DECKS.get_template(template).render(**values)
 
 
+def initial_lines(voltages, nodes):
+    """.ic lines that hold the given nodes at their preamble voltages."""
+    lines = []
+    for name in nodes:
+        if name not in voltages:
+            raise StateError(f"node {name} not in the preamble results")
+        lines.append(f".ic v({name})={voltages[name]:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def write_start(folder, netlist, state, voltages, vdd):
+    """The nodesets and initial conditions that every deck of a state includes."""
+    # The operating point of a transient holds the outputs and storage nodes
+    # at their preamble voltages, and nodesets lead the other nodes to their
+    # static values. From nodesets alone, SDFHx2_ASAP7_75t_L at ss settled on
+    # the metastable point of its latch (QN at 0.34 V).
+    folder = Path(folder)
+    ports = [port.lower() for port in netlist.ports]
+    (folder / "nodeset.inc").write_text(nodeset_lines(voltages, ports))
+    held = [node.lower() for node in expected_levels(state, vdd)]
+    (folder / "ic.inc").write_text(initial_lines(voltages, held))
+
+
 def nodeset_lines(voltages, ports):
     lines = []
     for name, volts in voltages.items():

@@ -277,7 +277,7 @@ def run_state(cell, corner_name, state_name, folder, lib_path, runs):
     folder = Path(folder)
     constants = cells.method()["paths"]
     bounds = limits()
-    for name in ("cell.sp", "nodeset.inc"):
+    for name in ("cell.sp", "nodeset.inc", "ic.inc"):
         if not (folder / name).is_file():
             raise PathError(f"{folder / name} missing; the state must run first")
     netlist = extract(cell)

@@ -36,7 +36,7 @@ def run_state(cell, corner_name, state_name, folder, matrix=False):
     folder = Path(folder)
 
     voltages = cells.run_preamble(netlist, state, corner_name, folder, load_ff)
-    (folder / "nodeset.inc").write_text(cells.nodeset_lines(voltages, [p.lower() for p in netlist.ports]))
+    cells.write_start(folder, netlist, state, voltages, vdd)
 
     watch = _watch(state, vdd)
     curves, initial = pincap.measure_state(

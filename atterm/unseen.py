@@ -534,7 +534,7 @@ def run_unseen(cell, corner_name, state_name, folder):
     if abs(result["vdd"] - vdd) > 1e-9:
         raise UnseenError(f"{cell} {state_name}: result at {result['vdd']} V, "
                           f"corner {corner_name} is {vdd} V")
-    for name in ("cell.sp", "nodeset.inc"):
+    for name in ("cell.sp", "nodeset.inc", "ic.inc"):
         if not (folder / name).is_file():
             raise UnseenError(f"{folder / name} missing; run the state first")
     bench = Testbench(

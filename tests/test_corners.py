@@ -42,8 +42,7 @@ def test_rising_clock_by_a_second_deck(name, tmp_path):
     netlist = extract(CELL)
     load = shipped.least_output_load(CELL, name)
     voltages = cells.run_preamble(netlist, state, name, tmp_path, load)
-    (tmp_path / "nodeset.inc").write_text(
-        cells.nodeset_lines(voltages, [port.lower() for port in netlist.ports]))
+    cells.write_start(tmp_path, netlist, state, voltages, vdd)
     header = shipped.header(CELL, name)
     watch = [node.lower() for node in cells.expected_levels(state, vdd)]
     curves, _ = pincap.measure_state(netlist, state, name, tmp_path, header, [40.0],

@@ -22,8 +22,7 @@ def test_held_source_against_a_large_load(tmp_path):
     vdd = corner("tt")["vdd"]
     load = shipped.least_output_load(CELL, "tt")
     voltages = cells.run_preamble(netlist, state, "tt", tmp_path, load)
-    (tmp_path / "nodeset.inc").write_text(
-        cells.nodeset_lines(voltages, [port.lower() for port in netlist.ports]))
+    cells.write_start(tmp_path, netlist, state, voltages, vdd)
     header = shipped.header(CELL, "tt")
     watch = [node.lower() for node in cells.expected_levels(state, vdd)]
 

@@ -313,6 +313,7 @@ def linear_cell(folder, level, farads="1f"):
     (folder / "cell.sp").write_text(
         f".subckt LINCAP VSS VDD A Y\nC1 A VSS {farads}\nR1 Y VSS 1k\n.ends\n")
     (folder / "nodeset.inc").write_text("\n")
+    (folder / "ic.inc").write_text("\n")
     return unseen.Testbench("LINCAP", "A", "tt", folder, ["VSS", "VDD", "A", "Y"],
                             {"A": level}, ["Y"], 1.0, 0.7, 25.0, model_card("tt"), HEADER)
 

@@ -3,6 +3,7 @@
 .include "cell.sp"
 .include "drivers.sp"
 .include "nodeset.inc"
+.include "ic.inc"
 .temp {{ temp }}
 .options {{ options }}
 

@@ -2,6 +2,7 @@
 .include "{{ model }}"
 .include "cell.sp"
 .include "nodeset.inc"
+.include "ic.inc"
 .temp {{ temp }}
 .options {{ options }}
 .param {% for pin in pins %}start_{{ pin.port }}=1 ramp_{{ pin.port }}=10p {% endfor %}

@@ -2,6 +2,7 @@
 .include "{{ model }}"
 .include "cell.sp"
 .include "nodeset.inc"
+.include "ic.inc"
 .temp {{ temp }}
 .options {{ options }}
 .param {% for pin in driven %}start_{{ pin.port }}=1 ramp_{{ pin.port }}=10p r_{{ pin.port }}={{ hold }} {% endfor %}
