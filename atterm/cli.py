@@ -76,6 +76,17 @@ def _sta_load(args):
     sta.load_check(args.cells, args.corner, args.lib, args.out)
 
 
+def _peer(args):
+    from . import peer
+    if args.action == "run":
+        summary = peer.run(args.cells, args.corner, args.charlib, args.folder)
+        failed = sum(status["exit"] != 0 for status in summary["runs"].values())
+        print(f"peer: {len(summary['runs'])} CharLib runs, {failed} ended in an error")
+    else:
+        rows = peer.report(args.cells, args.corner, args.folder, args.lib, args.runs, args.out)
+        print(f"peer: {len(rows)} pins written to {args.out}")
+
+
 def _unseen(args):
     from .unseen import run_unseen
     run_unseen(args.cell, args.corner, args.state, args.folder)
@@ -182,6 +193,17 @@ def main(argv=None):
     command.add_argument("--lib", required=True)
     command.add_argument("--out", required=True)
     command.set_defaults(run=_sta_load)
+
+    command = commands.add_parser("peer", help="CharLib peer run and its report")
+    command.add_argument("action", choices=["run", "report"])
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--folder", default="build/peer")
+    command.add_argument("--charlib", default="build/peer/venv/bin/charlib")
+    command.add_argument("--lib", default="lib/atterm_tt.lib", help="written library")
+    command.add_argument("--runs", default="build/runs")
+    command.add_argument("--out", default="reports/peer_charlib.md")
+    command.set_defaults(run=_peer)
 
     command = commands.add_parser("unseen", help="model between the index points, one state")
     command.add_argument("cell")

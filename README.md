@@ -25,6 +25,8 @@ The kit is read where it lies under `$PDK_ROOT/asap7` and the shipped Liberty un
 
 The Python packages are installed into `.venv` from `pyproject.toml`. They are numpy (waveform integration), liberty-parser (reading the shipped Liberty), Jinja2 (SPICE deck templates), matplotlib (histograms of the findings) and pytest.
 
+`make peer` runs the CharLib peer comparison outside CI and writes `reports/peer_charlib.md`. CharLib 1.0.0 is installed from PyPI into a virtual environment of its own, `build/peer/venv`, because it pins numpy below 2 and liberty-parser 0.0.16. Its README asks for a PySpice fork from a git repository, which cannot be reached here, so the plain PySpice 1.5 from PyPI is installed in its place, and the report records where CharLib stops with it.
+
 ## 3 Layout
 
 | path | holds |
