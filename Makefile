@@ -12,8 +12,11 @@ CELLS_tt := DFFHQNx2_ASAP7_75t_R SDFHx2_ASAP7_75t_L DHLx1_ASAP7_75t_SL DLLx2_ASA
 CELLS_ff := $(CELLS_tt)
 CELLS_ss := $(CELLS_tt)
 
-# one make target per cell, corner and state
-states_of = $(shell $(ATTERM) states $(1))
+# one make target per cell, corner and state; the state lists are asked of the
+# package once per cell, and only once the virtual environment exists
+ALL_CELLS := $(sort $(foreach corner,$(CORNERS),$(CELLS_$(corner))))
+$(if $(wildcard $(PYTHON)),$(foreach cell,$(ALL_CELLS),$(eval STATES_$(cell) := $(shell $(ATTERM) states $(cell)))))
+states_of = $(STATES_$(1))
 STATE_JSON = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),\
   $(foreach state,$(call states_of,$(cell)),$(BUILD)/runs/$(corner)/$(cell)/$(state)/result.json)))
 
@@ -27,8 +30,14 @@ MATRIX_SAMPLE = $(foreach cell,$(CELLS_tt),\
 MATRIX_ALL = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),\
   $(foreach state,$(call states_of,$(cell)),$(BUILD)/runs/$(corner)/$(cell)/$(state)/matrix.json)))
 
+# A cell whose model misses a gate stands on signoff/pending as
+# left_out:CELL:CORNER and is left out of the written library; it is still
+# characterized, and the measured library of the corner holds every cell.
+left_out = $(shell sed -n 's/^left_out:\([^: ]*\):$(1)[[:space:]].*/\1/p' signoff/pending)
+$(foreach corner,$(CORNERS),$(eval WRITTEN_$(corner) := $(filter-out $(call left_out,$(corner)),$(CELLS_$(corner)))))
+
 CELL_LIBS = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),$(BUILD)/cells/$(corner)/$(cell).lib))
-LIBS = $(foreach corner,$(CORNERS),$(BUILD)/lib/atterm_$(corner).lib)
+LIBS = $(foreach corner,$(CORNERS),$(BUILD)/lib/atterm_$(corner).lib $(BUILD)/measured/atterm_$(corner).lib)
 
 # stage 1 to 4 sources; a change to any of them reruns every state
 SOURCES = $(addprefix atterm/,netlist.py spice.py cells.py logic.py pincap.py state.py \
@@ -96,8 +105,11 @@ $(BUILD)/cells/$(1)/$(2).lib: $(filter $(BUILD)/runs/$(1)/$(2)/%,$(STATE_JSON)) 
 endef
 
 define corner_rules
-$(BUILD)/lib/atterm_$(1).lib: $(foreach cell,$(CELLS_$(1)),$(BUILD)/cells/$(1)/$(cell).lib)
-	$(ATTERM) merge $(CELLS_$(1)) --corner $(1) --out $$@
+$(BUILD)/measured/atterm_$(1).lib: $(foreach cell,$(CELLS_$(1)),$(BUILD)/cells/$(1)/$(cell).lib)
+	$(ATTERM) merge $(CELLS_$(1)) --corner $(1) --cells $(BUILD)/cells/$(1) --out $$@
+
+$(BUILD)/lib/atterm_$(1).lib: $(foreach cell,$(WRITTEN_$(1)),$(BUILD)/cells/$(1)/$(cell).lib) signoff/pending
+	$(ATTERM) merge $(WRITTEN_$(1)) --corner $(1) --cells $(BUILD)/cells/$(1) --out $$@
 endef
 
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),$(eval $(call cell_rules,$(corner),$(cell)))))
@@ -120,7 +132,7 @@ cell-lib-built:
 	rm -f $(BUILD)/runs/$(CORNER)/$(CELL)/*/result.json
 	$(MAKE) --no-print-directory \
 	  $(foreach cell,$(filter-out $(CELL),$(CELLS_$(CORNER))),-o $(BUILD)/cells/$(CORNER)/$(cell).lib) \
-	  $(BUILD)/lib/atterm_$(CORNER).lib
+	  $(BUILD)/measured/atterm_$(CORNER).lib
 
 # ------------------------------------------------------------------------------
 # Playback, paths and mapping

@@ -104,7 +104,7 @@ def _findings(args):
     cells_listed = args.cells or findings.makefile_cells(args.corner)
     summary = findings.run(
         args.corner, cells_listed,
-        args.lib or f"build/lib/atterm_{args.corner}.lib", args.runs,
+        args.lib or f"build/measured/atterm_{args.corner}.lib", args.runs,
         args.out or f"build/findings/{args.corner}",
         args.report or f"reports/findings_{args.corner}.md")
     verdict = "met" if summary["gate_met"] else "missed"
@@ -155,7 +155,7 @@ def main(argv=None):
     command.set_defaults(run=_cell_lib)
 
     command = commands.add_parser("merge", help="one library per corner")
-    command.add_argument("cells", nargs="+")
+    command.add_argument("cells", nargs="*")
     command.add_argument("--corner", default="tt")
     command.add_argument("--out", required=True)
     command.add_argument("--cells", dest="cells_folder", metavar="DIR",
@@ -200,7 +200,7 @@ def main(argv=None):
     command.add_argument("--corner", default="tt")
     command.add_argument("--folder", default="build/peer")
     command.add_argument("--charlib", default="build/peer/venv/bin/charlib")
-    command.add_argument("--lib", default="lib/atterm_tt.lib", help="written library")
+    command.add_argument("--lib", default="lib/measured/atterm_tt.lib", help="measured library")
     command.add_argument("--runs", default="build/runs")
     command.add_argument("--out", default="reports/peer_charlib.md")
     command.set_defaults(run=_peer)
@@ -220,7 +220,7 @@ def main(argv=None):
     command = commands.add_parser("findings", help="findings against the shipped Liberty")
     command.add_argument("cells", nargs="*", help="default: CELLS_CORNER of the Makefile")
     command.add_argument("--corner", default="tt")
-    command.add_argument("--lib", help="default: build/lib/atterm_CORNER.lib")
+    command.add_argument("--lib", help="default: build/measured/atterm_CORNER.lib")
     command.add_argument("--runs", default="build/runs")
     command.add_argument("--out", help="default: build/findings/CORNER")
     command.add_argument("--report", help="default: reports/findings_CORNER.md")

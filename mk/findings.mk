@@ -18,8 +18,8 @@ findings-built: $(FINDINGS_JSON) $(FINDINGS_REPORTS)
 # for them here and the state lists are not read again.
 define findings_rules
 $(BUILD)/findings/$(1)/findings.json reports/findings_$(1).md &: \
-    $(BUILD)/lib/atterm_$(1).lib $(FINDINGS_SOURCES)
-	$(ATTERM) findings $(CELLS_$(1)) --corner $(1) --lib $(BUILD)/lib/atterm_$(1).lib \
+    $(BUILD)/measured/atterm_$(1).lib $(FINDINGS_SOURCES)
+	$(ATTERM) findings $(CELLS_$(1)) --corner $(1) --lib $(BUILD)/measured/atterm_$(1).lib \
 	  --runs $(BUILD)/runs --out $(BUILD)/findings/$(1) --report reports/findings_$(1).md
 endef
 

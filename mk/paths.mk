@@ -27,17 +27,17 @@ paths-built: $(PATHS_JSON) $(STA_PATHS) $(STA_LOAD)
 # so each target reads the results of every state of the cell.
 define paths_rules
 $(BUILD)/runs/$(1)/$(2)/%/paths.json: $(BUILD)/runs/$(1)/$(2)/%/result.json \
-    $(filter $(BUILD)/runs/$(1)/$(2)/%,$(PATHS_RESULTS)) $(BUILD)/lib/atterm_$(1).lib $(PATHS_SOURCES)
+    $(filter $(BUILD)/runs/$(1)/$(2)/%,$(PATHS_RESULTS)) $(BUILD)/measured/atterm_$(1).lib $(PATHS_SOURCES)
 	$(ATTERM) paths $(2) $$* --corner $(1) --folder $$(@D) \
-	  --lib $(BUILD)/lib/atterm_$(1).lib --runs $(BUILD)/runs
+	  --lib $(BUILD)/measured/atterm_$(1).lib --runs $(BUILD)/runs
 endef
 
 define sta_rules
-$(BUILD)/proof/sta_paths_$(1).json: $(PATHS_JSON_$(1)) $(BUILD)/lib/atterm_$(1).lib $(STA_SOURCES)
-	$(ATTERM) sta-paths $(CELLS_$(1)) --corner $(1) --lib $(BUILD)/lib/atterm_$(1).lib \
+$(BUILD)/proof/sta_paths_$(1).json: $(PATHS_JSON_$(1)) $(BUILD)/measured/atterm_$(1).lib $(STA_SOURCES)
+	$(ATTERM) sta-paths $(CELLS_$(1)) --corner $(1) --lib $(BUILD)/measured/atterm_$(1).lib \
 	  --runs $(BUILD)/runs --out $$@
 
-$(BUILD)/proof/sta_load_$(1).json: $(BUILD)/lib/atterm_$(1).lib $(STA_SOURCES)
+$(BUILD)/proof/sta_load_$(1).json: $(BUILD)/measured/atterm_$(1).lib $(STA_SOURCES)
 	$(ATTERM) sta-load $(CELLS_$(1)) --corner $(1) --lib $$< --out $$@
 endef
 

@@ -22,5 +22,5 @@ $(PEER_VENV)/installed:
 # missing. No state list is needed, so there is no second make.
 peer: $(VENV) $(PEER_VENV)/installed
 	$(ATTERM) peer run $(CELLS_tt) --corner tt --folder $(PEER) --charlib $(PEER_CHARLIB)
-	$(ATTERM) peer report $(CELLS_tt) --corner tt --folder $(PEER) --lib lib/atterm_tt.lib \
+	$(ATTERM) peer report $(CELLS_tt) --corner tt --folder $(PEER) --lib lib/measured/atterm_tt.lib \
 	  --runs $(BUILD)/runs --out $(PEER_REPORT)

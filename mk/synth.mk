@@ -13,5 +13,5 @@ synth: $(VENV)
 
 synth-built: $(SYNTH_RESULT)
 
-$(SYNTH_RESULT): $(BUILD)/lib/atterm_tt.lib $(SYNTH_SOURCES)
+$(SYNTH_RESULT): $(BUILD)/measured/atterm_tt.lib $(SYNTH_SOURCES)
 	$(ATTERM) synth --lib $< --out $(@D)

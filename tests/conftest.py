@@ -27,6 +27,9 @@ def pytest_configure(config):
     config.addinivalue_line(
         "markers", "miss(case): a case that runs as a strict expected failure "
         "while signoff/pending lists miss:CASE")
+    config.addinivalue_line(
+        "markers", "left_out(cell, corner): a gate on one cell that runs as a strict "
+        "expected failure while signoff/pending lists left_out:CELL:CORNER")
 
 
 def pytest_collection_modifyitems(config, items):
@@ -34,8 +37,10 @@ def pytest_collection_modifyitems(config, items):
     # mark turns it into a failure, so the row has to come off the list
     rows = pending_rows()
     for item in items:
-        for mark in item.iter_markers("miss"):
-            key = f"miss:{mark.args[0]}"
+        keys = [f"miss:{mark.args[0]}" for mark in item.iter_markers("miss")]
+        keys += [f"left_out:{mark.args[0]}:{mark.args[1]}"
+                 for mark in item.iter_markers("left_out")]
+        for key in keys:
             if key in rows:
                 item.add_marker(pytest.mark.xfail(strict=True, reason=f"{key} {rows[key]}"))
 

@@ -215,7 +215,7 @@ def test_kit_median_gate(values, met):
 # ------------------------------------------------------------------------------
 def built_corners():
     return sorted(path.stem.removeprefix("atterm_")
-                  for path in (ROOT / "build" / "lib").glob("atterm_*.lib"))
+                  for path in (ROOT / "build" / "measured").glob("atterm_*.lib"))
 
 
 def summary_of(corner_name):
@@ -232,7 +232,7 @@ def test_cells_come_from_the_makefile():
 
 def test_kit_median_of_every_built_corner():
     corners = built_corners()
-    assert corners, "no library under build/lib, run make lib"
+    assert corners, "no library under build/measured, run make lib"
     for corner_name in corners:
         summary = summary_of(corner_name)
         assert summary["cells"] == findings.makefile_cells(corner_name)

@@ -13,7 +13,7 @@ CELL = "DFFHQNx2_ASAP7_75t_R"
 
 @pytest.fixture(scope="module")
 def built(root):
-    path = root / "build" / "lib" / "atterm_tt.lib"
+    path = root / "build" / "measured" / "atterm_tt.lib"
     assert path.is_file(), "run make lib first"
     return parse_liberty(path.read_text())
 
@@ -71,3 +71,26 @@ def test_quiet_edges_have_no_miller_part(root, cell):
                 worst = (part, f"{state.name} {curve['pin']} {curve['edge']}")
     assert quiet > 0
     assert abs(worst[0]) <= resolution_ff, f"{worst[1]}: {worst[0] * 1e3:+.3f} aF"
+
+
+def left_out_rows(root):
+    import re
+    rows = {}
+    for line in (root / "signoff" / "pending").read_text().splitlines():
+        match = re.match(r"^left_out:([^:\s]+):([^:\s]+)\s+(.*)$", line)
+        if match:
+            rows.setdefault(match.group(2), set()).add(match.group(1))
+    return rows
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff", "ss"])
+def test_written_library_leaves_out_the_listed_cells(root, corner):
+    left_out = left_out_rows(root).get(corner, set())
+    assert left_out <= set(SAMPLE_CELLS), f"unknown cells listed: {left_out - set(SAMPLE_CELLS)}"
+    written = root / "build" / "lib" / f"atterm_{corner}.lib"
+    measured = root / "build" / "measured" / f"atterm_{corner}.lib"
+    assert written.is_file() and measured.is_file(), "run make lib first"
+    names = [str(group.args[0]) for group in parse_liberty(written.read_text()).get_groups("cell")]
+    assert sorted(names) == sorted(set(SAMPLE_CELLS) - left_out)
+    names = [str(group.args[0]) for group in parse_liberty(measured.read_text()).get_groups("cell")]
+    assert sorted(names) == sorted(SAMPLE_CELLS)

@@ -8,7 +8,7 @@ import pytest
 from atterm import synth
 from atterm.synth import SynthError
 
-LIBRARY = "build/lib/atterm_tt.lib"
+LIBRARY = "build/measured/atterm_tt.lib"
 OUT = "build/proof/synth"
 
 PASSING_LOG = """\

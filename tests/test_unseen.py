@@ -4,6 +4,7 @@
 import json
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -481,10 +482,12 @@ def describe(record):
             f"bound {record['bound']:.3g} {unit}")
 
 
-def require_gate(root, bounds):
+def require_gate(root, bounds, only=None):
     missing, records, uncovered = [], [], []
     for corner, names in gated_cells(root).items():
         for cell in names:
+            if only is not None and (corner, cell) != only:
+                continue
             _, family = cells.family_of(cell)
             driven, check = set(), None
             for state in cells.states(cell):
@@ -548,5 +551,15 @@ def test_gate_fails_on_a_missing_state(tmp_path, root, bounds):
         require_gate(tmp_path, bounds)
 
 
-def test_no_point_between_the_index_misses(root, bounds):
-    require_gate(root, bounds)
+def gate_params():
+    found = gated_cells(Path(__file__).resolve().parent.parent)
+    return [pytest.param(corner, cell, id=f"{corner}-{cell}",
+                         marks=pytest.mark.left_out(cell, corner))
+            for corner, names in found.items() for cell in names]
+
+
+# a cell that misses is left out of the written library and listed as
+# left_out:CELL:CORNER; while it is listed its gate must still miss
+@pytest.mark.parametrize("corner, cell", gate_params())
+def test_no_point_between_the_index_misses(root, bounds, corner, cell):
+    require_gate(root, bounds, only=(corner, cell))

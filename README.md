@@ -8,10 +8,12 @@ The two commands below set up a fresh machine. The first runs the main job, and 
 
 | command | what it does |
 |---|---|
-| `make -j$(nproc) lib` | creates `.venv`, characterizes every state of the sample at tt and writes `build/lib/atterm_tt.lib` |
-| `make check` | creates `.venv`, builds the library and the matrix sample, runs pytest and `signoff run signoff/atterm.toml`, prints `signoff/pending`, and ends with a line `ci: N passed, N failed` |
+| `make -j$(nproc) lib` | creates `.venv`, characterizes every state of the six sample cells at tt, ff and ss, and writes the measured and the written library of each corner |
+| `make check` | creates `.venv`, builds the libraries, the matrix sample and the checks of playback, points between the index, timed paths, OpenSTA, Yosys and findings (`make proof`), runs pytest and `signoff run signoff/atterm.toml`, prints `signoff/pending`, and ends with a line `ci: N passed, N failed` |
 
-`make matrices` solves the matrix at every state, outside CI. One state of one cell is run by `atterm state CELL STATE --corner tt --folder DIR`, and `atterm states CELL` lists the states.
+Each corner has two libraries. `build/measured/atterm_CORNER.lib` holds every characterized cell, and the project's own checks read it. `build/lib/atterm_CORNER.lib` is the written library: it leaves out every cell that `signoff/pending` lists as `left_out:CELL:CORNER`, because its model misses an accuracy gate or the gate has not run at that corner. Both are committed under `lib/` as samples.
+
+`make matrices` solves the matrix at every state, outside CI, and `make reports` writes the short reports under `reports/`. One state of one cell is run by `atterm state CELL STATE --corner tt --folder DIR`, and `atterm states CELL` lists the states.
 
 ## 2 Tools
 
@@ -20,7 +22,7 @@ The kit is read where it lies under `$PDK_ROOT/asap7` and the shipped Liberty un
 | tool | use |
 |---|---|
 | ngspice | every simulation, with BSIM-CMG loaded through OSDI |
-| OpenSTA (`sta`), Yosys | read by signoff's liberty check |
+| OpenSTA (`sta`), Yosys | read the libraries in signoff's liberty check and in the project's load check, timed paths and mapping proof |
 | signoff | the project's sign-off: `signoff run signoff/atterm.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending` |
 
 The Python packages are installed into `.venv` from `pyproject.toml`. They are numpy (waveform integration), liberty-parser (reading the shipped Liberty), Jinja2 (SPICE deck templates), matplotlib (histograms of the findings) and pytest.
@@ -37,7 +39,8 @@ The Python packages are installed into `.venv` from `pyproject.toml`. They are n
 | `atterm/method.toml` | method constants |
 | `spec/limits.toml` | the specification's bounds (locked) |
 | `signoff/` | signoff configuration, locked limits and the pending list |
-| `lib/` | committed Liberty samples |
+| `lib/`, `reports/` | committed Liberty samples and short reports |
+| `sta/`, `synth/`, `mk/` | Tcl for OpenSTA, the design and script for Yosys, make fragments of the checks |
 | `tests/cases/`, `tests/faults/` | own test networks, deliberate test bugs |
 | `doc/` | datasheet and design review table |
 
