@@ -305,7 +305,7 @@ def final_voltages(raw_path, check_steps, tolerance):
         voltages[node] = float(values[-1])
     if unsettled:
         node, move = max(unsettled, key=lambda item: item[1])
-        raise StateError(f"{len(unsettled)} nodes not settled, worst {node} "
+        raise StateError(f"{raw_path}: {len(unsettled)} nodes not settled, worst {node} "
                          f"moved {move * 1e3:.2f} mV")
     return voltages
 
