@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # playback.mk         Matrix playback of the CI sample states
 # ------------------------------------------------------------------------------
-PLAYBACK_SAMPLE = $(patsubst %/matrix.json,%/playback.json,$(MATRIX_SAMPLE))
+PLAYBACK_SAMPLE = $(patsubst %/matrix.json,%/playback.json,$(filter $(BUILD)/runs/tt/%,$(MATRIX_SAMPLE)))
 PLAYBACK_SOURCES = atterm/playback.py atterm/decks/playback.sp atterm/method.toml \
                    spec/limits.toml
 
