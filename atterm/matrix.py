@@ -36,7 +36,7 @@ class Device:
 
 def constants():
     table = method()
-    return dict(table["matrix"])
+    return dict(table["matrix"], options=table["spice"]["options"])
 
 
 # ------------------------------------------------------------------------------

@@ -73,7 +73,12 @@ def _matrix(netlist, state, corner_name, folder, voltages, record=False):
 
 def run_matrix(cell, corner_name, state_name, folder):
     """Matrix forms of a state whose preamble has run in the same folder.
-    A missed check is recorded for the tests to judge, and no CSV is written."""
+    A missed check, or a solve that fails, is recorded for the tests to judge,
+    and no CSV is written."""
+    from .checks import CheckError
+    from .matrix import MatrixError
+    from .spice import SpiceError
+
     started = time.time()
     folder = Path(folder)
     netlist = extract(cell)
@@ -82,9 +87,12 @@ def run_matrix(cell, corner_name, state_name, folder):
     voltages = cells.final_voltages(folder / "preamble.raw",
                                     constants["settle_check_steps"],
                                     constants["settle_tol_v"])
-    result = {"cell": cell, "corner": corner_name, "state": state.name,
-              "matrix": _matrix(netlist, state, corner_name, folder, voltages,
-                                record=True)}
+    result = {"cell": cell, "corner": corner_name, "state": state.name}
+    try:
+        result["matrix"] = _matrix(netlist, state, corner_name, folder, voltages,
+                                   record=True)
+    except (SpiceError, MatrixError, CheckError) as error:
+        result["error"] = f"{type(error).__name__}: {error}"
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["run"] = {"wall_s": round(time.time() - started, 2),
                      "child_cpu_s": round(usage.ru_utime + usage.ru_stime, 2)}

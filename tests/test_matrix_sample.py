@@ -22,19 +22,27 @@ def sample_states(cell, corner):
     return [names[0], names[-1]] if corner == "tt" else [names[0]]
 
 
-PARAMS = [pytest.param(corner, cell, check, id=f"{corner}-{cell}-{check}",
-                       marks=pytest.mark.miss(f"matrix_{check}:{cell}:{corner}"))
-          for corner in CORNERS for cell in SAMPLE_CELLS for check in CHECKS]
+PARAMS = [pytest.param(corner, cell, id=f"{corner}-{cell}",
+                       marks=pytest.mark.miss(f"matrix:{cell}:{corner}"))
+          for corner in CORNERS for cell in SAMPLE_CELLS]
 
 
-@pytest.mark.parametrize("corner, cell, check", PARAMS)
-def test_sample_state_passes(root, corner, cell, check):
+@pytest.mark.parametrize("corner, cell", PARAMS)
+def test_sample_states_pass_every_check(root, corner, cell):
+    problems = []
     for name in sample_states(cell, corner):
         path = root / "build" / "runs" / corner / cell / name / "matrix.json"
         assert path.is_file(), f"{path} missing, run make matrix-sample"
-        record = json.loads(path.read_text())["matrix"]["checks"][check]
-        worst = record["worst"] or {}
-        assert record["passed"], (
-            f"{name}: {check} at {worst.get('row')},{worst.get('col')} "
-            f"{worst.get('value_ff', float('nan')):.4g} fF against "
-            f"{worst.get('bound_ff', float('nan')):.4g} fF")
+        result = json.loads(path.read_text())
+        if "error" in result:
+            problems.append(f"{name}: the run failed: {result['error']}")
+            continue
+        records = result["matrix"]["checks"]
+        assert sorted(records) == sorted(CHECKS), f"{path}: checks {sorted(records)}"
+        for check in CHECKS:
+            record = records[check]
+            if not record["passed"]:
+                worst = record["worst"]
+                problems.append(f"{name}: {check} at {worst['row']},{worst['col']} "
+                                f"{worst['value_ff']:.4g} fF against {worst['bound_ff']:.4g} fF")
+    assert not problems, "\n".join(problems)
