@@ -143,7 +143,7 @@ def extreme_states(curves, slew):
 
 
 # ------------------------------------------------------------------------------
-# Linear load by hand
+# Linear load in closed form
 # ------------------------------------------------------------------------------
 def ramp_response(t, ramp, tau):
     """R C driven by a 0 to 1 ramp that starts at 0 and lasts ramp."""

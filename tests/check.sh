@@ -80,6 +80,7 @@ if [ -f signoff/pending ]; then
 else
     echo "(no pending file)"
 fi
+# grep exits 1 where no row matches, which is the passing case here
 gates=$(grep -E '^(gate:|miss:(kit_median|unseen|paths?)[:_])' signoff/pending 2>/dev/null || true)
 if [ -n "$gates" ]; then
     echo "=== accuracy gates stand on the pending list:"

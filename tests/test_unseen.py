@@ -214,9 +214,9 @@ def test_extreme_states_in_both_orders():
 
 
 # ------------------------------------------------------------------------------
-# Linear load by hand
+# Linear load in closed form
 # ------------------------------------------------------------------------------
-def test_ramp_response_by_hand():
+def test_ramp_response_in_closed_form():
     # a ramp much shorter than R C is a step: ln 2 R C to the middle, ln 9 R C
     # from 10% to 90%
     delay, slew = unseen.linear_edge(1e-3, 100.0, 0.1, 0.9, 0.5, 1.0)
