@@ -136,7 +136,7 @@ def library_pins(parsed, cell, where):
 
 
 def read_library(path, cell):
-    """Any Liberty file: the written library, or a shipped one of the tests."""
+    """Any Liberty file: the measured library, or a shipped one of the tests."""
     path = Path(path)
     try:
         parsed = shipped.load(path)
@@ -319,7 +319,7 @@ def check_written(cell, pin, measured, samples, where):
 
 
 def compare_pin(cell, pin, pin_class, shipped_entry, measured_entry, samples,
-                bound, units_differ=False, where="written library"):
+                bound, units_differ=False, where="measured library"):
     comparison = Comparison(cell, pin, pin_class,
                             flatten(shipped_entry, f"shipped {cell} {pin}"),
                             flatten(measured_entry, f"{where} {cell} {pin}"))
@@ -544,7 +544,7 @@ def report_text(summary, command, library):
         "",
         "## 1 Kit median",
         "",
-        "Each input pin of the written library is compared with the shipped library of "
+        "Each input pin of the measured library, which holds every characterized cell, is compared with the shipped library of "
         "its flavour on capacitance, rise_capacitance, fall_capacitance and both ends "
         "of each range, with e = (measured - shipped) / shipped. The median of abs(e) "
         "over every compared attribute is given in the following table.",

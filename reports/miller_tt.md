@@ -9,25 +9,25 @@ The Miller part is C_free - C_held at the same state and slew, with the output l
 | DFFHQNx2_ASAP7_75t_R | CLK | fall | none | none | +0.0000 |
 | DFFHQNx2_ASAP7_75t_R | CLK | rise | CLK0_D0_IQN0, CLK0_D1_IQN1 | -0.0003 | +0.0000 |
 | DFFHQNx2_ASAP7_75t_R | D | fall | none | none | +0.0000 |
-| DFFHQNx2_ASAP7_75t_R | D | rise | none | none | +0.0005 |
+| DFFHQNx2_ASAP7_75t_R | D | rise | none | none | -0.0003 |
 | SDFHx2_ASAP7_75t_L | CLK | fall | none | none | -0.0000 |
 | SDFHx2_ASAP7_75t_L | CLK | rise | CLK0_SE0_D0_SI0_IQN0, CLK0_SE0_D0_SI1_IQN0, CLK0_SE0_D1_SI0_IQN1, CLK0_SE0_D1_SI1_IQN1, CLK0_SE1_D0_SI0_IQN0, CLK0_SE1_D0_SI1_IQN1, CLK0_SE1_D1_SI0_IQN0, CLK0_SE1_D1_SI1_IQN1 | +0.0002 | -0.0000 |
 | SDFHx2_ASAP7_75t_L | D | fall | none | none | +0.0001 |
 | SDFHx2_ASAP7_75t_L | D | rise | none | none | -0.0000 |
-| SDFHx2_ASAP7_75t_L | SE | fall | none | none | +0.0001 |
-| SDFHx2_ASAP7_75t_L | SE | rise | none | none | -0.0004 |
-| SDFHx2_ASAP7_75t_L | SI | fall | none | none | +0.0001 |
-| SDFHx2_ASAP7_75t_L | SI | rise | none | none | -0.0001 |
+| SDFHx2_ASAP7_75t_L | SE | fall | none | none | -0.0000 |
+| SDFHx2_ASAP7_75t_L | SE | rise | none | none | -0.0005 |
+| SDFHx2_ASAP7_75t_L | SI | fall | none | none | -0.0001 |
+| SDFHx2_ASAP7_75t_L | SI | rise | none | none | -0.0002 |
 | DHLx1_ASAP7_75t_SL | CLK | fall | none | none | -0.0000 |
 | DHLx1_ASAP7_75t_SL | CLK | rise | CLK0_D0_IQ1, CLK0_D1_IQ0 | -0.0007 | +0.0000 |
 | DHLx1_ASAP7_75t_SL | D | fall | CLK1_D1_IQ1 | -0.0041 | +0.0000 |
-| DHLx1_ASAP7_75t_SL | D | rise | CLK1_D0_IQ0 | -0.0046 | +0.0000 |
+| DHLx1_ASAP7_75t_SL | D | rise | CLK1_D0_IQ0 | -0.0046 | -0.0000 |
 | DLLx2_ASAP7_75t_R | CLK | fall | CLK1_D0_IQ1, CLK1_D1_IQ0 | -0.0010 | -0.0000 |
 | DLLx2_ASAP7_75t_R | CLK | rise | none | none | -0.0000 |
 | DLLx2_ASAP7_75t_R | D | fall | CLK0_D1_IQ1 | -0.0035 | -0.0000 |
-| DLLx2_ASAP7_75t_R | D | rise | CLK0_D0_IQ0 | -0.0038 | -0.0000 |
+| DLLx2_ASAP7_75t_R | D | rise | CLK0_D0_IQ0 | -0.0037 | -0.0000 |
 | ICGx3_ASAP7_75t_R | CLK | fall | ENA0_SE0_CLK1_IQ1, ENA0_SE1_CLK1_IQ1, ENA1_SE0_CLK1_IQ1, ENA1_SE1_CLK1_IQ1 | -0.0463 | -0.0000 |
-| ICGx3_ASAP7_75t_R | CLK | rise | ENA0_SE1_CLK0_IQ1, ENA1_SE0_CLK0_IQ1, ENA1_SE1_CLK0_IQ1 | -0.0406 | -0.0000 |
+| ICGx3_ASAP7_75t_R | CLK | rise | ENA0_SE1_CLK0_IQ1, ENA1_SE0_CLK0_IQ1, ENA1_SE1_CLK0_IQ1 | -0.0406 | -0.0001 |
 | ICGx3_ASAP7_75t_R | ENA | fall | none | none | -0.0000 |
 | ICGx3_ASAP7_75t_R | ENA | rise | none | none | +0.0000 |
 | ICGx3_ASAP7_75t_R | SE | fall | none | none | -0.0000 |
