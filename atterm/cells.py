@@ -19,6 +19,19 @@ DECKS = Environment(loader=FileSystemLoader(HERE / "decks"),
 FAMILY = re.compile(r"^(?P<family>[A-Z_]+?)x\d")
 
 
+# pin classes of the findings and the gates, by role in families.toml
+PIN_CLASSES = {
+    "clock":       "clock",
+    "data":        "data",
+    "scan_enable": "scan enable",
+    "scan_in":     "scan in",
+    "enable":      "clock-gate enable",
+    "test":        "clock-gate test",
+    "async_set":   "asynchronous set and reset",
+    "async_reset": "asynchronous set and reset",
+}
+
+
 class StateError(RuntimeError):
     pass
 

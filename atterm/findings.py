@@ -41,16 +41,7 @@ CROSSED = {
 CAUSES = ("unit scale", "swapped edge", "Miller omission", "missing range", "unexplained")
 CONVENTION = "shipped convention"
 
-CLASSES = {
-    "clock":       "clock",
-    "data":        "data",
-    "scan_enable": "scan enable",
-    "scan_in":     "scan in",
-    "enable":      "clock-gate enable",
-    "test":        "clock-gate test",
-    "async_set":   "asynchronous set and reset",
-    "async_reset": "asynchronous set and reset",
-}
+CLASSES = cells.PIN_CLASSES
 CLASS_ORDER = list(dict.fromkeys(CLASSES.values()))
 
 # histogram bin edges of e in percent

@@ -17,16 +17,7 @@ from .spice import SpiceError, read_raw, run
 from .state import write_json
 
 LIMITS = spec.LIMITS
-CLASSES = {
-    "clock":       "clock",
-    "data":        "data",
-    "scan_enable": "scan enable",
-    "scan_in":     "scan in",
-    "enable":      "clock-gate enable",
-    "test":        "clock-gate test",
-    "async_set":   "asynchronous set and reset",
-    "async_reset": "asynchronous set and reset",
-}
+CLASSES = cells.PIN_CLASSES
 
 
 class UnseenError(RuntimeError):
