@@ -468,7 +468,7 @@ def merge(corner_name, cell_names, out_path, cells_folder):
     if len(set(cell_names)) != len(cell_names):
         raise LibertyError(f"cells listed twice: {cell_names}")
     folder = Path(cells_folder)
-    if not folder.is_dir():
+    if cell_names and not folder.is_dir():
         raise LibertyError(f"cell folder missing: {folder}")
     header = corner_header(corner_name)
     blocks = [cell_block(folder / f"{cell}.lib", cell, corner_name, header)

@@ -515,3 +515,11 @@ def test_merge_missing_folder_fails(tmp_path, fake_kit, capsys):
     assert stop.value.code == 1
     assert "cell folder missing" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_merge_of_no_cell_writes_the_header_alone(tmp_path, fake_kit):
+    out = tmp_path / "lib" / "atterm_tt.lib"
+    liberty.merge("tt", [], out, tmp_path / "nowhere")
+    parsed = parse_liberty(out.read_text())
+    assert parsed.get_groups("cell") == []
+    assert str(parsed.args[0]) == "atterm_tt"
