@@ -12,11 +12,11 @@ atterm design review
 
 The design review of the plan lists sixteen cases, DR-1 to DR-16. Each is
 given in the following table with its severity, the fix as it stands in the
-repository, and the test or run that covers it. A test is named by file and
-function. The run named in the table is the run of 30ec0fc, a ``.ci/run`` of
-commit 30ec0fc in a clean clone on 2026-12-19 on an 8-core machine, whose
-figures are in the datasheet. Where the part that would cover a case is not built, the table names
-its row on the pending list (``signoff/pending``).
+repository at f7cb29e, and the test or pending row that covers it. A test is
+named by file and function. The runs named in the table are the run of f7cb29e
+and the signoff run of the same tree, both described in the atterm datasheet,
+section 2. Where the part that would cover a case is not built, or its test is
+a listed miss, the table names the row of the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -26,30 +26,33 @@ its row on the pending list (``signoff/pending``).
      - severity
      - failing case
      - fix as built
-     - covered by
+     - test or pending row
    * - DR-1
      - critical
      - An output held at its level is tied to a rail through an on
        transistor, so a step on it also draws a conducted current. On
        DFFHQNx2_ASAP7_75t_R at tt with QN at 0.7 V, a 10 mV step drew 7.4 uA
        more (0.74 mS), which integrates to 218 fF over the 300 ps window
-       against about 0.35 fF of capacitance.
-       Rail columns and the energy form suffer the same, the energy form the
-       more so through its longer windows and the extrapolation.
+       against about 0.35 fF of capacitance. Rail columns and the energy form
+       suffer the same, the energy form the more so through its longer
+       windows and the extrapolation.
      - The charge and energy forms subtract the DC current along the
        excitation. It is solved at 0, half and the full step, and the
-       quadratic through the three points is removed
-       (``atterm/matrix.py``). Every excitation runs up and down and the two
-       are averaged. The DC slope is reported as G, and the AC form gives G as
-       its real part.
+       quadratic through the three points is removed (``atterm/matrix.py``).
+       Each excitation runs at +10 mV and -10 mV and the two are averaged.
+       The DC slope is reported as G, and the AC form gives G as its real
+       part.
      - ``tests/test_cases.py::test_conductance_is_removed`` and
        ``tests/test_cases.py::test_hand_conductance`` on the 1 kOhm network.
-       On the cells, ``tests/test_matrix_sample.py::test_sample_state_passes``
-       for ``charge_energy``, ``charge_ac`` and the three column sums passed in
-       all four sample states of the run of 30ec0fc, where G between VDD and QN
-       of DFFHQNx2_ASAP7_75t_R read 733 uS in CLK1_D1_IQN1. Partly covered.
-       The sign and frequency checks of the same states miss (R-4, R-5), and
-       the sample is two states of each of two cells.
+       On the cells, ``tests/test_matrix_sample.py::test_sample_states_pass_every_check``
+       judges form agreement and column sums with the other checks. In the
+       run of f7cb29e they held in 19 of the 22 solved sample states, where G
+       between VDD and QN of DFFHQNx2_ASAP7_75t_R read 733 uS in
+       CLK1_D1_IQN1. Partly covered. The test runs as a strict expected
+       failure on 17 of the 18 cell and corner pairs
+       (``miss:matrix:CELL:CORNER``), because the sign and frequency checks
+       miss (R-4, R-5) and DFFASRHQNx1_ASAP7_75t_SL misses form agreement with
+       both asynchronous pins asserted.
    * - DR-2
      - high
      - The non-reciprocal test network has C_ij unequal to C_ji on purpose.
@@ -67,8 +70,8 @@ its row on the pending list (``signoff/pending``).
        ``tests/test_cases.py::test_reproduced`` (``charge-non_reciprocal``,
        ``energy-non_reciprocal``, ``ac-non_reciprocal``) and
        ``tests/test_cases.py::test_non_reciprocal_needs_its_analytic_matrix``.
-       The ``matrix_transposed`` fault of ``signoff/atterm.toml`` passed
-       signoff's faults check in the run of 30ec0fc, and
+       In the signoff run of f7cb29e the ``matrix_transposed`` fault made
+       ``tests/test_cases.py::test_non_reciprocal`` fail, and
        ``tests/test_faults.py::test_matrix_transposed_fails_the_non_reciprocal_case``
        holds the same on a copy of the package.
    * - DR-3
@@ -81,27 +84,36 @@ its row on the pending list (``signoff/pending``).
        bit is exposed.
      - The schedule of ``atterm/cells.py`` sets the writing data while the
        element is opaque, then writes the bit by the capturing edge or the
-       open window. Where the state rests at the capturing level, that edge is
-       the last clock move. The other inputs move only after the element is
-       opaque again and an edge and the 50 ps hold margin have passed.
+       open window, which lasts 200 ps (R-9). Where the state rests at the
+       capturing level, that edge is the last clock move. The other inputs
+       move only after the element is opaque again and a 10 ps edge and the
+       50 ps hold margin have passed.
      - ``tests/test_states.py::test_preamble_writes_the_bit_then_moves_data``
-       replays the schedule of every state against the Liberty state group,
-       and ``tests/test_states.py::test_flop_resting_high_captures_last``
-       holds the CLK=1 case. ``tests/test_cells_tt.py::test_state_is_written``
-       writes every state in ngspice at tt and checks that the opposite bit
-       fails the level check. Partly covered. These tests run on
-       DFFHQNx2_ASAP7_75t_R and DHLx1_ASAP7_75t_SL only. The SDFH, DLL, ICG
-       and DFFASRHQN families have states and schedules in the code, but no
-       test runs them (``unbuilt:cells_sdfh_dll_icg_dffasrhqn``).
+       replays the schedule of each state of the six cells against the
+       Liberty state group, and
+       ``tests/test_states.py::test_flop_resting_high_captures_last`` holds
+       the CLK=1 case. ``tests/test_cells_tt.py::test_state_is_written`` writes
+       all 84 states at tt in ngspice and checks that the opposite bit fails
+       the level check. At ff and ss the 168 state targets of the run of
+       f7cb29e reached their levels, and no test writes every state at those
+       corners.
    * - DR-4
      - high
      - The cause classifier of the findings tried missing range before Miller
-       omission. Every shipped ASAP7 input has ranges, so a shipped value equal
+       omission. All shipped ASAP7 inputs have ranges, so a shipped value equal
        to the output-held value would be called a missing range, and Miller
-       omission could never be reported.
-     - Not built.
-     - ``unbuilt:findings``, which needs the output-held value of
-       ``unbuilt:held_output``.
+       omission could not be reported.
+     - ``atterm/findings.py`` tries unit scale, swapped edge, Miller omission
+       and missing range in that order. Miller omission compares the shipped
+       value with the held value of the worst state and slew, and missing
+       range needs the shipped scalars to agree.
+     - ``tests/test_findings.py::test_planted_cause_is_named`` on a shipped
+       library with each cause planted alone,
+       ``tests/test_findings.py::test_miller_omission_is_picked_over_missing_range``,
+       ``tests/test_findings.py::test_unequal_values_in_both_orders`` and
+       ``tests/test_findings.py::test_clean_library_has_no_finding``. In the
+       run of f7cb29e the 17 findings of the three corners are named missing
+       range or swapped edge. R-15 gives a cause that no rule names.
    * - DR-5
      - high
      - The ``clk_length_doubled`` fault as first written looked for a gate on
@@ -112,17 +124,19 @@ its row on the pending list (``signoff/pending``).
        ``PM_DFFHQNx2_ASAP7_75t_R%CLK``, takes its nodes that are not cell
        ports, and doubles L of every transistor whose gate sits on one of
        them. A patched extraction with no such transistor fails. The fault is
-       listed in ``signoff/atterm.toml`` with a rebuild of the one cell by
-       ``make cell-lib`` and signoff's rebuilt check as the check that must
-       fail.
+       listed in ``signoff/atterm.toml`` with the build
+       ``make -j3 cell-lib CELL=DFFHQNx2_ASAP7_75t_R CORNER=tt``, which reruns
+       the states of the cell and remakes the measured tt library, and with
+       signoff's rebuilt check of ``lib/measured/atterm_tt.lib`` as the check
+       that must fail, because the written library holds no cell.
      - ``tests/test_faults.py::test_clk_length_doubled_changes_the_clock_devices``
-       holds that exactly NM0 and NM13 change, with L doubled and nothing
-       else, and that another cell is untouched.
+       holds that NM0 and NM13 alone change, with L doubled and nothing else,
+       and that another cell is untouched.
        ``tests/test_faults.py::test_clk_length_doubled_applies_to_the_netlist_only``
-       holds that the patch touches ``atterm/netlist.py`` alone. Partly
-       covered. signoff's faults check has not run this entry yet, because
-       the run of 30ec0fc predates it, and the pending list still holds
-       ``unbuilt:fault_clk_length_doubled``.
+       holds that the patch touches ``atterm/netlist.py`` alone. In the
+       signoff run of f7cb29e the faults check caught the fault, with the CLK
+       ``capacitance`` of DFFHQNx2_ASAP7_75t_R at 0.577201 fF against the
+       committed 0.500251 fF.
    * - DR-6
      - high
      - With one process per cell, every fault build simulated every cell
@@ -132,14 +146,14 @@ its row on the pending list (``signoff/pending``).
        only reads them. ``atterm/liberty.py`` and ``atterm/cli.py`` are left
        out of the prerequisites of the state targets, so a change to the
        writer remakes the Liberty only. ``make cell-lib`` reruns the states of
-       one cell and remakes the library with the other cells held old, which
-       is the build of the ``clk_length_doubled`` fault.
-     - The run of 30ec0fc, where signoff's faults check took 14.4 s for
-       ``matrix_transposed``, which builds no cell. Partly covered. The
-       ``clk_length_doubled`` build has not been timed. The eight state
-       targets that it reruns took 26.6 core-seconds in the run of 30ec0fc.
-       ``range_swapped`` is not built (``unbuilt:fault_range_swapped``), so the
-       5 core-minute budget of the fault builds is not yet measured.
+       one cell and remakes the measured library with the other cells held
+       old, which is the build of the ``clk_length_doubled`` fault.
+     - The signoff run of f7cb29e, whose faults check took 155.7 s for four
+       entries. The ``clk_length_doubled`` build took 35.4 s on 3 jobs and the
+       ``range_swapped`` build 104.1 s on one job, which bounds the four
+       entries at about 3.8 core-minutes against the 5 core-minute budget
+       (the atterm datasheet, section 12). Partly covered. The core-seconds
+       of the fault builds were not recorded.
    * - DR-7
      - high
      - ``.ci/run`` stopped at its first failing step, so a listed miss turned
@@ -147,46 +161,48 @@ its row on the pending list (``signoff/pending``).
      - ``tests/check.sh`` runs every step and decides at the end.
        ``tests/conftest.py`` turns a test marked with ``miss(CASE)`` into a
        strict expected failure while ``miss:CASE`` stands on the pending
-       list. A listed test that passes is reported as a failure, so its row
-       must come off the list.
+       list, and a test marked with ``left_out(CELL, CORNER)`` while
+       ``left_out:CELL:CORNER`` stands there. A listed test that passes is
+       reported as a failure, so its row must come off the list.
      - ``tests/test_listed_miss.py::test_listed_miss_does_not_fail``,
        ``tests/test_listed_miss.py::test_unlisted_miss_fails`` and
-       ``tests/test_listed_miss.py::test_listed_case_that_passes_fails``. The
-       run of 30ec0fc had nine listed misses, ran signoff to ``SIGNOFF PASS``
-       and ended with ``ci: 203 passed, 0 failed``.
+       ``tests/test_listed_miss.py::test_listed_case_that_passes_fails``.
+       Partly covered. The run of f7cb29e ran the make steps and not
+       ``tests/check.sh``, so no CI run of this commit shows the listed rows
+       passing through it.
    * - DR-8
      - medium
      - Replaying the preamble in every measurement transient cost about 0.9 s
        a run, 16 core-minutes a corner.
      - One preamble per state. Its final node voltages go into
-       ``nodeset.inc``, which every pin-capacitance and matrix deck of the
-       state includes.
-     - The run of 30ec0fc, with a mean of 3.32 core-seconds per state target
-       of DFFHQNx2_ASAP7_75t_R and 1.67 of DHLx1_ASAP7_75t_SL, each holding
-       one preamble and 14 transients (datasheet, section 3). Partly covered,
-       because two of the six cells are built.
+       ``nodeset.inc`` and ``ic.inc``, which every pin-capacitance,
+       unseen-point and timed-path deck of the state includes. The matrix and
+       playback decks include ``nodeset.inc``.
+     - The run of f7cb29e, where a state target at tt took 0.18 core-seconds
+       per transient with its preamble and model loads included, and the 84
+       state targets of a corner 457 to 475 core-seconds (the atterm
+       datasheet, section 3).
    * - DR-9
      - medium
      - The budgets did not add up, and energy ramps of 400 ps and 800 ps made
        the energy form 32 times the cost of the charge form.
      - Energy ramps of 100 ps and 200 ps with windows of twice the ramp,
-       extrapolated as 2 W(200) - W(100) (``atterm/method.toml``).
+       extrapolated as 2 W(200) - W(100) (``atterm/method.toml``). The CI
+       matrix sample is two states per cell at tt and one at ff and ss.
      - ``tests/test_cases.py::test_series_resistors_energy_converges_with_ramp``,
-       where the over-read halves from 100 ps to 200 ps and the
-       extrapolation leaves less than a tenth of the 200 ps error. The CI
-       step times of the run of 30ec0fc and the 2-core estimate are in the
-       datasheet, section 3. Partly covered. The run holds two cells at one
-       corner, and no 2-core run was made.
+       where the over-read halves from 100 ps to 200 ps and the extrapolation
+       leaves less than a tenth of the 200 ps error. The CI time of the run of
+       f7cb29e and the 2-core estimate of about 35 minutes without pytest and
+       set-up are in the atterm datasheet, section 13. Partly covered. No
+       2-core run was made, and pytest was not timed.
    * - DR-10
      - medium
      - ``make -j8`` over six unequal per-cell jobs left the wall time to the
        largest one (SDFHx2_ASAP7_75t_L, about 15 core-minutes).
-     - One target per state, 84 per corner when all six cells are in and 14
-       now.
-     - The run of 30ec0fc, where ``make lib`` took 25 s for 59.8 s of summed
-       target wall time, the longest target 6.67 s. Partly covered, because
-       SDFHx2_ASAP7_75t_L is not characterized
-       (``unbuilt:cells_sdfh_dll_icg_dffasrhqn``).
+     - One target per state, 84 per corner and 252 over the three corners.
+     - The run of f7cb29e, where ``make -k -j8 states`` took 4 min 9 s of wall
+       time for 1924 s of CPU time, 7.7 cores busy on average, and the longest
+       target 11.56 s.
    * - DR-11
      - low
      - The free output was loaded by the template's 0.72 fF, while the tables
@@ -194,8 +210,10 @@ its row on the pending list (``signoff/pending``).
      - The load is the least ``index_2`` of the cell's own shipped output
        tables (``atterm/shipped.py``).
      - ``tests/test_pincap.py::test_free_load_is_the_cells_own_least_index``
-       (1.44 fF and 0.72 fF for DHLx1_ASAP7_75t_SL). Every state result of the
-       run of 30ec0fc records these loads.
+       (1.44 fF, and 0.72 fF for DHLx1_ASAP7_75t_SL). Each state result of
+       the run of f7cb29e records its load, 0.72 fF on DHLx1_ASAP7_75t_SL and
+       DFFASRHQNx1_ASAP7_75t_SL and 1.44 fF on the other cells at every
+       corner.
    * - DR-12
      - low
      - The ``.cdl`` netlists list ports in another order and case
@@ -215,8 +233,8 @@ its row on the pending list (``signoff/pending``).
    * - DR-14
      - medium
      - A B-source with ``ddt()``, the first plan for the non-reciprocal
-       network, is dropped by ngspice's AC analysis, so the AC form could never
-       reproduce the network.
+       network, is dropped by ngspice's AC analysis, so the AC form could
+       not reproduce the network.
      - The network uses an F element that senses a 0 V source in series with
        the 1 fF capacitor on port b and injects into port a. It is linear in
        AC and transient alike.
@@ -227,22 +245,24 @@ its row on the pending list (``signoff/pending``).
      - high
      - The plan measured one slew. The rising CLK of DFFHQNx2_ASAP7_75t_R at
        tt read 0.335 fF at 5 ps and 0.500 fF at 160 ps in one state, and the
-       rising CLK of ICGx3_ASAP7_75t_R peaked at 160 ps, not 320 ps. A one-slew
-       library would have read about 20% low on every clock pin, and every
-       shipped range would have become a finding.
-     - Every state runs at every slew of the ``index_1`` of the cell's own
-       input tables. The curve of every pin, edge and state is kept, and the
-       written values are the greatest over states and slews.
+       rising CLK of ICGx3_ASAP7_75t_R peaked at 160 ps, not 320 ps. A
+       one-slew library would have read about 20% low on every clock pin, and
+       every shipped range would have become a finding.
+     - Each state runs at each slew of the ``index_1`` of the cell's own
+       input tables. The curve of every pin, edge and state is kept, the
+       written values are the greatest over states and slews, and the written
+       ranges run from the least to the greatest. The curve is checked
+       between the index points (R-6 to R-8).
      - ``tests/test_sample.py::test_rising_clock_spans_the_slew_dependence``
-       holds, in all four rising-CLK states, a 160 ps value above 1.3 times
-       the 5 ps value, a written ``rise_capacitance`` at least the greatest
-       value, and a least 5 ps value under 0.8 of it.
-       ``tests/test_pincap.py::test_slews_are_the_cells_own_index`` holds the
-       index. Partly covered. The ranges are not written
-       (``unbuilt:ranges``), so the test holds the scalar and not a range. The
-       checks between the index points are ``unbuilt:unseen_points``, and
-       ICGx3_ASAP7_75t_R is not characterized
-       (``unbuilt:cells_sdfh_dll_icg_dffasrhqn``).
+       holds, on the measured tt library, a 160 ps value above 1.3 times the
+       5 ps value in all four rising-CLK states, a ``rise_capacitance`` at
+       least the greatest value, and a least 5 ps value under 0.8 of it.
+       ``tests/test_liberty.py::test_range_over_states_and_slews`` holds the
+       ranges with the least and the greatest in both orders, and
+       ``tests/test_pincap.py::test_slews_are_the_cells_own_index`` the index.
+       In the run of f7cb29e the rising CLK of ICGx3_ASAP7_75t_R reads
+       2.2225 fF at 160 ps and 2.2178 fF at 320 ps. Partly covered. The checks
+       between the index points miss behind the resistive driver (R-14).
    * - DR-16
      - medium
      - ngspice kept two OpenMP threads with ``OMP_NUM_THREADS=1`` (3.7 s wall
@@ -250,17 +270,17 @@ its row on the pending list (``signoff/pending``).
        and every timing could be off by up to a factor of 2.
      - ``atterm/spice.py`` writes ``set num_threads=1`` into the
        ``.spiceinit`` of every run folder before each run.
-     - The run of 30ec0fc, where the ngspice CPU time of every target stayed
-       below its wall time, at most 0.70 of it on state targets and 0.98 on
-       matrix targets (datasheet, section 3). Partly covered. The setting is
-       shown by timing only, and no test reads the ``.spiceinit``.
+     - The run of f7cb29e, where the ngspice CPU time of every target stayed
+       below its wall time, at most 0.88 of it on state targets and 0.96 on
+       matrix targets. Partly covered. The setting is shown by timing only,
+       and no test reads the ``.spiceinit``.
 
 
 2 Cases found while building
 ============================
 
 The cases found while building, and the three cases of the second review of
-the plan, are listed in the following table.
+the plan (R-6 to R-8), are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +290,7 @@ the plan, are listed in the following table.
      - severity
      - failing case
      - fix as built
-     - covered by
+     - test or pending row
    * - R-1
      - high
      - On DFFHQNx2_ASAP7_75t_R in CLK0_D1_IQN0, the operating point of a
@@ -279,91 +299,216 @@ the plan, are listed in the following table.
        dropped the nodesets and flipped the bit, leaving QN at 0.70 V where the
        state wants 0 V.
      - ``abstol=1e-10 gminsteps=0`` in ``[spice]`` of ``atterm/method.toml``,
-       carried by every pin-capacitance and matrix deck. A failed solve is now
-       an error.
-     - The level checks after every operating point, ``cells.check_levels``
-       at the start of every pin-capacitance transient and the matrix watch on
-       the storage nodes, passed in all 14 state targets and 4 matrix targets
-       of the run of 30ec0fc. ``tests/test_states.py::test_level_check_rejects_the_wrong_bit``
+       carried by every deck of a state, the preamble included. A failed
+       solve is an error.
+     - The level checks after every operating point, which passed in all 252
+       state targets, 84 unseen-point, 84 path and 12 playback targets of the
+       run of f7cb29e and in 22 of its 24 matrix targets (R-13 gives the
+       other two). ``tests/test_states.py::test_level_check_rejects_the_wrong_bit``
        and ``tests/test_cases.py::test_lost_state_fails`` hold the checks
-       themselves. ``tests/test_cells_tt.py`` writes every state of both cells,
-       but it runs the preamble deck, which carries no options line, so it
-       does not exercise this setting.
+       themselves, and ``tests/test_cells_tt.py`` runs the preamble with the
+       options for all 84 states at tt.
    * - R-2
      - high
      - The operating point of the preamble itself failed from scratch on
        DLLx2_ASAP7_75t_R, in three of its six states.
      - Rails and inputs ramp up from 0 V over ``power_up_ps`` (20 ps), and the
        bit is written after that.
-     - Every preamble of ``tests/test_cells_tt.py::test_state_is_written`` and
-       of the run of 30ec0fc uses the ramp. Partly covered. No test or target
-       runs DLLx2_ASAP7_75t_R yet (``unbuilt:cells_sdfh_dll_icg_dffasrhqn``).
+     - The 18 state targets of DLLx2_ASAP7_75t_R in the run of f7cb29e, at the
+       three corners, and its 6 states in
+       ``tests/test_cells_tt.py::test_state_is_written``. Partly covered. No
+       test runs a preamble without the ramp.
    * - R-3
      - medium
      - Stack nodes between two off devices drift by leakage for nanoseconds,
-       up to 8.2 mV per 100 ps on DFFHQNx2_ASAP7_75t_R, so a settle bound of
-       1 mV failed every state.
-     - The settle bound is 20 mV over the last 100 of the 400 settle steps.
-       The operating point of every measurement deck settles those nodes, and
-       the stored bit is checked there again.
-     - Every preamble of ``tests/test_cells_tt.py::test_state_is_written`` and
-       of the run of 30ec0fc passed the bound. Partly covered. No test holds a
-       node just past 20 mV.
+       up to 8.2 mV per 100 ps on DFFHQNx2_ASAP7_75t_R at tt, so a settle
+       bound of 1 mV failed every state.
+     - The settle bound is 20 mV over the last 100 settle steps, now 100 of
+       2000 (R-12). The operating point of every measurement deck settles
+       those nodes, and the stored bit is checked there again.
+     - The 252 preambles of the run of f7cb29e passed the bound. Partly
+       covered. No test holds a node just past 20 mV.
    * - R-4
      - medium
      - The sign rule cannot hold where an on transistor joins two ports at
        Vds = 0, because its channel couples them by a positive
-       transcapacitance. C(Q,VDD) of DHLx1_ASAP7_75t_SL in CLK1_D1_IQ1 read
-       about +26 aF in all three forms, and C(VDD,QN) of
-       DFFHQNx2_ASAP7_75t_R in CLK1_D1_IQN1 +47 aF to +51 aF.
-     - Listed on the pending list as ``miss:matrix_signs_charge``,
-       ``miss:matrix_signs_energy`` and ``miss:matrix_signs_ac`` of each cell,
-       with the measured values. No bound was changed.
-     - ``tests/test_matrix_sample.py::test_sample_state_passes`` for the three
-       sign checks of both cells, run as strict expected failures in the run
-       of 30ec0fc.
+       transcapacitance. In the run of f7cb29e this gives +25.9 aF to
+       +79.0 aF between an output and its rail at tt on every cell, +25.7 aF
+       on SDFHx2_ASAP7_75t_L at ff and +9.2 aF on DFFHQNx2_ASAP7_75t_R at ss.
+       Smaller positive terms between two signal ports, +0.11 aF to +10.8 aF,
+       appear at ff and ss.
+     - Listed on the pending list as ``miss:matrix:CELL:CORNER``, one row per
+       cell and corner with the measured values. No bound was changed. The
+       terms between signal ports have no isolated cause.
+     - ``tests/test_matrix_sample.py::test_sample_states_pass_every_check``,
+       run as a strict expected failure keyed by those rows.
    * - R-5
      - medium
-     - The rule between 100 MHz and 1 GHz misses on both cells at nodes with
-       poles near 100 MHz, by 4.1 aF against 0.1 aF on C(QN,VSS) of
-       DFFHQNx2_ASAP7_75t_R and by 26.8 aF against 0.39 aF on C(D,VDD) of
-       DHLx1_ASAP7_75t_SL. The AC symmetry of DHLx1_ASAP7_75t_SL in
-       CLK1_D1_IQ1 misses on the pair that holds C(D,VDD), by 31.5 aF against
-       25.2 aF at 100 MHz, where 1 GHz gives 6.3 aF.
-     - Listed as ``miss:matrix_frequency`` of each cell and
-       ``miss:matrix_ac_symmetry:DHLx1_ASAP7_75t_SL``, with the measured
+     - The rule between 100 MHz and 1 GHz misses on 14 of the 16 cells and
+       corners that solved, by up to 100.2 aF against 1.8 aF on C(VDD,D) of
+       DFFASRHQNx1_ASAP7_75t_SL at tt. The AC symmetry misses on
+       DHLx1_ASAP7_75t_SL at tt (31.5 aF against 25.2 aF on the pair VDD and
+       D), on SDFHx2_ASAP7_75t_L at ss and on DFFASRHQNx1_ASAP7_75t_SL at every
+       corner. That cell also misses form agreement and column sums in its
+       state with both asynchronous pins asserted.
+     - Listed in the ``miss:matrix:CELL:CORNER`` rows with the measured
        values. No bound was changed.
-     - ``tests/test_matrix_sample.py::test_sample_state_passes`` for
-       ``frequency`` of both cells and ``ac_symmetry`` of DHLx1_ASAP7_75t_SL,
-       run as strict expected failures in the run of 30ec0fc.
+     - ``tests/test_matrix_sample.py::test_sample_states_pass_every_check``,
+       run as a strict expected failure keyed by those rows.
    * - R-6
      - high
      - Second review of the plan. The checks at unseen slews and on timed
        paths ran on one edge of each pin and at tt only, so the other edge and
        the other corners went unchecked.
-     - Not built. The rule is written into both pending rows: both edges of
-       every input pin at every written corner.
-     - ``unbuilt:unseen_points`` and ``unbuilt:timed_paths``.
+     - Both edges of every input pin run at tt, in the unseen-point and the
+       timed-path checks. Neither runs at ff or ss yet, and no cell is written
+       at those corners.
+     - ``tests/test_unseen.py::test_no_point_between_the_index_misses``, which
+       fails where any pin, edge, kind or check slew of a gated cell is not
+       run, and ``tests/test_paths.py::test_paths_gate``, which requires every
+       pin and edge to be gated in exactly one state. At ff and ss,
+       ``unbuilt:gates_ff_ss`` and the ``left_out`` rows of those corners.
    * - R-7
      - high
      - Second review of the plan. Index points added after a miss at an
        unseen slew can land on the old check slews, which turns the check into
        one on fitted points.
-     - Not built. The rule is written into the pending row: the check slews
-       are recomputed as the midpoints of every interval of the new index,
-       and a check slew that is also a characterization slew fails.
-     - ``unbuilt:unseen_points``.
+     - The check slews are the geometric midpoints of every interval of the
+       index read from the results, and a check slew equal to a
+       characterization slew fails the run. The gate test computes them again
+       from each ``unseen.json``. No point has been added to the index.
+     - ``tests/test_unseen.py::test_check_slews_are_the_midpoints_of_the_index``,
+       ``tests/test_unseen.py::test_added_points_give_new_check_slews`` and
+       ``tests/test_unseen.py::test_old_check_slew_on_a_new_index_point_fails``.
    * - R-8
      - medium
      - Second review of the plan. The resistive-driver check took the
        capacitance at the slew of the source, not at the slew the pin sees.
        On the CLK of ICGx3_ASAP7_75t_R behind 80 kOhm that is about 270 ps at
        the source against about 390 ps at the pin.
-     - Not built. The linear load is to be iterated to C_free at the slew seen
-       at the pin, and the driver resistances chosen per pin so that this slew
-       stays within the index.
-     - ``unbuilt:unseen_points``. Partly written. The row carries the
-       iteration but not the choice of driver resistances per pin.
+     - The linear load is iterated to C_free at the slew that the linear run
+       gives the pin, in at most 12 iterations and to 0.1%. Each pin and edge
+       caps its driver at the largest resistance on a 0.1 kOhm grid that keeps
+       the linear pin slew under 95% of the last index point. The cap replaced
+       80 kOhm on five pin edges, 40.3 and 41.3 kOhm on the CLK of
+       ICGx3_ASAP7_75t_R. There the rising CLK at 7.07 ps now agrees in slew
+       within +3.4% and +3.6% in the two extreme states, while its delay reads
+       +12.6% and +29.8% late.
+     - ``tests/test_unseen.py::test_linear_load_settles_at_the_pins_slew``,
+       ``tests/test_unseen.py::test_unsettled_linear_load_fails``,
+       ``tests/test_unseen.py::test_pin_slew_past_the_index_fails``,
+       ``tests/test_unseen.py::test_resistance_limit_keeps_the_pin_inside`` and
+       ``tests/test_unseen.py::test_source_slew_past_the_headroom_fails``. The
+       gate still misses on every cell (R-14), so the case stays open with the
+       ``left_out`` rows.
+   * - R-9
+     - medium
+     - A capturing pulse of 60 ps wrote DFFHQNx2_ASAP7_75t_R at tt but not at
+       ss, where the slave had not flipped when the clock fell.
+     - The capturing level or open window lasts ``write_ps`` (200 ps) before
+       the clock closes the element.
+     - The 84 preambles at ss and the 84 at ff in the run of f7cb29e reached
+       their levels, and ``tests/test_corners.py::test_rising_clock_by_a_second_deck``
+       writes CLK0_D1_IQN0 of DFFHQNx2_ASAP7_75t_R at ss through that pulse.
+       Partly covered. No test holds the pulse length.
+   * - R-10
+     - medium
+     - The preamble of SDFHx2_ASAP7_75t_L at ff, run without the deck options,
+       stalled on picosecond steps near 258 ps.
+     - The preamble carries the options of R-1. Every transient carries
+       ``stop after`` 20000 points, and ``atterm/spice.py`` reports the
+       interrupted run as an error, so a stall fails its target.
+     - ``tests/test_pincap.py::test_transient_past_its_point_count_fails``
+       holds the point limit, and the 32 preambles of SDFHx2_ASAP7_75t_L at ff
+       in the run of f7cb29e ended. Partly covered. No test runs that
+       preamble without the options.
+   * - R-11
+     - high
+     - From the nodesets alone, the operating point of the measurement
+       transients of SDFHx2_ASAP7_75t_L at ss settled on the metastable point
+       of its latch, with QN at 0.34 V.
+     - Every state also writes ``ic.inc``, whose ``.ic`` lines hold the
+       outputs and storage nodes at their preamble voltages in the operating
+       point of every pin-capacitance, unseen-point and timed-path transient,
+       while the nodesets lead the other nodes to their static values.
+     - The level check at the start of every transient, which passed in every
+       state, unseen-point and path target of the run of f7cb29e, and
+       ``tests/test_states.py::test_level_check_rejects_the_wrong_bit``.
+       Partly covered. No test reproduces the metastable point.
+   * - R-12
+     - medium
+     - After 400 settle steps, three states at ss still moved by 26 to 33 mV
+       per 100 ps, on DHLx1_ASAP7_75t_SL and DFFASRHQNx1_ASAP7_75t_SL, past
+       the 20 mV bound of R-3.
+     - The preamble settles for 2000 steps of 1 ps. A node that has not
+       settled fails the state with the run folder and the worst node named.
+     - The 252 preambles of the run of f7cb29e passed the bound. Partly
+       covered. No test holds a node just past the bound.
+   * - R-13
+     - medium
+     - Matrix DC solves fail or lose the state at ff and ss. At ff the energy
+       deck of DFFHQNx2_ASAP7_75t_R in CLK0_D0_IQN0 stopped on a DC solve that
+       did not converge. At ss the DC solve of DHLx1_ASAP7_75t_SL in
+       CLK0_D0_IQ0 with VSS raised by 10 mV left the storage node N_M5_g at
+       0.304 V, where the state wants 0 V.
+     - No fix to the solves. gmin stepping stays off in the matrix decks too,
+       because its fall-back can flip the stored bit (R-1). A solve that fails
+       is recorded in ``matrix.json`` with its error and judged as a miss.
+     - ``tests/test_matrix_sample.py::test_sample_states_pass_every_check``,
+       run as a strict expected failure keyed by
+       ``miss:matrix:DFFHQNx2_ASAP7_75t_R:ff`` and
+       ``miss:matrix:DHLx1_ASAP7_75t_SL:ss``. Open.
+   * - R-14
+     - high
+     - The unseen-point gate misses on every cell at tt, 660 of 4152
+       comparisons, every one behind the resistive driver, while the direct
+       runs hold within 3.5%. The linear load comes out late at 50% (302 of
+       345 delay misses) and fast in slew (291 of 315 slew misses), worst
+       -46.6% in slew on ENA of ICGx3_ASAP7_75t_R at 7.07 ps behind 20 kOhm
+       and +35.7% in delay on its CLK behind 40.3 kOhm. The pending rows give
+       the likely cause as charge that the cell draws late in a slow edge,
+       which the threshold charge of a fast ideal ramp does not hold.
+     - No fix to the model. A cell whose model misses an accuracy gate is
+       left out of the written library and listed by name with its measured
+       error, so every cell stands as ``left_out:CELL:tt``, and as
+       ``left_out:CELL:ff`` and ``left_out:CELL:ss`` because the gates have not
+       run there. The written libraries hold no cell, the measured libraries
+       hold all six, and the project's checks read the measured ones. The
+       eight ``atterm:`` rows of signoff's items follow from the empty written
+       libraries.
+     - ``tests/test_unseen.py::test_no_point_between_the_index_misses``, run as
+       a strict expected failure keyed by ``left_out:CELL:tt``, and
+       ``tests/test_sample.py::test_written_library_leaves_out_the_listed_cells``
+       at the three corners. signoff's presence items stand as
+       ``atterm:liberty:*/CORNER/present``. Open.
+   * - R-15
+     - medium
+     - Every missing-range finding has its least value in a state that masks
+       the pin, where the scan multiplexer or the enable gate ignores it, CLK
+       is high on a flop, the ICG's latch is closed or an asynchronous pin is
+       asserted. Without those states the low ends of D of
+       DFFHQNx2_ASAP7_75t_R, D and SI of SDFHx2_ASAP7_75t_L and ENA of
+       ICGx3_ASAP7_75t_R lie within 6.2% of the shipped ones at tt and 8.2% at
+       ff and ss, while SE of SDFHx2_ASAP7_75t_L stays 14.8% to 17.9% low. The
+       classifier has no rule for masked states and names them missing range.
+     - None. The written ranges keep every static state, as the architecture,
+       section 4.3, requires, and each finding names the state of its least
+       value (the atterm datasheet, section 10).
+     - No test and no pending row.
+   * - R-16
+     - low
+     - Quiet edges, which leave every output at its level, show Miller parts
+       above the 0.1 aF sign resolution. At tt two edges of
+       DFFHQNx2_ASAP7_75t_R exceed it, up to -0.32 aF (D rising in
+       CLK0_D0_IQN1), and four of SDFHx2_ASAP7_75t_L, up to -0.46 aF (SE
+       rising in CLK1_SE0_D1_SI0_IQN0). At ff 15 quiet edges exceed it, up to -0.97 aF,
+       and at ss none.
+     - None. The cause is not isolated.
+     - ``tests/test_sample.py::test_quiet_edges_have_no_miller_part`` at tt,
+       run as a strict expected failure keyed by
+       ``miss:miller_quiet:DFFHQNx2_ASAP7_75t_R`` and
+       ``miss:miller_quiet:SDFHx2_ASAP7_75t_L``. Partly covered. At ff no test
+       judges the quiet edges and no row lists them.
 
 
 3 The asynchronous flop
@@ -373,5 +518,4 @@ ASYNC_DFFHx1_ASAP7_75t_SL is in neither the kit's netlists nor its Liberty,
 and the tool refuses it by name
 (``tests/test_netlist.py::test_sample_names_fail_on_the_missing_cell``).
 DFFASRHQNx1_ASAP7_75t_SL stands in for it as the asynchronous flop of the
-sample and is not characterized yet
-(``unbuilt:cells_sdfh_dll_icg_dffasrhqn``).
+sample, and its 20 states are characterized at the three corners.
