@@ -46,9 +46,11 @@ SAMPLE_CELLS = ["DFFHQNx2_ASAP7_75t_R", "SDFHx2_ASAP7_75t_L", "DHLx1_ASAP7_75t_S
                 "DLLx2_ASAP7_75t_R", "ICGx3_ASAP7_75t_R", "DFFASRHQNx1_ASAP7_75t_SL"]
 
 
-@pytest.mark.parametrize("cell", [pytest.param(cell, marks=pytest.mark.miss(f"miller_quiet:{cell}"))
-                                  for cell in SAMPLE_CELLS])
-def test_quiet_edges_have_no_miller_part(root, cell):
+@pytest.mark.parametrize("corner, cell", [
+    pytest.param(corner, cell, id=f"{corner}-{cell}",
+                 marks=pytest.mark.miss(f"miller_quiet:{cell}:{corner}"))
+    for corner in ("tt", "ff", "ss") for cell in SAMPLE_CELLS])
+def test_quiet_edges_have_no_miller_part(root, corner, cell):
     # where the edge leaves every output at its level, the held case at the
     # middle slew must show a Miller part below the sign resolution
     import tomllib
@@ -57,7 +59,7 @@ def test_quiet_edges_have_no_miller_part(root, cell):
     worst = (0.0, None)
     quiet = 0
     for state in cells.states(cell):
-        path = root / "build" / "runs" / "tt" / cell / state.name / "result.json"
+        path = root / "build" / "runs" / corner / cell / state.name / "result.json"
         assert path.is_file(), f"{path} missing"
         for curve in json.loads(path.read_text())["pincap"]:
             if curve["output_switches"]:

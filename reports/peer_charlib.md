@@ -17,15 +17,15 @@ The following table gives every input pin in fF. The atterm AC column is the sta
 | cell | pin | CharLib | CharLib deck replayed | atterm AC, inputs low | atterm capacitance | atterm rise | atterm fall | atterm rise range | atterm fall range | shipped capacitance | shipped rise | shipped fall | shipped rise range | shipped fall range |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | DFFHQNx2_ASAP7_75t_R | CLK | no value | 0.3516 | 0.3530 | 0.5003 | 0.5003 | 0.4996 | 0.3351 to 0.5003 | 0.3330 to 0.4996 | 0.4749 | 0.4749 | 0.4745 | 0.3553 to 0.4749 | 0.3517 to 0.4745 |
-| DFFHQNx2_ASAP7_75t_R | D | no value | 0.4450 | 0.4460 | 0.5846 | 0.5846 | 0.5770 | 0.4378 to 0.5846 | 0.4381 to 0.5770 | 0.5590 | 0.5590 | 0.5559 | 0.4988 to 0.5590 | 0.4851 to 0.5559 |
+| DFFHQNx2_ASAP7_75t_R | D | no value | 0.4450 | 0.4460 | 0.5845 | 0.5845 | 0.5770 | 0.4378 to 0.5845 | 0.4381 to 0.5770 | 0.5590 | 0.5590 | 0.5559 | 0.4988 to 0.5590 | 0.4851 to 0.5559 |
 | SDFHx2_ASAP7_75t_L | CLK | no value | 0.3447 | 0.3458 | 0.5082 | 0.5082 | 0.5081 | 0.3519 to 0.5082 | 0.3485 to 0.5081 | 0.4812 | 0.4812 | 0.4811 | 0.3723 to 0.4812 | 0.3690 to 0.4811 |
 | SDFHx2_ASAP7_75t_L | SE | no value | 0.8354 | 0.8395 | 1.1547 | 1.1472 | 1.1547 | 0.7494 to 1.1472 | 0.8152 to 1.1547 | 1.1105 | 1.1046 | 1.1105 | 0.8960 to 1.1046 | 0.8664 to 1.1105 |
 | SDFHx2_ASAP7_75t_L | D | no value | 0.4307 | 0.4318 | 0.5748 | 0.5622 | 0.5748 | 0.3559 to 0.5622 | 0.3550 to 0.5748 | 0.5444 | 0.5367 | 0.5444 | 0.4422 to 0.5367 | 0.4785 to 0.5444 |
 | SDFHx2_ASAP7_75t_L | SI | no value | 0.4404 | 0.4430 | 0.6117 | 0.5997 | 0.6117 | 0.3571 to 0.5997 | 0.3635 to 0.6117 | 0.5865 | 0.5787 | 0.5865 | 0.4722 to 0.5787 | 0.4783 to 0.5865 |
 | DHLx1_ASAP7_75t_SL | CLK | no value | 0.3532 | 0.3540 | 0.5373 | 0.5373 | 0.5357 | 0.3873 to 0.5373 | 0.3799 to 0.5357 | 0.5064 | 0.5064 | 0.5058 | 0.4075 to 0.5064 | 0.3982 to 0.5058 |
-| DHLx1_ASAP7_75t_SL | D | no value | 0.4389 | 0.4396 | 0.6412 | 0.6412 | 0.6365 | 0.4900 to 0.6412 | 0.4920 to 0.6365 | 0.6139 | 0.6139 | 0.6127 | 0.4910 to 0.6139 | 0.4942 to 0.6127 |
+| DHLx1_ASAP7_75t_SL | D | no value | 0.4389 | 0.4396 | 0.6412 | 0.6412 | 0.6365 | 0.4900 to 0.6412 | 0.4921 to 0.6365 | 0.6139 | 0.6139 | 0.6127 | 0.4910 to 0.6139 | 0.4942 to 0.6127 |
 | DLLx2_ASAP7_75t_R | CLK | no value | none | 0.3516 | 0.5027 | 0.5012 | 0.5027 | 0.3335 to 0.5012 | 0.3312 to 0.5027 | 0.4782 | 0.4764 | 0.4782 | 0.3584 to 0.4764 | 0.3503 to 0.4782 |
-| DLLx2_ASAP7_75t_R | D | no value | none | 0.4387 | 0.5833 | 0.5833 | 0.5745 | 0.4315 to 0.5833 | 0.4317 to 0.5745 | 0.5631 | 0.5631 | 0.5572 | 0.4345 to 0.5631 | 0.4394 to 0.5572 |
+| DLLx2_ASAP7_75t_R | D | no value | none | 0.4387 | 0.5830 | 0.5830 | 0.5745 | 0.4315 to 0.5830 | 0.4316 to 0.5745 | 0.5631 | 0.5631 | 0.5572 | 0.4345 to 0.5631 | 0.4394 to 0.5572 |
 | ICGx3_ASAP7_75t_R | ENA | no value | 0.3194 | 0.3229 | 0.4486 | 0.4486 | 0.4461 | 0.2500 to 0.4486 | 0.2512 to 0.4461 | 0.4272 | 0.4272 | 0.4263 | 0.3272 to 0.4272 | 0.2911 to 0.4263 |
 | ICGx3_ASAP7_75t_R | SE | no value | 0.3382 | 0.3394 | 0.4411 | 0.4308 | 0.4411 | 0.3241 to 0.4308 | 0.3287 to 0.4411 | 0.4273 | 0.4217 | 0.4273 | 0.3449 to 0.4217 | 0.3502 to 0.4273 |
 | ICGx3_ASAP7_75t_R | CLK | no value | 1.5070 | 1.5158 | 2.2800 | 2.2225 | 2.2800 | 1.3735 to 2.2225 | 1.3485 to 2.2800 | 2.1887 | 2.1332 | 2.1887 | 1.4487 to 2.1332 | 1.4716 to 2.1887 |
@@ -46,7 +46,7 @@ The following table gives the peer value less each reference, in fF and as a sha
 | cell | pin | peer value from | less atterm AC (fF) | less atterm capacitance (fF) | (%) | less shipped capacitance (fF) | (%) | in atterm's ranges |
 |---|---|---|---|---|---|---|---|---|
 | DFFHQNx2_ASAP7_75t_R | CLK | replayed deck | -0.0014 | -0.1486 | -29.7 | -0.1232 | -26.0 | inside |
-| DFFHQNx2_ASAP7_75t_R | D | replayed deck | -0.0009 | -0.1396 | -23.9 | -0.1140 | -20.4 | inside |
+| DFFHQNx2_ASAP7_75t_R | D | replayed deck | -0.0009 | -0.1395 | -23.9 | -0.1140 | -20.4 | inside |
 | SDFHx2_ASAP7_75t_L | CLK | replayed deck | -0.0011 | -0.1635 | -32.2 | -0.1365 | -28.4 | below |
 | SDFHx2_ASAP7_75t_L | SE | replayed deck | -0.0042 | -0.3194 | -27.7 | -0.2752 | -24.8 | inside |
 | SDFHx2_ASAP7_75t_L | D | replayed deck | -0.0011 | -0.1441 | -25.1 | -0.1137 | -20.9 | inside |
@@ -155,15 +155,15 @@ Every ngspice run of both tools used one thread. CharLib's figure is the CPU tim
 
 | cell | CharLib pins run | with a value | CharLib process (s) | replayed deck (s) | atterm states | atterm capacitances | atterm ngspice (s) | atterm over replayed deck | atterm over CharLib process |
 |---|---|---|---|---|---|---|---|---|---|
-| DFFHQNx2_ASAP7_75t_R | 2 | 2 | 1.544 | 0.282 | 8 | 112 | 0.256 | 0.91 | 0.17 |
-| SDFHx2_ASAP7_75t_L | 4 | 4 | 1.625 | 0.270 | 32 | 896 | 0.471 | 1.74 | 0.29 |
-| DHLx1_ASAP7_75t_SL | 2 | 2 | 1.395 | 0.074 | 6 | 84 | 0.133 | 1.79 | 0.10 |
-| DLLx2_ASAP7_75t_R | 2 | 0 | none | none | 6 | 84 | 0.159 | none | none |
+| DFFHQNx2_ASAP7_75t_R | 2 | 2 | 1.544 | 0.282 | 8 | 112 | 0.213 | 0.75 | 0.14 |
+| SDFHx2_ASAP7_75t_L | 4 | 4 | 1.625 | 0.270 | 32 | 896 | 0.233 | 0.86 | 0.14 |
+| DHLx1_ASAP7_75t_SL | 2 | 2 | 1.395 | 0.074 | 6 | 84 | 0.131 | 1.76 | 0.09 |
+| DLLx2_ASAP7_75t_R | 2 | 0 | none | none | 6 | 84 | 0.147 | none | none |
 | ICGx3_ASAP7_75t_R | 3 | 3 | 1.419 | 0.206 | 12 | 252 | 0.193 | 0.94 | 0.14 |
-| DFFASRHQNx1_ASAP7_75t_SL | 4 | 4 | 1.636 | 0.245 | 20 | 560 | 0.294 | 1.20 | 0.18 |
-| all | 17 | 15 | 2.257 | 0.750 | 84 | 1988 | 0.346 | 0.46 | 0.15 |
+| DFFASRHQNx1_ASAP7_75t_SL | 4 | 4 | 1.636 | 0.245 | 20 | 560 | 0.273 | 1.11 | 0.17 |
+| all | 17 | 15 | 2.257 | 0.750 | 84 | 1988 | 0.230 | 0.31 | 0.10 |
 
-In total CharLib's pin runs took 33.9 core-seconds and the replays 11.2, against 688.3 for atterm's states, whose `result.json` files are read as they lie under `build/runs`.
+In total CharLib's pin runs took 33.9 core-seconds and the replays 11.2, against 457.3 for atterm's states, whose `result.json` files are read as they lie under `build/runs`.
 
 ## 6 Set-up
 
