@@ -577,11 +577,10 @@ ff      SDFHx2_ASAP7_75t_L    12 of 120                -0.97         SE rise, CL
 ff      ICGx3_ASAP7_75t_R     1 of 29                  -0.12         CLK rise, ENA0_SE0_CLK0_IQ0
 ======  ====================  =======================  ============  =============================
 
-``tests/test_sample.py::test_quiet_edges_have_no_miller_part`` judges tt, where
-DFFHQNx2_ASAP7_75t_R and SDFHx2_ASAP7_75t_L stand as ``miss:miller_quiet`` rows
-with their worst values and no isolated cause. At ss no quiet edge exceeds the
-resolution. At ff 15 quiet edges do, up to -0.97 aF, and no test judges that
-corner.
+``tests/test_sample.py::test_quiet_edges_have_no_miller_part`` judges every
+corner. The five cells and corners of the table stand as ``miss:miller_quiet``
+rows with their worst values and no isolated cause. At ss no quiet edge exceeds
+the resolution.
 
 
 7 Points between the index
@@ -1100,8 +1099,7 @@ timed-path gates have not run there. The other rows are the following.
   cell and corner but ICGx3_ASAP7_75t_R at ff.
 - ``miss:playback:DHLx1_ASAP7_75t_SL`` and
   ``miss:playback:DFFASRHQNx1_ASAP7_75t_SL``, section 9.
-- ``miss:miller_quiet:DFFHQNx2_ASAP7_75t_R`` and
-  ``miss:miller_quiet:SDFHx2_ASAP7_75t_L``, section 6.
+- ``miss:miller_quiet:CELL:CORNER``, five rows, section 6.
 - ``miss:peer_charlib``, section 11.
 - Eight rows on signoff's own items, section 12, which follow from the empty
   written libraries.

@@ -504,11 +504,9 @@ the plan (R-6 to R-8), are listed in the following table.
        rising in CLK1_SE0_D1_SI0_IQN0). At ff 15 quiet edges exceed it, up to -0.97 aF,
        and at ss none.
      - None. The cause is not isolated.
-     - ``tests/test_sample.py::test_quiet_edges_have_no_miller_part`` at tt,
-       run as a strict expected failure keyed by
-       ``miss:miller_quiet:DFFHQNx2_ASAP7_75t_R`` and
-       ``miss:miller_quiet:SDFHx2_ASAP7_75t_L``. Partly covered. At ff no test
-       judges the quiet edges and no row lists them.
+     - ``tests/test_sample.py::test_quiet_edges_have_no_miller_part`` at
+       every corner, run as a strict expected failure keyed by the five
+       ``miss:miller_quiet:CELL:CORNER`` rows (tt and ff).
 
 
 3 The asynchronous flop
