@@ -71,7 +71,7 @@ states-built: $(STATE_JSON)
 matrix-sample-built: $(MATRIX_SAMPLE)
 matrices-built: $(MATRIX_ALL)
 
-# checks of section 6 add their targets to PROOF in mk/*.mk
+# checks of the models add their targets to PROOF in mk/*.mk
 PROOF :=
 proof-built: lib-built
 	$(if $(PROOF),$(MAKE) --no-print-directory $(PROOF),@echo "proof: no targets")
