@@ -913,10 +913,26 @@ the two pins of DLLx2_ASAP7_75t_R. On the other 15 pins the replayed value lies
 23.3% to 34.7% below atterm's ``capacitance`` and 20.4% to 31.1% below the
 shipped one. It lies inside atterm's ranges on 8 pins and below them on 7. The
 comparison gates nothing and stands on the pending list as
-``miss:peer_charlib``. The report was made from a library older than the run of
-f7cb29e. It gives 0.5846 fF for D of DFFHQNx2_ASAP7_75t_R and 0.5833 fF for D
-of DLLx2_ASAP7_75t_R, where the run gives 0.5845 fF and 0.5830 fF, and its
-figures are quoted as it gives them.
+``miss:peer_charlib``. The report was written again from the measured library
+of the run of f7cb29e, with the CharLib runs unchanged.
+
+The cost of one measured capacitance on one thread is given in the following
+table. The atterm figure is the ngspice CPU of the free-case transients of the
+tt states at the time of the CharLib run (688.3 s over 1988 capacitances, each
+state at seven slews). The CharLib figures were measured on the same machine
+with one ngspice at a time.
+
+==================================================  ======================
+measure                                             core-seconds per value
+==================================================  ======================
+atterm, ngspice of the threshold-charge runs        0.346
+CharLib, whole process, 17 pins over 15 values      2.257
+CharLib, whole process, the 15 pins with a value    1.545
+CharLib's decks, ngspice alone, 15 pins             0.226
+==================================================  ======================
+
+atterm thus spends about 1.5 times the ngspice time of CharLib's bare AC sweep
+per capacitance, and gives each value at seven slews in every static state.
 
 
 12 Sign-off
