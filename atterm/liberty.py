@@ -8,7 +8,6 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
 
 from . import cells, shipped
 from .corners import corner
@@ -404,10 +403,7 @@ def library_lines(file_name, description, name, header, cell_blocks):
 
 
 def check_readable(path):
-    try:
-        return parse_liberty(Path(path).read_text())
-    except Exception as error:
-        raise LibertyError(f"{path}: does not parse: {error}") from error
+    return shipped.read_liberty(path, LibertyError, "Liberty file")
 
 
 def write_atomic(path, lines, verify=check_readable):

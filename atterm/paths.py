@@ -7,9 +7,8 @@ import resource
 import time
 from pathlib import Path
 
-from liberty.parser import parse_liberty
 
-from . import cells, liberty, pincap, spec
+from . import cells, liberty, pincap, shipped, spec
 from .corners import corner, model_card
 from .netlist import extract
 from .spice import SpiceError, read_raw, run
@@ -114,13 +113,7 @@ HEADER_KEYS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
 
 
 def read_library(lib_path):
-    lib_path = Path(lib_path)
-    if not lib_path.is_file():
-        raise PathError(f"written library missing: {lib_path}")
-    try:
-        return parse_liberty(lib_path.read_text())
-    except Exception as error:
-        raise PathError(f"{lib_path}: does not parse: {error}") from error
+    return shipped.read_liberty(lib_path, PathError, "library")
 
 
 def library_header(library):

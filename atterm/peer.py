@@ -11,7 +11,6 @@ import time
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 from . import reports, shipped, spice
 from .corners import corner, model_card
@@ -311,14 +310,7 @@ def run(cells, corner_name, charlib, folder):
 # Liberty reading
 # ------------------------------------------------------------------------------
 def _parse(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise PeerError(f"{what} missing: {path}")
-    try:
-        return parse_liberty(path.read_text())
-    except Exception as error:
-        # the parser names the line and position where it stopped
-        raise PeerError(f"{what} {path}: cannot parse: {error}") from error
+    return shipped.read_liberty(path, PeerError, what)
 
 
 def charlib_capacitances(path):

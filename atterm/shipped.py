@@ -42,16 +42,21 @@ def library_path(cell_or_flavour, corner_name):
             f"asap7sc7p5t_SEQ_{threshold}_{lib}_nldm_220123.lib")
 
 
-@lru_cache(maxsize=16)
-def load(path):
+def read_liberty(path, error=ShippedError, what="shipped Liberty"):
+    """A parsed Liberty file; a missing or unparsable one raises error."""
     path = Path(path)
     if not path.is_file():
-        raise ShippedError(f"shipped Liberty missing: {path}")
+        raise error(f"{what} missing: {path}")
     try:
         return parse_liberty(path.read_text())
-    except Exception as error:
+    except Exception as problem:
         # the parser names the line and column where it stopped
-        raise ShippedError(f"{path}: cannot parse: {error}") from error
+        raise error(f"{path}: cannot parse: {problem}") from problem
+
+
+@lru_cache(maxsize=16)
+def load(path):
+    return read_liberty(path)
 
 
 def _value(attribute):

@@ -7,10 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from atterm import cells, checks, matrix, shipped
+from atterm import checks, matrix
 from atterm.checks import CheckError
 from atterm.matrix import Device, MatrixError
-from atterm.netlist import extract
 from atterm.spice import SpiceError
 
 CASES = Path(__file__).resolve().parent / "cases"

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from atterm import cells, liberty, pincap, shipped
+from atterm import cells, pincap, shipped
 from atterm.corners import CORNERS, CornerError, corner, model_card
 from atterm.netlist import extract
 from atterm.spice import run

@@ -443,7 +443,7 @@ def test_interrupted_write_keeps_the_old_file(tmp_path):
     out.write_text("old\n")
     with pytest.raises(RuntimeError):
         liberty.write_atomic(out, broken_lines())
-    with pytest.raises(LibertyError, match="does not parse"):
+    with pytest.raises(LibertyError, match="cannot parse"):
         liberty.write_atomic(out, ["library (x) {", "  cell (y) {"])
     assert out.read_text() == "old\n"
     assert list(tmp_path.iterdir()) == [out]

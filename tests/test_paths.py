@@ -254,7 +254,7 @@ def test_missing_or_garbled_library(tmp_path):
         paths.read_library(tmp_path / "none.lib")
     garbled = tmp_path / "garbled.lib"
     garbled.write_text(LIBRARY[:120])
-    with pytest.raises(paths.PathError, match="does not parse"):
+    with pytest.raises(paths.PathError, match="cannot parse"):
         paths.read_library(garbled)
 
 
