@@ -100,8 +100,8 @@ def _synth(args):
 
 
 def _findings(args):
-    from . import findings
-    cells_listed = args.cells or findings.makefile_cells(args.corner)
+    from . import findings, sample
+    cells_listed = args.cells or sample.cells(args.corner)
     summary = findings.run(
         args.corner, cells_listed,
         args.lib or f"build/measured/atterm_{args.corner}.lib", args.runs,

@@ -4,16 +4,13 @@
 import bisect
 import json
 import math
-import re
 import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells, liberty, shipped, spec
 
-ROOT = Path(__file__).resolve().parent.parent
 LIMITS = spec.LIMITS
-MAKEFILE = ROOT / "Makefile"
 
 EDGES = ("rise", "fall")
 SCALARS = ("capacitance", "rise_capacitance", "fall_capacitance")
@@ -50,7 +47,6 @@ BINS = (["below -50"]
         + [f"{low:g} to {high:g}" for low, high in zip(BIN_EDGES, BIN_EDGES[1:])]
         + ["above 50"])
 
-UNIT_FF = {"ff": 1.0, "pf": 1e3}
 WRITTEN_TOLERANCE = 1e-5        # written values carry six digits
 
 
@@ -66,28 +62,6 @@ def limits(path=LIMITS):
                      path, positive=True)
 
 
-def makefile_cells(corner_name, path=MAKEFILE):
-    path = Path(path)
-    if not path.is_file():
-        raise FindingsError(f"Makefile missing: {path}")
-    text = path.read_text().replace("\\\n", " ")
-
-    def expand(name, depth=0):
-        match = re.search(rf"^{re.escape(name)}\s*:?=(.*)$", text, re.MULTILINE)
-        if not match or depth > 4:
-            raise FindingsError(f"{path}: no {name}")
-        words = []
-        for word in match.group(1).split():
-            reference = re.fullmatch(r"\$\((\w+)\)", word)
-            words += expand(reference.group(1), depth + 1) if reference else [word]
-        return words
-
-    found = expand(f"CELLS_{corner_name}")
-    if not found or any("$" in word for word in found):
-        raise FindingsError(f"{path}: CELLS_{corner_name} is not a plain cell list")
-    return found
-
-
 # ------------------------------------------------------------------------------
 # Libraries
 # ------------------------------------------------------------------------------
@@ -100,10 +74,10 @@ class Side:
 
 def unit_size(scale, name, where):
     name = str(name).strip('"').lower()
-    if name not in UNIT_FF:
+    if name not in shipped.UNIT_FF:
         raise FindingsError(f"{where}: capacitive_load_unit {name!r} is not "
-                            f"one of {', '.join(UNIT_FF)}")
-    return float(scale) * UNIT_FF[name]
+                            f"one of {', '.join(shipped.UNIT_FF)}")
+    return float(scale) * shipped.UNIT_FF[name]
 
 
 def library_pins(parsed, cell, where):
@@ -133,10 +107,8 @@ def read_library(path, cell):
         parsed = shipped.load(path)
     except shipped.ShippedError as error:
         raise FindingsError(str(error)) from error
-    unit = parsed["capacitive_load_unit"]
-    if unit is None or len(unit) != 2:
-        raise FindingsError(f"{path}: no capacitive_load_unit")
-    return Side(path, unit_size(unit[0], unit[1], path), library_pins(parsed, cell, path))
+    return Side(path, shipped.load_unit_ff(parsed, FindingsError, path),
+                library_pins(parsed, cell, path))
 
 
 def shipped_library(cell, corner_name):

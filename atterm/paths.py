@@ -16,7 +16,6 @@ from .state import write_json
 
 LIMITS = spec.LIMITS
 LIMIT_KEYS = ("stage_pct", "stage_ps", "path_pct")
-LOAD_UNITS = {"ff": 1.0, "pf": 1e3}     # femtofarads per unit
 
 
 class PathError(RuntimeError):
@@ -128,13 +127,7 @@ def library_header(library):
 
 def written_capacitance(library, cell):
     """{pin: {"rise": fF, "fall": fF}} of the cell's inputs in a written library."""
-    unit = library["capacitive_load_unit"]
-    if unit is None:
-        raise PathError("written library has no capacitive_load_unit")
-    name = str(unit[1]).lower()
-    if name not in LOAD_UNITS:
-        raise PathError(f"capacitive_load_unit {name} is not known")
-    scale = float(unit[0]) * LOAD_UNITS[name]
+    scale = shipped.load_unit_ff(library, PathError)
     found = library.get_groups("cell", cell)
     if len(found) != 1:
         raise PathError(f"written library holds {len(found)} cell groups {cell}")

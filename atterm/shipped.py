@@ -54,6 +54,21 @@ def read_liberty(path, error=ShippedError, what="shipped Liberty"):
         raise error(f"{path}: cannot parse: {problem}") from problem
 
 
+UNIT_FF = {"ff": 1.0, "pf": 1e3}
+
+
+def load_unit_ff(library, error=ShippedError, where="library"):
+    """Size in fF of the capacitive_load_unit of a parsed library."""
+    unit = library["capacitive_load_unit"]
+    if unit is None or len(unit) != 2:
+        raise error(f"{where}: no capacitive_load_unit")
+    name = str(unit[1]).strip('"').lower()
+    if name not in UNIT_FF:
+        raise error(f"{where}: capacitive_load_unit {name!r} is not one of "
+                    f"{', '.join(UNIT_FF)}")
+    return float(unit[0]) * UNIT_FF[name]
+
+
 @lru_cache(maxsize=16)
 def load(path):
     return read_liberty(path)

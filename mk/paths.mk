@@ -16,7 +16,7 @@ STA_LOAD   := $(foreach corner,$(PATHS_CORNERS),$(BUILD)/proof/sta_load_$(corner
 
 PROOF += $(PATHS_JSON) $(STA_PATHS) $(STA_LOAD)
 
-.PHONY: paths paths-built paths-cells
+.PHONY: paths paths-built
 
 paths: $(VENV)
 	$(MAKE) --no-print-directory $@-built
@@ -44,8 +44,3 @@ endef
 $(foreach corner,$(PATHS_CORNERS),$(foreach cell,$(CELLS_$(corner)),\
   $(eval $(call paths_rules,$(corner),$(cell)))))
 $(foreach corner,$(PATHS_CORNERS),$(eval $(call sta_rules,$(corner))))
-
-# cell list of a corner for the tests; states_of= on the command line keeps
-# make from listing every state
-paths-cells:
-	@echo $(CELLS_$(CORNER))

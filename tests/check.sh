@@ -46,15 +46,24 @@ try:
 except Exception:
     print(0, 1, 0)
     raise SystemExit
-suite = root if root.tag == "testsuite" else root.find("testsuite")
-total = int(suite.get("tests"))
-failures = int(suite.get("failures")) + int(suite.get("errors"))
-skipped = int(suite.get("skipped"))
-print(total - failures - skipped, failures + skipped, skipped)
+cases = root.iter("testcase")
+passed = failed = expected = 0
+for case in cases:
+    if case.find("failure") is not None or case.find("error") is not None:
+        failed += 1
+    elif (skipped := case.find("skipped")) is not None:
+        # a strict expected failure is a listed miss; any other skip fails
+        if skipped.get("type") == "pytest.xfail":
+            expected += 1
+        else:
+            failed += 1
+    else:
+        passed += 1
+if passed + failed + expected == 0:
+    failed = 1
+print(passed, failed, expected)
 PY
 )
-# skipped cases are strict expected failures here, and nothing else skips
-tests_failed=$((tests_failed - tests_expected))
 if [ "$pytest_status" -ne 0 ] && [ "$tests_failed" -eq 0 ]; then
     tests_failed=1
 fi

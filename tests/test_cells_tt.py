@@ -3,11 +3,10 @@
 # ------------------------------------------------------------------------------
 import pytest
 
-from atterm import cells, shipped
+from atterm import cells, sample, shipped
 from atterm.netlist import extract
 
-SAMPLE = ["DFFHQNx2_ASAP7_75t_R", "SDFHx2_ASAP7_75t_L", "DHLx1_ASAP7_75t_SL",
-          "DLLx2_ASAP7_75t_R", "ICGx3_ASAP7_75t_R", "DFFASRHQNx1_ASAP7_75t_SL"]
+SAMPLE = sample.cells("tt")
 STATES = [(cell, state.name) for cell in SAMPLE for state in cells.states(cell)]
 
 

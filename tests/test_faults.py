@@ -40,15 +40,16 @@ def run_case(folder, test):
                           cwd=folder, env=env, capture_output=True, text=True)
 
 
-# ------------------------------------------------------------------------------
-# matrix_transposed
-# ------------------------------------------------------------------------------
-def test_matrix_transposed_is_marked_deliberate():
-    text = (FAULTS / "matrix_transposed.patch").read_text()
+@pytest.mark.parametrize("patch", sorted(FAULTS.glob("*.patch")), ids=lambda path: path.stem)
+def test_every_patch_is_marked_deliberate(patch):
+    text = patch.read_text()
     assert text.startswith("Deliberate test bug")
     assert text.index("Deliberate test bug") < text.index("--- a/")
 
 
+# ------------------------------------------------------------------------------
+# matrix_transposed
+# ------------------------------------------------------------------------------
 def test_matrix_transposed_applies_and_changes_a_line(tmp_path):
     before = copy_package(tmp_path)
     result = apply(tmp_path, "matrix_transposed")
@@ -130,12 +131,6 @@ def length(line):
     return float(values[0])
 
 
-def test_clk_length_doubled_is_marked_deliberate():
-    text = (FAULTS / "clk_length_doubled.patch").read_text()
-    assert text.startswith("Deliberate test bug")
-    assert text.index("Deliberate test bug") < text.index("--- a/")
-
-
 def test_clk_length_doubled_applies_to_the_netlist_only(tmp_path):
     before = copy_package(tmp_path)
     result = apply(tmp_path, "clk_length_doubled")
@@ -170,13 +165,12 @@ def test_clk_length_doubled_changes_the_clock_devices(tmp_path):
 
 
 def test_range_swapped_reverses_every_range(tmp_path):
-    patch = ROOT / "tests" / "faults" / "range_swapped.patch"
-    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "atterm", copy / "atterm")
-    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
-    before = (ROOT / "atterm" / "liberty.py").read_text().splitlines()
-    after = (copy / "atterm" / "liberty.py").read_text().splitlines()
-    changed = [line for line in after if line not in before]
-    assert len(changed) == 2
-    assert all("_capacitance_range" not in line and "least" in line for line in changed)
+    before = copy_package(tmp_path)
+    result = apply(tmp_path, "range_swapped")
+    assert result.returncode == 0, result.stdout + result.stderr
+    changed = [path for path, text in before.items() if path.read_text() != text]
+    assert changed == [tmp_path / "atterm" / "liberty.py"]
+    old = before[changed[0]].splitlines()
+    new = [line for line in changed[0].read_text().splitlines() if line not in old]
+    assert len(new) == 2
+    assert all("least" in line and "_capacitance_range" not in line for line in new)

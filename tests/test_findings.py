@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from atterm import cells, findings, shipped
+from atterm import cells, findings, sample, shipped
 from atterm.findings import Comparison, FindingsError, Sample
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -225,9 +225,9 @@ def summary_of(corner_name):
 
 
 def test_cells_come_from_the_makefile():
-    assert findings.makefile_cells("tt") == SAMPLE
-    with pytest.raises(FindingsError, match="no CELLS_nokit"):
-        findings.makefile_cells("nokit")
+    assert sample.cells("tt") == SAMPLE
+    with pytest.raises(sample.SampleError, match="no CELLS_nokit"):
+        sample.cells("nokit")
 
 
 def test_kit_median_of_every_built_corner():
@@ -235,7 +235,7 @@ def test_kit_median_of_every_built_corner():
     assert corners, "no library under build/measured, run make lib"
     for corner_name in corners:
         summary = summary_of(corner_name)
-        assert summary["cells"] == findings.makefile_cells(corner_name)
+        assert summary["cells"] == sample.cells(corner_name)
         values = sorted(abs(e) for pin in summary["pins"] for e in pin["errors_pct"].values())
         middle = len(values) // 2
         median = (values[middle] if len(values) % 2

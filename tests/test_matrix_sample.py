@@ -5,10 +5,9 @@ import json
 
 import pytest
 
-from atterm import cells
+from atterm import cells, sample
 
-SAMPLE_CELLS = ["DFFHQNx2_ASAP7_75t_R", "SDFHx2_ASAP7_75t_L", "DHLx1_ASAP7_75t_SL",
-                "DLLx2_ASAP7_75t_R", "ICGx3_ASAP7_75t_R", "DFFASRHQNx1_ASAP7_75t_SL"]
+SAMPLE_CELLS = sample.cells("tt")
 CORNERS = ["tt", "ff", "ss"]
 CHECKS = ("ac_symmetry", "signs_charge", "signs_energy", "signs_ac",
           "charge_energy", "charge_ac", "column_sums_charge",

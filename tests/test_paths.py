@@ -3,12 +3,11 @@
 # ------------------------------------------------------------------------------
 import json
 import math
-import subprocess
 
 import numpy as np
 import pytest
 
-from atterm import cells, liberty, paths, sta
+from atterm import cells, liberty, paths, sample, sta
 from atterm.spice import read_raw, run
 
 BOUNDS = {"stage_pct": 5.0, "stage_ps": 2.0, "path_pct": 10.0}
@@ -17,14 +16,7 @@ DRIVERS = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R")
 
 
 def makefile_cells(root, corner="tt"):
-    # states_of is emptied so that make does not list every state of every cell
-    proc = subprocess.run(["make", "-s", "--no-print-directory", "paths-cells",
-                           f"CORNER={corner}", "states_of="], cwd=root,
-                          capture_output=True, text=True)
-    assert proc.returncode == 0, proc.stderr
-    names = proc.stdout.split()
-    assert names, f"the Makefile lists no CELLS_{corner}"
-    return names
+    return sample.cells(corner, root / "Makefile")
 
 
 # ------------------------------------------------------------------------------
@@ -239,7 +231,7 @@ def test_written_capacitance_and_units(tmp_path):
 @pytest.mark.parametrize("text, message", [
     (LIBRARY.replace("      fall_capacitance : 0.45;\n", ""), "fall_capacitance"),
     (LIBRARY.replace("DFFHQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_SL"), "cell groups"),
-    (LIBRARY.replace("(1, ff)", "(1, nf)"), "not known"),
+    (LIBRARY.replace("(1, ff)", "(1, nf)"), "is not one of"),
     (LIBRARY.replace("  capacitive_load_unit (1, ff);\n", ""), "capacitive_load_unit"),
 ])
 def test_written_capacitance_refuses(tmp_path, text, message):

@@ -8,12 +8,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from atterm import cells, cli, playback
+from atterm import cells, cli, playback, sample
 from atterm.playback import Drive, PlaybackError
 
 CASES = Path(__file__).resolve().parent / "cases"
-SAMPLE_CELLS = ["DFFHQNx2_ASAP7_75t_R", "SDFHx2_ASAP7_75t_L", "DHLx1_ASAP7_75t_SL",
-                "DLLx2_ASAP7_75t_R", "ICGx3_ASAP7_75t_R", "DFFASRHQNx1_ASAP7_75t_SL"]
+SAMPLE_CELLS = sample.cells("tt")
 
 # bounds of two netlists that hold the same capacitors
 NUMERICAL = {"stage_pct": 1e-4, "stage_ps": 1e-4,

@@ -6,7 +6,7 @@ import json
 import pytest
 from liberty.parser import parse_liberty
 
-from atterm import cells
+from atterm import cells, sample
 
 CELL = "DFFHQNx2_ASAP7_75t_R"
 
@@ -42,8 +42,7 @@ def test_rising_clock_spans_the_slew_dependence(root, built):
     assert min(curve[5] for curve in rising) < 0.8 * written
 
 
-SAMPLE_CELLS = ["DFFHQNx2_ASAP7_75t_R", "SDFHx2_ASAP7_75t_L", "DHLx1_ASAP7_75t_SL",
-                "DLLx2_ASAP7_75t_R", "ICGx3_ASAP7_75t_R", "DFFASRHQNx1_ASAP7_75t_SL"]
+SAMPLE_CELLS = sample.cells("tt")
 
 
 @pytest.mark.parametrize("corner, cell", [

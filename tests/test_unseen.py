@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from atterm import cells, cli, unseen
+from atterm import cells, cli, sample, unseen
 from atterm.corners import model_card
 from atterm.unseen import UnseenError
 
@@ -439,36 +439,11 @@ def test_command_exits_non_zero(tmp_path, capsys):
 # ------------------------------------------------------------------------------
 # Gate on every state of the written corners
 # ------------------------------------------------------------------------------
-def make_variables(*paths):
-    """Variables set in the makefiles, with $(NAME) references expanded."""
-    found = {}
-    for path in paths:
-        text = re.sub(r"\\\n", " ", path.read_text())
-        for name, value in re.findall(r"^([A-Za-z_]+)\s*:?=(.*)$", text, re.MULTILINE):
-            found[name] = value.strip()
-
-    def expand(value):
-        while True:
-            again = re.sub(r"\$\(([A-Za-z_]+)\)",
-                           lambda match: found.get(match.group(1), match.group(0)), value)
-            if again == value:
-                return value
-            value = again
-    return {name: expand(value) for name, value in found.items()}
-
-
 def gated_cells(root):
     """Cells of every corner that mk/unseen.mk checks."""
-    found = make_variables(root / "Makefile", root / "mk" / "unseen.mk")
-    corners = found.get("UNSEEN_CORNERS", "").split()
-    assert corners, "mk/unseen.mk sets no UNSEEN_CORNERS"
-    listed = {}
-    for corner in corners:
-        names = found.get(f"CELLS_{corner}", "").split()
-        assert names and not any("$" in name for name in names), \
-            f"Makefile gives no plain CELLS_{corner}: {names}"
-        listed[corner] = names
-    return listed
+    makefiles = (root / "Makefile", root / "mk" / "unseen.mk")
+    return {corner: sample.variable(f"CELLS_{corner}", *makefiles)
+            for corner in sample.variable("UNSEEN_CORNERS", *makefiles)}
 
 
 def describe(record):
@@ -535,9 +510,9 @@ def test_make_variables_are_expanded(tmp_path):
     (tmp_path / "Makefile").write_text("CORNERS := tt ff\nCELLS_tt := A_x1 \\\n  B_x2\n"
                                        "CELLS_ff := $(CELLS_tt)\n")
     (tmp_path / "unseen.mk").write_text("UNSEEN_CORNERS := tt\n")
-    found = make_variables(tmp_path / "Makefile", tmp_path / "unseen.mk")
-    assert found["CELLS_ff"].split() == ["A_x1", "B_x2"]
-    assert found["UNSEEN_CORNERS"] == "tt"
+    makefiles = (tmp_path / "Makefile", tmp_path / "unseen.mk")
+    assert sample.variable("CELLS_ff", *makefiles) == ["A_x1", "B_x2"]
+    assert sample.variable("UNSEEN_CORNERS", *makefiles) == ["tt"]
 
 
 def test_gate_fails_on_a_missing_state(tmp_path, root, bounds):
@@ -547,7 +522,7 @@ def test_gate_fails_on_a_missing_state(tmp_path, root, bounds):
     with pytest.raises(AssertionError, match="have no unseen.json"):
         require_gate(tmp_path, bounds)
     (tmp_path / "mk" / "unseen.mk").write_text("UNSEEN_CORNERS := ss\n")
-    with pytest.raises(AssertionError, match="no plain CELLS_ss"):
+    with pytest.raises(sample.SampleError, match="no CELLS_ss"):
         require_gate(tmp_path, bounds)
 
 
