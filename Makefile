@@ -99,17 +99,23 @@ $(BUILD)/runs/%/matrix.json: $(BUILD)/runs/%/result.json $(MATRIX_SOURCES)
 # ------------------------------------------------------------------------------
 # Stage 5 and the library
 # ------------------------------------------------------------------------------
+# The measured cell carries every receiver table. The written cell leaves out
+# the tables that signoff/pending lists as left_out:receiver:CELL:PIN:EDGE:CORNER.
 define cell_rules
 $(BUILD)/cells/$(1)/$(2).lib: $(filter $(BUILD)/runs/$(1)/$(2)/%,$(STATE_JSON)) atterm/liberty.py
 	$(ATTERM) cell-lib $(2) --corner $(1) --runs $(BUILD)/runs --out $$@
+
+$(BUILD)/written/$(1)/$(2).lib: $(filter $(BUILD)/runs/$(1)/$(2)/%,$(STATE_JSON)) atterm/liberty.py \
+    signoff/pending
+	$(ATTERM) cell-lib $(2) --corner $(1) --runs $(BUILD)/runs --pending signoff/pending --out $$@
 endef
 
 define corner_rules
 $(BUILD)/measured/atterm_$(1).lib: $(foreach cell,$(CELLS_$(1)),$(BUILD)/cells/$(1)/$(cell).lib)
 	$(ATTERM) merge $(CELLS_$(1)) --corner $(1) --cells $(BUILD)/cells/$(1) --out $$@
 
-$(BUILD)/lib/atterm_$(1).lib: $(foreach cell,$(WRITTEN_$(1)),$(BUILD)/cells/$(1)/$(cell).lib) signoff/pending
-	$(ATTERM) merge $(WRITTEN_$(1)) --corner $(1) --cells $(BUILD)/cells/$(1) --out $$@
+$(BUILD)/lib/atterm_$(1).lib: $(foreach cell,$(WRITTEN_$(1)),$(BUILD)/written/$(1)/$(cell).lib) signoff/pending
+	$(ATTERM) merge $(WRITTEN_$(1)) --corner $(1) --cells $(BUILD)/written/$(1) --out $$@
 endef
 
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),$(eval $(call cell_rules,$(corner),$(cell)))))

@@ -46,7 +46,7 @@ def _playback(args):
 
 def _cell_lib(args):
     from . import liberty
-    liberty.write_cell(args.cell, args.corner, args.runs, args.out)
+    liberty.write_cell(args.cell, args.corner, args.runs, args.out, args.pending)
 
 
 def _merge(args):
@@ -90,6 +90,28 @@ def _peer(args):
 def _unseen(args):
     from .unseen import run_unseen
     run_unseen(args.cell, args.corner, args.state, args.folder)
+
+
+def _unseen_cell(args):
+    from .unseen import run_cell
+    data = run_cell(args.cell, args.corner, args.runs, args.out)
+    print(f"unseen {args.cell} at {args.corner}: {data['misses']} of "
+          f"{len(data['comparisons'])} range and receiver comparisons miss")
+
+
+def _receiver(args):
+    from . import receiver
+    if args.action == "run":
+        if len(args.names) != 2:
+            raise ValueError("receiver run takes one cell and one state")
+        cell, state = args.names
+        folder = args.folder or f"{args.runs}/{args.corner}/{cell}/{state}"
+        data = receiver.run_receiver(cell, args.corner, state, folder)
+        print(f"receiver {cell} {state} at {args.corner}: {data['misses']} of "
+              f"{len(data['comparisons'])} comparisons miss")
+    else:
+        for row in receiver.pending_rows(args.names, args.corner, args.runs):
+            print(row)
 
 
 def _synth(args):
@@ -152,6 +174,9 @@ def main(argv=None):
     command.add_argument("--corner", default="tt")
     command.add_argument("--runs", required=True)
     command.add_argument("--out", required=True)
+    command.add_argument("--pending",
+                         help="pending list whose left-out receiver tables are not "
+                              "written (default: every table is written)")
     command.set_defaults(run=_cell_lib)
 
     command = commands.add_parser("merge", help="one library per corner")
@@ -211,6 +236,23 @@ def main(argv=None):
     command.add_argument("--corner", default="tt")
     command.add_argument("--folder", required=True)
     command.set_defaults(run=_unseen)
+
+    command = commands.add_parser("unseen-cell",
+                                  help="ranges and receiver tables between the index points")
+    command.add_argument("cell")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--runs", default="build/runs")
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=_unseen_cell)
+
+    command = commands.add_parser("receiver",
+                                  help="receiver playback of one state, or its pending rows")
+    command.add_argument("action", choices=["run", "rows"])
+    command.add_argument("names", nargs="+", help="run: CELL STATE; rows: CELLS")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--runs", default="build/runs")
+    command.add_argument("--folder", help="run: default RUNS/CORNER/CELL/STATE")
+    command.set_defaults(run=_receiver)
 
     command = commands.add_parser("synth", help="Yosys mapping and proof on the written library")
     command.add_argument("--lib", required=True)

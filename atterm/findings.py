@@ -16,6 +16,12 @@ EDGES = ("rise", "fall")
 SCALARS = ("capacitance", "rise_capacitance", "fall_capacitance")
 RANGES = ("rise_capacitance_range", "fall_capacitance_range")
 
+# The shipped NLDM libraries carry no receiver model, so the receiver tables
+# are listed where present and never compared.
+RECEIVER = "receiver_capacitance"
+RECEIVER_TABLES = tuple(f"{RECEIVER}{piece}_{edge}" for piece in (1, 2)
+                        for edge in ("rise", "fall"))
+
 # compared value: (edge or None for both, extreme of the samples that sets it)
 ATTRIBUTES = {
     "capacitance":                     (None,   "greatest"),
@@ -70,6 +76,7 @@ class Side:
     path: Path
     unit_ff: float              # size of capacitive_load_unit in fF
     pins: dict                  # input pin -> attribute -> value or range
+    receiver: dict = field(default_factory=dict)    # input pin -> receiver tables
 
 
 def unit_size(scale, name, where):
@@ -80,14 +87,33 @@ def unit_size(scale, name, where):
     return float(scale) * shipped.UNIT_FF[name]
 
 
-def library_pins(parsed, cell, where):
+def receiver_tables(pin):
+    """Names of the receiver tables a pin group carries, at pin level or in
+    its timing groups."""
+    found = set()
+    pending = list(pin.groups)
+    while pending:
+        group = pending.pop()
+        if group.group_name in RECEIVER_TABLES:
+            found.add(group.group_name)
+        pending += group.groups
+    return sorted(found, key=RECEIVER_TABLES.index)
+
+
+def cell_group(parsed, cell, where):
     found = parsed.get_groups("cell", cell)
     if not found:
         raise FindingsError(f"{cell} not in {where}")
+    return found[0]
+
+
+def input_pins(group):
+    return [pin for pin in group.get_groups("pin") if str(pin["direction"]) == "input"]
+
+
+def library_pins(parsed, cell, where):
     pins = {}
-    for pin in found[0].get_groups("pin"):
-        if str(pin["direction"]) != "input":
-            continue
+    for pin in input_pins(cell_group(parsed, cell, where)):
         entry = {}
         for name in SCALARS:
             if pin[name] is not None:
@@ -100,6 +126,12 @@ def library_pins(parsed, cell, where):
     return pins
 
 
+def library_receiver(parsed, cell, where):
+    return {str(pin.args[0]): tables
+            for pin in input_pins(cell_group(parsed, cell, where))
+            if (tables := receiver_tables(pin))}
+
+
 def read_library(path, cell):
     """Any Liberty file: the measured library, or a shipped one of the tests."""
     path = Path(path)
@@ -108,14 +140,19 @@ def read_library(path, cell):
     except shipped.ShippedError as error:
         raise FindingsError(str(error)) from error
     return Side(path, shipped.load_unit_ff(parsed, FindingsError, path),
-                library_pins(parsed, cell, path))
+                library_pins(parsed, cell, path), library_receiver(parsed, cell, path))
 
 
 def shipped_library(cell, corner_name):
     scale, name = shipped.header(cell, corner_name)["capacitive_load_unit"]
     path = shipped.library_path(cell, corner_name)
+    try:
+        parsed = shipped.load(path)
+    except shipped.ShippedError as error:
+        raise FindingsError(str(error)) from error
     return Side(path, unit_size(scale, name, path),
-                shipped.pin_capacitances(cell, corner_name))
+                shipped.pin_capacitances(cell, corner_name),
+                library_receiver(parsed, cell, path))
 
 
 def flatten(entry, where):
@@ -205,6 +242,7 @@ class Comparison:
     measured: dict
     errors: dict = field(default_factory=dict)
     missing: dict = field(default_factory=dict)   # Liberty attribute -> side that has it
+    not_compared: dict = field(default_factory=dict)  # receiver table -> sides that have it
     worst: str | None = None
     sample: Sample | None = None
     cause: str | None = None
@@ -281,12 +319,22 @@ def check_written(cell, pin, measured, samples, where):
                                 f"is older than the results")
 
 
+def sides_with(name, shipped_tables, measured_tables):
+    return [side for side, tables in (("measured", measured_tables), ("shipped", shipped_tables))
+            if name in tables]
+
+
 def compare_pin(cell, pin, pin_class, shipped_entry, measured_entry, samples,
-                bound, units_differ=False, where="measured library"):
+                bound, units_differ=False, where="measured library",
+                shipped_tables=(), measured_tables=()):
     comparison = Comparison(cell, pin, pin_class,
                             flatten(shipped_entry, f"shipped {cell} {pin}"),
                             flatten(measured_entry, f"{where} {cell} {pin}"))
     check_written(cell, pin, comparison.measured, samples, where)
+    for name in RECEIVER_TABLES:
+        sides = sides_with(name, shipped_tables, measured_tables)
+        if sides:
+            comparison.not_compared[name] = sides
 
     # errors and attributes present on one side only
     for name in ATTRIBUTES:
@@ -337,7 +385,9 @@ def compare_cell(cell, shipped_side, measured_side, results, bound):
                                        shipped_side.pins.get(pin, {}),
                                        measured_side.pins.get(pin, {}),
                                        samples[pin], bound, units_differ,
-                                       where=str(measured_side.path)))
+                                       where=str(measured_side.path),
+                                       shipped_tables=shipped_side.receiver.get(pin, ()),
+                                       measured_tables=measured_side.receiver.get(pin, ())))
     breaks = shipped.convention_breaks(shipped_side.pins)
     return comparisons, breaks
 
@@ -411,6 +461,27 @@ def convention_finding(corner_name, cell, text, histograms_by_class, classes):
     }
 
 
+def not_compared(comparisons):
+    """{side: ["CELL/PIN", ...]} of the pins that carry receiver tables."""
+    found = {"measured": [], "shipped": []}
+    for comparison in comparisons:
+        sides = {side for names in comparison.not_compared.values() for side in names}
+        for side in found:
+            if side in sides:
+                found[side].append(f"{comparison.cell}/{comparison.pin}")
+    return found
+
+
+def receiver_sentence(summary):
+    counts = {side: len(pins) for side, pins in summary["not_compared"].items()}
+    text = (f"The {RECEIVER} tables ({', '.join(RECEIVER_TABLES)}) are not compared. "
+            f"{counts['measured']} of the {len(summary['pins'])} measured input pins carry them")
+    if counts["shipped"]:
+        return text + f", and the shipped libraries carry them on {counts['shipped']}."
+    return text + ", and no shipped pin does, because the shipped NLDM libraries carry " \
+        "no receiver model."
+
+
 def summarize(corner_name, compared, bound_pct, kit_median_pct):
     """compared: [(cell, comparisons, breaks)]."""
     every = [comparison for _, comparisons, _ in compared for comparison in comparisons]
@@ -436,7 +507,7 @@ def summarize(corner_name, compared, bound_pct, kit_median_pct):
     pins = [{"cell": comparison.cell, "pin": comparison.pin, "class": comparison.pin_class,
              "finding": comparison.finding,
              "errors_pct": {name: 100 * e for name, e in comparison.errors.items()},
-             "missing": comparison.missing}
+             "missing": comparison.missing, "not_compared": comparison.not_compared}
             for comparison in every]
     return {
         "corner":         corner_name,
@@ -449,6 +520,7 @@ def summarize(corner_name, compared, bound_pct, kit_median_pct):
         "histograms":     by_class,
         "worst":          {name: worst[name] for name in CLASS_ORDER if name in worst},
         "pins":           pins,
+        "not_compared":   not_compared(every),
         "findings":       findings,
     }
 
@@ -516,6 +588,8 @@ def report_text(summary, command, library):
         "|---|---|---|---|---|",
         f"| {len({pin['cell'] for pin in summary['pins']})} | {summary['compared']} "
         f"| {summary['median_pct']:.2f}% | {summary['kit_median_pct']:g}% | {verdict} |",
+        "",
+        receiver_sentence(summary),
         "",
         "## 2 Findings",
         "",

@@ -9,12 +9,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 
-from . import cells, shipped
+from . import cells, pincap, shipped
 from .corners import corner
 from .netlist import FLAVOURS, extract
 
 INDENT = "  "
 RULE = "-" * 76
+RECEIVER_TEMPLATE = "receiver_capacitance_slew"
+RECEIVER_PIECES = ((1, "c1_ff"), (2, "c2_ff"))
+EDGES = ("rise", "fall")
 
 # header attributes in the order they are written
 UNITS = ("time_unit", "voltage_unit", "current_unit",
@@ -76,6 +79,10 @@ def complex_attribute(name, *values):
     return f"{name} ({', '.join(values)});"
 
 
+def quoted_list(values):
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
 def group(kind, argument, body):
     return [f"{kind} ({argument}) {{"] + [INDENT + line for line in body] + ["}"]
 
@@ -130,7 +137,7 @@ def corner_header(corner_name):
     return header
 
 
-def header_lines(header):
+def header_lines(header, slews=None):
     scale, unit = header["capacitive_load_unit"]
     lines = [simple("delay_model", header["delay_model"]),
              complex_attribute("capacitive_load_unit", number(scale), unit)]
@@ -146,6 +153,11 @@ def header_lines(header):
     ])
     lines.append(simple("default_operating_conditions",
                         header["default_operating_conditions"]))
+    if slews is not None:
+        lines += group("lu_table_template", RECEIVER_TEMPLATE, [
+            simple("variable_1", "input_net_transition"),
+            complex_attribute("index_1", quoted_list(slews)),
+        ])
     return lines
 
 
@@ -225,14 +237,15 @@ def check_result(result, cell, corner_name, state, inputs):
         if curve["slews_ps"] != slews:
             raise LibertyError(f"{pin} {edge} slews {curve['slews_ps']} "
                                f"are not the index {slews}")
-        values = curve["c_free_ff"]
-        if len(values) != len(slews):
-            raise LibertyError(f"{pin} {edge} has {len(values)} values "
-                               f"for {len(slews)} slews")
-        bad = [value for value in values if not _positive(value)]
-        if bad:
-            raise LibertyError(f"{pin} {edge} has values that are not a "
-                               f"positive capacitance: {bad}")
+        for key in ("c_free_ff", "c1_ff", "c2_ff"):
+            values = curve[key]
+            if len(values) != len(slews):
+                raise LibertyError(f"{pin} {edge} has {len(values)} {key} values "
+                                   f"for {len(slews)} slews")
+            bad = [value for value in values if not _positive(value)]
+            if bad:
+                raise LibertyError(f"{pin} {edge} has {key} values that are not a "
+                                   f"positive capacitance: {bad}")
     missing = [pin for pin in inputs if pin not in seen]
     if missing:
         raise LibertyError(f"pincap has no curve for {', '.join(missing)}")
@@ -286,6 +299,64 @@ def capacitance_lines(edges):
     lines.append(complex_attribute("fall_capacitance_range",
                                    number(edges["fall"].least.value_ff), number(fall)))
     return lines
+
+
+# ------------------------------------------------------------------------------
+# Receiver model
+# ------------------------------------------------------------------------------
+def receiver_tables(results, pins):
+    """Greatest C1 and C2 over the states of each pin and edge at every slew,
+    with the state that sets each value; the first state in order wins a tie.
+    {pin: {edge: {"slews_ps", "c1_ff", "c1_states", "c2_ff", "c2_states"}}}"""
+    tables = {pin: {} for pin in pins}
+    for result in results:
+        for curve in result["pincap"]:
+            slews = list(curve["slews_ps"])
+            table = tables[curve["pin"]].setdefault(curve["edge"], {"slews_ps": slews})
+            if table["slews_ps"] != slews:
+                raise LibertyError(f"{curve['pin']} {curve['edge']}: state "
+                                   f"{result['state']} has slews {slews}, others "
+                                   f"{table['slews_ps']}")
+            for _, key in RECEIVER_PIECES:
+                values = table.setdefault(key, [None] * len(slews))
+                states = table.setdefault(key.replace("_ff", "_states"), [None] * len(slews))
+                for k, value in enumerate(curve[key]):
+                    if values[k] is None or value > values[k]:
+                        values[k], states[k] = value, result["state"]
+    for pin, edges in tables.items():
+        for edge in EDGES:
+            if edge not in edges:
+                raise LibertyError(f"{pin} has no {edge} edge in any state")
+    return tables
+
+
+def receiver_left_out(cell, corner_name, pending):
+    """(pin, edge) pairs that pending lists as left_out:receiver:CELL:PIN:EDGE:CORNER."""
+    path = Path(pending)
+    if not path.is_file():
+        raise LibertyError(f"pending list missing: {path}")
+    found = set()
+    for line in path.read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        parts = key.split(":")
+        if parts[:2] != ["left_out", "receiver"]:
+            continue
+        if len(parts) != 6 or parts[4] not in EDGES:
+            raise LibertyError(f"{path}: row {key!r} is not "
+                               f"left_out:receiver:CELL:PIN:EDGE:CORNER")
+        if parts[2] == cell and parts[5] == corner_name:
+            found.add((parts[3], parts[4]))
+    return found
+
+
+def receiver_lines(table, edges):
+    """The receiver_capacitance group of one pin with the tables of edges."""
+    body = []
+    for piece, key in RECEIVER_PIECES:
+        for edge in edges:
+            body += group(f"receiver_capacitance{piece}_{edge}", RECEIVER_TEMPLATE,
+                          [complex_attribute("values", quoted_list(table[edge][key]))])
+    return group("receiver_capacitance", "", body) if body else []
 
 
 # ------------------------------------------------------------------------------
@@ -346,7 +417,7 @@ def check_roles(cell, family):
                            f"with no clock_gate attribute")
 
 
-def pin_lines(family, pin, supply, ground, edges):
+def pin_lines(family, pin, supply, ground, edges, receiver=None, kept=EDGES):
     role = family["pins"][pin]
     lines = [simple("direction", "output" if role == "output" else "input")]
     if role == "clock":
@@ -362,10 +433,12 @@ def pin_lines(family, pin, supply, ground, edges):
               simple("related_ground_pin", ground)]
     if role != "output":
         lines += capacitance_lines(edges[pin])
+        if receiver is not None:
+            lines += receiver_lines(receiver[pin], [edge for edge in EDGES if edge in kept])
     return group("pin", pin, lines)
 
 
-def cell_lines(cell, corner_name, results):
+def cell_lines(cell, corner_name, results, left_out=frozenset()):
     _, family = cells.family_of(cell)
     check_roles(cell, family)
     netlist = extract(cell)
@@ -374,7 +447,13 @@ def cell_lines(cell, corner_name, results):
     if sorted(signals) != sorted(family["pins"]):
         raise LibertyError(f"{cell}: netlist pins {signals} are not the "
                            f"family's {list(family['pins'])}")
-    edges = pin_edges(results, cells.input_pins(family))
+    inputs = cells.input_pins(family)
+    edges = pin_edges(results, inputs)
+    receiver = receiver_tables(results, inputs)
+    unknown = sorted(pin for pin, _ in left_out if pin not in inputs)
+    if unknown:
+        raise LibertyError(f"{cell}: receiver rows name {', '.join(unknown)}, "
+                           f"which is no input")
 
     body = [simple("area", number(shipped.area(cell, corner_name)))]
     if "clock_gating" in family:
@@ -387,16 +466,17 @@ def cell_lines(cell, corner_name, results):
 
     # signal pins in netlist order
     for pin in signals:
-        body += pin_lines(family, pin, supply, ground, edges)
+        kept = [edge for edge in EDGES if (pin, edge) not in left_out]
+        body += pin_lines(family, pin, supply, ground, edges, receiver, kept)
     return group("cell", cell, body)
 
 
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
-def library_lines(file_name, description, name, header, cell_blocks):
+def library_lines(file_name, description, name, header, cell_blocks, slews=None):
     lines = banner(file_name, description)
-    body = header_lines(header)
+    body = header_lines(header, slews)
     for block in cell_blocks:
         body += block
     return lines + group("library", name, body)
@@ -427,15 +507,32 @@ def write_atomic(path, lines, verify=check_readable):
         raise
 
 
-def write_cell(cell, corner_name, runs_folder, out_path):
+def write_cell(cell, corner_name, runs_folder, out_path, pending=None):
+    """Liberty of one cell. With a pending list, the receiver tables that it
+    lists as left out are not written; without one, every table is."""
     results = read_results(cell, corner_name, runs_folder)
     header = corner_header(corner_name)
-    block = cell_lines(cell, corner_name, results)
+    slews = library_slews([cell], corner_name)
+    # the receiver tables hold the measured slews under the template's index
+    if list(results[0]["slews_ps"]) != slews:
+        raise LibertyError(f"{cell} at {corner_name}: states were measured at "
+                           f"{results[0]['slews_ps']} ps, the cell's index is {slews} ps")
+    left_out = receiver_left_out(cell, corner_name, pending) if pending else frozenset()
+    block = cell_lines(cell, corner_name, results, left_out)
     write_atomic(out_path, library_lines(Path(out_path).name, "Generated by atterm cell-lib",
-                                         library_name(corner_name), header, [block]))
+                                         library_name(corner_name), header, [block], slews))
 
 
-def cell_block(path, cell, corner_name, header):
+def library_slews(cell_names, corner_name):
+    """The one input slew index of the listed cells, None for no cell."""
+    found = {tuple(pincap.index_slews(cell, corner_name)) for cell in cell_names}
+    if len(found) > 1:
+        raise LibertyError(f"cells at {corner_name} have {len(found)} slew indices, "
+                           f"and one receiver template serves one")
+    return list(found.pop()) if found else None
+
+
+def cell_block(path, cell, corner_name, header, slews=None):
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"{cell}: cell library missing: {path}")
@@ -449,7 +546,7 @@ def cell_block(path, cell, corner_name, header):
     if opening not in lines:
         raise LibertyError(f"{path}: no line '{opening}'")
     start = lines.index(opening) + 1
-    head = [INDENT + line for line in header_lines(header)]
+    head = [INDENT + line for line in header_lines(header, slews)]
     if lines[start:start + len(head)] != head:
         raise LibertyError(f"{path}: header is not the shipped header of "
                            f"{corner_name}, so the cell must be rebuilt")
@@ -467,7 +564,8 @@ def merge(corner_name, cell_names, out_path, cells_folder):
     if cell_names and not folder.is_dir():
         raise LibertyError(f"cell folder missing: {folder}")
     header = corner_header(corner_name)
-    blocks = [cell_block(folder / f"{cell}.lib", cell, corner_name, header)
+    slews = library_slews(cell_names, corner_name)
+    blocks = [cell_block(folder / f"{cell}.lib", cell, corner_name, header, slews)
               for cell in cell_names]
     write_atomic(out_path, library_lines(out_path.name, "Generated by make lib from atterm",
-                                         library_name(corner_name), header, blocks))
+                                         library_name(corner_name), header, blocks, slews))

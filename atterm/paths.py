@@ -16,6 +16,8 @@ from .state import write_json
 
 LIMITS = spec.LIMITS
 LIMIT_KEYS = ("stage_pct", "stage_ps", "path_pct")
+EDGES = ("rise", "fall")
+ENDS = ("greatest", "least")
 
 
 class PathError(RuntimeError):
@@ -126,7 +128,8 @@ def library_header(library):
 
 
 def written_capacitance(library, cell):
-    """{pin: {"rise": fF, "fall": fF}} of the cell's inputs in a written library."""
+    """{pin: {"rise", "fall", "rise_range", "fall_range"}} of the cell's inputs
+    in a written library, in fF."""
     scale = shipped.load_unit_ff(library, PathError)
     found = library.get_groups("cell", cell)
     if len(found) != 1:
@@ -135,28 +138,40 @@ def written_capacitance(library, cell):
     for pin in found[0].get_groups("pin"):
         if str(pin["direction"]) != "input":
             continue
+        where = f"{cell}/{pin.args[0]}"
         entry = {}
-        for edge in ("rise", "fall"):
+        for edge in EDGES:
             value = pin[f"{edge}_capacitance"]
             if value is None:
-                raise PathError(f"{cell}/{pin.args[0]} has no {edge}_capacitance")
+                raise PathError(f"{where} has no {edge}_capacitance")
             entry[edge] = float(value) * scale
-            for attribute in pin.attributes:
-                if attribute.name == f"{edge}_capacitance_range":
-                    entry[f"{edge}_range"] = tuple(float(x) * scale for x in attribute.value)
+            ranges = [attribute.value for attribute in pin.attributes
+                      if attribute.name == f"{edge}_capacitance_range"]
+            if len(ranges) != 1 or len(ranges[0]) != 2:
+                raise PathError(f"{where} has no {edge}_capacitance_range of two values")
+            least, greatest = (float(x) * scale for x in ranges[0])
+            if least > greatest:
+                raise PathError(f"{where} {edge}_capacitance_range ({least:g}, "
+                                f"{greatest:g}) runs backwards")
+            entry[f"{edge}_range"] = (least, greatest)
         values[str(pin.args[0])] = entry
     if not values:
         raise PathError(f"{cell} has no input pin in the written library")
     return values
 
 
-def gated_states(cell, corner_name, runs, written):
-    """State and slew of the greatest value of each pin and edge.
+def _same_printed(written_ff, measured_ff):
+    # the library prints six significant digits
+    return abs(written_ff - measured_ff) <= 5e-6 * abs(measured_ff) + 1e-9
 
-    The written value is the greatest over states and slews, so the gated
-    path runs in the state that holds it, where the transistor netlist and
-    the linear capacitor describe the same worst case. The other states of
-    the edge run as well and are reported without a gate.
+
+def gated_states(cell, corner_name, runs, written):
+    """State and slew of both range ends of each pin and edge.
+
+    {(pin, edge): {"greatest": {...}, "least": {...}}}, each with the state,
+    slew and value that set it. A gated path runs in the state that sets its
+    end, where the transistor netlist and the linear capacitor describe the
+    same case. Every other state runs the greatest value without a gate.
     """
     results = liberty.read_results(cell, corner_name, runs)
     _, family = cells.family_of(cell)
@@ -166,17 +181,19 @@ def gated_states(cell, corner_name, runs, written):
     for pin in pins:
         if pin not in written:
             raise PathError(f"{cell}/{pin} is not in the written library")
-        for edge in ("rise", "fall"):
-            sample = edges[pin][edge].greatest
-            value = written[pin][edge]
-            # the library prints six significant digits
-            if abs(value - sample.value_ff) > 5e-6 * sample.value_ff + 1e-9:
-                raise PathError(f"{cell}/{pin} {edge}: written {value:.6g} fF is not "
-                                f"the greatest measured value {sample.value_ff:.6g} fF "
-                                f"of {sample.state}, so the library is older than "
-                                f"the results")
-            gated[(pin, edge)] = {"state": sample.state, "slew_ps": sample.slew_ps,
-                                  "value_ff": sample.value_ff}
+        for edge in EDGES:
+            ends = {}
+            for end, sample, value in (
+                    ("greatest", edges[pin][edge].greatest, written[pin][edge]),
+                    ("least", edges[pin][edge].least, written[pin][f"{edge}_range"][0])):
+                if not _same_printed(value, sample.value_ff):
+                    raise PathError(f"{cell}/{pin} {edge}: written {end} {value:.6g} fF "
+                                    f"is not the {end} measured value "
+                                    f"{sample.value_ff:.6g} fF of {sample.state}, so "
+                                    f"the library is older than the results")
+                ends[end] = {"state": sample.state, "slew_ps": sample.slew_ps,
+                             "value_ff": sample.value_ff, "written_ff": value}
+            gated[(pin, edge)] = ends
     return gated
 
 
@@ -192,7 +209,7 @@ def drivers_text(constants):
 
 
 def measure_pin(netlist, state, pin, corner_name, folder, header, load_ff,
-                linear_ff, constants, watch):
+                linear_ff, constants, watch, end="greatest"):
     """Transistor and linear chain of one pin; returns both delay sets in ps."""
     setting = corner(corner_name)
     vdd = setting["vdd"]
@@ -203,7 +220,8 @@ def measure_pin(netlist, state, pin, corner_name, folder, header, load_ff,
     ramp = pincap.ramp_ps(constants["input_slew_ps"], lower, upper, derate)
     start = constants["lead_ps"]
     stop = start + ramp + constants["tail_ps"]
-    raw = f"path_{pin}_{edge}.raw"
+    name = f"path_{pin}_{edge}_{end}"
+    raw = f"{name}.raw"
     holds = [{"port": other, "volts": f"{value * vdd:g}"}
              for other, value in state.levels.items() if other != pin]
     loads = [{"port": output, "farads": f"{load_ff:g}f"} for output in state.outputs]
@@ -217,7 +235,7 @@ def measure_pin(netlist, state, pin, corner_name, folder, header, load_ff,
         first=constants["first_driver"], second=constants["second_driver"],
         linear=f"{linear_ff:.6g}f", step=f"{constants['max_step_ps']:g}p",
         stop=f"{stop:.6g}p", raw=raw, watch=watch)
-    run(deck, folder, f"path_{pin}_{edge}")
+    run(deck, folder, name)
 
     path = Path(folder) / raw
     if not path.is_file():
@@ -241,6 +259,12 @@ def measure_pin(netlist, state, pin, corner_name, folder, header, load_ff,
     linear = stage_delays(time_s, [plot["v(path_in)"], plot["v(first_l)"],
                                    plot["v(pin_l)"]], levels, edges)
     return transistor, linear
+
+
+def played(ends, state_name):
+    """Range ends that a state plays: the greatest always, the least where
+    the state sets it."""
+    return [end for end in ENDS if end == "greatest" or ends[end]["state"] == state_name]
 
 
 def own_result(folder, cell, corner_name, state_name):
@@ -276,22 +300,24 @@ def run_state(cell, corner_name, state_name, folder, lib_path, runs):
     watch = [node.lower() for node in cells.expected_levels(state, corner(corner_name)["vdd"])]
     (folder / "drivers.sp").write_text(drivers_text(constants))
 
+    # the greatest value in every state, the least where it is set
     records = []
     for pin in state.levels:
         edge = "rise" if state.levels[pin] == 0 else "fall"
-        linear_ff = written[pin][edge]
-        transistor, linear = measure_pin(
-            netlist, state, pin, corner_name, folder, header, load_ff,
-            linear_ff, constants, watch)
-        found = comparisons(transistor, linear, bounds)
-        worst_case = gated[(pin, edge)]
-        records.append({
-            "pin": pin, "edge": edge, "c_linear_ff": linear_ff,
-            "gated": worst_case["state"] == state.name,
-            "written_state": worst_case["state"],
-            "written_slew_ps": worst_case["slew_ps"],
-            "transistor": transistor, "linear": linear,
-            "comparisons": found, "pass": all(item["pass"] for item in found)})
+        ends = gated[(pin, edge)]
+        for end in played(ends, state.name):
+            linear_ff = ends[end]["written_ff"]
+            transistor, linear = measure_pin(
+                netlist, state, pin, corner_name, folder, header, load_ff,
+                linear_ff, constants, watch, end)
+            found = comparisons(transistor, linear, bounds)
+            records.append({
+                "pin": pin, "edge": edge, "end": end, "c_linear_ff": linear_ff,
+                "gated": ends[end]["state"] == state.name,
+                "written_state": ends[end]["state"],
+                "written_slew_ps": ends[end]["slew_ps"],
+                "transistor": transistor, "linear": linear,
+                "comparisons": found, "pass": all(item["pass"] for item in found)})
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = {

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import shipped
 from .cells import family_of, input_pins, method, output_switches, rails, render
 from .spice import SpiceError, read_raw, run
 
@@ -27,28 +28,64 @@ def ramp_ps(slew_ps, lower, upper, derate):
 
 def threshold_charge(time, volts, current_in, vdd, lower, upper):
     """Charge into the pin while it moves between the two thresholds, over swing."""
+    return split_charge(time, volts, current_in, vdd, lower, upper, None)[0]
+
+
+def split_charge(time, volts, current_in, vdd, lower, upper, middle):
+    """Threshold charge over swing, and its two pieces split at the input
+    threshold middle (C1 before it, C2 after it); without middle the pieces
+    are None."""
     if len(time) < 3:
         raise PinCapError("waveform has fewer than three points")
+    if not (len(volts) == len(time) == len(current_in)):
+        raise PinCapError("waveform columns differ in length")
     if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(current_in))):
         raise PinCapError("waveform holds a value that is not a number")
     rising = volts[-1] > volts[0]
-    low, high = lower * vdd, upper * vdd
-    first, last = (low, high) if rising else (high, low)
+    levels = [lower, upper] if middle is None else [lower, middle, upper]
+    if middle is not None and not lower < middle < upper:
+        raise PinCapError(f"input threshold {middle:g} lies outside the slew "
+                          f"thresholds {lower:g} to {upper:g}")
+    if not rising:
+        levels.reverse()
     sense = volts if rising else -volts
-    start = _crossing(time, sense, first if rising else -first)
-    stop = _crossing(time, sense, last if rising else -last)
-    if stop <= start:
+    times = [_crossing(time, sense, share * vdd if rising else -share * vdd)
+             for share in levels]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise PinCapError("thresholds crossed out of order")
-    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
-    current = np.interp(grid, time, current_in)
-    charge = np.trapezoid(current, grid)
-    return charge / (last - first)
+
+    def piece(start, stop, first, last):
+        grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+        charge = np.trapezoid(np.interp(grid, time, current_in), grid)
+        return charge / ((last - first) * vdd)
+
+    whole = piece(times[0], times[-1], levels[0], levels[-1])
+    if middle is None:
+        return whole, None, None
+    return (whole, piece(times[0], times[1], levels[0], levels[1]),
+            piece(times[1], times[2], levels[1], levels[2]))
+
+
+def index_slews(cell, corner_name, added=None):
+    """The shipped input index of the cell with the method's added points."""
+    shipped_index = shipped.input_slews(cell, corner_name)
+    added = method()["pincap"]["added_slews_ps"] if added is None else added
+    for slew in added:
+        if any(abs(slew - point) < 1e-9 for point in shipped_index):
+            raise PinCapError(f"added slew {slew:g} ps is already in the index")
+        if not shipped_index[0] < slew < shipped_index[-1]:
+            raise PinCapError(f"added slew {slew:g} ps lies outside the index "
+                              f"{shipped_index[0]:g} to {shipped_index[-1]:g} ps")
+    if len(set(added)) != len(added):
+        raise PinCapError(f"added slews {added} hold a point twice")
+    return sorted(list(shipped_index) + list(added))
 
 
 def _crossing(time, sense, level):
     above = np.nonzero(sense >= level)[0]
     if above.size == 0 or above[0] == 0:
-        raise PinCapError(f"pin never crosses {level:.4g} V")
+        # a falling edge is searched on the negated waveform
+        raise PinCapError(f"pin never crosses {abs(level):.4g} V")
     k = above[0]
     fraction = (level - sense[k - 1]) / (sense[k] - sense[k - 1])
     return time[k - 1] + fraction * (time[k] - time[k - 1])
@@ -77,15 +114,27 @@ def _measure(points, folder, header, vdd, watch):
         path = Path(folder) / point["raw"]
         if not path.is_file():
             raise SpiceError(f"{path} was not written")
-        plot = read_raw(path)[0]
+        try:
+            plot = read_raw(path)[0]
+        except (ValueError, KeyError, IndexError) as error:
+            raise PinCapError(f"{path}: garbled raw file: {type(error).__name__}: "
+                              f"{error}") from None
         port = point["port"].lower()
         lower, upper, _ = thresholds(header, point["edge"])
+        middle = float(header[f"input_threshold_pct_{point['edge']}"]) / 100
+        columns = ("time", f"v({port})", f"i(v{port})") + tuple(f"v({node})" for node in watch)
+        missing = [name for name in columns if name not in plot]
+        if missing:
+            raise PinCapError(f"{path}: no {', '.join(missing)}")
         # the source's branch current flows into its positive node from
         # outside, so the current into the pin is its negative
-        capacitance = threshold_charge(plot["time"], plot[f"v({port})"],
-                                       -plot[f"i(v{port})"], vdd, lower, upper)
+        try:
+            charges = split_charge(plot["time"], plot[f"v({port})"],
+                                   -plot[f"i(v{port})"], vdd, lower, upper, middle)
+        except PinCapError as error:
+            raise PinCapError(f"{path}: {error}") from None
         initial = {node: float(plot[f"v({node})"][0]) for node in watch}
-        found.append((point, capacitance * 1e15, initial))
+        found.append((point, tuple(value * 1e15 for value in charges), initial))
     return found
 
 
@@ -115,12 +164,15 @@ def measure_state(netlist, state, corner_name, folder, header, slews, load_ff,
         folder, "pincap")
     curves = {}
     initial = []
-    for point, capacitance, values in _measure(points, folder, header, vdd, watch):
+    for point, (whole, first, second), values in _measure(points, folder, header,
+                                                          vdd, watch):
         key = point["port"]
-        curves.setdefault(key, {"pin": key, "edge": point["edge"],
-                                "slews_ps": [], "c_free_ff": []})
+        curves.setdefault(key, {"pin": key, "edge": point["edge"], "slews_ps": [],
+                                "c_free_ff": [], "c1_ff": [], "c2_ff": []})
         curves[key]["slews_ps"].append(point["slew"])
-        curves[key]["c_free_ff"].append(capacitance)
+        curves[key]["c_free_ff"].append(whole)
+        curves[key]["c1_ff"].append(first)
+        curves[key]["c2_ff"].append(second)
         initial.append(values)
 
     # output held at its level before the edge: every slew where the free
@@ -139,9 +191,9 @@ def measure_state(netlist, state, corner_name, folder, header, slews, load_ff,
                  for pin in state.outputs]
         run(render("pincap.sp", loads=[], holds=holds, points=points, **common),
             folder, "pincap_held")
-        for point, capacitance, values in _measure(points, folder, header, vdd, watch):
+        for point, (whole, _, _), values in _measure(points, folder, header, vdd, watch):
             curve = curves[point["port"]]
             curve.setdefault("held_slews_ps", []).append(point["slew"])
-            curve.setdefault("c_held_ff", []).append(capacitance)
+            curve.setdefault("c_held_ff", []).append(whole)
             initial.append(values)
     return list(curves.values()), initial

@@ -16,6 +16,8 @@ from .state import write_json
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "sta"
 EDGES = {"rise": "^", "fall": "v"}
+# OpenSTA loads max paths with the greatest end of a range, min paths with the least
+DELAYS = {"max": "greatest", "min": "least"}
 UNITS = {"time": "1ps", "capacitance": "1fF"}
 DIGITS_LOAD = 6
 
@@ -252,7 +254,8 @@ def path_delays(report, cell, pin, edge, drivers):
 # Paths against ngspice
 # ------------------------------------------------------------------------------
 def gated_paths(cell, corner_name, runs):
-    """The gated ngspice record of every pin and edge, from every state's paths.json."""
+    """The gated ngspice record of every pin, edge and range end, from every
+    state's paths.json."""
     found = {}
     for state in cells.states(cell):
         path = Path(runs) / corner_name / cell / state.name / "paths.json"
@@ -260,12 +263,16 @@ def gated_paths(cell, corner_name, runs):
             result = json.loads(path.read_text())
         except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
             raise StaError(f"{path}: missing or garbled: {error}") from error
-        for record in result["paths"]:
-            if record["gated"]:
-                key = (record["pin"], record["edge"])
-                if key in found:
-                    raise StaError(f"{cell}/{key[0]} {key[1]} is gated in two states")
-                found[key] = dict(record, state=state.name)
+        try:
+            for record in result["paths"]:
+                if record["gated"]:
+                    key = (record["pin"], record["edge"], record["end"])
+                    if key in found:
+                        raise StaError(f"{cell}/{key[0]} {key[1]} {key[2]} is gated "
+                                       f"in {found[key]['state']} and {state.name}")
+                    found[key] = dict(record, state=state.name)
+        except (KeyError, TypeError) as error:
+            raise StaError(f"{path}: malformed path record: {error!r}") from error
     return found
 
 
@@ -285,21 +292,26 @@ def paths_report(cell_names, corner_name, lib_path, runs, out):
         gated = gated_paths(cell, corner_name, runs)
         for pin in inputs:
             for edge in EDGES:
-                key = (cell, pin, edge, "max")
-                if key not in reports:
-                    raise StaError(f"{cell}/{pin} {edge}: no sta path report")
-                timed = path_delays(reports[key], cell, pin, edge, drivers)
-                if (pin, edge) not in gated:
-                    raise StaError(f"{cell}/{pin} {edge}: no gated ngspice path")
-                spice = gated[(pin, edge)]["transistor"]
-                rows.append({
-                    "cell": cell, "pin": pin, "role": family["pins"][pin], "edge": edge,
-                    "state": gated[(pin, edge)]["state"], "sta": timed, "ngspice": spice,
-                    "difference_ps": {name: timed[name] - spice[name]
-                                      for name in ("stage1_ps", "stage2_ps", "path_ps")},
-                    "difference_pct": 100 * (timed["path_ps"] - spice["path_ps"])
-                    / spice["path_ps"]})
-    extra = sorted(set(reports) - {(row["cell"], row["pin"], row["edge"], "max")
+                for delay, end in DELAYS.items():
+                    key = (cell, pin, edge, delay)
+                    if key not in reports:
+                        raise StaError(f"{cell}/{pin} {edge} {delay}: no sta path report")
+                    timed = path_delays(reports[key], cell, pin, edge, drivers)
+                    if (pin, edge, end) not in gated:
+                        raise StaError(f"{cell}/{pin} {edge}: no gated ngspice path "
+                                       f"on the {end} end")
+                    record = gated[(pin, edge, end)]
+                    spice = record["transistor"]
+                    rows.append({
+                        "cell": cell, "pin": pin, "role": family["pins"][pin],
+                        "edge": edge, "delay": delay, "end": end,
+                        "state": record["state"], "c_linear_ff": record["c_linear_ff"],
+                        "sta": timed, "ngspice": spice,
+                        "difference_ps": {name: timed[name] - spice[name]
+                                          for name in ("stage1_ps", "stage2_ps", "path_ps")},
+                        "difference_pct": 100 * (timed["path_ps"] - spice["path_ps"])
+                        / spice["path_ps"]})
+    extra = sorted(set(reports) - {(row["cell"], row["pin"], row["edge"], row["delay"])
                                    for row in rows})
     if extra:
         raise StaError(f"sta reported paths that no cell asks for: {extra}")
@@ -308,7 +320,7 @@ def paths_report(cell_names, corner_name, lib_path, runs, out):
                      "input_slew_ps": constants["input_slew_ps"], "gates": False,
                      "paths": rows})
     for row in rows:
-        print(f"{row['cell']:28s} {row['pin']:7s} {row['edge']:5s} sta "
+        print(f"{row['cell']:28s} {row['pin']:7s} {row['edge']:5s} {row['delay']} sta "
               f"{row['sta']['path_ps']:7.2f} ps ngspice {row['ngspice']['path_ps']:7.2f} ps "
               f"{row['difference_pct']:+6.1f}%")
     return rows
@@ -324,12 +336,11 @@ def tolerance(value_ff, digits=DIGITS_LOAD):
 
 
 def expected_loads(entry):
-    """Written load of each edge for max and min paths; min paths take the
-    least of the range where the library writes one."""
+    """Written load of each edge for max and min paths."""
     loads = {}
     for edge in EDGES:
-        loads[(edge, "max")] = entry[edge]
-        loads[(edge, "min")] = entry.get(f"{edge}_range", (entry[edge],))[0]
+        for delay, end in DELAYS.items():
+            loads[(edge, delay)] = entry[edge] if end == "greatest" else entry[f"{edge}_range"][0]
     return loads
 
 

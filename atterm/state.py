@@ -31,7 +31,7 @@ def run_state(cell, corner_name, state_name, folder, matrix=False):
     setting = corner(corner_name)
     vdd = setting["vdd"]
     header = shipped.header(cell, corner_name)
-    slews = shipped.input_slews(cell, corner_name)
+    slews = pincap.index_slews(cell, corner_name)
     load_ff = shipped.least_output_load(cell, corner_name)
     folder = Path(folder)
 

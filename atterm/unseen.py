@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# unseen.py           Pin capacitance model between the index points
+# unseen.py           Capacitance models checked between the index points
 # ------------------------------------------------------------------------------
 import json
 import math
@@ -10,14 +10,18 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, pincap, shipped, spec
+from . import cells, liberty, pincap, shipped, spec
 from .corners import corner, model_card
 from .netlist import extract
-from .spice import SpiceError, read_raw, run
+from .spice import run
 from .state import write_json
 
 LIMITS = spec.LIMITS
 CLASSES = cells.PIN_CLASSES
+EDGES = ("rise", "fall")
+QUANTITIES = ("c_free", "c1", "c2")
+RECEIVER = ("c1", "c2")
+RUN_KEYS = ("wall_s", "child_cpu_s", "own_cpu_s", "direct_transients")
 
 
 class UnseenError(RuntimeError):
@@ -25,22 +29,19 @@ class UnseenError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------
-# Bounds and constants
+# Bound
 # ------------------------------------------------------------------------------
 def bounds(path=LIMITS):
-    return spec.read("playback", ("stage_pct", "stage_ps"), UnseenError, path,
-                     positive=True)
+    return spec.read("playback", ("stage_pct",), UnseenError, path, positive=True)
 
 
-def constants():
-    table = cells.method().get("unseen")
-    if table is None:
-        raise UnseenError("method.toml has no [unseen] table")
-    return table
+def _positive(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value) and value > 0)
 
 
 # ------------------------------------------------------------------------------
-# Index and model
+# Index and interpolation
 # ------------------------------------------------------------------------------
 def _index(slews, name="index"):
     try:
@@ -72,7 +73,8 @@ def check_slews(index):
 
 
 def interpolate(slews, values, slew):
-    """C_free at a slew, linear in log(slew) and never past the index."""
+    """Curve or table value at a slew, linear in slew as OpenSTA reads a
+    one-dimensional table, and never past the index."""
     points = _index(slews, "curve")
     try:
         data = np.asarray(values, dtype=float)
@@ -82,28 +84,48 @@ def interpolate(slews, values, slew):
         raise UnseenError(f"curve: {data.size} values for {points.size} slews")
     if not np.all(np.isfinite(data)):
         raise UnseenError("curve: holds a value that is not a number")
-    if not (isinstance(slew, (int, float)) and math.isfinite(slew)):
+    if isinstance(slew, bool) or not (isinstance(slew, (int, float)) and math.isfinite(slew)):
         raise UnseenError(f"slew {slew} is not a number")
     if slew < points[0] or slew > points[-1]:
         raise UnseenError(f"slew {slew:.4g} ps lies outside the index "
                           f"{points[0]:g} to {points[-1]:g} ps")
-    return float(np.interp(math.log(slew), np.log(points), data))
+    return float(np.interp(slew, points, data))
+
+
+def _slew_key(slew):
+    return round(float(slew), 6)
 
 
 # ------------------------------------------------------------------------------
 # Comparisons
 # ------------------------------------------------------------------------------
-def compare(model, measured, pct, floor=0.0):
-    """Model against the transistor netlist, bounded by pct of the latter or floor."""
+def compare(model, measured, pct):
+    """Model against the direct run, bounded by pct of the direct value."""
     for name, value in (("model", model), ("measured", measured)):
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not _positive(value):
             raise UnseenError(f"{name} value {value} is not a positive number")
     model, measured = float(model), float(measured)
     error = model - measured
-    bound = max(pct / 100 * measured, floor)
+    bound = pct / 100 * measured
     return {"model": model, "measured": measured, "error": error,
             "error_pct": 100 * error / measured, "bound": bound,
             "used": abs(error) / bound, "pass": abs(error) <= bound}
+
+
+def compare_range(measured, least, greatest, pct):
+    """Direct value against the written range widened by pct at each end.
+    error_pct is how far it lies past the nearer end, negative inside."""
+    for name, value in (("measured", measured), ("least", least), ("greatest", greatest)):
+        if not _positive(value):
+            raise UnseenError(f"{name} value {value} is not a positive number")
+    measured, least, greatest = float(measured), float(least), float(greatest)
+    if least > greatest:
+        raise UnseenError(f"range {least:.4g} to {greatest:.4g} fF runs backwards")
+    low, high = least * (1 - pct / 100), greatest * (1 + pct / 100)
+    beyond = max(100 * (least - measured) / least, 100 * (measured - greatest) / greatest)
+    return {"measured": measured, "least": least, "greatest": greatest,
+            "low": low, "high": high, "error_pct": beyond, "used": beyond / pct,
+            "pass": low <= measured <= high}
 
 
 def worst(records):
@@ -122,128 +144,154 @@ def worst_by_class(records):
     return {key: worst(group) for key, group in found.items()}
 
 
-def extreme_states(curves, slew):
-    """States of the least and the greatest model value at the slew.
-    curves holds (state, slews, values) in state order; the first of equals wins."""
-    if not curves:
-        raise UnseenError("no state to choose from")
-    values = [(name, interpolate(slews, data, slew)) for name, slews, data in curves]
-    least = min(values, key=lambda item: item[1])[0]
-    greatest = max(values, key=lambda item: item[1])[0]
-    return least, greatest
+def _record(kind, quantity, roles, pin, edge, slew, comparison, **where):
+    role = roles.get(pin)
+    if role not in CLASSES:
+        raise UnseenError(f"pin {pin} has no pin class")
+    record = {"kind": kind, "quantity": quantity, "pin": pin, "edge": edge,
+              "role": role, "class": CLASSES[role], "slew_ps": slew}
+    record.update(where)
+    record.update(comparison)
+    return record
 
 
 # ------------------------------------------------------------------------------
-# Linear load in closed form
+# Direct values
 # ------------------------------------------------------------------------------
-def ramp_response(t, ramp, tau):
-    """R C driven by a 0 to 1 ramp that starts at 0 and lasts ramp."""
-    if t <= 0:
-        return 0.0
-    if t <= ramp:
-        return (t + tau * math.expm1(-t / tau)) / ramp
-    return 1 - tau / ramp * (math.exp((ramp - t) / tau) - math.exp(-t / tau))
+def direct_values(entries, label):
+    """Direct C_free, C1 and C2 of one state by (pin, edge, slew)."""
+    if not isinstance(entries, list) or not entries:
+        raise UnseenError(f"{label}: no direct values")
+    found = {}
+    for entry in entries:
+        try:
+            pin, edge, slew = entry["pin"], entry["edge"], entry["slew_ps"]
+            values = {quantity: entry[f"{quantity}_ff"] for quantity in QUANTITIES}
+        except (KeyError, TypeError):
+            raise UnseenError(f"{label}: garbled direct entry {entry!r}") from None
+        if not _positive(slew):
+            raise UnseenError(f"{label}: {pin} {edge} direct slew {slew!r} is not "
+                              f"a positive number")
+        bad = [quantity for quantity, value in values.items() if not _positive(value)]
+        if bad:
+            raise UnseenError(f"{label}: {pin} {edge} at {slew:.4g} ps has "
+                              f"{bad[0]}_ff {values[bad[0]]!r}, not a positive number")
+        key = (pin, edge, _slew_key(slew))
+        if key in found:
+            raise UnseenError(f"{label}: {pin} {edge} at {slew:.4g} ps twice")
+        found[key] = values
+    return found
 
 
-def response_time(share, ramp, tau):
-    low, high = 0.0, ramp + 60 * tau
-    for _ in range(200):
-        middle = (low + high) / 2
-        if ramp_response(middle, ramp, tau) < share:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+def _direct(found, label, pin, edge, slew):
+    values = found.get((pin, edge, _slew_key(slew)))
+    if values is None:
+        raise UnseenError(f"{label}: no direct run of {pin} {edge} at {slew:.4g} ps")
+    return values
 
 
-def linear_edge(ramp, tau, lower, upper, middle, derate):
-    """50% delay from the source's and library slew of R C behind a ramp."""
-    delay = response_time(middle, ramp, tau) - middle * ramp
-    slew = (response_time(upper, ramp, tau) - response_time(lower, ramp, tau)) / derate
-    return delay, slew
-
-
-def resistance_limit(c_ff, slew_ps, last_ps, lower, upper, derate, headroom, step_kohm):
-    """Largest resistance (kOhm, on a grid of step_kohm) whose linear pin slew
-    stays under headroom times the last index point."""
-    ramp = pincap.ramp_ps(slew_ps, lower, upper, derate)
-    target = headroom * last_ps
-    if slew_ps >= target:
-        raise UnseenError(f"source slew {slew_ps:.4g} ps leaves no room under "
-                          f"{target:.4g} ps")
-
-    def pin_slew(kohm):
-        # kOhm times fF is ps
-        return linear_edge(ramp, kohm * c_ff, lower, upper, 0.5, derate)[1]
-
-    low, high = 0.0, step_kohm
-    while pin_slew(high) <= target:
-        low, high = high, 2 * high
-    for _ in range(100):
-        middle = (low + high) / 2
-        if pin_slew(middle) <= target:
-            low = middle
-        else:
-            high = middle
-    limit = math.floor(low / step_kohm + 1e-9) * step_kohm
-    if limit <= 0:
-        raise UnseenError(f"no resistance of {step_kohm} kOhm or more keeps a "
-                          f"{c_ff:.4g} fF pin under {target:.4g} ps")
-    return round(limit, 6)
-
-
-def driver_resistances(nominal, limit):
-    """Each nominal resistance, or the limit where it lies above it."""
-    used = {}
-    for kohm in nominal:
-        used.setdefault(min(float(kohm), limit), []).append(float(kohm))
-    return [{"kohm": kohm, "nominal_kohm": names} for kohm, names in sorted(used.items())]
+def _curve_values(curve, quantity, label):
+    values = curve.get(f"{quantity}_ff")
+    if values is None:
+        raise UnseenError(f"{label}: {curve.get('pin')} {curve.get('edge')} "
+                          f"has no {quantity}_ff curve")
+    return values
 
 
 # ------------------------------------------------------------------------------
-# Waveforms
+# The three comparisons
 # ------------------------------------------------------------------------------
-def _time_at(time, volts, level, rising):
-    if rising:
-        return pincap._crossing(time, volts, level)
-    return pincap._crossing(time, -volts, -level)
+def curve_records(result, entries, check, pct, roles):
+    """Each curve of one state, linear in slew, against its own direct runs."""
+    state = result["state"]
+    found = direct_values(entries, state)
+    records = []
+    for curve in result["pincap"]:
+        pin, edge = curve["pin"], curve["edge"]
+        for slew in check:
+            direct = _direct(found, state, pin, edge, slew)
+            for quantity in QUANTITIES:
+                values = _curve_values(curve, quantity, state)
+                try:
+                    model = interpolate(curve["slews_ps"], values, slew)
+                except UnseenError as error:
+                    raise UnseenError(f"{state} {pin} {edge} {quantity}_ff: "
+                                      f"{error}") from None
+                records.append(_record("curve", quantity, roles, pin, edge, slew,
+                                       compare(model, direct[quantity], pct),
+                                       state=state))
+    return records
 
 
-def edge_times(time, source, pin, vdd, lower, upper, middle, derate):
-    """Delay of the pin's middle crossing after the source's, and the pin's slew."""
-    arrays = [np.asarray(values, dtype=float) for values in (time, source, pin)]
-    if any(values.size < 3 for values in arrays) or \
-            len({values.size for values in arrays}) != 1:
-        raise UnseenError("waveform is empty or its columns differ in length")
-    if not all(np.all(np.isfinite(values)) for values in arrays):
-        raise UnseenError("waveform holds a value that is not a number")
-    time, source, pin = arrays
-    rising = source[-1] > source[0]
+def _tables(function, results, roles):
     try:
-        start = _time_at(time, source, middle * vdd, rising)
-        reached = _time_at(time, pin, middle * vdd, rising)
-        first = _time_at(time, pin, (lower if rising else upper) * vdd, rising)
-        last = _time_at(time, pin, (upper if rising else lower) * vdd, rising)
-    except pincap.PinCapError as error:
+        return function(results, list(roles))
+    except liberty.LibertyError as error:
         raise UnseenError(str(error)) from None
-    if last <= first:
-        raise UnseenError("pin crosses its slew thresholds out of order")
-    return (reached - start) * 1e12, (last - first) * 1e12 / derate
+    except KeyError as error:
+        raise UnseenError(f"state results name pin {error}, which is no input") from None
 
 
-def _plot(folder, name, columns):
-    path = Path(folder) / name
-    if not path.is_file():
-        raise SpiceError(f"{path} was not written")
-    plot = read_raw(path)[0]
-    missing = [column for column in columns if column not in plot]
-    if missing or plot["time"].size == 0:
-        raise UnseenError(f"{path}: empty measure, no {', '.join(missing) or 'time'}")
-    return plot
+def range_records(results, directs, check, pct, roles):
+    """Every direct C_free against the written range of its pin and edge."""
+    edges = _tables(liberty.pin_edges, results, roles)
+    records = []
+    for result in results:
+        state = result["state"]
+        found = direct_values(directs.get(state), state)
+        for curve in result["pincap"]:
+            pin, edge = curve["pin"], curve["edge"]
+            least, greatest = edges[pin][edge].least, edges[pin][edge].greatest
+            for slew in check:
+                value = _direct(found, state, pin, edge, slew)["c_free"]
+                records.append(_record(
+                    "range", "c_free", roles, pin, edge, slew,
+                    compare_range(value, least.value_ff, greatest.value_ff, pct),
+                    state=state, least_state=least.state, least_slew_ps=least.slew_ps,
+                    greatest_state=greatest.state, greatest_slew_ps=greatest.slew_ps))
+    return records
+
+
+def receiver_records(results, directs, check, pct, roles):
+    """The written receiver tables, linear in slew, against the greatest
+    direct C1 and C2 over the states of each edge."""
+    tables = _tables(liberty.receiver_tables, results, roles)
+    found = {result["state"]: direct_values(directs.get(result["state"]), result["state"])
+             for result in results}
+    records = []
+    for pin in roles:
+        for edge in EDGES:
+            table = tables[pin][edge]
+            states = [result["state"] for result in results
+                      if any(curve["pin"] == pin and curve["edge"] == edge
+                             for curve in result["pincap"])]
+            slews = table["slews_ps"]
+            for slew in check:
+                # index points of the interval, the last one for its end point
+                below = min(int(np.searchsorted(slews, slew, side="right")) - 1,
+                            len(slews) - 2)
+                ends = (below, below + 1)
+                for quantity in RECEIVER:
+                    key = f"{quantity}_ff"
+                    try:
+                        model = interpolate(slews, table[key], slew)
+                    except UnseenError as error:
+                        raise UnseenError(f"{pin} {edge} receiver {key}: {error}") from None
+                    # first state in order wins a tie
+                    values = [(state, _direct(found[state], state, pin, edge, slew)[quantity])
+                              for state in states]
+                    state, measured = max(values, key=lambda item: item[1])
+                    setters = table[f"{quantity}_states"]
+                    records.append(_record(
+                        "receiver", quantity, roles, pin, edge, slew,
+                        compare(model, measured, pct), state=state,
+                        table_states=[setters[k] for k in ends],
+                        table_slews_ps=[slews[k] for k in ends]))
+    return records
 
 
 # ------------------------------------------------------------------------------
-# Decks
+# Direct runs
 # ------------------------------------------------------------------------------
 @dataclass
 class Testbench:
@@ -261,11 +309,6 @@ class Testbench:
     header: dict
     watch: list = field(default_factory=list)
     checked: object = None      # cells.State whose levels every run must hold
-
-    def thresholds(self, edge):
-        lower, upper, derate = pincap.thresholds(self.header, edge)
-        middle = float(self.header[f"input_threshold_pct_{edge}"]) / 100
-        return lower, upper, middle, derate
 
     def common(self):
         supply, ground = cells.rails(self.ports)
@@ -287,7 +330,8 @@ def _edge(level):
 
 
 def run_direct(bench, points):
-    """Threshold capacitance (fF) at each (port, slew), as stage 4 measures it."""
+    """C_free, C1 and C2 (fF) at each (port, slew), measured as the state's
+    own curves are."""
     plan = {}
     for port, slew in points:
         plan.setdefault(port, []).append(slew)
@@ -301,309 +345,185 @@ def run_direct(bench, points):
     run(deck, bench.folder, "unseen_direct")
 
     found = {}
-    for point in deck_points:
-        port = point["port"].lower()
-        _plot(bench.folder, point["raw"], [f"v({port})", f"i(v{port})"])
-    for point, capacitance, values in pincap._measure(deck_points, bench.folder,
-                                                      bench.header, bench.vdd,
-                                                      bench.watch):
-        bench.check(values)
-        found[(point["port"], point["slew"])] = capacitance
+    for point, values, initial in pincap._measure(deck_points, bench.folder, bench.header,
+                                                  bench.vdd, bench.watch):
+        bench.check(initial)
+        found[(point["port"], point["slew"])] = values
     return [found[(port, slew)] for port, slew in points]
 
 
-def _window(bench, edge, slew, kohm, c_ff):
-    """Ramp, step and stop of a driver run sized by R times c_ff."""
-    pc, own = cells.method()["pincap"], constants()
-    lower, upper, _, derate = bench.thresholds(edge)
-    ramp = pincap.ramp_ps(slew, lower, upper, derate)
-    tau = kohm * c_ff
-    step = min(max(ramp, tau) / pc["steps_per_ramp"], pc["max_step_ps"])
-    stop = pc["lead_ps"] + ramp + max(pc["tail_ps"], own["settle_taus"] * tau)
-    return {"start": f"{pc['lead_ps']:g}p", "ramp": f"{ramp:.6g}p",
-            "step": f"{step:.4g}p", "stop": f"{stop:.6g}p"}
+# ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+def _load(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise UnseenError(f"{what} missing: {path}")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise UnseenError(f"{path}: garbled {what}: {error}") from None
+    if not isinstance(data, dict):
+        raise UnseenError(f"{path}: garbled {what}: not an object")
+    return data
 
 
-def run_driver(bench, points):
-    """Delay and slew (ps) at the pin of the netlist behind each resistor.
-    points holds (port, slew, kohm, c_ff), c_ff sizing the window."""
-    hold = constants()["hold_ohm"]
-    driven = sorted({port for port, _, _, _ in points})
-    deck_points = []
-    for number, (port, slew, kohm, c_ff) in enumerate(points):
-        edge = _edge(bench.levels[port])
-        deck_points.append(dict(_window(bench, edge, slew, kohm, c_ff), port=port,
-                                edge=edge, ohms=f"{kohm * 1e3:.6g}",
-                                raw=f"ur_{port}_{number}.raw"))
-    deck = cells.render(
-        "unseen_driver.sp", points=deck_points, hold=f"{hold:g}",
-        driven=[{"port": port, "before": f"{bench.levels[port] * bench.vdd:g}",
-                 "after": f"{(1 - bench.levels[port]) * bench.vdd:g}"}
-                for port in driven],
-        held=[{"port": port, "volts": f"{level * bench.vdd:g}"}
-              for port, level in bench.levels.items() if port not in driven],
-        **bench.common())
-    run(deck, bench.folder, "unseen_driver")
-
-    found = []
-    for point in deck_points:
-        port = point["port"].lower()
-        source, pin = f"v(src_{port})", f"v({port})"
-        plot = _plot(bench.folder, point["raw"], [source, pin])
-        bench.check({node: float(plot[f"v({node})"][0]) for node in bench.watch})
-        lower, upper, middle, derate = bench.thresholds(point["edge"])
-        found.append(edge_times(plot["time"], plot[source], plot[pin], bench.vdd,
-                                lower, upper, middle, derate))
-    return found
+def read_result(path, cell, corner_name, state_name):
+    """One state's result, checked as the Liberty writer checks it."""
+    data = _load(path, "state result")
+    state = cells.find_state(cell, state_name)
+    _, family = cells.family_of(cell)
+    try:
+        liberty.check_result(data, cell, corner_name, state, cells.input_pins(family))
+    except liberty.LibertyError as error:
+        raise UnseenError(f"{path}: {error}") from None
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise UnseenError(f"{path}: malformed result: {type(error).__name__}: "
+                          f"{error}") from None
+    _index(data["slews_ps"], f"{path} slews_ps")
+    return data
 
 
-def run_linear(bench, points, name):
-    """Delay and slew (ps) of a grounded capacitor behind each resistor.
-    points holds (edge, slew, kohm, c_ff, window_ff)."""
-    deck_points = []
-    for number, (edge, slew, kohm, c_ff, window_ff) in enumerate(points):
-        rising = edge == "rise"
-        deck_points.append(dict(_window(bench, edge, slew, kohm, window_ff),
-                                before=f"{0 if rising else bench.vdd:g}",
-                                after=f"{bench.vdd if rising else 0:g}",
-                                ohms=f"{kohm * 1e3:.6g}", farads=f"{c_ff:.9g}f",
-                                edge=edge, raw=f"ul_{name}_{number}.raw"))
-    deck = cells.render("unseen_linear.sp", points=deck_points, **bench.common())
-    run(deck, bench.folder, f"unseen_linear_{name}")
+def read_unseen(path, cell, corner_name, state, index):
+    """One state's direct runs, checked to cover each input at every check slew."""
+    data = _load(path, "unseen points")
+    for key, want in (("cell", cell), ("corner", corner_name), ("state", state.name)):
+        if data.get(key) != want:
+            raise UnseenError(f"{path}: {key} is {data.get(key)!r}, {want!r} expected")
+    if data.get("index_ps") != list(index):
+        raise UnseenError(f"{path}: index {data.get('index_ps')} is not the "
+                          f"results' {list(index)}")
+    check = check_slews(index)
+    written = data.get("check_slews_ps")
+    if not isinstance(written, list) or len(written) != len(check) or not all(
+            _positive(slew) and _slew_key(slew) == _slew_key(want)
+            for slew, want in zip(written, check)):
+        raise UnseenError(f"{path}: check slews {written} are not the midpoints "
+                          f"of the index")
+    found = direct_values(data.get("direct"), str(path))
+    wanted = {(pin, _edge(level), _slew_key(slew))
+              for pin, level in state.levels.items() for slew in check}
+    missing = sorted(wanted - set(found))
+    if missing:
+        pin, edge, slew = missing[0]
+        raise UnseenError(f"{path}: {len(missing)} direct runs missing, first "
+                          f"{pin} {edge} at {slew:.4g} ps")
+    extra = sorted(set(found) - wanted)
+    if extra:
+        pin, edge, slew = extra[0]
+        raise UnseenError(f"{path}: direct run of {pin} {edge} at {slew:.4g} ps "
+                          f"belongs to no input edge of the state")
+    usage = data.get("run")
+    if not isinstance(usage, dict) or not all(
+            isinstance(usage.get(key), (int, float)) and math.isfinite(usage[key])
+            for key in RUN_KEYS):
+        raise UnseenError(f"{path}: run figures missing or garbled")
+    return data
 
-    found = []
-    for point in deck_points:
-        plot = _plot(bench.folder, point["raw"], ["v(src)", "v(pin)"])
-        lower, upper, middle, derate = bench.thresholds(point["edge"])
-        found.append(edge_times(plot["time"], plot["v(src)"], plot["v(pin)"],
-                                bench.vdd, lower, upper, middle, derate))
-    return found
+
+def _roles(cell):
+    _, family = cells.family_of(cell)
+    return {pin: family["pins"][pin] for pin in cells.input_pins(family)}
 
 
-def settle(bench, points, own=None):
-    """Iterate C_model to C_free at the slew that the linear run gives the pin.
-    points holds (edge, slew, kohm, slews, values, window_ff)."""
-    own = own or constants()
-    model = [interpolate(slews, values, slew) for _, slew, _, slews, values, _ in points]
-    start = list(model)
-    settled = [None] * len(points)
-    pending = list(range(len(points)))
-    count = 0
-    for iteration in range(1, own["iterations"] + 1):
-        count += len(pending)
-        runs = run_linear(bench, [(points[k][0], points[k][1], points[k][2], model[k],
-                                   points[k][5]) for k in pending], str(iteration))
-        moving = []
-        for k, (delay, pin_slew) in zip(pending, runs):
-            edge, slew, kohm, slews, values, _ = points[k]
-            try:
-                seen = interpolate(slews, values, pin_slew)
-            except UnseenError as error:
-                raise UnseenError(f"{edge} at {slew:.4g} ps behind {kohm:g} kOhm: "
-                                  f"{error}") from None
-            if abs(seen - model[k]) <= own["settle_share"] * model[k]:
-                settled[k] = {"c_model_ff": model[k], "c_at_pin_ff": seen,
-                              "c_at_source_ff": start[k], "iterations": iteration,
-                              "pin_slew_ps": pin_slew, "delay_ps": delay}
-            else:
-                model[k] = seen
-                moving.append(k)
-        pending = moving
-        if not pending:
-            break
-    if pending:
-        k = pending[0]
-        raise UnseenError(f"{len(pending)} linear loads did not settle in "
-                          f"{own['iterations']} iterations, first {points[k][0]} "
-                          f"at {points[k][1]:.4g} ps behind {points[k][2]:g} kOhm")
-    return settled, count
+def state_record(cell, corner_name, result, direct, pct, roles):
+    """unseen.json of one state without its run figures."""
+    index = result["slews_ps"]
+    check = check_slews(index)
+    for curve in result["pincap"]:
+        require_unseen(check, curve["slews_ps"])
+    records = curve_records(result, direct, check, pct, roles)
+    return {"cell": cell, "corner": corner_name, "state": result["state"],
+            "index_ps": index, "check_slews_ps": check, "bounds": {"stage_pct": pct},
+            "direct": direct, "comparisons": records,
+            "misses": sum(not record["pass"] for record in records)}
+
+
+def cell_record(cell, corner_name, results, unseen, pct, roles):
+    """Cell file of the range and receiver comparisons over every state."""
+    index = results[0]["slews_ps"]
+    check = check_slews(index)
+    directs = {data["state"]: data["direct"] for data in unseen}
+    records = (range_records(results, directs, check, pct, roles)
+               + receiver_records(results, directs, check, pct, roles))
+    totals = {key: round(sum(data["run"][key] for data in unseen), 2) for key in RUN_KEYS}
+    return {"cell": cell, "corner": corner_name, "index_ps": index,
+            "check_slews_ps": check, "bounds": {"stage_pct": pct},
+            "states": [data["state"] for data in unseen], "comparisons": records,
+            "misses": sum(not record["pass"] for record in records),
+            "state_runs": totals}
 
 
 # ------------------------------------------------------------------------------
 # One state
 # ------------------------------------------------------------------------------
-def read_result(path, cell, corner_name, state_name):
-    path = Path(path)
-    if not path.is_file():
-        raise UnseenError(f"{path} missing; run the state first")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise UnseenError(f"{path}: {error}") from None
-    for key, want in (("cell", cell), ("corner", corner_name), ("state", state_name)):
-        if data.get(key) != want:
-            raise UnseenError(f"{path}: {key} is {data.get(key)}, {want} expected")
-    if not isinstance(data.get("pincap"), list) or not data["pincap"]:
-        raise UnseenError(f"{path}: no pin capacitance curves")
-    index = _index(data.get("slews_ps"), f"{path} slews_ps")
-    for curve in data["pincap"]:
-        label = f"{path} {curve.get('pin')} {curve.get('edge')}"
-        if list(_index(curve.get("slews_ps"), label)) != list(index):
-            raise UnseenError(f"{label}: curve slews differ from the index")
-        if len(curve.get("c_free_ff") or []) != index.size or not all(
-                isinstance(value, (int, float)) and math.isfinite(value) and value > 0
-                for value in curve["c_free_ff"]):
-            raise UnseenError(f"{label}: garbled c_free_ff")
-    return data
-
-
-def _curve(result, pin, edge):
-    for curve in result["pincap"]:
-        if curve["pin"] == pin and curve["edge"] == edge:
-            return curve
-    return None
-
-
-def plan_drivers(cell, results, index, check, header, own=None):
-    """Driver points of every pin and edge: (pin, edge, slew, extreme, state,
-    kohm, nominal) with the resistances chosen per pin and edge."""
-    own = own or constants()
-    _, family = cells.family_of(cell)
-    points, choices = [], []
-    for pin in cells.input_pins(family):
-        for edge in ("rise", "fall"):
-            members = []
-            for name, result in results.items():
-                curve = _curve(result, pin, edge)
-                if curve is not None:
-                    members.append((name, curve["slews_ps"], curve["c_free_ff"]))
-            if not members:
-                raise UnseenError(f"{cell}: no state gives {pin} {edge}")
-            greatest_ff = max(max(values) for _, _, values in members)
-            lower, upper, derate = pincap.thresholds(header, edge)
-            limit = resistance_limit(greatest_ff, max(check), index[-1], lower, upper,
-                                     derate, own["slew_headroom"], own["step_kohm"])
-            resistances = driver_resistances(own["driver_kohm"], limit)
-            choices.append({"pin": pin, "edge": edge, "greatest_ff": greatest_ff,
-                            "limit_kohm": limit, "resistances": resistances})
-            # The least and the greatest state at each slew bound the loads that
-            # the model must stand for; the direct runs cover the states between.
-            for slew in check:
-                least, greatest = extreme_states(members, slew)
-                for extreme, name in (("least", least), ("greatest", greatest)):
-                    if extreme == "greatest" and greatest == least:
-                        continue
-                    for resistance in resistances:
-                        points.append({"pin": pin, "edge": edge, "slew_ps": slew,
-                                       "extreme": "both" if least == greatest else extreme,
-                                       "state": name, "kohm": resistance["kohm"],
-                                       "nominal_kohm": resistance["nominal_kohm"],
-                                       "window_ff": greatest_ff})
-    return points, choices
-
-
-def _record(kind, comparison, **where):
-    return dict(where, kind=kind, **comparison)
-
-
 def run_unseen(cell, corner_name, state_name, folder):
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     own_before = resource.getrusage(resource.RUSAGE_SELF)
     folder = Path(folder)
-    limit = bounds()
-    own = constants()
-
-    # results of every state of the cell
+    pct = bounds()["stage_pct"]
     result = read_result(folder / "result.json", cell, corner_name, state_name)
-    results = {}
-    for state in cells.states(cell):
-        path = folder.parent / state.name / "result.json"
-        results[state.name] = result if state.name == state_name else \
-            read_result(path, cell, corner_name, state.name)
-    index = result["slews_ps"]
-    check = check_slews(index)
-    for other in results.values():
-        for curve in other["pincap"]:
-            require_unseen(check, curve["slews_ps"])
+    check = check_slews(result["slews_ps"])
 
     # testbench of the state
     state = cells.find_state(cell, state_name)
-    _, family = cells.family_of(cell)
     setting = corner(corner_name)
     vdd = setting["vdd"]
-    if abs(result["vdd"] - vdd) > 1e-9:
-        raise UnseenError(f"{cell} {state_name}: result at {result['vdd']} V, "
-                          f"corner {corner_name} is {vdd} V")
     for name in ("cell.sp", "nodeset.inc", "ic.inc"):
         if not (folder / name).is_file():
             raise UnseenError(f"{folder / name} missing; run the state first")
+    roles = _roles(cell)
     bench = Testbench(
         cell=cell, state=state_name, corner=corner_name, folder=folder,
         ports=extract(cell, path=folder / "cell.sp").ports,
-        levels={pin: state.levels[pin] for pin in cells.input_pins(family)},
+        levels={pin: state.levels[pin] for pin in roles},
         outputs=list(state.outputs), load_ff=result["load_ff"], vdd=vdd,
         temp=setting["temp"], model=model_card(corner_name),
         header=shipped.header(cell, corner_name),
         watch=[node.lower() for node in cells.expected_levels(state, vdd)],
         checked=state)
-    roles = family["pins"]
-    records = []
 
     # direct runs at every check slew
-    direct = []
-    for pin, level in bench.levels.items():
-        curve = _curve(result, pin, _edge(level))
-        if curve is None:
-            raise UnseenError(f"{folder / 'result.json'}: no curve of {pin} {_edge(level)}")
-        direct += [(pin, slew, curve) for slew in check]
-    measured = run_direct(bench, [(pin, slew) for pin, slew, _ in direct])
-    for (pin, slew, curve), value in zip(direct, measured):
-        model = interpolate(curve["slews_ps"], curve["c_free_ff"], slew)
-        records.append(_record("capacitance", compare(model, value, limit["stage_pct"]),
-                               pin=pin, edge=curve["edge"], role=roles[pin],
-                               **{"class": CLASSES[roles[pin]]}, slew_ps=slew,
-                               unit="fF"))
-
-    # resistive driver where this state is the least or the greatest
-    planned, choices = plan_drivers(cell, results, index, check, bench.header, own)
-    mine = [point for point in planned if point["state"] == state_name]
-    drivers = []
-    if mine:
-        transistor = run_driver(bench, [(p["pin"], p["slew_ps"], p["kohm"], p["window_ff"])
-                                        for p in mine])
-        linear_points = []
-        for point in mine:
-            curve = _curve(result, point["pin"], point["edge"])
-            linear_points.append((point["edge"], point["slew_ps"], point["kohm"],
-                                  curve["slews_ps"], curve["c_free_ff"],
-                                  point["window_ff"]))
-        settled, linear = settle(bench, linear_points, own)
-        for point, (delay, slew), model in zip(mine, transistor, settled):
-            where = {"pin": point["pin"], "edge": point["edge"],
-                     "role": roles[point["pin"]], "class": CLASSES[roles[point["pin"]]],
-                     "slew_ps": point["slew_ps"], "extreme": point["extreme"],
-                     "kohm": point["kohm"], "nominal_kohm": point["nominal_kohm"],
-                     "c_model_ff": model["c_model_ff"],
-                     "c_at_pin_ff": model["c_at_pin_ff"],
-                     "c_at_source_ff": model["c_at_source_ff"],
-                     "iterations": model["iterations"], "unit": "ps"}
-            records.append(_record("delay", compare(model["delay_ps"], delay,
-                                                    limit["stage_pct"], limit["stage_ps"]),
-                                   **where))
-            records.append(_record("slew", compare(model["pin_slew_ps"], slew,
-                                                   limit["stage_pct"], limit["stage_ps"]),
-                                   **where))
-        drivers = [choice for choice in choices
-                   if any(p["pin"] == choice["pin"] and p["edge"] == choice["edge"]
-                          for p in mine)]
-    else:
-        linear = 0
+    points = [(pin, slew) for pin in bench.levels for slew in check]
+    measured = run_direct(bench, points)
+    direct = [{"pin": pin, "edge": _edge(bench.levels[pin]), "slew_ps": slew,
+               "c_free_ff": c_free, "c1_ff": c1, "c2_ff": c2}
+              for (pin, slew), (c_free, c1, c2) in zip(points, measured)]
+    data = state_record(cell, corner_name, result, direct, pct, roles)
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     own_after = resource.getrusage(resource.RUSAGE_SELF)
-    missed = [record for record in records if not record["pass"]]
-    data = {
-        "cell": cell, "corner": corner_name, "state": state_name,
-        "index_ps": index, "check_slews_ps": check, "bounds": limit,
-        "drivers": drivers, "comparisons": records, "misses": len(missed),
-        "run": {"wall_s": round(time.time() - started, 2),
-                "child_cpu_s": round(after.ru_utime + after.ru_stime
-                                     - before.ru_utime - before.ru_stime, 2),
-                "own_cpu_s": round(own_after.ru_utime + own_after.ru_stime
-                                   - own_before.ru_utime - own_before.ru_stime, 2),
-                "direct_transients": len(direct), "driver_transients": len(mine),
-                "linear_transients": linear},
-    }
+    data["run"] = {
+        "wall_s": round(time.time() - started, 2),
+        "child_cpu_s": round(after.ru_utime + after.ru_stime
+                             - before.ru_utime - before.ru_stime, 2),
+        "own_cpu_s": round(own_after.ru_utime + own_after.ru_stime
+                           - own_before.ru_utime - own_before.ru_stime, 2),
+        "direct_transients": len(points)}
     write_json(folder / "unseen.json", data)
+    return data
+
+
+# ------------------------------------------------------------------------------
+# One cell
+# ------------------------------------------------------------------------------
+def run_cell(cell, corner_name, runs_folder, out_path):
+    started = time.time()
+    pct = bounds()["stage_pct"]
+    try:
+        results = liberty.read_results(cell, corner_name, runs_folder)
+    except liberty.LibertyError as error:
+        raise UnseenError(str(error)) from None
+    index = results[0]["slews_ps"]
+    _index(index, f"{cell} at {corner_name} slews_ps")
+
+    unseen = []
+    for state in cells.states(cell):
+        path = liberty.result_path(runs_folder, corner_name, cell, state.name)
+        unseen.append(read_unseen(path.with_name("unseen.json"), cell, corner_name,
+                                  state, index))
+    data = cell_record(cell, corner_name, results, unseen, pct, _roles(cell))
+    data["run"] = {"wall_s": round(time.time() - started, 2)}
+    write_json(out_path, data)
     return data

@@ -23,8 +23,8 @@ paths: $(VENV)
 
 paths-built: $(PATHS_JSON) $(STA_PATHS) $(STA_LOAD)
 
-# The gated state of a pin and edge is the one that holds the written value,
-# so each target reads the results of every state of the cell.
+# A pin and edge is gated on each range end in the state that sets it, so
+# each target reads the results of every state of the cell.
 define paths_rules
 $(BUILD)/runs/$(1)/$(2)/%/paths.json: $(BUILD)/runs/$(1)/$(2)/%/result.json \
     $(filter $(BUILD)/runs/$(1)/$(2)/%,$(PATHS_RESULTS)) $(BUILD)/measured/atterm_$(1).lib $(PATHS_SOURCES)

@@ -1,32 +1,39 @@
 # ------------------------------------------------------------------------------
-# unseen.mk           Pin capacitance between the index points, per state
+# unseen.mk           Capacitance models between the index points
 # ------------------------------------------------------------------------------
-UNSEEN_SOURCES = $(addprefix atterm/,unseen.py pincap.py spec.py method.toml decks/pincap.sp \
-                   decks/unseen_driver.sp decks/unseen_linear.sp) spec/limits.toml
+UNSEEN_SOURCES = $(addprefix atterm/,unseen.py pincap.py spec.py method.toml decks/pincap.sp) \
+                 spec/limits.toml
+UNSEEN_CELL_SOURCES = atterm/unseen.py atterm/liberty.py atterm/spec.py spec/limits.toml
 
 # tt only for now; ff and ss are added here, and the state lists are read once
 UNSEEN_CORNERS := tt
 UNSEEN_RESULTS := $(STATE_JSON)
 $(foreach corner,$(UNSEEN_CORNERS),$(eval UNSEEN_JSON_$(corner) := \
   $(patsubst %/result.json,%/unseen.json,$(filter $(BUILD)/runs/$(corner)/%,$(UNSEEN_RESULTS)))))
-UNSEEN_JSON := $(foreach corner,$(UNSEEN_CORNERS),$(UNSEEN_JSON_$(corner)))
+UNSEEN_JSON  := $(foreach corner,$(UNSEEN_CORNERS),$(UNSEEN_JSON_$(corner)))
+UNSEEN_CELLS := $(foreach corner,$(UNSEEN_CORNERS),\
+  $(foreach cell,$(CELLS_$(corner)),$(BUILD)/proof/unseen/$(corner)/$(cell).json))
 
-PROOF += $(UNSEEN_JSON)
+PROOF += $(UNSEEN_JSON) $(UNSEEN_CELLS)
 
 .PHONY: unseen unseen-built
 
 unseen: $(VENV)
 	$(MAKE) --no-print-directory $@-built
 
-unseen-built: $(UNSEEN_JSON)
+unseen-built: $(UNSEEN_JSON) $(UNSEEN_CELLS)
 
-# The driver states and resistances of a pin are chosen over every state of
-# the cell, so each target reads the results of all of them.
-define unseen_rules
-$(BUILD)/runs/$(1)/$(2)/%/unseen.json: $(BUILD)/runs/$(1)/$(2)/%/result.json \
-    $(filter $(BUILD)/runs/$(1)/$(2)/%,$(UNSEEN_RESULTS)) $(UNSEEN_SOURCES)
-	$(ATTERM) unseen $(2) $$* --corner $(1) --folder $$(@D)
+# Each state runs its direct points against its own curves. The ranges and
+# receiver tables span every state, so they are compared once per cell.
+$(BUILD)/runs/%/unseen.json: $(BUILD)/runs/%/result.json $(UNSEEN_SOURCES)
+	@corner=$(word 1,$(subst /, ,$*)); cell=$(word 2,$(subst /, ,$*)); state=$(word 3,$(subst /, ,$*)); \
+	$(ATTERM) unseen $$cell $$state --corner $$corner --folder $(@D)
+
+define unseen_cell_rules
+$(BUILD)/proof/unseen/$(1)/$(2).json: $(filter $(BUILD)/runs/$(1)/$(2)/%,$(UNSEEN_JSON) $(UNSEEN_RESULTS)) \
+    $(UNSEEN_CELL_SOURCES)
+	$(ATTERM) unseen-cell $(2) --corner $(1) --runs $(BUILD)/runs --out $$@
 endef
 
 $(foreach corner,$(UNSEEN_CORNERS),$(foreach cell,$(CELLS_$(corner)),\
-  $(eval $(call unseen_rules,$(corner),$(cell)))))
+  $(eval $(call unseen_cell_rules,$(corner),$(cell)))))

@@ -30,6 +30,10 @@ def pytest_configure(config):
     config.addinivalue_line(
         "markers", "left_out(cell, corner): a gate on one cell that runs as a strict "
         "expected failure while signoff/pending lists left_out:CELL:CORNER")
+    config.addinivalue_line(
+        "markers", "left_out_receiver(cell, pin, edge, corner): a receiver playback "
+        "gate that runs as a strict expected failure while signoff/pending lists "
+        "left_out:receiver:CELL:PIN:EDGE:CORNER")
 
 
 def pytest_collection_modifyitems(config, items):
@@ -40,6 +44,8 @@ def pytest_collection_modifyitems(config, items):
         keys = [f"miss:{mark.args[0]}" for mark in item.iter_markers("miss")]
         keys += [f"left_out:{mark.args[0]}:{mark.args[1]}"
                  for mark in item.iter_markers("left_out")]
+        keys += ["left_out:receiver:{}:{}:{}:{}".format(*mark.args[:4])
+                 for mark in item.iter_markers("left_out_receiver")]
         for key in keys:
             if key in rows:
                 item.add_marker(pytest.mark.xfail(strict=True, reason=f"{key} {rows[key]}"))

@@ -29,14 +29,14 @@ def apply(folder, name):
                           cwd=folder, capture_output=True, text=True)
 
 
-def run_case(folder, test):
+def run_case(folder, test, file="test_cases.py", module="atterm.matrix"):
     env = dict(os.environ, PYTHONPATH=str(folder))
     where = subprocess.run([sys.executable, "-c",
-                            "import atterm.matrix; print(atterm.matrix.__file__)"],
+                            f"import {module}; print({module}.__file__)"],
                            cwd=folder, env=env, capture_output=True, text=True)
     assert Path(where.stdout.strip()).is_relative_to(folder), where.stdout + where.stderr
     return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
-                           f"{ROOT / 'tests' / 'test_cases.py'}::{test}"],
+                           f"{ROOT / 'tests' / file}::{test}"],
                           cwd=folder, env=env, capture_output=True, text=True)
 
 
@@ -174,3 +174,39 @@ def test_range_swapped_reverses_every_range(tmp_path):
     new = [line for line in changed[0].read_text().splitlines() if line not in old]
     assert len(new) == 2
     assert all("least" in line and "_capacitance_range" not in line for line in new)
+
+
+# ------------------------------------------------------------------------------
+# receiver_halves_swapped
+# ------------------------------------------------------------------------------
+def test_receiver_halves_swapped_changes_one_line(tmp_path):
+    before = copy_package(tmp_path)
+    result = apply(tmp_path, "receiver_halves_swapped")
+    assert result.returncode == 0, result.stdout + result.stderr
+    changed = [path for path, text in before.items() if path.read_text() != text]
+    assert changed == [tmp_path / "atterm" / "liberty.py"]
+    old = before[changed[0]].splitlines()
+    new = changed[0].read_text().splitlines()
+    assert len(old) == len(new)
+    pairs = [(a, b) for a, b in zip(old, new) if a != b]
+    assert len(pairs) == 1
+    assert pairs[0][0].startswith("RECEIVER_PIECES = ")
+    assert pairs[0][1] == 'RECEIVER_PIECES = ((1, "c2_ff"), (2, "c1_ff"))'
+    assert (ROOT / "atterm" / "liberty.py").read_text() == before[changed[0]]
+
+
+def test_receiver_halves_swapped_fails_the_split_test(tmp_path):
+    clean = tmp_path / "clean"
+    faulty = tmp_path / "faulty"
+    copy_package(clean)
+    copy_package(faulty)
+    assert apply(faulty, "receiver_halves_swapped").returncode == 0
+
+    test = "test_receiver_split_voltage_dependent"
+    result = run_case(clean, test, "test_pincap.py", "atterm.liberty")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "1 passed" in result.stdout
+    result = run_case(faulty, test, "test_pincap.py", "atterm.liberty")
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "1 failed" in result.stdout
+    assert "receiver_capacitance1_rise" in result.stdout

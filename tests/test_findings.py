@@ -7,6 +7,7 @@ import re
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from atterm import cells, findings, sample, shipped
 from atterm.findings import Comparison, FindingsError, Sample
@@ -129,7 +130,8 @@ def test_convention_break_is_a_finding():
     comparisons, breaks = case("convention_break")
     assert causes(comparisons) == {}
     assert len(breaks) == 1 and breaks[0].startswith("D: capacitance")
-    summary = findings.summarize("tt", [(CELL, comparisons, breaks)], 10.0, 25.0)
+    summary = findings.summarize("tt", [(CELL, comparisons, breaks)],
+                                 BOUNDS["finding_pct"], BOUNDS["kit_median_pct"])
     (finding,) = summary["findings"]
     assert finding["cause"] == findings.CONVENTION and finding["pin"] == "D"
     assert finding["histogram"] == summary["histograms"]["data"]
@@ -145,6 +147,67 @@ def test_units_that_differ_name_unit_scale_alone():
     same = findings.compare_pin(CELL, "D", "data", shipped_entry, measured, samples,
                                 BOUND, units_differ=False)
     assert apart.cause == "unit scale" and same.cause == "unexplained"
+
+
+# ------------------------------------------------------------------------------
+# Receiver tables, carried by one library only
+# ------------------------------------------------------------------------------
+RECEIVER = list(findings.RECEIVER_TABLES)
+
+
+def test_measured_receiver_tables_are_not_compared():
+    comparisons, _ = case("clean")
+    assert causes(comparisons) == {}
+    by_pin = {comparison.pin: comparison for comparison in comparisons}
+    for pin in ("CLK", "SE", "D"):
+        assert by_pin[pin].not_compared == {name: ["measured"] for name in RECEIVER}
+        assert by_pin[pin].missing == {}
+        assert len(by_pin[pin].errors) == len(findings.ATTRIBUTES)
+    assert by_pin["SI"].not_compared == {}
+
+    summary = findings.summarize("tt", [(CELL, comparisons, [])],
+                                 BOUNDS["finding_pct"], BOUNDS["kit_median_pct"])
+    assert summary["findings"] == []
+    assert summary["not_compared"] == {"measured": [f"{CELL}/{pin}" for pin in ("CLK", "SE", "D")],
+                                       "shipped": []}
+    assert summary["compared"] == 4 * len(findings.ATTRIBUTES)
+    text = findings.report_text(summary, "atterm findings --corner tt", "measured.lib")
+    (sentence,) = [line for line in text.splitlines() if "are not compared" in line]
+    assert sentence.startswith("The receiver_capacitance tables (receiver_capacitance1_rise")
+    assert "3 of the 4 measured input pins carry them, and no shipped pin does" in sentence
+    assert "receiver" not in text.split("## 2 Findings")[1].split("## 3")[0]
+
+
+def test_shipped_receiver_tables_are_not_compared():
+    # the other order: SI has tables in the shipped library and none written
+    comparisons, _ = case("receiver")
+    assert causes(comparisons) == {}
+    by_pin = {comparison.pin: comparison for comparison in comparisons}
+    assert by_pin["SI"].not_compared == {name: ["shipped"] for name in RECEIVER}
+    assert by_pin["CLK"].not_compared == {name: ["measured"] for name in RECEIVER}
+    summary = findings.summarize("tt", [(CELL, comparisons, [])],
+                                 BOUNDS["finding_pct"], BOUNDS["kit_median_pct"])
+    assert summary["not_compared"]["shipped"] == [f"{CELL}/SI"]
+    assert "3 of the 4 measured input pins carry them, and the shipped libraries " \
+        "carry them on 1." in \
+        findings.report_text(summary, "atterm findings --corner tt", "measured.lib")
+
+
+def test_receiver_tables_do_not_hide_a_missing_attribute():
+    # SI carries no written tables and the D range is absent from the shipped pin
+    comparisons, _ = case("missing_range_absent")
+    by_pin = {comparison.pin: comparison for comparison in comparisons}
+    assert by_pin["D"].cause == "missing range"
+    assert set(by_pin["D"].missing) == set(findings.RANGES)
+    assert set(by_pin["D"].not_compared) == set(RECEIVER)
+
+
+def test_receiver_tables_found_under_timing():
+    text = (CASES / "shipped_receiver.lib").read_text().replace(
+        "      receiver_capacitance () {", "      timing () {")
+    parsed = parse_liberty(text)
+    tables = findings.library_receiver(parsed, CELL, "case")
+    assert tables == {"SI": RECEIVER}
 
 
 def test_garbled_shipped_library_fails_with_the_parser_line():
@@ -197,10 +260,16 @@ def test_finding_bound(e_pct, finding, attribute):
     assert comparison.finding == finding
 
 
+def test_kit_median_is_the_bound_for_extracted_netlists():
+    assert BOUNDS["kit_median_pct"] == 10.0
+
+
 @pytest.mark.parametrize("values, met", [
-    ([0.2501, -0.2501, 0.30, -0.01, 0.02], False),
-    ([0.2499, -0.2499, 0.30, -0.01, 0.02], True),
-], ids=["past", "inside"])
+    ([0.10001, -0.10001, 0.30, -0.01, 0.02], False),
+    ([-0.10001, 0.10001, -0.30, 0.01, -0.02], False),
+    ([0.1, -0.1, 0.30, -0.01, 0.02], True),
+    ([0.0999, -0.0999, 0.30, -0.01, 0.02], True),
+], ids=["past", "past-negative", "at", "inside"])
 def test_kit_median_gate(values, met):
     comparison = Comparison(CELL, "D", "data", {}, {})
     comparison.errors = {f"value {index}": value for index, value in enumerate(values)}
@@ -208,6 +277,15 @@ def test_kit_median_gate(values, met):
     assert count == len(values)
     assert median == pytest.approx(100 * sorted(abs(v) for v in values)[2])
     assert findings.gate(median, BOUNDS["kit_median_pct"]) == met
+
+
+def test_kit_median_read_from_the_limits(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[findings]\nfinding_pct = 10.0\nkit_median_pct = 10.0\n")
+    assert findings.limits(limits)["kit_median_pct"] == 10.0
+    limits.write_text("[findings]\nfinding_pct = 10.0\n")
+    with pytest.raises(FindingsError, match="kit_median_pct missing"):
+        findings.limits(limits)
 
 
 # ------------------------------------------------------------------------------

@@ -3,11 +3,12 @@
 # ------------------------------------------------------------------------------
 import copy
 import json
+import math
 
 import pytest
 from liberty.parser import parse_liberty
 
-from atterm import cells, cli, liberty, shipped
+from atterm import cells, cli, liberty, pincap, shipped
 from atterm.liberty import LibertyError
 from atterm.netlist import extract
 
@@ -18,7 +19,7 @@ LOW   = "DLLx2_ASAP7_75t_R"
 GATE  = "ICGx3_ASAP7_75t_R"
 ASYNC = "DFFASRHQNx1_ASAP7_75t_SL"
 SAMPLE = (FLOP, SCAN, LATCH, LOW, GATE, ASYNC)
-SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+SLEWS = [5.0, 10.0, 20.0, 40.0, 56.6, 80.0, 113.1, 160.0, 320.0]
 BASE  = 0.4
 PEAK  = 0.6
 
@@ -61,24 +62,26 @@ def fake_kit(monkeypatch):
     return headers
 
 
-def result_of(state, value):
+def result_of(state, value, slews=SLEWS):
     curves = []
     for pin, level in state.levels.items():
         edge = "rise" if level == 0 else "fall"
-        curves.append({"pin": pin, "edge": edge, "slews_ps": list(SLEWS),
-                       "c_free_ff": [value(state.name, pin, edge, slew) for slew in SLEWS]})
+        free = [value(state.name, pin, edge, slew) for slew in slews]
+        curves.append({"pin": pin, "edge": edge, "slews_ps": list(slews), "c_free_ff": free,
+                       "c1_ff": [0.9 * item for item in free],
+                       "c2_ff": [1.1 * item for item in free]})
     return {"cell": state.cell, "corner": "tt", "state": state.name,
             "levels": state.levels, "variables": state.variables,
             "outputs": state.outputs, "vdd": 0.7, "temp": 25.0, "load_ff": 1.44,
-            "slews_ps": list(SLEWS), "output_levels_v": {},
+            "slews_ps": list(slews), "output_levels_v": {},
             "pincap": curves, "run": {}}
 
 
-def write_runs(root, cell, value=lambda *_: BASE):
+def write_runs(root, cell, value=lambda *_: BASE, slews=SLEWS):
     for state in cells.states(cell):
         path = liberty.result_path(root, "tt", cell, state.name)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(result_of(state, value)))
+        path.write_text(json.dumps(result_of(state, value, slews)))
     return root
 
 
@@ -134,9 +137,10 @@ def test_greatest_over_states_and_slews(tmp_path, fake_kit, state_at, slew_at, e
     found = pin_values(out, FLOP, "CLK")
     other = "fall" if edge == "rise" else "rise"
     assert found[f"{edge}_capacitance"] == pytest.approx(PEAK)
-    assert found[f"{other}_capacitance"] == pytest.approx(BASE + 0.006)
+    last = BASE + 0.001 * (len(SLEWS) - 1)
+    assert found[f"{other}_capacitance"] == pytest.approx(last)
     assert found["capacitance"] == pytest.approx(PEAK)
-    assert pin_values(out, FLOP, "D")["capacitance"] == pytest.approx(BASE + 0.006)
+    assert pin_values(out, FLOP, "D")["capacitance"] == pytest.approx(last)
 
 
 def test_greatest_reports_its_state_and_slew(tmp_path):
@@ -366,9 +370,18 @@ def test_empty_pincap_fails(tmp_path, fake_kit):
 
 @pytest.mark.parametrize("damage, message", [
     (lambda result: result["pincap"].pop(), "no curve for D"),
-    (lambda result: result["pincap"][0]["c_free_ff"].pop(), "6 values for 7 slews"),
+    (lambda result: result["pincap"][0]["c_free_ff"].pop(), f"{len(SLEWS) - 1} c_free_ff values for {len(SLEWS)} slews"),
     (lambda result: result["pincap"][0]["c_free_ff"].__setitem__(2, 0.0), "not a positive"),
     (lambda result: result["pincap"][0]["c_free_ff"].__setitem__(2, None), "not a positive"),
+    (lambda result: result["pincap"][0].pop("c1_ff"), "malformed result: KeyError: 'c1_ff'"),
+    (lambda result: result["pincap"][1].pop("c2_ff"), "malformed result: KeyError: 'c2_ff'"),
+    (lambda result: result["pincap"][0]["c1_ff"].pop(), f"{len(SLEWS) - 1} c1_ff values for {len(SLEWS)} slews"),
+    (lambda result: result["pincap"][1]["c2_ff"].pop(0), f"{len(SLEWS) - 1} c2_ff values for {len(SLEWS)} slews"),
+    (lambda result: result["pincap"][0]["c1_ff"].append(0.4), f"{len(SLEWS) + 1} c1_ff values for {len(SLEWS)} slews"),
+    (lambda result: result["pincap"][0]["c1_ff"].__setitem__(6, 0.0), "c1_ff values that are not a positive"),
+    (lambda result: result["pincap"][1]["c2_ff"].__setitem__(0, -0.2), "c2_ff values that are not a positive"),
+    (lambda result: result["pincap"][0]["c2_ff"].__setitem__(3, None), "c2_ff values that are not a positive"),
+    (lambda result: result["pincap"][1]["c1_ff"].__setitem__(3, math.nan), "c1_ff values that are not a positive"),
     (lambda result: result["pincap"][0].__setitem__("edge", "fall"), "expected 'rise'"),
     (lambda result: result.__setitem__("state", "CLK1_D1_IQN1"), "state is"),
     (lambda result: result.__setitem__("vdd", 0.77), "vdd"),
@@ -391,7 +404,8 @@ def test_unequal_slew_indices_fail(tmp_path):
     result["slews_ps"] = SLEWS[:-1]
     for curve in result["pincap"]:
         curve["slews_ps"] = SLEWS[:-1]
-        curve["c_free_ff"] = curve["c_free_ff"][:-1]
+        for key in ("c_free_ff", "c1_ff", "c2_ff"):
+            curve[key] = curve[key][:-1]
     path.write_text(json.dumps(result))
     with pytest.raises(LibertyError, match="different slew indices"):
         liberty.read_results(FLOP, "tt", runs)
@@ -523,3 +537,285 @@ def test_merge_of_no_cell_writes_the_header_alone(tmp_path, fake_kit):
     parsed = parse_liberty(out.read_text())
     assert parsed.get_groups("cell") == []
     assert str(parsed.args[0]) == "atterm_tt"
+
+
+# ------------------------------------------------------------------------------
+# Receiver tables
+# ------------------------------------------------------------------------------
+RECEIVER_SLEWS = [5.0, 40.0, 320.0]
+
+
+def receiver_curve(edge, c1, c2):
+    return {"pin": "CLK", "edge": edge, "slews_ps": list(RECEIVER_SLEWS),
+            "c_free_ff": [0.5] * 3, "c1_ff": c1, "c2_ff": c2}
+
+
+# state A wins C1 at 40 ps and C2 at 5 ps, state B C1 at 5 ps and C2 at 40 ps;
+# both tie at 320 ps
+RISING_A = {"state": "A", "pincap": [receiver_curve("rise", [0.30, 0.50, 0.40], [0.60, 0.20, 0.70])]}
+RISING_B = {"state": "B", "pincap": [receiver_curve("rise", [0.35, 0.45, 0.40], [0.50, 0.25, 0.70])]}
+FALLING = {"state": "C", "pincap": [receiver_curve("fall", [0.31, 0.32, 0.33], [0.41, 0.42, 0.43])]}
+
+
+@pytest.mark.parametrize("order, tie", [("AB", "A"), ("BA", "B")])
+def test_receiver_tables_take_the_greatest_state_at_each_slew(order, tie):
+    rising = {"A": RISING_A, "B": RISING_B}
+    results = [rising[name] for name in order] + [FALLING]
+    tables = liberty.receiver_tables(copy.deepcopy(results), ["CLK"])
+    rise = tables["CLK"]["rise"]
+    assert rise["slews_ps"] == RECEIVER_SLEWS
+    assert rise["c1_ff"] == [0.35, 0.50, 0.40]
+    assert rise["c1_states"] == ["B", "A", tie]
+    assert rise["c2_ff"] == [0.60, 0.25, 0.70]
+    assert rise["c2_states"] == ["A", "B", tie]
+    fall = tables["CLK"]["fall"]
+    assert fall["c1_ff"] == [0.31, 0.32, 0.33] and fall["c1_states"] == ["C"] * 3
+    assert fall["c2_ff"] == [0.41, 0.42, 0.43] and fall["c2_states"] == ["C"] * 3
+
+
+def test_receiver_tables_need_both_edges():
+    with pytest.raises(LibertyError, match="CLK has no fall edge"):
+        liberty.receiver_tables([copy.deepcopy(RISING_A)], ["CLK"])
+
+
+def test_receiver_tables_refuse_unequal_slews():
+    other = copy.deepcopy(RISING_B)
+    other["pincap"][0]["slews_ps"] = [5.0, 40.0, 160.0]
+    with pytest.raises(LibertyError, match="state B has slews"):
+        liberty.receiver_tables([copy.deepcopy(RISING_A), other, FALLING], ["CLK"])
+
+
+def receiver_names(cell_group, pin):
+    groups = cell_group.get_groups("pin", pin)[0].get_groups("receiver_capacitance")
+    assert len(groups) <= 1
+    return [table.group_name for group in groups for table in group.groups]
+
+
+def written_with(tmp_path, rows, cell=FLOP):
+    pending = tmp_path / "pending"
+    pending.write_text("".join(f"{row} measured figures\n" for row in rows))
+    runs = write_runs(tmp_path / "runs", cell)
+    out = tmp_path / f"{cell}.lib"
+    liberty.write_cell(cell, "tt", runs, out, pending)
+    return parse_liberty(out.read_text()).get_groups("cell", cell)[0]
+
+
+ALL_TABLES = ["receiver_capacitance1_rise", "receiver_capacitance1_fall",
+              "receiver_capacitance2_rise", "receiver_capacitance2_fall"]
+
+
+def test_every_input_carries_four_receiver_tables(tmp_path, fake_kit):
+    written = written_with(tmp_path, [])
+    for pin in ("CLK", "D"):
+        assert receiver_names(written, pin) == ALL_TABLES
+    assert receiver_names(written, "QN") == []
+
+
+def test_receiver_values_are_the_greatest_pieces(tmp_path, fake_kit):
+    where = states_with(FLOP, "D", 1)[-1]
+
+    def value(state, pin, edge, slew):
+        return PEAK if (state, pin, slew) == (where, "D", SLEWS[4]) else BASE
+
+    runs = write_runs(tmp_path / "runs", FLOP, value)
+    out = tmp_path / "cell.lib"
+    liberty.write_cell(FLOP, "tt", runs, out)
+    pin = parse_liberty(out.read_text()).get_groups("cell", FLOP)[0].get_groups("pin", "D")[0]
+    receiver = pin.get_groups("receiver_capacitance")[0]
+    for piece, share in ((1, 0.9), (2, 1.1)):
+        fall = list(receiver.get_groups(f"receiver_capacitance{piece}_fall")[0]
+                    .get_array("values").ravel())
+        rise = list(receiver.get_groups(f"receiver_capacitance{piece}_rise")[0]
+                    .get_array("values").ravel())
+        assert fall == pytest.approx([share * (PEAK if slew == SLEWS[4] else BASE)
+                                      for slew in SLEWS])
+        assert rise == pytest.approx([share * BASE] * len(SLEWS))
+
+
+def test_pin_with_both_edges_listed_has_no_receiver_group(tmp_path, fake_kit):
+    written = written_with(tmp_path, [f"left_out:receiver:{FLOP}:CLK:rise:tt",
+                                      f"left_out:receiver:{FLOP}:CLK:fall:tt"])
+    assert written.get_groups("pin", "CLK")[0].get_groups("receiver_capacitance") == []
+    assert receiver_names(written, "D") == ALL_TABLES
+    assert float(written.get_groups("pin", "CLK")[0]["capacitance"]) == pytest.approx(BASE)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_pin_with_one_edge_listed_keeps_the_other(tmp_path, fake_kit, edge):
+    other = "fall" if edge == "rise" else "rise"
+    written = written_with(tmp_path, [f"left_out:receiver:{FLOP}:D:{edge}:tt"])
+    assert receiver_names(written, "D") == [f"receiver_capacitance1_{other}",
+                                            f"receiver_capacitance2_{other}"]
+    assert receiver_names(written, "CLK") == ALL_TABLES
+
+
+def test_receiver_row_for_no_input_fails(tmp_path, fake_kit):
+    with pytest.raises(LibertyError, match="receiver rows name QN, which is no input"):
+        written_with(tmp_path, [f"left_out:receiver:{FLOP}:QN:rise:tt"])
+
+
+def test_receiver_left_out_reads_its_own_cell_and_corner(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("\n".join([
+        "# left_out:receiver:DFFHQNx2_ASAP7_75t_R:D:rise:tt a note",
+        f"left_out:{FLOP}:tt  unseen points",
+        f"left_out:receiver:{FLOP}:CLK:rise:tt  playback 18%",
+        "",
+        f"left_out:receiver:{FLOP}:D:fall:ff  playback 9%",
+        f"left_out:receiver:{LATCH}:D:rise:tt  playback 7%",
+        f"left_out:receiver:{FLOP}:D:fall:tt",
+        "miss:playback:DHLx1_ASAP7_75t_SL  figures",
+    ]) + "\n")
+    assert liberty.receiver_left_out(FLOP, "tt", pending) == {("CLK", "rise"), ("D", "fall")}
+    assert liberty.receiver_left_out(FLOP, "ff", pending) == {("D", "fall")}
+    assert liberty.receiver_left_out(LATCH, "tt", pending) == {("D", "rise")}
+    assert liberty.receiver_left_out(LATCH, "ss", pending) == set()
+
+
+@pytest.mark.parametrize("row", [
+    f"left_out:receiver:{FLOP}:CLK:rising:tt",
+    f"left_out:receiver:{FLOP}:CLK:tt",
+    f"left_out:receiver:{FLOP}:CLK:rise:tt:again",
+    "left_out:receiver",
+])
+def test_garbled_receiver_row_fails(tmp_path, row):
+    pending = tmp_path / "pending"
+    pending.write_text(f"left_out:receiver:{FLOP}:D:rise:tt  fine\n{row}  figures\n")
+    with pytest.raises(LibertyError, match=f"{pending}: row '{row}' is not left_out:receiver"):
+        liberty.receiver_left_out(LATCH, "tt", pending)
+
+
+def test_missing_pending_file_fails(tmp_path, fake_kit):
+    with pytest.raises(LibertyError, match=f"pending list missing: {tmp_path / 'nowhere'}"):
+        liberty.receiver_left_out(FLOP, "tt", tmp_path / "nowhere")
+    out = tmp_path / "cell.lib"
+    with pytest.raises(LibertyError, match="pending list missing"):
+        liberty.write_cell(FLOP, "tt", write_runs(tmp_path / "runs", FLOP), out,
+                           tmp_path / "nowhere")
+    assert not out.exists()
+
+
+# ------------------------------------------------------------------------------
+# Receiver template
+# ------------------------------------------------------------------------------
+def templates(parsed):
+    return parsed.get_groups("lu_table_template")
+
+
+def test_header_holds_the_template_with_the_cells_index(tmp_path, fake_kit):
+    runs = write_runs(tmp_path / "runs", FLOP)
+    out = tmp_path / "cell.lib"
+    liberty.write_cell(FLOP, "tt", runs, out)
+    parsed = parse_liberty(out.read_text())
+    [template] = templates(parsed)
+    assert str(template.args[0]) == liberty.RECEIVER_TEMPLATE
+    assert text_of(template, "variable_1") == "input_net_transition"
+    index = list(template.get_array("index_1").ravel())
+    assert index == pincap.index_slews(FLOP, "tt") == SLEWS
+
+
+def test_template_follows_another_cell_index(tmp_path, fake_kit, monkeypatch):
+    other = [7.0, 14.0, 28.0, 56.0, 112.0]
+    monkeypatch.setattr(pincap, "index_slews", lambda cell, corner: list(other))
+    runs = write_runs(tmp_path / "runs", LATCH, slews=other)
+    out = tmp_path / "cell.lib"
+    liberty.write_cell(LATCH, "tt", runs, out)
+    parsed = parse_liberty(out.read_text())
+    [template] = templates(parsed)
+    assert list(template.get_array("index_1").ravel()) == other
+    receiver = parsed.get_groups("cell", LATCH)[0].get_groups("pin", "D")[0] \
+        .get_groups("receiver_capacitance")[0]
+    for table in receiver.groups:
+        assert [str(arg) for arg in table.args] == [liberty.RECEIVER_TEMPLATE]
+        assert table.get_array("values").size == len(other)
+
+
+def test_results_at_another_index_than_the_template_fail(tmp_path, fake_kit, monkeypatch):
+    runs = write_runs(tmp_path / "runs", FLOP)
+    monkeypatch.setattr(pincap, "index_slews", lambda cell, corner: SLEWS[:-1] + [300.0])
+    out = tmp_path / "cell.lib"
+    with pytest.raises(LibertyError, match="states were measured at .* the cell's index is"):
+        liberty.write_cell(FLOP, "tt", runs, out)
+    assert not out.exists()
+
+
+def test_merge_holds_one_template(tmp_path, fake_kit):
+    build_cells(tmp_path)
+    out = tmp_path / "lib" / "atterm_tt.lib"
+    liberty.merge("tt", [FLOP, LATCH], out, tmp_path / "cells" / "tt")
+    parsed = parse_liberty(out.read_text())
+    [template] = templates(parsed)
+    assert list(template.get_array("index_1").ravel()) == SLEWS
+    for cell in (FLOP, LATCH):
+        assert receiver_names(parsed.get_groups("cell", cell)[0], "D") == ALL_TABLES
+
+
+def test_merge_of_two_slew_indices_fails(tmp_path, fake_kit, monkeypatch):
+    build_cells(tmp_path)
+    monkeypatch.setattr(pincap, "index_slews",
+                        lambda cell, corner: SLEWS if cell == FLOP else SLEWS[:-1])
+    out = tmp_path / "lib" / "atterm_tt.lib"
+    with pytest.raises(LibertyError, match="cells at tt have 2 slew indices"):
+        liberty.merge("tt", [FLOP, LATCH], out, tmp_path / "cells" / "tt")
+    assert not out.exists()
+
+
+# ------------------------------------------------------------------------------
+# Built libraries
+# ------------------------------------------------------------------------------
+BUILT = ("build/measured/atterm_tt.lib", "build/lib/atterm_tt.lib")
+
+
+def receiver_rows(path, corner):
+    rows = set()
+    for line in path.read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        parts = key.split(":")
+        if parts[:2] == ["left_out", "receiver"]:
+            assert len(parts) == 6, key
+            if parts[5] == corner:
+                rows.add(tuple(parts[2:5]))
+    return rows
+
+
+def input_groups(cell_group):
+    return {str(pin.args[0]): pin for pin in cell_group.get_groups("pin")
+            if str(pin["direction"]) == "input"}
+
+
+@pytest.mark.parametrize("library", BUILT)
+def test_built_library_carries_the_receiver_tables(root, library):
+    rows = receiver_rows(root / "signoff" / "pending", "tt")
+    parsed = shipped.read_liberty(root / library, LibertyError, "built library")
+    written = {str(cell.args[0]): cell for cell in parsed.get_groups("cell")}
+    if library.startswith("build/measured/"):
+        assert written, f"{library} holds no cell"
+        for cell, pin, edge in rows:
+            assert cell in written, f"pending names {cell}, which {library} lacks"
+            assert pin in input_groups(written[cell]), f"pending names {cell} {pin}"
+
+    # the measured library carries every table, the written one leaves out the listed
+    listed = set() if library.startswith("build/measured/") else rows
+    for cell, group in written.items():
+        count = len(pincap.index_slews(cell, "tt"))
+        assert count == len(shipped.input_slews(cell, "tt")) + \
+            len(cells.method()["pincap"]["added_slews_ps"])
+        for pin, pin_group in input_groups(group).items():
+            receivers = pin_group.get_groups("receiver_capacitance")
+            assert len(receivers) <= 1, f"{cell} {pin}"
+            tables = {}
+            for table in (receivers[0].groups if receivers else []):
+                assert table.group_name not in tables, f"{cell} {pin} {table.group_name}"
+                tables[table.group_name] = table
+            for edge in liberty.EDGES:
+                names = [f"receiver_capacitance{piece}_{edge}" for piece in (1, 2)]
+                if (cell, pin, edge) in listed:
+                    assert not set(names) & tables.keys(), f"{cell} {pin} {edge} is listed"
+                    continue
+                for name in names:
+                    assert name in tables, f"{cell} {pin} has no {name}"
+                    values = tables[name].get_array("values").ravel()
+                    assert len(values) == count, f"{cell} {pin} {name}"
+                    assert all(math.isfinite(value) and value > 0 for value in values)
+            if all((cell, pin, edge) in listed for edge in liberty.EDGES):
+                assert receivers == [], f"{cell} {pin}"

@@ -149,10 +149,12 @@ def write_results(runs, cell, value):
     slews = [5.0, 10.0, 20.0]
     _, family = cells.family_of(cell)
     for state in cells.states(cell):
-        curves = [{"pin": pin, "edge": "rise" if state.levels[pin] == 0 else "fall",
-                   "slews_ps": slews,
-                   "c_free_ff": [value(state.name, pin, slew) for slew in slews]}
-                  for pin in cells.input_pins(family)]
+        curves = []
+        for pin in cells.input_pins(family):
+            free = [value(state.name, pin, slew) for slew in slews]
+            curves.append({"pin": pin, "edge": "rise" if state.levels[pin] == 0 else "fall",
+                           "slews_ps": slews, "c_free_ff": free,
+                           "c1_ff": [0.9 * c for c in free], "c2_ff": [1.1 * c for c in free]})
         result = {"cell": cell, "corner": "tt", "state": state.name,
                   "levels": state.levels, "variables": state.variables,
                   "vdd": 0.7, "temp": 25.0, "slews_ps": slews, "pincap": curves,
@@ -163,11 +165,22 @@ def write_results(runs, cell, value):
 
 
 def written_of(runs, cell):
+    """Both range ends as the library prints them, six digits."""
     results = liberty.read_results(cell, "tt", runs)
     _, family = cells.family_of(cell)
     edges = liberty.pin_edges(results, cells.input_pins(family))
-    return {pin: {edge: float(f"{both[edge].greatest.value_ff:.6g}") for edge in both}
-            for pin, both in edges.items()}
+    written = {}
+    for pin, both in edges.items():
+        entry = written[pin] = {}
+        for edge, found in both.items():
+            least = float(f"{found.least.value_ff:.6g}")
+            greatest = float(f"{found.greatest.value_ff:.6g}")
+            entry[edge], entry[f"{edge}_range"] = greatest, (least, greatest)
+    return written
+
+
+# rising CLK of DFFHQNx2_ASAP7_75t_R leaves these four states
+RISING_CLK = ("CLK0_D0_IQN0", "CLK0_D0_IQN1", "CLK0_D1_IQN0", "CLK0_D1_IQN1")
 
 
 @pytest.mark.parametrize("order", [("CLK0_D0_IQN0", "CLK0_D1_IQN1"),
@@ -180,16 +193,68 @@ def test_gated_state_is_the_greatest(tmp_path, order):
 
     write_results(tmp_path, CELL, value)
     gated = paths.gated_states(CELL, "tt", tmp_path, written_of(tmp_path, CELL))
-    assert gated[("CLK", "rise")]["state"] == high
-    assert gated[("CLK", "rise")]["slew_ps"] == 20.0
+    assert gated[("CLK", "rise")]["greatest"]["state"] == high
+    assert gated[("CLK", "rise")]["greatest"]["slew_ps"] == 20.0
+    assert gated[("CLK", "rise")]["greatest"]["written_ff"] == pytest.approx(0.602)
+
+
+@pytest.mark.parametrize("order", [("CLK0_D0_IQN1", "CLK0_D1_IQN0"),
+                                   ("CLK0_D1_IQN0", "CLK0_D0_IQN1")])
+def test_gated_state_of_the_least(tmp_path, order):
+    low, higher = order
+
+    def value(state, pin, slew):
+        return {low: 0.30, higher: 0.32}.get(state, 0.40) + slew * 1e-4
+
+    write_results(tmp_path, CELL, value)
+    gated = paths.gated_states(CELL, "tt", tmp_path, written_of(tmp_path, CELL))
+    least = gated[("CLK", "rise")]["least"]
+    assert (least["state"], least["slew_ps"]) == (low, 5.0)
+    assert least["written_ff"] == pytest.approx(0.3005)
+    assert gated[("CLK", "rise")]["greatest"]["state"] not in order
+
+
+def test_least_tie_goes_to_the_first_state(tmp_path):
+    write_results(tmp_path, CELL, lambda state, pin, slew: 0.5)
+    gated = paths.gated_states(CELL, "tt", tmp_path, written_of(tmp_path, CELL))
+    ends = gated[("CLK", "rise")]
+    assert ends["least"]["state"] == ends["greatest"]["state"] == RISING_CLK[0]
+    assert ends["least"]["slew_ps"] == 5.0
+
+
+def test_played_ends():
+    ends = {"greatest": {"state": "A"}, "least": {"state": "B"}}
+    assert paths.played(ends, "A") == ["greatest"]
+    assert paths.played(ends, "B") == ["greatest", "least"]
+    assert paths.played(ends, "C") == ["greatest"]
+    both = {"greatest": {"state": "A"}, "least": {"state": "A"}}
+    assert paths.played(both, "A") == ["greatest", "least"]
 
 
 def test_stale_library_fails(tmp_path):
     write_results(tmp_path, CELL, lambda state, pin, slew: 0.5)
     written = written_of(tmp_path, CELL)
     written["D"]["fall"] *= 1.001
-    with pytest.raises(paths.PathError, match="older than"):
+    with pytest.raises(paths.PathError, match="greatest .* older than"):
         paths.gated_states(CELL, "tt", tmp_path, written)
+
+
+@pytest.mark.parametrize("factor", [1.0001, 0.9999])
+def test_stale_least_end_fails(tmp_path, factor):
+    write_results(tmp_path, CELL, lambda state, pin, slew: 0.4 + slew * 1e-3)
+    written = written_of(tmp_path, CELL)
+    least, greatest = written["CLK"]["rise_range"]
+    written["CLK"]["rise_range"] = (least * factor, greatest)
+    with pytest.raises(paths.PathError, match="CLK rise: written least .* older than"):
+        paths.gated_states(CELL, "tt", tmp_path, written)
+
+
+def test_least_end_within_the_printed_digits_holds(tmp_path):
+    write_results(tmp_path, CELL, lambda state, pin, slew: 0.4 + slew * 1e-3)
+    written = written_of(tmp_path, CELL)
+    least, greatest = written["CLK"]["rise_range"]
+    written["CLK"]["rise_range"] = (least * (1 + 4e-6), greatest)
+    paths.gated_states(CELL, "tt", tmp_path, written)
 
 
 def test_missing_result_fails(tmp_path):
@@ -209,6 +274,7 @@ LIBRARY = """library (atterm_tt) {
       rise_capacitance : 0.5;
       rise_capacitance_range (0.3, 0.5);
       fall_capacitance : 0.45;
+      fall_capacitance_range (0.25, 0.45);
     }
     pin (QN) {
       direction : output;
@@ -222,14 +288,21 @@ def test_written_capacitance_and_units(tmp_path):
     path = tmp_path / "lib.lib"
     path.write_text(LIBRARY)
     values = paths.written_capacitance(paths.read_library(path), CELL)
-    assert values == {"CLK": {"rise": 0.5, "rise_range": (0.3, 0.5), "fall": 0.45}}
+    assert values == {"CLK": {"rise": 0.5, "rise_range": (0.3, 0.5),
+                              "fall": 0.45, "fall_range": (0.25, 0.45)}}
     path.write_text(LIBRARY.replace("(1, ff)", "(1, pf)"))
     values = paths.written_capacitance(paths.read_library(path), CELL)
     assert values["CLK"]["fall"] == pytest.approx(450.0)
+    assert values["CLK"]["fall_range"] == pytest.approx((250.0, 450.0))
 
 
 @pytest.mark.parametrize("text, message", [
     (LIBRARY.replace("      fall_capacitance : 0.45;\n", ""), "fall_capacitance"),
+    (LIBRARY.replace("      fall_capacitance_range (0.25, 0.45);\n", ""),
+     "CLK has no fall_capacitance_range"),
+    (LIBRARY.replace("      rise_capacitance_range (0.3, 0.5);\n", ""),
+     "CLK has no rise_capacitance_range"),
+    (LIBRARY.replace("(0.25, 0.45)", "(0.45, 0.25)"), "runs backwards"),
     (LIBRARY.replace("DFFHQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_SL"), "cell groups"),
     (LIBRARY.replace("(1, ff)", "(1, nf)"), "is not one of"),
     (LIBRARY.replace("  capacitive_load_unit (1, ff);\n", ""), "capacitive_load_unit"),
@@ -416,10 +489,70 @@ def test_verilog_drives_every_input():
     assert f".QN(out_{CELL}_QN)" in text
 
 
+def write_paths(runs, gated_in):
+    """paths.json of every state; gated_in maps (pin, edge, end) to the gated state."""
+    for state in cells.states(CELL):
+        records = []
+        for pin, level in state.levels.items():
+            edge = "rise" if level == 0 else "fall"
+            for end in paths.ENDS:
+                if end == "least" and gated_in.get((pin, edge, end)) != state.name:
+                    continue
+                records.append({"pin": pin, "edge": edge, "end": end, "c_linear_ff": 0.5,
+                                "gated": gated_in.get((pin, edge, end)) == state.name,
+                                "transistor": {"path_ps": 20.0}})
+        folder = runs / "tt" / CELL / state.name
+        folder.mkdir(parents=True)
+        (folder / "paths.json").write_text(json.dumps({"paths": records}))
+
+
+def test_gated_paths_keep_both_ends(tmp_path):
+    gated_in = {("CLK", "rise", "greatest"): "CLK0_D1_IQN1",
+                ("CLK", "rise", "least"): "CLK0_D0_IQN0",
+                ("D", "fall", "greatest"): "CLK1_D1_IQN0",
+                ("D", "fall", "least"): "CLK1_D1_IQN0"}
+    write_paths(tmp_path, gated_in)
+    found = sta.gated_paths(CELL, "tt", tmp_path)
+    assert {key: record["state"] for key, record in found.items()} == gated_in
+
+
+def test_gated_paths_refuse_an_end_gated_twice(tmp_path):
+    write_paths(tmp_path, {})
+    path = tmp_path / "tt" / CELL / "CLK0_D0_IQN0" / "paths.json"
+    record = {"pin": "CLK", "edge": "rise", "end": "least", "gated": True}
+    path.write_text(json.dumps({"paths": [record, record]}))
+    with pytest.raises(sta.StaError, match="CLK rise least is gated in CLK0_D0_IQN0 and"):
+        sta.gated_paths(CELL, "tt", tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing or garbled"),
+    ('{"paths": [{"pin": "CLK"', "missing or garbled"),
+    ('{"paths": [{"pin": "CLK", "edge": "rise", "gated": true}]}', "malformed"),
+])
+def test_gated_paths_refuse_a_bad_file(tmp_path, text, message):
+    write_paths(tmp_path, {})
+    path = tmp_path / "tt" / CELL / "CLK1_D0_IQN0" / "paths.json"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    with pytest.raises(sta.StaError, match=message) as caught:
+        sta.gated_paths(CELL, "tt", tmp_path)
+    assert "CLK1_D0_IQN0/paths.json" in str(caught.value)
+
+
+def test_expected_loads_take_both_ends():
+    loads = sta.expected_loads(WRITTEN[CELL]["CLK"])
+    assert loads == {("rise", "max"): 0.500251, ("rise", "min"): 0.332974,
+                     ("fall", "max"): 0.499564, ("fall", "min"): 0.332974}
+
+
 # ------------------------------------------------------------------------------
 # Gates on the built sample
 # ------------------------------------------------------------------------------
 def test_paths_gate(root, record_property):
+    # both range ends of both edges of every pin, each gated in the state that sets it
     missing, missed, worst, gated = [], [], {}, {}
     listed = makefile_cells(root)
     for cell in listed:
@@ -430,29 +563,35 @@ def test_paths_gate(root, record_property):
                 missing.append(str(path.relative_to(root)))
                 continue
             for record in json.loads(path.read_text())["paths"]:
-                assert record["comparisons"], f"{path}: {record['pin']} has no comparison"
+                where = f"{cell}/{record['pin']} {record['edge']} {record['end']} {state.name}"
+                assert record["comparisons"], f"{path}: {where} has no comparison"
                 if not record["gated"]:
+                    assert record["end"] == "greatest", f"{where} is played ungated"
                     continue
-                gated.setdefault((cell, record["pin"], record["edge"]), []).append(state.name)
-                role = (family["pins"][record["pin"]], record["edge"])
+                assert record["written_state"] == state.name, \
+                    f"{where} is gated, but {record['written_state']} sets the value"
+                gated.setdefault((cell, record["pin"], record["edge"], record["end"]),
+                                 []).append(state.name)
+                role = (family["pins"][record["pin"]], record["edge"], record["end"])
                 for item in record["comparisons"]:
-                    named = dict(item, where=f"{cell}/{record['pin']} {state.name}")
+                    named = dict(item, where=where)
                     worst[role] = paths.worst([worst[role], named]) if role in worst else named
                     if not item["pass"]:
-                        missed.append(f"{cell}/{record['pin']} {record['edge']} "
-                                      f"{state.name} {item['quantity']}: {item['error_ps']:+.2f} ps "
-                                      f"against {item['bound_ps']:.2f} ps")
+                        missed.append(f"{where} {item['quantity']}: {item['error_ps']:+.2f} ps "
+                                      f"({item['error_pct']:+.1f}%) against "
+                                      f"{item['bound_ps']:.2f} ps")
     assert not missing, f"{len(missing)} paths.json missing, first {missing[0]}"
 
     for cell in listed:
         _, family = cells.family_of(cell)
         for pin in cells.input_pins(family):
             for edge in ("rise", "fall"):
-                states = gated.get((cell, pin, edge), [])
-                assert len(states) == 1, f"{cell}/{pin} {edge} is gated in {states}"
-    lines = [f"{role:12s} {edge:4s} {item['quantity']:6s} {item['error_ps']:+.2f} ps "
+                for end in paths.ENDS:
+                    states = gated.get((cell, pin, edge, end), [])
+                    assert len(states) == 1, f"{cell}/{pin} {edge} {end} is gated in {states}"
+    lines = [f"{role:12s} {edge:4s} {end:8s} {item['quantity']:6s} {item['error_ps']:+.2f} ps "
              f"({item['error_pct']:+.1f}%) of {item['bound_ps']:.2f} ps, {item['where']}"
-             for (role, edge), item in sorted(worst.items())]
+             for (role, edge, end), item in sorted(worst.items())]
     record_property("worst_per_pin_class", "\n".join(lines))
     print("\n".join(lines))
     assert not missed, "gated paths missed:\n" + "\n".join(missed) + \
@@ -478,11 +617,13 @@ def test_sta_paths_report_complete(root):
     path = root / "build/proof/sta_paths_tt.json"
     assert path.is_file(), f"{path} missing; make proof writes it"
     rows = json.loads(path.read_text())["paths"]
-    found = {(row["cell"], row["pin"], row["edge"]) for row in rows}
+    found = {(row["cell"], row["pin"], row["edge"], row["delay"], row["end"]) for row in rows}
     for cell in makefile_cells(root):
         _, family = cells.family_of(cell)
         for pin in cells.input_pins(family):
             for edge in ("rise", "fall"):
-                assert (cell, pin, edge) in found, f"{cell}/{pin} {edge} not timed"
+                for delay, end in sta.DELAYS.items():
+                    assert (cell, pin, edge, delay, end) in found, \
+                        f"{cell}/{pin} {edge} {delay} not timed"
     for row in rows:
         assert math.isfinite(row["difference_pct"]) and row["sta"]["path_ps"] > 0

@@ -1,23 +1,25 @@
 # ------------------------------------------------------------------------------
-# test_unseen.py      Pin capacitance model between the index points
+# test_unseen.py      Capacitance models between the index points
 # ------------------------------------------------------------------------------
+import importlib.util
 import json
 import math
-import re
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from atterm import cells, cli, sample, unseen
-from atterm.corners import model_card
+from atterm.corners import corner, model_card
+from atterm.state import write_json
 from atterm.unseen import UnseenError
 
 INDEX = [5, 10, 20, 40, 80, 160, 320]
+PAIR = [5.0, 10.0]
+MIDDLE = math.sqrt(50.0)
 INSIDE = 0.999
 PAST = 1.001
-LN2 = math.log(2)
-LN9 = math.log(9)
+CASES = Path(__file__).resolve().parent / "cases" / "unseen"
+ROLES = {"CLK": "clock", "D": "data"}
 HEADER = {
     "slew_lower_threshold_pct_rise": "10", "slew_upper_threshold_pct_rise": "90",
     "slew_lower_threshold_pct_fall": "10", "slew_upper_threshold_pct_fall": "90",
@@ -31,34 +33,35 @@ def bounds():
     return unseen.bounds()
 
 
+@pytest.fixture(scope="module")
+def pct(bounds):
+    return bounds["stage_pct"]
+
+
 # ------------------------------------------------------------------------------
-# Limits
+# Limit
 # ------------------------------------------------------------------------------
-def test_bounds_are_read(bounds):
-    assert bounds == {"stage_pct": 5.0, "stage_ps": 2.0}
+def test_bound_is_read(bounds):
+    assert bounds == {"stage_pct": 5.0}
 
 
 def test_missing_or_garbled_limits_fail(tmp_path):
-    with pytest.raises(UnseenError, match="missing"):
-        unseen.bounds(tmp_path / "limits.toml")
     path = tmp_path / "limits.toml"
+    with pytest.raises(UnseenError, match="missing"):
+        unseen.bounds(path)
     path.write_text("[playback]\nstage_pct = = 5\n")
-    with pytest.raises(UnseenError):
+    with pytest.raises(UnseenError, match="limits.toml"):
         unseen.bounds(path)
-    path.write_text("[playback]\nstage_pct = 5.0\nstage_ps = -2.0\n")
-    with pytest.raises(UnseenError, match="stage_ps"):
+    path.write_text("[playback]\nstage_pct = -5.0\n")
+    with pytest.raises(UnseenError, match="stage_pct"):
         unseen.bounds(path)
-
-
-def test_constants_are_present():
-    own = unseen.constants()
-    assert own["driver_kohm"] == [5, 20, 80]
-    assert 0 < own["slew_headroom"] < 1
-    assert own["iterations"] >= 2 and 0 < own["settle_share"] < 0.01
+    path.write_text("[matrix]\nstage_pct = 5.0\n")
+    with pytest.raises(UnseenError, match="no \\[playback\\]"):
+        unseen.bounds(path)
 
 
 # ------------------------------------------------------------------------------
-# Interpolation in log(slew)
+# Interpolation linear in slew
 # ------------------------------------------------------------------------------
 VALUES = [0.30, 0.35, 0.41, 0.47, 0.52, 0.50, 0.49]
 
@@ -69,28 +72,31 @@ def test_on_the_grid_returns_the_points():
 
 
 def test_off_the_grid_by_hand():
-    # 7 ps lies ln(7/5)/ln(2) = 0.4854 of the way from 5 to 10 ps
-    share = math.log(7 / 5) / LN2
-    assert unseen.interpolate(INDEX, VALUES, 7) == pytest.approx(0.30 + 0.05 * share, rel=1e-12)
+    # 7 ps lies 2/5 of the way from 5 to 10 ps
+    assert unseen.interpolate(INDEX, VALUES, 7) == pytest.approx(0.32, rel=1e-12)
+    assert unseen.interpolate(INDEX, VALUES, 30) == pytest.approx(0.44, rel=1e-12)
 
 
 def test_first_and_last_interval():
-    assert unseen.interpolate(INDEX, VALUES, 6) == pytest.approx(
-        0.30 + 0.05 * math.log(6 / 5) / LN2, rel=1e-12)
-    assert unseen.interpolate(INDEX, VALUES, 300) == pytest.approx(
-        0.50 - 0.01 * math.log(300 / 160) / LN2, rel=1e-12)
+    assert unseen.interpolate(INDEX, VALUES, 6) == pytest.approx(0.31, rel=1e-12)
+    # 300 ps lies 140/160 of the way from 160 to 320 ps
+    assert unseen.interpolate(INDEX, VALUES, 300) == pytest.approx(0.49125, rel=1e-12)
     assert unseen.interpolate(INDEX, VALUES, 320) == pytest.approx(0.49, abs=1e-15)
 
 
 def test_every_midpoint_of_a_curve_whose_points_all_differ():
     values = [1.0, 2.0, 4.0, 3.0, 7.0, 5.0, 6.0]
+    weight = math.sqrt(2) - 1               # (sqrt(l h) - l) / (h - l) for h = 2 l
     for low, high, left, right in zip(INDEX, INDEX[1:], values, values[1:]):
         middle = math.sqrt(low * high)
         assert unseen.interpolate(INDEX, values, middle) == pytest.approx(
-            (left + right) / 2, rel=1e-12)
+            left + weight * (right - left), rel=1e-12)
+        # log(slew) would read the mean of the two points
+        assert unseen.interpolate(INDEX, values, middle) != pytest.approx(
+            (left + right) / 2, rel=1e-3)
 
 
-@pytest.mark.parametrize("slew", [4.999, 320.001, 0.0, -7.0, math.nan])
+@pytest.mark.parametrize("slew", [4.999, 320.001, 0.0, -7.0, math.nan, math.inf, None, True])
 def test_outside_the_index_fails(slew):
     with pytest.raises(UnseenError):
         unseen.interpolate(INDEX, VALUES, slew)
@@ -146,163 +152,283 @@ def test_garbled_index_fails(index):
 
 
 # ------------------------------------------------------------------------------
-# Comparisons at their bounds
+# Single comparisons
 # ------------------------------------------------------------------------------
-def test_capacitance_just_inside_and_past(bounds):
-    pct = bounds["stage_pct"]
+def test_compare_just_inside_and_past(pct):
+    # the bound is a share of the direct value
     for sign in (1, -1):
-        inside = 1.0 + sign * pct / 100 * INSIDE
-        past = 1.0 + sign * pct / 100 * PAST
-        assert unseen.compare(inside, 1.0, pct)["pass"]
-        assert not unseen.compare(past, 1.0, pct)["pass"]
+        assert unseen.compare(1.0, 1 / (1 + sign * pct / 100 * INSIDE), pct)["pass"]
+        assert not unseen.compare(1.0, 1 / (1 + sign * pct / 100 * PAST), pct)["pass"]
 
 
-def test_time_uses_the_larger_of_share_and_floor(bounds):
-    pct, floor = bounds["stage_pct"], bounds["stage_ps"]
-    for measured in (100.0, 10.0):
-        bound = max(pct / 100 * measured, floor)
-        for sign in (1, -1):
-            record = unseen.compare(measured + sign * bound * INSIDE, measured, pct, floor)
-            assert record["pass"] and record["bound"] == pytest.approx(bound)
-            assert not unseen.compare(measured + sign * bound * PAST, measured, pct, floor)["pass"]
-    # a 10 ps delay is held by the 2 ps floor, not by 0.5 ps
-    assert unseen.compare(11.5, 10.0, pct, floor)["pass"]
-    assert not unseen.compare(11.5, 10.0, pct)["pass"]
+def test_range_just_inside_and_past_both_ends(pct):
+    share = pct / 100
+    for factor, passes in ((INSIDE, True), (PAST, False)):
+        low = unseen.compare_range(0.8 * (1 - share * factor), 0.8, 1.0, pct)
+        high = unseen.compare_range(1.0 * (1 + share * factor), 0.8, 1.0, pct)
+        assert low["pass"] is passes and high["pass"] is passes
+        assert low["error_pct"] == pytest.approx(pct * factor, rel=1e-9)
+        assert high["error_pct"] == pytest.approx(pct * factor, rel=1e-9)
+    # inside, the figure is the margin to the nearer end
+    inside = unseen.compare_range(0.95, 0.8, 1.0, pct)
+    assert inside["pass"] and inside["error_pct"] == pytest.approx(-5.0)
+    assert unseen.compare_range(0.85, 0.8, 1.0, pct)["error_pct"] == pytest.approx(-6.25)
 
 
-@pytest.mark.parametrize("model, measured", [(1.0, 0.0), (0.0, 1.0), (1.0, -0.5),
+@pytest.mark.parametrize("values", [(0.9, 1.0, 0.8), (0.0, 0.8, 1.0), (0.9, -0.8, 1.0),
+                                    (math.nan, 0.8, 1.0), (0.9, 0.8, math.inf),
+                                    ("0.9", 0.8, 1.0), (None, 0.8, 1.0)])
+def test_garbled_range_fails(pct, values):
+    with pytest.raises(UnseenError):
+        unseen.compare_range(*values, pct)
+
+
+@pytest.mark.parametrize("model, measured", [(1.0, 0.0), (0.0, 1.0), (1.0, -0.5), (True, 1.0),
                                              (math.nan, 1.0), (1.0, math.inf), (None, 1.0)])
 def test_empty_or_garbled_measure_fails(model, measured):
     with pytest.raises(UnseenError):
-        unseen.compare(model, measured, 5.0, 2.0)
+        unseen.compare(model, measured, 5.0)
 
 
 def test_worst_in_both_orders():
-    small = dict(unseen.compare(1.01, 1.0, 5.0), kind="capacitance", **{"class": "data"})
-    large = dict(unseen.compare(1.04, 1.0, 5.0), kind="capacitance", **{"class": "data"})
+    small = dict(unseen.compare(1.01, 1.0, 5.0), kind="curve", **{"class": "data"})
+    large = dict(unseen.compare(1.04, 1.0, 5.0), kind="curve", **{"class": "data"})
     assert unseen.worst([small, large]) is large
     assert unseen.worst([large, small]) is large
-    low = dict(unseen.compare(0.96, 1.0, 5.0), kind="capacitance", **{"class": "data"})
+    low = dict(unseen.compare(0.96, 1.0, 5.0), kind="curve", **{"class": "data"})
     assert unseen.worst([low, small]) is low
     assert unseen.worst([small, low]) is low
+    # ranges: the value nearest an end, inside or past it
+    near = unseen.compare_range(0.99, 0.8, 1.0, 5.0)
+    far = unseen.compare_range(0.9, 0.8, 1.0, 5.0)
+    assert unseen.worst([near, far]) is near
+    assert unseen.worst([far, near]) is near
     with pytest.raises(UnseenError):
         unseen.worst([])
 
 
 def test_worst_by_class_keeps_classes_and_kinds_apart():
     records = [dict(unseen.compare(model, 1.0, 5.0), kind=kind, **{"class": name})
-               for model, kind, name in ((1.03, "capacitance", "clock"),
-                                         (1.01, "capacitance", "clock"),
-                                         (1.02, "delay", "clock"),
-                                         (1.04, "capacitance", "data"))]
+               for model, kind, name in ((1.03, "curve", "clock"),
+                                         (1.01, "curve", "clock"),
+                                         (1.02, "receiver", "clock"),
+                                         (1.04, "curve", "data"))]
     for order in (records, records[::-1]):
         found = unseen.worst_by_class(order)
-        assert found[("clock", "capacitance")]["model"] == 1.03
-        assert found[("clock", "delay")]["model"] == 1.02
-        assert found[("data", "capacitance")]["model"] == 1.04
-
-
-def test_extreme_states_in_both_orders():
-    low = ("A", INDEX, [0.3] * 7)
-    high = ("B", INDEX, [0.3, 0.31, 0.32, 0.33, 0.34, 0.35, 0.36])
-    assert unseen.extreme_states([low, high], 7.07) == ("A", "B")
-    assert unseen.extreme_states([high, low], 7.07) == ("A", "B")
-    # equal values keep the first state in order
-    assert unseen.extreme_states([low, ("C", INDEX, [0.3] * 7)], 50) == ("A", "A")
-    with pytest.raises(UnseenError):
-        unseen.extreme_states([], 7.07)
+        assert found[("clock", "curve")]["model"] == 1.03
+        assert found[("clock", "receiver")]["model"] == 1.02
+        assert found[("data", "curve")]["model"] == 1.04
 
 
 # ------------------------------------------------------------------------------
-# Linear load in closed form
+# The three comparisons on made-up states
 # ------------------------------------------------------------------------------
-def test_ramp_response_in_closed_form():
-    # a ramp much shorter than R C is a step: ln 2 R C to the middle, ln 9 R C
-    # from 10% to 90%
-    delay, slew = unseen.linear_edge(1e-3, 100.0, 0.1, 0.9, 0.5, 1.0)
-    assert delay == pytest.approx(LN2 * 100, rel=1e-4)
-    assert slew == pytest.approx(LN9 * 100, rel=1e-4)
-    # a ramp much longer than R C lags it by R C with its own slew
-    delay, slew = unseen.linear_edge(1000.0, 1.0, 0.1, 0.9, 0.5, 1.0)
-    assert delay == pytest.approx(1.0, rel=1e-3)
-    assert slew == pytest.approx(800.0, rel=1e-3)
-    ramp, tau = 50.0, 20.0
-    assert unseen.ramp_response(ramp, ramp, tau) == pytest.approx(
-        1 - tau / ramp * (1 - math.exp(-ramp / tau)))
-    assert unseen.ramp_response(ramp + 1e-9, ramp, tau) == pytest.approx(
-        unseen.ramp_response(ramp, ramp, tau), abs=1e-9)
+def made_up(states):
+    """Results and direct values at MIDDLE of states {name: (edge, curves, direct)},
+    every curve on PAIR and every value in fF, all on pin CLK."""
+    results, directs = [], {}
+    for name, (edge, curves, direct) in states.items():
+        curve = {"pin": "CLK", "edge": edge, "slews_ps": PAIR}
+        curve.update({f"{key}_ff": list(values) for key, values in curves.items()})
+        results.append({"state": name, "slews_ps": PAIR, "pincap": [curve]})
+        entry = {"pin": "CLK", "edge": edge, "slew_ps": MIDDLE}
+        entry.update({f"{key}_ff": value for key, value in direct.items()})
+        directs[name] = [entry]
+    return results, directs
 
 
-def test_resistance_limit_keeps_the_pin_inside():
-    own = unseen.constants()
-    target = own["slew_headroom"] * INDEX[-1]
-    check = unseen.check_slews(INDEX)[-1]
-    ramp = check / 0.8
-    # the greatest rising CLK of ICGx3_ASAP7_75t_R at tt is about 2.28 fF
-    limit = unseen.resistance_limit(2.28, check, INDEX[-1], 0.1, 0.9, 1.0,
-                                    own["slew_headroom"], own["step_kohm"])
-    assert 5 < limit < 80
-    inside = unseen.linear_edge(ramp, limit * 2.28, 0.1, 0.9, 0.5, 1.0)[1]
-    past = unseen.linear_edge(ramp, (limit + own["step_kohm"]) * 2.28, 0.1, 0.9, 0.5, 1.0)[1]
-    assert inside <= target < past
-    used = unseen.driver_resistances(own["driver_kohm"], limit)
-    assert used == [{"kohm": 5.0, "nominal_kohm": [5.0]},
-                    {"kohm": 20.0, "nominal_kohm": [20.0]},
-                    {"kohm": limit, "nominal_kohm": [80.0]}]
-    # a small pin keeps every nominal resistance
-    small = unseen.resistance_limit(0.5, check, INDEX[-1], 0.1, 0.9, 1.0,
-                                    own["slew_headroom"], own["step_kohm"])
-    assert small > 80
-    assert [item["kohm"] for item in unseen.driver_resistances([5, 20, 80], small)] == [5, 20, 80]
-    # two nominal resistances over the limit fall together
-    assert unseen.driver_resistances([5, 20, 80], 12.0) == [
-        {"kohm": 5.0, "nominal_kohm": [5.0]}, {"kohm": 12.0, "nominal_kohm": [20.0, 80.0]}]
+FLAT = {"c_free": [1.0, 1.0], "c1": [1.0, 1.0], "c2": [1.0, 1.0]}
+ONES = {"c_free": 1.0, "c1": 1.0, "c2": 1.0}
+CLOCK = {"CLK": "clock"}
 
 
-def test_source_slew_past_the_headroom_fails():
-    with pytest.raises(UnseenError, match="no room"):
-        unseen.resistance_limit(1.0, 310, 320, 0.1, 0.9, 1.0, 0.95, 0.1)
+def falling():
+    return ("fall", FLAT, ONES)
+
+
+def pick(records, kind, quantity, edge="rise", state=None):
+    found = [record for record in records if record["kind"] == kind
+             and record["quantity"] == quantity and record["edge"] == edge
+             and (state is None or record["state"] == state)]
+    assert len(found) == 1
+    return found[0]
+
+
+@pytest.mark.parametrize("quantity", unseen.QUANTITIES)
+def test_curve_just_inside_and_past(pct, quantity):
+    for sign in (1, -1):
+        for factor, passes in ((INSIDE, True), (PAST, False)):
+            direct = dict(ONES, **{quantity: 1 / (1 + sign * pct / 100 * factor)})
+            results, directs = made_up({"A": ("rise", FLAT, direct)})
+            records = unseen.curve_records(results[0], directs["A"], [MIDDLE], pct, CLOCK)
+            assert len(records) == 3
+            assert pick(records, "curve", quantity)["pass"] is passes
+            assert all(record["pass"] for record in records if record["quantity"] != quantity)
+
+
+@pytest.mark.parametrize("quantity", unseen.RECEIVER)
+def test_receiver_just_inside_and_past(pct, quantity):
+    for sign in (1, -1):
+        for factor, passes in ((INSIDE, True), (PAST, False)):
+            direct = dict(ONES, **{quantity: 1 / (1 + sign * pct / 100 * factor)})
+            results, directs = made_up({"A": ("rise", FLAT, direct), "C": falling()})
+            records = unseen.receiver_records(results, directs, [MIDDLE], pct, CLOCK)
+            assert len(records) == 4
+            assert pick(records, "receiver", quantity)["pass"] is passes
+            assert pick(records, "receiver", quantity, "fall")["pass"]
+
+
+def test_range_just_inside_and_past_both_ends_of_a_pin(pct):
+    share = pct / 100
+    for factor, passes in ((INSIDE, True), (PAST, False)):
+        results, directs = made_up({
+            "A": ("rise", dict(FLAT, c_free=[0.8, 0.8]), dict(ONES, c_free=0.8 * (1 - share * factor))),
+            "B": ("rise", FLAT, dict(ONES, c_free=1.0 * (1 + share * factor))),
+            "C": falling()})
+        records = unseen.range_records(results, directs, [MIDDLE], pct, CLOCK)
+        assert len(records) == 3
+        low, high = (pick(records, "range", "c_free", state=name) for name in "AB")
+        assert (low["least"], low["greatest"]) == (0.8, 1.0)
+        assert low["pass"] is passes and high["pass"] is passes
+        assert pick(records, "range", "c_free", "fall")["pass"]
+
+
+def test_range_ends_in_both_orders(pct):
+    states = {"A": ("rise", dict(FLAT, c_free=[0.8, 0.9]), dict(ONES, c_free=0.85)),
+              "B": ("rise", dict(FLAT, c_free=[1.0, 0.95]), dict(ONES, c_free=0.97)),
+              "C": falling()}
+    for order in ("ABC", "CBA"):
+        results, directs = made_up({name: states[name] for name in order})
+        record = pick(unseen.range_records(results, directs, [MIDDLE], pct, CLOCK),
+                      "range", "c_free", state="A")
+        assert (record["least"], record["least_state"], record["least_slew_ps"]) == (0.8, "A", 5.0)
+        assert (record["greatest"], record["greatest_state"]) == (1.0, "B")
+
+
+def test_receiver_takes_the_greatest_direct_value_in_both_orders(pct):
+    for first, second in ((0.50, 0.52), (0.52, 0.50)):
+        states = {"A": ("rise", dict(FLAT, c1=[0.5, 0.5]), dict(ONES, c1=first)),
+                  "B": ("rise", dict(FLAT, c1=[0.5, 0.5]), dict(ONES, c1=second)),
+                  "C": falling()}
+        for order in ("ABC", "BCA"):
+            results, directs = made_up({name: states[name] for name in order})
+            record = pick(unseen.receiver_records(results, directs, [MIDDLE], pct, CLOCK),
+                          "receiver", "c1")
+            assert record["measured"] == 0.52
+            assert record["state"] == ("B" if second > first else "A")
+    # equal values name the first state in order
+    states = {"A": ("rise", FLAT, ONES), "B": ("rise", FLAT, ONES), "C": falling()}
+    for order, name in (("ABC", "A"), ("BAC", "B")):
+        results, directs = made_up({state: states[state] for state in order})
+        records = unseen.receiver_records(results, directs, [MIDDLE], pct, CLOCK)
+        assert pick(records, "receiver", "c1")["state"] == name
+
+
+def test_receiver_table_in_the_last_interval(pct):
+    # five index points whose values all differ, checked at the last midpoint
+    slews = [5.0, 10.0, 20.0, 40.0, 80.0]
+    middle = math.sqrt(40.0 * 80.0)
+    weight = (middle - 40.0) / 40.0
+    curve = {"pin": "CLK", "edge": "rise", "slews_ps": slews,
+             "c_free_ff": [0.9, 1.0, 1.1, 1.3, 1.2], "c1_ff": [0.4, 0.5, 0.7, 0.6, 0.9],
+             "c2_ff": [1.1, 1.2, 1.0, 1.4, 1.3]}
+    fall = {"pin": "CLK", "edge": "fall", "slews_ps": slews, "c_free_ff": [1.0] * 5,
+            "c1_ff": [1.0] * 5, "c2_ff": [1.0] * 5}
+    results = [{"state": "A", "pincap": [curve]}, {"state": "C", "pincap": [fall]}]
+    c1 = 0.6 + weight * 0.3
+    directs = {"A": [{"pin": "CLK", "edge": "rise", "slew_ps": middle, "c_free_ff": 1.25,
+                      "c1_ff": c1, "c2_ff": 1.4 - weight * 0.1}],
+               "C": [{"pin": "CLK", "edge": "fall", "slew_ps": middle, "c_free_ff": 1.0,
+                      "c1_ff": 1.0, "c2_ff": 1.0}]}
+    record = pick(unseen.receiver_records(results, directs, [middle], pct, CLOCK),
+                  "receiver", "c1")
+    assert record["model"] == pytest.approx(c1, rel=1e-12)
+    assert record["table_slews_ps"] == [40.0, 80.0]
+    assert record["table_states"] == ["A", "A"]
 
 
 # ------------------------------------------------------------------------------
-# Waveforms
+# The planted pair of crossing states
 # ------------------------------------------------------------------------------
-def straight(rising=True, scale=1.0):
-    time = np.linspace(0, 200e-12, 2001)
-    source = 0.7 * np.clip((time - 20e-12) / 50e-12, 0, 1)
-    pin = 0.7 * np.clip((time - 30e-12) / 100e-12, 0, 1) * scale
-    if not rising:
-        source, pin = 0.7 - source, 0.7 - pin
-    return time, source, pin
+def generator():
+    spec = importlib.util.spec_from_file_location("make_unseen_cases",
+                                                  CASES / "make_unseen_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def test_edge_times_both_edges():
-    for rising in (True, False):
-        delay, slew = unseen.edge_times(*straight(rising), 0.7, 0.1, 0.9, 0.5, 1.0)
-        assert delay == pytest.approx(80 - 45, rel=1e-6)
-        assert slew == pytest.approx(80, rel=1e-6)
+def test_planted_case_is_the_generators():
+    written = json.loads((CASES / "two_states.json").read_text())
+    assert written == json.loads(json.dumps(generator().case()))
 
 
-def test_no_crossing_fails():
-    with pytest.raises(UnseenError, match="never crosses"):
-        unseen.edge_times(*straight(scale=0.8), 0.7, 0.1, 0.9, 0.5, 1.0)
+def test_each_curve_passes_and_the_written_table_misses(pct):
+    case = json.loads((CASES / "two_states.json").read_text())
+    results, directs, roles = case["results"], case["direct"], case["roles"]
+    check = unseen.check_slews(results[0]["slews_ps"])
+    assert check == [pytest.approx(7.0711, abs=1e-4)]
+
+    # each state's own curve
+    own = {result["state"]: unseen.curve_records(result, directs[result["state"]], check,
+                                                 pct, roles) for result in results}
+    for records in own.values():
+        assert len(records) == 3 and all(record["pass"] for record in records)
+    assert pick(own["A"], "curve", "c1")["model"] == pytest.approx(0.38343, abs=1e-5)
+    assert pick(own["B"], "curve", "c1")["model"] == pytest.approx(0.37657, abs=1e-5)
+
+    # the written per-slew greatest reads 0.40 fF against the direct 0.3806 fF
+    records = unseen.receiver_records(results, directs, check, pct, roles)
+    missed = pick(records, "receiver", "c1")
+    assert not missed["pass"]
+    assert missed["model"] == pytest.approx(0.40, abs=1e-12)
+    assert (missed["measured"], missed["state"]) == (0.3806, "A")
+    assert pct < missed["error_pct"] < pct + 0.2
+    assert missed["table_states"] == ["A", "B"]
+    assert [record["pass"] for record in records if record is not missed] == [True] * 3
+    assert all(record["pass"] for record in
+               unseen.range_records(results, directs, check, pct, roles))
 
 
-def test_empty_or_garbled_waveform_fails():
-    time, source, pin = straight()
-    with pytest.raises(UnseenError, match="empty"):
-        unseen.edge_times(time[:0], source[:0], pin[:0], 0.7, 0.1, 0.9, 0.5, 1.0)
-    with pytest.raises(UnseenError, match="differ in length"):
-        unseen.edge_times(time, source, pin[:-1], 0.7, 0.1, 0.9, 0.5, 1.0)
-    pin[900] = math.nan
-    with pytest.raises(UnseenError, match="not a number"):
-        unseen.edge_times(time, source, pin, 0.7, 0.1, 0.9, 0.5, 1.0)
+def test_missing_direct_run_or_curve_fails(pct):
+    case = json.loads((CASES / "two_states.json").read_text())
+    results, directs, roles = case["results"], case["direct"], case["roles"]
+    with pytest.raises(UnseenError, match="A: no direct run of CLK rise at 14.14 ps"):
+        unseen.curve_records(results[0], directs["A"], [math.sqrt(200)], pct, roles)
+    with pytest.raises(UnseenError, match="B: no direct values"):
+        unseen.receiver_records(results, dict(directs, B=[]), [MIDDLE], pct, roles)
+    with pytest.raises(UnseenError, match="C: no direct values"):
+        unseen.range_records(results, {"A": directs["A"], "B": directs["B"]},
+                             [MIDDLE], pct, roles)
+    result = json.loads(json.dumps(results[1]))
+    del result["pincap"][0]["c2_ff"]
+    with pytest.raises(UnseenError, match="B: CLK rise has no c2_ff curve"):
+        unseen.curve_records(result, directs["B"], [MIDDLE], pct, roles)
+    result["pincap"][0]["c2_ff"] = [0.41, "x"]
+    with pytest.raises(UnseenError, match="B CLK rise c2_ff: curve"):
+        unseen.curve_records(result, directs["B"], [MIDDLE], pct, roles)
+    with pytest.raises(UnseenError, match="no fall edge"):
+        unseen.receiver_records(results[:2], directs, [MIDDLE], pct, roles)
+    with pytest.raises(UnseenError, match="no input"):
+        unseen.range_records(results, directs, [MIDDLE], pct, {"D": "data"})
 
 
-def test_raw_file_not_written_fails(tmp_path):
-    from atterm.spice import SpiceError
-    with pytest.raises(SpiceError, match="not written"):
-        unseen._plot(tmp_path, "ud_A_0.raw", ["v(a)"])
+@pytest.mark.parametrize("change, match", [
+    (lambda entry: entry.update(c1_ff=math.nan), "c1_ff nan"),
+    (lambda entry: entry.update(c_free_ff="0.7"), "c_free_ff '0.7'"),
+    (lambda entry: entry.update(c2_ff=0.0), "c2_ff 0.0"),
+    (lambda entry: entry.pop("c2_ff"), "garbled direct entry"),
+    (lambda entry: entry.update(slew_ps=None), "direct slew None"),
+])
+def test_garbled_direct_value_fails(pct, change, match):
+    case = json.loads((CASES / "two_states.json").read_text())
+    change(case["direct"]["A"][0])
+    with pytest.raises(UnseenError, match=f"A: .*{match}"):
+        unseen.curve_records(case["results"][0], case["direct"]["A"], [MIDDLE], pct,
+                             case["roles"])
+    twice = [dict(case["direct"]["B"][0])] * 2
+    with pytest.raises(UnseenError, match="B: CLK rise at 7.071 ps twice"):
+        unseen.direct_values(twice, "B")
 
 
 # ------------------------------------------------------------------------------
@@ -320,153 +446,215 @@ def linear_cell(folder, level, farads="1f"):
 
 
 @pytest.mark.parametrize("level", [0, 1])
-def test_direct_capacitance_of_a_capacitor(tmp_path, level):
+def test_direct_runs_of_a_capacitor(tmp_path, level):
+    # a capacitor draws the same charge per volt on both sides of the split
     bench = linear_cell(tmp_path, level)
     found = unseen.run_direct(bench, [("A", 7.07), ("A", 226.3)])
-    assert found == pytest.approx([1.0, 1.0], rel=2e-3)
-
-
-@pytest.mark.parametrize("level", [0, 1])
-def test_driver_delay_on_a_capacitor_by_hand(tmp_path, level):
-    # 100 kOhm and 1 fF, a step: ln 2 R C = 69.3 ps and ln 9 R C = 219.7 ps.
-    # A 20 kOhm driver behind a 7.07 ps slew gives the ramp response.
-    bench = linear_cell(tmp_path, level)
-    edge = "rise" if level == 0 else "fall"
-    ramp = 7.07 / 0.8
-    delay, slew = unseen.linear_edge(ramp, 20.0, 0.1, 0.9, 0.5, 1.0)
-    runs = {
-        "transistor deck": unseen.run_driver(bench, [("A", 0.01, 100, 1.0),
-                                                     ("A", 7.07, 20, 1.0)]),
-        "linear deck": unseen.run_linear(bench, [(edge, 0.01, 100, 1.0, 1.0),
-                                                 (edge, 7.07, 20, 1.0, 1.0)], "hand"),
-    }
-    for name, ((step_delay, step_slew), (ramp_delay, ramp_slew)) in runs.items():
-        assert step_delay == pytest.approx(LN2 * 100, rel=2e-3), name
-        assert step_slew == pytest.approx(LN9 * 100, rel=2e-3), name
-        assert ramp_delay == pytest.approx(delay, rel=2e-3), name
-        assert ramp_slew == pytest.approx(slew, rel=2e-3), name
-
-
-def test_linear_load_settles_at_the_pins_slew(tmp_path):
-    bench = linear_cell(tmp_path, 0)
-    own = unseen.constants()
-    values = [1.0, 1.1, 1.25, 1.4, 1.5, 1.55, 1.58]
-    settled, count = unseen.settle(bench, [("rise", 7.07, 20, INDEX, values, 1.6)], own)
-    found = settled[0]
-    assert found["iterations"] > 1 and count == found["iterations"]
-    assert found["c_at_source_ff"] == pytest.approx(unseen.interpolate(INDEX, values, 7.07))
-    assert found["c_at_pin_ff"] == pytest.approx(
-        unseen.interpolate(INDEX, values, found["pin_slew_ps"]), rel=1e-12)
-    assert abs(found["c_at_pin_ff"] - found["c_model_ff"]) <= \
-        own["settle_share"] * found["c_model_ff"]
-    # the pin's slew is the one of R C_model behind the ramp
-    assert found["pin_slew_ps"] == pytest.approx(unseen.linear_edge(
-        7.07 / 0.8, 20 * found["c_model_ff"], 0.1, 0.9, 0.5, 1.0)[1], rel=2e-3)
-    assert found["c_model_ff"] > found["c_at_source_ff"] * 1.1
-
-
-def test_unsettled_linear_load_fails(tmp_path):
-    bench = linear_cell(tmp_path, 0)
-    own = dict(unseen.constants(), iterations=1)
-    values = [1.0, 1.1, 1.25, 1.4, 1.5, 1.55, 1.58]
-    with pytest.raises(UnseenError, match="did not settle"):
-        unseen.settle(bench, [("rise", 7.07, 20, INDEX, values, 1.6)], own)
-
-
-def test_pin_slew_past_the_index_fails(tmp_path):
-    bench = linear_cell(tmp_path, 0)
-    with pytest.raises(UnseenError, match="outside the index"):
-        unseen.settle(bench, [("rise", 226.3, 200, INDEX, [2.0] * 7, 2.0)])
+    assert len(found) == 2
+    for values in found:
+        assert values == pytest.approx((1.0, 1.0, 1.0), rel=2e-3)
 
 
 # ------------------------------------------------------------------------------
-# Missing and garbled state results
+# State and cell files
 # ------------------------------------------------------------------------------
 CELL = "DFFHQNx2_ASAP7_75t_R"
+SETTING = corner("tt")
 
 
-def write_results(folder, skip=None, garble=None):
+def write_results(runs, skip=None, change=None):
+    """Made-up results of every state of CELL; each state scales one curve."""
+    for number, state in enumerate(cells.states(CELL)):
+        if state.name == skip:
+            continue
+        scale = 1 + 0.01 * number
+        curves = [{"pin": pin, "edge": "rise" if level == 0 else "fall", "slews_ps": INDEX,
+                   "c_free_ff": [scale * value for value in VALUES],
+                   "c1_ff": [0.9 * scale * value for value in VALUES],
+                   "c2_ff": [1.1 * scale * value for value in VALUES]}
+                  for pin, level in state.levels.items()]
+        data = {"cell": CELL, "corner": "tt", "state": state.name, "levels": state.levels,
+                "variables": state.variables, "outputs": state.outputs,
+                "vdd": SETTING["vdd"], "temp": SETTING["temp"], "load_ff": 1.44,
+                "slews_ps": INDEX, "pincap": curves}
+        if change is not None and state.name == change[0]:
+            change[1](data)
+        write_json(runs / "tt" / CELL / state.name / "result.json", data)
+
+
+def write_unseen(runs, pct, skip=None, change=None):
+    """unseen.json of every state, the direct runs read off its own curves."""
+    check = unseen.check_slews(INDEX)
     for state in cells.states(CELL):
         if state.name == skip:
             continue
-        curves = [{"pin": pin, "edge": "rise" if level == 0 else "fall",
-                   "slews_ps": INDEX, "c_free_ff": list(VALUES)}
-                  for pin, level in state.levels.items()]
-        if state.name == garble:
-            curves[0]["c_free_ff"][2] = "nan"
-        data = {"cell": CELL, "corner": "tt", "state": state.name, "vdd": 0.7,
-                "load_ff": 1.44, "slews_ps": INDEX, "pincap": curves}
-        path = folder / state.name / "result.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(data))
+        folder = runs / "tt" / CELL / state.name
+        result = json.loads((folder / "result.json").read_text())
+        direct = [{"pin": curve["pin"], "edge": curve["edge"], "slew_ps": slew,
+                   **{f"{key}_ff": unseen.interpolate(INDEX, curve[f"{key}_ff"], slew)
+                      for key in unseen.QUANTITIES}}
+                  for curve in result["pincap"] for slew in check]
+        data = unseen.state_record(CELL, "tt", result, direct, pct, ROLES)
+        data["run"] = {"wall_s": 1.0, "child_cpu_s": 0.5, "own_cpu_s": 0.25,
+                       "direct_transients": len(direct)}
+        if change is not None and state.name == change[0]:
+            change[1](data)
+        write_json(folder / "unseen.json", data)
 
 
-def test_missing_result_fails(tmp_path):
-    names = [state.name for state in cells.states(CELL)]
-    with pytest.raises(UnseenError, match="missing"):
-        unseen.run_unseen(CELL, "tt", names[0], tmp_path / names[0])
-    write_results(tmp_path, skip=names[3])
-    with pytest.raises(UnseenError, match=f"{names[3]}.*missing"):
-        unseen.run_unseen(CELL, "tt", names[0], tmp_path / names[0])
-    assert not (tmp_path / names[0] / "unseen.json").exists()
-
-
-def test_garbled_result_fails(tmp_path):
-    names = [state.name for state in cells.states(CELL)]
-    write_results(tmp_path, garble=names[2])
-    with pytest.raises(UnseenError, match="garbled"):
-        unseen.run_unseen(CELL, "tt", names[0], tmp_path / names[0])
-    (tmp_path / names[2] / "result.json").write_text("{\"cell\": ")
-    with pytest.raises(UnseenError):
-        unseen.run_unseen(CELL, "tt", names[0], tmp_path / names[0])
-
-
-def test_missing_cell_netlist_fails(tmp_path):
-    names = [state.name for state in cells.states(CELL)]
-    write_results(tmp_path)
+def test_state_result_missing_or_garbled_fails(tmp_path):
+    runs = tmp_path / "runs"
+    name = cells.states(CELL)[0].name
+    folder = runs / "tt" / CELL / name
+    with pytest.raises(UnseenError, match=f"state result missing: {folder}/result.json"):
+        unseen.run_unseen(CELL, "tt", name, folder)
+    folder.mkdir(parents=True)
+    (folder / "result.json").write_text('{"cell": ')
+    with pytest.raises(UnseenError, match=f"{folder}/result.json: garbled state result"):
+        unseen.run_unseen(CELL, "tt", name, folder)
+    write_results(runs, change=(name, lambda data: data["pincap"][0]["c1_ff"].__setitem__(2, "nan")))
+    with pytest.raises(UnseenError, match=f"{folder}/result.json: CLK rise has c1_ff values"):
+        unseen.run_unseen(CELL, "tt", name, folder)
+    write_results(runs, change=(name, lambda data: data["pincap"].pop()))
+    with pytest.raises(UnseenError, match=f"{folder}/result.json: pincap has no curve for D"):
+        unseen.run_unseen(CELL, "tt", name, folder)
+    write_results(runs, change=(name, lambda data: data["pincap"][1].pop("c2_ff")))
+    with pytest.raises(UnseenError, match=f"{folder}/result.json: malformed result"):
+        unseen.run_unseen(CELL, "tt", name, folder)
+    write_results(runs)
     with pytest.raises(UnseenError, match="cell.sp missing"):
-        unseen.run_unseen(CELL, "tt", names[0], tmp_path / names[0])
+        unseen.run_unseen(CELL, "tt", name, folder)
+    assert not (folder / "unseen.json").exists()
 
 
-def test_command_exits_non_zero(tmp_path, capsys):
+def test_cell_file_from_made_up_states(tmp_path, pct):
+    runs = tmp_path / "runs"
+    write_results(runs)
+    write_unseen(runs, pct)
+    out = tmp_path / "proof" / f"{CELL}.json"
+    data = unseen.run_cell(CELL, "tt", runs, out)
+    states = len(cells.states(CELL))
+    kinds = [record["kind"] for record in data["comparisons"]]
+    assert kinds.count("range") == states * 2 * 6
+    assert kinds.count("receiver") == 2 * 2 * 6 * 2
+    assert data["misses"] == 0 and json.loads(out.read_text())["misses"] == 0
+    assert data["state_runs"] == {"wall_s": states * 1.0, "child_cpu_s": states * 0.5,
+                                  "own_cpu_s": states * 0.25,
+                                  "direct_transients": states * 12}
+
+
+@pytest.mark.parametrize("change, match", [
+    (None, "unseen points missing: {path}"),
+    (lambda data: data.pop("direct"), "{path}: no direct values"),
+    (lambda data: data["direct"].pop(3), "{path}: 1 direct runs missing, first CLK .* at 56.57 ps"),
+    (lambda data: data["direct"].append(dict(data["direct"][0], slew_ps=300.0)),
+     "{path}: direct run of CLK .* at 300 ps belongs to no input edge"),
+    (lambda data: data["direct"][0].update(c2_ff=-0.1), "{path}: CLK .* c2_ff -0.1"),
+    (lambda data: data["check_slews_ps"].pop(), "{path}: check slews .* are not the midpoints"),
+    (lambda data: data.update(index_ps=INDEX[:-1]), "{path}: index .* is not the results'"),
+    (lambda data: data.update(state="CLK1_D1_IQN1"), "{path}: state is 'CLK1_D1_IQN1'"),
+    (lambda data: data["run"].pop("wall_s"), "{path}: run figures missing"),
+])
+def test_garbled_or_missing_unseen_file_fails(tmp_path, pct, change, match):
+    runs = tmp_path / "runs"
+    name = cells.states(CELL)[2].name
+    path = runs / "tt" / CELL / name / "unseen.json"
+    write_results(runs)
+    if change is None:
+        write_unseen(runs, pct, skip=name)
+    else:
+        write_unseen(runs, pct, change=(name, change))
+    out = tmp_path / "out.json"
+    with pytest.raises(UnseenError, match=match.format(path=path)):
+        unseen.run_cell(CELL, "tt", runs, out)
+    path.write_text("[1, 2")
+    with pytest.raises(UnseenError, match=f"{path}: garbled unseen points"):
+        unseen.run_cell(CELL, "tt", runs, out)
+    assert not out.exists()
+
+
+def test_cell_with_a_missing_or_garbled_result_fails(tmp_path, pct):
+    runs = tmp_path / "runs"
+    names = [state.name for state in cells.states(CELL)]
+    write_results(runs)
+    write_unseen(runs, pct)
+    path = runs / "tt" / CELL / names[5] / "result.json"
+    path.unlink()
+    with pytest.raises(UnseenError, match=f"result missing: {path}"):
+        unseen.run_cell(CELL, "tt", runs, tmp_path / "out.json")
+    write_results(runs, change=(names[5], lambda data: data["pincap"][0]["c2_ff"].pop()))
+    with pytest.raises(UnseenError, match=f"{path}: CLK .* 6 c2_ff values for 7"):
+        unseen.run_cell(CELL, "tt", runs, tmp_path / "out.json")
+
+
+def test_commands_exit_non_zero(tmp_path, capsys):
     name = cells.states(CELL)[0].name
     with pytest.raises(SystemExit) as stop:
         cli.main(["unseen", CELL, name, "--folder", str(tmp_path / name)])
     assert stop.value.code != 0
-    assert "missing" in capsys.readouterr().err
+    assert "state result missing" in capsys.readouterr().err
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["unseen-cell", CELL, "--runs", str(tmp_path), "--out",
+                  str(tmp_path / "out.json")])
+    assert stop.value.code != 0
+    assert "result missing" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------
-# Gate on every state of the written corners
+# Gate on every state of the gated corners
 # ------------------------------------------------------------------------------
 def gated_cells(root):
     """Cells of every corner that mk/unseen.mk checks."""
     makefiles = (root / "Makefile", root / "mk" / "unseen.mk")
-    return {corner: sample.variable(f"CELLS_{corner}", *makefiles)
-            for corner in sample.variable("UNSEEN_CORNERS", *makefiles)}
+    return {corner_name: sample.variable(f"CELLS_{corner_name}", *makefiles)
+            for corner_name in sample.variable("UNSEEN_CORNERS", *makefiles)}
 
 
 def describe(record):
-    where = f"{record['cell']} {record['state']} {record['pin']} {record['edge']} " \
-            f"at {record['slew_ps']:.3g} ps"
-    if record["kind"] != "capacitance":
-        where += f" behind {record['kohm']:g} kOhm"
-    unit = record["unit"]
-    return (f"{record['class']} {record['kind']}: {where}, model {record['model']:.4g} "
-            f"{unit} against {record['measured']:.4g} {unit} ({record['error_pct']:+.1f}%), "
-            f"bound {record['bound']:.3g} {unit}")
+    where = (f"{record['cell']} {record['pin']} {record['edge']} {record['quantity']} "
+             f"at {record['slew_ps']:.3g} ps, state {record['state']}")
+    if record["kind"] == "range":
+        figure = (f"direct {record['measured']:.4g} fF against the range "
+                  f"{record['least']:.4g} to {record['greatest']:.4g} fF "
+                  f"({record['error_pct']:+.1f}% past its nearer end)")
+    else:
+        figure = (f"model {record['model']:.4g} fF against direct "
+                  f"{record['measured']:.4g} fF ({record['error_pct']:+.1f}%)")
+    return f"{record['class']} {record['kind']}: {where}, {figure}"
+
+
+def again(record, pct):
+    """The record's pass taken again from the locked bound."""
+    if record["kind"] == "range":
+        return unseen.compare_range(record["measured"], record["least"],
+                                    record["greatest"], pct)
+    return unseen.compare(record["model"], record["measured"], pct)
 
 
 def require_gate(root, bounds, only=None):
+    pct = bounds["stage_pct"]
     missing, records, uncovered = [], [], []
-    for corner, names in gated_cells(root).items():
+    for corner_name, names in gated_cells(root).items():
         for cell in names:
-            if only is not None and (corner, cell) != only:
+            if only is not None and (corner_name, cell) != only:
                 continue
             _, family = cells.family_of(cell)
-            driven, check = set(), None
-            for state in cells.states(cell):
-                path = root / "build" / "runs" / corner / cell / state.name / "unseen.json"
+            inputs = cells.input_pins(family)
+            states = cells.states(cell)
+            found = set()
+
+            def take(path, record, state):
+                redone = again(record, pct)
+                assert redone["pass"] == record["pass"], f"{path}: {record}"
+                records.append(dict(record, **redone, cell=cell, state=state))
+                found.add((record["kind"], record["quantity"], record["pin"],
+                           record["edge"], round(record["slew_ps"], 6),
+                           state if record["kind"] != "receiver" else None))
+
+            # curves, one file per state
+            check = None
+            for state in states:
+                path = root / "build" / "runs" / corner_name / cell / state.name / "unseen.json"
                 if not path.is_file():
                     missing.append(str(path))
                     continue
@@ -474,36 +662,57 @@ def require_gate(root, bounds, only=None):
                 check = [round(slew, 6) for slew in unseen.check_slews(data["index_ps"])]
                 assert [round(slew, 6) for slew in data["check_slews_ps"]] == check, path
                 for record in data["comparisons"]:
-                    # the bound is taken again from the locked limits
-                    floor = 0.0 if record["kind"] == "capacitance" else bounds["stage_ps"]
-                    again = unseen.compare(record["model"], record["measured"],
-                                           bounds["stage_pct"], floor)
-                    assert again["pass"] == record["pass"], path
-                    records.append(dict(record, **again, cell=cell, state=state.name))
-                    key = (record["pin"], record["edge"], record["kind"],
-                           round(record["slew_ps"], 6))
-                    if record["kind"] == "capacitance":
-                        key += (state.name,)
-                    driven.add(key)
-                for pin, level in state.levels.items():
-                    edge = "rise" if level == 0 else "fall"
-                    uncovered += [f"{path} {pin} capacitance at {slew:g} ps" for slew in check
-                                  if (pin, edge, "capacitance", slew, state.name) not in driven]
-            if check is None:
+                    assert record["kind"] == "curve", path
+                    take(path, record, state.name)
+
+            # ranges and receiver tables, one file per cell
+            path = root / "build" / "proof" / "unseen" / corner_name / f"{cell}.json"
+            if not path.is_file():
+                missing.append(str(path))
                 continue
-            for pin in cells.input_pins(family):
-                for edge in ("rise", "fall"):
-                    uncovered += [f"{cell} {pin} {edge} {kind} at {slew:g} ps"
-                                  for kind in ("delay", "slew") for slew in check
-                                  if (pin, edge, kind, slew) not in driven]
-    assert not missing, f"{len(missing)} states have no unseen.json, first {missing[0]}"
+            data = json.loads(path.read_text())
+            assert data["states"] == [state.name for state in states], path
+            if check is None:
+                check = [round(slew, 6) for slew in unseen.check_slews(data["index_ps"])]
+            assert [round(slew, 6) for slew in data["check_slews_ps"]] == check, path
+            for record in data["comparisons"]:
+                assert record["kind"] in ("range", "receiver"), path
+                take(path, record, record["state"])
+
+            # every comparison is there
+            wanted = []
+            for state in states:
+                for pin in inputs:
+                    edge = "rise" if state.levels[pin] == 0 else "fall"
+                    wanted += [("curve", quantity, pin, edge, slew, state.name)
+                               for quantity in unseen.QUANTITIES for slew in check]
+                    wanted += [("range", "c_free", pin, edge, slew, state.name)
+                               for slew in check]
+            wanted += [("receiver", quantity, pin, edge, slew, None)
+                       for pin in inputs for edge in unseen.EDGES
+                       for quantity in unseen.RECEIVER for slew in check]
+            uncovered += [f"{cell} {' '.join(str(part) for part in key if part is not None)}"
+                          for key in wanted if key not in found]
+    assert not missing, f"{len(missing)} unseen files missing, first {missing[0]}"
     assert not uncovered, f"{len(uncovered)} comparisons not run, first {uncovered[0]}"
     assert records
     missed = [record for record in records if not record["pass"]]
     worst = unseen.worst_by_class(missed) if missed else {}
     text = "\n".join(describe(worst[key]) for key in sorted(worst))
     assert not missed, f"{len(missed)} of {len(records)} comparisons missed, " \
-                       f"worst per pin class:\n{text}"
+                       f"worst per pin class and kind:\n{text}"
+
+
+def made_up_root(tmp_path, pct):
+    (tmp_path / "mk").mkdir()
+    (tmp_path / "Makefile").write_text(f"CELLS_tt := {CELL}\n")
+    (tmp_path / "mk" / "unseen.mk").write_text("UNSEEN_CORNERS := tt\n")
+    runs = tmp_path / "build" / "runs"
+    write_results(runs)
+    write_unseen(runs, pct)
+    out = tmp_path / "build" / "proof" / "unseen" / "tt" / f"{CELL}.json"
+    unseen.run_cell(CELL, "tt", runs, out)
+    return runs, out
 
 
 def test_make_variables_are_expanded(tmp_path):
@@ -515,26 +724,83 @@ def test_make_variables_are_expanded(tmp_path):
     assert sample.variable("UNSEEN_CORNERS", *makefiles) == ["tt"]
 
 
-def test_gate_fails_on_a_missing_state(tmp_path, root, bounds):
-    (tmp_path / "mk").mkdir()
-    (tmp_path / "Makefile").write_text(f"CELLS_tt := {CELL}\n")
-    (tmp_path / "mk" / "unseen.mk").write_text("UNSEEN_CORNERS := tt\n")
-    with pytest.raises(AssertionError, match="have no unseen.json"):
+def test_gate_holds_on_made_up_states(tmp_path, bounds):
+    made_up_root(tmp_path, bounds["stage_pct"])
+    require_gate(tmp_path, bounds)
+
+
+def test_gate_fails_on_a_missing_state_or_cell(tmp_path, bounds):
+    runs, out = made_up_root(tmp_path, bounds["stage_pct"])
+    out.unlink()
+    with pytest.raises(AssertionError, match=f"1 unseen files missing, first {out}"):
+        require_gate(tmp_path, bounds)
+    path = runs / "tt" / CELL / cells.states(CELL)[4].name / "unseen.json"
+    path.unlink()
+    with pytest.raises(AssertionError, match=f"2 unseen files missing, first {path}"):
         require_gate(tmp_path, bounds)
     (tmp_path / "mk" / "unseen.mk").write_text("UNSEEN_CORNERS := ss\n")
     with pytest.raises(sample.SampleError, match="no CELLS_ss"):
         require_gate(tmp_path, bounds)
 
 
+def test_gate_fails_on_a_comparison_not_run(tmp_path, bounds):
+    runs, out = made_up_root(tmp_path, bounds["stage_pct"])
+    data = json.loads(out.read_text())
+    data["comparisons"] = [record for record in data["comparisons"]
+                           if not (record["kind"] == "receiver" and record["pin"] == "D"
+                                   and record["edge"] == "fall" and record["quantity"] == "c2")]
+    out.write_text(json.dumps(data))
+    with pytest.raises(AssertionError, match="6 comparisons not run, first .* receiver c2 D fall"):
+        require_gate(tmp_path, bounds)
+
+
+def test_gate_fails_on_a_pass_the_bound_does_not_give(tmp_path, bounds):
+    runs, out = made_up_root(tmp_path, bounds["stage_pct"])
+    path = runs / "tt" / CELL / cells.states(CELL)[1].name / "unseen.json"
+    data = json.loads(path.read_text())
+    data["comparisons"][0]["model"] *= 1.2
+    path.write_text(json.dumps(data))
+    with pytest.raises(AssertionError, match=str(path)):
+        require_gate(tmp_path, bounds)
+
+
+def test_gate_names_the_worst_miss_of_each_class_and_kind(tmp_path, bounds):
+    pct = bounds["stage_pct"]
+    runs, out = made_up_root(tmp_path, pct)
+    states = [state.name for state in cells.states(CELL)]
+
+    # two curve misses of the clock in unequal size, one of the data pin
+    def bend(data):
+        for record in data["comparisons"]:
+            if (record["pin"], record["quantity"]) == ("CLK", "c1"):
+                record.update(unseen.compare(record["measured"] * 1.07, record["measured"], pct))
+            if (record["pin"], record["quantity"], record["slew_ps"]) == \
+                    ("D", "c2", data["check_slews_ps"][-1]):
+                record.update(unseen.compare(record["measured"] * 0.9, record["measured"], pct))
+        data["comparisons"][0].update(unseen.compare(
+            data["comparisons"][0]["measured"] * 1.08, data["comparisons"][0]["measured"], pct))
+
+    write_unseen(runs, pct, change=(states[3], bend))
+    unseen.run_cell(CELL, "tt", runs, out)
+    with pytest.raises(AssertionError) as failure:
+        require_gate(tmp_path, bounds)
+    text = str(failure.value)
+    assert "8 of" in text
+    assert f"clock curve: {CELL} CLK rise c_free at 7.07 ps, state {states[3]}" in text
+    assert "(+8.0%)" in text
+    assert f"data curve: {CELL} D fall c2 at 226 ps, state {states[3]}" in text
+    assert "(-10.0%)" in text
+
+
 def gate_params():
     found = gated_cells(Path(__file__).resolve().parent.parent)
-    return [pytest.param(corner, cell, id=f"{corner}-{cell}",
-                         marks=pytest.mark.left_out(cell, corner))
-            for corner, names in found.items() for cell in names]
+    return [pytest.param(corner_name, cell, id=f"{corner_name}-{cell}",
+                         marks=pytest.mark.left_out(cell, corner_name))
+            for corner_name, names in found.items() for cell in names]
 
 
 # a cell that misses is left out of the written library and listed as
 # left_out:CELL:CORNER; while it is listed its gate must still miss
-@pytest.mark.parametrize("corner, cell", gate_params())
-def test_no_point_between_the_index_misses(root, bounds, corner, cell):
-    require_gate(root, bounds, only=(corner, cell))
+@pytest.mark.parametrize("corner_name, cell", gate_params())
+def test_no_point_between_the_index_misses(root, bounds, corner_name, cell):
+    require_gate(root, bounds, only=(corner_name, cell))

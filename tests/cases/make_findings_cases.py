@@ -34,6 +34,12 @@ CURVES = {
 CLOCK_HELD = [0.33, 0.38, 0.41]
 PINS = ("CLK", "SE", "D", "SI")
 
+# The written library carries receiver tables on every pin but SI, as if SI
+# were left out by its playback; the shipped libraries carry none but in
+# the receiver case, where SI has them.
+RECEIVER_PINS = ("CLK", "SE", "D")
+RECEIVER_SHARES = {1: 0.9, 2: 1.1}      # C1 and C2 over the greatest C_free
+
 
 def results():
     found = []
@@ -51,6 +57,16 @@ def results():
             found.append({"cell": CELL, "state": state, "slews_ps": SLEWS,
                           "pincap": curves})
     return found
+
+
+def receiver_values(pin):
+    """Made-up receiver tables of one pin: a share of the greatest C_free per slew."""
+    tables = {}
+    for piece, share in RECEIVER_SHARES.items():
+        for edge in ("rise", "fall"):
+            greatest = [max(values) for values in zip(*CURVES[(pin, edge)])]
+            tables[f"receiver_capacitance{piece}_{edge}"] = [share * value for value in greatest]
+    return tables
 
 
 def measured_values():
@@ -163,7 +179,11 @@ CASES = {
                                   "CLK rise at the held value and no CLK range"),
     "convention_break":         ((1, "ff"), convention_break(),
                                  "D capacitance the smaller of rise and fall"),
+    "receiver":                 ((1, "ff"), clean(),
+                                 "every value clean, SI with receiver tables"),
 }
+SHIPPED_RECEIVER = {"receiver": ("SI",)}
+
 
 
 # ------------------------------------------------------------------------------
@@ -173,11 +193,25 @@ def number(value):
     return f"{value:.6g}"
 
 
-def liberty(title, unit, pins):
+def receiver_lines(pin):
+    lines = ["      receiver_capacitance () {"]
+    for name, values in receiver_values(pin).items():
+        lines += [f"        {name} (receiver_capacitance_slew) {{",
+                  f'          values ("{", ".join(number(value) for value in values)}");',
+                  "        }"]
+    return lines + ["      }"]
+
+
+def liberty(title, unit, pins, receiver=()):
     lines = [f"/* {NOTE} */", f"/* {title} */", "library (findings_case) {",
              "  delay_model : table_lookup;",
-             f"  capacitive_load_unit ({unit[0]}, {unit[1]});",
-             f"  cell ({CELL}) {{", "    area : 1.0;"]
+             f"  capacitive_load_unit ({unit[0]}, {unit[1]});"]
+    if receiver:
+        lines += ["  lu_table_template (receiver_capacitance_slew) {",
+                  "    variable_1 : input_net_transition;",
+                  f'    index_1 ("{", ".join(number(slew) for slew in SLEWS)}");',
+                  "  }"]
+    lines += [f"  cell ({CELL}) {{", "    area : 1.0;"]
     for pin, entry in pins.items():
         lines += [f"    pin ({pin}) {{", "      direction : input;"]
         for name in ("capacitance", "rise_capacitance", "rise_capacitance_range",
@@ -189,6 +223,8 @@ def liberty(title, unit, pins):
                 lines.append(f"      {name} ({number(value[0])}, {number(value[1])});")
             else:
                 lines.append(f"      {name} : {number(value)};")
+        if pin in receiver:
+            lines += receiver_lines(pin)
         lines.append("    }")
     lines += ["    pin (QN) {", "      direction : output;", '      function : "IQN";',
               "    }", "  }", "}"]
@@ -213,12 +249,14 @@ def main(folder=HERE):
     folder = Path(folder)
     folder.mkdir(exist_ok=True)
     (folder / "measured.lib").write_text(
-        liberty("written library of the made-up cell", (1, "ff"), measured_values()))
+        liberty("written library of the made-up cell", (1, "ff"), measured_values(),
+                RECEIVER_PINS))
     records = ",\n  ".join(json.dumps(record) for record in results())
     (folder / "results.json").write_text(
         f'{{"generated": {json.dumps(NOTE)},\n "cell": "{CELL}",\n "results": [\n  {records}]}}\n')
     for name, (unit, pins, title) in CASES.items():
-        (folder / f"shipped_{name}.lib").write_text(liberty(title, unit, pins))
+        (folder / f"shipped_{name}.lib").write_text(
+            liberty(title, unit, pins, SHIPPED_RECEIVER.get(name, ())))
     (folder / "shipped_garbled.lib").write_text(GARBLED)
 
 

@@ -1,0 +1,797 @@
+# ------------------------------------------------------------------------------
+# receiver.py         Receiver tables played back behind real drivers
+# ------------------------------------------------------------------------------
+import json
+import math
+import resource
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import cells, liberty, pincap, shipped, spec
+from .corners import corner, model_card
+from .netlist import extract
+from .spice import SpiceError, read_raw, run
+from .state import write_json
+from .unseen import UnseenError, check_slews, interpolate
+
+LIMITS = spec.LIMITS
+EDGES = ("rise", "fall")
+KINDS = ("delay", "slew")
+CONSTANT_KEYS = ("inverters", "driver_kohm", "slew_headroom", "step_kohm", "iterations",
+                 "settle_share", "settle_taus", "hold_ohm", "open_ohm",
+                 "inverter_kohm", "max_step_ps", "step_width_share")
+DRIVERS = "receiver_drivers.sp"
+
+
+class ReceiverError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Bounds and constants
+# ------------------------------------------------------------------------------
+def bounds(path=LIMITS):
+    return spec.read("playback", ("stage_pct", "stage_ps"), ReceiverError, path,
+                     positive=True)
+
+
+def constants():
+    table = cells.method().get("receiver")
+    if table is None:
+        raise ReceiverError("method.toml has no [receiver] table")
+    missing = [key for key in CONSTANT_KEYS if key not in table]
+    if missing:
+        raise ReceiverError(f"method.toml [receiver] has no {', '.join(missing)}")
+    return table
+
+
+def other(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def own_edge(level):
+    return "rise" if level == 0 else "fall"
+
+
+# ------------------------------------------------------------------------------
+# Comparisons
+# ------------------------------------------------------------------------------
+def compare(model, measured, pct, floor):
+    """Model against the transistor netlist, bounded by pct of the latter or floor."""
+    for name, value in (("model", model), ("transistor", measured)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise ReceiverError(f"{name} value {value!r} is not a positive number")
+    model, measured = float(model), float(measured)
+    error = model - measured
+    bound = max(pct / 100 * measured, floor)
+    return {"model_ps": model, "transistor_ps": measured, "error_ps": error,
+            "error_pct": 100 * error / measured, "bound_ps": bound,
+            "used": abs(error) / bound, "pass": abs(error) <= bound}
+
+
+def worst(records, kind):
+    """The record whose delay or slew uses the largest share of its bound,
+    the first of equals."""
+    if not records:
+        raise ReceiverError(f"no comparison to pick the worst {kind} from")
+    return max(records, key=lambda record: record[kind]["used"])
+
+
+# ------------------------------------------------------------------------------
+# Written tables
+# ------------------------------------------------------------------------------
+def played_states(table, order):
+    """States that set a value of either receiver table of a pin and edge,
+    in the cell's state order."""
+    named = set(table["c1_states"]) | set(table["c2_states"])
+    unknown = sorted(named - set(order))
+    if unknown:
+        raise ReceiverError(f"receiver table names states {', '.join(unknown)}, "
+                            f"which the cell does not have")
+    return [name for name in order if name in named]
+
+
+def free_table(results, pin, edge):
+    """Greatest C_free over the states of a pin and edge at every index slew."""
+    table = None
+    for result in results:
+        for curve in result["pincap"]:
+            if curve["pin"] != pin or curve["edge"] != edge:
+                continue
+            if table is None:
+                table = {"slews_ps": list(curve["slews_ps"]),
+                         "c_free_ff": list(curve["c_free_ff"]),
+                         "c_free_states": [result["state"]] * len(curve["slews_ps"])}
+                continue
+            if list(curve["slews_ps"]) != table["slews_ps"]:
+                raise ReceiverError(f"{pin} {edge}: state {result['state']} has slews "
+                                    f"{curve['slews_ps']}, others {table['slews_ps']}")
+            for k, value in enumerate(curve["c_free_ff"]):
+                if value > table["c_free_ff"][k]:
+                    table["c_free_ff"][k] = value
+                    table["c_free_states"][k] = result["state"]
+    if table is None:
+        raise ReceiverError(f"no state gives {pin} {edge}")
+    return table
+
+
+def read_slew(slews, slew):
+    """Slew at which a table is read: the pin's slew, held at the ends of the index."""
+    if isinstance(slew, bool) or not isinstance(slew, (int, float)) or not math.isfinite(slew):
+        raise ReceiverError(f"slew {slew!r} is not a number")
+    return min(max(float(slew), float(slews[0])), float(slews[-1]))
+
+
+def table_value(slews, values, slew, where):
+    # A strong inverter behind the fastest check slew gives the pin less than
+    # the first index slew (3.8 ps behind INVx2_ASAP7_75t_R at 7.07 ps on the
+    # rising CLK of DFFHQNx2_ASAP7_75t_R at tt). The table is then read at its
+    # end point, and the record keeps the pin's slew beside it.
+    try:
+        return interpolate(slews, values, read_slew(slews, slew))
+    except (UnseenError, ReceiverError) as error:
+        raise ReceiverError(f"{where}: {error}") from None
+
+
+# ------------------------------------------------------------------------------
+# Linear load in closed form
+# ------------------------------------------------------------------------------
+def ramp_response(t, ramp, tau):
+    """R C driven by a 0 to 1 ramp that starts at 0 and lasts ramp."""
+    if t <= 0:
+        return 0.0
+    if t <= ramp:
+        return (t + tau * math.expm1(-t / tau)) / ramp
+    return 1 - tau / ramp * (math.exp((ramp - t) / tau) - math.exp(-t / tau))
+
+
+def response_time(share, ramp, tau):
+    low, high = 0.0, ramp + 60 * tau
+    for _ in range(200):
+        middle = (low + high) / 2
+        if ramp_response(middle, ramp, tau) < share:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def linear_edge(ramp, tau, lower, upper, middle, derate):
+    """50% delay from the source's and library slew of R C behind a ramp."""
+    delay = response_time(middle, ramp, tau) - middle * ramp
+    slew = (response_time(upper, ramp, tau) - response_time(lower, ramp, tau)) / derate
+    return delay, slew
+
+
+def resistance_limit(c_ff, slew_ps, last_ps, lower, upper, derate, headroom, step_kohm):
+    """Largest resistance (kOhm, on a grid of step_kohm) whose linear pin slew
+    stays under headroom times the last index point."""
+    ramp = pincap.ramp_ps(slew_ps, lower, upper, derate)
+    target = headroom * last_ps
+    if slew_ps >= target:
+        raise ReceiverError(f"source slew {slew_ps:.4g} ps leaves no room under "
+                            f"{target:.4g} ps")
+
+    def pin_slew(kohm):
+        # kOhm times fF is ps
+        return linear_edge(ramp, kohm * c_ff, lower, upper, 0.5, derate)[1]
+
+    low, high = 0.0, step_kohm
+    while pin_slew(high) <= target:
+        low, high = high, 2 * high
+    for _ in range(100):
+        middle = (low + high) / 2
+        if pin_slew(middle) <= target:
+            low = middle
+        else:
+            high = middle
+    limit = math.floor(low / step_kohm + 1e-9) * step_kohm
+    if limit <= 0:
+        raise ReceiverError(f"no resistance of {step_kohm} kOhm or more keeps a "
+                            f"{c_ff:.4g} fF pin under {target:.4g} ps")
+    return round(limit, 6)
+
+
+def driver_resistances(nominal, limit):
+    """Each nominal resistance, or the limit where it lies above it."""
+    used = {}
+    for kohm in nominal:
+        used.setdefault(min(float(kohm), limit), []).append(float(kohm))
+    return [{"kohm": kohm, "nominal_kohm": names} for kohm, names in sorted(used.items())]
+
+
+def plan_drivers(greatest_ff, check, index, header, edge, own):
+    """Kit inverters and capped resistors of one pin and edge."""
+    lower, upper, derate = pincap.thresholds(header, edge)
+    limit = resistance_limit(greatest_ff, max(check), index[-1], lower, upper, derate,
+                             own["slew_headroom"], own["step_kohm"])
+    drivers = [{"driver": name, "kind": "inverter"} for name in own["inverters"]]
+    drivers += [{"driver": f"{item['kohm']:g} kOhm", "kind": "resistor",
+                 "kohm": item["kohm"], "nominal_kohm": item["nominal_kohm"]}
+                for item in driver_resistances(own["driver_kohm"], limit)]
+    return limit, drivers
+
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+def _time_at(time, volts, level, rising):
+    if rising:
+        return pincap._crossing(time, volts, level)
+    return pincap._crossing(time, -volts, -level)
+
+
+def edge_times(time, source, pin, vdd, lower, upper, middle, derate, source_middle=None):
+    """Delay of the pin's middle crossing after the source's, and the pin's
+    slew. Each waveform moves in its own direction, so an inverter's input
+    can serve as the source."""
+    arrays = [np.asarray(values, dtype=float) for values in (time, source, pin)]
+    if any(values.size < 3 for values in arrays) or \
+            len({values.size for values in arrays}) != 1:
+        raise ReceiverError("waveform is empty or its columns differ in length")
+    if not all(np.all(np.isfinite(values)) for values in arrays):
+        raise ReceiverError("waveform holds a value that is not a number")
+    time, source, pin = arrays
+    source_middle = middle if source_middle is None else source_middle
+    rising = pin[-1] > pin[0]
+    try:
+        start = _time_at(time, source, source_middle * vdd, source[-1] > source[0])
+        reached = _time_at(time, pin, middle * vdd, rising)
+        first = _time_at(time, pin, (lower if rising else upper) * vdd, rising)
+        last = _time_at(time, pin, (upper if rising else lower) * vdd, rising)
+    except pincap.PinCapError as error:
+        raise ReceiverError(str(error)) from None
+    if last <= first:
+        raise ReceiverError("pin crosses its slew thresholds out of order")
+    return (reached - start) * 1e12, (last - first) * 1e12 / derate
+
+
+def _plot(folder, name, columns):
+    path = Path(folder) / name
+    if not path.is_file():
+        raise SpiceError(f"{path} was not written")
+    try:
+        plot = read_raw(path)[0]
+    except (SpiceError, ValueError, KeyError, IndexError) as error:
+        raise ReceiverError(f"{path}: garbled raw file: {error}") from None
+    missing = [column for column in ["time"] + columns if column not in plot]
+    if missing or plot["time"].size == 0:
+        raise ReceiverError(f"{path}: empty measure, no {', '.join(missing) or 'time'}")
+    # A corner leaves about 20,000 of these waveforms, and signoff copies the
+    # build once for each fault, so each is removed once it has been read.
+    path.unlink()
+    return plot
+
+
+# ------------------------------------------------------------------------------
+# Two-piece load in numpy
+# ------------------------------------------------------------------------------
+def smooth_step(volts, vdd, middle, width_share, rising):
+    """0 before the pin crosses the input threshold, 1 after it."""
+    sense = 1.0 if rising else -1.0
+    return 0.5 * (1 + np.tanh(sense * (volts - middle * vdd) / (width_share * vdd)))
+
+
+def two_piece_response(time_ps, source, kohm, c1_ff, c2_ff, vdd, middle, width_share,
+                       rising):
+    """Pin of the two-piece load behind a resistor, by fourth-order Runge-Kutta
+    on the time grid given (ps), with the source interpolated linearly."""
+    time_ps = np.asarray(time_ps, dtype=float)
+    source = np.asarray(source, dtype=float)
+
+    def slope(t, v):
+        drive = np.interp(t, time_ps, source)
+        load = c1_ff + (c2_ff - c1_ff) * smooth_step(v, vdd, middle, width_share, rising)
+        return (drive - v) / (kohm * load)
+
+    pin = np.empty_like(time_ps)
+    pin[0] = source[0]
+    for k in range(time_ps.size - 1):
+        t, v, h = time_ps[k], pin[k], time_ps[k + 1] - time_ps[k]
+        one = slope(t, v)
+        two = slope(t + h / 2, v + h / 2 * one)
+        three = slope(t + h / 2, v + h / 2 * two)
+        four = slope(t + h, v + h * three)
+        pin[k + 1] = v + h / 6 * (one + 2 * two + 2 * three + four)
+    return pin
+
+
+# ------------------------------------------------------------------------------
+# Testbench
+# ------------------------------------------------------------------------------
+@dataclass
+class Testbench:
+    cell: str
+    state: str
+    corner: str
+    folder: Path
+    ports: list
+    levels: dict                # input pin -> 0 or 1
+    outputs: list
+    load_ff: float
+    vdd: float
+    temp: float
+    model: Path
+    header: dict
+    inverters: list             # netlist.Cell of every kit inverter
+    own: dict
+    watch: list = field(default_factory=list)
+    checked: object = None      # cells.State whose levels every transistor run must hold
+
+    def thresholds(self, edge):
+        lower, upper, derate = pincap.thresholds(self.header, edge)
+        middle = float(self.header[f"input_threshold_pct_{edge}"]) / 100
+        return lower, upper, middle, derate
+
+    def rails(self):
+        return cells.rails(self.ports)
+
+    def common(self):
+        supply, ground = self.rails()
+        return {"cell": self.cell, "state": self.state, "corner": self.corner,
+                "model": self.model, "temp": self.temp, "vdd": f"{self.vdd:g}",
+                "supply": supply, "ground": ground, "drivers": DRIVERS,
+                "hold": f"{self.own['hold_ohm']:g}", "open": f"{self.own['open_ohm']:g}",
+                "options": cells.method()["spice"]["options"]}
+
+    def write_drivers(self):
+        (Path(self.folder) / DRIVERS).write_text(
+            "".join(inverter.text for inverter in self.inverters))
+
+    def inverter_ports(self, inverter, node_in, node_out):
+        supply, ground = self.rails()
+        wiring = {"VSS": ground, "VDD": supply, "A": node_in, "Y": node_out}
+        unknown = [port for port in inverter.ports if port.upper() not in wiring]
+        if unknown or len(inverter.ports) != len(wiring):
+            raise ReceiverError(f"{inverter.name}: ports {inverter.ports} are not "
+                                f"VSS VDD A Y")
+        return [wiring[port.upper()] for port in inverter.ports]
+
+    def window(self, point):
+        """Source ramp, largest step and stop time of one run."""
+        pc = cells.method()["pincap"]
+        driver = point["driver"]
+        source_edge = point["edge"] if driver["kind"] == "resistor" else other(point["edge"])
+        lower, upper, _, derate = self.thresholds(source_edge)
+        ramp = pincap.ramp_ps(point["slew_ps"], lower, upper, derate)
+        if driver["kind"] == "resistor":
+            tau = driver["kohm"] * point["window_ff"]
+            step = max(ramp, tau) / pc["steps_per_ramp"]
+        else:
+            tau = self.own["inverter_kohm"] * point["window_ff"]
+            step = ramp / pc["steps_per_ramp"]
+        step = min(step, self.own["max_step_ps"])
+        stop = pc["lead_ps"] + ramp + max(pc["tail_ps"], self.own["settle_taus"] * tau)
+        return {"lead": f"{pc['lead_ps']:g}p", "ramp": f"{ramp:.6g}p",
+                "step": f"{step:.4g}p", "stop": f"{stop:.6g}p"}
+
+    def check(self, values):
+        if self.checked is not None:
+            cells.check_levels(self.checked, values, self.vdd,
+                               cells.method()["states"]["rail_share"])
+
+
+def _inverter_index(bench, name):
+    for number, inverter in enumerate(bench.inverters, start=1):
+        if inverter.name == name:
+            return number
+    raise ReceiverError(f"driver {name} is not among the inverters "
+                        f"{[inverter.name for inverter in bench.inverters]}")
+
+
+def _describe(point):
+    return (f"{point['pin']} {point['edge']} behind {point['driver']['driver']} "
+            f"at {point['slew_ps']:.4g} ps")
+
+
+# ------------------------------------------------------------------------------
+# Transistor runs
+# ------------------------------------------------------------------------------
+def run_transistor(bench, points):
+    """Delay and slew (ps) of the cell's pin behind each driver; points hold
+    pin, edge, driver, slew_ps and window_ff."""
+    hold, opened = f"{bench.own['hold_ohm']:g}", f"{bench.own['open_ohm']:g}"
+    driven = [pin for pin in bench.levels if any(p["pin"] == pin for p in points)]
+    pins = []
+    for pin in driven:
+        level = bench.levels[pin]
+        inverters = [{"key": f"I{number}_{pin}", "cell": inverter.name,
+                      "ports": bench.inverter_ports(inverter, f"in_I{number}_{pin}",
+                                                    f"out_I{number}_{pin}")}
+                     for number, inverter in enumerate(bench.inverters, start=1)]
+        pins.append({"port": pin, "before": f"{level * bench.vdd:g}",
+                     "after": f"{(1 - level) * bench.vdd:g}", "inverters": inverters})
+
+    deck_points = []
+    for number, point in enumerate(points):
+        pin, window = point["pin"], bench.window(point)
+        if point["driver"]["kind"] == "resistor":
+            ohms = f"{point['driver']['kohm'] * 1e3:.6g}"
+            settings = [f"start_{pin}={window['lead']}", f"ramp_{pin}={window['ramp']}",
+                        f"r_{pin}={ohms}"]
+            restore = [f"start_{pin}=1", f"r_{pin}={hold}"]
+            source = f"src_{pin}"
+        else:
+            key = f"I{_inverter_index(bench, point['driver']['driver'])}_{pin}"
+            settings = [f"r_{pin}={opened}", f"start_{key}={window['lead']}",
+                        f"ramp_{key}={window['ramp']}", f"r_{key}={hold}"]
+            restore = [f"start_{key}=1", f"r_{key}={opened}", f"r_{pin}={hold}"]
+            source = f"in_{key}"
+        deck_points.append({"set": settings, "restore": restore, "source": source,
+                            "pin": pin, "step": window["step"], "stop": window["stop"],
+                            "raw": f"rt_{pin}_{number}.raw"})
+    supply, ground = bench.rails()
+    deck = cells.render(
+        "receiver_transistor.sp", points=deck_points, driven=pins, ports=bench.ports,
+        held=[{"port": pin, "volts": f"{level * bench.vdd:g}"}
+              for pin, level in bench.levels.items() if pin not in driven],
+        loads=[{"port": pin, "farads": f"{bench.load_ff:g}f"} for pin in bench.outputs],
+        watch=bench.watch, **bench.common())
+    run(deck, bench.folder, "receiver_transistor")
+
+    found = []
+    for point, deck_point in zip(points, deck_points):
+        source, pin = f"v({deck_point['source'].lower()})", f"v({point['pin'].lower()})"
+        plot = _plot(bench.folder, deck_point["raw"],
+                     [source, pin] + [f"v({node})" for node in bench.watch])
+        bench.check({node: float(plot[f"v({node})"][0]) for node in bench.watch})
+        lower, upper, middle, derate = bench.thresholds(point["edge"])
+        source_middle = bench.thresholds(other(point["edge"]))[2] \
+            if point["driver"]["kind"] == "inverter" else middle
+        try:
+            found.append(edge_times(plot["time"], plot[source], plot[pin], bench.vdd,
+                                    lower, upper, middle, derate, source_middle))
+        except ReceiverError as error:
+            raise ReceiverError(f"{Path(bench.folder) / deck_point['raw']} "
+                                f"({_describe(point)}): {error}") from None
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+def run_models(bench, points, name):
+    """Delay and slew (ps) of the two-piece model and of one capacitor behind
+    each driver, all in one deck; points hold edge, driver, slew_ps,
+    window_ff and the c1_ff, c2_ff and cf_ff to use."""
+    inverters = [{"key": f"I{number}", "cell": inverter.name,
+                  "two": bench.inverter_ports(inverter, f"in_I{number}", f"out2_I{number}"),
+                  "one": bench.inverter_ports(inverter, f"in_I{number}", f"out1_I{number}")}
+                 for number, inverter in enumerate(bench.inverters, start=1)]
+    deck_points = []
+    for number, point in enumerate(points):
+        window = bench.window(point)
+        rising = point["edge"] == "rise"
+        middle = bench.thresholds(point["edge"])[2]
+        settings = [f"before={0 if rising else bench.vdd:g}",
+                    f"after={bench.vdd if rising else 0:g}",
+                    f"sense={1 if rising else -1}", f"vth={middle * bench.vdd:.6g}",
+                    f"c1={point['c1_ff']:.9g}f", f"c2={point['c2_ff']:.9g}f",
+                    f"cf={point['cf_ff']:.9g}f"]
+        if point["driver"]["kind"] == "resistor":
+            key, source = "r", "src_r"
+            settings += [f"r={point['driver']['kohm'] * 1e3:.6g}",
+                         f"start={window['lead']}", f"ramp={window['ramp']}"]
+            restore = ["start=1"]
+        else:
+            key = f"I{_inverter_index(bench, point['driver']['driver'])}"
+            source = f"in_{key}"
+            settings += [f"start_{key}={window['lead']}", f"ramp_{key}={window['ramp']}"]
+            restore = [f"start_{key}=1"]
+        deck_points.append({"set": settings, "restore": restore, "source": source,
+                            "key": key, "step": window["step"], "stop": window["stop"],
+                            "raw": f"rm_{name}_{number}.raw"})
+    deck = cells.render(
+        "receiver_model.sp", points=deck_points, inverters=inverters,
+        loads=["r"] + [inverter["key"] for inverter in inverters],
+        vth=f"{0.5 * bench.vdd:g}", width=f"{bench.own['step_width_share'] * bench.vdd:.6g}",
+        **bench.common())
+    run(deck, bench.folder, f"receiver_model_{name}")
+
+    found = []
+    for point, deck_point in zip(points, deck_points):
+        key = deck_point["key"].lower()
+        source = f"v({deck_point['source'].lower()})"
+        plot = _plot(bench.folder, deck_point["raw"],
+                     [source, f"v(two_{key})", f"v(one_{key})"])
+        lower, upper, middle, derate = bench.thresholds(point["edge"])
+        source_middle = bench.thresholds(other(point["edge"]))[2] \
+            if point["driver"]["kind"] == "inverter" else middle
+        pair = []
+        for load in ("two", "one"):
+            try:
+                pair.append(edge_times(plot["time"], plot[source], plot[f"v({load}_{key})"],
+                                       bench.vdd, lower, upper, middle, derate,
+                                       source_middle))
+            except ReceiverError as error:
+                raise ReceiverError(f"{Path(bench.folder) / deck_point['raw']} "
+                                    f"({_describe(point)}, {load}): {error}") from None
+        found.append(tuple(pair))
+    return found
+
+
+def settle(bench, points, own=None):
+    """Iterate the two-piece model and the one capacitor to the tables at the
+    pin's slew of their previous run. points hold pin, edge, driver, slew_ps,
+    window_ff and the tables c1, c2 and cf as (slews, values)."""
+    own = own or bench.own
+    share = own["settle_share"]
+    used = []
+    for point in points:
+        where = f"{_describe(point)}, source slew"
+        used.append({key: table_value(*point[key], point["slew_ps"], where)
+                     for key in ("c1", "c2", "cf")})
+    start = [dict(values) for values in used]
+    two, one = [None] * len(points), [None] * len(points)
+    count = decks = 0
+    for iteration in range(1, own["iterations"] + 1):
+        pending = [k for k in range(len(points)) if two[k] is None or one[k] is None]
+        if not pending:
+            break
+        count += len(pending)
+        decks += 1
+        runs = run_models(bench, [dict(points[k], c1_ff=used[k]["c1"], c2_ff=used[k]["c2"],
+                                       cf_ff=used[k]["cf"]) for k in pending],
+                          str(iteration))
+        for k, ((two_delay, two_slew), (one_delay, one_slew)) in zip(pending, runs):
+            point = points[k]
+            if two[k] is None:
+                where = f"{_describe(point)}, two-piece pin slew"
+                seen = {key: table_value(*point[key], two_slew, where) for key in ("c1", "c2")}
+                if all(abs(seen[key] - used[k][key]) <= share * used[k][key]
+                       for key in seen):
+                    two[k] = {"delay_ps": two_delay, "slew_ps": two_slew,
+                              "read_at_ps": read_slew(point["c1"][0], two_slew),
+                              "c1_ff": used[k]["c1"], "c2_ff": used[k]["c2"],
+                              "c1_at_source_ff": start[k]["c1"],
+                              "c2_at_source_ff": start[k]["c2"], "iterations": iteration}
+                else:
+                    used[k].update(seen)
+            if one[k] is None:
+                where = f"{_describe(point)}, one-capacitor pin slew"
+                seen = table_value(*point["cf"], one_slew, where)
+                if abs(seen - used[k]["cf"]) <= share * used[k]["cf"]:
+                    one[k] = {"delay_ps": one_delay, "slew_ps": one_slew,
+                              "read_at_ps": read_slew(point["cf"][0], one_slew),
+                              "c_ff": used[k]["cf"], "c_at_source_ff": start[k]["cf"],
+                              "iterations": iteration}
+                else:
+                    used[k]["cf"] = seen
+    pending = [k for k in range(len(points)) if two[k] is None or one[k] is None]
+    if pending:
+        raise ReceiverError(f"{len(pending)} model runs did not settle in "
+                            f"{own['iterations']} iterations, first "
+                            f"{_describe(points[pending[0]])}")
+    return two, one, count, decks
+
+
+# ------------------------------------------------------------------------------
+# One state
+# ------------------------------------------------------------------------------
+def _read_results(cell, corner_name, runs):
+    try:
+        return liberty.read_results(cell, corner_name, runs)
+    except liberty.LibertyError as error:
+        raise ReceiverError(str(error)) from None
+
+
+def played_pins(results, cell, order):
+    """{(pin, edge): states that set a value of either table} of every input."""
+    _, family = cells.family_of(cell)
+    pins = cells.input_pins(family)
+    try:
+        tables = liberty.receiver_tables(results, pins)
+    except liberty.LibertyError as error:
+        raise ReceiverError(f"{cell}: {error}") from None
+    return tables, {(pin, edge): played_states(tables[pin][edge], order)
+                    for pin in pins for edge in EDGES}
+
+
+def _usage():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return (children.ru_utime + children.ru_stime, own.ru_utime + own.ru_stime)
+
+
+def run_receiver(cell, corner_name, state_name, folder):
+    started = time.time()
+    child_before, own_before = _usage()
+    folder = Path(folder)
+    runs = folder.parent.parent.parent
+    limit = bounds()
+    own = constants()
+
+    # written tables over every state of the cell
+    results = _read_results(cell, corner_name, runs)
+    order = [state.name for state in cells.states(cell)]
+    result = results[order.index(state_name)] if state_name in order else None
+    if result is None:
+        raise ReceiverError(f"{cell} has no static state {state_name}")
+    index = result["slews_ps"]
+    check = check_slews(index)
+    tables, played = played_pins(results, cell, order)
+    state = cells.find_state(cell, state_name)
+    mine = [(pin, own_edge(level)) for pin, level in state.levels.items()
+            if state_name in played[(pin, own_edge(level))]]
+
+    records, choices, transistor_count, model_count, model_decks = [], [], 0, 0, 0
+    if mine:
+        for name in ("cell.sp", "nodeset.inc", "ic.inc"):
+            if not (folder / name).is_file():
+                raise ReceiverError(f"{folder / name} missing; run the state first")
+        setting = corner(corner_name)
+        bench = Testbench(
+            cell=cell, state=state_name, corner=corner_name, folder=folder,
+            ports=extract(cell, path=folder / "cell.sp").ports,
+            levels=dict(state.levels), outputs=list(state.outputs),
+            load_ff=result["load_ff"], vdd=setting["vdd"], temp=setting["temp"],
+            model=model_card(corner_name), header=shipped.header(cell, corner_name),
+            inverters=[extract(name) for name in own["inverters"]], own=own,
+            watch=[node.lower() for node in cells.expected_levels(state, setting["vdd"])],
+            checked=state)
+        bench.write_drivers()
+
+        # drivers and points of every pin and edge this state sets
+        points = []
+        for pin, edge in mine:
+            free = free_table(results, pin, edge)
+            table = tables[pin][edge]
+            greatest_ff = max(free["c_free_ff"])
+            window_ff = max(greatest_ff, max(table["c1_ff"]), max(table["c2_ff"]))
+            limit_kohm, drivers = plan_drivers(greatest_ff, check, index, bench.header,
+                                               edge, own)
+            choices.append({"pin": pin, "edge": edge, "states": played[(pin, edge)],
+                            "greatest_ff": greatest_ff, "limit_kohm": limit_kohm,
+                            "drivers": drivers})
+            for driver in drivers:
+                for slew in check:
+                    points.append({
+                        "pin": pin, "edge": edge, "driver": driver, "slew_ps": slew,
+                        "window_ff": window_ff,
+                        "c1": (table["slews_ps"], table["c1_ff"]),
+                        "c2": (table["slews_ps"], table["c2_ff"]),
+                        "cf": (free["slews_ps"], free["c_free_ff"])})
+
+        transistor = run_transistor(bench, points)
+        transistor_count = len(points)
+        two, one, model_count, model_decks = settle(bench, points, own)
+        for point, (delay, slew), model, single in zip(points, transistor, two, one):
+            delay_record = compare(model["delay_ps"], delay, limit["stage_pct"],
+                                   limit["stage_ps"])
+            slew_record = compare(model["slew_ps"], slew, limit["stage_pct"],
+                                  limit["stage_ps"])
+            single = dict(single, delay_error_pct=100 * (single["delay_ps"] - delay) / delay,
+                          slew_error_pct=100 * (single["slew_ps"] - slew) / slew)
+            records.append({
+                "pin": point["pin"], "edge": point["edge"], "state": state_name,
+                "driver": point["driver"]["driver"], "kind": point["driver"]["kind"],
+                "kohm": point["driver"].get("kohm"),
+                "nominal_kohm": point["driver"].get("nominal_kohm"),
+                "source_slew_ps": point["slew_ps"],
+                "transistor": {"delay_ps": delay, "slew_ps": slew},
+                "model": model, "one_capacitor": single,
+                "delay": delay_record, "slew": slew_record,
+                "pass": delay_record["pass"] and slew_record["pass"]})
+
+    child_after, own_after = _usage()
+    data = {
+        "cell": cell, "corner": corner_name, "state": state_name,
+        "index_ps": index, "check_slews_ps": check, "bounds": limit,
+        "played": choices, "comparisons": records,
+        "misses": sum(not record["pass"] for record in records),
+        "run": {"wall_s": round(time.time() - started, 2),
+                "child_cpu_s": round(child_after - child_before, 2),
+                "own_cpu_s": round(own_after - own_before, 2),
+                "transistor_transients": transistor_count,
+                "model_transients": model_count, "model_decks": model_decks}}
+    write_json(folder / "receiver.json", data)
+    return data
+
+
+# ------------------------------------------------------------------------------
+# Gate over the states of a cell
+# ------------------------------------------------------------------------------
+def read_receiver(path, cell, corner_name, state_name):
+    path = Path(path)
+    if not path.is_file():
+        raise ReceiverError(f"{path} missing; run make receiver")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ReceiverError(f"{path}: garbled: {error}") from None
+    if not isinstance(data, dict):
+        raise ReceiverError(f"{path}: garbled: not a JSON object")
+    for key, want in (("cell", cell), ("corner", corner_name), ("state", state_name)):
+        if data.get(key) != want:
+            raise ReceiverError(f"{path}: {key} is {data.get(key)!r}, {want!r} expected")
+    if not isinstance(data.get("comparisons"), list):
+        raise ReceiverError(f"{path}: garbled: no comparisons list")
+    return data
+
+
+def collect(cell, corner_name, runs, limit=None, own=None):
+    """Comparisons of every pin and edge of a cell, read from the states that
+    set a table value, and what is missing there. Every pass is taken again
+    from the locked bounds."""
+    limit = limit or bounds()
+    own = own or constants()
+    runs = Path(runs)
+    results = _read_results(cell, corner_name, runs)
+    order = [state.name for state in cells.states(cell)]
+    index = results[0]["slews_ps"]
+    check = check_slews(index)
+    header = shipped.header(cell, corner_name)
+    _, played = played_pins(results, cell, order)
+
+    found, missing = {}, {}
+    for (pin, edge), states in played.items():
+        free = free_table(results, pin, edge)
+        _, drivers = plan_drivers(max(free["c_free_ff"]), check, index, header, edge, own)
+        records, gaps = [], []
+        for name in states:
+            path = runs / corner_name / cell / name / "receiver.json"
+            try:
+                data = read_receiver(path, cell, corner_name, name)
+            except ReceiverError as error:
+                gaps.append(str(error))
+                continue
+            mine = [record for record in data["comparisons"]
+                    if record.get("pin") == pin and record.get("edge") == edge]
+            seen = set()
+            for record in mine:
+                try:
+                    again = {kind: compare(record[kind]["model_ps"],
+                                           record[kind]["transistor_ps"],
+                                           limit["stage_pct"], limit["stage_ps"])
+                             for kind in KINDS}
+                    key = (record["driver"], round(record["source_slew_ps"], 6))
+                except (KeyError, TypeError, ReceiverError) as error:
+                    gaps.append(f"{path}: garbled comparison of {pin} {edge}: {error}")
+                    continue
+                seen.add(key)
+                records.append(dict(record, cell=cell, corner=corner_name, **again,
+                                    **{"pass": all(again[kind]["pass"] for kind in KINDS)}))
+            gaps += [f"{path}: no {pin} {edge} behind {driver['driver']} at {slew:.4g} ps"
+                     for driver in drivers for slew in check
+                     if (driver["driver"], round(slew, 6)) not in seen]
+        found[(pin, edge)] = records
+        missing[(pin, edge)] = gaps
+    return found, missing
+
+
+def describe(record, kind):
+    figure = record[kind]
+    return (f"behind {record['driver']} at {record['source_slew_ps']:.3g} ps in "
+            f"{record['state']}: {figure['model_ps']:.2f} ps two-piece against "
+            f"{figure['transistor_ps']:.2f} ps ({figure['error_pct']:+.1f}%, "
+            f"bound {figure['bound_ps']:.2f} ps)")
+
+
+def pending_row(cell, pin, edge, corner_name, records):
+    missed = sum(not record["pass"] for record in records)
+    return (f"left_out:receiver:{cell}:{pin}:{edge}:{corner_name}  receiver playback: "
+            f"{missed} of {len(records)} comparisons miss; worst delay "
+            f"{describe(worst(records, 'delay'), 'delay')}; worst slew "
+            f"{describe(worst(records, 'slew'), 'slew')}")
+
+
+def pending_rows(cell_names, corner_name, runs):
+    """One pending row per pin and edge whose playback misses."""
+    rows = []
+    for cell in cell_names:
+        found, missing = collect(cell, corner_name, runs)
+        gaps = [gap for key in missing for gap in missing[key]]
+        if gaps:
+            raise ReceiverError(f"{cell} at {corner_name}: {len(gaps)} comparisons "
+                                f"cannot be read, first {gaps[0]}")
+        for (pin, edge), records in found.items():
+            if not records:
+                raise ReceiverError(f"{cell} {pin} {edge} at {corner_name}: "
+                                    f"no comparison")
+            if not all(record["pass"] for record in records):
+                rows.append(pending_row(cell, pin, edge, corner_name, records))
+    return rows

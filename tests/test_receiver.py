@@ -1,0 +1,818 @@
+# ------------------------------------------------------------------------------
+# test_receiver.py    Receiver tables played back behind real drivers
+# ------------------------------------------------------------------------------
+import json
+import math
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from atterm import cells, cli, liberty, receiver, sample, shipped
+from atterm.corners import corner, model_card
+from atterm.netlist import extract
+from atterm.receiver import ReceiverError
+from atterm.spice import SpiceError
+from atterm.state import write_json
+
+ROOT = Path(__file__).resolve().parent.parent
+INDEX = [5, 10, 20, 40, 80, 160, 320]
+CHECK = [math.sqrt(low * high) for low, high in zip(INDEX, INDEX[1:])]
+INSIDE = 0.999
+PAST = 1.001
+LN2 = math.log(2)
+LN9 = math.log(9)
+CELL = "DFFHQNx2_ASAP7_75t_R"
+SETTING = corner("tt")
+HEADER = {
+    "slew_lower_threshold_pct_rise": "10", "slew_upper_threshold_pct_rise": "90",
+    "slew_lower_threshold_pct_fall": "10", "slew_upper_threshold_pct_fall": "90",
+    "input_threshold_pct_rise": "50", "input_threshold_pct_fall": "50",
+    "slew_derate_from_library": "1",
+}
+
+
+@pytest.fixture(scope="module")
+def bounds():
+    return receiver.bounds()
+
+
+@pytest.fixture(scope="module")
+def own():
+    return receiver.constants()
+
+
+# ------------------------------------------------------------------------------
+# Limits and constants
+# ------------------------------------------------------------------------------
+def test_bounds_are_read(bounds):
+    assert bounds == {"stage_pct": 5.0, "stage_ps": 2.0}
+
+
+def test_missing_or_garbled_limits_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    with pytest.raises(ReceiverError, match="missing"):
+        receiver.bounds(path)
+    path.write_text("[playback]\nstage_pct = = 5\n")
+    with pytest.raises(ReceiverError, match="limits.toml"):
+        receiver.bounds(path)
+    path.write_text("[playback]\nstage_pct = 5.0\nstage_ps = -2.0\n")
+    with pytest.raises(ReceiverError, match="stage_ps"):
+        receiver.bounds(path)
+
+
+def test_constants_are_present(own):
+    assert own["inverters"] == ["INVxp33_ASAP7_75t_R", "INVx1_ASAP7_75t_R",
+                                "INVx2_ASAP7_75t_R"]
+    assert own["driver_kohm"] == [5, 20, 80]
+    assert own["iterations"] >= 2 and 0 < own["settle_share"] < 0.01
+    # the active driver's series resistor is ideal and an idle one is open
+    assert 1e3 * own["hold_ohm"] <= 1e3 * min(own["driver_kohm"])
+    assert own["open_ohm"] >= 1e6 * 1e3 * max(own["driver_kohm"])
+
+
+def test_missing_constants_fail(monkeypatch, own):
+    monkeypatch.setattr(cells, "method", lambda: {"spice": {}})
+    with pytest.raises(ReceiverError, match="no \\[receiver\\] table"):
+        receiver.constants()
+    short = {key: value for key, value in own.items() if key != "step_width_share"}
+    monkeypatch.setattr(cells, "method", lambda: {"receiver": short})
+    with pytest.raises(ReceiverError, match="no step_width_share"):
+        receiver.constants()
+
+
+# ------------------------------------------------------------------------------
+# Comparisons at their bounds
+# ------------------------------------------------------------------------------
+def test_share_and_floor_just_inside_and_past(bounds):
+    pct, floor = bounds["stage_pct"], bounds["stage_ps"]
+    # 100 ps is held by 5 ps, 10 ps by the 2 ps floor
+    for measured, bound in ((100.0, 5.0), (10.0, 2.0)):
+        for sign in (1, -1):
+            inside = receiver.compare(measured + sign * bound * INSIDE, measured, pct, floor)
+            assert inside["pass"] and inside["bound_ps"] == pytest.approx(bound)
+            past = receiver.compare(measured + sign * bound * PAST, measured, pct, floor)
+            assert not past["pass"]
+    record = receiver.compare(13.5, 16.5, pct, floor)
+    assert record["error_pct"] == pytest.approx(-100 * 3 / 16.5)
+    assert record["used"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("model, measured", [(1.0, 0.0), (0.0, 1.0), (1.0, -0.5),
+                                             (math.nan, 1.0), (1.0, math.inf),
+                                             (None, 1.0), (True, 1.0)])
+def test_garbled_figure_fails(model, measured):
+    with pytest.raises(ReceiverError, match="not a positive number"):
+        receiver.compare(model, measured, 5.0, 2.0)
+
+
+def record_of(delay, slew, bounds, transistor=10.0, **where):
+    found = {kind: receiver.compare(value, transistor, bounds["stage_pct"], bounds["stage_ps"])
+             for kind, value in (("delay", delay), ("slew", slew))}
+    return dict(where, **found, **{"pass": all(item["pass"] for item in found.values())})
+
+
+def test_worst_in_both_orders(bounds):
+    early = record_of(9.0, 10.5, bounds, name="early")
+    late = record_of(12.5, 10.1, bounds, name="late")
+    for order in ([early, late], [late, early]):
+        assert receiver.worst(order, "delay")["name"] == "late"
+        assert receiver.worst(order, "slew")["name"] == "early"
+    # a short figure counts as much as a long one
+    short = record_of(7.0, 10.0, bounds, name="short")
+    for order in ([short, late], [late, short]):
+        assert receiver.worst(order, "delay")["name"] == "short"
+    with pytest.raises(ReceiverError, match="no comparison"):
+        receiver.worst([], "delay")
+
+
+# ------------------------------------------------------------------------------
+# Written tables and the states played
+# ------------------------------------------------------------------------------
+def result_of(name, curves):
+    """A made-up state result of CELL; curves hold (pin, edge, c_free, c1, c2)."""
+    return {"state": name, "slews_ps": INDEX, "pincap": [
+        {"pin": pin, "edge": edge, "slews_ps": INDEX, "c_free_ff": list(free),
+         "c1_ff": list(first), "c2_ff": list(second)}
+        for pin, edge, free, first, second in curves]}
+
+
+LOW = [0.30] * 7
+HIGH = [0.40] * 7
+MIXED = [0.40, 0.40, 0.40, 0.30, 0.30, 0.30, 0.30]
+OTHERS = [("D", "rise", LOW, LOW, LOW), ("CLK", "fall", LOW, LOW, LOW),
+          ("D", "fall", LOW, LOW, LOW)]
+
+
+def test_states_that_set_either_table_in_both_orders():
+    order = ["A", "B", "C"]
+    first = result_of("A", [("CLK", "rise", LOW, HIGH, LOW)] + OTHERS)
+    second = result_of("B", [("CLK", "rise", LOW, LOW, HIGH)])
+    never = result_of("C", [("CLK", "rise", HIGH, LOW, LOW)])
+    for results in ([first, second, never], [never, second, first], [second, never, first]):
+        tables, played = receiver.played_pins(results, CELL, order)
+        assert played[("CLK", "rise")] == ["A", "B"]
+        assert tables["CLK"]["rise"]["c1_states"] == ["A"] * 7
+        assert tables["CLK"]["rise"]["c2_states"] == ["B"] * 7
+
+
+def test_states_that_set_some_slews_in_both_orders():
+    order = ["A", "B"]
+    first = result_of("A", [("CLK", "rise", LOW, MIXED, MIXED)] + OTHERS)
+    second = result_of("B", [("CLK", "rise", LOW, MIXED[::-1], LOW)])
+    for results in ([first, second], [second, first]):
+        _, played = receiver.played_pins(results, CELL, order)
+        assert played[("CLK", "rise")] == ["A", "B"]
+    # a state that only ties the first state in order sets nothing
+    equal = result_of("B", [("CLK", "rise", LOW, MIXED, MIXED)])
+    _, played = receiver.played_pins([first, equal], CELL, order)
+    assert played[("CLK", "rise")] == ["A"]
+
+
+def test_table_naming_an_unknown_state_fails():
+    table = {"c1_states": ["A", "Z"], "c2_states": ["A"]}
+    with pytest.raises(ReceiverError, match="names states Z"):
+        receiver.played_states(table, ["A", "B"])
+
+
+def test_free_table_takes_the_greatest_in_both_orders():
+    first = result_of("A", [("CLK", "rise", MIXED, LOW, LOW)])
+    second = result_of("B", [("CLK", "rise", MIXED[::-1], LOW, LOW)])
+    for results in ([first, second], [second, first]):
+        table = receiver.free_table(results, "CLK", "rise")
+        assert table["c_free_ff"] == [0.40] * 3 + [0.30] + [0.40] * 3
+        assert table["c_free_states"][:3] == ["A"] * 3
+        assert table["c_free_states"][4:] == ["B"] * 3
+
+
+def test_free_table_of_a_missing_edge_or_other_slews_fails():
+    with pytest.raises(ReceiverError, match="no state gives D fall"):
+        receiver.free_table([result_of("A", [("CLK", "rise", LOW, LOW, LOW)])], "D", "fall")
+    other = result_of("B", [("CLK", "rise", LOW, LOW, LOW)])
+    other["pincap"][0]["slews_ps"] = INDEX[:-1] + [300]
+    with pytest.raises(ReceiverError, match="state B has slews"):
+        receiver.free_table([result_of("A", [("CLK", "rise", LOW, LOW, LOW)]), other],
+                            "CLK", "rise")
+
+
+VALUES = [0.30, 0.35, 0.41, 0.47, 0.52, 0.50, 0.49]
+
+
+def test_table_read_linearly_off_the_grid_and_in_the_last_interval():
+    assert receiver.table_value(INDEX, VALUES, 7.0, "t") == pytest.approx(0.32, rel=1e-12)
+    # 226.3 ps lies (226.3 - 160) / 160 of the way along the last interval
+    share = (CHECK[-1] - 160) / 160
+    assert receiver.table_value(INDEX, VALUES, CHECK[-1], "t") == pytest.approx(
+        0.50 - 0.01 * share, rel=1e-12)
+    assert receiver.table_value(INDEX, VALUES, 300.0, "t") == pytest.approx(
+        0.50 - 0.01 * 140 / 160, rel=1e-12)
+
+
+def test_table_read_past_the_index_holds_its_end():
+    assert receiver.read_slew(INDEX, 4.999) == 5.0
+    assert receiver.read_slew(INDEX, 5.001) == 5.001
+    assert receiver.read_slew(INDEX, 320.001) == 320.0
+    assert receiver.read_slew(INDEX, 319.999) == 319.999
+    assert receiver.table_value(INDEX, VALUES, 3.8, "t") == 0.30
+    assert receiver.table_value(INDEX, VALUES, 400.0, "t") == 0.49
+
+
+@pytest.mark.parametrize("slew", [math.nan, math.inf, None, True, "7"])
+def test_garbled_slew_fails(slew):
+    with pytest.raises(ReceiverError, match="where: slew"):
+        receiver.table_value(INDEX, VALUES, slew, "where")
+
+
+def test_garbled_table_fails_with_its_place():
+    with pytest.raises(ReceiverError, match="CLK rise: curve: 6 values for 7"):
+        receiver.table_value(INDEX, VALUES[:6], 7.0, "CLK rise")
+
+
+# ------------------------------------------------------------------------------
+# Linear load in closed form and the resistance cap
+# ------------------------------------------------------------------------------
+def test_ramp_response_in_closed_form():
+    # a ramp much shorter than R C is a step: ln 2 R C to the middle, ln 9 R C
+    # from 10% to 90%
+    delay, slew = receiver.linear_edge(1e-3, 100.0, 0.1, 0.9, 0.5, 1.0)
+    assert delay == pytest.approx(LN2 * 100, rel=1e-4)
+    assert slew == pytest.approx(LN9 * 100, rel=1e-4)
+    # a ramp much longer than R C lags it by R C with its own slew
+    delay, slew = receiver.linear_edge(1000.0, 1.0, 0.1, 0.9, 0.5, 1.0)
+    assert delay == pytest.approx(1.0, rel=1e-3)
+    assert slew == pytest.approx(800.0, rel=1e-3)
+    ramp, tau = 50.0, 20.0
+    assert receiver.ramp_response(ramp, ramp, tau) == pytest.approx(
+        1 - tau / ramp * (1 - math.exp(-ramp / tau)))
+    assert receiver.ramp_response(ramp + 1e-9, ramp, tau) == pytest.approx(
+        receiver.ramp_response(ramp, ramp, tau), abs=1e-9)
+
+
+def test_resistance_limit_keeps_the_pin_inside(own):
+    target = own["slew_headroom"] * INDEX[-1]
+    ramp = CHECK[-1] / 0.8
+    # the greatest rising CLK of ICGx3_ASAP7_75t_R at tt is about 2.28 fF
+    limit = receiver.resistance_limit(2.28, CHECK[-1], INDEX[-1], 0.1, 0.9, 1.0,
+                                      own["slew_headroom"], own["step_kohm"])
+    assert 5 < limit < 80
+    inside = receiver.linear_edge(ramp, limit * 2.28, 0.1, 0.9, 0.5, 1.0)[1]
+    past = receiver.linear_edge(ramp, (limit + own["step_kohm"]) * 2.28,
+                                0.1, 0.9, 0.5, 1.0)[1]
+    assert inside <= target < past
+    assert receiver.driver_resistances(own["driver_kohm"], limit) == [
+        {"kohm": 5.0, "nominal_kohm": [5.0]}, {"kohm": 20.0, "nominal_kohm": [20.0]},
+        {"kohm": limit, "nominal_kohm": [80.0]}]
+    # a small pin keeps every nominal resistance
+    small = receiver.resistance_limit(0.5, CHECK[-1], INDEX[-1], 0.1, 0.9, 1.0,
+                                      own["slew_headroom"], own["step_kohm"])
+    assert small > 80
+    assert [item["kohm"] for item in receiver.driver_resistances([5, 20, 80], small)] == \
+        [5, 20, 80]
+    # two nominal resistances over the limit fall together
+    assert receiver.driver_resistances([5, 20, 80], 12.0) == [
+        {"kohm": 5.0, "nominal_kohm": [5.0]}, {"kohm": 12.0, "nominal_kohm": [20.0, 80.0]}]
+
+
+def test_source_slew_past_the_headroom_fails():
+    with pytest.raises(ReceiverError, match="no room"):
+        receiver.resistance_limit(1.0, 310, 320, 0.1, 0.9, 1.0, 0.95, 0.1)
+
+
+def test_plan_holds_every_inverter_and_the_capped_resistors(own):
+    limit, drivers = receiver.plan_drivers(2.28, CHECK, INDEX, HEADER, "rise", own)
+    assert [driver["driver"] for driver in drivers[:3]] == own["inverters"]
+    assert {driver["kind"] for driver in drivers[:3]} == {"inverter"}
+    assert [driver["kohm"] for driver in drivers[3:]] == [5.0, 20.0, limit]
+    assert drivers[-1]["driver"] == f"{limit:g} kOhm"
+    assert drivers[-1]["nominal_kohm"] == [80.0]
+
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+def straight(rising=True, scale=1.0, inverted=False):
+    time = np.linspace(0, 200e-12, 2001)
+    source = 0.7 * np.clip((time - 20e-12) / 50e-12, 0, 1)
+    pin = 0.7 * np.clip((time - 30e-12) / 100e-12, 0, 1) * scale
+    if not rising:
+        source, pin = 0.7 - source, 0.7 - pin
+    if inverted:
+        source = 0.7 - source
+    return time, source, pin
+
+
+@pytest.mark.parametrize("inverted", [False, True])
+def test_edge_times_both_edges(inverted):
+    for rising in (True, False):
+        delay, slew = receiver.edge_times(*straight(rising, inverted=inverted),
+                                          0.7, 0.1, 0.9, 0.5, 1.0)
+        assert delay == pytest.approx(80 - 45, rel=1e-6)
+        assert slew == pytest.approx(80, rel=1e-6)
+
+
+def test_edge_times_with_a_derate_and_another_source_threshold():
+    delay, slew = receiver.edge_times(*straight(), 0.7, 0.1, 0.9, 0.5, 0.5, 0.4)
+    assert delay == pytest.approx(80 - 40, rel=1e-6)
+    assert slew == pytest.approx(160, rel=1e-6)
+
+
+def test_no_crossing_fails():
+    with pytest.raises(ReceiverError, match="never crosses"):
+        receiver.edge_times(*straight(scale=0.8), 0.7, 0.1, 0.9, 0.5, 1.0)
+
+
+def test_empty_or_garbled_waveform_fails():
+    time, source, pin = straight()
+    with pytest.raises(ReceiverError, match="empty"):
+        receiver.edge_times(time[:0], source[:0], pin[:0], 0.7, 0.1, 0.9, 0.5, 1.0)
+    with pytest.raises(ReceiverError, match="differ in length"):
+        receiver.edge_times(time, source, pin[:-1], 0.7, 0.1, 0.9, 0.5, 1.0)
+    pin[900] = math.nan
+    with pytest.raises(ReceiverError, match="not a number"):
+        receiver.edge_times(time, source, pin, 0.7, 0.1, 0.9, 0.5, 1.0)
+
+
+def test_missing_or_garbled_raw_file_fails_with_its_name(tmp_path):
+    with pytest.raises(SpiceError, match="rt_CLK_0.raw was not written"):
+        receiver._plot(tmp_path, "rt_CLK_0.raw", ["v(clk)"])
+    (tmp_path / "rt_CLK_1.raw").write_bytes(b"Title: x\nNo. Variables: 2\n")
+    with pytest.raises(ReceiverError, match="rt_CLK_1.raw: garbled raw file"):
+        receiver._plot(tmp_path, "rt_CLK_1.raw", ["v(clk)"])
+
+
+# ------------------------------------------------------------------------------
+# Two-piece load in numpy against the model deck
+# ------------------------------------------------------------------------------
+def numpy_edge(kohm, c1_ff, c2_ff, slew_ps, rising, own, stop_ps=100.0, step_ps=0.002):
+    ramp = slew_ps / 0.8
+    time = np.arange(0.0, stop_ps, step_ps)
+    source = 0.7 * np.clip((time - 20.0) / ramp, 0, 1)
+    if not rising:
+        source = 0.7 - source
+    pin = receiver.two_piece_response(time, source, kohm, c1_ff, c2_ff, 0.7, 0.5,
+                                      own["step_width_share"], rising)
+    return receiver.edge_times(time * 1e-12, source, pin, 0.7, 0.1, 0.9, 0.5, 1.0)
+
+
+def test_numpy_load_of_equal_pieces_is_the_closed_form(own):
+    delay, slew = numpy_edge(20.0, 0.5, 0.5, CHECK[0], True, own)
+    closed = receiver.linear_edge(CHECK[0] / 0.8, 10.0, 0.1, 0.9, 0.5, 1.0)
+    assert (delay, slew) == pytest.approx(closed, rel=1e-4)
+
+
+def capacitor_bench(folder, level=0, farads="1f"):
+    """A testbench whose cell is one grounded capacitor on pin A."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cell.sp").write_text(
+        f".subckt LINCAP VSS VDD A Y\nC1 A VSS {farads}\nR1 Y VSS 1k\n.ends\n")
+    (folder / "nodeset.inc").write_text("\n")
+    (folder / "ic.inc").write_text("\n")
+    own = receiver.constants()
+    bench = receiver.Testbench(
+        "LINCAP", "A", "tt", folder, ["VSS", "VDD", "A", "Y"], {"A": level}, ["Y"], 1.0,
+        SETTING["vdd"], SETTING["temp"], model_card("tt"), HEADER,
+        [extract(name) for name in own["inverters"]], own)
+    bench.write_drivers()
+    return bench
+
+
+def model_point(edge, driver, slew, c1, c2, cf, window_ff=None):
+    return {"pin": "A", "edge": edge, "driver": driver, "slew_ps": slew,
+            "window_ff": window_ff or max(c1, c2, cf), "c1_ff": c1, "c2_ff": c2, "cf_ff": cf}
+
+
+RESISTOR = {"driver": "20 kOhm", "kind": "resistor", "kohm": 20.0, "nominal_kohm": [20.0]}
+C1, C2 = 0.33, 0.64
+TOLERANCE = 0.02
+
+
+def test_model_deck_against_numpy(tmp_path, own):
+    bench = capacitor_bench(tmp_path)
+    cases = [(edge, first, second) for edge in ("rise", "fall")
+             for first, second in ((C1, C2), (C2, C1))]
+    found = receiver.run_models(bench, [model_point(edge, RESISTOR, CHECK[0], first, second,
+                                                    first) for edge, first, second in cases],
+                                "numpy")
+    figures = {}
+    for (edge, first, second), (two, one) in zip(cases, found):
+        expected = numpy_edge(20.0, first, second, CHECK[0], edge == "rise", own)
+        assert two == pytest.approx(expected, rel=TOLERANCE), (edge, first, second)
+        # the one capacitor of C1 is the closed form
+        assert one == pytest.approx(receiver.linear_edge(CHECK[0] / 0.8, 20 * first,
+                                                         0.1, 0.9, 0.5, 1.0), rel=TOLERANCE)
+        figures[(edge, first)] = two
+    # C1 and C2 exchanged move both figures by far more than the tolerance
+    for edge in ("rise", "fall"):
+        for kind in (0, 1):
+            right, swapped = figures[(edge, C1)][kind], figures[(edge, C2)][kind]
+            assert abs(swapped - right) > 10 * TOLERANCE * right
+
+
+def test_factor_of_two_is_caught(tmp_path, own):
+    bench = capacitor_bench(tmp_path)
+    (two, _), = receiver.run_models(bench, [model_point("rise", RESISTOR, CHECK[0],
+                                                        2 * C1, 2 * C2, C1)], "double")
+    expected = numpy_edge(20.0, C1, C2, CHECK[0], True, own)
+    for found, right in zip(two, expected):
+        assert abs(found - right) > 10 * TOLERANCE * right
+
+
+# ------------------------------------------------------------------------------
+# Transistor and model decks on a capacitor
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("level", [0, 1])
+def test_transistor_deck_on_a_capacitor_by_hand(tmp_path, level):
+    # 100 kOhm and 1 fF behind a fast ramp is nearly a step: ln 2 R C = 69.3 ps
+    # and ln 9 R C = 219.7 ps; 20 kOhm behind 7.07 ps gives the ramp response
+    bench = capacitor_bench(tmp_path, level)
+    edge = receiver.own_edge(level)
+    step = dict(RESISTOR, driver="100 kOhm", kohm=100.0)
+    points = [{"pin": "A", "edge": edge, "driver": step, "slew_ps": 0.01, "window_ff": 1.0},
+              {"pin": "A", "edge": edge, "driver": RESISTOR, "slew_ps": CHECK[0],
+               "window_ff": 1.0}]
+    (step_delay, step_slew), (ramp_delay, ramp_slew) = receiver.run_transistor(bench, points)
+    assert step_delay == pytest.approx(LN2 * 100, rel=2e-3)
+    assert step_slew == pytest.approx(LN9 * 100, rel=2e-3)
+    delay, slew = receiver.linear_edge(CHECK[0] / 0.8, 20.0, 0.1, 0.9, 0.5, 1.0)
+    assert (ramp_delay, ramp_slew) == pytest.approx((delay, slew), rel=2e-3)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_inverters_drive_both_decks_alike(tmp_path, level, own):
+    # behind the same inverter, a 1 fF cell and a model of 1 fF in both pieces
+    # must give the same pin, so the wiring and the source of the two decks agree
+    bench = capacitor_bench(tmp_path, level)
+    edge = receiver.own_edge(level)
+    points = [{"pin": "A", "edge": edge, "driver": {"driver": name, "kind": "inverter"},
+               "slew_ps": slew, "window_ff": 1.0}
+              for name in own["inverters"] for slew in (CHECK[0], CHECK[-1])]
+    transistor = receiver.run_transistor(bench, points)
+    models = receiver.run_models(bench, [dict(point, c1_ff=1.0, c2_ff=1.0, cf_ff=1.0)
+                                         for point in points], "alike")
+    for point, figures, (two, one) in zip(points, transistor, models):
+        assert figures[0] > 0 and figures[1] > 0
+        assert two == pytest.approx(figures, rel=5e-3), point["driver"]["driver"]
+        assert one == pytest.approx(figures, rel=5e-3), point["driver"]["driver"]
+    # a weaker inverter is slower
+    slows = [figures[1] for figures in transistor[::2]]
+    assert slows[0] > slows[1] > slows[2]
+
+
+RISING_TABLE = (INDEX, [1.0, 1.1, 1.25, 1.4, 1.5, 1.55, 1.58])
+
+
+def settle_point(tables, driver=RESISTOR, slew=CHECK[0]):
+    return {"pin": "A", "edge": "rise", "driver": driver, "slew_ps": slew,
+            "window_ff": 1.6, "c1": tables[0], "c2": tables[1], "cf": tables[2]}
+
+
+def test_models_settle_at_the_pins_slew(tmp_path, own):
+    bench = capacitor_bench(tmp_path)
+    flat = (INDEX, [1.2] * 7)
+    two, one, count, decks = receiver.settle(
+        bench, [settle_point((RISING_TABLE, RISING_TABLE, flat))], own)
+    found = two[0]
+    assert found["iterations"] > 1 and decks == count == max(found["iterations"],
+                                                              one[0]["iterations"])
+    assert found["c1_at_source_ff"] == pytest.approx(
+        receiver.table_value(*RISING_TABLE, CHECK[0], "t"))
+    at_pin = receiver.table_value(*RISING_TABLE, found["slew_ps"], "t")
+    assert abs(at_pin - found["c1_ff"]) <= own["settle_share"] * found["c1_ff"]
+    assert found["c1_ff"] == found["c2_ff"] > found["c1_at_source_ff"] * 1.1
+    # equal pieces are one capacitor, so the pin's slew is the ramp response
+    assert found["slew_ps"] == pytest.approx(receiver.linear_edge(
+        CHECK[0] / 0.8, 20 * found["c1_ff"], 0.1, 0.9, 0.5, 1.0)[1], rel=2e-3)
+    assert one[0]["c_ff"] == 1.2 and one[0]["iterations"] == 1
+
+
+def test_settle_share_just_inside_and_past(monkeypatch, own):
+    # C = 1 + 0.01 slew, so the source's 10 ps gives 1.1 fF, and the pin's
+    # slew of the fake run moves every table by share times INSIDE or PAST
+    table = (INDEX, [1 + 0.01 * slew for slew in INDEX])
+    share = own["settle_share"]
+    for factor, iterations in ((INSIDE, 1), (PAST, 2)):
+        pin_slew = (1.1 * (1 + share * factor) - 1) / 0.01
+        monkeypatch.setattr(receiver, "run_models", lambda bench, points, name: [
+            ((5.0, pin_slew), (5.0, pin_slew)) for _ in points])
+        two, one, count, decks = receiver.settle(
+            None, [settle_point((table,) * 3, slew=10.0)], own)
+        assert two[0]["iterations"] == one[0]["iterations"] == decks == iterations
+        assert two[0]["c1_at_source_ff"] == pytest.approx(1.1)
+        assert two[0]["c2_ff"] == pytest.approx(1.1 if iterations == 1 else
+                                                1.1 * (1 + share * factor))
+
+
+def test_unsettled_model_fails(tmp_path, own):
+    bench = capacitor_bench(tmp_path)
+    with pytest.raises(ReceiverError, match="did not settle in 1 iterations"):
+        receiver.settle(bench, [settle_point((RISING_TABLE,) * 3)], dict(own, iterations=1))
+
+
+# ------------------------------------------------------------------------------
+# One state from made-up results
+# ------------------------------------------------------------------------------
+def write_results(runs, change=None):
+    """Made-up results of every state of CELL; each state scales its curves,
+    so the last state in order that holds a pin's edge sets both tables."""
+    for number, state in enumerate(cells.states(CELL)):
+        scale = 1 + 0.01 * number
+        curves = [{"pin": pin, "edge": receiver.own_edge(level), "slews_ps": INDEX,
+                   "c_free_ff": [scale * value for value in VALUES],
+                   "c1_ff": [0.9 * scale * value for value in VALUES],
+                   "c2_ff": [1.1 * scale * value for value in VALUES]}
+                  for pin, level in state.levels.items()]
+        data = {"cell": CELL, "corner": "tt", "state": state.name, "levels": state.levels,
+                "variables": state.variables, "outputs": state.outputs,
+                "vdd": SETTING["vdd"], "temp": SETTING["temp"], "load_ff": 1.44,
+                "slews_ps": INDEX, "pincap": curves}
+        if change is not None and state.name == change[0]:
+            change[1](data)
+        write_json(runs / "tt" / CELL / state.name / "result.json", data)
+
+
+def setters():
+    """{(pin, edge): state} of the made-up results."""
+    found = {}
+    for state in cells.states(CELL):
+        for pin, level in state.levels.items():
+            found[(pin, receiver.own_edge(level))] = state.name
+    return found
+
+
+def test_made_up_states_play_the_last_state_of_each_edge(tmp_path):
+    runs = tmp_path / "runs"
+    write_results(runs)
+    results = liberty.read_results(CELL, "tt", runs)
+    _, played = receiver.played_pins(results, CELL, [s.name for s in cells.states(CELL)])
+    assert played == {key: [name] for key, name in setters().items()}
+    assert played[("CLK", "rise")] == ["CLK0_D1_IQN1"]
+
+
+def test_state_that_sets_no_value_writes_no_comparison(tmp_path):
+    runs = tmp_path / "runs"
+    write_results(runs)
+    name = cells.states(CELL)[0].name
+    assert name not in setters().values()
+    data = receiver.run_receiver(CELL, "tt", name, runs / "tt" / CELL / name)
+    assert data["comparisons"] == [] and data["played"] == [] and data["misses"] == 0
+    assert data["run"]["transistor_transients"] == data["run"]["model_transients"] == 0
+    stored = json.loads((runs / "tt" / CELL / name / "receiver.json").read_text())
+    assert stored["check_slews_ps"] == pytest.approx(CHECK)
+
+
+def test_missing_or_garbled_result_fails_with_its_name(tmp_path):
+    runs = tmp_path / "runs"
+    name = cells.states(CELL)[3].name
+    folder = runs / "tt" / CELL / name
+    first = runs / "tt" / CELL / cells.states(CELL)[0].name / "result.json"
+    with pytest.raises(ReceiverError, match=f"result missing: {first}"):
+        receiver.run_receiver(CELL, "tt", name, folder)
+    write_results(runs, change=(name, lambda data: data["pincap"][0]["c2_ff"].__setitem__(
+        2, -1.0)))
+    with pytest.raises(ReceiverError, match=f"{folder}/result.json: CLK rise has c2_ff"):
+        receiver.run_receiver(CELL, "tt", name, folder)
+    (folder / "result.json").write_text('{"cell": ')
+    with pytest.raises(ReceiverError, match=f"{folder}/result.json: garbled result"):
+        receiver.run_receiver(CELL, "tt", name, folder)
+    assert not (folder / "receiver.json").exists()
+
+
+def test_state_that_sets_values_needs_its_run_folder(tmp_path):
+    runs = tmp_path / "runs"
+    write_results(runs)
+    name = setters()[("CLK", "rise")]
+    with pytest.raises(ReceiverError, match="cell.sp missing; run the state first"):
+        receiver.run_receiver(CELL, "tt", name, runs / "tt" / CELL / name)
+
+
+def test_command_exits_non_zero(tmp_path, capsys):
+    name = cells.states(CELL)[0].name
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["receiver", "run", CELL, name, "--folder",
+                  str(tmp_path / "runs" / "tt" / CELL / name)])
+    assert stop.value.code != 0
+    assert "result missing" in capsys.readouterr().err
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["receiver", "run", CELL, "--runs", str(tmp_path)])
+    assert stop.value.code != 0
+    assert "one cell and one state" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Gate and pending rows from made-up receiver files
+# ------------------------------------------------------------------------------
+def expected_drivers(runs, pin, edge):
+    results = liberty.read_results(CELL, "tt", runs)
+    free = receiver.free_table(results, pin, edge)
+    return receiver.plan_drivers(max(free["c_free_ff"]), CHECK, INDEX,
+                                 shipped.header(CELL, "tt"), edge, receiver.constants())[1]
+
+
+def write_receivers(runs, bounds, figures=lambda pin, edge, driver, slew: (10.0, 10.0),
+                    change=None):
+    """receiver.json of every state; figures gives the model's delay and slew
+    against 10 ps from the transistors."""
+    played = setters()
+    for state in cells.states(CELL):
+        records = []
+        for (pin, edge), name in played.items():
+            if name != state.name:
+                continue
+            for driver in expected_drivers(runs, pin, edge):
+                for slew in CHECK:
+                    delay, pin_slew = figures(pin, edge, driver["driver"], slew)
+                    records.append(record_of(delay, pin_slew, bounds, pin=pin, edge=edge,
+                                             state=name, driver=driver["driver"],
+                                             source_slew_ps=slew))
+        data = {"cell": CELL, "corner": "tt", "state": state.name, "index_ps": INDEX,
+                "check_slews_ps": CHECK, "comparisons": records}
+        if change is not None and state.name == change[0]:
+            change[1](data)
+        write_json(runs / "tt" / CELL / state.name / "receiver.json", data)
+
+
+def made_up_runs(tmp_path, bounds, **options):
+    runs = tmp_path / "runs"
+    write_results(runs)
+    write_receivers(runs, bounds, **options)
+    return runs
+
+
+def test_gate_reads_every_state_that_sets_a_value(tmp_path, bounds):
+    runs = made_up_runs(tmp_path, bounds)
+    found, missing = receiver.collect(CELL, "tt", runs)
+    assert set(found) == set(setters())
+    for key, records in found.items():
+        assert not missing[key]
+        assert len(records) == len(expected_drivers(runs, *key)) * len(CHECK)
+        assert all(record["pass"] for record in records)
+    assert receiver.pending_rows([CELL], "tt", runs) == []
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda path: path.unlink(), "receiver.json missing"),
+    (lambda path: path.write_text("[1, 2"), "receiver.json: garbled"),
+    (lambda path: path.write_text("[]"), "receiver.json: garbled: not a JSON object"),
+    (lambda path: path.write_text(json.dumps(dict(json.loads(path.read_text()),
+                                                  corner="ss"))),
+     "receiver.json: corner is 'ss', 'tt' expected"),
+    (lambda path: path.write_text(json.dumps(dict(json.loads(path.read_text()),
+                                                  comparisons=None))),
+     "receiver.json: garbled: no comparisons list"),
+])
+def test_missing_or_garbled_receiver_file_is_named(tmp_path, bounds, change, match):
+    runs = made_up_runs(tmp_path, bounds)
+    name = setters()[("CLK", "rise")]
+    change(runs / "tt" / CELL / name / "receiver.json")
+    _, missing = receiver.collect(CELL, "tt", runs)
+    assert len(missing[("CLK", "rise")]) == 1
+    assert name in missing[("CLK", "rise")][0] and match in missing[("CLK", "rise")][0]
+    with pytest.raises(ReceiverError, match=match):
+        receiver.pending_rows([CELL], "tt", runs)
+
+
+def drop(pin, driver=None, slew=None, field=None):
+    def change(data):
+        kept = []
+        for record in data["comparisons"]:
+            hit = record["pin"] == pin and driver in (None, record["driver"]) and \
+                slew in (None, record["source_slew_ps"])
+            if hit and field is not None:
+                record["delay"].pop(field)
+            if not hit or field is not None:
+                kept.append(record)
+        data["comparisons"] = kept
+    return change
+
+
+@pytest.mark.parametrize("change, match", [
+    (drop("CLK", driver="INVx1_ASAP7_75t_R"), "behind INVx1_ASAP7_75t_R at 7.071 ps"),
+    (drop("CLK", slew=CHECK[-1]), "behind INVxp33_ASAP7_75t_R at 226.3 ps"),
+    (drop("CLK", driver="5 kOhm", slew=CHECK[2], field="model_ps"),
+     "garbled comparison of CLK rise"),
+])
+def test_missing_driver_or_slew_is_named(tmp_path, bounds, change, match):
+    runs = tmp_path / "runs"
+    write_results(runs)
+    name = setters()[("CLK", "rise")]
+    write_receivers(runs, bounds, change=(name, change))
+    _, missing = receiver.collect(CELL, "tt", runs)
+    assert any(match in gap for gap in missing[("CLK", "rise")]), missing[("CLK", "rise")]
+    assert not missing[("D", "rise")]
+
+
+def test_stored_pass_is_taken_again_from_the_bounds(tmp_path, bounds):
+    name = setters()[("CLK", "rise")]
+
+    def forged(data):
+        data["comparisons"][0]["slew"]["model_ps"] = 12.5
+    runs = tmp_path / "runs"
+    write_results(runs)
+    write_receivers(runs, bounds, change=(name, forged))
+    found, _ = receiver.collect(CELL, "tt", runs)
+    missed = [record for record in found[("CLK", "rise")] if not record["pass"]]
+    assert len(missed) == 1 and missed[0]["slew"]["error_ps"] == pytest.approx(2.5)
+
+
+def test_pending_row_names_the_worst_figures(tmp_path, bounds):
+    def figures(pin, edge, driver, slew):
+        if (pin, edge) != ("CLK", "rise"):
+            return 10.0, 10.0
+        if driver == "INVxp33_ASAP7_75t_R" and slew == CHECK[0]:
+            return 10.5, 7.5
+        if driver == "20 kOhm" and slew == CHECK[3]:
+            return 12.5, 10.5
+        return 10.0, 10.0
+    runs = made_up_runs(tmp_path, bounds, figures=figures)
+    rows = receiver.pending_rows([CELL], "tt", runs)
+    name = setters()[("CLK", "rise")]
+    total = len(expected_drivers(runs, "CLK", "rise")) * len(CHECK)
+    assert rows == [
+        f"left_out:receiver:{CELL}:CLK:rise:tt  receiver playback: 2 of {total} "
+        f"comparisons miss; worst delay behind 20 kOhm at 56.6 ps in {name}: 12.50 ps "
+        f"two-piece against 10.00 ps (+25.0%, bound 2.00 ps); worst slew behind "
+        f"INVxp33_ASAP7_75t_R at 7.07 ps in {name}: 7.50 ps two-piece against 10.00 ps "
+        f"(-25.0%, bound 2.00 ps)"]
+
+
+def test_rows_command_prints_the_rows(tmp_path, bounds, capsys):
+    def figures(pin, edge, driver, slew):
+        return (7.5, 10.0) if (pin, edge) == ("D", "fall") else (10.0, 10.0)
+    runs = made_up_runs(tmp_path, bounds, figures=figures)
+    cli.main(["receiver", "rows", CELL, "--corner", "tt", "--runs", str(runs)])
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 1
+    assert lines[0].startswith(f"left_out:receiver:{CELL}:D:fall:tt  ")
+
+
+# ------------------------------------------------------------------------------
+# Gate on the build
+# ------------------------------------------------------------------------------
+def gated_cells(root):
+    """Cells of every corner that mk/receiver.mk plays."""
+    makefiles = (root / "Makefile", root / "mk" / "receiver.mk")
+    return {corner_name: sample.variable(f"CELLS_{corner_name}", *makefiles)
+            for corner_name in sample.variable("RECEIVER_CORNERS", *makefiles)}
+
+
+@lru_cache(maxsize=None)
+def collected(runs, cell, corner_name):
+    return receiver.collect(cell, corner_name, Path(runs))
+
+
+def require_gate(runs, cell, pin, edge, corner_name):
+    found, missing = collected(str(runs), cell, corner_name)
+    gaps = missing[(pin, edge)]
+    assert not gaps, f"{len(gaps)} comparisons of {cell} {pin} {edge} cannot be " \
+                     f"read, first {gaps[0]}"
+    records = found[(pin, edge)]
+    assert records, f"{cell} {pin} {edge} at {corner_name}: no comparison"
+    if not all(record["pass"] for record in records):
+        pytest.fail(receiver.pending_row(cell, pin, edge, corner_name, records))
+
+
+def test_gate_fails_on_a_missing_state_or_cell(tmp_path):
+    (tmp_path / "mk").mkdir()
+    (tmp_path / "Makefile").write_text(f"CELLS_tt := {CELL}\n")
+    (tmp_path / "mk" / "receiver.mk").write_text("RECEIVER_CORNERS := tt\n")
+    assert gated_cells(tmp_path) == {"tt": [CELL]}
+    with pytest.raises(ReceiverError, match="result missing"):
+        require_gate(tmp_path / "runs", CELL, "CLK", "rise", "tt")
+    (tmp_path / "mk" / "receiver.mk").write_text("RECEIVER_CORNERS := ss\n")
+    with pytest.raises(sample.SampleError, match="no CELLS_ss"):
+        gated_cells(tmp_path)
+
+
+def test_gate_fails_on_a_miss_or_a_missing_file(tmp_path, bounds):
+    def figures(pin, edge, driver, slew):
+        return (10.0, 12.5) if driver == "INVx2_ASAP7_75t_R" else (10.0, 10.0)
+    runs = made_up_runs(tmp_path, bounds, figures=figures)
+    with pytest.raises(pytest.fail.Exception, match="worst slew behind INVx2_ASAP7_75t_R"):
+        require_gate(runs, CELL, "D", "rise", "tt")
+    name = setters()[("D", "fall")]
+    (runs / "tt" / CELL / name / "receiver.json").unlink()
+    collected.cache_clear()
+    with pytest.raises(AssertionError, match="receiver.json missing"):
+        require_gate(runs, CELL, "D", "fall", "tt")
+
+
+def gate_params():
+    params = []
+    for corner_name, names in gated_cells(ROOT).items():
+        for cell in names:
+            _, family = cells.family_of(cell)
+            for pin in cells.input_pins(family):
+                for edge in receiver.EDGES:
+                    params.append(pytest.param(
+                        cell, pin, edge, corner_name, id=f"{corner_name}-{cell}-{pin}-{edge}",
+                        marks=pytest.mark.left_out_receiver(cell, pin, edge, corner_name)))
+    return params
+
+
+# a pin and edge that misses is written without its receiver tables and
+# listed as left_out:receiver:CELL:PIN:EDGE:CORNER; while it is listed its
+# gate must still miss
+@pytest.mark.parametrize("cell, pin, edge, corner_name", gate_params())
+def test_receiver_playback_holds(root, cell, pin, edge, corner_name):
+    require_gate(root / "build" / "runs", cell, pin, edge, corner_name)

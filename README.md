@@ -9,7 +9,9 @@ The two commands below set up a fresh machine. The first runs the main job, and 
 | command | what it does |
 |---|---|
 | `make -j$(nproc) lib` | creates `.venv`, characterizes every state of the six sample cells at tt, ff and ss, and writes the measured and the written library of each corner |
-| `make check` | creates `.venv`, builds the libraries, the matrix sample and the checks of playback, points between the index, timed paths, OpenSTA, Yosys and findings (`make proof`), runs pytest and `signoff run signoff/atterm.toml`, prints `signoff/pending`, and ends with a line `ci: N passed, N failed` |
+| `make check` | creates `.venv`, builds the libraries, the matrix sample and the checks of matrix playback, points between the index, receiver playback, timed paths, OpenSTA, Yosys and findings (`make proof`), runs pytest and `signoff run signoff/atterm.toml`, prints `signoff/pending`, and ends with a line `ci: N passed, N failed` |
+
+Every input pin carries its range of capacitance over states and slews and a CCS `receiver_capacitance` group, whose two pieces split the threshold charge at the input threshold. A pin and edge whose receiver model misses its playback is written without those tables and is listed on `signoff/pending` as `left_out:receiver:CELL:PIN:EDGE:CORNER`.
 
 Each corner has two libraries. `build/measured/atterm_CORNER.lib` holds every characterized cell, and the project's own checks read it. `build/lib/atterm_CORNER.lib` is the written library: it leaves out every cell that `signoff/pending` lists as `left_out:CELL:CORNER`, because its model misses an accuracy gate or the gate has not run at that corner. Both are committed under `lib/` as samples.
 

@@ -8,7 +8,9 @@ Each input pin of the measured library, which holds every characterized cell, is
 
 | cells | attributes compared | median abs(e) | gate | result |
 |---|---|---|---|---|
-| 6 | 119 | 5.00% | 25% | met |
+| 6 | 119 | 5.00% | 10% | met |
+
+The receiver_capacitance tables (receiver_capacitance1_rise, receiver_capacitance1_fall, receiver_capacitance2_rise, receiver_capacitance2_fall) are not compared. 17 of the 17 measured input pins carry them, and no shipped pin does, because the shipped NLDM libraries carry no receiver model.
 
 ## 2 Findings
 

@@ -8,7 +8,9 @@ Each input pin of the measured library, which holds every characterized cell, is
 
 | cells | attributes compared | median abs(e) | gate | result |
 |---|---|---|---|---|
-| 6 | 119 | 4.94% | 25% | met |
+| 6 | 119 | 4.94% | 10% | met |
+
+The receiver_capacitance tables (receiver_capacitance1_rise, receiver_capacitance1_fall, receiver_capacitance2_rise, receiver_capacitance2_fall) are not compared. 17 of the 17 measured input pins carry them, and no shipped pin does, because the shipped NLDM libraries carry no receiver model.
 
 ## 2 Findings
 
@@ -31,7 +33,7 @@ The attribute of largest abs(e) in each pin class is given in the following tabl
 
 | class | cell | pin | attribute | e |
 |---|---|---|---|---|
-| clock | DFFASRHQNx1_ASAP7_75t_SL | CLK | capacitance | +6.7% |
+| clock | DFFASRHQNx1_ASAP7_75t_SL | CLK | fall_capacitance | +7.0% |
 | data | SDFHx2_ASAP7_75t_L | D | fall_capacitance_range least | -21.7% |
 | scan enable | SDFHx2_ASAP7_75t_L | SE | rise_capacitance_range least | -15.0% |
 | scan in | SDFHx2_ASAP7_75t_L | SI | rise_capacitance_range least | -22.9% |

@@ -10,7 +10,7 @@ Each input is measured from every static state that holds it at the level before
 | DFFHQNx2_ASAP7_75t_R | 8 | CLK | rise | 0.3351 | CLK0_D0_IQN1 at 5 ps | 0.5003 | CLK0_D0_IQN0 at 160 ps |
 | DFFHQNx2_ASAP7_75t_R | 8 | D | fall | 0.4381 | CLK1_D1_IQN1 at 5 ps | 0.5770 | CLK0_D1_IQN0 at 320 ps |
 | DFFHQNx2_ASAP7_75t_R | 8 | D | rise | 0.4378 | CLK1_D0_IQN0 at 5 ps | 0.5845 | CLK0_D0_IQN1 at 320 ps |
-| SDFHx2_ASAP7_75t_L | 32 | CLK | fall | 0.3485 | CLK1_SE0_D1_SI1_IQN1 at 5 ps | 0.5081 | CLK1_SE0_D0_SI1_IQN0 at 160 ps |
+| SDFHx2_ASAP7_75t_L | 32 | CLK | fall | 0.3485 | CLK1_SE0_D1_SI1_IQN1 at 5 ps | 0.5087 | CLK1_SE0_D0_SI1_IQN0 at 113.1 ps |
 | SDFHx2_ASAP7_75t_L | 32 | CLK | rise | 0.3519 | CLK0_SE1_D1_SI1_IQN1 at 5 ps | 0.5082 | CLK0_SE0_D0_SI1_IQN0 at 160 ps |
 | SDFHx2_ASAP7_75t_L | 32 | D | fall | 0.3550 | CLK0_SE1_D1_SI0_IQN0 at 5 ps | 0.5748 | CLK0_SE0_D1_SI0_IQN1 at 320 ps |
 | SDFHx2_ASAP7_75t_L | 32 | D | rise | 0.3559 | CLK0_SE1_D0_SI0_IQN0 at 320 ps | 0.5622 | CLK0_SE0_D0_SI0_IQN1 at 320 ps |
@@ -19,15 +19,15 @@ Each input is measured from every static state that holds it at the level before
 | SDFHx2_ASAP7_75t_L | 32 | SI | fall | 0.3635 | CLK0_SE0_D0_SI1_IQN0 at 5 ps | 0.6117 | CLK0_SE1_D0_SI1_IQN0 at 320 ps |
 | SDFHx2_ASAP7_75t_L | 32 | SI | rise | 0.3571 | CLK0_SE0_D1_SI0_IQN0 at 5 ps | 0.5997 | CLK0_SE1_D0_SI0_IQN0 at 320 ps |
 | DHLx1_ASAP7_75t_SL | 6 | CLK | fall | 0.3799 | CLK1_D0_IQ0 at 5 ps | 0.5357 | CLK1_D0_IQ0 at 320 ps |
-| DHLx1_ASAP7_75t_SL | 6 | CLK | rise | 0.3873 | CLK0_D1_IQ1 at 5 ps | 0.5373 | CLK0_D1_IQ0 at 80 ps |
+| DHLx1_ASAP7_75t_SL | 6 | CLK | rise | 0.3873 | CLK0_D1_IQ1 at 5 ps | 0.5408 | CLK0_D1_IQ0 at 56.6 ps |
 | DHLx1_ASAP7_75t_SL | 6 | D | fall | 0.4921 | CLK0_D1_IQ0 at 5 ps | 0.6365 | CLK1_D1_IQ1 at 320 ps |
 | DHLx1_ASAP7_75t_SL | 6 | D | rise | 0.4900 | CLK0_D0_IQ1 at 5 ps | 0.6412 | CLK1_D0_IQ0 at 320 ps |
-| DLLx2_ASAP7_75t_R | 6 | CLK | fall | 0.3312 | CLK1_D1_IQ1 at 5 ps | 0.5027 | CLK1_D0_IQ1 at 160 ps |
+| DLLx2_ASAP7_75t_R | 6 | CLK | fall | 0.3312 | CLK1_D1_IQ1 at 5 ps | 0.5051 | CLK1_D0_IQ1 at 113.1 ps |
 | DLLx2_ASAP7_75t_R | 6 | CLK | rise | 0.3335 | CLK0_D0_IQ0 at 5 ps | 0.5012 | CLK0_D1_IQ1 at 160 ps |
 | DLLx2_ASAP7_75t_R | 6 | D | fall | 0.4316 | CLK1_D1_IQ0 at 5 ps | 0.5745 | CLK0_D1_IQ1 at 320 ps |
 | DLLx2_ASAP7_75t_R | 6 | D | rise | 0.4315 | CLK1_D0_IQ1 at 5 ps | 0.5830 | CLK0_D0_IQ0 at 320 ps |
 | ICGx3_ASAP7_75t_R | 12 | CLK | fall | 1.3485 | ENA0_SE0_CLK1_IQ0 at 5 ps | 2.2800 | ENA1_SE0_CLK1_IQ1 at 320 ps |
-| ICGx3_ASAP7_75t_R | 12 | CLK | rise | 1.3735 | ENA0_SE0_CLK0_IQ0 at 5 ps | 2.2225 | ENA0_SE1_CLK0_IQ1 at 160 ps |
+| ICGx3_ASAP7_75t_R | 12 | CLK | rise | 1.3735 | ENA0_SE0_CLK0_IQ0 at 5 ps | 2.2236 | ENA1_SE0_CLK0_IQ1 at 113.1 ps |
 | ICGx3_ASAP7_75t_R | 12 | ENA | fall | 0.2512 | ENA1_SE1_CLK1_IQ0 at 320 ps | 0.4461 | ENA1_SE0_CLK1_IQ1 at 320 ps |
 | ICGx3_ASAP7_75t_R | 12 | ENA | rise | 0.2500 | ENA0_SE1_CLK0_IQ1 at 5 ps | 0.4486 | ENA0_SE0_CLK1_IQ0 at 80 ps |
 | ICGx3_ASAP7_75t_R | 12 | SE | fall | 0.3287 | ENA1_SE1_CLK0_IQ1 at 5 ps | 0.4411 | ENA0_SE1_CLK1_IQ1 at 320 ps |
