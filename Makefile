@@ -145,5 +145,14 @@ cell-lib-built:
 # ------------------------------------------------------------------------------
 include $(wildcard mk/*.mk)
 
+# CI builds the states, the matrix sample and every check in one make, so the
+# checks of a cell start once its own states are done.
+.PHONY: ci-build ci-build-built
+
+ci-build: $(VENV)
+	$(MAKE) --no-print-directory $@-built
+
+ci-build-built: lib-built matrix-sample-built $(PROOF)
+
 clean:
 	rm -rf $(BUILD)

@@ -15,6 +15,7 @@ from .corners import corner, model_card
 from .netlist import extract
 from .spice import SpiceError, read_raw, run
 from .state import write_json
+from . import unseen
 from .unseen import UnseenError, check_slews, interpolate
 
 LIMITS = spec.LIMITS
@@ -304,23 +305,9 @@ def two_piece_response(time_ps, source, kohm, c1_ff, c2_ff, vdd, middle, width_s
 # Testbench
 # ------------------------------------------------------------------------------
 @dataclass
-class Testbench:
-    cell: str
-    state: str
-    corner: str
-    folder: Path
-    ports: list
-    levels: dict                # input pin -> 0 or 1
-    outputs: list
-    load_ff: float
-    vdd: float
-    temp: float
-    model: Path
-    header: dict
-    inverters: list             # netlist.Cell of every kit inverter
-    own: dict
-    watch: list = field(default_factory=list)
-    checked: object = None      # cells.State whose levels every transistor run must hold
+class Testbench(unseen.Testbench):
+    inverters: list = field(default_factory=list)   # netlist.Cell of every kit inverter
+    own: dict = field(default_factory=dict)
 
     def thresholds(self, edge):
         lower, upper, derate = pincap.thresholds(self.header, edge)
@@ -368,12 +355,6 @@ class Testbench:
         stop = pc["lead_ps"] + ramp + max(pc["tail_ps"], self.own["settle_taus"] * tau)
         return {"lead": f"{pc['lead_ps']:g}p", "ramp": f"{ramp:.6g}p",
                 "step": f"{step:.4g}p", "stop": f"{stop:.6g}p"}
-
-    def check(self, values):
-        if self.checked is not None:
-            cells.check_levels(self.checked, values, self.vdd,
-                               cells.method()["states"]["rail_share"])
-
 
 def _inverter_index(bench, name):
     for number, inverter in enumerate(bench.inverters, start=1):

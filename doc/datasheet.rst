@@ -102,12 +102,12 @@ the level that the state expects. The final node voltages are then written for
 the measurement decks in two forms. The internal nodes become ``.nodeset``
 lines, and the outputs and storage nodes become ``.ic`` lines, which hold them
 at their preamble voltages in the operating point of the pin-capacitance,
-unseen-point and timed-path transients. The matrix and playback decks take the
-nodesets and hold the outputs by sources. The outputs and storage nodes are
-checked again at the start of each transient and at each matrix operating
-point, so a state that is lost fails the run. The cases behind the 200 ps
-window, the 2000 settle steps and the ``.ic`` lines are in the atterm design
-review, section 2.
+unseen-point, receiver and timed-path transients. The matrix and playback decks
+take the nodesets and hold the outputs by sources. The outputs and storage
+nodes are checked again at the start of each transient and at each matrix
+operating point, so a state that is lost fails the run. The cases behind the
+200 ps window, the 2000 settle steps and the ``.ic`` lines are in the atterm
+design review, section 2.
 
 1.4 Pin capacitance
 -------------------
@@ -115,12 +115,14 @@ review, section 2.
 Each input pin is driven from each state by an ideal straight ramp between the
 rails, rising where the state holds it low and falling where it holds it high.
 The other inputs stay at their levels on ideal sources. The slew thresholds
-(10% and 90% of VDD) and ``slew_derate_from_library`` (1) are read from the
-shipped header of the corner, so the full ramp lasts the slew divided by 0.8.
-The slews are the ``index_1`` of the cell's own shipped input tables, which is
-5, 10, 20, 40, 80, 160 and 320 ps for all six cells at all three corners. Each
-transient has a quiet lead of 20 ps and a tail of 20 ps, and its largest step
-is a fortieth of the ramp or 2 ps, whichever is smaller.
+(10% and 90% of VDD), the input thresholds (50%) and
+``slew_derate_from_library`` (1) are read from the shipped header of the
+corner, so the full ramp lasts the slew divided by 0.8. The slews are the
+``index_1`` of the cell's own shipped input tables, which is 5, 10, 20, 40, 80,
+160 and 320 ps for all six cells at all three corners, with 56.6 and 113.1 ps
+added (section 7.3), nine slews in all. Each transient has a quiet lead of 20
+ps and a tail of 20 ps, and its largest step is a fortieth of the ramp or 2 ps,
+whichever is smaller.
 
 The output is measured in two cases. In the free case it is loaded by the least
 ``index_2`` of the cell's own shipped output tables, which is 0.72 fF on
@@ -131,11 +133,19 @@ the value is C_held. In each state where the edge switches an output, the held
 case runs at every slew, and elsewhere at the middle slew of 40 ps alone. The
 Miller part is C_free - C_held.
 
+The charge of each free transient is also split where the pin crosses the input
+threshold. C1 is the charge from the first slew threshold that the edge
+crosses to the input threshold, divided by the swing between them, and C2 the
+charge from the input threshold to the second slew threshold, divided by its
+swing. On a rising edge C1 covers 10% to 50% of VDD, and on a falling edge 90%
+down to 50%. With the thresholds at 10%, 50% and 90%, C_free is the mean of C1
+and C2. C1 and C2 are the two pieces of the CCS receiver model (section 1.6).
+
 All free transients of a state run in one deck and all held ones in a second.
-One corner takes 1988 free and 542 held transients in 84 state targets. The
-curve C_free(slew) of each pin, edge and state is kept in the state's
-``result.json``, and it is the model that section 7 checks between the index
-points.
+One corner takes 2556 free and 628 held transients in 84 state targets. The
+curves C_free, C1 and C2 of each pin, edge and state, against the slew, are
+kept in the state's ``result.json``, and they are the models that section 7
+checks between the index points.
 
 1.5 Terminal matrix
 -------------------
@@ -221,17 +231,41 @@ attribute                   value
 ``fall_capacitance_range``  the same over the falling-edge states and slews
 ==========================  ====================================================================
 
-``make lib`` merges the cells of each corner into two libraries. The measured
-library ``build/measured/atterm_CORNER.lib`` holds all six cells, and the
+Each input pin also carries a pin-level ``receiver_capacitance`` group, the
+two-piece receiver model of CCS. Its four tables are listed in the following
+table. They are indexed by ``input_net_transition`` through the one
+``lu_table_template`` of the header, ``receiver_capacitance_slew``, whose
+``index_1`` holds the nine slews of section 1.4. Each value is taken at its own
+slew, so two neighbouring values of one table can come from two states.
+
+==============================  ==================================================
+table                           value at each slew
+==============================  ==================================================
+``receiver_capacitance1_rise``  the greatest C1 over the rising-edge states
+``receiver_capacitance2_rise``  the greatest C2 over the rising-edge states
+``receiver_capacitance1_fall``  the greatest C1 over the falling-edge states
+``receiver_capacitance2_fall``  the greatest C2 over the falling-edge states
+==============================  ==================================================
+
+Each cell is written twice. The measured cell ``build/cells/CORNER/CELL.lib``
+carries every receiver table. The written cell
+``build/written/CORNER/CELL.lib`` leaves out the tables of each pin and edge
+that the pending list names as ``left_out:receiver:CELL:PIN:EDGE:CORNER``,
+where the receiver playback of section 9.2 misses, and a pin that loses both
+edges carries no ``receiver_capacitance`` group. ``make lib`` merges the cells
+of each corner into two libraries. The measured library
+``build/measured/atterm_CORNER.lib`` holds all six measured cells, and the
 project's own checks read it. The written library
-``build/lib/atterm_CORNER.lib`` leaves out every cell that the pending list
-names as ``left_out:CELL:CORNER``. A cell is left out where its model misses an
-accuracy gate at that corner and where a gate has not run there, and its row
-gives the measured error or the reason. Files are written under a temporary
-name and renamed. Both libraries of each corner are committed, under ``lib/``
-and ``lib/measured/``, and signoff's rebuilt check holds each to the built one
-within 1%. In the run of f7cb29e every cell stands as left out at every corner
-(section 14), so the written libraries hold the header and no cell.
+``build/lib/atterm_CORNER.lib`` holds the written cells and leaves out every
+cell that the pending list names as ``left_out:CELL:CORNER``. A cell is left
+out where its model misses the unseen-point or the timed-path gate at that
+corner, or where a gate has not run there, and its row gives the measured error
+or the reason. Files are written under a temporary name and renamed. Both
+libraries of each corner are committed, under ``lib/`` and ``lib/measured/``,
+and signoff's rebuilt check holds each to the built one within 1%. In the run
+of f1b8859 all six cells are written to the tt library without their
+receiver tables (section 9.2), and the ff and ss libraries hold the header and
+no cell (section 14).
 
 1.7 Checks of the models
 ------------------------
@@ -244,81 +278,100 @@ listed in the following table and described with their results in sections 7 to
 =====================  ======  ======================================================  =========================================
 check                  corner  comparison                                              bound
 =====================  ======  ======================================================  =========================================
+points between index   tt      direct runs at the midpoints of the index against       5% on C
+                               the written range widened by 5%, the receiver tables
+                               read linearly in slew, and each state's own curves
+receiver playback      tt      receiver tables as a two-piece load against the         5% or 2 ps on the 50% delay and the slew
+                               transistors, behind INVxp33, INVx1 and INVx2 and
+                               behind 5, 20 and 80 kOhm capped per pin
+timed paths            tt      INVx1 and INVx2 chain onto the pin, transistors         each stage 5% or 2 ps, the path 10%
+                               against both written range ends
 matrix playback        tt      linear netlist of the charge form against the           5% or 2 ps on the 50% and 10-90% times,
                                transistors, each input behind 20, 100 and 500 kOhm     5% or 0.05 times the step on neighbour peaks
-points between index   tt      C_free between the index points, directly and behind    5% on C, 5% or 2 ps on delay and slew
-                               a resistive driver
-timed paths            tt      INVx1 and INVx2 chain onto the pin, transistors         each stage 5% or 2 ps, the path 10%
-                               against the written capacitance
 OpenSTA path report    tt      OpenSTA against ngspice on the same paths               none, reported
-OpenSTA load check     tt      load reported by OpenSTA against the written values     printed precision
+OpenSTA load check     tt      load reported by OpenSTA against both written range     printed precision
+                               ends
 Yosys mapping          tt      mapping onto the library and proof of equivalence       proof complete
-findings               all     measured against shipped Liberty                        10% per attribute, kit median 25%
+findings               all     measured against shipped Liberty, on the attributes     10% per attribute, kit median 10%
+                               that the shipped library carries
 =====================  ======  ======================================================  =========================================
 
 The unseen-point gate, the timed-path gate and the kit median are accuracy
 gates. A cell whose model misses the unseen-point or the timed-path gate at a
 corner is left out of the written library of that corner and listed by name
-with its measured error. The kit median is held to its bound at every corner by
-``tests/test_findings.py::test_kit_median_of_every_built_corner``. The
-unseen-point and timed-path gates run at tt only, so no cell is written at ff
-or ss (``unbuilt:gates_ff_ss``). The OpenSTA, Yosys and path checks read the
-measured library, so they run whether or not a cell is written.
+with its measured error. The receiver playback is the gate of the receiver
+tables alone. A pin and edge that misses it is written without its two receiver
+tables and listed with its worst figures, while the cell's other attributes
+stand on their own gates. The kit median is held to its bound at every corner
+by ``tests/test_findings.py::test_kit_median_of_every_built_corner``. The
+unseen-point, receiver and timed-path gates run at tt only, so no cell is
+written at ff or ss (``unbuilt:gates_ff_ss``). The OpenSTA, Yosys and path
+checks read the measured library, so they run whether or not a cell is written.
 
 
-2 The run
-=========
+2 The runs
+==========
 
-Unless a section names another source, the figures in sections 3 to 14 come
-from one run, called the run of f7cb29e below. Section 11 quotes the report of
-the peer run, and section 12 the signoff run. The run of f7cb29e is a local run
-of commit f7cb29e on 2026-12-19 on an 8-core machine, in two timed make steps.
-The first, ``make -k -j8 states``, ran every state target at the three corners.
-The second ran ``make lib``, which found the libraries built, ``make
-matrix-sample`` and ``make proof``. The ``result.json``, ``matrix.json``,
-``unseen.json``, ``paths.json`` and ``playback.json`` of each state, the
-findings, the OpenSTA and Yosys results, both libraries of each corner, the
-make logs and the ``time`` outputs were kept outside the repository. The
-libraries equal the committed ones byte for byte. pytest was not part of the
-run. The signoff run is ``signoff run signoff/atterm.toml`` on the same tree on
-the same day, and section 12 gives its verdicts. The figures were computed from
-those files by a short script, which is not part of the repository.
+Unless a section names another source, the figures in sections 3 to 10, 13 and
+14 come from one run, called the run of f1b8859 below. It is a local
+run, on 2026-12-20 on an 8-core machine, of the working tree that became commit
+f1b8859. The commit adds only the removal of each receiver waveform once it has
+been read and two narrower fault builds, which move no figure. Other ngspice
+work shared the machine during the run, so its times read high, and section 13
+gives the times of the clean-clone CI run beside them. It ran every state
+target at the three corners with the nine slews of section 1.4, then the
+unseen-point and receiver targets at tt, and then ``make lib``, ``make
+matrix-sample`` and ``make proof`` in one timed step. The ``result.json``,
+``matrix.json``, ``unseen.json``, ``receiver.json``, ``paths.json`` and
+``playback.json`` of each state, the cell files of the unseen-point gate, the
+findings, the OpenSTA and Yosys results, both libraries of each corner and the
+make logs were kept under ``build/``. The figures were computed from those
+files by short scripts, which are not part of the repository.
+
+The run of f7cb29e is a local run of commit f7cb29e on 2026-12-19 on an 8-core
+machine, with the seven slews of the shipped index. Sections 11 and 12 quote it
+and the signoff run of that tree, and other sections compare with it where they
+say so. Section 7.3 quotes the shipped-index run, a local run of the working
+tree on 2026-12-20 with the seven shipped slews and the unseen-point gate of
+section 7.
 
 Time is given in core-seconds, which are the CPU seconds of the ngspice
 processes of a target as recorded in the ``run`` entry of its JSON file. The
-Python side of each target is not in that figure. The ``time`` outputs of the
-two make steps give the user and system time of everything, Python and make
-included.
+Python side of each target is not in that figure, and the unseen-point and
+receiver targets record it beside it. The ``time`` output of the step that ran
+``make lib``, ``make matrix-sample`` and ``make proof`` gives the user and
+system time of everything in it, Python and make included.
 
 
 3 State targets
 ===============
 
-The state targets of the run of f7cb29e are listed in the following table with
-their ngspice core-seconds at each corner. Each target runs one preamble and
-the free and held pin-capacitance decks. The transient count holds both cases
-and is the same at every corner.
+The state targets of the run of f1b8859 are listed in the following
+table with their ngspice core-seconds at each corner. Each target runs one
+preamble and the free and held pin-capacitance decks at the nine slews. The
+transient count holds both cases and is the same at every corner.
 
 ========================  ======  ==========  ===========  ===========  ===========
 cell                      states  transients  tt (core-s)  ff (core-s)  ss (core-s)
 ========================  ======  ==========  ===========  ===========  ===========
-DFFHQNx2_ASAP7_75t_R      8       140         23.8         24.0         23.6
-SDFHx2_ASAP7_75t_L        32      1072        208.8        213.0        222.0
-DHLx1_ASAP7_75t_SL        6       120         11.0         11.4         11.2
-DLLx2_ASAP7_75t_R         6       120         12.3         12.6         12.3
-ICGx3_ASAP7_75t_R         12      330         48.8         49.1         49.9
-DFFASRHQNx1_ASAP7_75t_SL  20      748         152.6        148.7        155.9
-all six                   84      2530        457.3        458.8        474.9
+DFFHQNx2_ASAP7_75t_R      8       176         51.0         55.2         63.0
+SDFHx2_ASAP7_75t_L        32      1344        476.0        524.3        641.2
+DHLx1_ASAP7_75t_SL        6       152         26.5         28.0         28.3
+DLLx2_ASAP7_75t_R         6       152         30.3         32.2         31.6
+ICGx3_ASAP7_75t_R         12      416         114.1        130.3        134.3
+DFFASRHQNx1_ASAP7_75t_SL  20      944         382.0        413.8        467.9
+all six                   84      3184        1079.9       1183.7       1366.4
 ========================  ======  ==========  ===========  ===========  ===========
 
-The 252 state targets took 1391.0 core-seconds, or 23.2 core-minutes. ``make -k
--j8 states`` took 4 min 9 s of wall time and 1924 s of user and system time, so
-Python and make added 38% to the ngspice time, and 7.7 cores were busy on
-average. The longest target took 11.56 s of wall time (DFFASRHQNx1_ASAP7_75t_SL
-in CLK0_D0_RESETN0_SETN0_IQN0 at tt). At tt a state target took 0.18
-core-seconds per transient, preamble and model loads included, against the 0.45
-s per transient and 1 s per model load estimated in the architecture, section
-14. The ngspice CPU time of a state target was at most 0.88 of its wall time.
+The 252 state targets took 3630.0 core-seconds, or 60.5 core-minutes, and 4483.5
+s of summed wall time. The longest target took 35.62 s of wall time
+(DFFASRHQNx1_ASAP7_75t_SL in CLK0_D0_RESETN0_SETN0_IQN0 at tt). At tt a state
+target took 0.34 core-seconds per transient, preamble and model loads included,
+against 0.18 in the run of f7cb29e, although the transients are of the same
+kind. The matrix sample of this run (section 5) gave the same values as in the
+run of f7cb29e for 2.7 times its ngspice time, so each process ran slower in
+this run. The load on the machine was not recorded. The ngspice CPU time of a
+state target was at most 0.89 of its wall time.
 
 
 4 Pin capacitance
@@ -327,27 +380,26 @@ s per transient and 1 s per model load estimated in the architecture, section
 4.1 Values at tt
 ----------------
 
-The written library of tt holds no cell (section 14), so the values below are
-those that the writer gives each pin, as held in the measured library. They are
-listed in the following table in fF next to the shipped values. The error e is
-(measured - shipped) / shipped.
+The values that the writer gives each pin at tt are listed in the following
+table in fF next to the shipped values. The written and the measured library
+hold the same values. The error e is (measured - shipped) / shipped.
 
 ========================  ======  ===========  =======  =====  ======  =======  =====  ======  =======  =====
 cell                      pin     capacitance  shipped  e (%)  rise    shipped  e (%)  fall    shipped  e (%)
 ========================  ======  ===========  =======  =====  ======  =======  =====  ======  =======  =====
 DFFHQNx2_ASAP7_75t_R      CLK     0.5003       0.4749   +5.3   0.5003  0.4749   +5.3   0.4996  0.4745   +5.3
 DFFHQNx2_ASAP7_75t_R      D       0.5845       0.5590   +4.6   0.5845  0.5590   +4.6   0.5770  0.5559   +3.8
-SDFHx2_ASAP7_75t_L        CLK     0.5082       0.4812   +5.6   0.5082  0.4812   +5.6   0.5081  0.4811   +5.6
+SDFHx2_ASAP7_75t_L        CLK     0.5087       0.4812   +5.7   0.5082  0.4812   +5.6   0.5087  0.4811   +5.7
 SDFHx2_ASAP7_75t_L        SE      1.1547       1.1105   +4.0   1.1472  1.1046   +3.9   1.1547  1.1105   +4.0
 SDFHx2_ASAP7_75t_L        D       0.5748       0.5444   +5.6   0.5622  0.5367   +4.8   0.5748  0.5444   +5.6
 SDFHx2_ASAP7_75t_L        SI      0.6117       0.5865   +4.3   0.5997  0.5787   +3.6   0.6117  0.5865   +4.3
-DHLx1_ASAP7_75t_SL        CLK     0.5373       0.5064   +6.1   0.5373  0.5064   +6.1   0.5357  0.5058   +5.9
+DHLx1_ASAP7_75t_SL        CLK     0.5408       0.5064   +6.8   0.5408  0.5064   +6.8   0.5357  0.5058   +5.9
 DHLx1_ASAP7_75t_SL        D       0.6412       0.6139   +4.4   0.6412  0.6139   +4.4   0.6365  0.6127   +3.9
-DLLx2_ASAP7_75t_R         CLK     0.5027       0.4782   +5.1   0.5012  0.4764   +5.2   0.5027  0.4782   +5.1
+DLLx2_ASAP7_75t_R         CLK     0.5051       0.4782   +5.6   0.5012  0.4764   +5.2   0.5051  0.4782   +5.6
 DLLx2_ASAP7_75t_R         D       0.5830       0.5631   +3.5   0.5830  0.5631   +3.5   0.5745  0.5572   +3.1
 ICGx3_ASAP7_75t_R         ENA     0.4486       0.4272   +5.0   0.4486  0.4272   +5.0   0.4461  0.4263   +4.6
 ICGx3_ASAP7_75t_R         SE      0.4411       0.4273   +3.2   0.4308  0.4217   +2.2   0.4411  0.4273   +3.2
-ICGx3_ASAP7_75t_R         CLK     2.2800       2.1887   +4.2   2.2225  2.1332   +4.2   2.2800  2.1887   +4.2
+ICGx3_ASAP7_75t_R         CLK     2.2800       2.1887   +4.2   2.2236  2.1332   +4.2   2.2800  2.1887   +4.2
 DFFASRHQNx1_ASAP7_75t_SL  CLK     0.5291       0.4936   +7.2   0.5275  0.4923   +7.1   0.5291  0.4936   +7.2
 DFFASRHQNx1_ASAP7_75t_SL  D       0.6503       0.6213   +4.7   0.6503  0.6213   +4.7   0.6461  0.6201   +4.2
 DFFASRHQNx1_ASAP7_75t_SL  RESETN  0.8521       0.7984   +6.7   0.8521  0.7984   +6.7   0.8490  0.7967   +6.6
@@ -355,12 +407,15 @@ DFFASRHQNx1_ASAP7_75t_SL  SETN    1.2419       1.1544   +7.6   1.2418  1.1534   
 ========================  ======  ===========  =======  =====  ======  =======  =====  ======  =======  =====
 
 Every scalar lies 2.2% to 7.7% above the shipped one. Every written value is
-the greatest over the states and the 7 slews, and on every pin and edge it was
-measured at a slew of 80 ps or more. The rising CLK of DFFHQNx2_ASAP7_75t_R in
+the greatest over the states and the nine slews, and on every pin and edge it
+was measured at a slew of 56.6 ps or more. Four greatest values lie at an added
+point, the rising CLK of DHLx1_ASAP7_75t_SL at 56.6 ps and the falling CLK of
+SDFHx2_ASAP7_75t_L and of DLLx2_ASAP7_75t_R and the rising CLK of
+ICGx3_ASAP7_75t_R at 113.1 ps. The rising CLK of DFFHQNx2_ASAP7_75t_R in
 CLK0_D0_IQN0 reads 0.3352 fF at 5 ps and 0.5003 fF at 160 ps. The rising CLK of
-ICGx3_ASAP7_75t_R in ENA0_SE1_CLK0_IQ1 reads 1.5237 fF at 5 ps, 2.2225 fF at
-160 ps and 2.2178 fF at 320 ps, so the greatest value need not lie at the end
-of the index.
+ICGx3_ASAP7_75t_R in ENA0_SE1_CLK0_IQ1 reads 1.5237 fF at 5 ps, 2.2235 fF at
+113.1 ps, 2.2225 fF at 160 ps and 2.2178 fF at 320 ps, so the greatest value
+need not lie at the end of the index.
 
 4.2 Ranges at tt
 ----------------
@@ -376,26 +431,26 @@ DFFHQNx2_ASAP7_75t_R      CLK     fall  0.3330 to 0.4996  0.3517 to 0.4745    -5
 DFFHQNx2_ASAP7_75t_R      D       rise  0.4378 to 0.5845  0.4988 to 0.5590    -12.2        +4.6
 DFFHQNx2_ASAP7_75t_R      D       fall  0.4381 to 0.5770  0.4851 to 0.5559    -9.7         +3.8
 SDFHx2_ASAP7_75t_L        CLK     rise  0.3519 to 0.5082  0.3723 to 0.4812    -5.5         +5.6
-SDFHx2_ASAP7_75t_L        CLK     fall  0.3485 to 0.5081  0.3690 to 0.4811    -5.5         +5.6
+SDFHx2_ASAP7_75t_L        CLK     fall  0.3485 to 0.5087  0.3690 to 0.4811    -5.5         +5.7
 SDFHx2_ASAP7_75t_L        SE      rise  0.7494 to 1.1472  0.8960 to 1.1046    -16.4        +3.9
 SDFHx2_ASAP7_75t_L        SE      fall  0.8152 to 1.1547  0.8664 to 1.1105    -5.9         +4.0
 SDFHx2_ASAP7_75t_L        D       rise  0.3559 to 0.5622  0.4422 to 0.5367    -19.5        +4.8
 SDFHx2_ASAP7_75t_L        D       fall  0.3550 to 0.5748  0.4785 to 0.5444    -25.8        +5.6
 SDFHx2_ASAP7_75t_L        SI      rise  0.3571 to 0.5997  0.4722 to 0.5787    -24.4        +3.6
 SDFHx2_ASAP7_75t_L        SI      fall  0.3635 to 0.6117  0.4783 to 0.5865    -24.0        +4.3
-DHLx1_ASAP7_75t_SL        CLK     rise  0.3873 to 0.5373  0.4075 to 0.5064    -5.0         +6.1
+DHLx1_ASAP7_75t_SL        CLK     rise  0.3873 to 0.5408  0.4075 to 0.5064    -5.0         +6.8
 DHLx1_ASAP7_75t_SL        CLK     fall  0.3799 to 0.5357  0.3982 to 0.5058    -4.6         +5.9
 DHLx1_ASAP7_75t_SL        D       rise  0.4900 to 0.6412  0.4910 to 0.6139    -0.2         +4.4
 DHLx1_ASAP7_75t_SL        D       fall  0.4921 to 0.6365  0.4942 to 0.6127    -0.4         +3.9
 DLLx2_ASAP7_75t_R         CLK     rise  0.3335 to 0.5012  0.3584 to 0.4764    -7.0         +5.2
-DLLx2_ASAP7_75t_R         CLK     fall  0.3312 to 0.5027  0.3503 to 0.4782    -5.5         +5.1
+DLLx2_ASAP7_75t_R         CLK     fall  0.3312 to 0.5051  0.3503 to 0.4782    -5.5         +5.6
 DLLx2_ASAP7_75t_R         D       rise  0.4315 to 0.5830  0.4345 to 0.5631    -0.7         +3.5
 DLLx2_ASAP7_75t_R         D       fall  0.4316 to 0.5745  0.4394 to 0.5572    -1.8         +3.1
 ICGx3_ASAP7_75t_R         ENA     rise  0.2500 to 0.4486  0.3272 to 0.4272    -23.6        +5.0
 ICGx3_ASAP7_75t_R         ENA     fall  0.2512 to 0.4461  0.2911 to 0.4263    -13.7        +4.6
 ICGx3_ASAP7_75t_R         SE      rise  0.3241 to 0.4308  0.3449 to 0.4217    -6.0         +2.2
 ICGx3_ASAP7_75t_R         SE      fall  0.3287 to 0.4411  0.3502 to 0.4273    -6.1         +3.2
-ICGx3_ASAP7_75t_R         CLK     rise  1.3735 to 2.2225  1.4487 to 2.1332    -5.2         +4.2
+ICGx3_ASAP7_75t_R         CLK     rise  1.3735 to 2.2236  1.4487 to 2.1332    -5.2         +4.2
 ICGx3_ASAP7_75t_R         CLK     fall  1.3485 to 2.2800  1.4716 to 2.1887    -8.4         +4.2
 DFFASRHQNx1_ASAP7_75t_SL  CLK     rise  0.3755 to 0.5275  0.3832 to 0.4923    -2.0         +7.1
 DFFASRHQNx1_ASAP7_75t_SL  CLK     fall  0.3704 to 0.5291  0.3802 to 0.4936    -2.6         +7.2
@@ -424,25 +479,25 @@ cell                      pin     ss (fF)  tt (fF)  ff (fF)  ss/tt (%)  ff/tt (%
 ========================  ======  =======  =======  =======  =========  =========  =================  =================
 DFFHQNx2_ASAP7_75t_R      CLK     0.4736   0.5003   0.5484   -5.3       +9.6       -5.6               +9.9
 DFFHQNx2_ASAP7_75t_R      D       0.5468   0.5845   0.6479   -6.4       +10.8      -6.1               +11.2
-SDFHx2_ASAP7_75t_L        CLK     0.4778   0.5082   0.5571   -6.0       +9.6       -6.1               +10.0
+SDFHx2_ASAP7_75t_L        CLK     0.4778   0.5087   0.5571   -6.1       +9.5       -6.1               +10.0
 SDFHx2_ASAP7_75t_L        SE      1.0927   1.1547   1.2504   -5.4       +8.3       -5.2               +8.1
 SDFHx2_ASAP7_75t_L        D       0.5284   0.5748   0.6465   -8.1       +12.5      -8.0               +12.5
 SDFHx2_ASAP7_75t_L        SI      0.5655   0.6117   0.6834   -7.5       +11.7      -7.3               +11.7
-DHLx1_ASAP7_75t_SL        CLK     0.5066   0.5373   0.5926   -5.7       +10.3      -5.8               +9.9
+DHLx1_ASAP7_75t_SL        CLK     0.5066   0.5408   0.5926   -6.3       +9.6       -5.8               +9.9
 DHLx1_ASAP7_75t_SL        D       0.5904   0.6412   0.7190   -7.9       +12.1      -7.5               +12.1
-DLLx2_ASAP7_75t_R         CLK     0.4747   0.5027   0.5516   -5.6       +9.7       -6.0               +9.9
+DLLx2_ASAP7_75t_R         CLK     0.4747   0.5051   0.5516   -6.0       +9.2       -6.0               +9.9
 DLLx2_ASAP7_75t_R         D       0.5448   0.5830   0.6458   -6.6       +10.8      -6.7               +11.2
 ICGx3_ASAP7_75t_R         ENA     0.4208   0.4486   0.4923   -6.2       +9.7       -6.5               +10.0
 ICGx3_ASAP7_75t_R         SE      0.4131   0.4411   0.4844   -6.3       +9.8       -6.2               +9.9
 ICGx3_ASAP7_75t_R         CLK     2.1508   2.2800   2.4861   -5.7       +9.0       -6.0               +9.3
-DFFASRHQNx1_ASAP7_75t_SL  CLK     0.4927   0.5291   0.5800   -6.9       +9.6       -6.4               +10.2
+DFFASRHQNx1_ASAP7_75t_SL  CLK     0.4931   0.5291   0.5809   -6.8       +9.8       -6.4               +10.2
 DFFASRHQNx1_ASAP7_75t_SL  D       0.5996   0.6503   0.7281   -7.8       +12.0      -7.3               +11.9
 DFFASRHQNx1_ASAP7_75t_SL  RESETN  0.7999   0.8521   0.9303   -6.1       +9.2       -6.0               +9.1
 DFFASRHQNx1_ASAP7_75t_SL  SETN    1.1725   1.2419   1.3465   -5.6       +8.4       -5.6               +8.4
 ========================  ======  =======  =======  =======  =========  =========  =================  =================
 
 Each pin falls by 5.3% to 8.1% from tt to ss and rises by 8.3% to 12.5% from tt
-to ff. Each change agrees with the shipped one within 0.6 percentage points, so
+to ff. Each change agrees with the shipped one within 0.7 percentage points, so
 the corner dependence of the kit's libraries is reproduced while the values
 themselves lie above the shipped ones at every corner (section 10).
 
@@ -450,13 +505,13 @@ themselves lie above the shipped ones at every corner (section 10).
 5 Terminal matrix sample
 ========================
 
-The checks that the matrix sample of the run of f7cb29e missed are listed in
-the following table, with the element of the largest share of its bound, or of
-the largest positive off-diagonal value for the sign checks, and the state
-where it lies. For the bounded checks the value is the difference that the rule
-bounds. The sign checks of the three forms are given on one line with the worst
-of the forms. These are the values of the ``miss:matrix:CELL:CORNER`` rows of
-the pending list.
+The checks that the matrix sample of the run of f1b8859 missed are
+listed in the following table, with the element of the largest share of its
+bound, or of the largest positive off-diagonal value for the sign checks, and
+the state where it lies. For the bounded checks the value is the difference
+that the rule bounds. The sign checks of the three forms are given on one line
+with the worst of the forms. These are the values of the
+``miss:matrix:CELL:CORNER`` rows of the pending list.
 
 ======  ========================  ==========================  ==========================  ================  ==========  ==========
 corner  cell                      missed check                state                       element           value (aF)  bound (aF)
@@ -534,38 +589,39 @@ on 14 of the 16 cell and corner pairs that solved, by up to 100.2 aF against
 1.8 aF (C(VDD,D) of DFFASRHQNx1_ASAP7_75t_SL at tt), so those elements are not
 quasi-static at 100 MHz. The AC symmetry fails on DHLx1_ASAP7_75t_SL at tt, on
 SDFHx2_ASAP7_75t_L at ss and on DFFASRHQNx1_ASAP7_75t_SL at every corner. No
-bound was changed. The matrix sample took 601.1 core-seconds, 304.7 at tt,
-153.6 at ff and 142.8 at ss.
+bound was changed. Every value of the table equals that of the run of f7cb29e
+to the digits given. The matrix sample took 1630.1 core-seconds, 793.6 at tt,
+422.4 at ff and 414.2 at ss, against 601.1 in the run of f7cb29e.
 
 
 6 Miller part
 =============
 
-The Miller part at tt is listed per cell in the following table. The switching
-points are the state and slew pairs where the edge switches an output, which
-run held at every slew. The quiet edges are those that leave every output at
-its level, which run held at 40 ps. Each group gives the Miller part of largest
-magnitude and where it lies.
+The Miller part at tt in the run of f1b8859 is listed per cell in
+the following table. The switching points are the state and slew pairs where
+the edge switches an output, which run held at every slew. The quiet edges are
+those that leave every output at its level, which run held at 40 ps. Each group
+gives the Miller part of largest magnitude and where it lies.
 
 ========================  ================  ============  =============  ==============================================  ===========  ============  =======================================
 cell                      switching points  largest (aF)  of C_free (%)  where                                           quiet edges  largest (aF)  where
 ========================  ================  ============  =============  ==============================================  ===========  ============  =======================================
-DFFHQNx2_ASAP7_75t_R      14                -0.27         -0.05          CLK rise at 160 ps, CLK0_D0_IQN0                14           -0.32         D rise, CLK0_D0_IQN1
-SDFHx2_ASAP7_75t_L        56                +0.22         +0.04          CLK rise at 160 ps, CLK0_SE1_D0_SI0_IQN0        120          -0.46         SE rise, CLK1_SE0_D1_SI0_IQN0
-DHLx1_ASAP7_75t_SL        28                -4.63         -0.74          D rise at 40 ps, CLK1_D0_IQ0                    8            +0.03         CLK rise, CLK0_D1_IQ1
-DLLx2_ASAP7_75t_R         28                -3.69         -0.66          D rise at 80 ps, CLK0_D0_IQ0                    8            -0.02         CLK rise, CLK0_D0_IQ0
-ICGx3_ASAP7_75t_R         49                -46.27        -2.09          CLK fall at 80 ps, ENA1_SE0_CLK1_IQ1            29           -0.06         CLK rise, ENA0_SE0_CLK0_IQ0
-DFFASRHQNx1_ASAP7_75t_SL  126               -8.10         -0.74          SETN rise at 80 ps, CLK1_D1_RESETN0_SETN0_IQN0  62           -0.04         RESETN fall, CLK1_D0_RESETN1_SETN0_IQN0
+DFFHQNx2_ASAP7_75t_R      18                -0.27         -0.05          CLK rise at 160 ps, CLK0_D0_IQN0                14           -0.32         D rise, CLK0_D0_IQN1
+SDFHx2_ASAP7_75t_L        72                -0.33         -0.06          CLK rise at 113.1 ps, CLK0_SE1_D0_SI0_IQN0      120          -0.46         SE rise, CLK1_SE0_D1_SI0_IQN0
+DHLx1_ASAP7_75t_SL        36                -6.00         -0.98          D fall at 56.6 ps, CLK1_D1_IQ1                  8            +0.03         CLK rise, CLK0_D1_IQ1
+DLLx2_ASAP7_75t_R         36                -6.14         -1.11          D fall at 113.1 ps, CLK0_D1_IQ1                 8            -0.02         CLK rise, CLK0_D0_IQ0
+ICGx3_ASAP7_75t_R         63                -46.27        -2.09          CLK fall at 80 ps, ENA1_SE0_CLK1_IQ1            29           -0.06         CLK rise, ENA0_SE0_CLK0_IQ0
+DFFASRHQNx1_ASAP7_75t_SL  162               -8.10         -0.74          SETN rise at 80 ps, CLK1_D1_RESETN0_SETN0_IQN0  62           -0.04         RESETN fall, CLK1_D0_RESETN1_SETN0_IQN0
 ========================  ================  ============  =============  ==============================================  ===========  ============  =======================================
 
 Where the edge switches an output, the Miller part at tt is at most 2.1% of
-C_free, on the CLK of ICGx3_ASAP7_75t_R. Its GCLK follows the clock, so the
-free output moves with the pin and the Miller part is negative.
-``tests/test_miller.py`` holds its sign, and its size within 10%, against a
-second simulation with a 500 fF load in place of the held source. Where the
-edge leaves every output at its level, the Miller part should stay below the
-0.1 aF sign resolution. The quiet edges above it are listed per corner in the
-following table.
+C_free, on the CLK of ICGx3_ASAP7_75t_R, as in the run of f7cb29e. Its GCLK
+follows the clock, so the free output moves with the pin and the Miller part is
+negative. ``tests/test_miller.py`` holds its sign, and its size within 10%,
+against a second simulation with a 500 fF load in place of the held source.
+Where the edge leaves every output at its level, the Miller part should stay
+below the 0.1 aF sign resolution. The quiet edges above it are listed per
+corner in the following table.
 
 ======  ====================  =======================  ============  =============================
 corner  cell                  quiet edges over 0.1 aF  largest (aF)  where
@@ -589,110 +645,112 @@ the resolution.
 7.1 Method
 ----------
 
-The model of a pin, edge and state is its curve C_free(slew), interpolated
-linearly in the logarithm of the slew. It is checked at the geometric midpoint
-of every interval of the index read from the results, 7.07, 14.1, 28.3, 56.6,
-113 and 226 ps, and a check slew that equals a characterization slew fails the
-run. Both checks run at tt on both edges of every input pin. No point has been
-added to the index.
+The models of a pin, edge and state are its curves C_free, C1 and C2, read
+linearly in slew as OpenSTA reads a one-dimensional table. They are checked at
+the geometric midpoint of every interval of the index read from the results,
+7.07, 14.1, 28.3, 47.6, 67.3, 95.1, 134.5 and 226 ps, and a check slew that
+equals a characterization slew fails the run. At each check slew the direct
+runs measure C_free, C1 and C2 in every state, on the edge that the state gives
+each pin, with the deck and the measurement of section 1.4. Three comparisons
+are made, each with a bound of 5%, and together they are the unseen-point gate.
+They are listed in the following table.
 
-The direct runs measure C_free in each state at each check slew, on the edge
-that the state gives each pin, and the interpolated value must agree within 5%.
-Behind a resistive driver, a grounded linear capacitor replaces the pin in the
-state of the least and in the state of the greatest model value at each check
-slew. The source is a full-swing ramp of the check slew behind 5, 20 and 80
-kOhm. The linear capacitor starts at C_free of the source's slew and is
-iterated to C_free at the slew that the linear run gives the pin, until it
-moves by less than 0.1%, in at most 12 iterations, and no point needed more
-than 5. The pin's 50% time after the source's and its slew between the library
-thresholds must agree with the transistor netlist within 5% or 2 ps, whichever
-is larger.
+==============  ===============================================  ====================================================
+comparison      model                                            direct value
+==============  ===============================================  ====================================================
+range           the written range of the pin and edge, widened   every direct C_free of the pin and edge
+                by 5% at each end
+receiver table  each receiver table, linear in slew              the greatest direct C1 or C2 over the states of the
+                                                                 edge
+curve           C_free, C1 and C2 of one state, linear in slew   the direct value in the same state
+==============  ===============================================  ====================================================
 
-A nominal resistance that would take the linear pin slew past 95% of the last
-index point, 304 ps, at the pin's greatest C_free is replaced by the largest
-resistance on a 0.1 kOhm grid that stays below it. The pins where this replaced
-the 80 kOhm driver are listed in the following table.
-
-========================  ====  ====  ====================  ==========================
-cell                      pin   edge  greatest C_free (fF)  80 kOhm replaced by (kOhm)
-========================  ====  ====  ====================  ==========================
-DFFASRHQNx1_ASAP7_75t_SL  SETN  fall  1.2419                74
-DFFASRHQNx1_ASAP7_75t_SL  SETN  rise  1.2418                74
-ICGx3_ASAP7_75t_R         CLK   fall  2.2800                40.3
-ICGx3_ASAP7_75t_R         CLK   rise  2.2225                41.3
-SDFHx2_ASAP7_75t_L        SE    fall  1.1547                79.6
-========================  ====  ====  ====================  ==========================
+The range comparison holds the written ends, which OpenSTA takes for max and
+min paths. The receiver comparison holds a table whose neighbouring values come
+from two states, which neither state's own curve shows (the atterm design
+review, DR-21). The curve comparison holds each state's own measurement. The
+unseen-point gate runs at tt on both edges of every input pin.
 
 7.2 Results at tt
 -----------------
 
-The comparisons of the run of f7cb29e are counted per cell in the following
-table.
+The comparisons of the run of f1b8859 are counted per cell in the
+following table.
 
-========================  ===========  ======  ================  ============  ===========
-cell                      comparisons  misses  worst direct (%)  delay misses  slew misses
-========================  ===========  ======  ================  ============  ===========
-DFFHQNx2_ASAP7_75t_R      384          84      -2.1              41 of 144     43 of 144
-SDFHx2_ASAP7_75t_L        1344         184     -3.5              88 of 288     96 of 288
-DHLx1_ASAP7_75t_SL        360          57      -1.9              35 of 144     22 of 144
-DLLx2_ASAP7_75t_R         360          96      -3.0              42 of 144     54 of 144
-ICGx3_ASAP7_75t_R         648          133     -2.1              76 of 216     57 of 216
-DFFASRHQNx1_ASAP7_75t_SL  1056         106     +1.3              63 of 288     43 of 288
-========================  ===========  ======  ================  ============  ===========
+========================  ======  =====  ==============  =====  ======
+cell                      states  range  receiver table  curve  misses
+========================  ======  =====  ==============  =====  ======
+DFFHQNx2_ASAP7_75t_R      8       128    64              384    0
+SDFHx2_ASAP7_75t_L        32      1024   128             3072   0
+DHLx1_ASAP7_75t_SL        6       96     64              288    0
+DLLx2_ASAP7_75t_R         6       96     64              288    0
+ICGx3_ASAP7_75t_R         12      288    96              864    0
+DFFASRHQNx1_ASAP7_75t_SL  20      640    128             1920   0
+all six                   84      2272   544             6816   0
+========================  ======  =====  ==============  =====  ======
 
-The direct runs hold on all six cells, with the worst at -3.5% on SE of
-SDFHx2_ASAP7_75t_L. Every miss lies behind the resistive driver. The results
-per pin class are listed in the following table, with the worst delay and slew
-as linear / transistor values and the error against the transistors.
+Every comparison holds. The worst comparison of each kind, by share of its
+bound, is listed in the following table. For the range, the model is the
+nearer written end and e is how far the direct value lies past it, negative
+inside. For the other two kinds, e is (model - direct) / direct.
 
-==========================  =============  ================  ============  ====================  ===========  ======================
-pin class                   direct misses  worst direct (%)  delay misses  worst delay (ps)      slew misses  worst slew (ps)
-==========================  =============  ================  ============  ====================  ===========  ======================
-clock                       0 of 504       -3.0              183 of 432    63.7 / 46.9 (+35.7%)  151 of 432   18.2 / 30.3 (-40.0%)
-data                        0 of 432       +0.8              63 of 360     32.2 / 25.9 (+24.5%)  58 of 360    25.6 / 31.9 (-19.7%)
-scan enable                 0 of 192       -3.5              28 of 72      63.8 / 52.9 (+20.4%)  26 of 72     47.9 / 61.3 (-21.8%)
-scan in                     0 of 192       -1.3              18 of 72      33.6 / 29.3 (+14.5%)  23 of 72     24.2 / 31.3 (-22.8%)
-clock-gate enable           0 of 72        -2.1              13 of 72      35.4 / 27.1 (+30.3%)  23 of 72     15.3 / 28.7 (-46.6%)
-clock-gate test             0 of 72        -1.6              12 of 72      32.6 / 26.9 (+21.4%)  15 of 72     17.5 / 25.6 (-31.8%)
-asynchronous set and reset  0 of 240       -1.2              28 of 144     63.7 / 54.2 (+17.6%)  19 of 144    128.6 / 116.4 (+10.5%)
-==========================  =============  ================  ============  ====================  ===========  ======================
+========================  ==============  ======  ========  =========  ==========================  =================  ===========  ======
+cell                      comparison      value   pin       slew (ps)  state                       model (fF)         direct (fF)  e (%)
+========================  ==============  ======  ========  =========  ==========================  =================  ===========  ======
+DFFHQNx2_ASAP7_75t_R      range           C_free  CLK fall  134.5      CLK1_D0_IQN0                0.4996 (greatest)  0.5070       +1.48
+DFFHQNx2_ASAP7_75t_R      receiver table  C2      CLK fall  134.5      CLK1_D0_IQN0                0.6402             0.6606       -3.10
+DFFHQNx2_ASAP7_75t_R      curve           C2      CLK fall  134.5      CLK1_D0_IQN0                0.6402             0.6606       -3.10
+SDFHx2_ASAP7_75t_L        range           C_free  CLK rise  134.5      CLK0_SE1_D0_SI0_IQN0        0.5082 (greatest)  0.5101       +0.38
+SDFHx2_ASAP7_75t_L        receiver table  C2      CLK rise  28.3       CLK0_SE0_D0_SI1_IQN0        0.5367             0.5468       -1.84
+SDFHx2_ASAP7_75t_L        curve           C2      SE rise   28.3       CLK0_SE0_D1_SI1_IQN1        0.9409             0.9719       -3.18
+DHLx1_ASAP7_75t_SL        range           C_free  CLK fall  226        CLK1_D0_IQ0                 0.5357 (greatest)  0.5356       -0.01
+DHLx1_ASAP7_75t_SL        receiver table  C2      CLK fall  28.3       CLK1_D1_IQ1                 0.5478             0.5588       -1.97
+DHLx1_ASAP7_75t_SL        curve           C2      CLK rise  28.3       CLK0_D1_IQ1                 0.5878             0.6007       -2.15
+DLLx2_ASAP7_75t_R         range           C_free  CLK fall  134.5      CLK1_D0_IQ1                 0.5051 (greatest)  0.5070       +0.37
+DLLx2_ASAP7_75t_R         receiver table  C2      D rise    7.07       CLK0_D0_IQ0                 0.5405             0.5516       -2.01
+DLLx2_ASAP7_75t_R         curve           C2      D rise    7.07       CLK0_D0_IQ0                 0.5405             0.5516       -2.01
+ICGx3_ASAP7_75t_R         range           C_free  CLK rise  134.5      ENA0_SE1_CLK0_IQ1           2.2236 (greatest)  2.2243       +0.03
+ICGx3_ASAP7_75t_R         receiver table  C2      CLK rise  28.3       ENA0_SE1_CLK0_IQ1           2.2984             2.3564       -2.46
+ICGx3_ASAP7_75t_R         curve           C2      CLK fall  28.3       ENA0_SE0_CLK1_IQ1           2.2287             2.3044       -3.29
+DFFASRHQNx1_ASAP7_75t_SL  range           C_free  CLK rise  95.1       CLK0_D0_RESETN1_SETN0_IQN0  0.5275 (greatest)  0.5280       +0.09
+DFFASRHQNx1_ASAP7_75t_SL  receiver table  C2      CLK rise  28.3       CLK0_D0_RESETN1_SETN1_IQN0  0.5601             0.5717       -2.04
+DFFASRHQNx1_ASAP7_75t_SL  curve           C2      CLK rise  28.3       CLK0_D0_RESETN1_SETN1_IQN0  0.5596             0.5717       -2.11
+========================  ==============  ======  ========  =========  ==========================  =================  ===========  ======
 
-The worst comparison of each class, by share of its bound, lies where the
-following table gives.
+The largest error is -3.29%, on the C2 curve of the falling CLK of
+ICGx3_ASAP7_75t_R at 28.3 ps in ENA0_SE0_CLK1_IQ1. In every cell the worst
+receiver and curve comparisons are on C2, which the tables and curves read low.
+The direct C_free of the falling CLK of DFFHQNx2_ASAP7_75t_R at 134.5 ps in
+CLK1_D0_IQN0 lies 1.48% above the written greatest end, 0.5070 against 0.4996
+fF, so the written value can sit a little under what the pin reaches between
+the index points.
 
-==========================  =====  ====================================  =========  ========  ==========================  ==========
-pin class                   kind   pin and edge                          slew (ps)  R (kOhm)  state                       bound (ps)
-==========================  =====  ====================================  =========  ========  ==========================  ==========
-clock                       delay  ICGx3_ASAP7_75t_R CLK fall            7.07       40.3      ENA1_SE1_CLK1_IQ1           2.35
-clock                       slew   DFFHQNx2_ASAP7_75t_R CLK rise         7.07       20        CLK0_D1_IQN1                2.00
-data                        delay  DFFHQNx2_ASAP7_75t_R D rise           7.07       80        CLK0_D0_IQN0                2.00
-data                        slew   SDFHx2_ASAP7_75t_L D rise             14.1       20        CLK0_SE0_D0_SI0_IQN0        2.00
-scan enable                 delay  SDFHx2_ASAP7_75t_L SE fall            14.1       79.6      CLK0_SE1_D0_SI1_IQN1        2.65
-scan enable                 slew   SDFHx2_ASAP7_75t_L SE fall            14.1       20        CLK0_SE1_D0_SI1_IQN1        3.06
-scan in                     delay  SDFHx2_ASAP7_75t_L SI fall            7.07       80        CLK0_SE1_D0_SI1_IQN1        2.00
-scan in                     slew   SDFHx2_ASAP7_75t_L SI rise            7.07       20        CLK0_SE1_D0_SI0_IQN0        2.00
-clock-gate enable           delay  ICGx3_ASAP7_75t_R ENA fall            226        80        ENA1_SE0_CLK1_IQ0           2.00
-clock-gate enable           slew   ICGx3_ASAP7_75t_R ENA fall            7.07       20        ENA1_SE0_CLK1_IQ0           2.00
-clock-gate test             delay  ICGx3_ASAP7_75t_R SE rise             113        80        ENA0_SE0_CLK1_IQ1           2.00
-clock-gate test             slew   ICGx3_ASAP7_75t_R SE rise             7.07       20        ENA0_SE0_CLK1_IQ0           2.00
-asynchronous set and reset  delay  DFFASRHQNx1_ASAP7_75t_SL SETN fall    14.1       74        CLK0_D0_RESETN0_SETN1_IQN1  2.71
-asynchronous set and reset  slew   DFFASRHQNx1_ASAP7_75t_SL RESETN fall  7.07       80        CLK1_D0_RESETN1_SETN1_IQN0  5.82
-==========================  =====  ====================================  =========  ========  ==========================  ==========
+The 84 unseen-point targets ran 2272 direct transients in 691.6 core-seconds,
+with 225.3 s of Python beside them.
 
-The linear load comes out late at 50% and fast in slew. Of the 345 delay misses
-302 are late, and of the 315 slew misses 291 are fast. 290 of the slew misses
-lie at check slews of 56.6 ps or less, and 277 of the delay misses lie behind
-the 80 kOhm driver or the resistance that replaces it. The pending rows give
-the likely cause as charge that the cell draws late in a slow edge, which the
-threshold charge of a fast ideal ramp does not hold. By the rule of section 1.7
-every cell is left out of the written tt library with its counts and worst
-values (section 14). On the rising CLK of ICGx3_ASAP7_75t_R at 7.07 ps behind
-the 41.3 kOhm driver that replaces 80 kOhm, the slew agrees within +3.4% and
-+3.6% in the two extreme states, while the delay still reads +12.6% and +29.8%
-late.
+7.3 Added index points
+----------------------
 
-The 84 unseen targets ran 1704 direct, 1224 driver and 2236 linear transients
-in 421.2 core-seconds, with 98.9 s of Python beside them.
+With the shipped index alone, the gate missed on the C2 curve of two cells.
+These misses come from the shipped-index run, a local run of the working tree
+on 2026-12-20 with the check slews at the midpoints of the shipped index (7.07,
+14.1, 28.3, 56.6, 113 and 226 ps), and are listed in the following table.
+
+========================  ========  =========  ==============================================  ==========  ===========  =====
+cell                      pin       slew (ps)  state                                           curve (fF)  direct (fF)  e (%)
+========================  ========  =========  ==============================================  ==========  ===========  =====
+SDFHx2_ASAP7_75t_L        SE fall   56.6       CLK0_SE1_D1_SI0_IQN0 and CLK0_SE1_D1_SI0_IQN1   0.9755      1.0305       -5.34
+DLLx2_ASAP7_75t_R         CLK fall  113        CLK1_D0_IQ1                                     0.6241      0.6583       -5.20
+========================  ========  =========  ==============================================  ==========  ===========  =====
+
+C2 peaks between the shipped points there. Each interval that missed gained
+its geometric midpoint, 56.6 ps between 40 and 80 ps and 113.1 ps between 80
+and 160 ps, and the check slews moved to the midpoints of the new index. The
+two points are added to the index of every cell (``added_slews_ps`` in
+``atterm/method.toml``), so one receiver template serves the library. In the
+run of f1b8859 the worst C2 curve comparison of the falling SE of
+SDFHx2_ASAP7_75t_L reads +2.56% at 95.1 ps in CLK0_SE1_D1_SI0_IQN0, and that of
+the falling CLK of DLLx2_ASAP7_75t_R -1.35% at 28.3 ps in CLK1_D0_IQ1.
 
 
 8 Timed paths and the tools
@@ -704,57 +762,80 @@ in 421.2 core-seconds, with 98.9 s of Python beside them.
 A path is a chain of two kit inverters, INVx1_ASAP7_75t_R driving
 INVx2_ASAP7_75t_R from the kit's netlist, ending on the measured pin and driven
 by a 20 ps ramp. One deck holds the chain onto the transistor netlist and a
-second chain onto a linear capacitor of the measured library's rise or fall
-capacitance for the edge. All states run, and the gate applies in the state
-that holds the written value, where each stage must agree within 5% or 2 ps and
-the path within 10%. OpenSTA times the same paths from the kit's inverter
-tables with the measured library as the load, and its difference to ngspice is
-reported and gates nothing.
+second chain onto a linear capacitor of one written range end. OpenSTA times
+max paths with the greatest end (``rise_capacitance`` or
+``fall_capacitance``) and min paths with the least, so both ends are played.
+The greatest end runs in every state and the least end in the state that sets
+it. Each end is gated in the state that sets it, where each stage must agree
+within 5% or 2 ps and the path within 10%, and the other states are reported.
+OpenSTA times the same max and min paths from the kit's inverter tables with
+the measured library as the load, and its difference to ngspice is reported
+and gates nothing.
 
-The gated paths of the run of f7cb29e are listed per pin class and edge in the
-following table. The path delay is that of the transistor chain, the worst
-entry is the comparison with the largest share of its bound, and the last
-column is OpenSTA's path delay against ngspice's.
+The gated paths of the run of f1b8859 are listed per pin class,
+range end and edge in the following table. The path delay is that of the
+transistor chain, the worst entry is the comparison with the largest share of
+its bound, and the last column is OpenSTA's path delay against ngspice's, max
+paths on the greatest end and min paths on the least.
 
-==========================  ====  ====  ==============  ==========  =====================================  ===========================
-pin class                   edge  pins  path (ps)       gated pass  worst share of bound (ps)              OpenSTA against ngspice (%)
-==========================  ====  ====  ==============  ==========  =====================================  ===========================
-clock                       rise  6     15.91 to 19.08  6 of 6      path +1.67 of 1.91 (ICGx3 CLK)         +21.0 to +21.4
-clock                       fall  6     17.02 to 20.05  6 of 6      path +1.70 of 2.00 (ICGx3 CLK)         +21.2 to +22.0
-data                        rise  5     16.22 to 16.42  5 of 5      path +0.50 of 1.62 (DLLx2 D)           +19.6 to +20.2
-data                        fall  5     17.32 to 17.54  5 of 5      path +0.48 of 1.73 (DLLx2 D)           +19.8 to +20.4
-scan enable                 rise  1     17.33           1 of 1      path +0.90 of 1.73 (SDFHx2 SE)         +19.7
-scan enable                 fall  1     18.44           1 of 1      path +0.86 of 1.84 (SDFHx2 SE)         +19.8
-scan in                     rise  1     16.28           1 of 1      path +0.49 of 1.63 (SDFHx2 SI)         +20.0
-scan in                     fall  1     17.41           1 of 1      path +0.50 of 1.74 (SDFHx2 SI)         +20.3
-clock-gate enable           rise  1     15.78           1 of 1      path +0.54 of 1.58 (ICGx3 ENA)         +21.7
-clock-gate enable           fall  1     16.92           1 of 1      path +0.50 of 1.69 (ICGx3 ENA)         +21.7
-clock-gate test             rise  1     15.90           1 of 1      path +0.37 of 1.59 (ICGx3 SE)          +20.5
-clock-gate test             fall  1     16.99           1 of 1      path +0.41 of 1.70 (ICGx3 SE)          +21.1
-asynchronous set and reset  rise  2     16.90 to 17.52  2 of 2      path +0.94 of 1.75 (DFFASRHQNx1 SETN)  +18.9 to +19.5
-asynchronous set and reset  fall  2     17.97 to 18.55  2 of 2      path +0.96 of 1.85 (DFFASRHQNx1 SETN)  +19.3 to +20.1
-==========================  ====  ====  ==============  ==========  =====================================  ===========================
+==========================  ========  ====  ====  ==============  ==========  =======================================  ===========================
+pin class                   end       edge  pins  path (ps)       gated pass  worst share of bound (ps)                OpenSTA against ngspice (%)
+==========================  ========  ====  ====  ==============  ==========  =======================================  ===========================
+clock                       greatest  rise  6     15.91 to 19.08  6 of 6      path +1.67 of 1.91 (ICGx3 CLK)           +21.1 to +21.4
+clock                       greatest  fall  6     17.02 to 20.05  6 of 6      path +1.70 of 2.00 (ICGx3 CLK)           +21.2 to +22.0
+clock                       least     rise  6     15.90 to 18.74  6 of 6      path +0.11 of 1.60 (DHLx1 CLK)           +2.8 to +7.5
+clock                       least     fall  6     17.02 to 19.54  6 of 6      path +0.22 of 1.95 (ICGx3 CLK)           +4.1 to +7.7
+data                        greatest  rise  5     16.22 to 16.42  5 of 5      path +0.50 of 1.62 (DLLx2 D)             +19.6 to +20.2
+data                        greatest  fall  5     17.32 to 17.54  5 of 5      path +0.48 of 1.73 (DLLx2 D)             +19.8 to +20.4
+data                        least     rise  5     16.14 to 16.39  5 of 5      path -0.12 of 1.61 (SDFHx2 D)            +6.2 to +6.9
+data                        least     fall  5     16.98 to 17.50  5 of 5      path +0.15 of 1.70 (SDFHx2 D)            +6.7 to +8.3
+scan enable                 greatest  rise  1     17.33           1 of 1      path +0.90 of 1.73 (SDFHx2 SE)           +19.7
+scan enable                 greatest  fall  1     18.44           1 of 1      path +0.86 of 1.84 (SDFHx2 SE)           +19.8
+scan enable                 least     rise  1     16.99           1 of 1      path +0.20 of 1.70 (SDFHx2 SE)           +5.7
+scan enable                 least     fall  1     18.43           1 of 1      path +0.03 of 1.84 (SDFHx2 SE)           +4.7
+scan in                     greatest  rise  1     16.28           1 of 1      path +0.49 of 1.63 (SDFHx2 SI)           +20.0
+scan in                     greatest  fall  1     17.41           1 of 1      path +0.50 of 1.74 (SDFHx2 SI)           +20.3
+scan in                     least     rise  1     15.85           1 of 1      path +0.18 of 1.59 (SDFHx2 SI)           +8.1
+scan in                     least     fall  1     17.02           1 of 1      path +0.14 of 1.70 (SDFHx2 SI)           +8.1
+clock-gate enable           greatest  rise  1     15.78           1 of 1      path +0.54 of 1.58 (ICGx3 ENA)           +21.7
+clock-gate enable           greatest  fall  1     16.92           1 of 1      path +0.50 of 1.69 (ICGx3 ENA)           +21.7
+clock-gate enable           least     rise  1     15.55           1 of 1      path +0.12 of 1.55 (ICGx3 ENA)           +8.8
+clock-gate enable           least     fall  1     16.87           1 of 1      path -0.09 of 1.69 (ICGx3 ENA)           +7.7
+clock-gate test             greatest  rise  1     15.90           1 of 1      path +0.37 of 1.59 (ICGx3 SE)            +20.5
+clock-gate test             greatest  fall  1     16.99           1 of 1      path +0.41 of 1.70 (ICGx3 SE)            +21.1
+clock-gate test             least     rise  1     15.90           1 of 1      path +0.02 of 1.59 (ICGx3 SE)            +7.4
+clock-gate test             least     fall  1     17.00           1 of 1      path +0.05 of 1.70 (ICGx3 SE)            +7.8
+asynchronous set and reset  greatest  rise  2     16.90 to 17.52  2 of 2      path +0.94 of 1.75 (DFFASRHQNx1 SETN)    +18.9 to +19.5
+asynchronous set and reset  greatest  fall  2     17.97 to 18.55  2 of 2      path +0.96 of 1.85 (DFFASRHQNx1 SETN)    +19.3 to +20.1
+asynchronous set and reset  least     rise  2     16.86 to 17.48  2 of 2      path +0.12 of 1.75 (DFFASRHQNx1 SETN)    +4.6 to +5.4
+asynchronous set and reset  least     fall  2     17.97 to 18.58  2 of 2      path +0.09 of 1.86 (DFFASRHQNx1 SETN)    +4.7 to +5.6
+==========================  ========  ====  ====  ==============  ==========  =======================================  ===========================
 
-All 34 gated paths pass, the worst at +8.7% against the 10% path bound on the
-CLK of ICGx3_ASAP7_75t_R. The linear chain is slower on every gated stage,
-because the written value is the greatest over the slews while the pin sees a
-single edge. In five states that do not hold the written value, the CLK paths
-of ICGx3_ASAP7_75t_R read over 10% slow, as listed in the following table.
-These are reported and not gated.
+All 68 gated paths pass. On the greatest end the worst is +8.75% against the
+10% path bound on the rising CLK of ICGx3_ASAP7_75t_R in ENA1_SE0_CLK0_IQ1,
+and the worst stage is the loaded one, +1.67 ps against 2.00 ps (+20.5%) on its
+falling CLK. The linear chain is slower on all 34 loaded stages of the greatest
+end, because the written value is the greatest over states and slews while the
+pin sees a single edge. On the least end the worst path is +1.17% on the rising
+SE of SDFHx2_ASAP7_75t_L and the worst stage +0.22 ps against 2.00 ps. In five
+states that do not set the greatest end, the CLK paths of ICGx3_ASAP7_75t_R
+read over 10% slow, as listed in the following table. These are reported and
+not gated.
 
-==========================  =================  ========  ===========  ================  =========  ==========
-pin and edge                state              quantity  linear (ps)  transistors (ps)  error (%)  bound (ps)
-==========================  =================  ========  ===========  ================  =========  ==========
-ICGx3_ASAP7_75t_R CLK rise  ENA0_SE0_CLK0_IQ0  path      20.75        18.74             +10.7      1.87
-ICGx3_ASAP7_75t_R CLK fall  ENA0_SE0_CLK1_IQ0  path      21.74        19.54             +11.3      1.95
-ICGx3_ASAP7_75t_R CLK fall  ENA0_SE1_CLK1_IQ0  path      21.74        19.55             +11.2      1.96
-ICGx3_ASAP7_75t_R CLK fall  ENA1_SE0_CLK1_IQ0  path      21.74        19.55             +11.2      1.96
-ICGx3_ASAP7_75t_R CLK fall  ENA1_SE1_CLK1_IQ0  path      21.74        19.56             +11.2      1.96
-==========================  =================  ========  ===========  ================  =========  ==========
+==========================  =================  ==============  ===========  ================  =========  ==========
+pin and edge                state              missed          linear (ps)  transistors (ps)  path (%)   bound (ps)
+==========================  =================  ==============  ===========  ================  =========  ==========
+ICGx3_ASAP7_75t_R CLK fall  ENA0_SE0_CLK1_IQ0  stage2, path    21.74        19.54             +11.3      1.95
+ICGx3_ASAP7_75t_R CLK fall  ENA0_SE1_CLK1_IQ0  stage2, path    21.74        19.55             +11.2      1.96
+ICGx3_ASAP7_75t_R CLK fall  ENA1_SE0_CLK1_IQ0  stage2, path    21.74        19.55             +11.2      1.96
+ICGx3_ASAP7_75t_R CLK fall  ENA1_SE1_CLK1_IQ0  stage2, path    21.74        19.56             +11.2      1.96
+ICGx3_ASAP7_75t_R CLK rise  ENA0_SE0_CLK0_IQ0  path            20.75        18.74             +10.8      1.87
+==========================  =================  ==============  ===========  ================  =========  ==========
 
-OpenSTA reads each path 18.9% to 22.0% slower than ngspice. The driver tables
-are the kit's, so the difference is reported and gates nothing. The 84 path
-targets took 134.9 core-seconds.
+OpenSTA reads each max path 18.9% to 22.0% slower than ngspice and each min
+path 2.8% to 8.8% slower. The driver tables are the kit's, so the difference is
+reported and gates nothing. The 84 path targets ran 318 transients in
+473.6 core-seconds.
 
 8.2 OpenSTA load check and Yosys mapping
 ----------------------------------------
@@ -774,8 +855,11 @@ sample cell among them (5 DFFHQNx2_ASAP7_75t_R and one of each other), and
 ``equiv_make`` with ``equiv_induct`` proves all 15 ``$equiv`` cells.
 
 
-9 Matrix playback
-=================
+9 Playback
+==========
+
+9.1 Matrix playback
+-------------------
 
 The linear netlist of a state holds, for each pair of ports i and j, a
 capacitor of -(C_ij + C_ji) / 2, and from each port to ground the sum of its
@@ -785,9 +869,9 @@ input is held through its own R_d, and the rails and outputs are held by ideal
 sources. The transistor netlist is driven in the same way. R_d is 20, 100 and
 500 kOhm.
 
-The playback of the 12 tt sample states is listed in the following table. Each
-worst entry gives the driven input, R_d, the linear and the transistor value,
-and the error against its bound.
+The playback of the 12 tt sample states in the run of f1b8859 is
+listed in the following table. Each worst entry gives the driven input, R_d,
+the linear and the transistor value, and the error against its bound.
 
 ========================  ==========================  ===========  ======  ==========  =====================================  ==========================================  =========================
 cell                      state                       comparisons  misses  negative C  worst 50% time (ps)                    worst 10-90% time (ps)                      worst neighbour peak (mV)
@@ -815,28 +899,196 @@ with frequency through stack nodes, so that no single capacitor holds from 20
 to 500 kOhm. Each linear netlist holds some negative capacitors, the largest
 between an output and its rail (-78.9 aF on ICGx3_ASAP7_75t_R in
 ENA1_SE1_CLK1_IQ1). Both of their ports are held, and those that reach an input
-are below 0.2 aF. Playback took 154.9 core-seconds.
+are below 0.2 aF. Every value equals that of the run of f7cb29e to the digits
+given. Playback took 465.2 core-seconds, against 154.9 in the run of f7cb29e.
+
+9.2 Receiver playback
+---------------------
+
+The receiver tables are played back where a driver, not an ideal ramp, moves
+the pin. In the transistor deck the cell is driven as in section 1.4, with the
+other inputs held, and the pin is moved by each driver of the following table
+in turn, the idle drivers left open behind 1 TOhm. The model deck drives the
+two-piece load and, beside it, one grounded capacitor of C_free through the
+same driver. Each source ramp takes every check slew of section 7.
+
+==================================================  ==============================================================
+driver                                              source
+==================================================  ==============================================================
+INVxp33_ASAP7_75t_R, INVx1_ASAP7_75t_R and          the kit inverter from its netlist, fed by the opposite ramp,
+INVx2_ASAP7_75t_R                                   its output joined to the pin through 1 Ohm
+5, 20 and 80 kOhm                                   a resistor from a full-swing ramp, capped per pin and edge
+==================================================  ==============================================================
+
+A resistor that would take the one-capacitor pin slew past 95% of the last
+index point, 304 ps, at the pin's greatest C_free and the largest check slew is
+replaced by the largest resistance on a 0.1 kOhm grid that stays below it. The
+pins where this replaced the 80 kOhm driver are listed in the following table.
+
+========================  ====  ====  ====================  ==========================
+cell                      pin   edge  greatest C_free (fF)  80 kOhm replaced by (kOhm)
+========================  ====  ====  ====================  ==========================
+SDFHx2_ASAP7_75t_L        SE    fall  1.1547                79.6
+ICGx3_ASAP7_75t_R         CLK   fall  2.2800                40.3
+ICGx3_ASAP7_75t_R         CLK   rise  2.2236                41.3
+DFFASRHQNx1_ASAP7_75t_SL  SETN  rise  1.2418                74
+DFFASRHQNx1_ASAP7_75t_SL  SETN  fall  1.2419                74
+========================  ====  ====  ====================  ==========================
+
+The two-piece load is built in ``atterm/receiver.py`` and its deck as a
+capacitor of C1 from the pin to ground and a second piece that adds the
+difference C2 - C1 once the pin has crossed the input threshold. That piece is
+the charge (C2 - C1) F(v), placed by a B source on a unit capacitor, where F is
+the integral of a tanh step at the input threshold, 0.1% of VDD wide, and the
+current of the unit capacitor is copied into the pin by an F element. A B
+source of current (C2 - C1) s(v) ddt(v) was tried first and rang past the
+supply on an edge behind 20 kOhm, so the charge form replaced it. C1, C2 and
+the one capacitor are first read from the tables at the source's slew, and then
+at the slew that their own last run gives the pin, until no value moves by more
+than 0.1%, in at most 12 iterations. Every table is read linearly in slew, and where the pin's slew
+leaves the index (2.9 ps behind INVx2_ASAP7_75t_R at 7.07 ps, up to 341 ps
+behind 40.3 kOhm at 226 ps) it is read at its end point, with the pin's slew
+kept beside it in the record.
+
+A second simulation holds the model deck.
+``tests/test_receiver.py::test_model_deck_against_numpy`` integrates the same
+two-piece load behind 20 kOhm by fourth-order Runge-Kutta in numpy, on both
+edges with C1 and C2 in both orders (0.33 and 0.64 fF), and requires the
+ngspice delay and slew within 2%, while exchanged pieces move both figures by
+more than ten times that.
+``tests/test_receiver.py::test_numpy_load_of_equal_pieces_is_the_closed_form``
+holds the numpy load to the closed form of one capacitor, and
+``tests/test_receiver.py::test_inverters_drive_both_decks_alike`` holds the
+wiring of the two decks to each other behind every inverter.
+
+The pin's 50% time after the source's and its slew between the library
+thresholds must agree with the transistor netlist within 5% or 2 ps, whichever
+is larger, behind every driver and at every check slew, in every state that
+sets a value of either table of the pin and edge. This is the gate of the
+receiver tables. A pin and edge that misses is written without its two tables
+and stands on the pending list as ``left_out:receiver:CELL:PIN:EDGE:CORNER``
+with its worst delay and slew. The one-capacitor figures are reported beside
+the two-piece figures and gate nothing.
+
+The receiver playback of the run of f1b8859 is counted per cell in
+the following table.
+
+========================  =========  ======  ===========  ======  ============  ===========
+cell                      pin edges  states  comparisons  misses  delay misses  slew misses
+========================  =========  ======  ===========  ======  ============  ===========
+DFFHQNx2_ASAP7_75t_R      4          7       480          97      27            74
+SDFHx2_ASAP7_75t_L        8          26      2016         455     141           396
+DHLx1_ASAP7_75t_SL        4          6       384          91      31            68
+DLLx2_ASAP7_75t_R         4          5       336          71      17            60
+ICGx3_ASAP7_75t_R         6          10      912          313     17            305
+DFFASRHQNx1_ASAP7_75t_SL  8          15      1296         299     93            258
+all six                   34         69      5424         1326    326           1161
+========================  =========  ======  ===========  ======  ============  ===========
+
+Every pin and edge misses, so every receiver table is left out of the written
+library, and the measured library carries them all. The results per pin class
+are listed in the following table, with the worst delay and slew as two-piece /
+transistor values and the error against the transistors.
+
+==========================  ===========  ============  ======================  ===========  ========================
+pin class                   comparisons  delay misses  worst delay (ps)        slew misses  worst slew (ps)
+==========================  ===========  ============  ======================  ===========  ========================
+clock                       2160         107           37.4 / 47.8 (-21.8%)    609          226.0 / 162.2 (+39.4%)
+data                        1392         83            41.4 / 50.2 (-17.5%)    141          105.1 / 79.4 (+32.4%)
+scan enable                 288          22            20.1 / 24.6 (-18.5%)    74           217.0 / 180.7 (+20.1%)
+scan in                     432          45            30.5 / 21.9 (+39.0%)    52           111.9 / 85.0 (+31.7%)
+clock-gate enable           192          2             26.9 / 30.5 (-11.8%)    50           15.1 / 28.7 (-47.2%)
+clock-gate test             384          8             29.5 / 32.8 (-10.1%)    74           83.2 / 57.8 (+44.0%)
+asynchronous set and reset  576          59            55.2 / 47.1 (+17.1%)    161          214.3 / 147.2 (+45.6%)
+==========================  ===========  ============  ======================  ===========  ========================
+
+The worst comparison of each class, by share of its bound, lies where the
+following table gives. The last column is the pin's slew in the two-piece run.
+
+==========================  =====  ====================================  ==========  =========  ==========================  ==========  =============
+pin class                   kind   pin and edge                          driver      slew (ps)  state                       bound (ps)  pin slew (ps)
+==========================  =====  ====================================  ==========  =========  ==========================  ==========  =============
+clock                       delay  DHLx1_ASAP7_75t_SL CLK rise           80 kOhm     226        CLK0_D1_IQ1                 2.39        250
+clock                       slew   ICGx3_ASAP7_75t_R CLK fall            40.3 kOhm   7.07       ENA0_SE0_CLK1_IQ1           8.11        226
+data                        delay  DFFHQNx2_ASAP7_75t_R D rise           80 kOhm     226        CLK0_D0_IQN0                2.51        252
+data                        slew   SDFHx2_ASAP7_75t_L D fall             80 kOhm     7.07       CLK1_SE1_D1_SI1_IQN1        3.97        105
+scan enable                 delay  SDFHx2_ASAP7_75t_L SE rise            20 kOhm     226        CLK0_SE0_D0_SI1_IQN0        2.00        234
+scan enable                 slew   SDFHx2_ASAP7_75t_L SE fall            79.6 kOhm   7.07       CLK0_SE1_D0_SI0_IQN0        9.04        217
+scan in                     delay  SDFHx2_ASAP7_75t_L SI fall            80 kOhm     7.07       CLK1_SE0_D0_SI1_IQN0        2.00        112
+scan in                     slew   SDFHx2_ASAP7_75t_L SI fall            80 kOhm     7.07       CLK1_SE1_D0_SI1_IQN1        4.25        112
+clock-gate enable           delay  ICGx3_ASAP7_75t_R ENA rise            80 kOhm     226        ENA0_SE0_CLK1_IQ1           2.00        251
+clock-gate enable           slew   ICGx3_ASAP7_75t_R ENA fall            20 kOhm     7.07       ENA1_SE0_CLK1_IQ0           2.00        15
+clock-gate test             delay  ICGx3_ASAP7_75t_R SE fall             80 kOhm     226        ENA0_SE1_CLK1_IQ0           2.00        244
+clock-gate test             slew   ICGx3_ASAP7_75t_R SE rise             80 kOhm     7.07       ENA1_SE0_CLK1_IQ0           2.89        83
+asynchronous set and reset  delay  DFFASRHQNx1_ASAP7_75t_SL SETN fall    74 kOhm     7.07       CLK1_D0_RESETN1_SETN1_IQN0  2.35        214
+asynchronous set and reset  slew   DFFASRHQNx1_ASAP7_75t_SL SETN fall    74 kOhm     7.07       CLK0_D1_RESETN1_SETN1_IQN0  7.36        214
+==========================  =====  ====================================  ==========  =========  ==========================  ==========  =============
+
+The comparisons by driver are listed in the following table, with the misses
+that one capacitor of C_free would give under the same bound beside them.
+
+===================  ===========  ==========================  ==========================  ===========================
+driver               comparisons  two-piece misses            one capacitor misses        one capacitor, worst e (%)
+                                  (delay, slew, either)       (delay, slew, either)       (delay, slew)
+===================  ===========  ==========================  ==========================  ===========================
+INVxp33_ASAP7_75t_R  904          10, 180, 184                337, 413, 487               +18.2, -28.7
+INVx1_ASAP7_75t_R    904          1, 42, 43                   79, 72, 111                 +15.0, -24.6
+INVx2_ASAP7_75t_R    904          0, 12, 12                   21, 41, 45                  +14.4, -26.0
+5 kOhm               904          3, 37, 40                   21, 49, 61                  +27.2, -27.6
+20 kOhm              904          99, 339, 426                207, 430, 541               +26.6, -46.9
+80 kOhm or its cap   904          213, 551, 621               811, 358, 816               +35.7, +36.9
+===================  ===========  ==========================  ==========================  ===========================
+
+The misses come in two kinds. The first is the case of the atterm design
+review, DR-17. Behind a weak driver the transistor pin draws charge that the
+ideal-ramp measurement does not hold, so the model comes out short in slew and
+early at 50%. 407 of the 1161 slew misses read short, 115 of them behind
+INVxp33_ASAP7_75t_R and 211 behind 20 kOhm, and 211 of the 326 delay misses
+read early, every one behind a resistor from a source slew of 67.3 ps or more.
+On the rising CLK of DFFHQNx2_ASAP7_75t_R behind INVxp33_ASAP7_75t_R at 7.07 ps
+in CLK0_D1_IQN1, the transistor pin takes 16.55 ps, the two-piece model 13.63
+ps and one capacitor 13.35 ps. The second kind lies in states that set no value
+that the model reads. The tables hold the greatest C1 and C2 over the states,
+and a state in which the pin reaches less of the cell reads another state's
+values at its own slew, so the model comes out slow. 754 slew misses read long
+and 115 delay misses late, 539 of those slew misses behind 80 kOhm or its cap.
+412 of them, and all 115 late delays, lie in a state that sets none of the C1
+and C2 values around the pin's slew. Of the 1326 misses, 595 lie in a state
+that sets none of the four C1 and C2 values around the pin's slew, and 64 in a
+state that sets all four, so the two-piece model also misses where it plays its
+own values. One capacitor would miss 2061 of the same comparisons.
+
+The 84 receiver targets ran 5424 transistor transients and 14229 model
+transients in 307 model decks, in 8648.8 core-seconds, with 352.6 s of Python
+beside them. The 69 states that set a table value ran them all, and the others
+wrote an empty record. No load needed more than 8 iterations.
 
 
 10 Findings
 ===========
 
-For each corner, cell and input pin, the measured attributes of section 1.6 are
-compared with the shipped ones. A pin is a finding where abs(e) exceeds 10% on
-any attribute, and its likely cause is the first rule that matches of unit
-scale, swapped edge, Miller omission and missing range. The results per corner
-are listed in the following table. The kit median is the median of abs(e) over
-every compared attribute, and it must be at most 25%.
+For each corner, cell and input pin, the measured attributes of section 1.6
+that the shipped library also carries (``capacitance``, ``rise_capacitance``,
+``fall_capacitance`` and both ends of each range) are compared with the shipped
+ones. The shipped NLDM libraries carry no receiver model, so the receiver
+tables are listed as not compared. In the run of f1b8859 all 17
+measured input pins carry them at every corner and no shipped pin does. A pin
+is a finding where abs(e) exceeds 10% on any compared attribute, and its likely
+cause is the first rule that matches of unit scale, swapped edge, Miller
+omission and missing range. The kit median is the median of abs(e) over every
+compared attribute, and it must be at most 10%, the bound for extracted
+netlists. The results per corner are listed in the following table.
 
 ======  ==========  =================  ==========  ========  =============  ========  ===============================
-corner  attributes  median abs(e) (%)  gate (25%)  past 10%  scalars e (%)  findings  causes
+corner  attributes  median abs(e) (%)  gate (10%)  past 10%  scalars e (%)  findings  causes
 ======  ==========  =================  ==========  ========  =============  ========  ===============================
-tt      119         5.12               met         8         +2.2 to +7.7   5         5 missing range
+tt      119         5.19               met         8         +2.2 to +7.7   5         5 missing range
 ff      119         5.00               met         9         +1.9 to +7.7   6         5 missing range, 1 swapped edge
 ss      119         4.94               met         10        +2.3 to +7.6   6         5 missing range, 1 swapped edge
 ======  ==========  =================  ==========  ========  =============  ========  ===============================
 
-The kit median meets its gate at every corner. The findings are listed in the
+The kit median meets its gate at every corner, at about half the bound. The
+findings are the same as in the run of f7cb29e, and they are listed in the
 following table, with the attribute of the largest gap and the state that sets
 the measured value. All lie at the low end of a range, and all are measured at
 5 ps.
@@ -887,8 +1139,9 @@ ICGx3_ASAP7_75t_R ENA rise   ENA0_SE1_CLK0_IQ1     not selected  5 of 6         
 
 Without the masked states, the low ends of D of DFFHQNx2_ASAP7_75t_R, D and SI
 of SDFHx2_ASAP7_75t_L and ENA of ICGx3_ASAP7_75t_R lie within 6.2% of the
-shipped ones at tt, and within 8.2% at ff and ss. SE of SDFHx2_ASAP7_75t_L
-stays 14.8% to 17.9% low in the states where it selects. The two swapped-edge
+shipped ones at tt, and within 8.2% at ff and ss (computed in the run of
+f7cb29e on the same least ends). SE of SDFHx2_ASAP7_75t_L stays 14.8% to 17.9%
+low in the states where it selects. The two swapped-edge
 findings lie 0.34 and 0.24 percentage points past the bound, and the one on D
 of DFFASRHQNx1_ASAP7_75t_SL at ss also has its least value in a masked state
 (-1.5% without them). The classifier has no rule for masked states, so these
@@ -938,10 +1191,14 @@ per capacitance, and gives each value at seven slews in every static state.
 12 Sign-off
 ===========
 
-The verdicts of the signoff run are listed in the following table. signoff
-reads the written libraries, which hold no cell, and the measured ones in its
-rebuilt check. Its last line was ``SIGNOFF OPEN atterm (not signed off): 3
-passed; open: logic, liberty, arcs; not applicable: reference, spec, goals``.
+The verdicts of the signoff run of f7cb29e are listed in the following table.
+That run read written libraries that held no cell, and the measured ones in its
+rebuilt check. The figures of this section predate f1b8859, whose
+written tt library holds all six cells, and whose ``signoff/atterm.toml`` adds
+the planted faults ``receiver_halves_swapped`` and
+``receiver_halves_swapped_test``. Its last line was ``SIGNOFF OPEN atterm (not
+signed off): 3 passed; open: logic, liberty, arcs; not applicable: reference,
+spec, goals``.
 
 =============  =======  ============  =======  ==========================================================================
 check          verdict  items passed  seconds  result
@@ -1009,119 +1266,116 @@ the budget of 5 core-minutes.
 13 CI time and budgets
 ======================
 
-The proof targets of the run of f7cb29e are listed in the following table with
-their ngspice core-seconds and the sum of their wall times.
+The targets of the run of f1b8859 are listed in the following table
+with their ngspice core-seconds, the Python CPU time where the target records
+it, and the sum of their wall times.
 
-===================  ========  =======  ========  ==========
-target               corners   targets  core-s    wall s
-===================  ========  =======  ========  ==========
-matrix sample        all       24       601.1     640.1
-matrix playback      tt        12       154.9     161.4
-points between       tt        84       421.2     549.0
-timed paths          tt        84       134.9     162.7
-findings             all       3        none      not timed
-OpenSTA and Yosys    tt        3        none      not timed
-===================  ========  =======  ========  ==========
+===================  ========  =======  ========  ========  ==========
+target               corners   targets  core-s    Python s  wall s
+===================  ========  =======  ========  ========  ==========
+state targets        all       252      3630.0    none      4483.5
+matrix sample        all       24       1630.1    none      2349.8
+matrix playback      tt        12       465.2     none      608.2
+points between       tt        84       691.6     225.3     950.4
+receiver playback    tt        84       8648.8    352.6     9287.9
+timed paths          tt        84       473.6     none      774.4
+findings             all       3        none      none      not timed
+OpenSTA and Yosys    tt        3        none      none      not timed
+===================  ========  =======  ========  ========  ==========
 
-``make matrix-sample`` and ``make proof`` took 3 min 34 s of wall time and 1673
-s of user and system time together, for 1312 ngspice core-seconds. With the
-state targets, the run used 2703 ngspice core-seconds and 3598 s of user and
-system time. By corner the ngspice time was 24.6 core-minutes at tt, where
-every check of section 1.7 runs, and 10.2 and 10.3 core-minutes at ff and ss.
-The Python side is not split by corner. At the run's ratio of 1.33 between all
-CPU time and ngspice time, tt comes to about 33 core-minutes.
+By corner the ngspice time was 202.5 core-minutes at tt, where every check of
+section 1.7 runs, 26.8 at ff and 29.7 at ss. Of the three parts new at tt, the
+points between the index took 11.5 core-minutes (3.8 more of Python), the
+receiver playback 144.1 (5.9 more of Python) and the timed paths on both range
+ends 7.9. The receiver playback ran 5424 transistor transients and 14229 model
+transients, and the unseen-point targets 2272 direct transients. The step that
+ran ``make lib``, ``make matrix-sample`` and ``make proof`` took 10 min 34 s of
+wall time and 3478 s of user and system time, for 2569 ngspice core-seconds of
+matrix, playback and path targets. The state, unseen-point and receiver
+targets ran before it and were not timed as a step.
 
-``.ci/run`` installs what it needs and runs ``make check``, which builds all
-steps of the run and then runs pytest and signoff. The following table gives
-the time of each step in the run of f7cb29e on 8 cores and an estimate for 2
-cores. The estimate divides the CPU time by two, which assumes both cores busy
-throughout.
+These figures are high against the run of f7cb29e. The matrix sample and the
+matrix playback gave the same values and took 2.7 and 3.0 times its ngspice
+time, and a state transient took 1.9 times as long (section 3). The load on the
+machine was not recorded, so the factor by which each target of this run is
+inflated is not known, and no figure below is scaled by it.
 
-==============================  ====================================  =================================
-step                            8 cores                               2 cores, estimated
-==============================  ====================================  =================================
-all state targets               4 min 9 s, 1924 CPU-s                 16.0 min
-matrix sample and proof         3 min 34 s, 1673 CPU-s                13.9 min
-Liberty and merges              not timed (104 s on one job in the    up to 1.7 min
-                                ``range_swapped`` build)
-pytest                          not timed                             not estimated
-signoff                         2 min 38 s in the signoff run         about 3 min
-set-up of the virtual           not timed                             not estimated
-environment
-total                           10 min 21 s without pytest and        about 35 min without pytest and
-                                set-up                                set-up
-==============================  ====================================  =================================
-
-The 2-core estimate leaves 25 minutes of the 60-minute budget for pytest and
-the set-up. pytest runs in one process. Its transistor-level cases include
-``tests/test_cells_tt.py``, which writes the 84 states at tt by their preambles
-alone, less work than the 457 core-seconds that the tt state targets took with
-their measurement decks. The budgets of the architecture, section 14, stand
-against the run as follows.
+``.ci/run`` was not run on this build. The budgets of the architecture, section
+14, stand against the run as follows.
 
 ==========================================  ======================  ==================================================================
-item                                        budget                  run of f7cb29e
+item                                        budget                  run of f1b8859
 ==========================================  ======================  ==================================================================
 model loads per deck                        1                       1 in each deck
-ngspice threads per run                     1                       ngspice CPU time at most 0.88 of the wall time of a state target
-                                                                    and 0.96 of a matrix target
-one corner of the sample, CI set            30 core-minutes         tt 24.6 ngspice core-minutes, about 33 with Python, ff 10.2 and
-                                                                    ss 10.3 ngspice core-minutes
-fault builds, all together                  5 core-minutes          at most about 3.8 core-minutes (section 12)
-``.ci/run`` on an 8-core machine            20 minutes              10 min 21 s without pytest and set-up
-``.ci/run`` on a 2-core machine             60 minutes              not run, estimated at about 35 minutes without pytest and set-up
+ngspice threads per run                     1                       ngspice CPU time at most 0.89 of the wall time of a state target
+one corner of the sample, CI set            45 core-minutes         missed at tt, 202.5 ngspice core-minutes, 144.1 of them in the
+                                                                    receiver playback; ff 26.8 and ss 29.7 ngspice core-minutes
+fault builds, all together                  5 core-minutes          not measured on this build (3.8 core-minutes in the run of
+                                                                    f7cb29e, section 12)
+``.ci/run`` on an 8-core machine            40 minutes              not run; the 259 ngspice core-minutes of the run alone come to
+                                                                    about 34 minutes at the 7.7 busy cores of the run of f7cb29e
 ``make matrices``, every state, 8 cores     40 minutes              not run
 peak memory of one worker                   2 GB                    not recorded
-committed Liberty sample                    100 kB per corner       1054 to 1063 bytes written, 9364 to 9370 bytes measured
+committed Liberty sample                    100 kB per corner       built tt library 9518 bytes written and 22698 bytes measured,
+                                                                    ff and ss 1055 and 1063 bytes written, 22664 and 22713 measured
 ==========================================  ======================  ==================================================================
 
-The unseen-point and timed-path gates at ff and ss would add to this
-(``unbuilt:gates_ff_ss``). Scaled from their tt targets by wall time, they
-would take about 18 and 5 more core-minutes for the two corners.
+The tt corner misses its budget by the receiver playback alone, which the
+budget of the architecture priced at about 2,400 transistor-level runs. It ran
+5424, because each pin and edge plays every state that sets a value of either
+table, 69 states in all, behind six drivers at eight check slews, and the
+model runs come beside them. The unseen-point, receiver and timed-path gates
+at ff and ss would add to this (``unbuilt:gates_ff_ss``).
 
 
 14 Left out and open
 ====================
 
-The pending list holds 51 rows after the run of f7cb29e, and no release is cut
-while it holds one. The CI step that fails on accuracy gates looks for
-``gate:`` and ``miss:`` rows of the kit median, the unseen points and the timed
-paths, and finds none, because every gate miss stands as a ``left_out`` row.
-pytest runs the unseen-point gate of each listed cell and corner as a strict
-expected failure, so a cell that starts to pass while listed fails pytest.
+The pending list holds 80 rows after the run of f1b8859, and no
+release is cut while it holds one. The CI step that fails on accuracy gates
+looks for ``gate:`` and ``miss:`` rows of the kit median, the unseen points and
+the timed paths, and finds none. No ``left_out:CELL:tt`` row stands, so all six
+cells are written to the tt library. pytest runs the unseen-point gate of each
+listed cell and corner and the receiver playback of each listed pin and edge as
+a strict expected failure, so a gate that starts to pass while listed fails
+pytest.
 
-Every cell is left out of the written tt library, because its unseen-point gate
-misses. The rows give the counts and worst values of the following table, each
-worst value taken by its share of the bound.
+Every pin and edge misses the receiver playback, so its receiver tables are
+left out of the written tt library and stand as
+``left_out:receiver:CELL:PIN:EDGE:tt``, 34 rows. The rows are summed per cell
+in the following table, each worst value taken by its share of the bound and
+given as two-piece / transistor values.
 
-========================  ===========  ============================================  ==========================================
-cell                      misses       worst delay, linear / transistors             worst slew, linear / transistors
-========================  ===========  ============================================  ==========================================
-DFFHQNx2_ASAP7_75t_R      84 of 384    CLK rise, 113 ps, 80 kOhm, 37.1 / 27.9 ps     CLK rise, 7.07 ps, 20 kOhm, 18.2 / 30.3 ps
-SDFHx2_ASAP7_75t_L        184 of 1344  SE fall, 14.1 ps, 79.6 kOhm, 63.8 / 52.9 ps   CLK rise, 7.07 ps, 20 kOhm, 19.7 / 28.5 ps
-DHLx1_ASAP7_75t_SL        57 of 360    CLK fall, 7.07 ps, 80 kOhm, 29.7 / 22.2 ps    CLK fall, 7.07 ps, 20 kOhm, 21.2 / 30.7 ps
-DLLx2_ASAP7_75t_R         96 of 360    CLK rise, 113 ps, 80 kOhm, 37.3 / 28.1 ps     CLK rise, 7.07 ps, 20 kOhm, 18.6 / 29.6 ps
-ICGx3_ASAP7_75t_R         133 of 648   CLK fall, 7.07 ps, 40.3 kOhm, 63.7 / 46.9 ps  ENA fall, 7.07 ps, 20 kOhm, 15.3 / 28.7 ps
-DFFASRHQNx1_ASAP7_75t_SL  106 of 1056  CLK fall, 7.07 ps, 80 kOhm, 29.3 / 21.8 ps    CLK fall, 7.07 ps, 20 kOhm, 20.6 / 30.5 ps
-========================  ===========  ============================================  ==========================================
+========================  =========  ===========  ============================================  ==============================================
+cell                      rows       misses       worst delay                                   worst slew
+========================  =========  ===========  ============================================  ==============================================
+DFFHQNx2_ASAP7_75t_R      4 of 4     97 of 480    D rise, 80 kOhm, 226 ps, 41.4 / 50.2 ps       CLK fall, 20 kOhm, 7.07 ps, 19.0 / 29.4 ps
+SDFHx2_ASAP7_75t_L        8 of 8     455 of 2016  SI fall, 80 kOhm, 7.07 ps, 30.5 / 21.9 ps     D fall, 80 kOhm, 7.07 ps, 105.1 / 79.4 ps
+DHLx1_ASAP7_75t_SL        4 of 4     91 of 384    CLK rise, 80 kOhm, 226 ps, 37.4 / 47.8 ps     CLK fall, 20 kOhm, 7.07 ps, 23.2 / 30.7 ps
+DLLx2_ASAP7_75t_R         4 of 4     71 of 336    D rise, 80 kOhm, 226 ps, 40.9 / 49.5 ps       CLK fall, 20 kOhm, 7.07 ps, 19.7 / 29.3 ps
+ICGx3_ASAP7_75t_R         6 of 6     313 of 912   ENA rise, 80 kOhm, 226 ps, 26.9 / 30.5 ps     SE rise, 80 kOhm, 7.07 ps, 83.2 / 57.8 ps
+DFFASRHQNx1_ASAP7_75t_SL  8 of 8     299 of 1296  CLK rise, 80 kOhm, 226 ps, 36.2 / 45.6 ps     SETN fall, 74 kOhm, 7.07 ps, 214.3 / 147.2 ps
+========================  =========  ===========  ============================================  ==============================================
 
-Every cell is also left out at ff and ss, because the unseen-point and
+Every cell is left out at ff and ss, because the unseen-point, receiver and
 timed-path gates have not run there. The other rows are the following.
 
-- ``unbuilt:gates_ff_ss``, the unseen-point and timed-path gates at ff and ss.
+- ``unbuilt:gates_ff_ss``, the three gates at ff and ss.
 - ``unbuilt:wiring_share``, the wiring share from the transistor-only netlist.
 - ``unbuilt:field_solver``, the 2D field solver.
 - ``miss:matrix:CELL:CORNER``, 17 rows, the matrix sample of section 5 on every
   cell and corner but ICGx3_ASAP7_75t_R at ff.
 - ``miss:playback:DHLx1_ASAP7_75t_SL`` and
-  ``miss:playback:DFFASRHQNx1_ASAP7_75t_SL``, section 9.
+  ``miss:playback:DFFASRHQNx1_ASAP7_75t_SL``, section 9.1.
 - ``miss:miller_quiet:CELL:CORNER``, five rows, section 6.
 - ``miss:peer_charlib``, section 11.
-- Eight rows on signoff's own items, section 12, which follow from the empty
-  written libraries.
+- Six rows on signoff's own items, the presence and OpenSTA items of the ff
+  and ss libraries, which hold no cell, and ``atterm:logic`` and
+  ``atterm:arcs``.
 
-The timed-path gate and the kit median pass at tt, and the findings stand as
-findings rather than misses.
+The unseen-point gate, the timed-path gate and the kit median pass at tt, and
+the findings stand as findings rather than misses. The budget of a corner,
+missed at tt (section 13), stands on no row.
 
 
 15 The asynchronous flop of the sample

@@ -10,13 +10,15 @@ atterm design review
 1 Review of the plan
 ====================
 
-The design review of the plan lists sixteen cases, DR-1 to DR-16. Each is
-given in the following table with its severity, the fix as it stands in the
-repository at f7cb29e, and the test or pending row that covers it. A test is
-named by file and function. The runs named in the table are the run of f7cb29e
-and the signoff run of the same tree, both described in the atterm datasheet,
-section 2. Where the part that would cover a case is not built, or its test is
-a listed miss, the table names the row of the pending list.
+The design review of the plan lists twenty-four cases. DR-1 to DR-16 were
+found in the first review, and DR-17 to DR-24 in the second, after the first
+build. Each is given in the following table with its severity, the fix as it
+stands in the repository, and the test or pending row that covers it. A test
+is named by file and function. DR-1 to DR-16 cite the run of f7cb29e and the
+signoff run of the same tree, and DR-17 to DR-24 the run of
+f1b8859, all described in the atterm datasheet, section 2. Where the part that
+would cover a case is not built, or its test is a listed miss, the table names
+the row of the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -275,6 +277,154 @@ a listed miss, the table names the row of the pending list.
        matrix targets. Partly covered. The setting is shown by timing only,
        and no test reads the ``.spiceinit``.
 
+   * - DR-17
+     - critical
+     - The first plan held one grounded capacitor C_free(slew) behind 5, 20
+       and 80 kOhm to the transistor pin's 50% time and slew within 5% or
+       2 ps. In the run of f7cb29e every cell missed at tt, 660 of 4152
+       comparisons, all behind the resistor, so every cell was left out and
+       the written libraries held no cell (R-14). On the rising CLK of
+       DFFHQNx2_ASAP7_75t_R at 7.07 ps behind 20 kOhm the capacitor gave a
+       slew of 18.2 ps against 30.3 ps on the transistors. A capacitance
+       defined by the threshold charge of an ideal ramp misses the charge that
+       the cell draws after the ramp has passed 90%.
+     - ``split_charge`` in ``atterm/pincap.py`` splits the threshold charge of
+       every free run at the input threshold into C1 and C2, kept per state
+       in ``result.json``. ``receiver_tables`` and ``receiver_lines`` in
+       ``atterm/liberty.py`` write them as a pin-level
+       ``receiver_capacitance`` group. The unseen-point gate compares the
+       capacitance models with direct runs (``atterm/unseen.py``, DR-21). The
+       driver comparisons became the receiver playback of
+       ``atterm/receiver.py``, which gates the receiver tables alone (DR-20).
+       The timed paths play both range ends.
+     - ``tests/test_pincap.py::test_split_capacitor_only_case`` and
+       ``tests/test_pincap.py::test_receiver_split_voltage_dependent`` hold
+       the split. The ``receiver_halves_swapped`` fault must fail the second,
+       which ``tests/test_faults.py::test_receiver_halves_swapped_fails_the_split_test``
+       holds on a copy of the package, and signoff's rebuilt check of the
+       measured tt library after the fault's rebuild of that library.
+       ``tests/test_unseen.py::test_no_point_between_the_index_misses``
+       holds the gate on every cell. In the run of f1b8859 the
+       gate holds on every cell at tt, 0 of 9632 comparisons missing, and all
+       six cells are written to the tt library. The receiver tables stay out
+       (DR-20). Partly covered. The gates run at tt only
+       (``unbuilt:gates_ff_ss``).
+   * - DR-18
+     - medium
+     - The plan held the kit median to the 25% bound for plain netlists,
+       while the ``.sp`` netlists carry the kit's extraction. The median was
+       5.12% at tt in the run of f7cb29e, so the looser bound hid nothing yet,
+       but it would have passed a library four times worse.
+     - ``kit_median_pct`` in ``spec/limits.toml`` is 10, the bound for
+       extracted netlists, and ``atterm/findings.py`` reads it from there.
+     - ``tests/test_findings.py::test_kit_median_is_the_bound_for_extracted_netlists``,
+       ``tests/test_findings.py::test_kit_median_gate`` just inside and just
+       past the bound in both signs, and
+       ``tests/test_findings.py::test_kit_median_of_every_built_corner``.
+       In the run of f1b8859 the median reads 5.19% at tt,
+       5.00% at ff and 4.94% at ss.
+   * - DR-19
+     - medium
+     - The findings named five tt pins "missing range" where the shipped pin
+       has a range. Each least end came from a state in which the pin cannot
+       reach a storage node, at 5 ps (R-15).
+     - Not built. The classifier names a cause only where its rule matches
+       and falls back to "unexplained", but it has no "state set" rule, so
+       these pins are still named missing range by the rule on agreeing
+       scalars.
+     - No test and no pending row. In the run of f1b8859 the
+       five tt findings are still named missing range (the atterm datasheet,
+       section 10). Open.
+   * - DR-20
+     - critical
+     - A receiver table written where its playback misses cannot be trusted,
+       and its row could never clear. On the rising CLK of
+       DFFHQNx2_ASAP7_75t_R behind INVxp33_ASAP7_75t_R at 7 ps, the probe of
+       the design review of the plan gave a slew of 16.5 ps on the
+       transistors against 13.5 ps from the two-piece model, and the run of
+       f1b8859 16.55 against 13.63 ps in CLK0_D1_IQN1.
+     - The receiver playback is the gate of the receiver tables.
+       ``pending_rows`` in ``atterm/receiver.py`` gives a
+       ``left_out:receiver:CELL:PIN:EDGE:CORNER`` row with the worst delay and
+       slew for each pin and edge that misses. ``receiver_left_out`` in
+       ``atterm/liberty.py`` reads those rows, and the ``Makefile`` writes
+       ``build/written/CORNER/CELL.lib`` without the listed tables and
+       ``build/cells/CORNER/CELL.lib`` with all of them. A pin that loses
+       both edges carries no ``receiver_capacitance`` group.
+     - ``tests/test_liberty.py::test_pin_with_both_edges_listed_has_no_receiver_group``,
+       ``tests/test_liberty.py::test_pin_with_one_edge_listed_keeps_the_other``
+       on both edges, and
+       ``tests/test_liberty.py::test_built_library_carries_the_receiver_tables``
+       on the measured and the written tt library.
+       ``tests/test_receiver.py::test_receiver_playback_holds`` runs as a
+       strict expected failure keyed by each ``left_out:receiver`` row. In
+       the run of f1b8859 every pin and edge misses at tt, 1326
+       of 5424 comparisons, and all 34 stand as
+       ``left_out:receiver`` rows. The written tt library carries no
+       ``receiver_capacitance`` group and the measured one carries 17. Open.
+   * - DR-21
+     - high
+     - The unseen-point check compared each state's own curve and not what
+       is written. Two states whose C1 cross between 5 and 10 ps each pass at
+       7.07 ps, while the written per-slew greatest reads 0.40 fF there
+       against about 0.38 fF from the direct runs. OpenSTA reads the table
+       linearly in slew.
+     - ``atterm/unseen.py`` makes three comparisons at each midpoint, each
+       within 5%. ``range_records`` holds every direct C_free inside the
+       written range widened by 5% at each end, ``receiver_records`` the
+       receiver tables read linearly in slew against the greatest direct C1
+       and C2 over the states, and ``curve_records`` each state's C_free, C1
+       and C2 against its own direct values. The receiver playback plays
+       every state that sets a value of either table.
+     - ``tests/test_unseen.py::test_each_curve_passes_and_the_written_table_misses``
+       on the two-state case ``tests/cases/unseen/two_states.json``, where
+       each curve passes and the table reads +5.1% against the direct
+       0.3806 fF, and ``tests/test_unseen.py::test_planted_case_is_the_generators``.
+       ``tests/test_unseen.py::test_receiver_takes_the_greatest_direct_value_in_both_orders``,
+       ``tests/test_unseen.py::test_range_just_inside_and_past_both_ends_of_a_pin``
+       and ``tests/test_unseen.py::test_curve_just_inside_and_past`` hold the
+       bounds. ``tests/test_receiver.py::test_states_that_set_either_table_in_both_orders``
+       and ``tests/test_receiver.py::test_gate_reads_every_state_that_sets_a_value``
+       hold the played states.
+   * - DR-22
+     - high
+     - Section 14 of the plan counted about 1,000 direct runs a corner where
+       284 state, pin and edge pairs at six midpoints are 1,704, and priced
+       the runs at 0.45 s, 56 core-minutes a corner against the budget of 45.
+     - Section 14 of the plan was recounted at the measured 0.18
+       core-seconds per transient with 38% for Python, and the atterm
+       datasheet gives the core-minutes of each run against the budget. No
+       check was dropped to meet it.
+     - The run of f1b8859 (the atterm datasheet, section 13). The
+       tt corner took 202.5 ngspice core-minutes against the budget of 45,
+       144.1 of them in the receiver playback, which ran 5424 transistor
+       transients where the plan counted about 2,400. Open. The budget is
+       missed and stands on no pending row.
+   * - DR-23
+     - medium
+     - The shipped NLDM libraries carry no receiver tables, so "present in
+       one library only" would have made every input pin a finding at every
+       corner.
+     - ``atterm/findings.py`` compares only ``capacitance``,
+       ``rise_capacitance``, ``fall_capacitance`` and both ranges. The
+       receiver tables are listed per pin as not compared, and each findings
+       report says so in one sentence.
+     - ``tests/test_findings.py::test_measured_receiver_tables_are_not_compared``,
+       ``tests/test_findings.py::test_shipped_receiver_tables_are_not_compared``
+       in the other order, ``tests/test_findings.py::test_receiver_tables_do_not_hide_a_missing_attribute``
+       and ``tests/test_findings.py::test_receiver_tables_found_under_timing``.
+       In the run of f1b8859 each findings report lists the
+       tables of all 17 measured input pins as not compared, and no shipped
+       pin carries them.
+   * - DR-24
+     - medium
+     - At ss the loaded stage of a timed path can miss 5% or 2 ps while the
+       path holds 10%, because only the last stage sees the model, and the
+       cell would then be left out at ss.
+     - No change. The stage bound is the specification's, and a cell that
+       misses it is left out by rule with its measured error.
+     - Not run. The timed paths run at tt only (``unbuilt:gates_ff_ss``).
+
 
 2 Cases found while building
 ============================
@@ -366,7 +516,7 @@ the plan (R-6 to R-8), are listed in the following table.
      - ``tests/test_unseen.py::test_no_point_between_the_index_misses``, which
        fails where any pin, edge, kind or check slew of a gated cell is not
        run, and ``tests/test_paths.py::test_paths_gate``, which requires every
-       pin and edge to be gated in exactly one state. At ff and ss,
+       pin, edge and range end to be gated in exactly one state. At ff and ss,
        ``unbuilt:gates_ff_ss`` and the ``left_out`` rows of those corners.
    * - R-7
      - high
@@ -376,31 +526,33 @@ the plan (R-6 to R-8), are listed in the following table.
      - The check slews are the geometric midpoints of every interval of the
        index read from the results, and a check slew equal to a
        characterization slew fails the run. The gate test computes them again
-       from each ``unseen.json``. No point has been added to the index.
+       from each ``unseen.json``. Two points, 56.6 and 113.1 ps, were added
+       after the shipped-index run (the atterm datasheet, section 7.3), and
+       the check slews moved to the midpoints of the new index.
      - ``tests/test_unseen.py::test_check_slews_are_the_midpoints_of_the_index``,
-       ``tests/test_unseen.py::test_added_points_give_new_check_slews`` and
-       ``tests/test_unseen.py::test_old_check_slew_on_a_new_index_point_fails``.
+       ``tests/test_unseen.py::test_added_points_give_new_check_slews``,
+       ``tests/test_unseen.py::test_old_check_slew_on_a_new_index_point_fails``
+       and ``tests/test_pincap.py::test_index_gains_the_added_points``.
    * - R-8
      - medium
      - Second review of the plan. The resistive-driver check took the
        capacitance at the slew of the source, not at the slew the pin sees.
        On the CLK of ICGx3_ASAP7_75t_R behind 80 kOhm that is about 270 ps at
        the source against about 390 ps at the pin.
-     - The linear load is iterated to C_free at the slew that the linear run
-       gives the pin, in at most 12 iterations and to 0.1%. Each pin and edge
-       caps its driver at the largest resistance on a 0.1 kOhm grid that keeps
-       the linear pin slew under 95% of the last index point. The cap replaced
-       80 kOhm on five pin edges, 40.3 and 41.3 kOhm on the CLK of
-       ICGx3_ASAP7_75t_R. There the rising CLK at 7.07 ps now agrees in slew
-       within +3.4% and +3.6% in the two extreme states, while its delay reads
-       +12.6% and +29.8% late.
-     - ``tests/test_unseen.py::test_linear_load_settles_at_the_pins_slew``,
-       ``tests/test_unseen.py::test_unsettled_linear_load_fails``,
-       ``tests/test_unseen.py::test_pin_slew_past_the_index_fails``,
-       ``tests/test_unseen.py::test_resistance_limit_keeps_the_pin_inside`` and
-       ``tests/test_unseen.py::test_source_slew_past_the_headroom_fails``. The
-       gate still misses on every cell (R-14), so the case stays open with the
-       ``left_out`` rows.
+     - The check is now the receiver playback (DR-17). Its loads are iterated
+       to the tables at the slew that their own run gives the pin, to 0.1% in
+       at most 12 iterations. Each pin and edge caps its resistors at the
+       largest resistance on a 0.1 kOhm grid that keeps the one-capacitor pin
+       slew under 95% of the last index point.
+     - ``tests/test_receiver.py::test_models_settle_at_the_pins_slew``,
+       ``tests/test_receiver.py::test_unsettled_model_fails``,
+       ``tests/test_receiver.py::test_table_read_past_the_index_holds_its_end``,
+       ``tests/test_receiver.py::test_resistance_limit_keeps_the_pin_inside``
+       and ``tests/test_receiver.py::test_source_slew_past_the_headroom_fails``.
+       In the run of f1b8859 the cap replaced 80 kOhm on five
+       pin edges, with 40.3 and 41.3 kOhm on the CLK of ICGx3_ASAP7_75t_R,
+       and no load needed more than 8 iterations. The playback still misses
+       on every pin and edge (DR-20).
    * - R-9
      - medium
      - A capturing pulse of 60 ps wrote DFFHQNx2_ASAP7_75t_R at tt but not at
@@ -460,27 +612,25 @@ the plan (R-6 to R-8), are listed in the following table.
        ``miss:matrix:DHLx1_ASAP7_75t_SL:ss``. Open.
    * - R-14
      - high
-     - The unseen-point gate misses on every cell at tt, 660 of 4152
-       comparisons, every one behind the resistive driver, while the direct
-       runs hold within 3.5%. The linear load comes out late at 50% (302 of
-       345 delay misses) and fast in slew (291 of 315 slew misses), worst
-       -46.6% in slew on ENA of ICGx3_ASAP7_75t_R at 7.07 ps behind 20 kOhm
-       and +35.7% in delay on its CLK behind 40.3 kOhm. The pending rows give
-       the likely cause as charge that the cell draws late in a slow edge,
-       which the threshold charge of a fast ideal ramp does not hold.
-     - No fix to the model. A cell whose model misses an accuracy gate is
-       left out of the written library and listed by name with its measured
-       error, so every cell stands as ``left_out:CELL:tt``, and as
-       ``left_out:CELL:ff`` and ``left_out:CELL:ss`` because the gates have not
-       run there. The written libraries hold no cell, the measured libraries
-       hold all six, and the project's checks read the measured ones. The
-       eight ``atterm:`` rows of signoff's items follow from the empty written
-       libraries.
+     - In the run of f7cb29e the unseen-point gate missed on every cell at
+       tt, 660 of 4152 comparisons, every one behind the resistive driver,
+       while the direct runs held within 3.5%. The linear load came out late
+       at 50% (302 of 345 delay misses) and fast in slew (291 of 315 slew
+       misses), worst -46.6% in slew on ENA of ICGx3_ASAP7_75t_R at 7.07 ps
+       behind 20 kOhm and +35.7% in delay on its CLK behind 40.3 kOhm. Every
+       cell stood as ``left_out:CELL:tt`` and the written libraries held no
+       cell.
+     - The plan was revised (DR-17). The driver comparisons left the
+       unseen-point gate and became the receiver playback, which gates the
+       receiver tables alone (DR-20), and the unseen-point gate checks the
+       capacitance models against direct runs (DR-21).
      - ``tests/test_unseen.py::test_no_point_between_the_index_misses``, run as
-       a strict expected failure keyed by ``left_out:CELL:tt``, and
-       ``tests/test_sample.py::test_written_library_leaves_out_the_listed_cells``
-       at the three corners. signoff's presence items stand as
-       ``atterm:liberty:*/CORNER/present``. Open.
+       a strict expected failure while ``left_out:CELL:CORNER`` is listed,
+       and ``tests/test_sample.py::test_written_library_leaves_out_the_listed_cells``
+       at the three corners. In the run of f1b8859 the gate holds
+       on every cell, no ``left_out:CELL:tt`` row stands and the written tt
+       library holds all six cells. The written ff and ss libraries hold none
+       (``unbuilt:gates_ff_ss``).
    * - R-15
      - medium
      - Every missing-range finding has its least value in a state that masks

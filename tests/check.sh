@@ -31,14 +31,31 @@ step() {
     fi
 }
 
-step lib make -j"$JOBS" lib
-step matrix-sample make -j"$JOBS" matrix-sample
-step proof make -j"$JOBS" proof
+step build make -j"$JOBS" ci-build
 
-# pytest counts its own cases; a listed miss runs as a strict expected failure
-echo "=== pytest"
-"$PYTHON" -m pytest -q -rxX --junitxml=build/ci/pytest.xml
+# pytest runs beside signoff, whose planted faults work on copies of the
+# project; it counts its own cases, and a listed miss runs as a strict
+# expected failure
+echo "=== pytest, beside signoff"
+# writes nothing into the tree that signoff copies but its own log
+PYTHONDONTWRITEBYTECODE=1 "$PYTHON" -m pytest -q -rxX -p no:cacheprovider \
+    --junitxml=build/ci/pytest.xml > build/ci/pytest.log 2>&1 &
+pytest_pid=$!
+echo "=== signoff"
+signoff run signoff/atterm.toml | tee build/ci/signoff.log
+signoff_status=${PIPESTATUS[0]}
+verdict=$(tail -n 1 build/ci/signoff.log)
+case "$verdict" in
+    "SIGNOFF PASS"*|"SIGNOFF OPEN"*)
+        if [ "$signoff_status" -eq 0 ]; then passed=$((passed + 1)); else failed=$((failed + 1)); failures+=("signoff"); fi ;;
+    *)
+        failed=$((failed + 1)); failures+=("signoff") ;;
+esac
+
+wait "$pytest_pid"
 pytest_status=$?
+echo "=== pytest"
+cat build/ci/pytest.log
 read -r tests_passed tests_failed tests_expected < <("$PYTHON" - <<'PY'
 import xml.etree.ElementTree as tree
 try:
@@ -68,17 +85,6 @@ if [ "$pytest_status" -ne 0 ] && [ "$tests_failed" -eq 0 ]; then
     tests_failed=1
 fi
 [ "$tests_failed" -gt 0 ] && failures+=("pytest")
-
-echo "=== signoff"
-signoff run signoff/atterm.toml | tee build/ci/signoff.log
-signoff_status=${PIPESTATUS[0]}
-verdict=$(tail -n 1 build/ci/signoff.log)
-case "$verdict" in
-    "SIGNOFF PASS"*|"SIGNOFF OPEN"*)
-        if [ "$signoff_status" -eq 0 ]; then passed=$((passed + 1)); else failed=$((failed + 1)); failures+=("signoff"); fi ;;
-    *)
-        failed=$((failed + 1)); failures+=("signoff") ;;
-esac
 
 # ------------------------------------------------------------------------------
 # Pending list and accuracy gates

@@ -372,7 +372,7 @@ def capacitor_bench(folder, level=0, farads="1f"):
     bench = receiver.Testbench(
         "LINCAP", "A", "tt", folder, ["VSS", "VDD", "A", "Y"], {"A": level}, ["Y"], 1.0,
         SETTING["vdd"], SETTING["temp"], model_card("tt"), HEADER,
-        [extract(name) for name in own["inverters"]], own)
+        inverters=[extract(name) for name in own["inverters"]], own=own)
     bench.write_drivers()
     return bench
 
