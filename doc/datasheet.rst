@@ -1191,33 +1191,33 @@ per capacitance, and gives each value at seven slews in every static state.
 12 Sign-off
 ===========
 
-The verdicts of the signoff run of f7cb29e are listed in the following table.
-That run read written libraries that held no cell, and the measured ones in its
-rebuilt check. The figures of this section predate f1b8859, whose
-written tt library holds all six cells, and whose ``signoff/atterm.toml`` adds
-the planted faults ``receiver_halves_swapped`` and
-``receiver_halves_swapped_test``. Its last line was ``SIGNOFF OPEN atterm (not
-signed off): 3 passed; open: logic, liberty, arcs; not applicable: reference,
-spec, goals``.
+The verdicts of the signoff step of the clean-clone CI run of 157178a are
+listed in the following table. That run is ``bash .ci/run`` on a fresh clone
+of commit 157178a with an empty home folder on 2026-12-20 on the 8-core
+machine. It read the written libraries, whose tt library holds all six cells
+without their receiver tables, and the measured ones in its rebuilt check. Its
+last line was ``SIGNOFF OPEN atterm (not signed off): 5 passed; open: liberty;
+not applicable: reference, spec, goals``.
 
 =============  =======  ============  =======  ==========================================================================
 check          verdict  items passed  seconds  result
 =============  =======  ============  =======  ==========================================================================
-``lock``       pass     2 of 2        0.0      no locked file missing or changed
-``logic``      open     0 of 1        0.0      no cell to simulate (``atterm:logic``)
-``liberty``    open     9 of 30       0.1      Yosys reads the three written libraries and their conditions agree.
-                                               OpenSTA finds no cell in them (``atterm:liberty:CORNER/opensta``), and
-                                               the 18 cell and corner presence items fail (``atterm:liberty:*/CORNER/present``)
-``arcs``       open     0 of 1        0.0      no capacitance to simulate (``atterm:arcs``)
-``reference``  n/a      none          2.0      the kit ships none of its cells at the three corners
-``spec``       n/a      none          0.0      the configuration has no spec row
-``rebuilt``    pass     6 of 6        0.0      both libraries of each corner equal the committed ones
-``goals``      n/a      none          0.0      no goal has a bound
-``faults``     pass     4 of 4        155.7    each planted fault is caught
+``lock``       pass     2 of 2        0        no locked file missing or changed
+``rebuilt``    pass     6 of 6        1        both libraries of each corner equal the committed ones
+``liberty``    open     28 of 42      1        OpenSTA and Yosys read the written tt library with no complaint. OpenSTA
+                                               finds no cell in the ff and ss libraries (``atterm:liberty:CORNER/opensta``),
+                                               and the 12 cell and corner presence items there fail
+                                               (``atterm:liberty:*/CORNER/present``)
+``arcs``       pass     17 of 17      11       every written pin capacitance at tt within signoff's factor of 1.35
+``logic``      pass     6 of 6        13       every function string of the six cells holds on the transistors at tt
+``reference``  n/a      none          none     the kit ships no table of the same arc and range
+``spec``       n/a      none          none     the configuration has no spec row
+``goals``      n/a      none          none     no goal has a bound
+``faults``     pass     6 of 6        153      each planted fault is caught
 =============  =======  ============  =======  ==========================================================================
 
 Each open item stands on the pending list with its reason, and each follows
-from the empty written libraries. The planted faults are listed in the
+from the empty ff and ss libraries (``unbuilt:gates_ff_ss``). The planted faults are listed in the
 following table. Each is a patch that signoff applies to a copy of the project,
 and the times are the spans of its logs from the patch to the check.
 
@@ -1234,33 +1234,45 @@ and the times are the spans of its logs from the patch to the check.
      - writes column j of the matrix into row i
      - none
      - ``tests/test_cases.py::test_non_reciprocal`` fails
-     - 2.6
+     - 2
    * - ``clk_length_doubled``
      - doubles L of NM0 and NM13 of DFFHQNx2_ASAP7_75t_R, the transistors
        behind ``PM_DFFHQNx2_ASAP7_75t_R%CLK``
      - ``make -j3 cell-lib CELL=DFFHQNx2_ASAP7_75t_R CORNER=tt``
-     - the rebuilt check of the measured tt library, where 5 entries differ
+     - the rebuilt check of the measured tt library, where 9 entries differ
        (CLK ``capacitance`` 0.500251 against 0.577201 fF)
-     - 40.5
+     - 60
    * - ``range_swapped``
      - exchanges the least and the greatest of every range
-     - ``make lib``
+     - ``make -j4 build/measured/atterm_tt.lib``
      - the rebuilt check of the measured tt library, where 34 entries differ
-     - 109.4
+     - 38
    * - ``range_swapped_test``
      - the same patch
      - none
      - ``tests/test_liberty.py::test_range_over_states_and_slews`` fails
-     - 2.9
+     - 9
+   * - ``receiver_halves_swapped``
+     - writes C2 into ``receiver_capacitance1`` and C1 into
+       ``receiver_capacitance2``
+     - ``make -j4 build/measured/atterm_tt.lib``
+     - the rebuilt check of the measured tt library, where 68 entries differ
+       (CLK ``receiver_capacitance1_rise`` of DFFHQNx2_ASAP7_75t_R 0.325675
+       against 0.347075 fF at 5 ps)
+     - 36
+   * - ``receiver_halves_swapped_test``
+     - the same patch
+     - none
+     - ``tests/test_pincap.py::test_receiver_split_voltage_dependent`` fails
+     - 6
 
-The two builds ran side by side. The ``clk_length_doubled`` build reruns the 8
-state targets of DFFHQNx2_ASAP7_75t_R at tt, which took 23.8 core-seconds in
-the run of f7cb29e, and took 35.4 s of wall time on 3 jobs. The
-``range_swapped`` build remakes the Liberty of all cells and the merges without
-a simulation and took 104.1 s on one job. Their core-seconds were not recorded.
-Each build's wall time times its jobs, with the spans of the checks added,
-bounds the four entries at about 226 core-seconds, 3.8 core-minutes, against
-the budget of 5 core-minutes.
+The builds ran side by side. The ``clk_length_doubled`` build reruns the 8
+state targets of DFFHQNx2_ASAP7_75t_R at tt on 3 jobs, and the two Liberty
+builds remake the six tt cells and the measured tt library on 4 jobs without
+a simulation. Their core-seconds were not recorded. The faults check took
+153 s of wall time in all, and the sum of each entry's wall time times its jobs
+bounds the six entries at about 493 core-seconds, 8.2 core-minutes, against the
+budget of 5 core-minutes, which they may therefore miss.
 
 
 13 CI time and budgets
@@ -1294,26 +1306,34 @@ wall time and 3478 s of user and system time, for 2569 ngspice core-seconds of
 matrix, playback and path targets. The state, unseen-point and receiver
 targets ran before it and were not timed as a step.
 
-These figures are high against the run of f7cb29e. The matrix sample and the
-matrix playback gave the same values and took 2.7 and 3.0 times its ngspice
-time, and a state transient took 1.9 times as long (section 3). The load on the
-machine was not recorded, so the factor by which each target of this run is
-inflated is not known, and no figure below is scaled by it.
+The clean-clone CI run of 157178a (section 12) took 51 min 8 s of wall time
+and 363 min of user time. Its build step, one ``make -j8 ci-build`` of every
+state, the matrix sample and every check, took 2722 s, and the pytest and
+signoff steps, run side by side after it, took about 7 minutes. By the
+``run`` entries of its JSON files, the CI set at tt took 253.4 core-minutes:
+18.5 for the states, 15.0 for the points between the index, 189.2 for the
+receiver playback, 6.2 for the timed paths, 15.8 for the matrix sample and 8.7
+for the matrix playback, with the Python of the unseen-point and receiver
+targets included. The states took 24.4 ngspice core-minutes at ff and 27.3 at
+ss. ``tests/test_budget.py::test_ci_set_at_tt_within_budget`` holds the tt
+figure to its budget and stands on the pending list as ``miss:budget:tt``.
+The run of f1b8859 read 202.5 ngspice core-minutes at tt against these 253.4,
+so the other work on the machine during that run did not raise its times.
 
-``.ci/run`` was not run on this build. The budgets of the architecture, section
-14, stand against the run as follows.
+The budgets of the architecture, section 14, stand against the two runs as
+follows.
 
 ==========================================  ======================  ==================================================================
-item                                        budget                  run of f1b8859
+item                                        budget                  runs of f1b8859 and 157178a
 ==========================================  ======================  ==================================================================
 model loads per deck                        1                       1 in each deck
 ngspice threads per run                     1                       ngspice CPU time at most 0.89 of the wall time of a state target
-one corner of the sample, CI set            45 core-minutes         missed at tt, 202.5 ngspice core-minutes, 144.1 of them in the
-                                                                    receiver playback; ff 26.8 and ss 29.7 ngspice core-minutes
-fault builds, all together                  5 core-minutes          not measured on this build (3.8 core-minutes in the run of
-                                                                    f7cb29e, section 12)
-``.ci/run`` on an 8-core machine            40 minutes              not run; the 259 ngspice core-minutes of the run alone come to
-                                                                    about 34 minutes at the 7.7 busy cores of the run of f7cb29e
+one corner of the sample, CI set            45 core-minutes         missed at tt, 253.4 core-minutes in the CI run of 157178a,
+                                                                    189.2 of them in the receiver playback; ff 24.4 and ss 27.3
+fault builds, all together                  5 core-minutes          not shown, bounded at about 8.2 core-minutes in the CI run
+                                                                    of 157178a (section 12)
+``.ci/run`` on an 8-core machine            40 minutes              missed, 51 min 8 s in the clean-clone CI run of 157178a,
+                                                                    inside the specification's 60 minutes
 ``make matrices``, every state, 8 cores     40 minutes              not run
 peak memory of one worker                   2 GB                    not recorded
 committed Liberty sample                    100 kB per corner       built tt library 9518 bytes written and 22698 bytes measured,
@@ -1369,13 +1389,15 @@ timed-path gates have not run there. The other rows are the following.
   ``miss:playback:DFFASRHQNx1_ASAP7_75t_SL``, section 9.1.
 - ``miss:miller_quiet:CELL:CORNER``, five rows, section 6.
 - ``miss:peer_charlib``, section 11.
-- Six rows on signoff's own items, the presence and OpenSTA items of the ff
-  and ss libraries, which hold no cell, and ``atterm:logic`` and
-  ``atterm:arcs``.
+- ``unbuilt:finding_state_set``, the finding cause that names a subset of
+  states or slews (section 10).
+- ``miss:budget:tt``, the core-minutes of the CI set at tt and the wall time of
+  ``.ci/run`` against their budgets (section 13).
+- Four rows on signoff's own items, the presence and OpenSTA items of the ff
+  and ss libraries, which hold no cell.
 
 The unseen-point gate, the timed-path gate and the kit median pass at tt, and
-the findings stand as findings rather than misses. The budget of a corner,
-missed at tt (section 13), stands on no row.
+the findings stand as findings rather than misses.
 
 
 15 The asynchronous flop of the sample
