@@ -39,10 +39,15 @@ $(foreach corner,$(CORNERS),$(eval WRITTEN_$(corner) := $(filter-out $(call left
 CELL_LIBS = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),$(BUILD)/cells/$(corner)/$(cell).lib))
 LIBS = $(foreach corner,$(CORNERS),$(BUILD)/lib/atterm_$(corner).lib $(BUILD)/measured/atterm_$(corner).lib)
 
+# Each target depends on the method.toml tables that it reads, each kept as
+# its own file, so a change to one stage's constants reruns no earlier stage.
+method_table = $(BUILD)/method/$(1).json
+METHOD_BASE = $(foreach name,spice states pincap,$(call method_table,$(name)))
+
 # stage 1 to 4 sources; a change to any of them reruns every state
 SOURCES = $(addprefix atterm/,netlist.py spice.py cells.py logic.py pincap.py state.py \
-            shipped.py corners.py method.toml families.toml decks/preamble.sp decks/pincap.sp)
-MATRIX_SOURCES = $(addprefix atterm/,matrix.py checks.py decks/matrix.sp)
+            shipped.py corners.py families.toml decks/preamble.sp decks/pincap.sp) $(METHOD_BASE)
+MATRIX_SOURCES = $(addprefix atterm/,matrix.py checks.py decks/matrix.sp) $(call method_table,matrix)
 
 .PHONY: all setup lib states matrix-sample matrices proof check reports clean \
         lib-built states-built matrix-sample-built matrices-built proof-built
@@ -88,6 +93,11 @@ reports: $(VENV)
 # ------------------------------------------------------------------------------
 # Stages 1 to 4
 # ------------------------------------------------------------------------------
+# the file keeps its time where the table is unchanged, and make then holds
+# every target that reads it as up to date
+$(BUILD)/method/%.json: atterm/method.toml $(VENV)
+	$(ATTERM) section $* --out $@
+
 $(BUILD)/runs/%/result.json: $(SOURCES)
 	@corner=$(word 1,$(subst /, ,$*)); cell=$(word 2,$(subst /, ,$*)); state=$(word 3,$(subst /, ,$*)); \
 	$(ATTERM) state $$cell $$state --corner $$corner --folder $(@D)

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # cells.py            Families, static states and the state preamble
 # ------------------------------------------------------------------------------
+import json
 import itertools
 import re
 import tomllib
@@ -43,6 +44,24 @@ def load_toml(name):
 
 def method():
     return load_toml("method.toml")
+
+
+def write_section(name, out):
+    """Write one table of method.toml as JSON, and leave the file untouched
+    where its text would not change, so that make reruns only the targets
+    that read a changed table."""
+    table = method().get(name)
+    if not isinstance(table, dict):
+        raise StateError(f"method.toml has no [{name}] table")
+    text = json.dumps(table, indent=1, sort_keys=True) + "\n"
+    out = Path(out)
+    if out.is_file() and out.read_text() == text:
+        return False
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_name(out.name + ".partial")
+    partial.write_text(text)
+    partial.replace(out)
+    return True
 
 
 def families():

@@ -134,6 +134,10 @@ def _findings(args):
           f"{summary['median_pct']:.2f}% against {summary['kit_median_pct']:g}% ({verdict})")
 
 
+def _section(args):
+    cells.write_section(args.name, args.out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="atterm")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -267,6 +271,12 @@ def main(argv=None):
     command.add_argument("--out", help="default: build/findings/CORNER")
     command.add_argument("--report", help="default: reports/findings_CORNER.md")
     command.set_defaults(run=_findings)
+
+    command = commands.add_parser("section", help="one method.toml table, rewritten only "
+                                  "when it changes")
+    command.add_argument("name")
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=_section)
 
     args = parser.parse_args(argv)
     try:

@@ -21,9 +21,9 @@ from .unseen import UnseenError, check_slews, interpolate
 LIMITS = spec.LIMITS
 EDGES = ("rise", "fall")
 KINDS = ("delay", "slew")
-CONSTANT_KEYS = ("inverters", "driver_kohm", "slew_headroom", "step_kohm", "iterations",
-                 "settle_share", "settle_taus", "hold_ohm", "open_ohm",
-                 "inverter_kohm", "max_step_ps", "step_width_share")
+CONSTANT_KEYS = ("inverters", "driver_kohm", "lead_ps", "slew_headroom", "step_kohm",
+                 "iterations", "settle_share", "settle_taus", "hold_ohm", "inverter_kohm",
+                 "max_step_ps", "step_width_share")
 DRIVERS = "receiver_drivers.sp"
 
 
@@ -322,7 +322,7 @@ class Testbench(unseen.Testbench):
         return {"cell": self.cell, "state": self.state, "corner": self.corner,
                 "model": self.model, "temp": self.temp, "vdd": f"{self.vdd:g}",
                 "supply": supply, "ground": ground, "drivers": DRIVERS,
-                "hold": f"{self.own['hold_ohm']:g}", "open": f"{self.own['open_ohm']:g}",
+                "hold": f"{self.own['hold_ohm']:g}",
                 "options": cells.method()["spice"]["options"]}
 
     def write_drivers(self):
@@ -352,8 +352,9 @@ class Testbench(unseen.Testbench):
             tau = self.own["inverter_kohm"] * point["window_ff"]
             step = ramp / pc["steps_per_ramp"]
         step = min(step, self.own["max_step_ps"])
-        stop = pc["lead_ps"] + ramp + max(pc["tail_ps"], self.own["settle_taus"] * tau)
-        return {"lead": f"{pc['lead_ps']:g}p", "ramp": f"{ramp:.6g}p",
+        lead = self.own["lead_ps"]
+        stop = lead + ramp + max(pc["tail_ps"], self.own["settle_taus"] * tau)
+        return {"lead": f"{lead:g}p", "ramp": f"{ramp:.6g}p",
                 "step": f"{step:.4g}p", "stop": f"{stop:.6g}p"}
 
 def _inverter_index(bench, name):
@@ -372,63 +373,70 @@ def _describe(point):
 # ------------------------------------------------------------------------------
 # Transistor runs
 # ------------------------------------------------------------------------------
+def driver_groups(points):
+    """Indices of the points of each pin and driver, in the order first seen.
+    Each group runs in a deck of its own that holds only its driver, because an
+    idle kit inverter costs as much per time step as an active one."""
+    groups = {}
+    for number, point in enumerate(points):
+        groups.setdefault((point.get("pin"), point["driver"]["driver"]), []).append(number)
+    return list(groups.items())
+
+
+def transient(bench, point, raw, settings=()):
+    """Parameters of one transient of a deck that holds the point's driver."""
+    window = bench.window(point)
+    settings = list(settings) + [f"start={window['lead']}", f"ramp={window['ramp']}"]
+    if point["driver"]["kind"] == "resistor":
+        settings.append(f"r={point['driver']['kohm'] * 1e3:.6g}")
+    return {"set": settings, "step": window["step"], "stop": window["stop"], "raw": raw}
+
+
+def _deck_name(text):
+    return "".join(c if c.isalnum() else "_" for c in text)
+
+
 def run_transistor(bench, points):
     """Delay and slew (ps) of the cell's pin behind each driver; points hold
     pin, edge, driver, slew_ps and window_ff."""
-    hold, opened = f"{bench.own['hold_ohm']:g}", f"{bench.own['open_ohm']:g}"
-    driven = [pin for pin in bench.levels if any(p["pin"] == pin for p in points)]
-    pins = []
-    for pin in driven:
+    found = [None] * len(points)
+    for (pin, name), members in driver_groups(points):
+        kind = points[members[0]]["driver"]["kind"]
         level = bench.levels[pin]
-        inverters = [{"key": f"I{number}_{pin}", "cell": inverter.name,
-                      "ports": bench.inverter_ports(inverter, f"in_I{number}_{pin}",
-                                                    f"out_I{number}_{pin}")}
-                     for number, inverter in enumerate(bench.inverters, start=1)]
-        pins.append({"port": pin, "before": f"{level * bench.vdd:g}",
-                     "after": f"{(1 - level) * bench.vdd:g}", "inverters": inverters})
+        before, after = f"{level * bench.vdd:g}", f"{(1 - level) * bench.vdd:g}"
+        inverter = None
+        if kind == "inverter":
+            cell = bench.inverters[_inverter_index(bench, name) - 1]
+            inverter = {"cell": cell.name,
+                        "ports": bench.inverter_ports(cell, "in_drive", "out_drive")}
+        deck_points = [transient(bench, points[number], f"rt_{pin}_{number}.raw")
+                       for number in members]
+        source = "in_drive" if inverter else "src_drive"
+        deck = cells.render(
+            "receiver_transistor.sp", points=deck_points, pin=pin, source=source,
+            inverter=inverter, before=before, after=after, ports=bench.ports,
+            held=[{"port": other_pin, "volts": f"{other_level * bench.vdd:g}"}
+                  for other_pin, other_level in bench.levels.items() if other_pin != pin],
+            loads=[{"port": port, "farads": f"{bench.load_ff:g}f"} for port in bench.outputs],
+            watch=bench.watch, **bench.common())
+        run(deck, bench.folder, f"receiver_transistor_{pin}_{_deck_name(name)}")
 
-    deck_points = []
-    for number, point in enumerate(points):
-        pin, window = point["pin"], bench.window(point)
-        if point["driver"]["kind"] == "resistor":
-            ohms = f"{point['driver']['kohm'] * 1e3:.6g}"
-            settings = [f"start_{pin}={window['lead']}", f"ramp_{pin}={window['ramp']}",
-                        f"r_{pin}={ohms}"]
-            restore = [f"start_{pin}=1", f"r_{pin}={hold}"]
-            source = f"src_{pin}"
-        else:
-            key = f"I{_inverter_index(bench, point['driver']['driver'])}_{pin}"
-            settings = [f"r_{pin}={opened}", f"start_{key}={window['lead']}",
-                        f"ramp_{key}={window['ramp']}", f"r_{key}={hold}"]
-            restore = [f"start_{key}=1", f"r_{key}={opened}", f"r_{pin}={hold}"]
-            source = f"in_{key}"
-        deck_points.append({"set": settings, "restore": restore, "source": source,
-                            "pin": pin, "step": window["step"], "stop": window["stop"],
-                            "raw": f"rt_{pin}_{number}.raw"})
-    supply, ground = bench.rails()
-    deck = cells.render(
-        "receiver_transistor.sp", points=deck_points, driven=pins, ports=bench.ports,
-        held=[{"port": pin, "volts": f"{level * bench.vdd:g}"}
-              for pin, level in bench.levels.items() if pin not in driven],
-        loads=[{"port": pin, "farads": f"{bench.load_ff:g}f"} for pin in bench.outputs],
-        watch=bench.watch, **bench.common())
-    run(deck, bench.folder, "receiver_transistor")
-
-    found = []
-    for point, deck_point in zip(points, deck_points):
-        source, pin = f"v({deck_point['source'].lower()})", f"v({point['pin'].lower()})"
-        plot = _plot(bench.folder, deck_point["raw"],
-                     [source, pin] + [f"v({node})" for node in bench.watch])
-        bench.check({node: float(plot[f"v({node})"][0]) for node in bench.watch})
-        lower, upper, middle, derate = bench.thresholds(point["edge"])
-        source_middle = bench.thresholds(other(point["edge"]))[2] \
-            if point["driver"]["kind"] == "inverter" else middle
-        try:
-            found.append(edge_times(plot["time"], plot[source], plot[pin], bench.vdd,
-                                    lower, upper, middle, derate, source_middle))
-        except ReceiverError as error:
-            raise ReceiverError(f"{Path(bench.folder) / deck_point['raw']} "
-                                f"({_describe(point)}): {error}") from None
+        for number, deck_point in zip(members, deck_points):
+            point = points[number]
+            columns = [f"v({source})", f"v({pin.lower()})"]
+            plot = _plot(bench.folder, deck_point["raw"],
+                         columns + [f"v({node})" for node in bench.watch])
+            bench.check({node: float(plot[f"v({node})"][0]) for node in bench.watch})
+            lower, upper, middle, derate = bench.thresholds(point["edge"])
+            source_middle = bench.thresholds(other(point["edge"]))[2] \
+                if kind == "inverter" else middle
+            try:
+                found[number] = edge_times(plot["time"], plot[columns[0]], plot[columns[1]],
+                                           bench.vdd, lower, upper, middle, derate,
+                                           source_middle)
+            except ReceiverError as error:
+                raise ReceiverError(f"{Path(bench.folder) / deck_point['raw']} "
+                                    f"({_describe(point)}): {error}") from None
     return found
 
 
@@ -437,61 +445,55 @@ def run_transistor(bench, points):
 # ------------------------------------------------------------------------------
 def run_models(bench, points, name):
     """Delay and slew (ps) of the two-piece model and of one capacitor behind
-    each driver, all in one deck; points hold edge, driver, slew_ps,
+    each driver, one deck per driver; points hold edge, driver, slew_ps,
     window_ff and the c1_ff, c2_ff and cf_ff to use."""
-    inverters = [{"key": f"I{number}", "cell": inverter.name,
-                  "two": bench.inverter_ports(inverter, f"in_I{number}", f"out2_I{number}"),
-                  "one": bench.inverter_ports(inverter, f"in_I{number}", f"out1_I{number}")}
-                 for number, inverter in enumerate(bench.inverters, start=1)]
-    deck_points = []
+    found = [None] * len(points)
+    drivers = {}
     for number, point in enumerate(points):
-        window = bench.window(point)
-        rising = point["edge"] == "rise"
-        middle = bench.thresholds(point["edge"])[2]
-        settings = [f"before={0 if rising else bench.vdd:g}",
-                    f"after={bench.vdd if rising else 0:g}",
-                    f"sense={1 if rising else -1}", f"vth={middle * bench.vdd:.6g}",
-                    f"c1={point['c1_ff']:.9g}f", f"c2={point['c2_ff']:.9g}f",
-                    f"cf={point['cf_ff']:.9g}f"]
-        if point["driver"]["kind"] == "resistor":
-            key, source = "r", "src_r"
-            settings += [f"r={point['driver']['kohm'] * 1e3:.6g}",
-                         f"start={window['lead']}", f"ramp={window['ramp']}"]
-            restore = ["start=1"]
-        else:
-            key = f"I{_inverter_index(bench, point['driver']['driver'])}"
-            source = f"in_{key}"
-            settings += [f"start_{key}={window['lead']}", f"ramp_{key}={window['ramp']}"]
-            restore = [f"start_{key}=1"]
-        deck_points.append({"set": settings, "restore": restore, "source": source,
-                            "key": key, "step": window["step"], "stop": window["stop"],
-                            "raw": f"rm_{name}_{number}.raw"})
-    deck = cells.render(
-        "receiver_model.sp", points=deck_points, inverters=inverters,
-        loads=["r"] + [inverter["key"] for inverter in inverters],
-        vth=f"{0.5 * bench.vdd:g}", width=f"{bench.own['step_width_share'] * bench.vdd:.6g}",
-        **bench.common())
-    run(deck, bench.folder, f"receiver_model_{name}")
+        drivers.setdefault(point["driver"]["driver"], []).append(number)
+    for driver, members in drivers.items():
+        kind = points[members[0]]["driver"]["kind"]
+        inverter = None
+        if kind == "inverter":
+            cell = bench.inverters[_inverter_index(bench, driver) - 1]
+            inverter = {"cell": cell.name,
+                        "two": bench.inverter_ports(cell, "in_drive", "out2"),
+                        "one": bench.inverter_ports(cell, "in_drive", "out1")}
+        deck_points = []
+        for number in members:
+            point = points[number]
+            rising = point["edge"] == "rise"
+            middle = bench.thresholds(point["edge"])[2]
+            loads = [f"before={0 if rising else bench.vdd:g}",
+                     f"after={bench.vdd if rising else 0:g}",
+                     f"sense={1 if rising else -1}", f"vth={middle * bench.vdd:.6g}",
+                     f"c1={point['c1_ff']:.9g}f", f"c2={point['c2_ff']:.9g}f",
+                     f"cf={point['cf_ff']:.9g}f"]
+            deck_points.append(transient(bench, point, f"rm_{name}_{number}.raw", loads))
+        source = "in_drive" if inverter else "src_drive"
+        deck = cells.render(
+            "receiver_model.sp", points=deck_points, inverter=inverter, source=source,
+            vth=f"{0.5 * bench.vdd:g}", width=f"{bench.own['step_width_share'] * bench.vdd:.6g}",
+            **bench.common())
+        run(deck, bench.folder, f"receiver_model_{name}_{_deck_name(driver)}")
 
-    found = []
-    for point, deck_point in zip(points, deck_points):
-        key = deck_point["key"].lower()
-        source = f"v({deck_point['source'].lower()})"
-        plot = _plot(bench.folder, deck_point["raw"],
-                     [source, f"v(two_{key})", f"v(one_{key})"])
-        lower, upper, middle, derate = bench.thresholds(point["edge"])
-        source_middle = bench.thresholds(other(point["edge"]))[2] \
-            if point["driver"]["kind"] == "inverter" else middle
-        pair = []
-        for load in ("two", "one"):
-            try:
-                pair.append(edge_times(plot["time"], plot[source], plot[f"v({load}_{key})"],
-                                       bench.vdd, lower, upper, middle, derate,
-                                       source_middle))
-            except ReceiverError as error:
-                raise ReceiverError(f"{Path(bench.folder) / deck_point['raw']} "
-                                    f"({_describe(point)}, {load}): {error}") from None
-        found.append(tuple(pair))
+        for number, deck_point in zip(members, deck_points):
+            point = points[number]
+            plot = _plot(bench.folder, deck_point["raw"],
+                         [f"v({source})", "v(two)", "v(one)"])
+            lower, upper, middle, derate = bench.thresholds(point["edge"])
+            source_middle = bench.thresholds(other(point["edge"]))[2] \
+                if kind == "inverter" else middle
+            pair = []
+            for load in ("two", "one"):
+                try:
+                    pair.append(edge_times(plot["time"], plot[f"v({source})"],
+                                           plot[f"v({load})"], bench.vdd, lower, upper,
+                                           middle, derate, source_middle))
+                except ReceiverError as error:
+                    raise ReceiverError(f"{Path(bench.folder) / deck_point['raw']} "
+                                        f"({_describe(point)}, {load}): {error}") from None
+            found[number] = tuple(pair)
     return found
 
 
@@ -501,12 +503,17 @@ def settle(bench, points, own=None):
     window_ff and the tables c1, c2 and cf as (slews, values)."""
     own = own or bench.own
     share = own["settle_share"]
-    used = []
+    start, used = [], []
     for point in points:
         where = f"{_describe(point)}, source slew"
-        used.append({key: table_value(*point[key], point["slew_ps"], where)
+        start.append({key: table_value(*point[key], point["slew_ps"], where)
+                      for key in ("c1", "c2", "cf")})
+        # the pin's slew on the transistors, where known, is nearer the
+        # fixed point than the source's and saves about one model run
+        first = point.get("first_slew_ps", point["slew_ps"])
+        where = f"{_describe(point)}, first read at {first:.4g} ps"
+        used.append({key: table_value(*point[key], first, where)
                      for key in ("c1", "c2", "cf")})
-    start = [dict(values) for values in used]
     two, one = [None] * len(points), [None] * len(points)
     count = decks = 0
     for iteration in range(1, own["iterations"] + 1):
@@ -639,6 +646,8 @@ def run_receiver(cell, corner_name, state_name, folder):
 
         transistor = run_transistor(bench, points)
         transistor_count = len(points)
+        for point, (_, slew) in zip(points, transistor):
+            point["first_slew_ps"] = slew
         two, one, model_count, model_decks = settle(bench, points, own)
         for point, (delay, slew), model, single in zip(points, transistor, two, one):
             delay_record = compare(model["delay_ps"], delay, limit["stage_pct"],

@@ -278,18 +278,18 @@ listed in the following table and described with their results in sections 7 to
 =====================  ======  ======================================================  =========================================
 check                  corner  comparison                                              bound
 =====================  ======  ======================================================  =========================================
-points between index   tt      direct runs at the midpoints of the index against       5% on C
+points between index   all     direct runs at the midpoints of the index against       5% on C
                                the written range widened by 5%, the receiver tables
                                read linearly in slew, and each state's own curves
-receiver playback      tt      receiver tables as a two-piece load against the         5% or 2 ps on the 50% delay and the slew
+receiver playback      all     receiver tables as a two-piece load against the         5% or 2 ps on the 50% delay and the slew
                                transistors, behind INVxp33, INVx1 and INVx2 and
                                behind 5, 20 and 80 kOhm capped per pin
-timed paths            tt      INVx1 and INVx2 chain onto the pin, transistors         each stage 5% or 2 ps, the path 10%
+timed paths            all     INVx1 and INVx2 chain onto the pin, transistors         each stage 5% or 2 ps, the path 10%
                                against both written range ends
 matrix playback        tt      linear netlist of the charge form against the           5% or 2 ps on the 50% and 10-90% times,
                                transistors, each input behind 20, 100 and 500 kOhm     5% or 0.05 times the step on neighbour peaks
-OpenSTA path report    tt      OpenSTA against ngspice on the same paths               none, reported
-OpenSTA load check     tt      load reported by OpenSTA against both written range     printed precision
+OpenSTA path report    all     OpenSTA against ngspice on the same paths               none, reported
+OpenSTA load check     all     load reported by OpenSTA against both written range     printed precision
                                ends
 Yosys mapping          tt      mapping onto the library and proof of equivalence       proof complete
 findings               all     measured against shipped Liberty, on the attributes     10% per attribute, kit median 10%
@@ -304,9 +304,9 @@ tables alone. A pin and edge that misses it is written without its two receiver
 tables and listed with its worst figures, while the cell's other attributes
 stand on their own gates. The kit median is held to its bound at every corner
 by ``tests/test_findings.py::test_kit_median_of_every_built_corner``. The
-unseen-point, receiver and timed-path gates run at tt only, so no cell is
-written at ff or ss (``unbuilt:gates_ff_ss``). The OpenSTA, Yosys and path
-checks read the measured library, so they run whether or not a cell is written.
+unseen-point, receiver and timed-path gates run at tt, ff and ss, so a cell is
+written at each corner on the same terms. The OpenSTA, Yosys and path checks
+read the measured library, so they run whether or not a cell is written.
 
 
 2 The runs
@@ -334,6 +334,19 @@ and the signoff run of that tree, and other sections compare with it where they
 say so. Section 7.3 quotes the shipped-index run, a local run of the working
 tree on 2026-12-20 with the seven shipped slews and the unseen-point gate of
 section 7.
+
+The three-corner run is a local run on 2026-12-20 on an 8-core machine of the
+working tree that became the commit adding sections 7.4, 8.3 and 9.3, which
+run the gates at ff and ss. Its state targets ran first, and its matrix sample,
+unseen-point, receiver, path, OpenSTA, Yosys and findings targets ran in later
+make steps on the same results. At tt and ff, 132 of its receiver targets ran
+with the inverter's nodes of each transistor deck set to their levels, and the
+other 120 without, as the repository has it (the atterm design review, R-18);
+on DFFHQNx2_ASAP7_75t_R CLK0_D0_IQN0 at tt the two moved no delay or slew by
+more than 0.03 ps. Sections 7.4, 8.3, 9.3 and 13 quote it, together with the
+committed written libraries of ff and ss and the pending rows of those
+corners. The figures were computed from its JSON files by short scripts, which
+are not part of the repository.
 
 Time is given in core-seconds, which are the CPU seconds of the ngspice
 processes of a target as recorded in the ``run`` entry of its JSON file. The
@@ -500,6 +513,25 @@ Each pin falls by 5.3% to 8.1% from tt to ss and rises by 8.3% to 12.5% from tt
 to ff. Each change agrees with the shipped one within 0.7 percentage points, so
 the corner dependence of the kit's libraries is reproduced while the values
 themselves lie above the shipped ones at every corner (section 10).
+
+A second simulation holds one value of each kind at ff and ss.
+``tests/test_corners.py::test_rising_clock_by_a_second_deck`` runs the rising
+CLK of DFFHQNx2_ASAP7_75t_R in CLK0_D1_IQN0 at 40 ps in a deck of its own and
+integrates the clock source's current with ngspice's ``.meas`` between the
+threshold times of the straight ramp, from 10% to 90% of VDD for C_free, to
+50% for C1 and from 50% for C2. Each must agree with the Python integration
+of the state deck within 1%, and C1 and C2 must differ by more than 5%, so
+that exchanged pieces are seen. A local run of the test on 2026-12-20 gave the
+figures of the following table.
+
+======  =====  ========================  ======================  =====
+corner  value  ``.meas`` integral (fF)   state deck (fF)         e (%)
+======  =====  ========================  ======================  =====
+ff      C1     0.38618                   0.38604                 +0.04
+ff      C2     0.63975                   0.63952                 +0.04
+ss      C1     0.31479                   0.31461                 +0.06
+ss      C2     0.43371                   0.43372                 -0.00
+======  =====  ========================  ======================  =====
 
 
 5 Terminal matrix sample
@@ -669,7 +701,7 @@ The range comparison holds the written ends, which OpenSTA takes for max and
 min paths. The receiver comparison holds a table whose neighbouring values come
 from two states, which neither state's own curve shows (the atterm design
 review, DR-21). The curve comparison holds each state's own measurement. The
-unseen-point gate runs at tt on both edges of every input pin.
+unseen-point gate runs at every corner on both edges of every input pin.
 
 7.2 Results at tt
 -----------------
@@ -751,6 +783,40 @@ two points are added to the index of every cell (``added_slews_ps`` in
 run of f1b8859 the worst C2 curve comparison of the falling SE of
 SDFHx2_ASAP7_75t_L reads +2.56% at 95.1 ps in CLK0_SE1_D1_SI0_IQN0, and that of
 the falling CLK of DLLx2_ASAP7_75t_R -1.35% at 28.3 ps in CLK1_D0_IQ1.
+
+
+7.4 Results at ff and ss
+------------------------
+
+The gate runs at ff and ss as at tt, on the same index and check slews. The
+comparisons of the three-corner run are counted per cell in the following
+table, with the worst comparison of each cell by share of its bound.
+
+======  ========================  =====  ==============  =====  ======  ==============  =====  ===========  =========  ==========================  =====
+corner  cell                      range  receiver table  curve  misses  worst           value  pin          slew (ps)  state                       e (%)
+======  ========================  =====  ==============  =====  ======  ==============  =====  ===========  =========  ==========================  =====
+ff      DFFHQNx2_ASAP7_75t_R      128    64              384    0       curve           C2     CLK rise     28.3       CLK0_D0_IQN1                -2.32
+ff      SDFHx2_ASAP7_75t_L        1024   128             3072   0       curve           C2     SE fall      28.3       CLK0_SE1_D1_SI0_IQN1        -2.78
+ff      DHLx1_ASAP7_75t_SL        96     64              288    0       curve           C2     CLK rise     28.3       CLK0_D1_IQ0                 -1.60
+ff      DLLx2_ASAP7_75t_R         96     64              288    0       curve           C2     CLK rise     28.3       CLK0_D1_IQ1                 -3.37
+ff      ICGx3_ASAP7_75t_R         288    96              864    0       curve           C2     CLK fall     28.3       ENA1_SE1_CLK1_IQ0           -3.66
+ff      DFFASRHQNx1_ASAP7_75t_SL  640    128             1920   0       curve           C2     CLK rise     28.3       CLK0_D1_RESETN1_SETN0_IQN0  -2.27
+ss      DFFHQNx2_ASAP7_75t_R      128    64              384    0       receiver table  C2     CLK fall     226        CLK1_D0_IQN0                -3.39
+ss      SDFHx2_ASAP7_75t_L        1024   128             3072   0       curve           C2     CLK fall     134.5      CLK1_SE1_D0_SI0_IQN0        -2.27
+ss      DHLx1_ASAP7_75t_SL        96     64              288    0       curve           C2     CLK rise     28.3       CLK0_D0_IQ1                 -2.15
+ss      DLLx2_ASAP7_75t_R         96     64              288    0       receiver table  C2     D rise       14.1       CLK0_D0_IQ0                 -2.49
+ss      ICGx3_ASAP7_75t_R         288    96              864    0       curve           C2     CLK fall     226        ENA1_SE0_CLK1_IQ0           -2.50
+ss      DFFASRHQNx1_ASAP7_75t_SL  640    128             1920   0       curve           C2     RESETN fall  226        CLK1_D1_RESETN1_SETN1_IQN0  +2.20
+======  ========================  =====  ==============  =====  ======  ==============  =====  ===========  =========  ==========================  =====
+
+No comparison misses at either corner, so the gate holds on every cell at all
+three corners. The largest error is -3.66%, on the C2 curve of the falling CLK
+of ICGx3_ASAP7_75t_R at 28.3 ps at ff, and as at tt the worst comparisons are
+on C2, read low. The direct C_free lies above the written greatest end by at
+most 0.48% at ff (rising CLK of DFFHQNx2_ASAP7_75t_R at 134.5 ps in
+CLK0_D0_IQN0) and 0.43% at ss (falling CLK of the same cell at 226 ps in
+CLK1_D0_IQN0), against 1.48% at tt. Each corner ran 2272 direct transients,
+in 748.4 core-seconds at ff and 694.6 at ss (693.5 at tt in the same run).
 
 
 8 Timed paths and the tools
@@ -855,6 +921,52 @@ sample cell among them (5 DFFHQNx2_ASAP7_75t_R and one of each other), and
 ``equiv_make`` with ``equiv_induct`` proves all 15 ``$equiv`` cells.
 
 
+8.3 Timed paths at ff and ss
+----------------------------
+
+The paths run at ff and ss as at tt, and each range end is gated in the state
+that sets it. The gated paths of the three-corner run are counted per cell in
+the following table, with the comparison that uses the largest share of its
+bound.
+
+======  ========================  ==========  ==================  ==========================  ========  =============  =====
+corner  cell                      gated pass  worst path          state                       quantity  error (ps)     e (%)
+======  ========================  ==========  ==================  ==========================  ========  =============  =====
+ff      DFFHQNx2_ASAP7_75t_R      8 of 8      CLK rise greatest   CLK0_D0_IQN0                path      +0.41 of 1.25  +3.3
+ff      SDFHx2_ASAP7_75t_L        16 of 16    SE rise greatest    CLK0_SE0_D0_SI1_IQN1        path      +0.64 of 1.35  +4.7
+ff      DHLx1_ASAP7_75t_SL        8 of 8      CLK rise greatest   CLK0_D1_IQ0                 path      +0.42 of 1.26  +3.3
+ff      DLLx2_ASAP7_75t_R         8 of 8      CLK rise greatest   CLK0_D1_IQ1                 path      +0.42 of 1.25  +3.3
+ff      ICGx3_ASAP7_75t_R         12 of 12    CLK fall greatest   ENA0_SE1_CLK1_IQ1           path      +1.26 of 1.56  +8.1
+ff      DFFASRHQNx1_ASAP7_75t_SL  16 of 16    SETN fall greatest  CLK0_D0_RESETN0_SETN1_IQN1  path      +0.71 of 1.44  +5.0
+ss      DFFHQNx2_ASAP7_75t_R      8 of 8      CLK rise greatest   CLK0_D0_IQN0                stage 2   +0.87 of 2.00  +11.7
+ss      SDFHx2_ASAP7_75t_L        16 of 16    SE rise greatest    CLK0_SE0_D0_SI1_IQN1        stage 2   +1.37 of 2.00  +14.3
+ss      DHLx1_ASAP7_75t_SL        8 of 8      CLK rise greatest   CLK0_D1_IQ0                 stage 2   +0.90 of 2.00  +11.8
+ss      DLLx2_ASAP7_75t_R         8 of 8      CLK rise greatest   CLK0_D1_IQ1                 stage 2   +0.89 of 2.00  +11.9
+ss      ICGx3_ASAP7_75t_R         10 of 12    CLK rise greatest   ENA1_SE0_CLK0_IQ1           stage 2   +2.59 of 2.00  +21.3
+ss      DFFASRHQNx1_ASAP7_75t_SL  16 of 16    SETN rise greatest  CLK0_D0_RESETN0_SETN0_IQN0  stage 2   +1.39 of 2.00  +14.0
+======  ========================  ==========  ==================  ==========================  ========  =============  =====
+
+At ff every gated path passes, and the worst is +8.1% against the 10% path
+bound on the falling CLK of ICGx3_ASAP7_75t_R. At ss the loaded stage sets the
+worst comparison of every cell, as the atterm design review, DR-24, foresaw,
+and ICGx3_ASAP7_75t_R misses on both edges of CLK at the greatest end. On the
+rising edge in ENA1_SE0_CLK0_IQ1 the written 2.0918 fF, the greatest C_free
+over states and slews, which this state gives at 160 ps, makes the loaded stage
+14.77 ps against 12.18 ps on the transistors, +2.59 ps against the 2 ps bound,
+and the path 28.31 ps against 25.69 ps (+10.2%). On the falling edge in
+ENA0_SE1_CLK1_IQ1 the written 2.1508 fF, set at 320 ps, makes the loaded stage
+15.22 ps against 12.72 ps (+2.50 ps) while the path holds at +9.2%. The pin sees
+an edge of about 20 ps on the path, where its C_free is lower than at the slew
+that sets the end, so a single capacitance cannot hold both the range end and
+this path. The cell is left out of the written ss library and stands on the
+pending list as ``left_out:ICGx3_ASAP7_75t_R:ss`` with these figures, and the
+other five cells are written at ss. No bound was changed.
+
+OpenSTA reads each max path 16.6% to 21.0% slower than ngspice at ff and 17.6%
+to 21.7% at ss, and each min path 2.0% to 6.0% and 0.2% to 7.3% slower. The
+load check passes on all 170 values at both corners. The path targets of each
+corner ran 318 transients, in 399.7 core-seconds at ff and 434.9 at ss.
+
 9 Playback
 ==========
 
@@ -907,10 +1019,14 @@ given. Playback took 465.2 core-seconds, against 154.9 in the run of f7cb29e.
 
 The receiver tables are played back where a driver, not an ideal ramp, moves
 the pin. In the transistor deck the cell is driven as in section 1.4, with the
-other inputs held, and the pin is moved by each driver of the following table
-in turn, the idle drivers left open behind 1 TOhm. The model deck drives the
-two-piece load and, beside it, one grounded capacitor of C_free through the
-same driver. Each source ramp takes every check slew of section 7.
+other inputs held, and the pin is moved by each driver of the following table.
+Each deck holds one driver of one pin and runs its check slews one after the
+other, because an idle kit inverter costs as much per time step as an active
+one. The model deck drives the two-piece load and, beside it, one grounded
+capacitor of C_free through the same driver, and the model decks behind a
+resistor hold no transistor. Each source ramp takes every check slew of section
+7, after a quiet lead of 5 ps, and the run ends four times R times the greatest
+C after the ramp (20 kOhm for an inverter).
 
 ==================================================  ==============================================================
 driver                                              source
@@ -943,9 +1059,9 @@ the integral of a tanh step at the input threshold, 0.1% of VDD wide, and the
 current of the unit capacitor is copied into the pin by an F element. A B
 source of current (C2 - C1) s(v) ddt(v) was tried first and rang past the
 supply on an edge behind 20 kOhm, so the charge form replaced it. C1, C2 and
-the one capacitor are first read from the tables at the source's slew, and then
-at the slew that their own last run gives the pin, until no value moves by more
-than 0.1%, in at most 12 iterations. Every table is read linearly in slew, and where the pin's slew
+the one capacitor are first read from the tables at the pin's slew of the
+transistor run, and then at the slew that their own last run gives the pin,
+until no value moves by more than 0.1%, in at most 12 iterations. Every table is read linearly in slew, and where the pin's slew
 leaves the index (2.9 ps behind INVx2_ASAP7_75t_R at 7.07 ps, up to 341 ps
 behind 40.3 kOhm at 226 ps) it is read at its end point, with the pin's slew
 kept beside it in the record.
@@ -1063,6 +1179,57 @@ transients in 307 model decks, in 8648.8 core-seconds, with 352.6 s of Python
 beside them. The 69 states that set a table value ran them all, and the others
 wrote an empty record. No load needed more than 8 iterations.
 
+
+9.3 Receiver playback at every corner
+-------------------------------------
+
+The receiver playback of the three-corner run, with the decks of this section,
+is counted per corner and cell in the following table.
+
+======  ========================  =========  ======  ===========  ======  ============  ===========
+corner  cell                      pin edges  states  comparisons  misses  delay misses  slew misses
+======  ========================  =========  ======  ===========  ======  ============  ===========
+tt      DFFHQNx2_ASAP7_75t_R      4          7       480          97      27            74
+tt      SDFHx2_ASAP7_75t_L        8          26      2016         456     141           397
+tt      DHLx1_ASAP7_75t_SL        4          6       384          90      31            67
+tt      DLLx2_ASAP7_75t_R         4          5       336          71      17            59
+tt      ICGx3_ASAP7_75t_R         6          10      912          313     17            305
+tt      DFFASRHQNx1_ASAP7_75t_SL  8          15      1296         298     93            257
+tt      all six                   34         69      5424         1325    326           1159
+ff      DFFHQNx2_ASAP7_75t_R      4          7       432          90      18            78
+ff      SDFHx2_ASAP7_75t_L        8          26      2112         466     143           398
+ff      DHLx1_ASAP7_75t_SL        4          6       384          76      32            50
+ff      DLLx2_ASAP7_75t_R         4          5       336          75      15            66
+ff      ICGx3_ASAP7_75t_R         6          10      864          286     35            268
+ff      DFFASRHQNx1_ASAP7_75t_SL  8          15      1200         234     82            183
+ff      all six                   34         69      5328         1227    325           1043
+ss      DFFHQNx2_ASAP7_75t_R      4          7       480          101     15            86
+ss      SDFHx2_ASAP7_75t_L        8          24      1968         377     102           332
+ss      DHLx1_ASAP7_75t_SL        4          6       384          81      19            63
+ss      DLLx2_ASAP7_75t_R         4          5       336          66      9             57
+ss      ICGx3_ASAP7_75t_R         6          12      1008         308     10            301
+ss      DFFASRHQNx1_ASAP7_75t_SL  8          16      1392         278     93            239
+ss      all six                   34         70      5568         1211    248           1078
+======  ========================  =========  ======  ===========  ======  ============  ===========
+
+Every pin and edge misses at every corner, so no receiver table is written, and
+each pin and edge stands on the pending list once per corner with its worst
+figures. The worst delay at ff is +42.7% on the falling SI of
+SDFHx2_ASAP7_75t_L behind 80 kOhm at 7.07 ps in CLK1_SE0_D0_SI1_IQN0 (35.28 ps
+two-piece against 24.73 ps), and at ss +22.5% on the rising SETN of
+DFFASRHQNx1_ASAP7_75t_SL behind 78.4 kOhm at 7.07 ps. The worst slew is on the
+falling SETN of DFFASRHQNx1_ASAP7_75t_SL behind its capped resistor at 7.07 ps
+in CLK0_D1_RESETN1_SETN1_IQN0 at every corner, +45.6% at tt, +42.0% at ff and
++46.3% at ss. One capacitor of C_free would miss 2063, 1769 and 2258 of the same
+comparisons. At tt the decks of this section give 1325 misses where those of
+the run of f1b8859 gave 1326, one slew comparison fewer; the tables of section
+9.2 keep the figures of that run.
+
+The receiver targets ran 5424, 5328 and 5568 transistor transients at tt, ff
+and ss, and 10376, 9725 and 11119 model transients in 239, 217 and 255 rounds
+of model decks, one deck per driver in a round, in 2506.4, 2664.5 and 2469.2 core-seconds of ngspice with 283.9, 288.8
+and 265.7 s of Python beside them. The run of f1b8859 took 8648.8
+core-seconds at tt.
 
 10 Findings
 ===========
@@ -1278,109 +1445,81 @@ budget of 5 core-minutes, which they may therefore miss.
 13 CI time and budgets
 ======================
 
-The targets of the run of f1b8859 are listed in the following table
-with their ngspice core-seconds, the Python CPU time where the target records
-it, and the sum of their wall times.
+CI runs the whole CI set at each corner: every state, the matrix sample (two
+states of each cell at tt, one at ff and ss), the points between the index,
+the receiver playback and the timed paths, and at tt the matrix playback. By
+the ``run`` entries of the JSON files of the three-corner run, with the Python
+of the unseen-point and receiver targets included, the set took the
+core-minutes of the following table.
 
-===================  ========  =======  ========  ========  ==========
-target               corners   targets  core-s    Python s  wall s
-===================  ========  =======  ========  ========  ==========
-state targets        all       252      3630.0    none      4483.5
-matrix sample        all       24       1630.1    none      2349.8
-matrix playback      tt        12       465.2     none      608.2
-points between       tt        84       691.6     225.3     950.4
-receiver playback    tt        84       8648.8    352.6     9287.9
-timed paths          tt        84       473.6     none      774.4
-findings             all       3        none      none      not timed
-OpenSTA and Yosys    tt        3        none      none      not timed
-===================  ========  =======  ========  ========  ==========
+=========================  =====  =====  =====
+part                       tt     ff     ss
+=========================  =====  =====  =====
+states                     21.7   19.5   21.9
+points between the index   15.1   16.3   15.1
+receiver playback          46.5   49.2   45.6
+timed paths                7.1    6.7    7.2
+matrix sample              12.1   6.3    5.4
+matrix playback            5.3    none   none
+corner                     107.8  97.9   95.2
+=========================  =====  =====  =====
 
-By corner the ngspice time was 202.5 core-minutes at tt, where every check of
-section 1.7 runs, 26.8 at ff and 29.7 at ss. Of the three parts new at tt, the
-points between the index took 11.5 core-minutes (3.8 more of Python), the
-receiver playback 144.1 (5.9 more of Python) and the timed paths on both range
-ends 7.9. The receiver playback ran 5424 transistor transients and 14229 model
-transients, and the unseen-point targets 2272 direct transients. The step that
-ran ``make lib``, ``make matrix-sample`` and ``make proof`` took 10 min 34 s of
-wall time and 3478 s of user and system time, for 2569 ngspice core-seconds of
-matrix, playback and path targets. The state, unseen-point and receiver
-targets ran before it and were not timed as a step.
+The three corners took 300.9 core-minutes in all. In the clean-clone CI run of
+157178a the receiver playback alone took 189.2 core-minutes at tt. The decks of
+section 9.2 now hold one driver each, the model decks behind a resistor hold
+no transistor, the model starts at the transistor pin's slew, and each window
+is shorter (the atterm design review, R-17), which brings it to 46.5 at tt
+while it plays the same 5424 comparisons. Every corner still misses its 45
+core-minutes, by the receiver playback, which plays every state that sets a
+table value, 69 or 70 states a corner, where the budget of the architecture
+counted two per pin and edge, about 2,400 transistor runs. No state was
+sampled away and no check dropped. ``tests/test_budget.py::test_ci_set_within_budget``
+holds each corner to the budget and stands on the pending list as
+``miss:budget:tt``, ``miss:budget:ff`` and ``miss:budget:ss``.
 
-The clean-clone CI run of 157178a (section 12) took 51 min 8 s of wall time
-and 363 min of user time. Its build step, one ``make -j8 ci-build`` of every
-state, the matrix sample and every check, took 2722 s, and the pytest and
-signoff steps, run side by side after it, took about 7 minutes. By the
-``run`` entries of its JSON files, the CI set at tt took 253.4 core-minutes:
-18.5 for the states, 15.0 for the points between the index, 189.2 for the
-receiver playback, 6.2 for the timed paths, 15.8 for the matrix sample and 8.7
-for the matrix playback, with the Python of the unseen-point and receiver
-targets included. The states took 24.4 ngspice core-minutes at ff and 27.3 at
-ss. ``tests/test_budget.py::test_ci_set_at_tt_within_budget`` holds the tt
-figure to its budget and stands on the pending list as ``miss:budget:tt``.
-The run of f1b8859 read 202.5 ngspice core-minutes at tt against these 253.4,
-so the other work on the machine during that run did not raise its times.
-
-The budgets of the architecture, section 14, stand against the two runs as
+The budgets of the architecture, section 14, stand against the runs as
 follows.
 
 ==========================================  ======================  ==================================================================
-item                                        budget                  runs of f1b8859 and 157178a
+item                                        budget                  measured
 ==========================================  ======================  ==================================================================
 model loads per deck                        1                       1 in each deck
-ngspice threads per run                     1                       ngspice CPU time at most 0.89 of the wall time of a state target
-one corner of the sample, CI set            45 core-minutes         missed at tt, 253.4 core-minutes in the CI run of 157178a,
-                                                                    189.2 of them in the receiver playback; ff 24.4 and ss 27.3
+ngspice threads per run                     1                       ngspice CPU time at most 0.89 of the wall time of a state
+                                                                    target in the run of f1b8859
+one corner of the sample, CI set            45 core-minutes         missed at every corner, 107.8, 97.9 and 95.2 core-minutes at
+                                                                    tt, ff and ss in the three-corner run
 fault builds, all together                  5 core-minutes          not shown, bounded at about 8.2 core-minutes in the CI run
                                                                     of 157178a (section 12)
-``.ci/run`` on an 8-core machine            40 minutes              missed, 51 min 8 s in the clean-clone CI run of 157178a,
-                                                                    inside the specification's 60 minutes
+``.ci/run`` on an 8-core machine            40 minutes              not yet run with the gates at every corner; 51 min 8 s in the
+                                                                    clean-clone CI run of 157178a, with the gates at tt alone
 ``make matrices``, every state, 8 cores     40 minutes              not run
 peak memory of one worker                   2 GB                    not recorded
-committed Liberty sample                    100 kB per corner       built tt library 9518 bytes written and 22698 bytes measured,
-                                                                    ff and ss 1055 and 1063 bytes written, 22664 and 22713 measured
+committed Liberty sample                    100 kB per corner       written 9518, 9517 and 7934 bytes at tt, ff and ss, measured
+                                                                    22698, 22664 and 22713 bytes
 ==========================================  ======================  ==================================================================
-
-The tt corner misses its budget by the receiver playback alone, which the
-budget of the architecture priced at about 2,400 transistor-level runs. It ran
-5424, because each pin and edge plays every state that sets a value of either
-table, 69 states in all, behind six drivers at eight check slews, and the
-model runs come beside them. The unseen-point, receiver and timed-path gates
-at ff and ss would add to this (``unbuilt:gates_ff_ss``).
 
 
 14 Left out and open
 ====================
 
-The pending list holds 80 rows after the run of f1b8859, and no
-release is cut while it holds one. The CI step that fails on accuracy gates
-looks for ``gate:`` and ``miss:`` rows of the kit median, the unseen points and
-the timed paths, and finds none. No ``left_out:CELL:tt`` row stands, so all six
-cells are written to the tt library. pytest runs the unseen-point gate of each
-listed cell and corner and the receiver playback of each listed pin and edge as
-a strict expected failure, so a gate that starts to pass while listed fails
-pytest.
+The pending list holds 135 rows after the three-corner run, and no release is
+cut while it holds one. The CI step that fails on accuracy gates looks for
+``gate:`` and ``miss:`` rows of the kit median, the unseen points and the timed
+paths, and finds none. A ``left_out:CELL:CORNER`` row names the gates that
+the cell misses (``missed gate: timed paths;`` and then the figures). pytest
+runs each gate that a row names, and the receiver playback of each listed pin
+and edge, as a strict expected failure, so a gate that starts to pass while
+listed fails pytest, and the gates that a row does not name run as usual.
 
-Every pin and edge misses the receiver playback, so its receiver tables are
-left out of the written tt library and stand as
-``left_out:receiver:CELL:PIN:EDGE:tt``, 34 rows. The rows are summed per cell
-in the following table, each worst value taken by its share of the bound and
-given as two-piece / transistor values.
+Five cells are written at every corner. ICGx3_ASAP7_75t_R misses the
+timed-path gate at ss (section 8.3), so it is left out of the written ss
+library and stands as ``left_out:ICGx3_ASAP7_75t_R:ss`` with its figures, and
+signoff's presence item for it at ss stands as
+``atterm:liberty:ICGx3_ASAP7_75t_R/ss/present``. Every pin and edge misses the
+receiver playback at every corner (section 9.3), so no receiver table is
+written, and each stands as ``left_out:receiver:CELL:PIN:EDGE:CORNER``, 102
+rows. The other rows are the following.
 
-========================  =========  ===========  ============================================  ==============================================
-cell                      rows       misses       worst delay                                   worst slew
-========================  =========  ===========  ============================================  ==============================================
-DFFHQNx2_ASAP7_75t_R      4 of 4     97 of 480    D rise, 80 kOhm, 226 ps, 41.4 / 50.2 ps       CLK fall, 20 kOhm, 7.07 ps, 19.0 / 29.4 ps
-SDFHx2_ASAP7_75t_L        8 of 8     455 of 2016  SI fall, 80 kOhm, 7.07 ps, 30.5 / 21.9 ps     D fall, 80 kOhm, 7.07 ps, 105.1 / 79.4 ps
-DHLx1_ASAP7_75t_SL        4 of 4     91 of 384    CLK rise, 80 kOhm, 226 ps, 37.4 / 47.8 ps     CLK fall, 20 kOhm, 7.07 ps, 23.2 / 30.7 ps
-DLLx2_ASAP7_75t_R         4 of 4     71 of 336    D rise, 80 kOhm, 226 ps, 40.9 / 49.5 ps       CLK fall, 20 kOhm, 7.07 ps, 19.7 / 29.3 ps
-ICGx3_ASAP7_75t_R         6 of 6     313 of 912   ENA rise, 80 kOhm, 226 ps, 26.9 / 30.5 ps     SE rise, 80 kOhm, 7.07 ps, 83.2 / 57.8 ps
-DFFASRHQNx1_ASAP7_75t_SL  8 of 8     299 of 1296  CLK rise, 80 kOhm, 226 ps, 36.2 / 45.6 ps     SETN fall, 74 kOhm, 7.07 ps, 214.3 / 147.2 ps
-========================  =========  ===========  ============================================  ==============================================
-
-Every cell is left out at ff and ss, because the unseen-point, receiver and
-timed-path gates have not run there. The other rows are the following.
-
-- ``unbuilt:gates_ff_ss``, the three gates at ff and ss.
 - ``unbuilt:wiring_share``, the wiring share from the transistor-only netlist.
 - ``unbuilt:field_solver``, the 2D field solver.
 - ``miss:matrix:CELL:CORNER``, 17 rows, the matrix sample of section 5 on every
@@ -1391,13 +1530,12 @@ timed-path gates have not run there. The other rows are the following.
 - ``miss:peer_charlib``, section 11.
 - ``unbuilt:finding_state_set``, the finding cause that names a subset of
   states or slews (section 10).
-- ``miss:budget:tt``, the core-minutes of the CI set at tt and the wall time of
-  ``.ci/run`` against their budgets (section 13).
-- Four rows on signoff's own items, the presence and OpenSTA items of the ff
-  and ss libraries, which hold no cell.
+- ``miss:budget:tt``, ``miss:budget:ff`` and ``miss:budget:ss``, the
+  core-minutes of the CI set of each corner (section 13).
 
-The unseen-point gate, the timed-path gate and the kit median pass at tt, and
-the findings stand as findings rather than misses.
+The unseen-point gate passes at every corner, the timed-path gate at tt and ff
+and on five cells at ss, and the kit median at every corner. The findings
+stand as findings rather than misses.
 
 
 15 The asynchronous flop of the sample

@@ -307,8 +307,8 @@ the row of the pending list.
        holds the gate on every cell. In the run of f1b8859 the
        gate holds on every cell at tt, 0 of 9632 comparisons missing, and all
        six cells are written to the tt library. The receiver tables stay out
-       (DR-20). Partly covered. The gates run at tt only
-       (``unbuilt:gates_ff_ss``).
+       (DR-20). In the three-corner run it holds on every cell at ff and ss
+       as well (the atterm datasheet, section 7.4).
    * - DR-18
      - medium
      - The plan held the kit median to the 25% bound for plain netlists,
@@ -423,7 +423,12 @@ the row of the pending list.
        cell would then be left out at ss.
      - No change. The stage bound is the specification's, and a cell that
        misses it is left out by rule with its measured error.
-     - Not run. The timed paths run at tt only (``unbuilt:gates_ff_ss``).
+     - ``tests/test_paths.py::test_paths_gate`` at every corner. In the
+       three-corner run (the atterm datasheet, section 8.3) the loaded stage
+       is the worst comparison of every cell at ss, and ICGx3_ASAP7_75t_R
+       misses it on both CLK edges, +2.59 ps against 2 ps on the rising edge
+       while its path reads +10.2%. The cell stands as
+       ``left_out:ICGx3_ASAP7_75t_R:ss``.
 
 
 2 Cases found while building
@@ -510,14 +515,14 @@ the plan (R-6 to R-8), are listed in the following table.
      - Second review of the plan. The checks at unseen slews and on timed
        paths ran on one edge of each pin and at tt only, so the other edge and
        the other corners went unchecked.
-     - Both edges of every input pin run at tt, in the unseen-point and the
-       timed-path checks. Neither runs at ff or ss yet, and no cell is written
-       at those corners.
+     - Both edges of every input pin run in the unseen-point and the
+       timed-path checks at tt, ff and ss, and a cell is written at a corner
+       where both hold there.
      - ``tests/test_unseen.py::test_no_point_between_the_index_misses``, which
        fails where any pin, edge, kind or check slew of a gated cell is not
        run, and ``tests/test_paths.py::test_paths_gate``, which requires every
-       pin, edge and range end to be gated in exactly one state. At ff and ss,
-       ``unbuilt:gates_ff_ss`` and the ``left_out`` rows of those corners.
+       pin, edge and range end to be gated in exactly one state, both at
+       every corner.
    * - R-7
      - high
      - Second review of the plan. Index points added after a miss at an
@@ -629,8 +634,9 @@ the plan (R-6 to R-8), are listed in the following table.
        and ``tests/test_sample.py::test_written_library_leaves_out_the_listed_cells``
        at the three corners. In the run of f1b8859 the gate holds
        on every cell, no ``left_out:CELL:tt`` row stands and the written tt
-       library holds all six cells. The written ff and ss libraries hold none
-       (``unbuilt:gates_ff_ss``).
+       library holds all six cells. In the three-corner run the written ff
+       library holds all six and the ss library five, ICGx3_ASAP7_75t_R
+       being left out by the timed paths (DR-24).
    * - R-15
      - medium
      - Every missing-range finding has its least value in a state that masks
@@ -657,6 +663,44 @@ the plan (R-6 to R-8), are listed in the following table.
      - ``tests/test_sample.py::test_quiet_edges_have_no_miller_part`` at
        every corner, run as a strict expected failure keyed by the five
        ``miss:miller_quiet:CELL:CORNER`` rows (tt and ff).
+
+   * - R-17
+     - high
+     - The receiver playback took 189.2 of the 253.4 core-minutes of the CI
+       set at tt in the clean-clone CI run of 157178a, so the gates at ff and
+       ss would have taken ``.ci/run`` past 60 minutes. Each transistor deck
+       held every kit inverter of every driven pin, open behind 1 TOhm when
+       idle, and each model deck held six inverters for every point, the
+       resistor points included. An idle inverter costs as much per time step
+       as an active one.
+     - One deck per pin and driver, holding that driver alone. The model
+       decks behind a resistor hold no transistor. The model is first read
+       at the pin's slew of the transistor run. The window after the ramp is
+       four R C of the greatest capacitance, not eight, and the lead before
+       the ramp 5 ps, not 20. On DFFHQNx2_ASAP7_75t_R CLK0_D0_IQN0 at tt the
+       state went from 144.3 to 36.2 ngspice core-seconds in runs that shared
+       the machine with a build. No transistor or two-piece delay or slew
+       moved by more than 0.07 ps, no one-capacitor figure by more than 0.13
+       ps, and the state's 29 misses stayed the same.
+     - ``tests/test_receiver.py::test_each_deck_holds_its_own_driver_alone``,
+       ``tests/test_receiver.py::test_models_start_at_the_transistor_slew`` and
+       the budget of each corner in
+       ``tests/test_budget.py::test_ci_set_within_budget`` (the atterm
+       datasheet, section 13).
+   * - R-18
+     - medium
+     - At ff the operating point of a transistor deck behind a kit inverter
+       failed in two states, ICGx3_ASAP7_75t_R ENA0_SE1_CLK0_IQ1 behind
+       INVx1_ASAP7_75t_R and DLLx2_ASAP7_75t_R CLK0_D0_IQ0 behind
+       INVxp33_ASAP7_75t_R, with the inverter's output node set to the pin's
+       level. Node sets on every drain and gate of the inverter did not help
+       in the second state.
+     - The inverter's nodes carry no node set, and the cell's own node sets
+       from the preamble hold the state. Both decks converged, and so did the
+       first transient of 60 other inverter decks drawn at random from the
+       three corners.
+     - The receiver targets of every state at the three corners, whose level
+       check after each operating point holds the stored bit.
 
 
 3 The asynchronous flop

@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------------------
 # paths.mk            Timed paths and the OpenSTA checks
 # ------------------------------------------------------------------------------
-PATHS_CORNERS := tt
+PATHS_CORNERS := $(CORNERS)
 PATHS_SOURCES := atterm/paths.py atterm/liberty.py atterm/decks/paths.sp \
-                 atterm/method.toml spec/limits.toml
+                 $(METHOD_BASE) $(call method_table,paths) spec/limits.toml
 STA_SOURCES   := atterm/sta.py atterm/paths.py sta/paths.tcl sta/load.tcl
 
 # one paths.json beside every result.json, with the state lists read once

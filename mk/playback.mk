@@ -2,7 +2,7 @@
 # playback.mk         Matrix playback of the CI sample states
 # ------------------------------------------------------------------------------
 PLAYBACK_SAMPLE = $(patsubst %/matrix.json,%/playback.json,$(filter $(BUILD)/runs/tt/%,$(MATRIX_SAMPLE)))
-PLAYBACK_SOURCES = atterm/playback.py atterm/decks/playback.sp atterm/method.toml \
+PLAYBACK_SOURCES = atterm/playback.py atterm/decks/playback.sp $(METHOD_BASE) $(call method_table,playback) \
                    spec/limits.toml
 
 PROOF += $(PLAYBACK_SAMPLE)

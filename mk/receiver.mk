@@ -2,11 +2,11 @@
 # receiver.mk         Receiver playback behind real drivers, per state
 # ------------------------------------------------------------------------------
 RECEIVER_SOURCES = $(addprefix atterm/,receiver.py unseen.py liberty.py pincap.py spec.py \
-                     method.toml decks/receiver_transistor.sp decks/receiver_model.sp) \
-                   spec/limits.toml
+                     decks/receiver_transistor.sp decks/receiver_model.sp) \
+                   $(METHOD_BASE) $(call method_table,receiver) spec/limits.toml
 
-# tt only for now; ff and ss are added here, and the state lists are read once
-RECEIVER_CORNERS := tt
+# every corner, with the state lists read once
+RECEIVER_CORNERS := $(CORNERS)
 RECEIVER_RESULTS := $(STATE_JSON)
 $(foreach corner,$(RECEIVER_CORNERS),$(eval RECEIVER_JSON_$(corner) := \
   $(patsubst %/result.json,%/receiver.json,$(filter $(BUILD)/runs/$(corner)/%,$(RECEIVER_RESULTS)))))

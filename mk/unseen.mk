@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------------------
 # unseen.mk           Capacitance models between the index points
 # ------------------------------------------------------------------------------
-UNSEEN_SOURCES = $(addprefix atterm/,unseen.py pincap.py spec.py method.toml decks/pincap.sp) \
-                 spec/limits.toml
+UNSEEN_SOURCES = $(addprefix atterm/,unseen.py pincap.py spec.py decks/pincap.sp) \
+                 $(METHOD_BASE) spec/limits.toml
 UNSEEN_CELL_SOURCES = atterm/unseen.py atterm/liberty.py atterm/spec.py spec/limits.toml
 
-# tt only for now; ff and ss are added here, and the state lists are read once
-UNSEEN_CORNERS := tt
+# every corner, with the state lists read once
+UNSEEN_CORNERS := $(CORNERS)
 UNSEEN_RESULTS := $(STATE_JSON)
 $(foreach corner,$(UNSEEN_CORNERS),$(eval UNSEEN_JSON_$(corner) := \
   $(patsubst %/result.json,%/unseen.json,$(filter $(BUILD)/runs/$(corner)/%,$(UNSEEN_RESULTS)))))

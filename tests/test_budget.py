@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_budget.py      Core-minutes of the CI set at tt
+# test_budget.py      Core-minutes of the CI set of each corner
 # ------------------------------------------------------------------------------
 import json
 import math
@@ -86,13 +86,28 @@ def test_missing_target_fails(tmp_path):
         "result": count, "unseen": count, "receiver": count, "paths": count, "matrix": 30.0}
 
 
-# ------------------------------------------------------------------------------
-# Budget of the built corner
-# ------------------------------------------------------------------------------
-@pytest.mark.miss("budget:tt")
-def test_ci_set_at_tt_within_budget(root):
-    total = corner_seconds(root / "build" / "runs", "tt", sample.cells("tt"))
+def budget_miss(total, budget=BUDGET_CORE_MINUTES):
+    """The text of a corner over its budget, or None within it."""
     minutes = sum(total.values()) / 60
+    if minutes <= budget:
+        return None
     parts = ", ".join(f"{kind} {seconds / 60:.1f}" for kind, seconds in total.items())
-    assert minutes <= BUDGET_CORE_MINUTES, \
-        f"{minutes:.1f} core-minutes at tt ({parts}) against {BUDGET_CORE_MINUTES}"
+    return f"{minutes:.1f} core-minutes ({parts}) against {budget}"
+
+
+def test_budget_just_inside_and_past():
+    assert budget_miss({"result": 45 * 60.0}) is None
+    assert budget_miss({"result": 30 * 60.0, "receiver": 15 * 60.0}) is None
+    assert budget_miss({"result": 30 * 60.0, "receiver": 15 * 60.0 + 1}) == \
+        "45.0 core-minutes (result 30.0, receiver 15.0) against 45"
+
+
+# ------------------------------------------------------------------------------
+# Budget of each built corner
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("corner_name", [
+    pytest.param(name, marks=pytest.mark.miss(f"budget:{name}")) for name in ("tt", "ff", "ss")])
+def test_ci_set_within_budget(root, corner_name):
+    total = corner_seconds(root / "build" / "runs", corner_name, sample.cells(corner_name))
+    miss = budget_miss(total)
+    assert miss is None, f"{corner_name}: {miss}"

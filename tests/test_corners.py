@@ -27,15 +27,18 @@ CLQN QN 0 {load}f
 X1 VSS VDD CLK D QN {cell}
 .tran 0.25p {stop}p 0 0.25p
 .meas tran charge integ par('-i(VCLK)') from={t10}p to={t90}p
+.meas tran first integ par('-i(VCLK)') from={t10}p to={t50}p
+.meas tran second integ par('-i(VCLK)') from={t50}p to={t90}p
 .end
 """
 
 
 @pytest.mark.parametrize("name", ["ff", "ss"])
 def test_rising_clock_by_a_second_deck(name, tmp_path):
-    # The same edge measured by ngspice's own .meas integral between the
+    # The same edge measured by ngspice's own .meas integrals between the
     # threshold times, which are known from the straight ramp, against the
-    # Python integration of the product.
+    # Python integration of the product: C_free over the slew thresholds, and
+    # the receiver pieces C1 and C2 split at the input threshold.
     setting = corner(name)
     vdd = setting["vdd"]
     state = cells.find_state(CELL, STATE)
@@ -47,18 +50,29 @@ def test_rising_clock_by_a_second_deck(name, tmp_path):
     watch = [node.lower() for node in cells.expected_levels(state, vdd)]
     curves, _ = pincap.measure_state(netlist, state, name, tmp_path, header, [40.0],
                                      load, vdd, setting["temp"], model_card(name), watch)
-    product = next(curve for curve in curves if curve["pin"] == "CLK")["c_free_ff"][0]
+    curve = next(curve for curve in curves if curve["pin"] == "CLK")
+    product = {key: curve[f"{key}_ff"][0] for key in ("c_free", "c1", "c2")}
 
     lower, upper, derate = pincap.thresholds(header, "rise")
+    middle = float(header["input_threshold_pct_rise"]) / 100
     ramp = pincap.ramp_ps(40.0, lower, upper, derate)
     deck = SECOND.format(corner=name, model=model_card(name), temp=setting["temp"],
                          options=cells.method()["spice"]["options"], vdd=vdd,
                          end=20 + ramp, load=load, cell=CELL, stop=20 + ramp + 20,
-                         t10=20 + lower * ramp, t90=20 + upper * ramp)
+                         t10=20 + lower * ramp, t50=20 + middle * ramp,
+                         t90=20 + upper * ramp)
     output = run(deck, tmp_path, "second")
-    charge = float(re.search(r"^charge\s*=\s*(\S+)", output, re.MULTILINE).group(1))
-    second = charge / ((upper - lower) * vdd) * 1e15
-    assert second == pytest.approx(product, rel=0.01)
+    swings = {"charge": upper - lower, "first": middle - lower, "second": upper - middle}
+    found = {}
+    for measure, swing in swings.items():
+        match = re.search(rf"^{measure}\s*=\s*(\S+)", output, re.MULTILINE)
+        assert match, f"no {measure} in the ngspice output"
+        found[measure] = float(match.group(1)) / (swing * vdd) * 1e15
+    assert found["charge"] == pytest.approx(product["c_free"], rel=0.01)
+    assert found["first"] == pytest.approx(product["c1"], rel=0.01)
+    assert found["second"] == pytest.approx(product["c2"], rel=0.01)
+    # the pieces must differ by more than the tolerance, so that a swap is seen
+    assert abs(product["c2"] - product["c1"]) > 0.05 * product["c2"]
 
 
 def test_corner_table_against_shipped_headers():

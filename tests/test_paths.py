@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -551,58 +552,87 @@ def test_expected_loads_take_both_ends():
 # ------------------------------------------------------------------------------
 # Gates on the built sample
 # ------------------------------------------------------------------------------
-def test_paths_gate(root, record_property):
+def gated_cells(root):
+    """Cells of every corner that mk/paths.mk times."""
+    makefiles = (root / "Makefile", root / "mk" / "paths.mk")
+    return {corner_name: sample.variable(f"CELLS_{corner_name}", *makefiles)
+            for corner_name in sample.variable("PATHS_CORNERS", *makefiles)}
+
+
+def test_gated_corners_are_read_from_the_makefiles(tmp_path):
+    (tmp_path / "mk").mkdir()
+    (tmp_path / "Makefile").write_text("CORNERS := tt ss\nCELLS_tt := A_x1\n"
+                                       "CELLS_ss := $(CELLS_tt)\n")
+    (tmp_path / "mk" / "paths.mk").write_text("PATHS_CORNERS := $(CORNERS)\n")
+    assert gated_cells(tmp_path) == {"tt": ["A_x1"], "ss": ["A_x1"]}
+    (tmp_path / "mk" / "paths.mk").write_text("PATHS_CORNERS := ff\n")
+    with pytest.raises(sample.SampleError, match="no CELLS_ff"):
+        gated_cells(tmp_path)
+
+
+def gate_params():
+    found = gated_cells(Path(__file__).resolve().parent.parent)
+    return [pytest.param(corner_name, cell, id=f"{corner_name}-{cell}",
+                         marks=pytest.mark.left_out(cell, corner_name, "timed paths"))
+            for corner_name, names in found.items() for cell in names]
+
+
+def corner_params():
+    return list(gated_cells(Path(__file__).resolve().parent.parent))
+
+
+# a cell that misses is left out of the written library and listed as
+# left_out:CELL:CORNER; while it is listed its gate must still miss
+@pytest.mark.parametrize("corner_name, cell", gate_params())
+def test_paths_gate(root, record_property, corner_name, cell):
     # both range ends of both edges of every pin, each gated in the state that sets it
     missing, missed, worst, gated = [], [], {}, {}
-    listed = makefile_cells(root)
-    for cell in listed:
-        _, family = cells.family_of(cell)
-        for state in cells.states(cell):
-            path = root / "build/runs/tt" / cell / state.name / "paths.json"
-            if not path.is_file():
-                missing.append(str(path.relative_to(root)))
+    _, family = cells.family_of(cell)
+    for state in cells.states(cell):
+        path = root / "build/runs" / corner_name / cell / state.name / "paths.json"
+        if not path.is_file():
+            missing.append(str(path.relative_to(root)))
+            continue
+        for record in json.loads(path.read_text())["paths"]:
+            where = f"{cell}/{record['pin']} {record['edge']} {record['end']} {state.name}"
+            assert record["comparisons"], f"{path}: {where} has no comparison"
+            if not record["gated"]:
+                assert record["end"] == "greatest", f"{where} is played ungated"
                 continue
-            for record in json.loads(path.read_text())["paths"]:
-                where = f"{cell}/{record['pin']} {record['edge']} {record['end']} {state.name}"
-                assert record["comparisons"], f"{path}: {where} has no comparison"
-                if not record["gated"]:
-                    assert record["end"] == "greatest", f"{where} is played ungated"
-                    continue
-                assert record["written_state"] == state.name, \
-                    f"{where} is gated, but {record['written_state']} sets the value"
-                gated.setdefault((cell, record["pin"], record["edge"], record["end"]),
-                                 []).append(state.name)
-                role = (family["pins"][record["pin"]], record["edge"], record["end"])
-                for item in record["comparisons"]:
-                    named = dict(item, where=where)
-                    worst[role] = paths.worst([worst[role], named]) if role in worst else named
-                    if not item["pass"]:
-                        missed.append(f"{where} {item['quantity']}: {item['error_ps']:+.2f} ps "
-                                      f"({item['error_pct']:+.1f}%) against "
-                                      f"{item['bound_ps']:.2f} ps")
+            assert record["written_state"] == state.name, \
+                f"{where} is gated, but {record['written_state']} sets the value"
+            gated.setdefault((record["pin"], record["edge"], record["end"]),
+                             []).append(state.name)
+            role = (family["pins"][record["pin"]], record["edge"], record["end"])
+            for item in record["comparisons"]:
+                named = dict(item, where=where)
+                worst[role] = paths.worst([worst[role], named]) if role in worst else named
+                if not item["pass"]:
+                    missed.append(f"{where} {item['quantity']}: {item['error_ps']:+.2f} ps "
+                                  f"({item['error_pct']:+.1f}%) against "
+                                  f"{item['bound_ps']:.2f} ps")
     assert not missing, f"{len(missing)} paths.json missing, first {missing[0]}"
 
-    for cell in listed:
-        _, family = cells.family_of(cell)
-        for pin in cells.input_pins(family):
-            for edge in ("rise", "fall"):
-                for end in paths.ENDS:
-                    states = gated.get((cell, pin, edge, end), [])
-                    assert len(states) == 1, f"{cell}/{pin} {edge} {end} is gated in {states}"
+    for pin in cells.input_pins(family):
+        for edge in ("rise", "fall"):
+            for end in paths.ENDS:
+                states = gated.get((pin, edge, end), [])
+                assert len(states) == 1, f"{cell}/{pin} {edge} {end} is gated in {states}"
     lines = [f"{role:12s} {edge:4s} {end:8s} {item['quantity']:6s} {item['error_ps']:+.2f} ps "
              f"({item['error_pct']:+.1f}%) of {item['bound_ps']:.2f} ps, {item['where']}"
              for (role, edge, end), item in sorted(worst.items())]
     record_property("worst_per_pin_class", "\n".join(lines))
     print("\n".join(lines))
-    assert not missed, "gated paths missed:\n" + "\n".join(missed) + \
+    assert not missed, f"gated paths at {corner_name} missed:\n" + "\n".join(missed) + \
         "\nworst per pin class:\n" + "\n".join(lines)
 
 
-def test_load_check_passed(root):
-    path = root / "build/proof/sta_load_tt.json"
+@pytest.mark.parametrize("corner_name", corner_params())
+def test_load_check_passed(root, corner_name):
+    path = root / f"build/proof/sta_load_{corner_name}.json"
     assert path.is_file(), f"{path} missing; make proof writes it"
     report = json.loads(path.read_text())
-    listed = makefile_cells(root)
+    listed = makefile_cells(root, corner_name)
     assert report["cells"] == listed
     for cell in listed:
         _, family = cells.family_of(cell)
@@ -612,13 +642,14 @@ def test_load_check_passed(root):
     assert report["pass"] and all(row["pass"] for row in report["rows"])
 
 
-def test_sta_paths_report_complete(root):
+@pytest.mark.parametrize("corner_name", corner_params())
+def test_sta_paths_report_complete(root, corner_name):
     # the difference to ngspice gates nothing, but the report must be whole
-    path = root / "build/proof/sta_paths_tt.json"
+    path = root / f"build/proof/sta_paths_{corner_name}.json"
     assert path.is_file(), f"{path} missing; make proof writes it"
     rows = json.loads(path.read_text())["paths"]
     found = {(row["cell"], row["pin"], row["edge"], row["delay"], row["end"]) for row in rows}
-    for cell in makefile_cells(root):
+    for cell in makefile_cells(root, corner_name):
         _, family = cells.family_of(cell)
         for pin in cells.input_pins(family):
             for edge in ("rise", "fall"):

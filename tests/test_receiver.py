@@ -67,9 +67,8 @@ def test_constants_are_present(own):
                                 "INVx2_ASAP7_75t_R"]
     assert own["driver_kohm"] == [5, 20, 80]
     assert own["iterations"] >= 2 and 0 < own["settle_share"] < 0.01
-    # the active driver's series resistor is ideal and an idle one is open
+    # the active inverter's series resistor is ideal next to every resistor
     assert 1e3 * own["hold_ohm"] <= 1e3 * min(own["driver_kohm"])
-    assert own["open_ohm"] >= 1e6 * 1e3 * max(own["driver_kohm"])
 
 
 def test_missing_constants_fail(monkeypatch, own):
@@ -459,6 +458,44 @@ def test_inverters_drive_both_decks_alike(tmp_path, level, own):
     assert slows[0] > slows[1] > slows[2]
 
 
+def test_points_group_by_pin_and_driver():
+    inverter = {"driver": "INVx1_ASAP7_75t_R", "kind": "inverter"}
+    points = [{"pin": pin, "driver": driver} for pin, driver in
+              (("A", RESISTOR), ("B", RESISTOR), ("A", inverter), ("A", RESISTOR),
+               ("B", RESISTOR))]
+    assert receiver.driver_groups(points) == [
+        (("A", "20 kOhm"), [0, 3]), (("B", "20 kOhm"), [1, 4]),
+        (("A", "INVx1_ASAP7_75t_R"), [2])]
+
+
+def test_each_deck_holds_its_own_driver_alone(tmp_path, own):
+    # an idle kit inverter costs as much per step as an active one, so a deck
+    # holds one driver, and a resistor deck of the model holds no transistor
+    bench = capacitor_bench(tmp_path)
+    inverter = {"driver": own["inverters"][0], "kind": "inverter"}
+    points = [{"pin": "A", "edge": "rise", "driver": driver, "slew_ps": CHECK[0],
+               "window_ff": 1.0} for driver in (RESISTOR, inverter, RESISTOR)]
+    receiver.run_transistor(bench, points)
+    receiver.run_models(bench, [dict(point, c1_ff=1.0, c2_ff=1.0, cf_ff=1.0)
+                                for point in points], "one")
+    decks = {path.name: path.read_text() for path in tmp_path.glob("receiver_*.sp")
+             if path.name != receiver.DRIVERS}
+    assert sorted(decks) == sorted([
+        "receiver_transistor_A_20_kOhm.sp", f"receiver_transistor_A_{own['inverters'][0]}.sp",
+        "receiver_model_one_20_kOhm.sp", f"receiver_model_one_{own['inverters'][0]}.sp"])
+    for name, text in decks.items():
+        instances = [line for line in text.splitlines()
+                     if line[:1] in "Xx" and "INV" in line.upper()]
+        tran = text.count("\ntran ")
+        if "kOhm" in name:
+            assert not instances and receiver.DRIVERS not in text, name
+            assert tran == 2, name
+        else:
+            assert len(instances) == (1 if "transistor" in name else 2), name
+            assert tran == 1, name
+    assert "7nm_TT.pm" not in decks["receiver_model_one_20_kOhm.sp"]
+
+
 RISING_TABLE = (INDEX, [1.0, 1.1, 1.25, 1.4, 1.5, 1.55, 1.58])
 
 
@@ -484,6 +521,20 @@ def test_models_settle_at_the_pins_slew(tmp_path, own):
     assert found["slew_ps"] == pytest.approx(receiver.linear_edge(
         CHECK[0] / 0.8, 20 * found["c1_ff"], 0.1, 0.9, 0.5, 1.0)[1], rel=2e-3)
     assert one[0]["c_ff"] == 1.2 and one[0]["iterations"] == 1
+
+
+def test_models_start_at_the_transistor_slew(tmp_path, own):
+    # started at the fixed point, the model settles in its first run, while
+    # the source's slew still reads the tables there
+    bench = capacitor_bench(tmp_path)
+    flat = (INDEX, [1.2] * 7)
+    point = settle_point((RISING_TABLE, RISING_TABLE, flat))
+    two, _, _, _ = receiver.settle(bench, [point], own)
+    fixed = two[0]["slew_ps"]
+    again, _, count, _ = receiver.settle(bench, [dict(point, first_slew_ps=fixed)], own)
+    assert two[0]["iterations"] > 1 and again[0]["iterations"] == count == 1
+    assert again[0]["slew_ps"] == pytest.approx(fixed, rel=own["settle_share"])
+    assert again[0]["c1_at_source_ff"] == two[0]["c1_at_source_ff"]
 
 
 def test_settle_share_just_inside_and_past(monkeypatch, own):

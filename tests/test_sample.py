@@ -2,6 +2,7 @@
 # test_sample.py      The built tt sample against its own state results
 # ------------------------------------------------------------------------------
 import json
+import re
 
 import pytest
 from liberty.parser import parse_liberty
@@ -95,3 +96,12 @@ def test_written_library_leaves_out_the_listed_cells(root, corner):
     assert sorted(names) == sorted(set(SAMPLE_CELLS) - left_out)
     names = [str(group.args[0]) for group in parse_liberty(measured.read_text()).get_groups("cell")]
     assert sorted(names) == sorted(SAMPLE_CELLS)
+
+
+def test_every_left_out_row_names_its_missed_gates(root):
+    from conftest import missed_gates
+    rows = [line for line in (root / "signoff" / "pending").read_text().splitlines()
+            if re.match(r"^left_out:[^:\s]+:[^:\s]+\s", line)]
+    for line in rows:
+        key, _, reason = line.partition(" ")
+        assert missed_gates(reason.strip()), f"{key} names no missed gate: {reason.strip()[:60]}"

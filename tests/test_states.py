@@ -1,6 +1,9 @@
 # ------------------------------------------------------------------------------
 # test_states.py      Static states and the preamble order
 # ------------------------------------------------------------------------------
+import json
+import os
+
 import pytest
 
 from atterm import cells, logic
@@ -150,3 +153,22 @@ def test_asynchronous_release_and_assert():
     free = cells.find_state(cell, "CLK0_D0_RESETN1_SETN1_IQN1")
     assert cells.after_edge(free, "SETN").outputs == {"QN": 0}
     assert not cells.output_switches(free, "RESETN")
+
+
+# ------------------------------------------------------------------------------
+# Method tables as make prerequisites
+# ------------------------------------------------------------------------------
+def test_section_file_is_rewritten_only_when_its_table_changes(tmp_path, monkeypatch):
+    out = tmp_path / "method" / "paths.json"
+    tables = {"paths": {"lead_ps": 20, "tail_ps": 80}, "spice": {"options": "x"}}
+    monkeypatch.setattr(cells, "method", lambda: tables)
+    assert cells.write_section("paths", out)
+    os.utime(out, (1e9, 1e9))
+    tables["spice"]["options"] = "y"
+    assert not cells.write_section("paths", out)
+    assert out.stat().st_mtime == 1e9
+    tables["paths"]["tail_ps"] = 81
+    assert cells.write_section("paths", out)
+    assert json.loads(out.read_text()) == {"lead_ps": 20, "tail_ps": 81}
+    with pytest.raises(cells.StateError, match=r"no \[receiver\] table"):
+        cells.write_section("receiver", out)

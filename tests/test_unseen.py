@@ -795,7 +795,7 @@ def test_gate_names_the_worst_miss_of_each_class_and_kind(tmp_path, bounds):
 def gate_params():
     found = gated_cells(Path(__file__).resolve().parent.parent)
     return [pytest.param(corner_name, cell, id=f"{corner_name}-{cell}",
-                         marks=pytest.mark.left_out(cell, corner_name))
+                         marks=pytest.mark.left_out(cell, corner_name, "points between the index"))
             for corner_name, names in found.items() for cell in names]
 
 

@@ -9,9 +9,11 @@ The two commands below set up a fresh machine. The first runs the main job, and 
 | command | what it does |
 |---|---|
 | `make -j$(nproc) lib` | creates `.venv`, characterizes every state of the six sample cells at tt, ff and ss, and writes the measured and the written library of each corner |
-| `make check` | creates `.venv`, builds the libraries, the matrix sample and the checks of matrix playback, points between the index, receiver playback, timed paths, OpenSTA, Yosys and findings (`make proof`), runs pytest and `signoff run signoff/atterm.toml`, prints `signoff/pending`, and ends with a line `ci: N passed, N failed` |
+| `make check` | creates `.venv`, builds the libraries, the matrix sample and the checks (`make proof`: points between the index, receiver playback, timed paths, OpenSTA and findings at every corner, matrix playback and Yosys at tt), runs pytest and `signoff run signoff/atterm.toml`, prints `signoff/pending`, and ends with a line `ci: N passed, N failed` |
 
 Every input pin carries its range of capacitance over states and slews and a CCS `receiver_capacitance` group, whose two pieces split the threshold charge at the input threshold. A pin and edge whose receiver model misses its playback is written without those tables and is listed on `signoff/pending` as `left_out:receiver:CELL:PIN:EDGE:CORNER`.
+
+The points between the index, the receiver playback and the timed paths run at tt, ff and ss, so a cell is written at each corner on the same terms.
 
 Each corner has two libraries. `build/measured/atterm_CORNER.lib` holds every characterized cell, and the project's own checks read it. `build/lib/atterm_CORNER.lib` is the written library: it leaves out every cell that `signoff/pending` lists as `left_out:CELL:CORNER`, because its model misses an accuracy gate or the gate has not run at that corner. Both are committed under `lib/` as samples.
 
@@ -38,7 +40,7 @@ The Python packages are installed into `.venv` from `pyproject.toml`. They are n
 | `atterm/` | the package and the `atterm` command |
 | `atterm/decks/` | SPICE deck templates |
 | `atterm/families.toml` | cell families, pin roles, state groups and storage nodes |
-| `atterm/method.toml` | method constants |
+| `atterm/method.toml` | method constants; each target depends on the tables it reads, kept as `build/method/TABLE.json` |
 | `spec/limits.toml` | the specification's bounds (locked) |
 | `signoff/` | signoff configuration, locked limits and the pending list |
 | `lib/`, `reports/` | committed Liberty samples and short reports |
