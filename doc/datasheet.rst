@@ -312,13 +312,12 @@ read the measured library, so they run whether or not a cell is written.
 2 The runs
 ==========
 
-Unless a section names another source, the figures in sections 3 to 10, 13 and
-14 come from one run, called the run of f1b8859 below. It is a local
+Unless a section names another source, the figures in sections 3 to 10 come
+from one run, called the run of f1b8859 below. It is a local
 run, on 2026-12-20 on an 8-core machine, of the working tree that became commit
 f1b8859. The commit adds only the removal of each receiver waveform once it has
 been read and two narrower fault builds, which move no figure. Other ngspice
-work shared the machine during the run, so its times read high, and section 13
-gives the times of the clean-clone CI run beside them. It ran every state
+work shared the machine during the run, so its times read high. It ran every state
 target at the three corners with the nine slews of section 1.4, then the
 unseen-point and receiver targets at tt, and then ``make lib``, ``make
 matrix-sample`` and ``make proof`` in one timed step. The ``result.json``,
@@ -336,16 +335,17 @@ tree on 2026-12-20 with the seven shipped slews and the unseen-point gate of
 section 7.
 
 The three-corner run is a local run on 2026-12-20 on an 8-core machine of the
-working tree that became the commit adding sections 7.4, 8.3 and 9.3, which
-run the gates at ff and ss. Its state targets ran first, and its matrix sample,
+working tree that became commit b95659d, which runs the gates at ff and ss.
+The commit adds only a shared helper of the two receiver decks, which writes
+the same decks, and tests and documents. Its state targets ran first, and its matrix sample,
 unseen-point, receiver, path, OpenSTA, Yosys and findings targets ran in later
 make steps on the same results. At tt and ff, 132 of its receiver targets ran
 with the inverter's nodes of each transistor deck set to their levels, and the
 other 120 without, as the repository has it (the atterm design review, R-18);
 on DFFHQNx2_ASAP7_75t_R CLK0_D0_IQN0 at tt the two moved no delay or slew by
-more than 0.03 ps. Sections 7.4, 8.3, 9.3 and 13 quote it, together with the
-committed written libraries of ff and ss and the pending rows of those
-corners. The figures were computed from its JSON files by short scripts, which
+more than 0.03 ps. Sections 7.4, 8.3, 9.3, 13 and 14 quote it, together with
+the committed written libraries of ff and ss and the pending rows of those
+corners, and sections 12 and 13 the clean-clone CI run of the same commit. The figures were computed from its JSON files by short scripts, which
 are not part of the repository.
 
 Time is given in core-seconds, which are the CPU seconds of the ngspice
@@ -1358,34 +1358,36 @@ per capacitance, and gives each value at seven slews in every static state.
 12 Sign-off
 ===========
 
-The verdicts of the signoff step of the clean-clone CI run of 157178a are
+The verdicts of the signoff step of the clean-clone CI run of b95659d are
 listed in the following table. That run is ``bash .ci/run`` on a fresh clone
-of commit 157178a with an empty home folder on 2026-12-20 on the 8-core
-machine. It read the written libraries, whose tt library holds all six cells
-without their receiver tables, and the measured ones in its rebuilt check. Its
-last line was ``SIGNOFF OPEN atterm (not signed off): 5 passed; open: liberty;
-not applicable: reference, spec, goals``.
+of commit b95659d, the commit that runs the gates at every corner, with an
+empty home folder on 2026-12-20 on the 8-core machine. It read the written
+libraries, whose tt and ff libraries hold all six cells and whose ss library
+holds five, without their receiver tables, and the measured ones in its
+rebuilt check. Its last line was ``SIGNOFF OPEN atterm (not signed off): 5
+passed; open: liberty; not applicable: reference, spec, goals``.
 
 =============  =======  ============  =======  ==========================================================================
 check          verdict  items passed  seconds  result
 =============  =======  ============  =======  ==========================================================================
 ``lock``       pass     2 of 2        0        no locked file missing or changed
 ``rebuilt``    pass     6 of 6        1        both libraries of each corner equal the committed ones
-``liberty``    open     28 of 42      1        OpenSTA and Yosys read the written tt library with no complaint. OpenSTA
-                                               finds no cell in the ff and ss libraries (``atterm:liberty:CORNER/opensta``),
-                                               and the 12 cell and corner presence items there fail
-                                               (``atterm:liberty:*/CORNER/present``)
-``arcs``       pass     17 of 17      11       every written pin capacitance at tt within signoff's factor of 1.35
-``logic``      pass     6 of 6        13       every function string of the six cells holds on the transistors at tt
+``liberty``    open     63 of 64      2        OpenSTA and Yosys read the three written libraries with no complaint. The
+                                               presence item of ICGx3_ASAP7_75t_R at ss fails, because the cell is left
+                                               out there (``atterm:liberty:ICGx3_ASAP7_75t_R/ss/present``)
+``arcs``       pass     48 of 48      31       every written pin capacitance at the three corners within signoff's
+                                               factor of 1.35
+``logic``      pass     17 of 17      29       every function string of the written cells holds on the transistors at
+                                               the three corners
 ``reference``  n/a      none          none     the kit ships no table of the same arc and range
 ``spec``       n/a      none          none     the configuration has no spec row
 ``goals``      n/a      none          none     no goal has a bound
-``faults``     pass     6 of 6        153      each planted fault is caught
+``faults``     pass     6 of 6        325      each planted fault is caught
 =============  =======  ============  =======  ==========================================================================
 
-Each open item stands on the pending list with its reason, and each follows
-from the empty ff and ss libraries (``unbuilt:gates_ff_ss``). The planted faults are listed in the
-following table. Each is a patch that signoff applies to a copy of the project,
+The open item stands on the pending list with its reason, and it follows from
+the timed-path miss of ICGx3_ASAP7_75t_R at ss (section 8.3). The planted
+faults are listed in the following table. Each is a patch that signoff applies to a copy of the project,
 and the times are the spans of its logs from the patch to the check.
 
 .. list-table::
@@ -1408,17 +1410,17 @@ and the times are the spans of its logs from the patch to the check.
      - ``make -j3 cell-lib CELL=DFFHQNx2_ASAP7_75t_R CORNER=tt``
      - the rebuilt check of the measured tt library, where 9 entries differ
        (CLK ``capacitance`` 0.500251 against 0.577201 fF)
-     - 60
+     - 81
    * - ``range_swapped``
      - exchanges the least and the greatest of every range
      - ``make -j4 build/measured/atterm_tt.lib``
      - the rebuilt check of the measured tt library, where 34 entries differ
-     - 38
+     - 46
    * - ``range_swapped_test``
      - the same patch
      - none
      - ``tests/test_liberty.py::test_range_over_states_and_slews`` fails
-     - 9
+     - 15
    * - ``receiver_halves_swapped``
      - writes C2 into ``receiver_capacitance1`` and C1 into
        ``receiver_capacitance2``
@@ -1426,20 +1428,26 @@ and the times are the spans of its logs from the patch to the check.
      - the rebuilt check of the measured tt library, where 68 entries differ
        (CLK ``receiver_capacitance1_rise`` of DFFHQNx2_ASAP7_75t_R 0.325675
        against 0.347075 fF at 5 ps)
-     - 36
+     - 46
    * - ``receiver_halves_swapped_test``
      - the same patch
      - none
      - ``tests/test_pincap.py::test_receiver_split_voltage_dependent`` fails
-     - 6
+     - 8
 
 The builds ran side by side. The ``clk_length_doubled`` build reruns the 8
 state targets of DFFHQNx2_ASAP7_75t_R at tt on 3 jobs, and the two Liberty
 builds remake the six tt cells and the measured tt library on 4 jobs without
-a simulation. Their core-seconds were not recorded. The faults check took
-153 s of wall time in all, and the sum of each entry's wall time times its jobs
-bounds the six entries at about 493 core-seconds, 8.2 core-minutes, against the
-budget of 5 core-minutes, which they may therefore miss.
+a simulation. Their core-seconds were not recorded. In the CI run of b95659d
+the entries took 80 s (``clk_length_doubled``), 41 s (``range_swapped``), 40 s
+(``receiver_halves_swapped``), 2 s, 15 s and 8 s, from the patch to the end of
+the build or command. The sum of each entry's wall time times its jobs bounds
+the six at about 589 core-seconds, 9.8 core-minutes, against the budget of 5
+core-minutes, which they may therefore miss. The faults check took 325 s of
+wall time in all, against 153 s in the CI run of 157178a, because signoff
+first copies the project, which now holds the waveforms of every state at three
+corners and is over 3 GB. signoff's note says that the copies lack 328 built
+files of over 1 MB, and every fault was caught without them.
 
 
 13 CI time and budgets
@@ -1448,34 +1456,44 @@ budget of 5 core-minutes, which they may therefore miss.
 CI runs the whole CI set at each corner: every state, the matrix sample (two
 states of each cell at tt, one at ff and ss), the points between the index,
 the receiver playback and the timed paths, and at tt the matrix playback. By
-the ``run`` entries of the JSON files of the three-corner run, with the Python
-of the unseen-point and receiver targets included, the set took the
-core-minutes of the following table.
+the ``run`` entries of the JSON files of the clean-clone CI run of b95659d
+(section 12), with the Python of the unseen-point and receiver targets
+included, the set took the core-minutes of the following table.
 
 =========================  =====  =====  =====
 part                       tt     ff     ss
 =========================  =====  =====  =====
-states                     21.7   19.5   21.9
-points between the index   15.1   16.3   15.1
-receiver playback          46.5   49.2   45.6
-timed paths                7.1    6.7    7.2
-matrix sample              12.1   6.3    5.4
-matrix playback            5.3    none   none
-corner                     107.8  97.9   95.2
+states                     19.3   20.8   20.4
+points between the index   16.0   14.4   15.1
+receiver playback          50.7   46.1   50.4
+timed paths                7.3    6.8    7.2
+matrix sample              12.2   6.6    6.2
+matrix playback            7.6    none   none
+corner                     113.0  94.7   99.2
 =========================  =====  =====  =====
 
-The three corners took 300.9 core-minutes in all. In the clean-clone CI run of
-157178a the receiver playback alone took 189.2 core-minutes at tt. The decks of
-section 9.2 now hold one driver each, the model decks behind a resistor hold
-no transistor, the model starts at the transistor pin's slew, and each window
-is shorter (the atterm design review, R-17), which brings it to 46.5 at tt
-while it plays the same 5424 comparisons. Every corner still misses its 45
-core-minutes, by the receiver playback, which plays every state that sets a
-table value, 69 or 70 states a corner, where the budget of the architecture
-counted two per pin and edge, about 2,400 transistor runs. No state was
-sampled away and no check dropped. ``tests/test_budget.py::test_ci_set_within_budget``
-holds each corner to the budget and stands on the pending list as
-``miss:budget:tt``, ``miss:budget:ff`` and ``miss:budget:ss``.
+The three corners took 306.9 core-minutes in all, and the three-corner run
+read 300.9 (107.8, 97.9 and 95.2). In the clean-clone CI run of 157178a the
+receiver playback alone took 189.2 core-minutes at tt. The decks of section
+9.2 now hold one driver each, the model decks behind a resistor hold no
+transistor, the model starts at the transistor pin's slew, and each window is
+shorter (the atterm design review, R-17), which brings it to 50.7 at tt while
+it plays the same 5424 comparisons with the same 1325 misses as the
+three-corner run. Every corner still misses its 45 core-minutes, by the
+receiver playback, which plays every state that sets a table value, 69 or 70
+states a corner, where the budget of the architecture counted two per pin and
+edge, about 2,400 transistor runs. No state was sampled away and no check
+dropped. ``tests/test_budget.py::test_ci_set_within_budget`` holds each corner
+to the budget and stands on the pending list as ``miss:budget:tt``,
+``miss:budget:ff`` and ``miss:budget:ss``.
+
+The CI run of b95659d took 54 min 39 s of wall time and 370 min of user time.
+Its build step, one ``make -j8 ci-build`` of every state, the matrix sample and
+every check at the three corners, took 2757 s, and the pytest and signoff
+steps, run side by side after it, took about 8 minutes. The CI run of 157178a,
+with the gates at tt alone, took 51 min 8 s. With the receiver decks of this
+run the gates at ff and ss fit inside the specification's 60 minutes, and
+``.ci/run`` still misses its budget of 40.
 
 The budgets of the architecture, section 14, stand against the runs as
 follows.
@@ -1486,12 +1504,12 @@ item                                        budget                  measured
 model loads per deck                        1                       1 in each deck
 ngspice threads per run                     1                       ngspice CPU time at most 0.89 of the wall time of a state
                                                                     target in the run of f1b8859
-one corner of the sample, CI set            45 core-minutes         missed at every corner, 107.8, 97.9 and 95.2 core-minutes at
-                                                                    tt, ff and ss in the three-corner run
-fault builds, all together                  5 core-minutes          not shown, bounded at about 8.2 core-minutes in the CI run
-                                                                    of 157178a (section 12)
-``.ci/run`` on an 8-core machine            40 minutes              not yet run with the gates at every corner; 51 min 8 s in the
-                                                                    clean-clone CI run of 157178a, with the gates at tt alone
+one corner of the sample, CI set            45 core-minutes         missed at every corner, 113.0, 94.7 and 99.2 core-minutes at
+                                                                    tt, ff and ss in the CI run of b95659d
+fault builds, all together                  5 core-minutes          not shown, bounded at about 9.8 core-minutes in the CI run
+                                                                    of b95659d (section 12)
+``.ci/run`` on an 8-core machine            40 minutes              missed, 54 min 39 s in the CI run of b95659d, inside the
+                                                                    specification's 60 minutes
 ``make matrices``, every state, 8 cores     40 minutes              not run
 peak memory of one worker                   2 GB                    not recorded
 committed Liberty sample                    100 kB per corner       written 9518, 9517 and 7934 bytes at tt, ff and ss, measured
@@ -1502,7 +1520,7 @@ committed Liberty sample                    100 kB per corner       written 9518
 14 Left out and open
 ====================
 
-The pending list holds 135 rows after the three-corner run, and no release is
+The pending list holds 136 rows after the CI run of b95659d, and no release is
 cut while it holds one. The CI step that fails on accuracy gates looks for
 ``gate:`` and ``miss:`` rows of the kit median, the unseen points and the timed
 paths, and finds none. A ``left_out:CELL:CORNER`` row names the gates that
@@ -1531,7 +1549,8 @@ rows. The other rows are the following.
 - ``unbuilt:finding_state_set``, the finding cause that names a subset of
   states or slews (section 10).
 - ``miss:budget:tt``, ``miss:budget:ff`` and ``miss:budget:ss``, the
-  core-minutes of the CI set of each corner (section 13).
+  core-minutes of the CI set of each corner, and ``miss:budget:faults``, the
+  bound on the fault builds (sections 12 and 13).
 
 The unseen-point gate passes at every corner, the timed-path gate at tt and ff
 and on five cells at ss, and the kit median at every corner. The findings
