@@ -134,6 +134,20 @@ def _findings(args):
           f"{summary['median_pct']:.2f}% against {summary['kit_median_pct']:g}% ({verdict})")
 
 
+def _sweep(args):
+    from .sweep import describe, run_state
+    element = tuple(args.element) if args.element else None
+    record = run_state(args.cell, args.corner, args.state, args.folder, args.out, element)
+    print(f"{args.cell} {args.state} at {args.corner}: {describe(record)}")
+
+
+def _sweep_missed(args):
+    from .sweep import run_missed
+    records = run_missed(args.runs, args.corners, args.cells, args.out, args.report)
+    print(f"sweeps: {len(records)} states whose frequency check missed, "
+          f"report in {args.report}")
+
+
 def _section(args):
     cells.write_section(args.name, args.out)
 
@@ -271,6 +285,25 @@ def main(argv=None):
     command.add_argument("--out", help="default: build/findings/CORNER")
     command.add_argument("--report", help="default: reports/findings_CORNER.md")
     command.set_defaults(run=_findings)
+
+    command = commands.add_parser("sweep", help="matrix of one state across frequency")
+    command.add_argument("cell")
+    command.add_argument("state")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--folder", required=True, help="the state's run folder")
+    command.add_argument("--out", required=True)
+    command.add_argument("--element", nargs=2, metavar=("ROW", "COL"),
+                         help="default: the worst element of the frequency check")
+    command.set_defaults(run=_sweep)
+
+    command = commands.add_parser("sweep-missed",
+                                  help="sweep every matrix state whose frequency check missed")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--corners", nargs="+", default=["tt", "ff", "ss"])
+    command.add_argument("--runs", default="build/runs")
+    command.add_argument("--out", default="build/proof/sweep")
+    command.add_argument("--report", default="reports/matrix_sweep.md")
+    command.set_defaults(run=_sweep_missed)
 
     command = commands.add_parser("section", help="one method.toml table, rewritten only "
                                   "when it changes")

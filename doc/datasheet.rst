@@ -626,6 +626,56 @@ to the digits given. The matrix sample took 1630.1 core-seconds, 793.6 at tt,
 422.4 at ff and 414.2 at ss, against 601.1 in the run of f7cb29e.
 
 
+5.1 Frequency sweep
+-------------------
+
+``make sweeps``, outside CI, sweeps each sample state whose frequency check
+missed from 1 MHz to 10 GHz at 20 points per decade (``[sweep]`` in
+``atterm/method.toml``) and writes the report *Matrix sweep of the missed
+frequency checks*. For the element that the check found worst it gives C at
+the ends of the sweep and at 100 MHz and 1 GHz, and the frequency at which C
+lies halfway between its ends. It also names the internal node whose AC
+voltage moves furthest across the sweep with the column's port driven, with
+that node's own midpoint frequency. That node is picked by the size of its
+move alone, so it is the node behind the element's pole only where the two
+midpoints lie close. ``tests/test_sweep.py::test_rc_pole_by_hand`` holds the
+sweep to the closed form of a resistor and capacitor, C(a,b) = -1 fF - 10 fF /
+(1 + (w R C)^2) with R = 100 kOhm and C = 10 fF, within 0.1% at every
+frequency, and the midpoint to 1/(2 pi R C) = 159.2 MHz within 1%.
+
+A local run of ``make sweeps`` on 2026-12-20, on the matrix sample of the
+three-corner run, swept the 18 states that miss the frequency check. The two
+states that did not solve have no check and were not swept. The results fall
+into three groups.
+
+- An element between an output and the rail that its on transistor joins
+  (C(VDD,QN) or C(QN,VSS) on the flops, C(VDD,Q) of DLLx2_ASAP7_75t_R, C(VSS,QN)
+  of SDFHx2_ASAP7_75t_L at ff) changes sign, or grows many times over at ss,
+  between 1 GHz and 10 GHz, with its midpoint at 4.1 to 5.8 GHz, and C(VDD,VSS)
+  of ICGx3_ASAP7_75t_R at tt halves with its midpoint at 4.8 GHz. These are the
+  on channels of the output stage. Between 100 MHz and 1 GHz they move by 1.7
+  to 26.8 aF.
+- A storage or stack node charged through an off or weak device gives a pole
+  between 17 and 774 MHz, inside or near the compared band. On
+  DHLx1_ASAP7_75t_SL at tt in CLK1_D1_IQ1, C(D,VDD) goes from -79.7 aF at
+  1 MHz to -47.3 aF at 10 GHz with its midpoint at 451 MHz, and the stack node
+  N_M10_d moves from 0.69 to 0.01 of the VDD excitation with its midpoint at
+  816 MHz. The same group holds C(D,VSS) of DHLx1_ASAP7_75t_SL at tt and ff
+  (63 and 38 MHz), C(VDD,D) and C(VSS,D) of DFFASRHQNx1_ASAP7_75t_SL (113 to
+  774 MHz, node N_M2_d with both asynchronous pins asserted and N_M18_d in
+  CLK1_D1_RESETN1_SETN1_IQN1), C(SI,D) and C(SI,SE) of SDFHx2_ASAP7_75t_L (50 and
+  167 MHz) and C(VDD,D) of DLLx2_ASAP7_75t_R at ss (17 MHz).
+- C(CLK,VDD) of ICGx3_ASAP7_75t_R at ss moves by 14.3 aF over four decades,
+  9.3 aF of it between 100 MHz and 1 GHz. Its midpoint at 129 MHz lies far from
+  that of the node that moves furthest (N_M19_d, 16 MHz), so its pole is not
+  named.
+
+The capacitance of these elements depends on frequency across the compared
+band, so the rows stay on the pending list, now with the swept figures. The
+choice of the compared pair of frequencies against the 300 ps window of the
+charge form is not made yet.
+
+
 6 Miller part
 =============
 

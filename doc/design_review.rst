@@ -507,9 +507,14 @@ the plan (R-6 to R-8), are listed in the following table.
        corner. That cell also misses form agreement and column sums in its
        state with both asynchronous pins asserted.
      - Listed in the ``miss:matrix:CELL:CORNER`` rows with the measured
-       values. No bound was changed.
+       values. No bound was changed. ``make sweeps`` sweeps each missed state
+       from 1 MHz to 10 GHz and gives each row the midpoint frequency of its
+       element and the node that moves furthest (the atterm datasheet,
+       section 5.1). The stack node N_M10_d of DHLx1_ASAP7_75t_SL at tt
+       falls off with its midpoint at 816 MHz, beside its element's 451 MHz.
      - ``tests/test_matrix_sample.py::test_sample_states_pass_every_check``,
-       run as a strict expected failure keyed by those rows.
+       run as a strict expected failure keyed by those rows, and
+       ``tests/test_sweep.py::test_rc_pole_by_hand`` for the sweep.
    * - R-6
      - high
      - Second review of the plan. The checks at unseen slews and on timed

@@ -1,0 +1,104 @@
+# ------------------------------------------------------------------------------
+# test_sweep.py       Matrix across frequency and the pole behind an element
+# ------------------------------------------------------------------------------
+import json
+import math
+
+import numpy as np
+import pytest
+
+from atterm import sweep
+from atterm.matrix import Device
+from atterm.sweep import SweepError
+
+R_OHM, C_F = 100e3, 10e-15
+POLE_HZ = 1 / (2 * math.pi * R_OHM * C_F)          # 159.2 MHz
+
+
+def pole_device():
+    text = (f".subckt RCPOLE a b\nR1 a n {R_OHM:g}\nC1 n b {C_F:g}\n"
+            f"C2 a b 1f\n.ends\n")
+    return Device(name="RCPOLE", text=text, ports=["a", "b"], levels={"a": 0.0, "b": 0.0})
+
+
+def test_rc_pole_by_hand(tmp_path):
+    # C(a,b) = -1 fF - 10 fF / (1 + (w R C)^2), whose midpoint lies at w R C = 1.
+    # With b driven, node n follows it as w R C / sqrt(1 + (w R C)^2), halfway
+    # between its ends at w R C = 1 / sqrt 3
+    own = {"start_hz": 1e6, "stop_hz": 1e10, "points_per_decade": 20}
+    frequency, c, nodes = sweep.run_sweep(pole_device(), tmp_path, own)
+    closed = -1.0 - 10.0 / (1 + (frequency / POLE_HZ) ** 2)
+    assert c[:, 0, 1] == pytest.approx(closed, rel=1e-3)
+    assert c[:, 1, 0] == pytest.approx(closed, rel=1e-3)
+    found = sweep.element_pole(frequency, c, nodes, ["a", "b"], "a", "b")
+    assert found["corner_hz"] == pytest.approx(POLE_HZ, rel=0.01)
+    assert found["pole"]["node"] == "x1.n"
+    assert found["pole"]["corner_hz"] == pytest.approx(POLE_HZ / math.sqrt(3), rel=0.01)
+    # a factor of 2 in R or C moves the corner by far more than the tolerance
+    assert abs(found["corner_hz"] / (POLE_HZ / 2) - 1) > 0.5
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_node_that_moves_furthest_is_named(order):
+    frequency = np.logspace(6, 10, 9)
+    falling = 1 / np.sqrt(1 + (frequency / 1e8) ** 2)
+    names = ["x1.small", "x1.large"][::order]
+    drops = [0.5 * falling + 0.5, falling][::order]
+    found = sweep.pole_node(frequency, dict(zip(names, drops)), "test")
+    assert found["node"] == "x1.large"
+    assert found["change"] == pytest.approx(falling[0] - falling[-1])
+
+
+def test_midpoint_just_inside_the_last_interval():
+    frequency = np.array([1e6, 1e7, 1e8, 1e9])
+    assert sweep.midpoint_frequency(frequency, [4.0, 4.0, 3.999, 0.0], "t") == \
+        pytest.approx(10 ** (8 + 1.999 / 3.999), rel=1e-9)
+
+
+@pytest.mark.parametrize("values, message", [
+    ([1.0, 1.0, 1.0], "no crossing"),
+    ([1.0, float("nan"), 0.0], "not a number"),
+    ([1.0, 0.0], "2 values on 3 frequencies"),
+])
+def test_flat_or_garbled_curve_fails(values, message):
+    with pytest.raises(SweepError, match=message):
+        sweep.midpoint_frequency([1e6, 1e8, 1e10], values, "C(a,b)")
+
+
+def test_no_falling_node_or_unknown_port_fails():
+    frequency = np.logspace(6, 10, 5)
+    with pytest.raises(SweepError, match="no node moves"):
+        sweep.pole_node(frequency, {"x1.flat": np.ones(5)}, "C(a,b)")
+    with pytest.raises(SweepError, match=r"C\(a,z\): ports are a, b"):
+        sweep.element_pole(frequency, np.zeros((5, 2, 2)), [{}, {}], ["a", "b"], "a", "z")
+
+
+def test_state_without_its_matrix_fails(tmp_path):
+    with pytest.raises(SweepError, match="matrix.json missing"):
+        sweep.run_state("DFFHQNx2_ASAP7_75t_R", "tt", "CLK0_D0_IQN0", tmp_path,
+                        tmp_path / "out.json")
+    (tmp_path / "matrix.json").write_text("{not json")
+    with pytest.raises(SweepError, match="garbled"):
+        sweep.run_state("DFFHQNx2_ASAP7_75t_R", "tt", "CLK0_D0_IQN0", tmp_path,
+                        tmp_path / "out.json")
+
+
+def write_matrix(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "matrix.json").write_text(text)
+
+
+def test_missed_states_list_misses_and_unsolved_states(tmp_path):
+    cell = "DHLx1_ASAP7_75t_SL"
+    names = [state.name for state in sweep.cells.states(cell)]
+    check = {"matrix": {"checks": {"frequency": {"passed": False}}}}
+    write_matrix(tmp_path / "tt" / cell / names[0], json.dumps(check))
+    check["matrix"]["checks"]["frequency"]["passed"] = True
+    write_matrix(tmp_path / "tt" / cell / names[1], json.dumps(check))
+    write_matrix(tmp_path / "ss" / cell / names[0], json.dumps({"error": "MatrixError: x"}))
+    missed, unsolved = sweep.missed_states(tmp_path, ["tt", "ss"], [cell])
+    assert missed == [("tt", cell, names[0])]
+    assert unsolved == [("ss", cell, names[0], "MatrixError: x")]
+    write_matrix(tmp_path / "ss" / cell / names[1], '{"matrix": {}}')
+    with pytest.raises(SweepError, match=f"{names[1]}/matrix.json: garbled"):
+        sweep.missed_states(tmp_path, ["tt", "ss"], [cell])
