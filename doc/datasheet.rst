@@ -613,6 +613,14 @@ cause is not isolated.
 
 The sign rule fails where an on output transistor joins the output and a rail
 at Vds = 0, because its channel couples the two by a positive transcapacitance.
+A second simulation shows it on DFFHQNx2_ASAP7_75t_R in CLK1_D1_IQN1 at tt,
+where NM24 and NM25 (pmos_rvt, three fins each) hold QN high.
+``tests/test_matrix_sample.py::test_output_rail_element_is_channel_transcapacitance``
+solves the matrix of the two transistors alone, gate at 0 V and the other
+terminals at 0.7 V as in the state, and their C(s,d) of +43.7 aF must lie
+between 85% and 100% of the cell's C(VDD,QN), +47.0 aF in the charge form in a
+local run of the test on 2026-12-20. The rest comes from the wiring and the
+other devices on those nets.
 This gives +25.9 aF to +79.0 aF between an output and its rail at tt on every
 cell, +25.7 aF on SDFHx2_ASAP7_75t_L at ff and +9.2 aF on DFFHQNx2_ASAP7_75t_R
 at ss. Smaller positive terms between two signal ports, +0.11 aF to +10.8 aF,

@@ -494,9 +494,12 @@ the plan (R-6 to R-8), are listed in the following table.
        appear at ff and ss.
      - Listed on the pending list as ``miss:matrix:CELL:CORNER``, one row per
        cell and corner with the measured values. No bound was changed. The
-       terms between signal ports have no isolated cause.
+       two output transistors of DFFHQNx2_ASAP7_75t_R alone give +43.7 aF of
+       the cell's +47.0 aF in CLK1_D1_IQN1 at tt (the atterm datasheet,
+       section 5). The terms between signal ports have no isolated cause.
      - ``tests/test_matrix_sample.py::test_sample_states_pass_every_check``,
-       run as a strict expected failure keyed by those rows.
+       run as a strict expected failure keyed by those rows, and
+       ``tests/test_matrix_sample.py::test_output_rail_element_is_channel_transcapacitance``.
    * - R-5
      - medium
      - The rule between 100 MHz and 1 GHz misses on 14 of the 16 cells and

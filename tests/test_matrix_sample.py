@@ -45,3 +45,47 @@ def test_sample_states_pass_every_check(root, corner, cell):
                 problems.append(f"{name}: {check} at {worst['row']},{worst['col']} "
                                 f"{worst['value_ff']:.4g} fF against {worst['bound_ff']:.4g} fF")
     assert not problems, "\n".join(problems)
+
+
+# ------------------------------------------------------------------------------
+# Positive output-to-rail element by a second simulation
+# ------------------------------------------------------------------------------
+def test_output_rail_element_is_channel_transcapacitance(root, tmp_path):
+    # QN of DFFHQNx2_ASAP7_75t_R in CLK1_D1_IQN1 is held high by NM24 and NM25,
+    # each joining VDD to QN with its gate low. The two alone, biased as in the
+    # cell, must give most of the cell's positive C(VDD,QN).
+    import numpy as np
+
+    from atterm import matrix
+    from atterm.corners import model_card
+
+    folder = root / "build/runs/tt/DFFHQNx2_ASAP7_75t_R/CLK1_D1_IQN1"
+    path = folder / "matrix.json"
+    assert path.is_file(), f"{path} missing, run make matrix-sample"
+    solved = json.loads(path.read_text())["matrix"]
+    ports = solved["ports"]
+    cell_value = solved["charge_ff"][ports.index("VDD")][ports.index("QN")]
+
+    netlist = (folder / "cell.sp").read_text().splitlines()
+    lines = {line.split()[0]: line.split() for line in netlist
+             if line.split() and line.split()[0] in ("NM24", "NM25")}
+    assert sorted(lines) == ["NM24", "NM25"], "NM24 and NM25 not found in cell.sp"
+    gates = {}
+    for line in (folder / "nodeset.inc").read_text().splitlines():
+        words = line.replace("=", " ").replace("(", " ").replace(")", " ").split()
+        if len(words) == 4 and words[2] in ("x1.n_m24_g", "x1.n_m25_g"):
+            gates[words[2]] = float(words[3])
+    assert len(gates) == 2 and all(abs(volts) < 0.01 for volts in gates.values()), gates
+    devices = "".join(f"{name} d g s b {' '.join(w for w in words[5:] if not w.startswith('$'))}\n"
+                      for name, words in sorted(lines.items()))
+    assert all(words[2] == f"N_{name[1:]}_g" and words[3] == "VDD" and words[5] == "pmos_rvt"
+               for name, words in lines.items()), lines
+    device = matrix.Device(name="OUTP", text=f".subckt OUTP d g s b\n{devices}.ends\n",
+                           ports=["d", "g", "s", "b"],
+                           levels={"d": 0.7, "g": 0.0, "s": 0.7, "b": 0.7},
+                           model=str(model_card("tt")), temp=25.0)
+    alone = np.array(matrix.solve(device, tmp_path, record=True)["charge_ff"])
+    value = alone[2][0]
+    assert cell_value > 0.02 and value > 0
+    assert value == pytest.approx(alone[0][2], rel=0.01)
+    assert 0.85 * cell_value <= value <= cell_value
