@@ -725,8 +725,38 @@ ff      ICGx3_ASAP7_75t_R     1 of 29                  -0.12         CLK rise, E
 
 ``tests/test_sample.py::test_quiet_edges_have_no_miller_part`` judges every
 corner. The five cells and corners of the table stand as ``miss:miller_quiet``
-rows with their worst values and no isolated cause. At ss no quiet edge exceeds
-the resolution.
+rows with their worst values. At ss no quiet edge exceeds the resolution.
+
+``tests/test_miller.py::test_quiet_edge_residue_cause`` measures each worst
+edge of the table again with four times finer steps, and with the held output
+driven by the free run's own output waveform. The figures of a local run of
+the same procedure on 2026-12-20 are listed in the following table, where the
+excursion is the free output's move between the pin's slew thresholds.
+
+======  ====================  ==============  ===================  ==========  ===================
+corner  cell                  part (aF)       finer steps (aF)     excursion   played - held (aF)
+                                                                   (mV)
+======  ====================  ==============  ===================  ==========  ===================
+tt      DFFHQNx2_ASAP7_75t_R  -0.322          -0.321               +0.39       +0.115
+tt      SDFHx2_ASAP7_75t_L    -0.460          -0.460               -0.14       +0.257
+ff      DFFHQNx2_ASAP7_75t_R  -0.716          -0.725               +0.25       +0.111
+ff      SDFHx2_ASAP7_75t_L    -0.969          -0.968               -0.05       +0.202
+ff      ICGx3_ASAP7_75t_R     -0.124          +0.174               -0.12       +0.358
+======  ====================  ==============  ===================  ==========  ===================
+
+On ICGx3_ASAP7_75t_R at ff the part changes sign with the steps, and reads
+-0.090 aF at sixteen times finer steps, so it is numerical. On the other four
+it moves by at most 0.009 aF, so it is not a step error. Nor is it the output's
+excursion, because the played waveform moves the held value away from the free
+one in every case, where a part caused by the excursion would move it towards
+it. A coupling C(pin, output) of the terminal matrix would have to reach
+hundreds of aF to give these parts from excursions under 0.4 mV, far above
+any signal-to-output element of the matrix sample (at most 2.2 aF, C(SE,QN) of
+SDFHx2_ASAP7_75t_L in CLK1_SE1_D1_SI1_IQN1 at tt). The cause of those four is
+not isolated further. The held value is sensitive to the held level itself.
+With QN held at 0.69999986 V, the preamble's voltage to full precision, in
+place of the written 0.7 V, the held value of DFFHQNx2_ASAP7_75t_R at tt moved
+by 0.18 aF at four times finer steps in the same local run.
 
 
 7 Points between the index

@@ -667,10 +667,14 @@ the plan (R-6 to R-8), are listed in the following table.
        CLK0_D0_IQN1), and four of SDFHx2_ASAP7_75t_L, up to -0.46 aF (SE
        rising in CLK1_SE0_D1_SI0_IQN0). At ff 15 quiet edges exceed it, up to -0.97 aF,
        and at ss none.
-     - None. The cause is not isolated.
+     - None. On ICGx3_ASAP7_75t_R at ff the part is numerical, as it changes
+       sign with finer steps. On the other four it is neither a step error
+       nor the output's excursion (the atterm datasheet, section 6), and its
+       cause is not isolated further.
      - ``tests/test_sample.py::test_quiet_edges_have_no_miller_part`` at
        every corner, run as a strict expected failure keyed by the five
-       ``miss:miller_quiet:CELL:CORNER`` rows (tt and ff).
+       ``miss:miller_quiet:CELL:CORNER`` rows (tt and ff), and
+       ``tests/test_miller.py::test_quiet_edge_residue_cause``.
 
    * - R-17
      - high

@@ -39,3 +39,93 @@ def test_held_source_against_a_large_load(tmp_path):
     second = free["c_free_ff"][0] - large["c_free_ff"][0]
     assert miller < -1e-3
     assert second == pytest.approx(miller, rel=0.1)
+
+
+# ------------------------------------------------------------------------------
+# Quiet edges whose Miller part passes the sign resolution
+# ------------------------------------------------------------------------------
+# Each listed quiet edge is measured again with four times finer steps, and
+# with the held output driven by the free run's own output waveform. A part
+# that moves by more than the sign resolution with the steps is numerical.
+# One that stays within RESOLVED is not, and where the played waveform moves
+# the charge away from the free value, the output's excursion does not explain
+# it either.
+QUIET = [("tt", "DFFHQNx2_ASAP7_75t_R", "CLK0_D0_IQN1", "D", "QN", "physical"),
+         ("tt", "SDFHx2_ASAP7_75t_L", "CLK1_SE0_D1_SI0_IQN0", "SE", "QN", "physical"),
+         ("ff", "DFFHQNx2_ASAP7_75t_R", "CLK0_D0_IQN0", "D", "QN", "physical"),
+         ("ff", "SDFHx2_ASAP7_75t_L", "CLK1_SE0_D1_SI1_IQN0", "SE", "QN", "physical"),
+         ("ff", "ICGx3_ASAP7_75t_R", "ENA0_SE0_CLK0_IQ0", "CLK", "GCLK", "numerical")]
+RESOLUTION_FF = 1e-4
+RESOLVED_FF = 2e-5
+
+
+def quiet_edge(root, tmp_path, corner_name, cell, state_name, pin, factor=1, played=None):
+    """C_free and C_held of the pin at 40 ps, with the steps divided by factor
+    and the held output played as a PWL source where given."""
+    import copy
+    import json
+    import shutil
+
+    source = root / "build" / "runs" / corner_name / cell / state_name
+    assert (source / "result.json").is_file(), f"{source} missing, run make lib"
+    result = json.loads((source / "result.json").read_text())
+    folder = tmp_path / f"x{factor}{'p' if played else ''}"
+    folder.mkdir()
+    for name in ("cell.sp", "nodeset.inc", "ic.inc"):
+        shutil.copy(source / name, folder / name)
+    table = copy.deepcopy(cells.method())
+    table["pincap"]["steps_per_ramp"] *= factor
+    table["pincap"]["max_step_ps"] /= factor
+    state = cells.find_state(cell, state_name)
+    setting = corner(corner_name)
+    played = played or {}
+    original = pincap.render
+
+    def render(name, holds=(), **values):
+        return original(name, holds=[dict(hold, volts=played.get(hold["port"], hold["volts"]))
+                                     for hold in holds], **values)
+
+    pincap.method, pincap.render = (lambda: table), render
+    try:
+        curves, _ = pincap.measure_state(
+            extract(cell, path=folder / "cell.sp"), state, corner_name, folder,
+            shipped.header(cell, corner_name), [40.0], result["load_ff"], setting["vdd"],
+            setting["temp"], model_card(corner_name),
+            [node.lower() for node in cells.expected_levels(state, setting["vdd"])],
+            result["output_levels_v"])
+    finally:
+        pincap.method, pincap.render = cells.method, original
+    curve = next(curve for curve in curves if curve["pin"] == pin)
+    return curve["c_free_ff"][0], curve["c_held_ff"][0], folder
+
+
+@pytest.mark.parametrize("corner_name, cell, state_name, pin, output, cause", QUIET,
+                         ids=[f"{row[0]}-{row[1]}-{row[3]}" for row in QUIET])
+def test_quiet_edge_residue_cause(root, tmp_path, corner_name, cell, state_name, pin,
+                                  output, cause):
+    from atterm.spice import read_raw
+
+    import json
+
+    folder = root / "build" / "runs" / corner_name / cell / state_name
+    assert (folder / "result.json").is_file(), f"{folder} missing, run make lib"
+    curve = next(curve for curve in json.loads((folder / "result.json").read_text())["pincap"]
+                 if curve["pin"] == pin)
+    free = curve["c_free_ff"][curve["slews_ps"].index(40.0)]
+    held = curve["c_held_ff"][curve["held_slews_ps"].index(40.0)]
+    part = free - held
+    assert abs(part) > RESOLUTION_FF, f"{part * 1e3:+.3f} aF is inside the resolution"
+    finer_free, finer_held, _ = quiet_edge(root, tmp_path, corner_name, cell, state_name,
+                                           pin, factor=4)
+    moved = abs((finer_free - finer_held) - part)
+    if cause == "numerical":
+        assert moved > RESOLUTION_FF, f"moved by {moved * 1e3:.3f} aF with the steps"
+        return
+    assert moved <= RESOLVED_FF, f"moved by {moved * 1e3:.3f} aF with the steps"
+    wave = read_raw(folder / f"pc_{pin}_rise_40.raw")[0]
+    points = " ".join(f"{time:.6e} {volts:.9e}" for time, volts in
+                      zip(wave["time"], wave[f"v({output.lower()})"]))
+    _, played, _ = quiet_edge(root, tmp_path, corner_name, cell, state_name, pin,
+                              played={output: f"PWL({points})"})
+    assert abs(played - free) > abs(held - free), \
+        f"played {played:.6f} fF lies nearer the free {free:.6f} fF than held {held:.6f} fF"
