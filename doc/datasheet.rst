@@ -624,7 +624,17 @@ other devices on those nets.
 This gives +25.9 aF to +79.0 aF between an output and its rail at tt on every
 cell, +25.7 aF on SDFHx2_ASAP7_75t_L at ff and +9.2 aF on DFFHQNx2_ASAP7_75t_R
 at ss. Smaller positive terms between two signal ports, +0.11 aF to +10.8 aF,
-appear at ff and ss, and their cause is not isolated. The frequency rule fails
+appear at ff and ss. Each was swept from 1 MHz to 10 GHz with ``atterm sweep
+--element`` in a local run on 2026-12-20. In four of them (C(D,Q) of
+DLLx2_ASAP7_75t_R at ff and ss, C(SETN,QN) of DFFASRHQNx1_ASAP7_75t_SL at ff
+and C(CLK,GCLK) of ICGx3_ASAP7_75t_R at ss) the AC form reads the element
+between 0 and -0.01 aF at 100 MHz and at or below 0 across the sweep, so the
+positive value, +0.1 to +0.4 aF, is the energy form's own at the resolution.
+They have not yet been repeated with other ramps. The other two depend on
+frequency. C(SI,SE) of SDFHx2_ASAP7_75t_L at ss goes from +22.2 aF at 1 MHz to
+-20.9 aF at 10 GHz with its midpoint at 167 MHz, and C(QN,SETN) of
+DFFASRHQNx1_ASAP7_75t_SL at ss from +3.8 aF to -2.5 aF with its midpoint at
+2.1 GHz. The frequency rule fails
 on 14 of the 16 cell and corner pairs that solved, by up to 100.2 aF against
 1.8 aF (C(VDD,D) of DFFASRHQNx1_ASAP7_75t_SL at tt), so those elements are not
 quasi-static at 100 MHz. The AC symmetry fails on DHLx1_ASAP7_75t_SL at tt, on

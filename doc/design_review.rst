@@ -496,7 +496,10 @@ the plan (R-6 to R-8), are listed in the following table.
        cell and corner with the measured values. No bound was changed. The
        two output transistors of DFFHQNx2_ASAP7_75t_R alone give +43.7 aF of
        the cell's +47.0 aF in CLK1_D1_IQN1 at tt (the atterm datasheet,
-       section 5). The terms between signal ports have no isolated cause.
+       section 5). Of the terms between signal ports, four are the energy
+       form's own at the resolution, as the AC form reads them at or below 0
+       from 1 MHz to 10 GHz, and two depend on frequency (the atterm
+       datasheet, section 5).
      - ``tests/test_matrix_sample.py::test_sample_states_pass_every_check``,
        run as a strict expected failure keyed by those rows, and
        ``tests/test_matrix_sample.py::test_output_rail_element_is_channel_transcapacitance``.
