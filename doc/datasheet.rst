@@ -608,8 +608,13 @@ the charge form reports (733 uS between VDD and QN of DFFHQNx2_ASAP7_75t_R in
 CLK1_D1_IQN1 at tt). The three others are the state of DFFASRHQNx1_ASAP7_75t_SL
 with both asynchronous pins asserted, one at each corner. There the forms
 differ by up to 78.8 aF against the 50.0 aF bound (C(VDD,D) at ss) and a column
-sum reaches 28.7 aF against 3.2 aF (RESETN in the energy form at ss), and the
-cause is not isolated.
+sum reaches 28.7 aF against 3.2 aF (RESETN in the energy form at ss). In that
+state alone of the cell's node voltages one net, that of N_M4_d, N_M5_d,
+N_M5_s and N_M6_s, rests between the rails, at 0.293 V at tt, 0.345 V at ff and
+0.198 V at ss, while the conductance of VDD is 0.02 to 0.12 uS, so the net
+floats between two paths that are off rather than carrying a current from
+rail to rail. Its elements depend on frequency (section 5.1). Which nodes
+carry each missed element is not shown node by node.
 
 The sign rule fails where an on output transistor joins the output and a rail
 at Vds = 0, because its channel couples the two by a positive transcapacitance.
