@@ -148,6 +148,28 @@ def _sweep_missed(args):
           f"report in {args.report}")
 
 
+def _hold_scan(args):
+    from .sweep import run_hold_scan
+    record = run_hold_scan(args.cell, args.corner, args.state, args.folder,
+                           tuple(args.element), args.out)
+    row, col = args.element
+    for measure, order in (("asymmetry_ff", "by_asymmetry"), ("frequency_ff", "by_frequency")):
+        base = record["none_held"][measure]
+        held = ", ".join(f"{node} {record['held'][node][measure] * 1e3:.1f}"
+                         for node in record[order][:5])
+        print(f"C({row},{col}) {measure[:-3]}: {base * 1e3:.1f} aF with no node held; "
+              f"held alone: {held} aF")
+
+
+def _repeat_energy(args):
+    from .repeat import run_cases
+    records = run_cases(args.cases, args.runs, args.out, args.report, args.jobs)
+    classes = [record["class"] for record in records]
+    print(f"energy repeat: {len(records)} elements, "
+          + ", ".join(f"{classes.count(name)} {name}" for name in sorted(set(classes)))
+          + f", report in {args.report}")
+
+
 def _section(args):
     cells.write_section(args.name, args.out)
 
@@ -304,6 +326,25 @@ def main(argv=None):
     command.add_argument("--out", default="build/proof/sweep")
     command.add_argument("--report", default="reports/matrix_sweep.md")
     command.set_defaults(run=_sweep_missed)
+
+    command = commands.add_parser("hold-scan", help="hold each transistor node of a state "
+                                  "and rank them by what they carry of one element")
+    command.add_argument("cell")
+    command.add_argument("state")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--folder", required=True, help="the state's run folder")
+    command.add_argument("--element", nargs=2, metavar=("ROW", "COL"), required=True)
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=_hold_scan)
+
+    command = commands.add_parser("repeat-energy",
+                                  help="energy-form elements again at other ramps and steps")
+    command.add_argument("cases", help="case file, one [[case]] table per element")
+    command.add_argument("--runs", default="build/runs")
+    command.add_argument("--out", default="build/proof/repeat")
+    command.add_argument("--report", default="reports/energy_repeat.md")
+    command.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
+    command.set_defaults(run=_repeat_energy)
 
     command = commands.add_parser("section", help="one method.toml table, rewritten only "
                                   "when it changes")

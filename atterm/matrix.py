@@ -48,7 +48,9 @@ def _sources(device, delta):
         level = f"{float(device.levels[port]):.9g}"
         sources.append({"port": port, "level": level, "on": f"on_{index}",
                         "ac": f"ac_{index}", "ac_value": f"{{ac_{index}}}",
-                        "raised": f"{{{level}+{delta:.9g}*on_{index}}}"})
+                        "raised": f"{{{level}+{delta:.9g}*on_{index}}}",
+                        "tail": f"atterm_tail_{index}",
+                        "gain": f"{{{delta:.9g}*on_{index}}}"})
     return sources
 
 
@@ -124,6 +126,8 @@ def _currents(plot, device, raw):
 
 
 def _watch(plot, device, raw):
+    """The state's nodes at the first and the last point; a DC sweep's
+    points are its first and its last."""
     for node, (volts, tolerance) in device.watch.items():
         values = _vector(plot, f"v({node})", raw)
         for value in (values[0], values[-1]):
@@ -146,15 +150,10 @@ def _transient(folder, raw, device):
     if len(time) < 3:
         raise MatrixError(f"{raw}: fewer than three time points")
     volts = np.array([_vector(plot, f"v({port.lower()})", raw) for port in device.ports])
+    levels = np.array([float(device.levels[port]) for port in device.ports])
+    if np.any(np.abs(volts[:, 0] - levels) > 1e-6):
+        raise MatrixError(f"{raw}: the ports do not start at their held levels")
     return time, volts, _currents(plot, device, raw)
-
-
-def _conducted(base, points, shape):
-    """DC current along the excitation, through the DC solves at the given shares."""
-    shares = np.array([0.0] + [share for share, _ in points])
-    values = np.array([base] + [current for _, current in points])
-    coefficients = np.linalg.solve(np.vander(shares, increasing=True), values)
-    return np.vander(shape, len(shares), increasing=True) @ coefficients
 
 
 def _assemble(columns):
@@ -168,45 +167,93 @@ def _label(group, sign):
     return "_".join(str(k) for k in group) + ("p" if sign > 0 else "n")
 
 
+def _sweep(share):
+    """A DC sweep of one step, from the held levels to the share of the
+    excitation, by the swept source that every port's series source follows
+    with its on_k times delta (see the matrix deck). The raised point is
+    solved from the held one, so the stored state is carried along."""
+    return f"dc vsweep 0 {share:.9g} {share:.9g}"
+
+
+def _dc_rise(folder, raw, device, group, sign, share, delta):
+    """The rise of the port currents from the held levels to the share of
+    the excitation, both read from the same sweep."""
+    plot = _plot(folder, raw)
+    _watch(plot, device, raw)
+    volts = np.array([np.real(_vector(plot, f"v({port.lower()})", raw))
+                      for port in device.ports])
+    if volts.shape[1] != 2:
+        raise MatrixError(f"{raw}: {volts.shape[1]} points, the held and the raised wanted")
+    levels = np.array([float(device.levels[port]) for port in device.ports])
+    raised = levels + np.array([sign * share * delta if k in group else 0.0
+                                for k in range(len(device.ports))])
+    for row, wanted in ((0, levels), (1, raised)):
+        if np.any(np.abs(volts[:, row] - wanted) > 1e-3 * delta):
+            raise MatrixError(f"{raw}: point {row} is not at the ports' "
+                              f"{'held' if row == 0 else 'raised'} levels")
+    currents = np.real(_currents(plot, device, raw))
+    return currents[:, 1] - currents[:, 0]
+
+
+def _conducted(start, points, shape):
+    """DC current along the excitation: the transient's own first point
+    plus the rise through the DC points at the given shares."""
+    shares = np.array([0.0] + [share for share, _ in points])
+    values = np.array([np.zeros_like(start)] + [rise for _, rise in points])
+    coefficients = np.linalg.solve(np.vander(shares, increasing=True), values)
+    return start + np.vander(shape, len(shares), increasing=True) @ coefficients
+
+
 def _excite(device, folder, form, groups, ramps, settings):
-    """One deck: the base point, then for every group and sign the DC solves
-    along the excitation and one transient per ramp."""
+    """One deck: the base point, then for every group and sign one DC sweep
+    step per share of the excitation and one transient per ramp.
+
+    Each DC point is one step from the held levels. An operating point solved
+    afresh at the raised levels left the stored state on two kit states
+    (DHLx1_ASAP7_75t_SL CLK0_D0_IQ0 at ss solved on the latch's metastable
+    point with VSS raised by 10 mV; DFFHQNx2_ASAP7_75t_R CLK0_D0_IQN0 at ff did
+    not solve with VSS and QN raised). A sweep of more steps extrapolates each
+    point from the ones before and stops within the tolerance of its Newton
+    iteration: on the second of these at ff, with VSS and D raised, a sweep
+    of two steps read VSS 1.1e-8 A off the one-step sweep and the fresh
+    operating point at full delta, which agreed within 6e-13 A. The current
+    rise is taken within one sweep and added to the transient's own first
+    point, so that no two operating points are mixed."""
     shares = [float(share) for share in settings["dc_shares"]]
     signs = [int(sign) for sign in settings["signs"]]
+    delta = settings["delta_v"]
     window = {"charge": lambda ramp: settings["charge_window_ps"],
               "energy": lambda ramp: settings["energy_window_mult"] * ramp}[form]
     steps = [{"params": [], "analyses": [_op("base.raw", device)]}]
     for group in groups:
         for sign in signs:
             label = _label(group, sign)
-            for share in shares[:-1]:
-                steps.append({"params": _settings(device, group, sign * share),
-                              "analyses": [_op(f"dc{label}_{share:g}.raw", device)]})
             for number, ramp in enumerate(ramps):
-                analyses = [] if number else [_op(f"dc{label}_1.raw", device)]
+                analyses = [] if number else [
+                    {"command": _sweep(share), "raw": f"dc{label}_{share:g}.raw",
+                     "vectors": _vectors(device)} for share in shares]
                 analyses.append(_tran(f"tran{label}_{ramp:g}.raw", device,
                                       window(ramp), settings))
                 steps.append({"params": _settings(device, group, sign, ramp=ramp),
                               "analyses": analyses})
     _write_deck(device, form, steps, folder, ramps[0], settings)
 
-    delta = settings["delta_v"]
-    base = _dc(folder, "base.raw", device)
+    _dc(folder, "base.raw", device)
     results = {}
     for group in groups:
         for sign in signs:
             label = _label(group, sign)
-            points = [(share, _dc(folder, f"dc{label}_{share:g}.raw", device))
-                      for share in shares]
+            points = [(share, _dc_rise(folder, f"dc{label}_{share:g}.raw", device,
+                                       group, sign, share, delta)) for share in shares]
             for ramp in ramps:
                 time, volts, currents = _transient(folder, f"tran{label}_{ramp:g}.raw",
                                                    device)
                 shape = (volts[group[0]] - volts[group[0], 0]) / (sign * delta)
-                excess = currents - _conducted(base, points, shape).T
+                excess = currents - _conducted(currents[:, 0], points, shape).T
                 results[group, sign, ramp] = {
                     "time": time, "rise": volts - volts[:, :1], "excess": excess,
-                    "dc": (points[-1][1] - base) / (sign * delta)}
-    runs = {"op": 1 + len(groups) * len(signs) * len(shares),
+                    "dc": points[-1][1] / (sign * delta)}
+    runs = {"op": 1 + len(groups) * len(signs) * len(shares) * 2,
             "tran": len(groups) * len(signs) * len(ramps), "ac": 0}
     return results, signs, runs
 
@@ -234,6 +281,16 @@ def charge_form(device, folder, settings=None):
 # ------------------------------------------------------------------------------
 # Energy form
 # ------------------------------------------------------------------------------
+def group_energy(results, signs, group, ramp):
+    """Energy delivered by the group's sources, the mean of both signs."""
+    total = 0.0
+    for sign in signs:
+        run = results[group, sign, ramp]
+        total += sum(np.trapezoid(run["rise"][k] * run["excess"][k], run["time"])
+                     for k in group)
+    return total / len(signs)
+
+
 def energy_form(device, folder, settings=None):
     settings = settings or constants()
     delta = settings["delta_v"]
@@ -242,14 +299,6 @@ def energy_form(device, folder, settings=None):
     groups = [(j,) for j in range(count)]
     groups += [(i, j) for i in range(count) for j in range(i + 1, count)]
     results, signs, runs = _excite(device, folder, "energy", groups, ramps, settings)
-
-    def energy(group, ramp):
-        total = 0.0
-        for sign in signs:
-            run = results[group, sign, ramp]
-            total += sum(np.trapezoid(run["rise"][k] * run["excess"][k], run["time"])
-                         for k in group)
-        return total / len(signs)
 
     def matrix(energies):
         result = np.zeros((count, count))
@@ -260,7 +309,8 @@ def energy_form(device, folder, settings=None):
             result[i, j] = result[j, i] = value
         return result
 
-    short, long = ({group: energy(group, ramp) for group in groups} for ramp in ramps)
+    short, long = ({group: group_energy(results, signs, group, ramp) for group in groups}
+                   for ramp in ramps)
     extrapolated = {group: 2 * long[group] - short[group] for group in groups}
     return {"c": matrix(extrapolated), "ramps_ps": ramps,
             "by_ramp": [matrix(short), matrix(long)], "runs": runs}
@@ -269,9 +319,46 @@ def energy_form(device, folder, settings=None):
 # ------------------------------------------------------------------------------
 # AC form
 # ------------------------------------------------------------------------------
+def window_fractions(window_s, ramp_s, taus_s):
+    """Share of a slow capacitance behind the time constant tau that the
+    charge form collects: a ramp of ramp_s, then held, read window_s after
+    the ramp starts."""
+    taus = np.asarray(taus_s, dtype=float)
+    after = window_s - ramp_s
+    return 1 - taus / ramp_s * (np.exp(-after / taus) - np.exp(-window_s / taus))
+
+
+def ac_fractions(frequency_hz, taus_s):
+    """Share of the same capacitance that the AC form reads at a frequency."""
+    return 1 / (1 + (2 * math.pi * frequency_hz * np.asarray(taus_s, dtype=float))**2)
+
+
+def window_frequency(window_s, ramp_s):
+    """The AC frequency that reads most nearly the charge that the charge
+    form's window collects: the least, over frequencies, of the largest
+    difference of the two shares over every single time constant. It is
+    sought on a grid of 2000 frequencies per decade over two decades on
+    either side of ln 2 / (2 pi window), where both forms read half of the
+    slow capacitance of one time constant."""
+    if not 0 < ramp_s < window_s:
+        raise MatrixError(f"window of {window_s:g} s and ramp of {ramp_s:g} s: "
+                          f"the ramp must be shorter than the window")
+    taus = window_s * np.logspace(-4, 4, 4001)
+    middle = math.log(2) / (2 * math.pi * window_s)
+    frequencies = middle * np.logspace(-2, 2, 8001)
+    collected = window_fractions(window_s, ramp_s, taus)
+    worst = [np.max(np.abs(collected - ac_fractions(f, taus))) for f in frequencies]
+    return float(frequencies[int(np.argmin(worst))])
+
+
 def ac_form(device, folder, settings=None):
+    """The AC matrices at the two frequencies of the frequency check, then at
+    the frequency that sees the charge form's window (see window_frequency),
+    against which the charge form is checked."""
     settings = settings or constants()
     frequencies = [float(value) for value in settings["ac_freq_hz"]]
+    frequencies.append(window_frequency(settings["charge_window_ps"] * 1e-12,
+                                        settings["charge_ramp_ps"] * 1e-12))
     count = len(device.ports)
     steps = [{"params": [], "analyses": [_op("a_base.raw", device)]}]
     for j in range(count):
@@ -308,7 +395,7 @@ def run_checks(device, forms, analytic=None, bounds=None):
     ports = device.ports
     charge = forms["charge"]["c"] * FEMTO
     energy = forms["energy"]["c"] * FEMTO
-    low, high = (matrix * FEMTO for matrix in forms["ac"]["c"][:2])
+    low, high, seen = (matrix * FEMTO for matrix in forms["ac"]["c"][:3])
     records = []
     if device.reciprocal:
         records.append(checks.ac_symmetry(low, bounds, ports))
@@ -324,7 +411,7 @@ def run_checks(device, forms, analytic=None, bounds=None):
         records.append(checks.analytic(energy, expected, bounds, ports,
                                        "analytic_energy", symmetric=True))
     records.append(checks.charge_energy(charge, energy, bounds, ports))
-    records.append(checks.charge_ac(charge, low, bounds, ports))
+    records.append(checks.charge_ac(charge, seen, bounds, ports))
     if device.complete:
         for name, matrix in (("charge", charge), ("energy", energy), ("ac", low)):
             records.append(checks.column_sums(matrix, bounds, ports,

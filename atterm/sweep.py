@@ -247,3 +247,114 @@ def run_missed(runs, corners, cell_names, out_folder, report):
     partial.write_text(text)
     partial.replace(report)
     return records
+
+
+# ------------------------------------------------------------------------------
+# Nodes held at their DC voltage
+# ------------------------------------------------------------------------------
+def held_device(device, voltages):
+    """The device with each named internal node held at its DC voltage by a
+    source to ground, so that it stays at its operating point in the AC form."""
+    lines = device.text.splitlines()
+    ends = [k for k, line in enumerate(lines) if line.strip().lower().startswith(".ends")]
+    if not ends:
+        raise SweepError(f"{device.name}: no .ends in its subcircuit")
+    names = {word.lower() for line in lines[:ends[-1]] for word in line.split()[1:]}
+    sources = []
+    for number, (node, volts) in enumerate(sorted(voltages.items())):
+        if node.lower() not in names:
+            raise SweepError(f"{device.name}: no node {node} to hold")
+        sources.append(f"Vatterm_hold_{number} {node} 0 DC {float(volts):.9g}")
+    text = "\n".join(lines[:ends[-1]] + sources + lines[ends[-1]:]) + "\n"
+    return matrix.Device(**{**device.__dict__, "text": text, "complete": False})
+
+
+def element_spread(low, high, ports, row, col):
+    """Value, asymmetry and frequency difference (fF) of one element of two AC
+    matrices (fF)."""
+    if row not in ports or col not in ports:
+        raise SweepError(f"C({row},{col}): ports are {', '.join(ports)}")
+    i, j = ports.index(row), ports.index(col)
+    return {"value_ff": float(low[i][j]),
+            "asymmetry_ff": float(abs(low[i][j] - low[j][i])),
+            "frequency_ff": float(abs(low[i][j] - high[i][j]))}
+
+
+# A node of a port's own net takes the element with it when held, which says
+# nothing of where the difference sits. Such holds are left out of the ranking.
+KEPT_SHARE = 0.5
+
+
+def rank_holds(base, holds, measure):
+    """Held nodes that keep at least KEPT_SHARE of the element, ordered by how
+    far holding each brings the measure below its value with none held,
+    largest first; equals keep their order."""
+    if measure not in base or "value_ff" not in base:
+        raise SweepError(f"no measure {measure}; measures are {', '.join(sorted(base))}")
+    drops = []
+    for node, values in holds.items():
+        if measure not in values or "value_ff" not in values:
+            raise SweepError(f"{node}: no {measure}")
+        if abs(values["value_ff"]) >= KEPT_SHARE * abs(base["value_ff"]):
+            drops.append((base[measure] - values[measure], node))
+    return [node for _, node in sorted(drops, key=lambda item: -item[0])]
+
+
+def hold_scan(device, folder, nodes, node_volts, element, settings=None):
+    """The AC form of the element with no node held, then with each node held
+    alone."""
+    settings = settings or matrix.constants()
+    ports = list(device.ports)
+
+    def spread(held, name):
+        forms = matrix.ac_form(held, Path(folder) / name, settings)
+        low, high = (value * 1e15 for value in forms["c"][:2])
+        return element_spread(low.tolist(), high.tolist(), ports, *element)
+
+    base = spread(device, "none")
+    holds = {}
+    for node in nodes:
+        key = node.lower()
+        if key not in node_volts:
+            raise SweepError(f"{node}: no DC voltage in the state's nodesets")
+        holds[node] = spread(held_device(device, {node: node_volts[key]}), f"held_{node}")
+    return base, holds
+
+
+def nodeset_volts(path):
+    """Node (without the instance prefix x1.) to volts, from nodeset lines."""
+    volts = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.startswith(".nodeset"):
+            continue
+        try:
+            name, value = line.split("v(", 1)[1].split(")=")
+            volts[name.removeprefix("x1.").lower()] = float(value)
+        except (IndexError, ValueError):
+            raise SweepError(f"{path}: garbled line {line!r}") from None
+    if not volts:
+        raise SweepError(f"{path}: no nodeset lines")
+    return volts
+
+
+def run_hold_scan(cell, corner_name, state_name, folder, element, out, nodes=None):
+    """Hold each transistor terminal node of the state in turn and rank them by
+    how much of the element's asymmetry and frequency difference they carry."""
+    folder = Path(folder)
+    state = cells.find_state(cell, state_name)
+    netlist = extract(cell, path=folder / "cell.sp")
+    result = json.loads((folder / "result.json").read_text())
+    voltages = {pin.lower(): volts for pin, volts in result["output_levels_v"].items()}
+    device = matrix.state_device(netlist, state, corner_name, folder, voltages)
+    node_volts = nodeset_volts(folder / "nodeset.inc")
+    if nodes is None:
+        words = {word for line in netlist.text.splitlines() for word in line.split()[1:]}
+        nodes = sorted(word for word in words
+                       if word.startswith("N_M") and word[-2:] in ("_d", "_s", "_g"))
+    base, holds = hold_scan(device, folder / "holds", nodes, node_volts, element)
+    record = {"cell": cell, "corner": corner_name, "state": state_name,
+              "element": list(element), "none_held": base, "held": holds,
+              "by_asymmetry": rank_holds(base, holds, "asymmetry_ff"),
+              "by_frequency": rank_holds(base, holds, "frequency_ff")}
+    write_json(out, record)
+    return record

@@ -156,12 +156,26 @@ ports held at their DC levels in the state. Rails sit at VDD and 0 V, inputs at
 their levels, and each output at the voltage that the preamble left on it. The
 excitation is 10 mV. An output and a rail are joined by an on transistor, so an
 excitation on either also drives a conducted current, and all three forms
-remove it. The current along the excitation is taken from DC solves at 0, half
-and the full excitation, and the quadratic through those three points is
-subtracted. The slope of the DC current is reported as the conductance G. Each
-excitation of the charge and energy forms runs at +10 mV and at -10 mV, and the
-two results are averaged, which cancels the part of the charge that grows with
-the square of the step.
+remove it. The current along the excitation is taken from DC points at half
+and the full excitation, each one DC sweep step from the held levels, so that
+the raised point is solved from the held state and the stored bit is carried
+along. The rise of the current within each sweep is added to the transient's
+own first point, and the quadratic through the three points is subtracted. The
+slope of the DC current is reported as the conductance G. Each excitation of
+the charge and energy forms runs at +10 mV and at -10 mV, and the two results
+are averaged, which cancels the part of the charge that grows with the square
+of the step.
+
+An operating point solved afresh at the raised levels can leave the state. On
+DHLx1_ASAP7_75t_SL CLK0_D0_IQ0 at ss, VSS raised by 10 mV solved on the
+latch's metastable point (x1.n_m5_g at 0.304 V), and DFFHQNx2_ASAP7_75t_R
+CLK0_D0_IQN0 at ff did not solve with VSS and QN raised together. A sweep of
+more than one step extrapolates each point from the ones before and stops
+within the tolerance of its Newton iteration. On the second state, with VSS and
+D raised, a two-step sweep read the VSS current 1.1e-8 A away from the one-step
+sweep and the fresh operating point, which agreed within 6e-13 A. The ports'
+sources carry a series source that follows one swept voltage (``Vsweep`` in
+the matrix deck), so that a pair of ports is raised together in one step.
 
 The three forms are solved as described in the following table. The energy form
 needs slow ramps, because a fast ramp also delivers the energy that the
@@ -175,13 +189,22 @@ charge  Port j ramps in 10 ps after a 5 ps lead. The excess current is integrate
 energy  Every port and every pair of ports is excited, N(N+1)/2 groups. Each group runs with ramps of 100 ps
         and 200 ps, each with a window of twice its ramp, and the energy is extrapolated as 2 W(200) - W(100).
         With the step dV, C_jj = 2 W_j / dV² and the symmetric part of C_ij is (W_ij - W_i - W_j) / dV².
-AC      ``.ac`` at 100 MHz and at 1 GHz with an AC source of 1 on port j. C is the imaginary part of the
-        current divided by 2 pi f, and G is the real part.
+AC      ``.ac`` at 100 MHz, at 1 GHz and at 338 MHz with an AC source of 1 on port j. C is the imaginary
+        part of the current divided by 2 pi f, and G is the real part.
 ======  =====================================================================================================
 
-A state takes 83 operating points, 70 transients and 10 AC solves on a 5-port
-cell, 111, 96 and 12 on the 6-port ICG, and 143, 126 and 14 on the two 7-port
-cells, in three decks. ``make matrix-sample`` solves the first and the last
+The charge form reads, in its 300 ps window, a share of any capacitance that
+sits behind a time constant, and the AC form reads its own share at its own
+frequency. The two shares differ least over every single time constant at
+338 MHz, where they differ by at most 0.089 of the slow capacitance, against
+0.49 at 100 MHz and 0.41 at 1 GHz (``window_frequency`` in the matrix code,
+from the window and the 10 ps ramp). The charge form is therefore checked
+against the AC form at 338 MHz, and the pair of the frequency check, 100 MHz
+and 1 GHz, lies a factor 3.4 below and 2.9 above it.
+
+A state takes 163 DC points, 70 transients and 15 AC solves on a 5-port cell,
+219, 96 and 18 on the 6-port ICG, and 283, 126 and 21 on the two 7-port cells,
+in three decks. ``make matrix-sample`` solves the first and the last
 state of each cell at tt and the first state at ff and ss, 24 targets in all,
 and ``make matrices`` solves every state outside CI. The checks of each solved
 state are listed in the following table. Their bounds are the specification's,
@@ -194,7 +217,7 @@ check                rule
 ``signs_*``          every diagonal term reaches 0.1 aF and every off-diagonal term stays below 0.1 aF
 ``charge_energy``    diagonal and pair means agree within 5% of the charge form or 0.05 fF, whichever
                      is larger
-``charge_ac``        every element agrees with the 100 MHz AC form within the same bound
+``charge_ac``        every element agrees with the 338 MHz AC form within the same bound
 ``column_sums_*``    abs(sum of column j) is at most 0.5% of C_jj
 ``frequency``        every element at 100 MHz and 1 GHz agrees within 0.5% of the larger value or
                      0.1 aF, whichever is larger
@@ -537,7 +560,8 @@ ss      C2     0.43371                   0.43372                 -0.00
 5 Terminal matrix sample
 ========================
 
-The checks that the matrix sample of the run of f1b8859 missed are
+The checks that the matrix sample missed in a local run of 2026-12-20, on the
+working tree of this release, are
 listed in the following table, with the element of the largest share of its
 bound, or of the largest positive off-diagonal value for the sign checks, and
 the state where it lies. For the bounded checks the value is the difference
@@ -550,71 +574,74 @@ corner  cell                      missed check                state             
 ======  ========================  ==========================  ==========================  ================  ==========  ==========
 tt      DFFHQNx2_ASAP7_75t_R      signs (ac, charge, energy)  CLK1_D1_IQN1                C(VDD,QN)         +51.5       0.1
 tt      DFFHQNx2_ASAP7_75t_R      frequency                   CLK0_D0_IQN0                C(QN,VSS)         +4.1        0.1
-tt      SDFHx2_ASAP7_75t_L        signs (ac, charge, energy)  CLK1_SE1_D1_SI1_IQN1        C(VDD,QN)         +52.9       0.1
+tt      SDFHx2_ASAP7_75t_L        signs (ac, charge, energy)  CLK1_SE1_D1_SI1_IQN1        C(VDD,QN)         +53.3       0.1
 tt      SDFHx2_ASAP7_75t_L        frequency                   CLK0_SE0_D0_SI0_IQN0        C(SI,D)           +5.0        0.1
 tt      DHLx1_ASAP7_75t_SL        ac_symmetry                 CLK1_D1_IQ1                 C(VDD,D)          +31.5       25.2
 tt      DHLx1_ASAP7_75t_SL        signs (ac, charge, energy)  CLK1_D1_IQ1                 C(Q,VDD)          +25.9       0.1
 tt      DHLx1_ASAP7_75t_SL        frequency                   CLK1_D1_IQ1                 C(D,VDD)          +26.8       0.4
-tt      DLLx2_ASAP7_75t_R         signs (ac, charge, energy)  CLK1_D1_IQ1                 C(VDD,Q)          +48.1       0.1
+tt      DLLx2_ASAP7_75t_R         signs (ac, charge, energy)  CLK1_D1_IQ1                 C(VDD,Q)          +47.9       0.1
 tt      DLLx2_ASAP7_75t_R         frequency                   CLK1_D1_IQ1                 C(VDD,Q)          +2.0        0.2
 tt      ICGx3_ASAP7_75t_R         signs (ac, charge, energy)  ENA1_SE1_CLK1_IQ1           C(GCLK,VDD)       +79.0       0.1
 tt      ICGx3_ASAP7_75t_R         frequency                   ENA1_SE1_CLK1_IQ1           C(VDD,VSS)        +26.8       9.4
 tt      DFFASRHQNx1_ASAP7_75t_SL  ac_symmetry                 CLK0_D0_RESETN0_SETN0_IQN0  C(VSS,VDD)        +132.0      71.4
 tt      DFFASRHQNx1_ASAP7_75t_SL  signs (ac, charge, energy)  CLK1_D1_RESETN1_SETN1_IQN1  C(VDD,QN)         +27.2       0.1
 tt      DFFASRHQNx1_ASAP7_75t_SL  charge_energy               CLK0_D0_RESETN0_SETN0_IQN0  C(SETN,SETN)      +51.8       50.0
-tt      DFFASRHQNx1_ASAP7_75t_SL  charge_ac                   CLK0_D0_RESETN0_SETN0_IQN0  C(VDD,D)          +66.2       50.0
 tt      DFFASRHQNx1_ASAP7_75t_SL  frequency                   CLK0_D0_RESETN0_SETN0_IQN0  C(VDD,D)          +100.2      1.8
-ff      DFFHQNx2_ASAP7_75t_R      no solve                    CLK0_D0_IQN0                none              none        none
-ff      SDFHx2_ASAP7_75t_L        signs (ac, charge, energy)  CLK0_SE0_D0_SI0_IQN0        C(VSS,QN)         +25.7       0.1
+ff      DFFHQNx2_ASAP7_75t_R      signs (ac, charge, energy)  CLK0_D0_IQN0                C(VSS,QN)         +27.6       0.1
+ff      DFFHQNx2_ASAP7_75t_R      frequency                   CLK0_D0_IQN0                C(VSS,QN)         +2.9        0.1
+ff      SDFHx2_ASAP7_75t_L        signs (ac, charge, energy)  CLK0_SE0_D0_SI0_IQN0        C(VSS,QN)         +29.1       0.1
+ff      SDFHx2_ASAP7_75t_L        column_sums_energy          CLK0_SE0_D0_SI0_IQN0        C(QN,QN)          +6.5        2.0
 ff      SDFHx2_ASAP7_75t_L        frequency                   CLK0_SE0_D0_SI0_IQN0        C(VSS,QN)         +2.4        0.1
+ff      DHLx1_ASAP7_75t_SL        signs (energy)              CLK0_D0_IQ0                 C(D,Q)            +2.4        0.1
 ff      DHLx1_ASAP7_75t_SL        frequency                   CLK0_D0_IQ0                 C(D,VSS)          +11.8       1.0
 ff      DLLx2_ASAP7_75t_R         signs (energy)              CLK0_D0_IQ0                 C(D,Q)            +0.11       0.1
 ff      ICGx3_ASAP7_75t_R         none missed                 ENA0_SE0_CLK0_IQ0           none              none        none
-ff      DFFASRHQNx1_ASAP7_75t_SL  ac_symmetry                 CLK0_D0_RESETN0_SETN0_IQN0  C(VSS,VDD)        +112.6      78.7
-ff      DFFASRHQNx1_ASAP7_75t_SL  signs (ac, energy)          CLK0_D0_RESETN0_SETN0_IQN0  C(SETN,QN)        +0.15       0.1
-ff      DFFASRHQNx1_ASAP7_75t_SL  charge_ac                   CLK0_D0_RESETN0_SETN0_IQN0  C(VDD,D)          +53.5       50.0
-ff      DFFASRHQNx1_ASAP7_75t_SL  column_sums_charge          CLK0_D0_RESETN0_SETN0_IQN0  C(RESETN,RESETN)  +4.5        3.4
+ff      DFFASRHQNx1_ASAP7_75t_SL  ac_symmetry                 CLK0_D0_RESETN0_SETN0_IQN0  C(VSS,VDD)        +112.7      78.7
+ff      DFFASRHQNx1_ASAP7_75t_SL  signs (ac, energy)          CLK0_D0_RESETN0_SETN0_IQN0  C(RESETN,QN)      +2.3        0.1
 ff      DFFASRHQNx1_ASAP7_75t_SL  frequency                   CLK0_D0_RESETN0_SETN0_IQN0  C(VSS,D)          +43.7       1.0
-ss      DFFHQNx2_ASAP7_75t_R      signs (energy)              CLK0_D0_IQN0                C(VSS,QN)         +9.2        0.1
+ss      DFFHQNx2_ASAP7_75t_R      signs (energy)              CLK0_D0_IQN0                C(VSS,QN)         +9.8        0.1
 ss      DFFHQNx2_ASAP7_75t_R      frequency                   CLK0_D0_IQN0                C(QN,VSS)         +8.4        0.1
 ss      SDFHx2_ASAP7_75t_L        ac_symmetry                 CLK0_SE0_D0_SI0_IQN0        C(SE,SI)          +28.5       16.3
 ss      SDFHx2_ASAP7_75t_L        signs (ac, energy)          CLK0_SE0_D0_SI0_IQN0        C(SI,SE)          +10.8       0.1
+ss      SDFHx2_ASAP7_75t_L        column_sums_energy          CLK0_SE0_D0_SI0_IQN0        C(D,D)            +2.7        2.1
 ss      SDFHx2_ASAP7_75t_L        frequency                   CLK0_SE0_D0_SI0_IQN0        C(SI,SE)          +26.4       0.1
-ss      DHLx1_ASAP7_75t_SL        no solve                    CLK0_D0_IQ0                 none              none        none
-ss      DLLx2_ASAP7_75t_R         signs (energy)              CLK0_D0_IQ0                 C(D,Q)            +0.44       0.1
+ss      DHLx1_ASAP7_75t_SL        ac_symmetry                 CLK0_D0_IQ0                 C(VSS,D)          +68.2       32.2
+ss      DHLx1_ASAP7_75t_SL        signs (ac, charge, energy)  CLK0_D0_IQ0                 C(Q,D)            +3.9        0.1
+ss      DHLx1_ASAP7_75t_SL        frequency                   CLK0_D0_IQ0                 C(D,VSS)          +68.5       1.3
+ss      DLLx2_ASAP7_75t_R         signs (energy)              CLK0_D0_IQ0                 C(D,Q)            +0.42       0.1
 ss      DLLx2_ASAP7_75t_R         frequency                   CLK0_D0_IQ0                 C(VDD,D)          +3.1        1.1
 ss      ICGx3_ASAP7_75t_R         signs (energy)              ENA0_SE0_CLK0_IQ0           C(CLK,GCLK)       +0.18       0.1
 ss      ICGx3_ASAP7_75t_R         frequency                   ENA0_SE0_CLK0_IQ0           C(CLK,VDD)        +9.4        4.1
 ss      DFFASRHQNx1_ASAP7_75t_SL  ac_symmetry                 CLK0_D0_RESETN0_SETN0_IQN0  C(VSS,VDD)        +164.6      66.7
 ss      DFFASRHQNx1_ASAP7_75t_SL  signs (ac, charge, energy)  CLK0_D0_RESETN0_SETN0_IQN0  C(QN,SETN)        +3.7        0.1
-ss      DFFASRHQNx1_ASAP7_75t_SL  charge_energy               CLK0_D0_RESETN0_SETN0_IQN0  C(VDD,D)          +78.8       50.0
-ss      DFFASRHQNx1_ASAP7_75t_SL  column_sums_charge          CLK0_D0_RESETN0_SETN0_IQN0  C(RESETN,RESETN)  +3.8        3.1
-ss      DFFASRHQNx1_ASAP7_75t_SL  column_sums_energy          CLK0_D0_RESETN0_SETN0_IQN0  C(RESETN,RESETN)  +28.7       3.2
+ss      DFFASRHQNx1_ASAP7_75t_SL  charge_energy               CLK0_D0_RESETN0_SETN0_IQN0  C(VDD,D)          +78.4       50.0
 ss      DFFASRHQNx1_ASAP7_75t_SL  frequency                   CLK0_D0_RESETN0_SETN0_IQN0  C(VSS,D)          +46.9       0.9
 ======  ========================  ==========================  ==========================  ================  ==========  ==========
 
-Two solves failed and are recorded in ``matrix.json``. At ff, the energy deck
-of DFFHQNx2_ASAP7_75t_R in CLK0_D0_IQN0 stopped on a DC solve that did not
-converge with gmin stepping off. At ss, the DC solve of DHLx1_ASAP7_75t_SL in
-CLK0_D0_IQ0 with VSS raised by 10 mV left the storage node N_M5_g at 0.304 V,
-where the state wants 0 V, and the level check stopped the run.
+Every sample state solves at every corner, with the DC points of section 1.5.
 ICGx3_ASAP7_75t_R passes every check in ENA0_SE0_CLK0_IQ0 at tt and at ff, and
 these two states were written as CSV files.
 
-The charge, energy and AC forms agree within their bounds, and every column
-sums to zero within its bound, in 19 of the 22 solved states. The agreement
+The charge, energy and AC forms agree within their bounds in 23 of the 24
+states, and every column sums to zero within its bound in 21. The agreement
 holds with the output joined to a rail by its on transistor, whose conductance
 the charge form reports (733 uS between VDD and QN of DFFHQNx2_ASAP7_75t_R in
-CLK1_D1_IQN1 at tt). The three others are the state of DFFASRHQNx1_ASAP7_75t_SL
-with both asynchronous pins asserted, one at each corner. There the forms
-differ by up to 78.8 aF against the 50.0 aF bound (C(VDD,D) at ss) and a column
-sum reaches 28.7 aF against 3.2 aF (RESETN in the energy form at ss). In that
-state alone of the cell's node voltages one net, that of N_M4_d, N_M5_d,
-N_M5_s and N_M6_s, rests between the rails, at 0.293 V at tt, 0.345 V at ff and
-0.198 V at ss, while the conductance of VDD is 0.02 to 0.12 uS, so the net
-floats between two paths that are off rather than carrying a current from
-rail to rail. Its elements depend on frequency (section 5.1). Which nodes
-carry each missed element is not shown node by node.
+CLK1_D1_IQN1 at tt). The forms differ in the state of DFFASRHQNx1_ASAP7_75t_SL
+with both asynchronous pins asserted, by up to 78.4 aF against the 50.0 aF
+bound (C(VDD,D) at ss). Its misses of symmetry and frequency sit on the stack
+node of NM2 and NM3 (N_M2_d, N_M3_s), which rests 29 mV below VDD at tt.
+Holding that node alone at its DC voltage in the AC form (``atterm hold-scan``)
+takes the asymmetry and the frequency difference of C(VDD,D) at tt from 70.1
+and 100.2 aF to 0.0 aF while 64% of the element stays, and the asymmetry of
+C(VSS,VDD) from 132.0 to 62.0 aF, inside its 71.4 aF bound. The net of N_M4_d,
+N_M5_d, N_M5_s and N_M6_s, which in that state alone rests between the rails
+(0.293 V at tt, 0.345 V at ff and 0.198 V at ss), moves neither by more than
+2 aF when held alike. The column sums of the energy form miss on
+SDFHx2_ASAP7_75t_L at ff and ss by 6.5 and 2.7 aF, where the charge and AC
+forms meet them. The positive energy-form values between two signal ports
+change by 41% or more for each doubling of the ramp (report *Energy-form
+elements repeated at other ramps and steps*), so they are the form's own and
+not a capacitance.
 
 The sign rule fails where an on output transistor joins the output and a rail
 at Vds = 0, because its channel couples the two by a positive transcapacitance.
@@ -666,9 +693,8 @@ sweep to the closed form of a resistor and capacitor, C(a,b) = -1 fF - 10 fF /
 (1 + (w R C)^2) with R = 100 kOhm and C = 10 fF, within 0.1% at every
 frequency, and the midpoint to 1/(2 pi R C) = 159.2 MHz within 1%.
 
-A local run of ``make sweeps`` on 2026-12-20, on the matrix sample of the
-three-corner run, swept the 18 states that miss the frequency check. The two
-states that did not solve have no check and were not swept. The results fall
+A local run of ``make sweeps`` on 2026-12-20, on the matrix sample of
+section 5, swept the 20 states that miss the frequency check. The results fall
 into three groups.
 
 - An element between an output and the rail that its on transistor joins
@@ -683,8 +709,8 @@ into three groups.
   DHLx1_ASAP7_75t_SL at tt in CLK1_D1_IQ1, C(D,VDD) goes from -79.7 aF at
   1 MHz to -47.3 aF at 10 GHz with its midpoint at 451 MHz, and the stack node
   N_M10_d moves from 0.69 to 0.01 of the VDD excitation with its midpoint at
-  816 MHz. The same group holds C(D,VSS) of DHLx1_ASAP7_75t_SL at tt and ff
-  (63 and 38 MHz), C(VDD,D) and C(VSS,D) of DFFASRHQNx1_ASAP7_75t_SL (113 to
+  816 MHz. The same group holds C(D,VSS) of DHLx1_ASAP7_75t_SL at tt, ff and ss
+  (63, 38 and 313 MHz), C(VDD,D) and C(VSS,D) of DFFASRHQNx1_ASAP7_75t_SL (113 to
   774 MHz, node N_M2_d with both asynchronous pins asserted and N_M18_d in
   CLK1_D1_RESETN1_SETN1_IQN1), C(SI,D) and C(SI,SE) of SDFHx2_ASAP7_75t_L (50 and
   167 MHz) and C(VDD,D) of DLLx2_ASAP7_75t_R at ss (17 MHz).

@@ -716,6 +716,47 @@ the plan (R-6 to R-8), are listed in the following table.
        three corners.
      - The receiver targets of every state at the three corners, whose level
        check after each operating point holds the stored bit.
+   * - R-19
+     - high
+     - Two sample states of the matrix did not solve. The operating points
+       at the raised levels were solved afresh from the preamble's node
+       sets. On DHLx1_ASAP7_75t_SL CLK0_D0_IQ0 at ss, VSS raised by 10 mV
+       solved on the latch's metastable point (x1.n_m5_g at 0.304 V), and
+       on DFFHQNx2_ASAP7_75t_R CLK0_D0_IQN0 at ff the point with VSS and QN
+       raised failed after source stepping and the transient operating
+       point. A node set at the raised state's own voltages held the latch,
+       one at the held state's voltages did not.
+     - Every DC point is one DC sweep step from the held levels, through a
+       series source on each port that follows one swept voltage. The rise
+       of the port currents within the sweep is added to the transient's own
+       first point. A sweep of two steps was tried first and read the VSS
+       current of the second state at ff 1.1e-8 A off with VSS and D raised,
+       because its second point is extrapolated and stops within the Newton
+       tolerance. A grid of two port sweeps was 2.5e-10 A off at half
+       delta, which the energy form read as 10 aF. The one-step point agreed
+       with the fresh operating point within 6e-13 A. Both states now solve
+       at their corners, and on the 22 sample states that solved before, the
+       charge form moved by at most 5.8 aF and the energy form by at most
+       31 aF (DFFASRHQNx1_ASAP7_75t_SL at ss, both asynchronous pins
+       asserted, whose column sums now pass). Three energy-form checks
+       that passed now miss by 2 to 7 aF at ff and ss, and three that
+       missed now pass.
+     - ``tests/test_matrix_sample.py::test_raised_point_is_solved_from_the_held_state``
+       (the fresh point lands on the metastable point, the sweep step keeps
+       the state), ``tests/test_cases.py::test_dc_rise_refuses_a_sweep_off_its_levels``
+       and the test networks of ``tests/test_cases.py``.
+   * - R-20
+     - medium
+     - The charge form was checked against the AC form at 100 MHz. Its 300 ps
+       window reads a different share of a capacitance behind a time
+       constant than the AC form does at 100 MHz, up to 0.49 of it.
+     - The AC deck adds the frequency at which the two shares differ least
+       over every single time constant, 338 MHz for the 300 ps window and
+       10 ps ramp (at most 0.089 of the slow capacitance), and the charge
+       form is checked against it. The frequency check keeps 100 MHz and
+       1 GHz, which lie either side of it.
+     - ``tests/test_cases.py::test_window_frequency_equalises_the_two_worst_differences``
+       and the scaling and hand-computed shares beside it.
 
 
 3 The asynchronous flop

@@ -82,9 +82,101 @@ def test_checks_of_the_case(solved, name):
 
 def test_run_counts(solved):
     result, _, _ = solved("three_conductors")
-    # up and down, three DC solves and one transient each, two energy ramps
-    assert result["runs"] == {"op": 1 + 3 * 2 * 2 + 1 + 6 * 2 * 2 + 1,
-                              "tran": 3 * 2 + 6 * 2 * 2, "ac": 3 * 2}
+    # up and down, a DC sweep of two points (held and raised) per share and
+    # one transient each, two energy ramps, one base point per form; three
+    # AC frequencies per port
+    charge_op = 1 + 3 * 2 * 2 * 2
+    energy_op = 1 + 6 * 2 * 2 * 2
+    assert result["runs"] == {"op": charge_op + energy_op + 1,
+                              "tran": 3 * 2 + 6 * 2 * 2, "ac": 3 * 3}
+
+
+# ------------------------------------------------------------------------------
+# DC points of the conducted current, one sweep step from the held levels
+# ------------------------------------------------------------------------------
+def _sweep_plot(device, rows, currents):
+    plot = {f"v({port.lower()})": np.array([row[k] for row in rows])
+            for k, port in enumerate(device.ports)}
+    for k, port in enumerate(device.ports):
+        plot[f"i(v{port.lower()})"] = -np.array([values[k] for values in currents])
+    return plot
+
+
+def test_dc_rise_reads_the_rise_within_one_sweep(monkeypatch):
+    device, _ = load("conductance")
+    levels = [float(device.levels[port]) for port in device.ports]
+    raised = list(levels)
+    raised[0] += 0.5 * 0.01
+    currents = [[1e-6, 2e-6] + [0.0] * (len(levels) - 2),
+                [4e-6, 1e-6] + [0.0] * (len(levels) - 2)]
+    plot = _sweep_plot(device, [levels, raised], currents)
+    monkeypatch.setattr(matrix, "_plot", lambda folder, raw: plot)
+    rise = matrix._dc_rise("f", "dc0p_0.5.raw", device, (0,), 1, 0.5, 0.01)
+    assert rise[:2] == pytest.approx([3e-6, -1e-6])
+
+
+@pytest.mark.parametrize("fault", ["one_point", "not_raised", "wrong_port", "not_held"])
+def test_dc_rise_refuses_a_sweep_off_its_levels(monkeypatch, fault):
+    device, _ = load("conductance")
+    levels = [float(device.levels[port]) for port in device.ports]
+    raised = list(levels)
+    raised[0] += 0.01
+    rows = {"one_point": [levels],
+            "not_raised": [levels, levels],
+            "wrong_port": [levels, [levels[0]] + [v + 0.01 for v in levels[1:]]],
+            "not_held": [raised, raised]}[fault]
+    plot = _sweep_plot(device, rows, [[0.0] * len(levels)] * len(rows))
+    monkeypatch.setattr(matrix, "_plot", lambda folder, raw: plot)
+    with pytest.raises(MatrixError, match="dc0p_1.raw"):
+        matrix._dc_rise("f", "dc0p_1.raw", device, (0,), 1, 1.0, 0.01)
+
+
+def test_conducted_current_follows_the_curve_through_the_points():
+    # I = 2 s + 4 s^2 above a start of 1, at shares 0.5 and 1 (by hand: 2 and 6)
+    start = np.array([1.0])
+    points = [(0.5, np.array([2.0])), (1.0, np.array([6.0]))]
+    shape = np.array([0.0, 0.25, 0.75, 1.0])
+    expected = 1 + 2 * shape + 4 * shape**2
+    assert matrix._conducted(start, points, shape)[:, 0] == pytest.approx(expected)
+
+
+# ------------------------------------------------------------------------------
+# The AC frequency that sees the charge form's window
+# ------------------------------------------------------------------------------
+def test_window_frequency_equalises_the_two_worst_differences():
+    frequency = matrix.window_frequency(300e-12, 10e-12)
+    assert 330e6 < frequency < 345e6
+    taus = 300e-12 * np.logspace(-4, 4, 4001)
+    difference = (matrix.window_fractions(300e-12, 10e-12, taus)
+                  - matrix.ac_fractions(frequency, taus))
+    # a best fit over every time constant errs alike in both senses
+    assert difference.max() == pytest.approx(-difference.min(), rel=0.02)
+    assert 0.08 < difference.max() < 0.1
+    for other in (0.99 * frequency, 1.01 * frequency):
+        worse = (matrix.window_fractions(300e-12, 10e-12, taus)
+                 - matrix.ac_fractions(other, taus))
+        assert np.abs(worse).max() > np.abs(difference).max()
+
+
+def test_window_frequency_scales_with_the_window():
+    # twice the window and twice the ramp: half the frequency, by hand
+    assert (matrix.window_frequency(600e-12, 20e-12)
+            == pytest.approx(matrix.window_frequency(300e-12, 10e-12) / 2, rel=2e-3))
+
+
+def test_window_fractions_by_hand():
+    # one time constant of 100 ps: a 10 ps ramp, read 300 ps after it starts
+    tau, ramp, window = 100e-12, 10e-12, 300e-12
+    by_hand = 1 - tau / ramp * (np.exp(-2.9) - np.exp(-3.0))
+    assert matrix.window_fractions(window, ramp, [tau])[0] == pytest.approx(by_hand)
+    assert matrix.ac_fractions(1 / (2 * np.pi * tau), [tau])[0] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("window, ramp", [(300e-12, 300e-12), (300e-12, 0.0),
+                                          (10e-12, 300e-12)])
+def test_window_frequency_refuses_a_ramp_not_shorter_than_its_window(window, ramp):
+    with pytest.raises(MatrixError, match="ramp must be shorter"):
+        matrix.window_frequency(window, ramp)
 
 
 # ------------------------------------------------------------------------------

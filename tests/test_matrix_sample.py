@@ -89,3 +89,65 @@ def test_output_rail_element_is_channel_transcapacitance(root, tmp_path):
     assert cell_value > 0.02 and value > 0
     assert value == pytest.approx(alone[0][2], rel=0.01)
     assert 0.85 * cell_value <= value <= cell_value
+
+
+# ------------------------------------------------------------------------------
+# DC points one sweep step from the held state
+# ------------------------------------------------------------------------------
+def test_raised_point_is_solved_from_the_held_state(root, tmp_path):
+    # DHLx1_ASAP7_75t_SL CLK0_D0_IQ0 at ss, VSS raised by 10 mV: an operating
+    # point solved afresh from the state's nodesets lands on the latch's
+    # metastable point, and one DC sweep step from the held levels keeps it
+    from atterm import matrix
+    from atterm.netlist import extract
+
+    folder = root / "build/runs/ss/DHLx1_ASAP7_75t_SL/CLK0_D0_IQ0"
+    assert (folder / "preamble.raw").is_file(), f"{folder} has no preamble, run make states"
+    state = cells.find_state("DHLx1_ASAP7_75t_SL", "CLK0_D0_IQ0")
+    constants = cells.method()["states"]
+    voltages = cells.final_voltages(folder / "preamble.raw", constants["settle_check_steps"],
+                                    constants["settle_tol_v"])
+    device = matrix.state_device(extract("DHLx1_ASAP7_75t_SL"), state, "ss", folder, voltages)
+    settings = matrix.constants()
+    raised = matrix._settings(device, (0,), 1.0)
+    steps = [{"params": raised + ["sweep=1"], "analyses": [matrix._op("fresh.raw", device)]},
+             {"params": raised, "analyses": [{"command": matrix._sweep(1.0), "raw": "swept.raw",
+                                              "vectors": matrix._vectors(device)}]}]
+    matrix._write_deck(device, "probe", steps, tmp_path, 10, settings)
+    with pytest.raises(matrix.MatrixError, match="x1.n_m5_g"):
+        matrix._dc(tmp_path, "fresh.raw", device)
+    rise = matrix._dc_rise(tmp_path, "swept.raw", device, (0,), 1, 1.0, settings["delta_v"])
+    # VSS raised drives current into the VSS port and out of Q, which the
+    # on channel to VSS holds low
+    assert rise[device.ports.index("VSS")] > 1e-6
+    assert rise[device.ports.index("Q")] < -1e-6
+
+
+# ------------------------------------------------------------------------------
+# Both asynchronous pins asserted: the node that carries the misses
+# ------------------------------------------------------------------------------
+def test_both_asserted_misses_sit_on_the_stack_node_of_nm2_and_nm3(root, tmp_path):
+    # DFFASRHQNx1_ASAP7_75t_SL CLK0_D0_RESETN0_SETN0_IQN0 at tt: holding the
+    # node between NM2 and NM3 at its DC voltage takes away the asymmetry and
+    # the frequency dependence of C(VDD,D) and keeps most of the element;
+    # holding the net that rests between the rails changes neither
+    from atterm import matrix, sweep
+    from atterm.netlist import extract
+
+    cell, name = "DFFASRHQNx1_ASAP7_75t_SL", "CLK0_D0_RESETN0_SETN0_IQN0"
+    folder = root / "build/runs/tt" / cell / name
+    assert (folder / "result.json").is_file(), f"{folder} has no state, run make states"
+    result = json.loads((folder / "result.json").read_text())
+    voltages = {pin.lower(): volts for pin, volts in result["output_levels_v"].items()}
+    device = matrix.state_device(extract(cell, path=folder / "cell.sp"),
+                                 cells.find_state(cell, name), "tt", folder, voltages)
+    node_volts = sweep.nodeset_volts(folder / "nodeset.inc")
+    base, holds = sweep.hold_scan(device, tmp_path, ["N_M2_d", "N_M4_d"], node_volts,
+                                  ("VDD", "D"))
+    stack, middle = holds["N_M2_d"], holds["N_M4_d"]
+    assert base["asymmetry_ff"] > 0.05 and base["frequency_ff"] > 0.05
+    assert stack["asymmetry_ff"] < 0.1 * base["asymmetry_ff"]
+    assert stack["frequency_ff"] < 0.1 * base["frequency_ff"]
+    assert abs(stack["value_ff"]) > 0.5 * abs(base["value_ff"])
+    for measure in ("asymmetry_ff", "frequency_ff"):
+        assert middle[measure] == pytest.approx(base[measure], rel=0.05)

@@ -102,3 +102,78 @@ def test_missed_states_list_misses_and_unsolved_states(tmp_path):
     write_matrix(tmp_path / "ss" / cell / names[1], '{"matrix": {}}')
     with pytest.raises(SweepError, match=f"{names[1]}/matrix.json: garbled"):
         sweep.missed_states(tmp_path, ["tt", "ss"], [cell])
+
+
+# ------------------------------------------------------------------------------
+# Nodes held at their DC voltage
+# ------------------------------------------------------------------------------
+HELD_TEXT = ".subckt TWO a b\nR1 a mid 1k\nC1 mid b 1f\n.ends TWO\n"
+
+
+def _two():
+    return Device(name="TWO", text=HELD_TEXT, ports=["a", "b"], levels={"a": 0.0, "b": 0.0})
+
+
+def test_held_node_source_sits_inside_the_subcircuit():
+    held = sweep.held_device(_two(), {"mid": 0.25})
+    lines = held.text.splitlines()
+    assert lines[-2] == "Vatterm_hold_0 mid 0 DC 0.25"
+    assert lines[-1] == ".ends TWO"
+    assert held.complete is False and held.ports == ["a", "b"]
+
+
+def test_holding_a_node_that_is_not_there_fails():
+    with pytest.raises(SweepError, match="no node nowhere"):
+        sweep.held_device(_two(), {"nowhere": 0.1})
+    with pytest.raises(SweepError, match="no .ends"):
+        sweep.held_device(Device(name="X", text="R1 a b 1k\n", ports=["a", "b"],
+                                 levels={"a": 0, "b": 0}), {"a": 0.0})
+
+
+def test_holding_the_rc_midpoint_removes_its_frequency_dependence(tmp_path):
+    # with mid held, the 1 kOhm and 1 fF no longer form a pole between the ports
+    base, holds = sweep.hold_scan(_two(), tmp_path, ["mid"], {"mid": 0.0}, ("a", "b"))
+    assert base["frequency_ff"] > 0
+    assert holds["mid"]["frequency_ff"] < 1e-6 * base["frequency_ff"] + 1e-12
+
+
+@pytest.mark.parametrize("order", [("n1", "n2"), ("n2", "n1")])
+def test_holds_ranked_by_the_drop_they_give(order):
+    base = {"value_ff": -1.0, "asymmetry_ff": 0.10, "frequency_ff": 0.05}
+    values = {"n1": {"value_ff": -0.9, "asymmetry_ff": 0.03, "frequency_ff": 0.04},
+              "n2": {"value_ff": -1.1, "asymmetry_ff": 0.08, "frequency_ff": 0.01}}
+    holds = {name: values[name] for name in order}
+    assert sweep.rank_holds(base, holds, "asymmetry_ff") == ["n1", "n2"]
+    assert sweep.rank_holds(base, holds, "frequency_ff") == ["n2", "n1"]
+    with pytest.raises(SweepError, match="no measure"):
+        sweep.rank_holds(base, holds, "charge_ff")
+
+
+@pytest.mark.parametrize("kept, ranked", [(-0.51, ["port_net", "n1"]), (-0.49, ["n1"])])
+def test_hold_that_takes_the_element_with_it_is_left_out(kept, ranked):
+    # just above and just below half of the element left after the hold
+    base = {"value_ff": -1.0, "asymmetry_ff": 0.10, "frequency_ff": 0.05}
+    holds = {"port_net": {"value_ff": kept, "asymmetry_ff": 0.0, "frequency_ff": 0.0},
+             "n1": {"value_ff": -1.0, "asymmetry_ff": 0.05, "frequency_ff": 0.02}}
+    assert sweep.rank_holds(base, holds, "asymmetry_ff") == ranked
+
+
+def test_element_spread_by_hand():
+    low = [[1.0, -0.30], [-0.20, 2.0]]
+    high = [[1.0, -0.25], [-0.20, 2.0]]
+    assert sweep.element_spread(low, high, ["a", "b"], "a", "b") == pytest.approx(
+        {"value_ff": -0.30, "asymmetry_ff": 0.10, "frequency_ff": 0.05})
+    with pytest.raises(SweepError, match="ports are"):
+        sweep.element_spread(low, high, ["a", "b"], "a", "c")
+
+
+def test_nodeset_volts_read_and_refused(tmp_path):
+    path = tmp_path / "nodeset.inc"
+    path.write_text(".nodeset v(x1.n_m2_d)=0.293\n.nodeset v(x1.N_5)=0.7\n")
+    assert sweep.nodeset_volts(path) == {"n_m2_d": 0.293, "n_5": 0.7}
+    path.write_text(".nodeset v(x1.n_m2_d)=0.2x9\n")
+    with pytest.raises(SweepError, match="garbled"):
+        sweep.nodeset_volts(path)
+    path.write_text("* nothing\n")
+    with pytest.raises(SweepError, match="no nodeset lines"):
+        sweep.nodeset_volts(path)

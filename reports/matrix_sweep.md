@@ -14,24 +14,19 @@ column's port driven, given as a share of the driven port's voltage.
 | tt | DFFHQNx2_ASAP7_75t_R | CLK1_D1_IQN1 | C(VDD,QN) | +47.3 | +47.3 | +45.3 | -47.1 | 5586 | x1.n_m25_g | 0.00 to 0.21 | 3710 |
 | tt | SDFHx2_ASAP7_75t_L | CLK0_SE0_D0_SI0_IQN0 | C(SI,D) | +9.5 | -13.1 | -18.1 | -19.6 | 50 | x1.noxref_17 | 0.48 to 0.33 | 52 |
 | tt | SDFHx2_ASAP7_75t_L | CLK1_SE1_D1_SI1_IQN1 | C(VDD,QN) | +49.7 | +49.7 | +48.0 | -34.9 | 5780 | x1.n_m33_g | 0.00 to 0.20 | 3862 |
-| tt | DHLx1_ASAP7_75t_SL | CLK0_D0_IQ0 | C(D,VSS) | -269.6 | -206.1 | -181.2 | -181.1 | 63 | x1.n_10_4 | 1.61 to 0.36 | 87 |
+| tt | DHLx1_ASAP7_75t_SL | CLK0_D0_IQ0 | C(D,VSS) | -269.6 | -206.1 | -181.2 | -181.1 | 63 | x1.n_10_4 | 1.61 to 0.36 | 88 |
 | tt | DHLx1_ASAP7_75t_SL | CLK1_D1_IQ1 | C(D,VDD) | -79.7 | -78.2 | -51.4 | -47.3 | 451 | x1.n_m10_d | 0.69 to 0.01 | 816 |
 | tt | DLLx2_ASAP7_75t_R | CLK1_D1_IQ1 | C(VDD,Q) | +44.1 | +44.1 | +42.1 | -46.9 | 5573 | x1.n_m16_g | 0.00 to 0.21 | 3648 |
-| tt | ICGx3_ASAP7_75t_R | ENA1_SE1_CLK1_IQ1 | C(VDD,VSS) | -1893.4 | -1876.1 | -1849.3 | -997.5 | 4841 | x1.n_9_15 | 0.00 to 0.69 | 3053 |
-| tt | DFFASRHQNx1_ASAP7_75t_SL | CLK0_D0_RESETN0_SETN0_IQN0 | C(VDD,D) | -386.2 | -350.3 | -250.1 | -245.6 | 171 | x1.n_m2_d | 0.61 to 0.30 | 202 |
+| tt | ICGx3_ASAP7_75t_R | ENA1_SE1_CLK1_IQ1 | C(VDD,VSS) | -1893.3 | -1876.1 | -1849.3 | -997.5 | 4842 | x1.n_9_15 | 0.00 to 0.69 | 3053 |
+| tt | DFFASRHQNx1_ASAP7_75t_SL | CLK0_D0_RESETN0_SETN0_IQN0 | C(VDD,D) | -386.3 | -350.3 | -250.1 | -245.6 | 171 | x1.n_m2_d | 0.61 to 0.30 | 202 |
 | tt | DFFASRHQNx1_ASAP7_75t_SL | CLK1_D1_RESETN1_SETN1_IQN1 | C(VDD,D) | -105.8 | -103.5 | -82.5 | -78.8 | 336 | x1.n_m18_d | 0.00 to 0.50 | 185 |
+| ff | DFFHQNx2_ASAP7_75t_R | CLK0_D0_IQN0 | C(VSS,QN) | +22.4 | +22.4 | +19.5 | -117.9 | 5695 | x1.n_m12_g | 0.00 to 0.22 | 3723 |
 | ff | SDFHx2_ASAP7_75t_L | CLK0_SE0_D0_SI0_IQN0 | C(VSS,QN) | +21.7 | +21.7 | +19.3 | -103.0 | 5826 | x1.n_m16_g | 0.00 to 0.20 | 3838 |
 | ff | DHLx1_ASAP7_75t_SL | CLK0_D0_IQ0 | C(D,VSS) | -277.4 | -195.8 | -184.1 | -184.1 | 38 | x1.n_10_4 | 1.65 to 0.36 | 53 |
-| ff | DFFASRHQNx1_ASAP7_75t_SL | CLK0_D0_RESETN0_SETN0_IQN0 | C(VSS,D) | -128.2 | -163.4 | -207.1 | -208.6 | 113 | x1.n_m2_d | 0.63 to 0.30 | 135 |
+| ff | DFFASRHQNx1_ASAP7_75t_SL | CLK0_D0_RESETN0_SETN0_IQN0 | C(VSS,D) | -128.1 | -163.4 | -207.1 | -208.6 | 113 | x1.n_m2_d | 0.63 to 0.30 | 135 |
 | ss | DFFHQNx2_ASAP7_75t_R | CLK0_D0_IQN0 | C(QN,VSS) | -11.8 | -12.1 | -20.5 | -187.1 | 4053 | x1.n_m9_s | 0.06 to 0.71 | 8 |
-| ss | SDFHx2_ASAP7_75t_L | CLK0_SE0_D0_SI0_IQN0 | C(SI,SE) | +22.2 | +10.8 | -15.6 | -20.9 | 167 | x1.noxref_17 | 0.11 to 0.00 | 487 |
-| ss | DLLx2_ASAP7_75t_R | CLK0_D0_IQ0 | C(VDD,D) | -340.7 | -210.3 | -207.2 | -190.4 | 17 | x1.n_m3_s | 0.58 to 0.30 | 17 |
+| ss | SDFHx2_ASAP7_75t_L | CLK0_SE0_D0_SI0_IQN0 | C(SI,SE) | +22.3 | +10.8 | -15.6 | -20.9 | 167 | x1.noxref_17 | 0.11 to 0.00 | 487 |
+| ss | DHLx1_ASAP7_75t_SL | CLK0_D0_IQ0 | C(D,VSS) | -261.6 | -254.0 | -185.5 | -179.0 | 313 | x1.n_10_4 | 1.58 to 0.36 | 435 |
+| ss | DLLx2_ASAP7_75t_R | CLK0_D0_IQ0 | C(VDD,D) | -340.2 | -210.3 | -207.2 | -190.4 | 17 | x1.n_m3_s | 0.57 to 0.30 | 17 |
 | ss | ICGx3_ASAP7_75t_R | ENA0_SE0_CLK0_IQ0 | C(CLK,VDD) | -798.9 | -803.2 | -812.5 | -813.2 | 129 | x1.n_m19_d | 0.98 to 0.51 | 16 |
 | ss | DFFASRHQNx1_ASAP7_75t_SL | CLK0_D0_RESETN0_SETN0_IQN0 | C(VSS,D) | -127.2 | -128.5 | -175.4 | -204.3 | 774 | x1.n_m2_d | 0.58 to 0.30 | 897 |
-
-The following matrix states did not solve, so they have no frequency check and are not swept.
-
-| corner | cell | state | error |
-|---|---|---|---|
-| ff | DFFHQNx2_ASAP7_75t_R | CLK0_D0_IQN0 | SpiceError: ngspice error on build/runs/ff/DFFHQNx2_ASAP7_75t_R/CLK0_D0_IQN0/energy/matrix_energy.sp: Error |
-| ss | DHLx1_ASAP7_75t_SL | CLK0_D0_IQ0 | MatrixError: DHLx1_ASAP7_75t_SL dc0p_1.raw: x1.n_m5_g at 0.304 V, state wants 0.000 V |
