@@ -300,7 +300,7 @@ def initial_lines(voltages, nodes):
     return "\n".join(lines) + "\n"
 
 
-def write_start(folder, netlist, state, voltages, vdd):
+def write_start(folder, netlist, state, voltages, vdd, storage=True):
     """The nodesets and initial conditions that every deck of a state includes."""
     # The operating point of a transient holds the outputs and storage nodes
     # at their preamble voltages, and nodesets lead the other nodes to their
@@ -309,7 +309,7 @@ def write_start(folder, netlist, state, voltages, vdd):
     folder = Path(folder)
     ports = [port.lower() for port in netlist.ports]
     (folder / "nodeset.inc").write_text(nodeset_lines(voltages, ports))
-    held = [node.lower() for node in expected_levels(state, vdd)]
+    held = [node.lower() for node in expected_levels(state, vdd, storage)]
     (folder / "ic.inc").write_text(initial_lines(voltages, held))
 
 
@@ -342,19 +342,21 @@ def final_voltages(raw_path, check_steps, tolerance):
     return voltages
 
 
-def expected_levels(state, vdd):
+def expected_levels(state, vdd, storage=True):
+    """Outputs and, unless storage is off, the storage nodes of the kit
+    netlist, each at the level that the state gives it."""
     _, family = family_of(state.cell)
     expected = {pin: value * vdd for pin, value in state.outputs.items()}
-    storage = family.get("storage", {}).get(state.cell, {})
-    for node, variable in storage.items():
+    nodes = family.get("storage", {}).get(state.cell, {}) if storage else {}
+    for node, variable in nodes.items():
         inverted = variable.startswith("!")
         value = state.variables[variable.lstrip("!")]
         expected[f"x1.{node.lower()}"] = (1 - value if inverted else value) * vdd
     return expected
 
 
-def check_levels(state, voltages, vdd, share):
-    for node, want in expected_levels(state, vdd).items():
+def check_levels(state, voltages, vdd, share, storage=True):
+    for node, want in expected_levels(state, vdd, storage).items():
         key = node.lower()
         if key not in voltages:
             raise StateError(f"{state.cell} {state.name}: node {node} not in results")
@@ -374,7 +376,7 @@ def rails(ports):
     return supply[0], ground[0]
 
 
-def run_preamble(netlist, state, corner_name, folder, load_ff):
+def run_preamble(netlist, state, corner_name, folder, load_ff, storage=True):
     from .corners import corner, model_card
 
     constants = method()["states"]
@@ -406,5 +408,21 @@ def run_preamble(netlist, state, corner_name, folder, load_ff):
     voltages = final_voltages(folder / "preamble.raw",
                               constants["settle_check_steps"],
                               constants["settle_tol_v"])
-    check_levels(state, voltages, vdd, constants["rail_share"])
+    check_levels(state, voltages, vdd, constants["rail_share"], storage)
     return voltages
+
+
+# ------------------------------------------------------------------------------
+# States in which a pin reaches a storage node
+# ------------------------------------------------------------------------------
+def sensitized_states(cell, pin):
+    """Names of the static states whose input levels let an edge on the pin
+    reach a storage node, by the family's sensitized table."""
+    _, family = family_of(cell)
+    table = family.get("sensitized")
+    if table is None:
+        raise StateError(f"{cell}: families.toml gives no sensitized table")
+    if pin not in table:
+        raise StateError(f"{cell}: pin {pin} has no sensitized condition")
+    return [state.name for state in states(cell)
+            if logic.evaluate(table[pin], state.levels)]

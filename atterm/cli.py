@@ -170,6 +170,15 @@ def _repeat_energy(args):
           + f", report in {args.report}")
 
 
+def _wiring(args):
+    import datetime
+
+    from .wiring import run
+    records = run(args.cells, args.corner, args.runs, args.out, args.report,
+                  datetime.date.today().isoformat())
+    print(f"wiring at {args.corner}: {len(records)} pins and edges, report in {args.report}")
+
+
 def _section(args):
     cells.write_section(args.name, args.out)
 
@@ -345,6 +354,15 @@ def main(argv=None):
     command.add_argument("--report", default="reports/energy_repeat.md")
     command.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
     command.set_defaults(run=_repeat_energy)
+
+    command = commands.add_parser("wiring", help="share of the extracted wiring in each "
+                                  "pin's capacitance, .sp against .cdl")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--runs", default="build/runs")
+    command.add_argument("--out", default="build/wiring")
+    command.add_argument("--report", default="reports/wiring_tt.md")
+    command.set_defaults(run=_wiring)
 
     command = commands.add_parser("section", help="one method.toml table, rewritten only "
                                   "when it changes")

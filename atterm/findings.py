@@ -41,7 +41,9 @@ CROSSED = {
     "fall_capacitance_range greatest": "rise_capacitance_range greatest",
 }
 
-CAUSES = ("unit scale", "swapped edge", "Miller omission", "missing range", "unexplained")
+CAUSES = ("unit scale", "swapped edge", "Miller omission", "missing range", "state set",
+          "unexplained")
+SENSITIZED = "sensitized states"
 CONVENTION = "shipped convention"
 
 CLASSES = cells.PIN_CLASSES
@@ -246,6 +248,8 @@ class Comparison:
     worst: str | None = None
     sample: Sample | None = None
     cause: str | None = None
+    subsets: dict = field(default_factory=dict)   # range end -> [(subset, measured end)]
+    tried: dict = field(default_factory=dict)     # missed range end -> subset -> end
 
     @property
     def finding(self):
@@ -286,15 +290,53 @@ def miller_omission(comparison, bound):
 
 
 def missing_range(comparison, samples, bound):
-    for edge in EDGES:
-        if f"{edge}_capacitance_range least" not in comparison.shipped \
-                and spread(samples, edge) > bound:
-            return True
-    scalars = [name for name in SCALARS if name in comparison.errors]
-    extremes = [name for name in comparison.errors if name not in SCALARS]
-    return (bool(scalars)
-            and all(abs(comparison.errors[name]) <= bound for name in scalars)
-            and any(abs(comparison.errors[name]) > bound for name in extremes))
+    return any(f"{edge}_capacitance_range least" not in comparison.shipped
+               and spread(samples, edge) > bound for edge in EDGES)
+
+
+def subsets(cell, pin, samples):
+    """Named subsets of the pin's samples: the states in which it reaches a
+    storage node, then each slew, smallest first."""
+    sensitized = set(cells.sensitized_states(cell, pin))
+    slews = sorted({sample.slew_ps for edge in EDGES for sample in samples[edge]})
+    found = [(SENSITIZED, lambda sample: sample.state in sensitized)]
+    found += [(f"{slew:g} ps", lambda sample, slew=slew: sample.slew_ps == slew)
+              for slew in slews]
+    return found
+
+
+def subset_end(samples, attribute, keep):
+    edge, end = ATTRIBUTES[attribute]
+    pool = [sample.free_ff for sample in samples[edge] if keep(sample)]
+    if not pool:
+        return None
+    return max(pool) if end == "greatest" else min(pool)
+
+
+def state_set(comparison, samples, bound):
+    """Every missed attribute is a range end that some named subset of the
+    states or slews reproduces within the bound. Each end keeps every subset
+    that reproduces it, in the order of the subsets, and the ends of every
+    subset as tried."""
+    missed = [name for name, e in comparison.errors.items() if abs(e) > bound]
+    if not missed or any(name in SCALARS for name in missed) or comparison.missing:
+        return False
+    found, tried = {}, {}
+    for name in missed:
+        shipped_value = comparison.shipped[name]
+        tried[name] = {}
+        for label, keep in subsets(comparison.cell, comparison.pin, samples):
+            value = subset_end(samples, name, keep)
+            if value is None:
+                continue
+            tried[name][label] = value
+            if abs(error(value, shipped_value)) <= bound:
+                found.setdefault(name, []).append((label, value))
+    comparison.tried = tried
+    if len(found) < len(missed):
+        return False
+    comparison.subsets = found
+    return True
 
 
 def likely_cause(comparison, samples, bound, units_differ):
@@ -303,6 +345,7 @@ def likely_cause(comparison, samples, bound, units_differ):
         ("swapped edge",    lambda: swapped_edge(comparison, bound)),
         ("Miller omission", lambda: miller_omission(comparison, bound)),
         ("missing range",   lambda: missing_range(comparison, samples, bound)),
+        ("state set",       lambda: state_set(comparison, samples, bound)),
     )
     for cause, rule in rules:
         if rule():
@@ -443,6 +486,11 @@ def finding_of(corner_name, comparison, histogram):
         "held_ff":     sample.held_ff if sample else None,
         "missing":     comparison.missing,
         "errors_pct":  {name: 100 * e for name, e in comparison.errors.items()},
+        "subsets":     {name: [{"subset": label, "measured": value} for label, value in found]
+                        for name, found in comparison.subsets.items()},
+        "tried":       comparison.tried,
+        "shipped_ends": {name: comparison.shipped[name]
+                         for name in list(comparison.subsets) + list(comparison.tried)},
         "histogram":   histogram,
     }
 
@@ -567,6 +615,45 @@ def number(value):
     return "absent" if value is None else f"{value:.4g}"
 
 
+def subset_lines(findings):
+    """The subsets behind each state set, and the ends tried for each
+    unexplained range end."""
+    explained = [finding for finding in findings if finding["cause"] == "state set"]
+    unexplained = [finding for finding in findings
+                   if finding["cause"] == "unexplained" and finding.get("tried")]
+    lines = []
+    if explained:
+        lines += ["", "A state set is a named subset of the pin's states or slews whose "
+                  "measured end reproduces the shipped end within the bound. The "
+                  "sensitized states are those in which the pin reaches a storage node "
+                  "(`sensitized` in `atterm/families.toml`). Every subset that reproduces "
+                  "each missed end is given in the following table, with its measured "
+                  "end in fF.", "",
+                  "| cell | pin | range end | shipped (fF) | subsets that reproduce it |",
+                  "|---|---|---|---|---|"]
+        for finding in explained:
+            for name, found in finding["subsets"].items():
+                listed = ", ".join(f"{item['subset']} {item['measured']:.4g}" for item in found)
+                lines.append(f"| {finding['cell']} | {finding['pin']} | {name} "
+                             f"| {number(shipped_end(finding, name))} "
+                             f"| {listed} |")
+    if unexplained:
+        lines += ["", "The measured end of every subset tried for each unexplained "
+                  "range end is given in the following table in fF.", "",
+                  "| cell | pin | range end | shipped (fF) | subsets tried |",
+                  "|---|---|---|---|---|"]
+        for finding in unexplained:
+            for name, tried in finding["tried"].items():
+                listed = ", ".join(f"{label} {value:.4g}" for label, value in tried.items())
+                lines.append(f"| {finding['cell']} | {finding['pin']} | {name} "
+                             f"| {number(shipped_end(finding, name))} | {listed} |")
+    return lines
+
+
+def shipped_end(finding, name):
+    return finding["shipped_ends"][name]
+
+
 def report_text(summary, command, library):
     corner_name = summary["corner"]
     verdict = "met" if summary["gate_met"] else "MISSED"
@@ -612,6 +699,7 @@ def report_text(summary, command, library):
                          f"| {number(finding['measured'])} | {e} | {finding['cause']} |")
     else:
         lines.append("No pin is a finding.")
+    lines += subset_lines(findings)
     breaks = [finding for finding in summary["findings"] if finding["cause"] == CONVENTION]
     lines += ["", "A shipped pin whose capacitance is not the larger of rise and fall, or "
               "whose rise or fall value is not the greatest of its range, is a finding too. "

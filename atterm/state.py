@@ -12,8 +12,8 @@ from .corners import corner, model_card
 from .netlist import extract
 
 
-def _watch(state, vdd):
-    return [node.lower() for node in cells.expected_levels(state, vdd)]
+def _watch(state, vdd, storage=True):
+    return [node.lower() for node in cells.expected_levels(state, vdd, storage)]
 
 
 def write_json(path, data):
@@ -24,9 +24,13 @@ def write_json(path, data):
     os.replace(partial, path)
 
 
-def run_state(cell, corner_name, state_name, folder, matrix=False):
+def run_state(cell, corner_name, state_name, folder, matrix=False, netlist=None,
+              storage=True):
+    """The preamble and the pin capacitance of one state. Another netlist of
+    the cell can be given, whose storage nodes, named otherwise, are then left
+    unchecked with storage off."""
     started = time.time()
-    netlist = extract(cell)
+    netlist = netlist or extract(cell)
     state = cells.find_state(cell, state_name)
     setting = corner(corner_name)
     vdd = setting["vdd"]
@@ -35,16 +39,17 @@ def run_state(cell, corner_name, state_name, folder, matrix=False):
     load_ff = shipped.least_output_load(cell, corner_name)
     folder = Path(folder)
 
-    voltages = cells.run_preamble(netlist, state, corner_name, folder, load_ff)
-    cells.write_start(folder, netlist, state, voltages, vdd)
+    voltages = cells.run_preamble(netlist, state, corner_name, folder, load_ff, storage)
+    cells.write_start(folder, netlist, state, voltages, vdd, storage)
 
-    watch = _watch(state, vdd)
+    watch = _watch(state, vdd, storage)
     curves, initial = pincap.measure_state(
         netlist, state, corner_name, folder, header, slews, load_ff, vdd,
         setting["temp"], model_card(corner_name), watch,
         output_levels={pin: voltages[pin.lower()] for pin in state.outputs})
     for values in initial:
-        cells.check_levels(state, values, vdd, cells.method()["states"]["rail_share"])
+        cells.check_levels(state, values, vdd, cells.method()["states"]["rail_share"],
+                           storage)
 
     result = {
         "cell": cell, "corner": corner_name, "state": state.name,

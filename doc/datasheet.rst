@@ -1367,82 +1367,108 @@ For each corner, cell and input pin, the measured attributes of section 1.6
 that the shipped library also carries (``capacitance``, ``rise_capacitance``,
 ``fall_capacitance`` and both ends of each range) are compared with the shipped
 ones. The shipped NLDM libraries carry no receiver model, so the receiver
-tables are listed as not compared. In the run of f1b8859 all 17
-measured input pins carry them at every corner and no shipped pin does. A pin
-is a finding where abs(e) exceeds 10% on any compared attribute, and its likely
-cause is the first rule that matches of unit scale, swapped edge, Miller
-omission and missing range. The kit median is the median of abs(e) over every
-compared attribute, and it must be at most 10%, the bound for extracted
-netlists. The results per corner are listed in the following table.
+tables are listed as not compared. All 17 measured input pins carry them at
+every corner and no shipped pin does. A pin is a finding where abs(e) exceeds
+10% on any compared attribute, and its likely cause is the first rule that
+holds on the measured data of unit scale, swapped edge, Miller omission,
+missing range (the shipped pin has no range) and state set. A finding that no
+rule explains is unexplained, with the measured end of every subset tried. The
+kit median is the median of abs(e) over every compared attribute, and it must
+be at most 10%, the bound for extracted netlists. The results per corner of a
+local run of 2026-12-20 on the state results of the three-corner run are listed
+in the following table.
 
-======  ==========  =================  ==========  ========  =============  ========  ===============================
+======  ==========  =================  ==========  ========  =============  ========  ===========================
 corner  attributes  median abs(e) (%)  gate (10%)  past 10%  scalars e (%)  findings  causes
-======  ==========  =================  ==========  ========  =============  ========  ===============================
-tt      119         5.19               met         8         +2.2 to +7.7   5         5 missing range
-ff      119         5.00               met         9         +1.9 to +7.7   6         5 missing range, 1 swapped edge
-ss      119         4.94               met         10        +2.3 to +7.6   6         5 missing range, 1 swapped edge
-======  ==========  =================  ==========  ========  =============  ========  ===============================
+======  ==========  =================  ==========  ========  =============  ========  ===========================
+tt      119         5.19               met         8         +2.2 to +7.7   5         5 state set
+ff      119         5.00               met         9         +1.9 to +7.7   6         5 state set, 1 swapped edge
+ss      119         4.94               met         10        +2.3 to +7.6   6         5 state set, 1 swapped edge
+======  ==========  =================  ==========  ========  =============  ========  ===========================
 
 The kit median meets its gate at every corner, at about half the bound. The
-findings are the same as in the run of f7cb29e, and they are listed in the
-following table, with the attribute of the largest gap and the state that sets
-the measured value. All lie at the low end of a range, and all are measured at
-5 ps.
+findings are listed in the following table, with the attribute of the largest
+gap, the state that sets the measured value and the subsets of the states or
+slews whose end reproduces the shipped end within 10%. All lie at the low end
+of a range, and all are measured at 5 ps.
 
-======  ========================  ===  ================  ==========================  ============  =============  =====  =============
-corner  cell                      pin  attribute         state                       shipped (fF)  measured (fF)  e (%)  cause
-======  ========================  ===  ================  ==========================  ============  =============  =====  =============
-tt      DFFHQNx2_ASAP7_75t_R      D    rise range least  CLK1_D0_IQN0                0.4988        0.4378         -12.2  missing range
-tt      SDFHx2_ASAP7_75t_L        SE   rise range least  CLK0_SE0_D1_SI1_IQN0        0.8960        0.7494         -16.4  missing range
-tt      SDFHx2_ASAP7_75t_L        D    fall range least  CLK0_SE1_D1_SI0_IQN0        0.4785        0.3550         -25.8  missing range
-tt      SDFHx2_ASAP7_75t_L        SI   rise range least  CLK0_SE0_D1_SI0_IQN0        0.4722        0.3571         -24.4  missing range
-tt      ICGx3_ASAP7_75t_R         ENA  rise range least  ENA0_SE1_CLK0_IQ1           0.3272        0.2500         -23.6  missing range
-ff      DFFHQNx2_ASAP7_75t_R      D    rise range least  CLK1_D0_IQN0                0.5621        0.5005         -11.0  missing range
-ff      SDFHx2_ASAP7_75t_L        SE   rise range least  CLK0_SE0_D1_SI1_IQN0        0.9960        0.8168         -18.0  missing range
-ff      SDFHx2_ASAP7_75t_L        D    fall range least  CLK0_SE1_D1_SI0_IQN0        0.5445        0.3890         -28.6  missing range
-ff      SDFHx2_ASAP7_75t_L        SI   fall range least  CLK0_SE0_D0_SI1_IQN0        0.5494        0.3954         -28.0  missing range
-ff      ICGx3_ASAP7_75t_R         ENA  rise range least  ENA0_SE1_CLK0_IQ1           0.3807        0.2731         -28.3  missing range
-ff      ICGx3_ASAP7_75t_R         CLK  fall range least  ENA0_SE0_CLK1_IQ0           1.6838        1.5097         -10.3  swapped edge
-ss      DFFHQNx2_ASAP7_75t_R      D    rise range least  CLK1_D0_IQN0                0.4507        0.3958         -12.2  missing range
-ss      SDFHx2_ASAP7_75t_L        SE   rise range least  CLK0_SE0_D1_SI1_IQN1        0.8272        0.7030         -15.0  missing range
-ss      SDFHx2_ASAP7_75t_L        D    fall range least  CLK0_SE1_D1_SI0_IQN0        0.4275        0.3349         -21.7  missing range
-ss      SDFHx2_ASAP7_75t_L        SI   rise range least  CLK0_SE0_D1_SI0_IQN0        0.4322        0.3334         -22.9  missing range
-ss      ICGx3_ASAP7_75t_R         ENA  rise range least  ENA0_SE1_CLK0_IQ1           0.2926        0.2326         -20.5  missing range
-ss      DFFASRHQNx1_ASAP7_75t_SL  D    rise range least  CLK1_D0_RESETN1_SETN0_IQN0  0.5051        0.4534         -10.2  swapped edge
-======  ========================  ===  ================  ==========================  ============  =============  =====  =============
+======  ========================  ===  ================  ==========================  ============  =============  =====  =============  ==============================
+corner  cell                      pin  attribute         state                       shipped (fF)  measured (fF)  e (%)  cause          subsets
+======  ========================  ===  ================  ==========================  ============  =============  =====  =============  ==============================
+tt      DFFHQNx2_ASAP7_75t_R      D    rise range least  CLK1_D0_IQN0                0.4988        0.4378         -12.2  state set      sensitized states, 6 slews
+tt      SDFHx2_ASAP7_75t_L        SE   rise range least  CLK0_SE0_D1_SI1_IQN0        0.8960        0.7494         -16.4  state set      20 ps to 113.1 ps
+tt      SDFHx2_ASAP7_75t_L        D    fall range least  CLK0_SE1_D1_SI0_IQN0        0.4785        0.3550         -25.8  state set      sensitized states
+tt      SDFHx2_ASAP7_75t_L        SI   rise range least  CLK0_SE0_D1_SI0_IQN0        0.4722        0.3571         -24.4  state set      sensitized states
+tt      ICGx3_ASAP7_75t_R         ENA  rise range least  ENA0_SE1_CLK0_IQ1           0.3272        0.2500         -23.6  state set      sensitized states
+ff      DFFHQNx2_ASAP7_75t_R      D    rise range least  CLK1_D0_IQN0                0.5621        0.5005         -11.0  state set      sensitized states, 7 slews
+ff      SDFHx2_ASAP7_75t_L        SE   rise range least  CLK0_SE0_D1_SI1_IQN0        0.9960        0.8168         -18.0  state set      20 ps
+ff      SDFHx2_ASAP7_75t_L        D    fall range least  CLK0_SE1_D1_SI0_IQN0        0.5445        0.3890         -28.6  state set      sensitized states
+ff      SDFHx2_ASAP7_75t_L        SI   fall range least  CLK0_SE0_D0_SI1_IQN0        0.5494        0.3954         -28.0  state set      sensitized states
+ff      ICGx3_ASAP7_75t_R         ENA  rise range least  ENA0_SE1_CLK0_IQ1           0.3807        0.2731         -28.3  state set      sensitized states
+ff      ICGx3_ASAP7_75t_R         CLK  fall range least  ENA0_SE0_CLK1_IQ0           1.6838        1.5097         -10.3  swapped edge   none
+ss      DFFHQNx2_ASAP7_75t_R      D    rise range least  CLK1_D0_IQN0                0.4507        0.3958         -12.2  state set      sensitized states, 8 slews
+ss      SDFHx2_ASAP7_75t_L        SE   rise range least  CLK0_SE0_D1_SI1_IQN1        0.8272        0.7030         -15.0  state set      20 ps to 320 ps
+ss      SDFHx2_ASAP7_75t_L        D    fall range least  CLK0_SE1_D1_SI0_IQN0        0.4275        0.3349         -21.7  state set      sensitized states
+ss      SDFHx2_ASAP7_75t_L        SI   rise range least  CLK0_SE0_D1_SI0_IQN0        0.4322        0.3334         -22.9  state set      sensitized states
+ss      ICGx3_ASAP7_75t_R         ENA  rise range least  ENA0_SE1_CLK0_IQ1           0.2926        0.2326         -20.5  state set      sensitized states
+ss      DFFASRHQNx1_ASAP7_75t_SL  D    rise range least  CLK1_D0_RESETN1_SETN0_IQN0  0.5051        0.4534         -10.2  swapped edge   none
+======  ========================  ===  ================  ==========================  ============  =============  =====  =============  ==============================
 
-The histograms of each pin class are in the reports *Findings at tt*, *Findings
-at ff* and *Findings at ss*, section 4. No compared attribute lies more than
-10% above the shipped value at any corner.
+A state set names a subset of the pin's states or slews. The sensitized states
+of a pin are those in which an edge on it reaches a storage node, given per
+family and pin in ``atterm/families.toml`` and tested against each family's
+function (``tests/test_states.py::test_sensitized_states_follow_the_function``).
+Data pins reach the storage where the latch or master that they feed is open
+and the scan multiplexer or the enable gate selects them (D with SE low, SI
+with SE high, SE with D unlike SI, ENA with SE low). Clocks and asynchronous
+pins reach it in every state. The other subsets are the single slews. The
+reports *Findings at tt*, *Findings at ff* and *Findings at ss* give every
+subset that reproduces each missed end, with its measured end.
 
-Every missing-range pin has its least value in a masked state, one in which the
-pin cannot reach the stored bit. A state masks a pin where the scan multiplexer
-or the enable gate ignores it (D with SE high, SI with SE low, SE with D equal
-to SI, ENA with SE high), where CLK is high on a flop or the ICG's latch is
-closed, or where an asynchronous pin is asserted. The following table gives,
-for the tt findings, the least value over the states that do not mask the pin
-and its error against the shipped least.
+On D of DFFHQNx2_ASAP7_75t_R, D and SI of SDFHx2_ASAP7_75t_L and ENA of
+ICGx3_ASAP7_75t_R, the sensitized states reproduce the shipped least end at
+every corner, on both edges where both miss, so the shipped range leaves out
+the states in which the pin cannot reach the storage. D of
+DFFHQNx2_ASAP7_75t_R is also reproduced by every single slew from 40 ps up at
+tt, from 20 ps at ff and from 10 ps at ss, because its least end lies at 5 ps
+in a state that does not reach the storage. SE of SDFHx2_ASAP7_75t_L is reproduced by no state subset. Its least
+end over the sensitized states is 16.3% low at tt, and the single slews from
+20 ps reproduce it (20 to 113.1 ps at tt, 20 ps alone at ff, 20 to 320 ps at
+ss), while 5 and 10 ps do not, so the shipped SE range leaves out the fastest
+slews. The label holds on the data, but a different slew set at each corner
+suggests that the shipped range was not taken over a slew set either. The two
+swapped-edge findings lie 0.34 and 0.24 percentage points past the bound.
+The histograms of each pin class are in the findings reports, section 4. No
+compared attribute lies more than 10% above the shipped value at any corner.
 
-===========================  ====================  ============  =============  ====================  ====================  =====
-pin and edge                 least state           masked by     masked states  least elsewhere (fF)  state                 e (%)
-===========================  ====================  ============  =============  ====================  ====================  =====
-DFFHQNx2_ASAP7_75t_R D rise  CLK1_D0_IQN0          CLK high      2 of 4         0.4697                CLK0_D0_IQN0          -5.8
-SDFHx2_ASAP7_75t_L SE rise   CLK0_SE0_D1_SI1_IQN0  not selected  12 of 16       0.7504                CLK0_SE0_D1_SI0_IQN0  -16.3
-SDFHx2_ASAP7_75t_L D fall    CLK0_SE1_D1_SI0_IQN0  not selected  12 of 16       0.4689                CLK0_SE0_D1_SI1_IQN1  -2.0
-SDFHx2_ASAP7_75t_L SI rise   CLK0_SE0_D1_SI0_IQN0  not selected  12 of 16       0.4581                CLK0_SE1_D1_SI0_IQN1  -3.0
-ICGx3_ASAP7_75t_R ENA rise   ENA0_SE1_CLK0_IQ1     not selected  5 of 6         0.3070                ENA0_SE0_CLK0_IQ0     -6.2
-===========================  ====================  ============  =============  ====================  ====================  =====
 
-Without the masked states, the low ends of D of DFFHQNx2_ASAP7_75t_R, D and SI
-of SDFHx2_ASAP7_75t_L and ENA of ICGx3_ASAP7_75t_R lie within 6.2% of the
-shipped ones at tt, and within 8.2% at ff and ss (computed in the run of
-f7cb29e on the same least ends). SE of SDFHx2_ASAP7_75t_L stays 14.8% to 17.9%
-low in the states where it selects. The two swapped-edge
-findings lie 0.34 and 0.24 percentage points past the bound, and the one on D
-of DFFASRHQNx1_ASAP7_75t_SL at ss also has its least value in a masked state
-(-1.5% without them). The classifier has no rule for masked states, so these
-pins are named missing range. The cause is not on the pending list (the atterm
-design review, R-15).
+10.1 Wiring share
+-----------------
+
+``make wiring``, outside CI, measures every input pin at tt on the kit's
+``.cdl`` netlist, which holds the transistors alone, in the first state in
+which the pin reaches a storage node, and compares it with the same state on
+the ``.sp`` netlist that the state runs use. The ``.cdl`` ports are matched to
+the ``.sp`` ones without regard to case (RESETn and SETn of
+DFFASRHQNx1_ASAP7_75t_SL), and the ``.cdl`` states are checked on their
+outputs, because its storage nets carry other names. The report *Wiring share
+at tt* gives each pin from a local run of 2026-12-20. The extracted wiring is
+32 to 58% of C_free at 40 ps, least on D of SDFHx2_ASAP7_75t_L (31.8%) and
+greatest on CLK of ICGx3_ASAP7_75t_R (58.3%), and the share grows by up to 6
+points towards 320 ps, where the wire resistance no longer shields the far
+capacitance.
+
+The difference at 320 ps is compared with the net's own wiring by hand, the
+capacitors to the rails in the pin's ``PM_`` subcircuit plus its coupling
+capacitors to other nets, each coupling counted between nil and twice over by
+the Miller effect. On D of SDFHx2_ASAP7_75t_L the difference is 0.205 fF
+against 0.119 fF to the rails and 0.055 fF coupled, inside the band of 0.119
+to 0.229 fF (``tests/test_wiring.py::test_d_of_the_scan_flop_against_its_wiring_by_hand``).
+On the CLK pins of the five cells other than the ICG the difference exceeds
+the band by 0.009 to 0.012 fF (0.261 fF against 0.249 fF on
+SDFHx2_ASAP7_75t_L). The wiring of the internal clock nets, which the pin's
+own net does not hold, also slows the nodes that the pin's transistors couple
+to, which is a likely cause that was not measured on its own.
 
 
 11 Peer comparison

@@ -328,13 +328,23 @@ the row of the pending list.
      - The findings named five tt pins "missing range" where the shipped pin
        has a range. Each least end came from a state in which the pin cannot
        reach a storage node, at 5 ps (R-15).
-     - Not built. The classifier names a cause only where its rule matches
-       and falls back to "unexplained", but it has no "state set" rule, so
-       these pins are still named missing range by the rule on agreeing
-       scalars.
-     - No test and no pending row. In the run of f1b8859 the
-       five tt findings are still named missing range (the atterm datasheet,
-       section 10). Open.
+     - Missing range holds only where the shipped pin has no range. The new
+       cause state set holds where every missed range end is reproduced
+       within the bound by a named subset, the sensitized states of the pin
+       (``sensitized`` in ``atterm/families.toml``) or one slew, and the
+       finding lists every subset that reproduces each end. A finding that
+       no rule explains is unexplained, with the end of every subset tried.
+       In a local run of 2026-12-20 every former missing-range finding at
+       every corner is a state set. D and SI of SDFHx2_ASAP7_75t_L, D of
+       DFFHQNx2_ASAP7_75t_R and ENA of ICGx3_ASAP7_75t_R are reproduced by
+       their sensitized states, and SE of SDFHx2_ASAP7_75t_L by single slews
+       from 20 ps alone (the atterm datasheet, section 10).
+     - ``tests/test_findings.py`` on the planted cases ``state_set_states``,
+       ``state_set_slew``, ``range_least_high`` and ``range_least_low``, a
+       subset just inside and just past the bound, unequal ends in both
+       orders, ``tests/test_findings.py::test_one_finding_by_hand`` on the
+       least sensitized end of D of SDFHx2_ASAP7_75t_L at tt, and
+       ``tests/test_states.py::test_sensitized_states_follow_the_function``.
    * - DR-20
      - critical
      - A receiver table written where its playback misses cannot be trusted,
@@ -657,11 +667,13 @@ the plan (R-6 to R-8), are listed in the following table.
        DFFHQNx2_ASAP7_75t_R, D and SI of SDFHx2_ASAP7_75t_L and ENA of
        ICGx3_ASAP7_75t_R lie within 6.2% of the shipped ones at tt and 8.2% at
        ff and ss, while SE of SDFHx2_ASAP7_75t_L stays 14.8% to 17.9% low. The
-       classifier has no rule for masked states and names them missing range.
-     - None. The written ranges keep every static state, as the architecture,
+       classifier had no rule for masked states and named them missing
+       range.
+     - The written ranges keep every static state, as the architecture,
        section 4.3, requires, and each finding names the state of its least
-       value (the atterm datasheet, section 10).
-     - No test and no pending row.
+       value. The findings name the subset that reproduces the shipped end
+       (DR-19).
+     - As DR-19.
    * - R-16
      - low
      - Quiet edges, which leave every output at its level, show Miller parts

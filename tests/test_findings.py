@@ -62,8 +62,10 @@ PLANTED = [
     ("miller_omission",      {"CLK": "Miller omission"}),
     ("miller_reversed",      {"CLK": "unexplained"}),
     ("missing_range_absent", {"D": "missing range"}),
-    ("missing_range_below",  {"D": "missing range"}),
-    ("missing_range_above",  {"D": "missing range"}),
+    ("range_least_high",     {"D": "state set"}),
+    ("range_least_low",      {"D": "unexplained"}),
+    ("state_set_states",     {"D": "state set"}),
+    ("state_set_slew",       {"D": "state set"}),
     ("unexplained_above",    {"D": "unexplained"}),
     ("unexplained_below",    {"D": "unexplained"}),
 ]
@@ -87,13 +89,13 @@ def test_planted_cause_is_named(name, expected):
 def test_unequal_values_in_both_orders():
     # measured above and below shipped for the same planted pin
     signs = {}
-    for name in ("unit_scale_above", "unit_scale_below", "missing_range_below",
-                 "missing_range_above", "unexplained_above", "unexplained_below"):
+    for name in ("unit_scale_above", "unit_scale_below", "range_least_high",
+                 "range_least_low", "unexplained_above", "unexplained_below"):
         comparisons, _ = case(name)
         (planted,) = [comparison for comparison in comparisons if comparison.finding]
         signs[name] = planted.errors[planted.worst] > 0
     assert signs == {"unit_scale_above": False, "unit_scale_below": True,
-                     "missing_range_below": False, "missing_range_above": True,
+                     "range_least_high": False, "range_least_low": True,
                      "unexplained_above": True, "unexplained_below": False}
 
     # swapped with the measured rise above fall and with fall above rise
@@ -103,6 +105,107 @@ def test_unequal_values_in_both_orders():
         rise, fall = planted.measured["rise_capacitance"], planted.measured["fall_capacitance"]
         assert (rise > fall) == (name == "swapped_rise_above")
         assert abs(rise / fall - 1) > BOUND
+
+
+# ------------------------------------------------------------------------------
+# State set
+# ------------------------------------------------------------------------------
+def planted_d(name):
+    comparisons, _ = case(name)
+    (found,) = [comparison for comparison in comparisons if comparison.pin == "D"]
+    return found
+
+
+def test_state_set_names_the_sensitized_states():
+    found = planted_d("state_set_states")
+    assert found.subsets == {"rise_capacitance_range least":
+                             [("sensitized states", pytest.approx(0.48))]}
+    # the least over every state comes from the state with the clock high
+    assert found.sample.state == "CLK1_SE0_D0_SI0_IQN0"
+
+
+def test_state_set_names_every_slew_that_reproduces_the_end():
+    # 160 ps is the shipped value itself, and 40 ps reads within the bound too
+    found = planted_d("state_set_slew")
+    tried = found.tried["fall_capacitance_range least"]
+    assert abs(tried["40 ps"] / found.shipped["fall_capacitance_range least"] - 1) <= BOUND
+    assert found.subsets == {"fall_capacitance_range least": [
+        ("40 ps", pytest.approx(0.52)), ("160 ps", pytest.approx(0.55))]}
+    # D cannot reach a storage node in either falling state, so no sensitized end
+    assert "sensitized states" not in tried
+
+
+def test_unexplained_finding_gives_the_values_tried():
+    found = planted_d("range_least_low")
+    tried = found.tried["rise_capacitance_range least"]
+    assert list(tried) == ["sensitized states", "10 ps", "40 ps", "160 ps"]
+    assert tried["sensitized states"] == pytest.approx(0.48)
+    assert tried["10 ps"] == pytest.approx(0.40)
+    comparisons, _ = case("range_least_low")
+    summary = findings.summarize("tt", [(CELL, comparisons, [])], 10, 10)
+    (finding,) = summary["findings"]
+    assert finding["cause"] == "unexplained" and finding["subsets"] == {}
+    assert finding["tried"]["rise_capacitance_range least"] == tried
+
+
+def subset_case(first, second, shipped_value):
+    # two states at one slew each, the first sensitized for D, the second not
+    samples = {"rise": [Sample("CLK0_SE0_D0_SI0_IQN0", 10.0, first, None),
+                        Sample("CLK1_SE0_D0_SI0_IQN0", 40.0, second, None)],
+               "fall": []}
+    comparison = Comparison(CELL, "D", "data",
+                            {"rise_capacitance_range least": shipped_value},
+                            {"rise_capacitance_range least": min(first, second)})
+    comparison.errors["rise_capacitance_range least"] = findings.error(
+        min(first, second), shipped_value)
+    return comparison, samples
+
+
+@pytest.mark.parametrize("first, second", [(0.52, 0.49), (0.49, 0.52)])
+def test_reproducing_subsets_in_their_own_order_for_unequal_ends(first, second):
+    # shipped 0.50: both subsets agree whichever end is nearer, and they are
+    # listed sensitized states first. The third state, lower and at its own
+    # slew, makes the pin a finding
+    comparison, samples = subset_case(first, second, 0.50)
+    samples["rise"] += [Sample("CLK1_SE0_D0_SI0_IQN1", slew, 0.40, None)
+                        for slew in (10.0, 160.0)]
+    comparison.errors["rise_capacitance_range least"] = findings.error(0.40, 0.50)
+    assert findings.state_set(comparison, samples, BOUND)
+    assert comparison.subsets["rise_capacitance_range least"] == [
+        ("sensitized states", first), ("40 ps", second)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_subset_end_is_the_least_or_greatest_in_either_order(order):
+    samples = {"rise": [Sample("A", 10.0, value, None) for value in (0.3, 0.5, 0.4)][::order],
+               "fall": []}
+    assert findings.subset_end(samples, "rise_capacitance_range least", lambda s: True) == 0.3
+    assert findings.subset_end(samples, "rise_capacitance_range greatest", lambda s: True) == 0.5
+    assert findings.subset_end(samples, "rise_capacitance_range least", lambda s: False) is None
+
+
+@pytest.mark.parametrize("gap, holds", [(0.0999, True), (0.1001, False)])
+def test_state_set_just_inside_and_just_past_the_bound(gap, holds):
+    comparison, samples = subset_case(0.50 * (1 + gap), 0.40, 0.50)
+    samples["rise"][1] = Sample("CLK1_SE0_D0_SI0_IQN0", 10.0, 0.40, None)
+    assert findings.state_set(comparison, samples, BOUND) is holds
+
+
+def test_state_set_does_not_explain_a_missed_scalar():
+    comparison, samples = subset_case(0.50, 0.40, 0.50)
+    comparison.shipped["rise_capacitance"] = 0.30
+    comparison.errors["rise_capacitance"] = 0.5
+    assert not findings.state_set(comparison, samples, BOUND)
+
+
+def test_missing_range_only_where_the_shipped_pin_has_none():
+    # the rise samples spread by 20%, past the bound
+    comparison, samples = subset_case(0.50, 0.40, 0.50)
+    samples["fall"] = [Sample("CLK1_SE0_D0_SI0_IQN0", 10.0, 0.40, None)]
+    comparison.shipped["fall_capacitance_range least"] = 0.4
+    assert not findings.missing_range(comparison, samples, BOUND)
+    del comparison.shipped["rise_capacitance_range least"]
+    assert findings.missing_range(comparison, samples, BOUND)
 
 
 def test_miller_omission_names_the_worst_state_and_its_held_value():
@@ -378,4 +481,30 @@ def test_one_finding_by_hand():
     assert finding["shipped"] == shipped_least
     assert finding["measured"] == pytest.approx(least[0], rel=1e-5)
     assert finding["e_pct"] == pytest.approx(e_pct, abs=1e-3)
-    assert finding["class"] == "data" and finding["cause"] == "missing range"
+    assert finding["class"] == "data" and finding["cause"] == "state set"
+    # the least over the states in which D reaches a storage node (clock low,
+    # scan enable low) is the first subset that reproduces the shipped end
+    sensitized = set(cells.sensitized_states(cell, pin))
+    least_sensitized = min(value for state in cells.states(cell) if state.name in sensitized
+                           for curve in json.loads((ROOT / "build" / "runs" / "tt" / cell
+                                                    / state.name / "result.json")
+                                                   .read_text())["pincap"]
+                           if curve["pin"] == pin and curve["edge"] == "fall"
+                           for value in curve["c_free_ff"])
+    first = finding["subsets"]["fall_capacitance_range least"][0]
+    assert first["subset"] == "sensitized states"
+    assert first["measured"] == pytest.approx(least_sensitized, rel=1e-9)
+    assert abs(least_sensitized / shipped_least - 1) <= BOUND
+
+
+def test_report_gives_the_subsets_and_the_values_tried():
+    for name, line in (("state_set_slew",
+                        "| SDFHx1_CASE | D | fall_capacitance_range least | 0.55 "
+                        "| 40 ps 0.52, 160 ps 0.55 |"),
+                       ("range_least_low",
+                        "| SDFHx1_CASE | D | rise_capacitance_range least | 0.32 "
+                        "| sensitized states 0.48, 10 ps 0.4, 40 ps 0.41, 160 ps 0.42 |")):
+        comparisons, _ = case(name)
+        summary = findings.summarize("tt", [(CELL, comparisons, [])], 10, 10)
+        text = findings.report_text(summary, "atterm findings", "measured.lib")
+        assert line in text.splitlines(), name

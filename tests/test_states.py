@@ -172,3 +172,53 @@ def test_section_file_is_rewritten_only_when_its_table_changes(tmp_path, monkeyp
     assert json.loads(out.read_text()) == {"lead_ps": 20, "tail_ps": 81}
     with pytest.raises(cells.StateError, match=r"no \[receiver\] table"):
         cells.write_section("receiver", out)
+
+
+# ------------------------------------------------------------------------------
+# Sensitized states against each family's function
+# ------------------------------------------------------------------------------
+ALWAYS = ("clock", "async_set", "async_reset")
+
+
+def reaches_storage(family, pin, levels):
+    # an edge reaches a storage node where the latch or master fed by the pin
+    # is open and the value it takes changes with the pin
+    if family["pins"][pin] in ALWAYS:
+        return True
+    flipped = dict(levels, **{pin: 1 - levels[pin]})
+    if family["group"] == "ff":
+        if cells._forced(family, levels) is not None:
+            return False
+        return (not logic.evaluate(family["clocked_on"], levels)
+                and logic.evaluate(family["next_state"], levels)
+                != logic.evaluate(family["next_state"], flipped))
+    return (bool(logic.evaluate(family["enable"], levels))
+            and logic.evaluate(family["data_in"], levels)
+            != logic.evaluate(family["data_in"], flipped))
+
+
+@pytest.mark.parametrize("cell", SAMPLE)
+def test_sensitized_states_follow_the_function(cell):
+    _, family = cells.family_of(cell)
+    for pin in cells.input_pins(family):
+        listed = set(cells.sensitized_states(cell, pin))
+        derived = {state.name for state in cells.states(cell)
+                   if reaches_storage(family, pin, state.levels)}
+        assert listed == derived, f"{cell} {pin}"
+
+
+def test_data_pin_of_a_rising_flop_is_sensitized_with_the_clock_low():
+    names = cells.sensitized_states("DFFHQNx2_ASAP7_75t_R", "D")
+    assert names and all(name.startswith("CLK0_") for name in names)
+
+
+def test_sensitized_table_missing_or_without_the_pin_fails(monkeypatch):
+    table = cells.families()
+    family = {key: value for key, value in table["DHL"].items() if key != "sensitized"}
+    monkeypatch.setattr(cells, "families", lambda: dict(table, DHL=family))
+    with pytest.raises(cells.StateError, match="no sensitized table"):
+        cells.sensitized_states("DHLx1_ASAP7_75t_SL", "D")
+    partial = dict(table["DHL"], sensitized={"CLK": "1"})
+    monkeypatch.setattr(cells, "families", lambda: dict(table, DHL=partial))
+    with pytest.raises(cells.StateError, match="pin D has no sensitized condition"):
+        cells.sensitized_states("DHLx1_ASAP7_75t_SL", "D")

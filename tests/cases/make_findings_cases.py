@@ -15,9 +15,13 @@ CLEAN = 1.04                    # measured over shipped on every clean value
 # ------------------------------------------------------------------------------
 # Made-up state results
 # ------------------------------------------------------------------------------
-# free curves per pin and edge, one per state, over SLEWS in fF
-RISING = ("CLK0_SE0_D0_SI0_IQN0", "CLK0_SE0_D0_SI0_IQN1")
+# free curves per pin and edge, one per state, over SLEWS in fF. The third
+# rising state holds the clock high, so D cannot reach a storage node there,
+# and its D curve lies below the two others; every other curve of that state
+# repeats the second state's.
+RISING = ("CLK0_SE0_D0_SI0_IQN0", "CLK0_SE0_D0_SI0_IQN1", "CLK1_SE0_D0_SI0_IQN0")
 FALLING = ("CLK1_SE1_D1_SI1_IQN0", "CLK1_SE1_D1_SI1_IQN1")
+UNSENSITIZED_D_RISE = [0.40, 0.41, 0.42]
 CURVES = {
     ("CLK", "rise"): ([0.40, 0.46, 0.50], [0.38, 0.44, 0.48]),
     ("CLK", "fall"): ([0.39, 0.45, 0.49], [0.37, 0.43, 0.47]),
@@ -41,13 +45,21 @@ RECEIVER_PINS = ("CLK", "SE", "D")
 RECEIVER_SHARES = {1: 0.9, 2: 1.1}      # C1 and C2 over the greatest C_free
 
 
+def state_curves(pin, edge):
+    """The free curve of every state of the edge, in the order of its states."""
+    curves = list(CURVES[(pin, edge)])
+    if edge == "rise":
+        curves.append(UNSENSITIZED_D_RISE if pin == "D" else curves[1])
+    return curves
+
+
 def results():
     found = []
     for edge, states in (("rise", RISING), ("fall", FALLING)):
         for index, state in enumerate(states):
             curves = []
             for pin in PINS:
-                free = CURVES[(pin, edge)][index]
+                free = state_curves(pin, edge)[index]
                 switches = (pin, edge, index) == ("CLK", "rise", 0)
                 held_slews = SLEWS if switches else [40.0]
                 held = CLOCK_HELD if switches else [free[SLEWS.index(40.0)]]
@@ -64,7 +76,7 @@ def receiver_values(pin):
     tables = {}
     for piece, share in RECEIVER_SHARES.items():
         for edge in ("rise", "fall"):
-            greatest = [max(values) for values in zip(*CURVES[(pin, edge)])]
+            greatest = [max(values) for values in zip(*state_curves(pin, edge))]
             tables[f"receiver_capacitance{piece}_{edge}"] = [share * value for value in greatest]
     return tables
 
@@ -74,7 +86,7 @@ def measured_values():
     for pin in PINS:
         entry = {}
         for edge in ("rise", "fall"):
-            samples = [value for curve in CURVES[(pin, edge)] for value in curve]
+            samples = [value for curve in state_curves(pin, edge) for value in curve]
             entry[f"{edge}_capacitance"] = max(samples)
             entry[f"{edge}_capacitance_range"] = (min(samples), max(samples))
         entry["capacitance"] = max(entry["rise_capacitance"], entry["fall_capacitance"])
@@ -135,6 +147,23 @@ def range_least(factor):
                                                              entry["rise_capacitance"])))
 
 
+def sensitized_least():
+    """D rise range least at the least of the states in which D reaches a
+    storage node (clock low, scan enable low)."""
+    entry = clean()["D"]
+    least = min(min(curve) for curve in CURVES[("D", "rise")])
+    return with_pin("D", dict(entry, rise_capacitance_range=(least,
+                                                             entry["rise_capacitance"])))
+
+
+def slew_least(slew):
+    """D fall range least at the least of one slew."""
+    entry = clean()["D"]
+    least = min(curve[SLEWS.index(slew)] for curve in state_curves("D", "fall"))
+    return with_pin("D", dict(entry, fall_capacitance_range=(least,
+                                                             entry["fall_capacitance"])))
+
+
 def without_ranges(pins, pin):
     pins[pin] = {name: value for name, value in pins[pin].items() if "range" not in name}
     return pins
@@ -167,10 +196,14 @@ CASES = {
                                  "is below it"),
     "missing_range_absent":     ((1, "ff"), without_ranges(clean(), "D"),
                                  "D without ranges, scalars clean"),
-    "missing_range_below":      ((1, "ff"), range_least(1.15),
+    "range_least_high":         ((1, "ff"), range_least(1.15),
                                  "D rise range least 15% above the measured least"),
-    "missing_range_above":      ((1, "ff"), range_least(0.8),
+    "range_least_low":          ((1, "ff"), range_least(0.8),
                                  "D rise range least 20% below the measured least"),
+    "state_set_states":         ((1, "ff"), sensitized_least(),
+                                 "D rise range least at the least of its sensitized states"),
+    "state_set_slew":           ((1, "ff"), slew_least(160.0),
+                                 "D fall range least at the least of 160 ps"),
     "unexplained_above":        ((1, "ff"), with_pin("D", scaled(clean()["D"], CLEAN / 1.3)),
                                  "D with measured 30% above shipped"),
     "unexplained_below":        ((1, "ff"), with_pin("D", scaled(clean()["D"], CLEAN / 0.7)),

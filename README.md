@@ -17,7 +17,7 @@ The points between the index, the receiver playback and the timed paths run at t
 
 Each corner has two libraries. `build/measured/atterm_CORNER.lib` holds every characterized cell, and the project's own checks read it. `build/lib/atterm_CORNER.lib` is the written library: it leaves out every cell that `signoff/pending` lists as `left_out:CELL:CORNER`, because its model misses an accuracy gate or the gate has not run at that corner. Both are committed under `lib/` as samples.
 
-`make matrices` solves the matrix at every state, outside CI, `make sweeps` sweeps each matrix state whose 100 MHz and 1 GHz AC forms disagree from 1 MHz to 10 GHz and names the pole behind the worst element in `reports/matrix_sweep.md`, `make energy-repeat` repeats the positive energy-form elements of `tests/cases/energy_repeat.toml` at other ramps and a finer step in `reports/energy_repeat.md`, `atterm hold-scan CELL STATE --corner C --folder DIR --element ROW COL --out FILE` holds each transistor node of a state at its DC voltage in turn and ranks the nodes by the asymmetry and frequency difference of the element that they carry, and `make reports` writes the short reports under `reports/`. One state of one cell is run by `atterm state CELL STATE --corner tt --folder DIR`, and `atterm states CELL` lists the states.
+`make matrices` solves the matrix at every state, outside CI, `make sweeps` sweeps each matrix state whose 100 MHz and 1 GHz AC forms disagree from 1 MHz to 10 GHz and names the pole behind the worst element in `reports/matrix_sweep.md`, `make wiring` measures every input pin at tt on the transistor-only `.cdl` netlist against the `.sp` one in `reports/wiring_tt.md`, `make energy-repeat` repeats the positive energy-form elements of `tests/cases/energy_repeat.toml` at other ramps and a finer step in `reports/energy_repeat.md`, `atterm hold-scan CELL STATE --corner C --folder DIR --element ROW COL --out FILE` holds each transistor node of a state at its DC voltage in turn and ranks the nodes by the asymmetry and frequency difference of the element that they carry, and `make reports` writes the short reports under `reports/`. One state of one cell is run by `atterm state CELL STATE --corner tt --folder DIR`, and `atterm states CELL` lists the states.
 
 ## 2 Tools
 

@@ -18,12 +18,25 @@ A pin is a finding where abs(e) exceeds 10% on any attribute or an attribute is 
 
 | cell | pin | class | attribute | state | slew (ps) | shipped (fF) | measured (fF) | e | cause |
 |---|---|---|---|---|---|---|---|---|---|
-| DFFHQNx2_ASAP7_75t_R | D | data | rise_capacitance_range least | CLK1_D0_IQN0 | 5 | 0.5621 | 0.5005 | -11.0% | missing range |
-| SDFHx2_ASAP7_75t_L | SE | scan enable | rise_capacitance_range least | CLK0_SE0_D1_SI1_IQN0 | 5 | 0.996 | 0.8168 | -18.0% | missing range |
-| SDFHx2_ASAP7_75t_L | D | data | fall_capacitance_range least | CLK0_SE1_D1_SI0_IQN0 | 5 | 0.5445 | 0.389 | -28.6% | missing range |
-| SDFHx2_ASAP7_75t_L | SI | scan in | fall_capacitance_range least | CLK0_SE0_D0_SI1_IQN0 | 5 | 0.5494 | 0.3954 | -28.0% | missing range |
-| ICGx3_ASAP7_75t_R | ENA | clock-gate enable | rise_capacitance_range least | ENA0_SE1_CLK0_IQ1 | 5 | 0.3807 | 0.2731 | -28.3% | missing range |
+| DFFHQNx2_ASAP7_75t_R | D | data | rise_capacitance_range least | CLK1_D0_IQN0 | 5 | 0.5621 | 0.5005 | -11.0% | state set |
+| SDFHx2_ASAP7_75t_L | SE | scan enable | rise_capacitance_range least | CLK0_SE0_D1_SI1_IQN0 | 5 | 0.996 | 0.8168 | -18.0% | state set |
+| SDFHx2_ASAP7_75t_L | D | data | fall_capacitance_range least | CLK0_SE1_D1_SI0_IQN0 | 5 | 0.5445 | 0.389 | -28.6% | state set |
+| SDFHx2_ASAP7_75t_L | SI | scan in | fall_capacitance_range least | CLK0_SE0_D0_SI1_IQN0 | 5 | 0.5494 | 0.3954 | -28.0% | state set |
+| ICGx3_ASAP7_75t_R | ENA | clock-gate enable | rise_capacitance_range least | ENA0_SE1_CLK0_IQ1 | 5 | 0.3807 | 0.2731 | -28.3% | state set |
 | ICGx3_ASAP7_75t_R | CLK | clock | fall_capacitance_range least | ENA0_SE0_CLK1_IQ0 | 5 | 1.684 | 1.51 | -10.3% | swapped edge |
+
+A state set is a named subset of the pin's states or slews whose measured end reproduces the shipped end within the bound. The sensitized states are those in which the pin reaches a storage node (`sensitized` in `atterm/families.toml`). Every subset that reproduces each missed end is given in the following table, with its measured end in fF.
+
+| cell | pin | range end | shipped (fF) | subsets that reproduce it |
+|---|---|---|---|---|
+| DFFHQNx2_ASAP7_75t_R | D | rise_capacitance_range least | 0.5621 | sensitized states 0.5503, 20 ps 0.5078, 40 ps 0.5093, 56.6 ps 0.51, 80 ps 0.5107, 113.1 ps 0.5112, 160 ps 0.5115, 320 ps 0.5123 |
+| SDFHx2_ASAP7_75t_L | SE | rise_capacitance_range least | 0.996 | 20 ps 0.9031 |
+| SDFHx2_ASAP7_75t_L | D | rise_capacitance_range least | 0.5053 | sensitized states 0.4834 |
+| SDFHx2_ASAP7_75t_L | D | fall_capacitance_range least | 0.5445 | sensitized states 0.5441 |
+| SDFHx2_ASAP7_75t_L | SI | rise_capacitance_range least | 0.5308 | sensitized states 0.5136 |
+| SDFHx2_ASAP7_75t_L | SI | fall_capacitance_range least | 0.5494 | sensitized states 0.5046 |
+| ICGx3_ASAP7_75t_R | ENA | rise_capacitance_range least | 0.3807 | sensitized states 0.3545 |
+| ICGx3_ASAP7_75t_R | ENA | fall_capacitance_range least | 0.329 | sensitized states 0.3148 |
 
 A shipped pin whose capacitance is not the larger of rise and fall, or whose rise or fall value is not the greatest of its range, is a finding too. No shipped pin of the sample breaks that convention.
 

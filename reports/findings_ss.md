@@ -18,12 +18,26 @@ A pin is a finding where abs(e) exceeds 10% on any attribute or an attribute is 
 
 | cell | pin | class | attribute | state | slew (ps) | shipped (fF) | measured (fF) | e | cause |
 |---|---|---|---|---|---|---|---|---|---|
-| DFFHQNx2_ASAP7_75t_R | D | data | rise_capacitance_range least | CLK1_D0_IQN0 | 5 | 0.4507 | 0.3958 | -12.2% | missing range |
-| SDFHx2_ASAP7_75t_L | SE | scan enable | rise_capacitance_range least | CLK0_SE0_D1_SI1_IQN1 | 5 | 0.8272 | 0.703 | -15.0% | missing range |
-| SDFHx2_ASAP7_75t_L | D | data | fall_capacitance_range least | CLK0_SE1_D1_SI0_IQN0 | 5 | 0.4275 | 0.3349 | -21.7% | missing range |
-| SDFHx2_ASAP7_75t_L | SI | scan in | rise_capacitance_range least | CLK0_SE0_D1_SI0_IQN0 | 5 | 0.4322 | 0.3334 | -22.9% | missing range |
-| ICGx3_ASAP7_75t_R | ENA | clock-gate enable | rise_capacitance_range least | ENA0_SE1_CLK0_IQ1 | 5 | 0.2926 | 0.2326 | -20.5% | missing range |
+| DFFHQNx2_ASAP7_75t_R | D | data | rise_capacitance_range least | CLK1_D0_IQN0 | 5 | 0.4507 | 0.3958 | -12.2% | state set |
+| SDFHx2_ASAP7_75t_L | SE | scan enable | rise_capacitance_range least | CLK0_SE0_D1_SI1_IQN1 | 5 | 0.8272 | 0.703 | -15.0% | state set |
+| SDFHx2_ASAP7_75t_L | D | data | fall_capacitance_range least | CLK0_SE1_D1_SI0_IQN0 | 5 | 0.4275 | 0.3349 | -21.7% | state set |
+| SDFHx2_ASAP7_75t_L | SI | scan in | rise_capacitance_range least | CLK0_SE0_D1_SI0_IQN0 | 5 | 0.4322 | 0.3334 | -22.9% | state set |
+| ICGx3_ASAP7_75t_R | ENA | clock-gate enable | rise_capacitance_range least | ENA0_SE1_CLK0_IQ1 | 5 | 0.2926 | 0.2326 | -20.5% | state set |
 | DFFASRHQNx1_ASAP7_75t_SL | D | data | rise_capacitance_range least | CLK1_D0_RESETN1_SETN0_IQN0 | 5 | 0.5051 | 0.4534 | -10.2% | swapped edge |
+
+A state set is a named subset of the pin's states or slews whose measured end reproduces the shipped end within the bound. The sensitized states are those in which the pin reaches a storage node (`sensitized` in `atterm/families.toml`). Every subset that reproduces each missed end is given in the following table, with its measured end in fF.
+
+| cell | pin | range end | shipped (fF) | subsets that reproduce it |
+|---|---|---|---|---|
+| DFFHQNx2_ASAP7_75t_R | D | rise_capacitance_range least | 0.4507 | sensitized states 0.4152, 10 ps 0.408, 20 ps 0.4126, 40 ps 0.4148, 56.6 ps 0.4157, 80 ps 0.4166, 113.1 ps 0.4173, 160 ps 0.4178, 320 ps 0.419 |
+| DFFHQNx2_ASAP7_75t_R | D | fall_capacitance_range least | 0.442 | sensitized states 0.4173, 10 ps 0.4078, 20 ps 0.4121, 40 ps 0.4141, 56.6 ps 0.4149, 80 ps 0.4158, 113.1 ps 0.4164, 160 ps 0.4168, 320 ps 0.4178 |
+| SDFHx2_ASAP7_75t_L | SE | rise_capacitance_range least | 0.8272 | 20 ps 0.7543, 40 ps 0.8031, 56.6 ps 0.8085, 80 ps 0.7971, 113.1 ps 0.7977, 160 ps 0.7837, 320 ps 0.7682 |
+| SDFHx2_ASAP7_75t_L | D | rise_capacitance_range least | 0.4019 | sensitized states 0.3955 |
+| SDFHx2_ASAP7_75t_L | D | fall_capacitance_range least | 0.4275 | sensitized states 0.4151 |
+| SDFHx2_ASAP7_75t_L | SI | rise_capacitance_range least | 0.4322 | sensitized states 0.4192 |
+| SDFHx2_ASAP7_75t_L | SI | fall_capacitance_range least | 0.4251 | sensitized states 0.4003 |
+| ICGx3_ASAP7_75t_R | ENA | rise_capacitance_range least | 0.2926 | sensitized states 0.2773 |
+| ICGx3_ASAP7_75t_R | ENA | fall_capacitance_range least | 0.2649 | sensitized states 0.2563, 20 ps 0.2384 |
 
 A shipped pin whose capacitance is not the larger of rise and fall, or whose rise or fall value is not the greatest of its range, is a finding too. No shipped pin of the sample breaks that convention.
 

@@ -18,11 +18,24 @@ A pin is a finding where abs(e) exceeds 10% on any attribute or an attribute is 
 
 | cell | pin | class | attribute | state | slew (ps) | shipped (fF) | measured (fF) | e | cause |
 |---|---|---|---|---|---|---|---|---|---|
-| DFFHQNx2_ASAP7_75t_R | D | data | rise_capacitance_range least | CLK1_D0_IQN0 | 5 | 0.4988 | 0.4378 | -12.2% | missing range |
-| SDFHx2_ASAP7_75t_L | SE | scan enable | rise_capacitance_range least | CLK0_SE0_D1_SI1_IQN0 | 5 | 0.896 | 0.7494 | -16.4% | missing range |
-| SDFHx2_ASAP7_75t_L | D | data | fall_capacitance_range least | CLK0_SE1_D1_SI0_IQN0 | 5 | 0.4785 | 0.355 | -25.8% | missing range |
-| SDFHx2_ASAP7_75t_L | SI | scan in | rise_capacitance_range least | CLK0_SE0_D1_SI0_IQN0 | 5 | 0.4722 | 0.3571 | -24.4% | missing range |
-| ICGx3_ASAP7_75t_R | ENA | clock-gate enable | rise_capacitance_range least | ENA0_SE1_CLK0_IQ1 | 5 | 0.3272 | 0.25 | -23.6% | missing range |
+| DFFHQNx2_ASAP7_75t_R | D | data | rise_capacitance_range least | CLK1_D0_IQN0 | 5 | 0.4988 | 0.4378 | -12.2% | state set |
+| SDFHx2_ASAP7_75t_L | SE | scan enable | rise_capacitance_range least | CLK0_SE0_D1_SI1_IQN0 | 5 | 0.896 | 0.7494 | -16.4% | state set |
+| SDFHx2_ASAP7_75t_L | D | data | fall_capacitance_range least | CLK0_SE1_D1_SI0_IQN0 | 5 | 0.4785 | 0.355 | -25.8% | state set |
+| SDFHx2_ASAP7_75t_L | SI | scan in | rise_capacitance_range least | CLK0_SE0_D1_SI0_IQN0 | 5 | 0.4722 | 0.3571 | -24.4% | state set |
+| ICGx3_ASAP7_75t_R | ENA | clock-gate enable | rise_capacitance_range least | ENA0_SE1_CLK0_IQ1 | 5 | 0.3272 | 0.25 | -23.6% | state set |
+
+A state set is a named subset of the pin's states or slews whose measured end reproduces the shipped end within the bound. The sensitized states are those in which the pin reaches a storage node (`sensitized` in `atterm/families.toml`). Every subset that reproduces each missed end is given in the following table, with its measured end in fF.
+
+| cell | pin | range end | shipped (fF) | subsets that reproduce it |
+|---|---|---|---|---|
+| DFFHQNx2_ASAP7_75t_R | D | rise_capacitance_range least | 0.4988 | sensitized states 0.4697, 40 ps 0.4496, 56.6 ps 0.4503, 80 ps 0.4511, 113.1 ps 0.4516, 160 ps 0.452, 320 ps 0.453 |
+| SDFHx2_ASAP7_75t_L | SE | rise_capacitance_range least | 0.896 | 20 ps 0.8194, 40 ps 0.8455, 56.6 ps 0.8285, 80 ps 0.8327, 113.1 ps 0.8163 |
+| SDFHx2_ASAP7_75t_L | D | rise_capacitance_range least | 0.4422 | sensitized states 0.4309 |
+| SDFHx2_ASAP7_75t_L | D | fall_capacitance_range least | 0.4785 | sensitized states 0.4689 |
+| SDFHx2_ASAP7_75t_L | SI | rise_capacitance_range least | 0.4722 | sensitized states 0.4581 |
+| SDFHx2_ASAP7_75t_L | SI | fall_capacitance_range least | 0.4783 | sensitized states 0.4419 |
+| ICGx3_ASAP7_75t_R | ENA | rise_capacitance_range least | 0.3272 | sensitized states 0.307 |
+| ICGx3_ASAP7_75t_R | ENA | fall_capacitance_range least | 0.2911 | sensitized states 0.2799 |
 
 A shipped pin whose capacitance is not the larger of rise and fall, or whose rise or fall value is not the greatest of its range, is a finding too. No shipped pin of the sample breaks that convention.
 
