@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import argparse
 import sys
+from pathlib import Path
 
 from . import cells
 from .netlist import NetlistError, check_kit, extract, netlist_path
@@ -177,6 +178,27 @@ def _wiring(args):
     records = run(args.cells, args.corner, args.runs, args.out, args.report,
                   datetime.date.today().isoformat())
     print(f"wiring at {args.corner}: {len(records)} pins and edges, report in {args.report}")
+
+
+def _field(args):
+    from .field.cases import run_case, write_csv
+    case, result, records = run_case(args.case, args.size)
+    out = Path(args.out)
+    write_csv(out, result["ports"], result["flux"])
+    write_csv(out.with_name(out.stem + "_energy" + out.suffix), result["ports"], result["energy"])
+    missed = [record["check"] for record in records if not record["passed"]]
+    print(f"{case['name']}: {len(result['ports'])} conductors, {result['nodes']} nodes, "
+          f"checks {'missed: ' + ', '.join(missed) if missed else 'passed'}, written to {out}")
+    if missed:
+        sys.exit(1)
+
+
+def _field_report(args):
+    import datetime
+
+    from .field.cases import run_report
+    run_report(args.cases, args.convergence, args.out, datetime.date.today().isoformat())
+    print(f"field cases: {len(args.cases)} cases, report in {args.out}")
 
 
 def _section(args):
@@ -363,6 +385,21 @@ def main(argv=None):
     command.add_argument("--out", default="build/wiring")
     command.add_argument("--report", default="reports/wiring_tt.md")
     command.set_defaults(run=_wiring)
+
+    command = commands.add_parser("field", help="C per unit length of one cross-section "
+                                  "case, as CSV")
+    command.add_argument("case")
+    command.add_argument("--out", required=True, help="CSV of the flux form; the energy "
+                         "form goes beside it with _energy added")
+    command.add_argument("--size", type=float, help="default: the case's own element size")
+    command.set_defaults(run=_field)
+
+    command = commands.add_parser("field-report", help="every field case against its "
+                                  "closed form, and a convergence table")
+    command.add_argument("cases", nargs="+")
+    command.add_argument("--convergence", required=True, help="the case whose sizes are swept")
+    command.add_argument("--out", default="reports/field_cases.md")
+    command.set_defaults(run=_field_report)
 
     command = commands.add_parser("section", help="one method.toml table, rewritten only "
                                   "when it changes")

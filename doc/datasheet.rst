@@ -725,6 +725,50 @@ choice of the compared pair of frequencies against the 300 ps window of the
 charge form is not made yet.
 
 
+5.2 Field solver
+----------------
+
+The same N-conductor construction serves wires. ``atterm/field`` solves the
+Laplace problem on a 2D cross-section, one solve per port at 1 V with the other
+conductors at 0 V, with quadratic elements of scikit-fem on a mesh of gmsh.
+Conductors are holes in the mesh, dielectrics are layers with their own
+permittivity, and the outer boundary is a grounded conductor (a port), open
+with the first-order absorbing condition of the reference *Calculating
+capacitance by finite element method* or mirrored (zero flux). The flux form
+takes the charge on each conductor as the residual of the assembled system on
+its nodes (Equation 7), and the energy form is the volume integral of
+Equation 8. ``atterm field CASE.toml --out FILE.csv`` writes both as CSV in F/m
+with the conductor names as header, and both pass the matrix checks of
+section 1.5 that apply, the column sums where the port set is complete.
+
+The cases of ``tests/cases/field`` have closed forms and are written by their
+generator. A local run of ``make field`` on 2026-12-20 (report *Field cases*)
+reproduced every one by both forms within 0.07%, against the specification's
+1%, as listed in the following table. The tests run the same cases in CI, in
+15 to 21 s of wall time in local runs.
+
+=================  ==================================================  =========  =========
+case               closed form                                         flux (%)   energy (%)
+=================  ==================================================  =========  =========
+coax               2 pi eps / ln(b / a), b / a = 2                     -0.022     +0.022
+concentric         three cylinders, neighbours as coax, nil between    +0.022     +0.022
+                   the inner and the outer
+two_wire           pi eps / acosh(d / 2 a), zero-flux edge at 20 d     +0.068     +0.068
+wire_over_plane    2 pi eps / acosh(h / a), open edge at 40 h          -0.036     -0.062
+plates_two_layer   w / (d1 / eps1 + d2 / eps2), eps_r 3.9 and 1        -0.000     +0.000
+=================  ==================================================  =========  =========
+
+On the coax the error of the flux form falls from -0.32% at an element size of
+0.2 of the inner radius to +0.006% at 0.025, an order of 1.9 to 2.0 between
+sizes, as the polygons of the round conductors converge with the square of
+the element size. On a closed domain the two forms are the same number, since
+the charge that the residual gives is the energy of the same solution. They
+differ where the outer edge is open, because the absorbing condition stands
+for the field beyond it and the volume integral holds only the field within.
+The comparison with the kit's wiring needs a layer stack that the machine does
+not give directly and stands as ``unbuilt:field_kit_stack``.
+
+
 6 Miller part
 =============
 
