@@ -83,9 +83,14 @@ def _peer(args):
         summary = peer.run(args.cells, args.corner, args.charlib, args.folder)
         failed = sum(status["exit"] != 0 for status in summary["runs"].values())
         print(f"peer: {len(summary['runs'])} CharLib runs, {failed} ended in an error")
-    else:
+    elif args.action == "report":
         rows = peer.report(args.cells, args.corner, args.folder, args.lib, args.runs, args.out)
         print(f"peer: {len(rows)} pins written to {args.out}")
+    else:
+        from . import peer_lctime
+        rows = peer_lctime.report(args.cells, args.corner, args.install_log, args.lib,
+                                  args.runs, args.out)
+        print(f"peer: lctime not installed, {len(rows)} pins without a value in {args.out}")
 
 
 def _unseen(args):
@@ -290,14 +295,15 @@ def main(argv=None):
     command.add_argument("--out", required=True)
     command.set_defaults(run=_sta_load)
 
-    command = commands.add_parser("peer", help="CharLib peer run and its report")
-    command.add_argument("action", choices=["run", "report"])
+    command = commands.add_parser("peer", help="CharLib and lctime peer runs and reports")
+    command.add_argument("action", choices=["run", "report", "lctime"])
     command.add_argument("cells", nargs="+")
     command.add_argument("--corner", default="tt")
     command.add_argument("--folder", default="build/peer")
     command.add_argument("--charlib", default="build/peer/venv/bin/charlib")
     command.add_argument("--lib", default="lib/measured/atterm_tt.lib", help="measured library")
     command.add_argument("--runs", default="build/runs")
+    command.add_argument("--install-log", default="reports/peer_lctime_install.txt")
     command.add_argument("--out", default="reports/peer_charlib.md")
     command.set_defaults(run=_peer)
 

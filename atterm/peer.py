@@ -2,6 +2,7 @@
 # peer.py             CharLib peer run and its comparison report
 # ------------------------------------------------------------------------------
 import json
+import math
 import os
 import re
 import resource
@@ -27,6 +28,9 @@ ANSI = re.compile(r"\x1b\[[0-9;]*m")
 LOGGED = re.compile(r" - ERROR - (.*)$")
 UNIT = re.compile(r'^"?1\s*([afpnu]?)f"?$', re.IGNORECASE)
 TO_FF = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "": 1e15}
+
+# CharLib writes six decimals of its pF unit
+CHARLIB_HALF_STEP_FF = 0.0005
 
 
 class PeerError(RuntimeError):
@@ -246,7 +250,8 @@ def run(cells, corner_name, charlib, folder):
         raise PeerError(f"CharLib not installed at {charlib}")
     for part in ("netlists", "runs", "replay"):
         shutil.rmtree(folder / part, ignore_errors=True)
-    summary = {"corner": corner_name, "cells": {}, "runs": {}, "versions": versions(charlib)}
+    summary = {"corner": corner_name, "date": time.strftime("%Y-%m-%d", time.gmtime()),
+               "cells": {}, "runs": {}, "versions": versions(charlib)}
 
     # netlists as extracted and with the cell first
     plan = {}
@@ -313,24 +318,45 @@ def _parse(path, what):
     return shipped.read_liberty(path, PeerError, what)
 
 
-def charlib_capacitances(path):
-    """Input pin capacitance in fF per (cell, pin), names in upper case as CharLib writes them."""
-    library = _parse(path, "CharLib Liberty")
+def _load_scale(library, path):
+    # CharLib writes the unit as one string ("1pF"), the kit as a pair (1,pf)
     unit = library["capacitive_load_unit"]
+    if isinstance(unit, list):
+        return shipped.load_unit_ff(library, PeerError, str(path))
     match = UNIT.match(str(unit)) if unit is not None else None
     if match is None:
         raise PeerError(f"{path}: capacitive_load_unit {unit} is not a capacitance unit")
-    scale = TO_FF[match.group(1).lower()]
+    return TO_FF[match.group(1).lower()]
+
+
+def peer_capacitances(path, what):
+    """Input pin capacitance in fF per (cell, pin), names in upper case."""
+    library = _parse(path, what)
+    scale = _load_scale(library, path)
     found = {}
     for group in library.get_groups("cell"):
         for pin in group.get_groups("pin"):
             if str(pin["direction"]) != "input":
                 continue
-            if pin["capacitance"] is None:
-                raise PeerError(f"{path}: {group.args[0]} pin {pin.args[0]} has no capacitance")
-            found[(str(group.args[0]).upper(), str(pin.args[0]).upper())] = \
-                float(pin["capacitance"]) * scale
+            where = f"{path}: {group.args[0]} pin {pin.args[0]}"
+            value = pin["capacitance"]
+            if value is None:
+                raise PeerError(f"{where} has no capacitance")
+            try:
+                number = float(value)
+            except (TypeError, ValueError):
+                number = None
+            if number is None or not math.isfinite(number):
+                raise PeerError(f"{where}: capacitance {value} is not a number")
+            key = (str(group.args[0]).upper(), str(pin.args[0]).upper())
+            if key in found:
+                raise PeerError(f"{where} is written twice")
+            found[key] = number * scale
     return found
+
+
+def charlib_capacitances(path):
+    return peer_capacitances(path, "CharLib Liberty")
 
 
 def _pin_values(pin):
@@ -389,11 +415,14 @@ def atterm_timing(runs, corner_name, cell):
     cpu = 0.0
     capacitances = 0
     states = 0
+    dates = set()
     for result in reports.results(runs, corner_name, cell):
         cpu += result["run"]["child_cpu_s"]
         capacitances += sum(len(curve["c_free_ff"]) for curve in result["pincap"])
         states += 1
-    return {"states": states, "capacitances": capacitances, "cpu_s": cpu}
+        path = Path(runs) / corner_name / cell / result["state"] / "result.json"
+        dates.add(time.strftime("%Y-%m-%d", time.gmtime(path.stat().st_mtime)))
+    return {"states": states, "capacitances": capacitances, "cpu_s": cpu, "dates": dates}
 
 
 # ------------------------------------------------------------------------------
@@ -451,13 +480,15 @@ def _range(values):
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
-MODEL_CARD_NOTES = re.compile(r"^(\.model |unrecognized parameter )")
+MODEL_CARD_NOTES = re.compile(r"^(\.model |unrecognized parameter |Warning: Model issue )")
 
 
 def report(cells, corner_name, folder, lib, runs, out, ship=None):
     ship = ship or shipped.pin_capacitances
     folder = Path(folder)
     summary = _read_json(folder / "peer.json")
+    if "date" not in summary:
+        raise PeerError(f"{folder / 'peer.json'} has no run date; run make peer again")
     atterm = library_capacitances(lib, cells)
     shipped_values = {cell: ship(cell, corner_name) for cell in cells}
 
@@ -519,16 +550,26 @@ def _summary_text(summary, rows):
             "atterm simulates. CharLib measures one capacitance per input pin, as the slope "
             "of the admittance magnitude over an AC sweep from 10 Hz to 10 GHz, with every "
             "input at 0 V. Its README asks for a PySpice fork that is not reachable here, so "
-            f"PySpice {versions['PySpice']} from PyPI was installed instead.", ""]
+            f"PySpice {versions['PySpice']} from PyPI was installed instead (README, section "
+            f"2). Every figure comes from the local run of {summary['date']} by `make peer`.",
+            ""]
     every = "Every pin run" if not written else "Every other pin run"
     text.append(f"CharLib wrote a capacitance for {written} of {len(rows)} pins. "
                 + (f"{every} stopped with {' or '.join(f'`{e}`' for e in errors)} "
                    "(section 4). " if errors else "")
-                + "Where CharLib wrote no value, the peer value is CharLib's own deck for the "
-                "pin, as `charlib --debug` wrote it, run again by ngspice in batch mode with "
-                "CharLib's sweep, and reduced by CharLib's own fit. This replayed value is "
+                + "Every pin's deck, as `charlib --debug` wrote it, is also run again by "
+                "ngspice in batch mode with CharLib's sweep and reduced by CharLib's own fit. "
+                "Where CharLib wrote no value, this replayed value is the peer value. It is "
                 "atterm's work on CharLib's circuit, not CharLib's output.")
     text.append("")
+    gap = largest_gap(rows)
+    if gap is not None:
+        size = abs(gap["charlib"] - gap["replay"])
+        within = "within" if size <= CHARLIB_HALF_STEP_FF else "beyond"
+        text.append(f"CharLib's own value and its replayed deck differ by at most {size:.4f} fF "
+                    f"({gap['cell']} {gap['pin']}), {within} the rounding of the six decimals "
+                    "of pF that CharLib writes.")
+        text.append("")
     text.append("The own check that stands in is the diagonal of atterm's AC matrix at 1 GHz "
                 "in the state with every input low, which is the same small-signal quantity "
                 "at the same input levels. It is solved in the CI matrix sample and held "
@@ -553,6 +594,14 @@ def _summary_text(summary, rows):
             "atterm's ranges and not with the written value, which is their greatest.")
         text.append("")
     return text
+
+
+def largest_gap(rows):
+    """The row whose CharLib value lies furthest from its replayed deck, or None."""
+    both = [row for row in rows if row["charlib"] is not None and row["replay"] is not None]
+    if not both:
+        return None
+    return max(both, key=lambda row: abs(row["charlib"] - row["replay"]))
 
 
 def _fraction(row):
@@ -632,8 +681,8 @@ def _counterparts_table():
         "| `fall_capacitance_range` | least and greatest falling-edge value | not written |",
         "| state | every static state of the cell, stored bit included | one operating point "
         "with every input at 0 V through 10 GOhm, stored bit left to the solver |",
-        "| slew | threshold charge at each of the 7 slews of the input index "
-        "| none, small-signal AC |",
+        "| slew | threshold charge at every slew of the input index, with the points added "
+        "to it | none, small-signal AC |",
         "| output | free with the least load of the cell's own tables, and held "
         "| 1 pF and 10 GOhm to ground |",
         "| Miller part | free less held, per state and slew | none |",
@@ -692,11 +741,10 @@ def _runs_table(summary, folder):
                 if message not in logged and not MODEL_CARD_NOTES.match(message):
                     logged.append(message)
     if logged:
-        lines.append("PySpice 1.5 counts every line that ngspice writes to standard error "
-                     "during a command, other than a warning, as a failure of that command, and "
-                     "raises it once ngspice returns. Apart from the notes on the model card, "
-                     "which arrive while the circuit loads and are not checked, the pin runs "
-                     "logged the following distinct lines.")
+        lines.append("PySpice logs every line that ngspice writes to standard error as an "
+                     "error. Apart from the notes on the model card, which arrive while the "
+                     "circuit loads, the pin runs that ended in an error logged the following "
+                     "distinct lines.")
         lines.append("")
         lines += [f"    {message}" for message in logged]
         lines.append("")
@@ -722,51 +770,65 @@ def _runs_table(summary, folder):
 def _timing_table(summary, rows, runs, corner_name, cells):
     lines = ["## 5 Run time", "",
              "Every ngspice run of both tools used one thread. CharLib's figure is the CPU "
-             "time of its whole process for each pin, which includes its Python start-up and "
-             "the ngspice run, because PySpice raises the failure after ngspice returns. The "
-             "replay figure is ngspice alone on the same deck. Both are divided by the pins "
-             "whose deck gave a value. atterm's figure is the ngspice CPU time of every state "
-             "of the cell (preamble, free and held edges) from `result.json`, divided by its "
-             "free-case capacitances, 7 slews per input pin and state. The following table "
-             "gives core-seconds per measured capacitance.", "",
-             "| cell | CharLib pins run | with a value | CharLib process (s) "
-             "| replayed deck (s) | atterm states | atterm capacitances | atterm ngspice (s) "
-             "| atterm over replayed deck | atterm over CharLib process |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
-    totals = {"pins": 0, "solved": 0, "process": 0.0, "replay": 0.0, "states": 0,
-              "capacitances": 0, "cpu": 0.0}
+             "time of its whole process for each pin, Python start-up included, divided by "
+             "the values that it wrote. The replay figure is ngspice alone on the same decks, "
+             "divided by the decks that gave a value. atterm's figure is the ngspice CPU time "
+             "of every state of the cell (preamble, free and held edges) from `result.json`, "
+             "divided by its free-case capacitances (one per input pin and slew in each state) "
+             "and by its input pins. Each ratio is atterm's figure over CharLib's. The last "
+             "row adds up the cells for which CharLib wrote every pin, so that both tools are "
+             "counted on the same cells. The following table gives core-seconds.", "",
+             "| cell | pins | CharLib values | CharLib per value | replayed deck per value "
+             "| atterm states | atterm capacitances | atterm per capacitance | atterm per pin "
+             "| ratio per capacitance | ratio per pin |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    keys = ("pins", "written", "process", "replayed", "replay", "states", "capacitances", "cpu")
+    totals = dict.fromkeys(keys, 0)
+    spent = {"process": 0.0, "replay": 0.0, "cpu": 0.0}
+    dates = set()
     for cell in cells:
         cell_rows = [row for row in rows if row["cell"] == cell]
         statuses = [summary["runs"][f"pins/{cell}/{row['pin']}"] for row in cell_rows]
-        solved = sum(row["replay"] is not None for row in cell_rows)
-        process = sum(status["cpu_s"] for status in statuses)
-        replayed = sum(status["replay"]["cpu_s"] for status in statuses)
         own = atterm_timing(runs, corner_name, cell)
-        lines.append(_timing_row(cell, len(statuses), solved, process, replayed, own["states"],
-                                 own["capacitances"], own["cpu_s"]))
-        for key, value in (("pins", len(statuses)), ("solved", solved), ("process", process),
-                           ("replay", replayed), ("states", own["states"]),
-                           ("capacitances", own["capacitances"]), ("cpu", own["cpu_s"])):
-            totals[key] += value
-    lines.append(_timing_row("all", totals["pins"], totals["solved"], totals["process"],
-                             totals["replay"], totals["states"], totals["capacitances"],
-                             totals["cpu"]))
+        dates |= own["dates"]
+        figures = {
+            "pins": len(cell_rows),
+            "written": sum(row["charlib"] is not None for row in cell_rows),
+            "process": sum(status["cpu_s"] for status in statuses),
+            "replayed": sum(row["replay"] is not None for row in cell_rows),
+            "replay": sum(status["replay"]["cpu_s"] for status in statuses),
+            "states": own["states"],
+            "capacitances": own["capacitances"],
+            "cpu": own["cpu_s"],
+        }
+        lines.append(_timing_row(cell, figures))
+        for key in spent:
+            spent[key] += figures[key]
+        if figures["written"] == figures["pins"]:
+            for key in keys:
+                totals[key] += figures[key]
+    lines.append(_timing_row("all with every value", totals))
     lines.append("")
-    lines.append(f"In total CharLib's pin runs took {totals['process']:.1f} core-seconds and "
-                 f"the replays {totals['replay']:.1f}, against {totals['cpu']:.1f} for atterm's "
-                 "states, whose `result.json` files are read as they lie under "
-                 "`build/runs`.")
+    lines.append(f"In total CharLib's pin runs took {spent['process']:.1f} core-seconds, the "
+                 f"failed ones included, and the replays {spent['replay']:.1f}, against "
+                 f"{spent['cpu']:.1f} for atterm's states, whose `result.json` files are read "
+                 f"as they lie under `build/runs` (local run of {', '.join(sorted(dates))}).")
     lines.append("")
     return lines
 
 
-def _timing_row(cell, pins, solved, process, replayed, states, capacitances, cpu):
-    own = cpu / capacitances if capacitances else None
-    charlib = process / solved if solved else None
-    deck = replayed / solved if solved else None
-    return (f"| {cell} | {pins} | {solved} | {_number(charlib, 3)} | {_number(deck, 3)} "
-            f"| {states} | {capacitances} | {_number(own, 3)} | {_ratio(own, deck)} "
-            f"| {_ratio(own, charlib)} |")
+def _timing_row(cell, figures):
+    def per(spent, count):
+        return figures[spent] / figures[count] if figures[count] else None
+
+    charlib = per("process", "written")
+    own_capacitance = per("cpu", "capacitances")
+    own_pin = per("cpu", "pins")
+    return (f"| {cell} | {figures['pins']} | {figures['written']} | {_number(charlib, 3)} "
+            f"| {_number(per('replay', 'replayed'), 3)} | {figures['states']} "
+            f"| {figures['capacitances']} | {_number(own_capacitance, 3)} "
+            f"| {_number(own_pin, 1)} | {_ratio(own_capacitance, charlib)} "
+            f"| {_ratio(own_pin, charlib)} |")
 
 
 def _ratio(value, reference):

@@ -1518,40 +1518,57 @@ to, which is a likely cause that was not measured on its own.
 11 Peer comparison
 ==================
 
-CharLib 1.0.0 was run outside CI on the six cells at tt in an environment of
-its own, with the kit's model card and the netlists that atterm simulates. It
-wrote a capacitance for none of the 17 pins. Its README asks for a PySpice fork
-that cannot be reached, and with PySpice 1.5 from PyPI each pin run stopped
-with PySpice's error that the ngspice command ``run`` failed. The report
-*CharLib peer comparison at tt* therefore compares CharLib's own decks, run
-again by ngspice in batch mode and reduced by CharLib's own fit, with the
-diagonal of atterm's AC matrix and with the written and shipped values. Its
-sections 1 and 2 give these results. CharLib's deck has no operating point for
-the two pins of DLLx2_ASAP7_75t_R. On the other 15 pins the replayed value lies
-0.7 aF to 10.9 aF below atterm's AC diagonal in the state with every input low,
-23.3% to 34.7% below atterm's ``capacitance`` and 20.4% to 31.1% below the
-shipped one. It lies inside atterm's ranges on 8 pins and below them on 7. The
-comparison gates nothing and stands on the pending list as
-``miss:peer_charlib``. The report was written again from the measured library
-of the run of f7cb29e, with the CharLib runs unchanged.
+Two peers are run outside CI by ``make peer`` on the six cells at tt, each in
+an environment of its own, with the kit's model card and the netlists that
+atterm simulates. Neither gates anything.
 
-The cost of one measured capacitance on one thread is given in the following
-table. The atterm figure is the ngspice CPU of the free-case transients of the
-tt states at the time of the CharLib run (688.3 s over 1988 capacitances, each
-state at seven slews). The CharLib figures were measured on the same machine
-with one ngspice at a time.
+11.1 CharLib
+------------
 
-==================================================  ======================
-measure                                             core-seconds per value
-==================================================  ======================
-atterm, ngspice of the threshold-charge runs        0.346
-CharLib, whole process, 17 pins over 15 values      2.257
-CharLib, whole process, the 15 pins with a value    1.545
-CharLib's decks, ngspice alone, 15 pins             0.226
-==================================================  ======================
+CharLib 1.0.0 measures one capacitance per input pin, as the slope of the
+admittance over an AC sweep with every input at 0 V. Its README asks for a
+PySpice fork that cannot be reached. PySpice 1.5 and 1.4.3 from PyPI take
+ngspice's notes on gmin stepping as a failed command and stop every pin run,
+so PySpice 1.4.2 is used. In the local run of 2026-12-20 CharLib wrote a
+capacitance for 15 of the 17 pins. On the two pins of DLLx2_ASAP7_75t_R
+ngspice finds no operating point in CharLib's deck, and CharLib stops with
+``NameError: Invalid plot name``. Every written value lies within 0.4 aF of
+CharLib's own deck run again in batch mode, which is inside the rounding of
+the six decimals of pF that CharLib writes. The 15 values lie 0.6 aF to
+11.0 aF below atterm's AC diagonal in the state with every input low, 23.4% to
+34.7% below atterm's ``capacitance`` and 20.4% to 31.1% below the shipped one.
+They lie inside atterm's ranges on 8 pins and below them on 7. The report
+*CharLib peer comparison at tt* gives every pin, and what is still missing
+stands on the pending list as ``miss:peer_charlib``.
 
-atterm thus spends about 1.5 times the ngspice time of CharLib's bare AC sweep
-per capacitance, and gives each value at seven slews in every static state.
+The cost on one thread is given in the following table, from the same run and
+over the five cells for which CharLib wrote every pin. The atterm figures are
+the ngspice CPU of every tt state, 1264.7 s over 2448 capacitances, each state
+at the nine slews of the input index with its added points.
+
+==================================================  ============
+measure                                             core-seconds
+==================================================  ============
+atterm, per capacitance                             0.517
+atterm, per written pin                             84.3
+CharLib, whole process, per value                   3.738
+CharLib's decks, ngspice alone, per value           0.516
+==================================================  ============
+
+atterm thus spends 0.14 times CharLib's whole process per capacitance and 22.55
+times per written pin, for which it measures every static state.
+
+11.2 lctime
+-----------
+
+lctime was to be the second peer, in ``build/peer/lctime-venv``. In the local
+run of 2026-12-20 the package index refused it with HTTP 403, so pip found no
+release, lctime gave no value and its method could not be read from its
+source. The install record is kept in ``reports/peer_lctime_install.txt``, and
+``make peer`` remakes it only where it is missing, so that the refused package
+is not asked for again. The report *lctime peer comparison at tt* gives the
+command and its error, and the miss stands on the pending list as
+``miss:peer_lctime``.
 
 
 12 Sign-off
@@ -1719,8 +1736,7 @@ committed Liberty sample                    100 kB per corner       written 9518
 14 Left out and open
 ====================
 
-The pending list holds 136 rows after the CI run of b95659d, and no release is
-cut while it holds one. The CI step that fails on accuracy gates looks for
+The pending list holds 135 rows, and no release is cut while it holds one. The CI step that fails on accuracy gates looks for
 ``gate:`` and ``miss:`` rows of the kit median, the unseen points and the timed
 paths, and finds none. A ``left_out:CELL:CORNER`` row names the gates that
 the cell misses (``missed gate: timed paths;`` and then the figures). pytest
@@ -1737,16 +1753,14 @@ receiver playback at every corner (section 9.3), so no receiver table is
 written, and each stands as ``left_out:receiver:CELL:PIN:EDGE:CORNER``, 102
 rows. The other rows are the following.
 
-- ``unbuilt:wiring_share``, the wiring share from the transistor-only netlist.
-- ``unbuilt:field_solver``, the 2D field solver.
+- ``unbuilt:field_kit_stack``, the comparison of the field solver of
+  section 5.2 with the kit's wiring, whose layer stack is not established.
 - ``miss:matrix:CELL:CORNER``, 17 rows, the matrix sample of section 5 on every
   cell and corner but ICGx3_ASAP7_75t_R at ff.
 - ``miss:playback:DHLx1_ASAP7_75t_SL`` and
   ``miss:playback:DFFASRHQNx1_ASAP7_75t_SL``, section 9.1.
 - ``miss:miller_quiet:CELL:CORNER``, five rows, section 6.
-- ``miss:peer_charlib``, section 11.
-- ``unbuilt:finding_state_set``, the finding cause that names a subset of
-  states or slews (section 10).
+- ``miss:peer_charlib`` and ``miss:peer_lctime``, section 11.
 - ``miss:budget:tt``, ``miss:budget:ff`` and ``miss:budget:ss``, the
   core-minutes of the CI set of each corner, and ``miss:budget:faults``, the
   bound on the fault builds (sections 12 and 13).

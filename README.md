@@ -31,7 +31,7 @@ The kit is read where it lies under `$PDK_ROOT/asap7` and the shipped Liberty un
 
 The Python packages are installed into `.venv` from `pyproject.toml`. They are numpy (waveform integration), liberty-parser (reading the shipped Liberty), Jinja2 (SPICE deck templates), matplotlib (histograms of the findings), scikit-fem (the field solver's finite elements), gmsh (its cross-section meshes, whose round conductors are curved boundaries) and pytest. The gmsh wheel links the system's GL and X libraries, which `.ci/run` installs with apt where they are missing.
 
-`make peer` runs the CharLib peer comparison outside CI and writes `reports/peer_charlib.md`. CharLib 1.0.0 is installed from PyPI into a virtual environment of its own, `build/peer/venv`, because it pins numpy below 2 and liberty-parser 0.0.16. Its README asks for a PySpice fork from a git repository, which cannot be reached here, so the plain PySpice 1.5 from PyPI is installed in its place, and the report records where CharLib stops with it.
+`make peer` runs two peer comparisons outside CI and writes `reports/peer_charlib.md` and `reports/peer_lctime.md`. CharLib 1.0.0 is installed from PyPI into a virtual environment of its own, `build/peer/venv`, because it pins numpy below 2 and liberty-parser 0.0.16. Its README asks for a PySpice fork from a git repository, which cannot be reached here, so PySpice 1.4.2 from PyPI is installed in its place. PySpice 1.5 and 1.4.3 take any line other than a warning that ngspice writes to standard error as a failed command, ngspice's notes on gmin stepping included, and stop every pin run with `NgSpiceCommandError`. PySpice 1.4.2 logs those lines and checks none of them, so the report holds each CharLib value against CharLib's own deck run again in batch mode. lctime was tried once in a virtual environment of its own, `build/peer/lctime-venv`, and the outcome of its install is kept in `reports/peer_lctime_install.txt`, which make remakes only where it is missing, so that a refused package is not asked for again. The package index refused lctime, so its report gives the install command and its error in place of values.
 
 ## 3 Layout
 
