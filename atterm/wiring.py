@@ -66,7 +66,7 @@ def _continuations(block):
 
 
 # ------------------------------------------------------------------------------
-# Wiring capacitance of a net by hand
+# Wiring capacitance of a net from its capacitors
 # ------------------------------------------------------------------------------
 def farads(text):
     match = VALUE.match(text)
@@ -207,12 +207,12 @@ wiring and once on the `.cdl` netlist, which holds the transistors alone. The
 ports of the `.cdl` are matched to those of the `.sp` without regard to case.
 The `.cdl` names its storage nets otherwise, so its states are checked on their
 outputs, which with the inputs set every storage node of these cells. The share
-of the wiring is (C_sp - C_cdl) / C_sp of C_free. The net's wiring by hand is
+of the wiring is (C_sp - C_cdl) / C_sp of C_free. The net's own wiring is
 the sum of the capacitors to the rails in the pin's parasitic subcircuit and of
 those that couple the net to other nets, from the `.sp` netlist.
 
 The shares at {slews} are given in the following table, with the measured
-difference at the slowest slew and the net's wiring by hand in fF.
+difference at the slowest slew and the net's own wiring in fF.
 
 | cell | pin | edge | state | C_sp {first:g} ps | C_cdl {first:g} ps | share {first:g} ps | share {last:g} ps | C_sp - C_cdl {last:g} ps | to rails | coupled |
 |---|---|---|---|---|---|---|---|---|---|---|

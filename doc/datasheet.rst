@@ -1502,8 +1502,8 @@ greatest on CLK of ICGx3_ASAP7_75t_R (58.3%), and the share grows by up to 6
 points towards 320 ps, where the wire resistance no longer shields the far
 capacitance.
 
-The difference at 320 ps is compared with the net's own wiring by hand, the
-capacitors to the rails in the pin's ``PM_`` subcircuit plus its coupling
+The difference at 320 ps is compared with the net's own wiring, summed from
+the capacitors to the rails in the pin's ``PM_`` subcircuit plus its coupling
 capacitors to other nets, each coupling counted between nil and twice over by
 the Miller effect. On D of SDFHx2_ASAP7_75t_L the difference is 0.205 fF
 against 0.119 fF to the rails and 0.055 fF coupled, inside the band of 0.119
