@@ -337,15 +337,16 @@ def window_frequency(window_s, ramp_s):
     """The AC frequency that reads most nearly the charge that the charge
     form's window collects: the least, over frequencies, of the largest
     difference of the two shares over every single time constant. It is
-    sought on a grid of 2000 frequencies per decade over two decades on
+    sought on a grid of 1000 frequencies per decade over two decades on
     either side of ln 2 / (2 pi window), where both forms read half of the
-    slow capacitance of one time constant."""
+    slow capacitance of one time constant, against 200 time constants per
+    decade over eight decades."""
     if not 0 < ramp_s < window_s:
         raise MatrixError(f"window of {window_s:g} s and ramp of {ramp_s:g} s: "
                           f"the ramp must be shorter than the window")
-    taus = window_s * np.logspace(-4, 4, 4001)
+    taus = window_s * np.logspace(-4, 4, 1601)
     middle = math.log(2) / (2 * math.pi * window_s)
-    frequencies = middle * np.logspace(-2, 2, 8001)
+    frequencies = middle * np.logspace(-2, 2, 4001)
     collected = window_fractions(window_s, ramp_s, taus)
     worst = [np.max(np.abs(collected - ac_fractions(f, taus))) for f in frequencies]
     return float(frequencies[int(np.argmin(worst))])
