@@ -1,16 +1,27 @@
 # ------------------------------------------------------------------------------
-# Makefile            Characterization targets per cell, corner and state
+# Makefile            Characterization targets per set, cell, corner and state
 # ------------------------------------------------------------------------------
 PYTHON ?= .venv/bin/python
 VENV   := .venv/installed
 ATTERM := $(PYTHON) -m atterm.cli
 BUILD  := build
 
-CORNERS := tt ff ss
-CELLS_tt := DFFHQNx2_ASAP7_75t_R SDFHx2_ASAP7_75t_L DHLx1_ASAP7_75t_SL DLLx2_ASAP7_75t_R \
-            ICGx3_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_SL
-CELLS_ff := $(CELLS_tt)
-CELLS_ss := $(CELLS_tt)
+# ------------------------------------------------------------------------------
+# Sets
+# ------------------------------------------------------------------------------
+# A set is a committed cell list, one line per corner and cells. State results
+# and cell libraries are the cell's own and are shared; every merged output of
+# a set lies under build/SET/ and reports/SET/.
+SET      ?= sample
+SET_FILE := sets/$(SET).txt
+OUT      := $(BUILD)/$(SET)
+REPORTS  := reports/$(SET)
+ifeq ($(wildcard $(SET_FILE)),)
+$(error SET=$(SET): no cell list $(SET_FILE))
+endif
+set_column = $(shell awk '!/^[[:space:]]*(\#|$$)/ && $$1 == "$(1)" {for (i = 2; i <= NF; i++) print $$i}' $(SET_FILE))
+CORNERS := $(shell awk '!/^[[:space:]]*(\#|$$)/ {print $$1}' $(SET_FILE) | awk '!seen[$$0]++')
+$(foreach corner,$(CORNERS),$(eval CELLS_$(corner) := $(call set_column,$(corner))))
 
 # one make target per cell, corner and state; the state lists are asked of the
 # package once per cell, and only once the virtual environment exists
@@ -20,13 +31,10 @@ states_of = $(STATES_$(1))
 STATE_JSON = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),\
   $(foreach state,$(call states_of,$(cell)),$(BUILD)/runs/$(corner)/$(cell)/$(state)/result.json)))
 
-# CI matrix sample: the first and the last state of each cell at tt, the
-# first alone at ff and ss
+# matrix sample: the first and the last state of each cell at tt
 sample_of = $(firstword $(call states_of,$(1))) $(lastword $(call states_of,$(1)))
 MATRIX_SAMPLE = $(foreach cell,$(CELLS_tt),\
-  $(foreach state,$(call sample_of,$(cell)),$(BUILD)/runs/tt/$(cell)/$(state)/matrix.json)) \
-  $(foreach corner,$(filter-out tt,$(CORNERS)),$(foreach cell,$(CELLS_$(corner)),\
-  $(BUILD)/runs/$(corner)/$(cell)/$(firstword $(call states_of,$(cell)))/matrix.json))
+  $(foreach state,$(call sample_of,$(cell)),$(BUILD)/runs/tt/$(cell)/$(state)/matrix.json))
 MATRIX_ALL = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),\
   $(foreach state,$(call states_of,$(cell)),$(BUILD)/runs/$(corner)/$(cell)/$(state)/matrix.json)))
 
@@ -37,20 +45,39 @@ left_out = $(shell sed -n 's/^left_out:\([^: ]*\):$(1)[[:space:]].*/\1/p' signof
 $(foreach corner,$(CORNERS),$(eval WRITTEN_$(corner) := $(filter-out $(call left_out,$(corner)),$(CELLS_$(corner)))))
 
 CELL_LIBS = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),$(BUILD)/cells/$(corner)/$(cell).lib))
-LIBS = $(foreach corner,$(CORNERS),$(BUILD)/lib/atterm_$(corner).lib $(BUILD)/measured/atterm_$(corner).lib)
+LIBS = $(foreach corner,$(CORNERS),$(OUT)/lib/atterm_$(corner).lib $(OUT)/measured/atterm_$(corner).lib)
 
-# Each target depends on the method.toml tables that it reads, each kept as
-# its own file, so a change to one stage's constants reruns no earlier stage.
+# ------------------------------------------------------------------------------
+# Method tables and code digests
+# ------------------------------------------------------------------------------
+# Each target depends on the method.toml tables that it reads and on a digest
+# of its stage's code. Both files keep their time where their content is
+# unchanged, so make then holds every target that reads them as up to date,
+# and a job resumed after a code change remakes what that code made.
 method_table = $(BUILD)/method/$(1).json
 METHOD_BASE = $(foreach name,spice states pincap,$(call method_table,$(name)))
+digest = $(BUILD)/digest/$(1).sha
 
-# stage 1 to 4 sources; a change to any of them reruns every state
-SOURCES = $(addprefix atterm/,netlist.py spice.py cells.py logic.py pincap.py state.py \
-            shipped.py corners.py families.toml decks/preamble.sp decks/pincap.sp) $(METHOD_BASE)
-MATRIX_SOURCES = $(addprefix atterm/,matrix.py checks.py decks/matrix.sp) $(call method_table,matrix)
+STATE_CODE  := $(addprefix atterm/,netlist.py spice.py cells.py logic.py pincap.py state.py \
+                 shipped.py corners.py families.toml decks/preamble.sp decks/pincap.sp)
+MATRIX_CODE := $(addprefix atterm/,matrix.py checks.py decks/matrix.sp)
+CELL_CODE   := $(addprefix atterm/,liberty.py)
 
-.PHONY: all setup lib states matrix-sample matrices proof check reports clean \
-        lib-built states-built matrix-sample-built matrices-built proof-built
+define digest_rules
+$(call digest,$(1)): $(2)
+	@mkdir -p $$(@D)
+	@sha256sum $(2) > $$@.part
+	@if cmp -s $$@.part $$@; then rm $$@.part; else mv $$@.part $$@; echo "digest $(1) changed"; fi
+endef
+$(eval $(call digest_rules,state,$(STATE_CODE)))
+$(eval $(call digest_rules,matrix,$(MATRIX_CODE)))
+$(eval $(call digest_rules,cell,$(CELL_CODE)))
+
+SOURCES = $(call digest,state) $(METHOD_BASE)
+MATRIX_SOURCES = $(call digest,matrix) $(call method_table,matrix)
+
+.PHONY: all setup lib states matrix-sample matrices proof gates check reports clean \
+        libraries-built states-built matrix-sample-built matrices-built proof-built gates-built
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -68,33 +95,47 @@ $(VENV): pyproject.toml
 	.venv/bin/pip install --disable-pip-version-check -q -e '.[test]'
 	touch $@
 
-lib states matrix-sample matrices proof: $(VENV)
+states matrix-sample matrices proof gates: $(VENV)
 	$(MAKE) --no-print-directory $@-built
 
-lib-built: $(LIBS)
+libraries-built: $(LIBS)
 states-built: $(STATE_JSON)
 matrix-sample-built: $(MATRIX_SAMPLE)
 matrices-built: $(MATRIX_ALL)
 
-# checks of the models add their targets to PROOF in mk/*.mk
+# checks of the models add their targets to PROOF, and the gates of the
+# written library to GATES, in mk/*.mk
 PROOF :=
-proof-built: lib-built
-	$(if $(PROOF),$(MAKE) --no-print-directory $(PROOF),@echo "proof: no targets")
+GATES :=
+proof-built: libraries-built $(PROOF)
+gates-built: libraries-built $(GATES)
 
 check: $(VENV)
 	bash tests/check.sh
 
-# committed reports, from the state results of the CI set
+# ------------------------------------------------------------------------------
+# Main job
+# ------------------------------------------------------------------------------
+# make -j lib builds the set at every corner with every gate of the written
+# library, judges the gates with pytest and ends with signoff whole on the
+# set's own configurations. Its wall and CPU time go to reports/SET/main_job.txt.
+SIGNOFF_CONFIGS_ci := signoff/atterm.toml signoff/corners.toml
+SIGNOFF_CONFIGS    := $(or $(SIGNOFF_CONFIGS_$(SET)),signoff/$(SET).toml)
+
+lib: $(VENV)
+	@test -n "$(CORNERS)" || { echo "lib: set $(SET) lists no cell in $(SET_FILE)"; exit 1; }
+	@SET=$(SET) OUT=$(OUT) REPORTS=$(REPORTS) PYTHON=$(PYTHON) MAKE="$(MAKE)" \
+	  bash mk/main_job.sh $(SIGNOFF_CONFIGS)
+
+# committed reports, from the state results of the set at tt
 reports: $(VENV)
-	$(ATTERM) report states $(CELLS_tt) --corner tt --out reports/states_tt.md
-	$(ATTERM) report miller $(CELLS_tt) --corner tt --out reports/miller_tt.md
-	$(ATTERM) report matrix $(CELLS_tt) --corner tt --out reports/matrix_tt.md
+	$(ATTERM) report states $(CELLS_tt) --corner tt --out $(REPORTS)/states_tt.md
+	$(ATTERM) report miller $(CELLS_tt) --corner tt --out $(REPORTS)/miller_tt.md
+	$(ATTERM) report matrix $(CELLS_tt) --corner tt --out $(REPORTS)/matrix_tt.md
 
 # ------------------------------------------------------------------------------
 # Stages 1 to 4
 # ------------------------------------------------------------------------------
-# the file keeps its time where the table is unchanged, and make then holds
-# every target that reads it as up to date
 $(BUILD)/method/%.json: atterm/method.toml $(VENV)
 	$(ATTERM) section $* --out $@
 
@@ -107,36 +148,39 @@ $(BUILD)/runs/%/matrix.json: $(BUILD)/runs/%/result.json $(MATRIX_SOURCES)
 	$(ATTERM) matrix $$cell $$state --corner $$corner --folder $(@D)
 
 # ------------------------------------------------------------------------------
-# Stage 5 and the library
+# Stage 5 and the libraries
 # ------------------------------------------------------------------------------
-# The measured cell carries every receiver table. The written cell leaves out
-# the tables that signoff/pending lists as left_out:receiver:CELL:PIN:EDGE:CORNER.
-define cell_rules
-$(BUILD)/cells/$(1)/$(2).lib: $(filter $(BUILD)/runs/$(1)/$(2)/%,$(STATE_JSON)) atterm/liberty.py
-	$(ATTERM) cell-lib $(2) --corner $(1) --runs $(BUILD)/runs --out $$@
+# Each cell's Liberty is built once, with every receiver table, and serves
+# both libraries of every set. The written library leaves out the cells that
+# signoff/pending lists as left_out:CELL:CORNER and keeps a receiver table only
+# where the receiver job's outcome file of the set passes it.
+receiver_outcome = $(OUT)/receiver/outcome_$(1).json
 
-$(BUILD)/written/$(1)/$(2).lib: $(filter $(BUILD)/runs/$(1)/$(2)/%,$(STATE_JSON)) atterm/liberty.py \
-    signoff/pending
-	$(ATTERM) cell-lib $(2) --corner $(1) --runs $(BUILD)/runs --pending signoff/pending --out $$@
+define cell_rules
+$(BUILD)/cells/$(1)/$(2).lib: $(filter $(BUILD)/runs/$(1)/$(2)/%,$(STATE_JSON)) $(call digest,cell)
+	$(ATTERM) cell-lib $(2) --corner $(1) --runs $(BUILD)/runs --out $$@
 endef
 
 define corner_rules
-$(BUILD)/measured/atterm_$(1).lib: $(foreach cell,$(CELLS_$(1)),$(BUILD)/cells/$(1)/$(cell).lib)
+$(OUT)/measured/atterm_$(1).lib: $(foreach cell,$(CELLS_$(1)),$(BUILD)/cells/$(1)/$(cell).lib) $(SET_FILE)
 	$(ATTERM) merge $(CELLS_$(1)) --corner $(1) --cells $(BUILD)/cells/$(1) --out $$@
 
-$(BUILD)/lib/atterm_$(1).lib: $(foreach cell,$(WRITTEN_$(1)),$(BUILD)/written/$(1)/$(cell).lib) signoff/pending
-	$(ATTERM) merge $(WRITTEN_$(1)) --corner $(1) --cells $(BUILD)/written/$(1) --out $$@
+$(OUT)/lib/atterm_$(1).lib: $(foreach cell,$(WRITTEN_$(1)),$(BUILD)/cells/$(1)/$(cell).lib) $(SET_FILE) \
+    signoff/pending $(wildcard $(call receiver_outcome,$(1)))
+	$(ATTERM) merge $(WRITTEN_$(1)) --corner $(1) --cells $(BUILD)/cells/$(1) --written \
+	  $(if $(wildcard $(call receiver_outcome,$(1))),--receiver $(call receiver_outcome,$(1))) --out $$@
 endef
 
-$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),$(eval $(call cell_rules,$(corner),$(cell)))))
+$(foreach cell,$(ALL_CELLS),$(foreach corner,$(CORNERS),\
+  $(if $(filter $(cell),$(CELLS_$(corner))),$(eval $(call cell_rules,$(corner),$(cell))))))
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
 # ------------------------------------------------------------------------------
 # One cell again
 # ------------------------------------------------------------------------------
 # make cell-lib CELL=... CORNER=... reruns the states of one cell and remakes its
-# Liberty and the library. Every state target depends on the whole package, so
-# the other cells' Liberty files are held old with -o to avoid simulating them.
+# Liberty and the measured library of the set. The other cells' Liberty files
+# are held old with -o to avoid simulating them after a change to stage code.
 .PHONY: cell-lib cell-lib-built
 
 cell-lib: $(VENV)
@@ -148,21 +192,22 @@ cell-lib-built:
 	rm -f $(BUILD)/runs/$(CORNER)/$(CELL)/*/result.json
 	$(MAKE) --no-print-directory \
 	  $(foreach cell,$(filter-out $(CELL),$(CELLS_$(CORNER))),-o $(BUILD)/cells/$(CORNER)/$(cell).lib) \
-	  $(BUILD)/measured/atterm_$(CORNER).lib
+	  $(OUT)/measured/atterm_$(CORNER).lib
 
 # ------------------------------------------------------------------------------
-# Playback, paths and mapping
+# Playback, paths, mapping and the receiver job
 # ------------------------------------------------------------------------------
 include $(wildcard mk/*.mk)
 
-# CI builds the states, the matrix sample and every check in one make, so the
-# checks of a cell start once its own states are done.
+# CI builds the libraries, the gates and at tt the matrix sample with its
+# playback and the mapping in one make, so the checks of a cell start once its
+# own states are done.
 .PHONY: ci-build ci-build-built
 
 ci-build: $(VENV)
 	$(MAKE) --no-print-directory $@-built
 
-ci-build-built: lib-built matrix-sample-built $(PROOF)
+ci-build-built: libraries-built $(GATES) $(PROOF)
 
 clean:
 	rm -rf $(BUILD)

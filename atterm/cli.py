@@ -47,13 +47,13 @@ def _playback(args):
 
 def _cell_lib(args):
     from . import liberty
-    liberty.write_cell(args.cell, args.corner, args.runs, args.out, args.pending)
+    liberty.write_cell(args.cell, args.corner, args.runs, args.out)
 
 
 def _merge(args):
     from . import liberty
     folder = args.cells_folder or f"build/cells/{args.corner}"
-    liberty.merge(args.corner, args.cells, args.out, folder)
+    liberty.merge(args.corner, args.cells, args.out, folder, args.written, args.receiver)
 
 
 def _report(args):
@@ -115,6 +115,21 @@ def _receiver(args):
         data = receiver.run_receiver(cell, args.corner, state, folder)
         print(f"receiver {cell} {state} at {args.corner}: {data['misses']} of "
               f"{len(data['comparisons'])} comparisons miss")
+    elif args.action == "outcome":
+        import datetime
+        import subprocess
+
+        from .state import write_json
+        if not args.out or not args.set:
+            raise ValueError("receiver outcome takes --set and --out")
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True).stdout.strip() or "unknown"
+        data = receiver.outcome(args.names, args.corner, args.runs, args.set, commit,
+                                datetime.date.today().isoformat())
+        write_json(args.out, data)
+        passed = sum(entry["pass"] for entry in data["pins"])
+        print(f"receiver outcome at {args.corner}: {passed} of {len(data['pins'])} pins "
+              f"and edges pass, written to {args.out}")
     else:
         for row in receiver.pending_rows(args.names, args.corner, args.runs):
             print(row)
@@ -132,9 +147,9 @@ def _findings(args):
     cells_listed = args.cells or sample.cells(args.corner)
     summary = findings.run(
         args.corner, cells_listed,
-        args.lib or f"build/measured/atterm_{args.corner}.lib", args.runs,
-        args.out or f"build/findings/{args.corner}",
-        args.report or f"reports/findings_{args.corner}.md")
+        args.lib or str(sample.out() / "measured" / f"atterm_{args.corner}.lib"), args.runs,
+        args.out or str(sample.out() / "findings" / args.corner),
+        args.report or str(sample.reports() / f"findings_{args.corner}.md"))
     verdict = "met" if summary["gate_met"] else "missed"
     print(f"findings at {args.corner}: {len(summary['findings'])} findings, kit median "
           f"{summary['median_pct']:.2f}% against {summary['kit_median_pct']:g}% ({verdict})")
@@ -206,6 +221,20 @@ def _field_report(args):
     print(f"field cases: {len(args.cases)} cases, report in {args.out}")
 
 
+def _budget(args):
+    from . import budget
+    rows = set()
+    for line in Path(args.pending).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            rows.add(line.split()[0])
+    found = budget.misses(args.cpu_s, args.wall_s, args.cores)
+    passed, text = budget.verdict(found, rows)
+    print(f"budget: {args.cpu_s / 60:.1f} core-minutes, {args.wall_s / 60:.1f} minutes of "
+          f"wall on {args.cores} cores; {text}")
+    if not passed:
+        sys.exit(1)
+
+
 def _section(args):
     cells.write_section(args.name, args.out)
 
@@ -250,9 +279,6 @@ def main(argv=None):
     command.add_argument("--corner", default="tt")
     command.add_argument("--runs", required=True)
     command.add_argument("--out", required=True)
-    command.add_argument("--pending",
-                         help="pending list whose left-out receiver tables are not "
-                              "written (default: every table is written)")
     command.set_defaults(run=_cell_lib)
 
     command = commands.add_parser("merge", help="one library per corner")
@@ -261,6 +287,11 @@ def main(argv=None):
     command.add_argument("--out", required=True)
     command.add_argument("--cells", dest="cells_folder", metavar="DIR",
                          help="per-cell libraries (default: build/cells/CORNER)")
+    command.add_argument("--written", action="store_true",
+                         help="the written library, with only the receiver tables "
+                              "that --receiver passes")
+    command.add_argument("--receiver", metavar="OUTCOME",
+                         help="outcome file of the receiver job at the corner")
     command.set_defaults(run=_merge)
 
     command = commands.add_parser("report", help="short report from the state results")
@@ -324,11 +355,13 @@ def main(argv=None):
 
     command = commands.add_parser("receiver",
                                   help="receiver playback of one state, or its pending rows")
-    command.add_argument("action", choices=["run", "rows"])
-    command.add_argument("names", nargs="+", help="run: CELL STATE; rows: CELLS")
+    command.add_argument("action", choices=["run", "rows", "outcome"])
+    command.add_argument("names", nargs="+", help="run: CELL STATE; rows and outcome: CELLS")
     command.add_argument("--corner", default="tt")
     command.add_argument("--runs", default="build/runs")
     command.add_argument("--folder", help="run: default RUNS/CORNER/CELL/STATE")
+    command.add_argument("--set", help="outcome: the set whose job it is")
+    command.add_argument("--out", help="outcome: the outcome file")
     command.set_defaults(run=_receiver)
 
     command = commands.add_parser("synth", help="Yosys mapping and proof on the written library")
@@ -337,12 +370,12 @@ def main(argv=None):
     command.set_defaults(run=_synth)
 
     command = commands.add_parser("findings", help="findings against the shipped Liberty")
-    command.add_argument("cells", nargs="*", help="default: CELLS_CORNER of the Makefile")
+    command.add_argument("cells", nargs="*", help="default: the cells of the set at the corner")
     command.add_argument("--corner", default="tt")
-    command.add_argument("--lib", help="default: build/measured/atterm_CORNER.lib")
+    command.add_argument("--lib", help="default: build/SET/measured/atterm_CORNER.lib")
     command.add_argument("--runs", default="build/runs")
-    command.add_argument("--out", help="default: build/findings/CORNER")
-    command.add_argument("--report", help="default: reports/findings_CORNER.md")
+    command.add_argument("--out", help="default: build/SET/findings/CORNER")
+    command.add_argument("--report", help="default: reports/SET/findings_CORNER.md")
     command.set_defaults(run=_findings)
 
     command = commands.add_parser("sweep", help="matrix of one state across frequency")
@@ -412,6 +445,14 @@ def main(argv=None):
     command.add_argument("name")
     command.add_argument("--out", required=True)
     command.set_defaults(run=_section)
+
+    command = commands.add_parser("budget", help="CPU and wall time of a CI run against "
+                                  "its budget and the pending list")
+    command.add_argument("--cpu-s", type=float, required=True)
+    command.add_argument("--wall-s", type=float, required=True)
+    command.add_argument("--cores", type=int, required=True)
+    command.add_argument("--pending", default="signoff/pending")
+    command.set_defaults(run=_budget)
 
     args = parser.parse_args(argv)
     try:

@@ -785,3 +785,47 @@ def pending_rows(cell_names, corner_name, runs):
             if not all(record["pass"] for record in records):
                 rows.append(pending_row(cell, pin, edge, corner_name, records))
     return rows
+
+
+# ------------------------------------------------------------------------------
+# Outcome file
+# ------------------------------------------------------------------------------
+def outcome(cell_names, corner_name, runs, set_name, commit, date):
+    """Every pin and edge of the cells with its verdict; a pin and edge
+    passes where every comparison of every state holds."""
+    pins = []
+    for cell in cell_names:
+        found, missing = collect(cell, corner_name, runs)
+        gaps = [gap for key in missing for gap in missing[key]]
+        if gaps:
+            raise ReceiverError(f"{cell} at {corner_name}: {len(gaps)} comparisons "
+                                f"cannot be read, first {gaps[0]}")
+        for (pin, edge), records in sorted(found.items()):
+            if not records:
+                raise ReceiverError(f"{cell} {pin} {edge} at {corner_name}: no comparison")
+            misses = sum(not record["pass"] for record in records)
+            pins.append({"cell": cell, "pin": pin, "edge": edge, "model": "two-piece",
+                         "pass": misses == 0, "comparisons": len(records),
+                         "misses": misses})
+    return {"set": set_name, "corner": corner_name, "commit": commit, "date": date,
+            "pins": pins}
+
+
+def passed_pins(path, corner_name):
+    """{cell: {(pin, edge)}} that an outcome file passes at the corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReceiverError(f"receiver outcome missing: {path}")
+    try:
+        data = json.loads(path.read_text())
+        if data["corner"] != corner_name:
+            raise ReceiverError(f"{path}: outcome of {data['corner']}, not {corner_name}")
+        passed = {}
+        for entry in data["pins"]:
+            if entry["edge"] not in ("rise", "fall") or not isinstance(entry["pass"], bool):
+                raise ReceiverError(f"{path}: garbled entry {entry}")
+            if entry["pass"]:
+                passed.setdefault(entry["cell"], set()).add((entry["pin"], entry["edge"]))
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ReceiverError(f"{path}: garbled outcome: {error}") from None
+    return passed

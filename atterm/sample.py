@@ -1,43 +1,66 @@
 # ------------------------------------------------------------------------------
-# sample.py           The sample's cell lists from the Makefile
+# sample.py           Committed cell lists of the sets
 # ------------------------------------------------------------------------------
-import re
+import os
 from pathlib import Path
 
-MAKEFILE = Path(__file__).resolve().parent.parent / "Makefile"
+ROOT = Path(__file__).resolve().parent.parent
+SETS = ROOT / "sets"
+CORNERS = ("tt", "ff", "ss")
+
+# the set that pytest judges unless ATTERM_SET names another
+DEFAULT_SET = "ci"
 
 
 class SampleError(RuntimeError):
     pass
 
 
-def variable(name, *paths):
-    """The words of a make variable set in the given files, references expanded."""
-    texts = []
-    for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise SampleError(f"makefile missing: {path}")
-        texts.append(path.read_text().replace("\\\n", " "))
-    text = "\n".join(texts)
-    where = ", ".join(str(path) for path in paths)
+def set_name():
+    return os.environ.get("ATTERM_SET") or DEFAULT_SET
 
-    def expand(name, depth=0):
-        match = re.search(rf"^{re.escape(name)}\s*:?=(.*)$", text, re.MULTILINE)
-        if not match or depth > 4:
-            raise SampleError(f"{where}: no {name}")
-        words = []
-        for word in match.group(1).split():
-            reference = re.fullmatch(r"\$\((\w+)\)", word)
-            words += expand(reference.group(1), depth + 1) if reference else [word]
-        return words
 
-    found = expand(name)
-    if not found or any("$" in word for word in found):
-        raise SampleError(f"{where}: {name} is not a plain list")
+def set_path(name=None, folder=SETS):
+    return Path(folder) / f"{name or set_name()}.txt"
+
+
+def set_cells(name=None, folder=SETS):
+    """{corner: [cells]} of a set's cell list, corners in the order listed.
+    A line holds a corner and cells; a corner may take several lines."""
+    path = set_path(name, folder)
+    if not path.is_file():
+        raise SampleError(f"cell list missing: {path}")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        corner, cells = words[0], words[1:]
+        if corner not in CORNERS:
+            raise SampleError(f"{path}:{number}: {corner!r} is not one of "
+                              f"{', '.join(CORNERS)}")
+        if not cells:
+            raise SampleError(f"{path}:{number}: corner {corner} without a cell")
+        listed = found.setdefault(corner, [])
+        twice = [cell for cell in cells if cell in listed or cells.count(cell) > 1]
+        if twice:
+            raise SampleError(f"{path}:{number}: {twice[0]} listed twice at {corner}")
+        listed += cells
     return found
 
 
-def cells(corner_name, path=MAKEFILE):
-    """The cell list CELLS_CORNER of the Makefile."""
-    return variable(f"CELLS_{corner_name}", path)
+def cells(corner_name, name=None, folder=SETS):
+    """The cells of a set at one corner."""
+    found = set_cells(name, folder)
+    if corner_name not in found:
+        raise SampleError(f"set {name or set_name()} lists no cell at {corner_name}")
+    return found[corner_name]
+
+
+def out(name=None):
+    """build/SET, where the set's merged outputs lie."""
+    return Path("build") / (name or set_name())
+
+
+def reports(name=None):
+    return Path("reports") / (name or set_name())

@@ -2,6 +2,7 @@
 # shipped.py          Reading the kit's shipped Liberty
 # ------------------------------------------------------------------------------
 import os
+import re
 from functools import lru_cache
 from pathlib import Path
 
@@ -74,13 +75,62 @@ def load(path):
     return read_liberty(path)
 
 
+# ------------------------------------------------------------------------------
+# Header and one cell
+# ------------------------------------------------------------------------------
+# A whole SEQ library takes 2 to 4 s to parse, and every state target needs only
+# the header and its own cell, so those are cut from the text and parsed alone.
+CELL_OPENING = re.compile(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)\s*\{", re.MULTILINE)
+
+
+@lru_cache(maxsize=16)
+def _cut(path):
+    """Header text and {cell: group text} of a Liberty file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ShippedError(f"shipped Liberty missing: {path}")
+    text = path.read_text()
+    openings = list(CELL_OPENING.finditer(text))
+    if not openings:
+        raise ShippedError(f"{path}: no cell group")
+    groups = {}
+    for match in openings:
+        depth = 0
+        for end in range(match.end() - 1, len(text)):
+            if text[end] == "{":
+                depth += 1
+            elif text[end] == "}":
+                depth -= 1
+                if depth == 0:
+                    break
+        else:
+            raise ShippedError(f"{path}: cell group {match.group(1)} is not closed")
+        groups[match.group(1)] = text[match.start():end + 1]
+    return text[:openings[0].start()], groups
+
+
+@lru_cache(maxsize=64)
+def load_part(path, cell=None):
+    """The library with its header and, where named, that one cell group."""
+    head, groups = _cut(path)
+    if cell is not None and cell not in groups:
+        raise ShippedError(f"{cell} not in {path}")
+    text = head + (groups[cell] if cell is not None else "") + "\n}\n"
+    try:
+        return parse_liberty(text)
+    except Exception as problem:
+        if cell is None:
+            raise ShippedError(f"{path}: cannot parse its header: {problem}") from problem
+        raise ShippedError(f"{path}: cannot parse cell {cell}: {problem}") from problem
+
+
 def _value(attribute):
     text = str(attribute)
     return text.strip('"')
 
 
 def header(cell_or_flavour, corner_name):
-    lib = load(library_path(cell_or_flavour, corner_name))
+    lib = load_part(library_path(cell_or_flavour, corner_name))
     found = {}
     for name in HEADER_ATTRIBUTES:
         if lib[name] is None:
@@ -112,7 +162,7 @@ def _indices(group, name):
 
 
 def cell_group(cell, corner_name):
-    lib = load(library_path(cell, corner_name))
+    lib = load_part(library_path(cell, corner_name), cell)
     found = lib.get_groups("cell", cell)
     if not found:
         raise ShippedError(f"{cell} not in {library_path(cell, corner_name)}")

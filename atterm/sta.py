@@ -380,12 +380,22 @@ def _load_row(cell, pin, quantity, written_ff, reported_ff):
             "bound_ff": bound, "pass": abs(difference) <= bound}
 
 
+def warnings(text):
+    return [line.strip() for line in text.splitlines() if line.startswith("Warning")]
+
+
 def load_check(cell_names, corner_name, lib_path, out):
     out = Path(out)
     folder = out.with_suffix("")
     top = f"atterm_load_{corner_name}"
     written, env = prepare(cell_names, corner_name, lib_path, folder, top)
-    reports, nets = parse(run(SCRIPTS / "load.tcl", folder, env, "load"))
+    text = run(SCRIPTS / "load.tcl", folder, env, "load")
+    # the measured library alone carries the receiver groups, so this read is
+    # the one that holds them to OpenSTA, and any warning fails it
+    found = warnings(text)
+    if found:
+        raise StaError(f"sta warned {len(found)} times reading {lib_path}, first: {found[0]}")
+    reports, nets = parse(text)
     constants = cells.method()["paths"]
     drivers = (constants["first_driver"], constants["second_driver"])
 

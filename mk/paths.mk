@@ -1,20 +1,20 @@
 # ------------------------------------------------------------------------------
 # paths.mk            Timed paths and the OpenSTA checks
 # ------------------------------------------------------------------------------
-PATHS_CORNERS := $(CORNERS)
 PATHS_SOURCES := atterm/paths.py atterm/liberty.py atterm/decks/paths.sp \
                  $(METHOD_BASE) $(call method_table,paths) spec/limits.toml
 STA_SOURCES   := atterm/sta.py atterm/paths.py sta/paths.tcl sta/load.tcl
 
 # one paths.json beside every result.json, with the state lists read once
-PATHS_RESULTS := $(STATE_JSON)
-$(foreach corner,$(PATHS_CORNERS),$(eval PATHS_JSON_$(corner) := \
-  $(patsubst %/result.json,%/paths.json,$(filter $(BUILD)/runs/$(corner)/%,$(PATHS_RESULTS)))))
-PATHS_JSON := $(foreach corner,$(PATHS_CORNERS),$(PATHS_JSON_$(corner)))
-STA_PATHS  := $(foreach corner,$(PATHS_CORNERS),$(BUILD)/proof/sta_paths_$(corner).json)
-STA_LOAD   := $(foreach corner,$(PATHS_CORNERS),$(BUILD)/proof/sta_load_$(corner).json)
+$(foreach corner,$(CORNERS),$(eval PATHS_JSON_$(corner) := \
+  $(patsubst %/result.json,%/paths.json,$(filter $(BUILD)/runs/$(corner)/%,$(STATE_JSON)))))
+PATHS_JSON := $(foreach corner,$(CORNERS),$(PATHS_JSON_$(corner)))
+STA_PATHS  := $(foreach corner,$(CORNERS),$(OUT)/proof/sta_paths_$(corner).json)
+STA_LOAD   := $(foreach corner,$(CORNERS),$(OUT)/proof/sta_load_$(corner).json)
 
-PROOF += $(PATHS_JSON) $(STA_PATHS) $(STA_LOAD)
+# the timed paths are a gate of the written library; the load check reads the
+# measured library, which alone carries the receiver groups, with no warning
+GATES += $(PATHS_JSON) $(STA_PATHS) $(STA_LOAD)
 
 .PHONY: paths paths-built
 
@@ -24,23 +24,24 @@ paths: $(VENV)
 paths-built: $(PATHS_JSON) $(STA_PATHS) $(STA_LOAD)
 
 # A pin and edge is gated on each range end in the state that sets it, so
-# each target reads the results of every state of the cell.
+# each target reads the results of every state of the cell, through its
+# Liberty, which is the same in every set.
 define paths_rules
 $(BUILD)/runs/$(1)/$(2)/%/paths.json: $(BUILD)/runs/$(1)/$(2)/%/result.json \
-    $(filter $(BUILD)/runs/$(1)/$(2)/%,$(PATHS_RESULTS)) $(BUILD)/measured/atterm_$(1).lib $(PATHS_SOURCES)
+    $(filter $(BUILD)/runs/$(1)/$(2)/%,$(STATE_JSON)) $(BUILD)/cells/$(1)/$(2).lib $(PATHS_SOURCES)
 	$(ATTERM) paths $(2) $$* --corner $(1) --folder $$(@D) \
-	  --lib $(BUILD)/measured/atterm_$(1).lib --runs $(BUILD)/runs
+	  --lib $(BUILD)/cells/$(1)/$(2).lib --runs $(BUILD)/runs
 endef
 
 define sta_rules
-$(BUILD)/proof/sta_paths_$(1).json: $(PATHS_JSON_$(1)) $(BUILD)/measured/atterm_$(1).lib $(STA_SOURCES)
-	$(ATTERM) sta-paths $(CELLS_$(1)) --corner $(1) --lib $(BUILD)/measured/atterm_$(1).lib \
+$(OUT)/proof/sta_paths_$(1).json: $(PATHS_JSON_$(1)) $(OUT)/measured/atterm_$(1).lib $(STA_SOURCES)
+	$(ATTERM) sta-paths $(CELLS_$(1)) --corner $(1) --lib $(OUT)/measured/atterm_$(1).lib \
 	  --runs $(BUILD)/runs --out $$@
 
-$(BUILD)/proof/sta_load_$(1).json: $(BUILD)/measured/atterm_$(1).lib $(STA_SOURCES)
+$(OUT)/proof/sta_load_$(1).json: $(OUT)/measured/atterm_$(1).lib $(STA_SOURCES)
 	$(ATTERM) sta-load $(CELLS_$(1)) --corner $(1) --lib $$< --out $$@
 endef
 
-$(foreach corner,$(PATHS_CORNERS),$(foreach cell,$(CELLS_$(corner)),\
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),\
   $(eval $(call paths_rules,$(corner),$(cell)))))
-$(foreach corner,$(PATHS_CORNERS),$(eval $(call sta_rules,$(corner))))
+$(foreach corner,$(CORNERS),$(eval $(call sta_rules,$(corner))))

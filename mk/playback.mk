@@ -1,11 +1,11 @@
 # ------------------------------------------------------------------------------
-# playback.mk         Matrix playback of the CI sample states
+# playback.mk         Matrix sample and its playback at tt
 # ------------------------------------------------------------------------------
-PLAYBACK_SAMPLE = $(patsubst %/matrix.json,%/playback.json,$(filter $(BUILD)/runs/tt/%,$(MATRIX_SAMPLE)))
+PLAYBACK_SAMPLE = $(patsubst %/matrix.json,%/playback.json,$(MATRIX_SAMPLE))
 PLAYBACK_SOURCES = atterm/playback.py atterm/decks/playback.sp $(METHOD_BASE) $(call method_table,playback) \
                    spec/limits.toml
 
-PROOF += $(PLAYBACK_SAMPLE)
+PROOF += $(MATRIX_SAMPLE) $(PLAYBACK_SAMPLE)
 
 .PHONY: playback-sample playback-sample-built
 

@@ -1,34 +1,38 @@
 # ------------------------------------------------------------------------------
-# receiver.mk         Receiver playback behind real drivers, per state
+# receiver.mk         Receiver playback behind real drivers, a job of its own
 # ------------------------------------------------------------------------------
+# Outside CI and outside make lib. Its outcome file of each corner passes the
+# pins and edges whose tables make lib may write into the set's library.
 RECEIVER_SOURCES = $(addprefix atterm/,receiver.py unseen.py liberty.py pincap.py spec.py \
                      decks/receiver_transistor.sp decks/receiver_model.sp) \
                    $(METHOD_BASE) $(call method_table,receiver) spec/limits.toml
 
-# every corner, with the state lists read once
-RECEIVER_CORNERS := $(CORNERS)
-RECEIVER_RESULTS := $(STATE_JSON)
-$(foreach corner,$(RECEIVER_CORNERS),$(eval RECEIVER_JSON_$(corner) := \
-  $(patsubst %/result.json,%/receiver.json,$(filter $(BUILD)/runs/$(corner)/%,$(RECEIVER_RESULTS)))))
-RECEIVER_JSON := $(foreach corner,$(RECEIVER_CORNERS),$(RECEIVER_JSON_$(corner)))
-
-PROOF += $(RECEIVER_JSON)
+$(foreach corner,$(CORNERS),$(eval RECEIVER_JSON_$(corner) := \
+  $(patsubst %/result.json,%/receiver.json,$(filter $(BUILD)/runs/$(corner)/%,$(STATE_JSON)))))
+RECEIVER_JSON     := $(foreach corner,$(CORNERS),$(RECEIVER_JSON_$(corner)))
+RECEIVER_OUTCOMES := $(foreach corner,$(CORNERS),$(call receiver_outcome,$(corner)))
 
 .PHONY: receiver receiver-built
 
 receiver: $(VENV)
 	$(MAKE) --no-print-directory $@-built
 
-receiver-built: $(RECEIVER_JSON)
+receiver-built: $(RECEIVER_OUTCOMES)
 
 # The written tables, and so the states that play a pin, are taken over every
 # state of the cell, so each target reads the results of all of them. A state
 # that sets no value still writes its receiver.json, without comparisons.
 define receiver_rules
 $(BUILD)/runs/$(1)/$(2)/%/receiver.json: $(BUILD)/runs/$(1)/$(2)/%/result.json \
-    $(filter $(BUILD)/runs/$(1)/$(2)/%,$(RECEIVER_RESULTS)) $(RECEIVER_SOURCES)
+    $(filter $(BUILD)/runs/$(1)/$(2)/%,$(STATE_JSON)) $(RECEIVER_SOURCES)
 	$(ATTERM) receiver run $(2) $$* --corner $(1) --folder $$(@D)
 endef
 
-$(foreach corner,$(RECEIVER_CORNERS),$(foreach cell,$(CELLS_$(corner)),\
+define receiver_outcome_rules
+$(call receiver_outcome,$(1)): $(RECEIVER_JSON_$(1)) $(SET_FILE)
+	$(ATTERM) receiver outcome $(CELLS_$(1)) --corner $(1) --runs $(BUILD)/runs --set $(SET) --out $$@
+endef
+
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),\
   $(eval $(call receiver_rules,$(corner),$(cell)))))
+$(foreach corner,$(CORNERS),$(eval $(call receiver_outcome_rules,$(corner))))

@@ -1,10 +1,10 @@
 # ------------------------------------------------------------------------------
 # synth.mk            Yosys mapping and proof on the written library
 # ------------------------------------------------------------------------------
-SYNTH_RESULT  = $(BUILD)/proof/synth/result.json
+SYNTH_RESULT  = $(OUT)/proof/synth/result.json
 SYNTH_SOURCES = synth/design.v synth/map.tcl atterm/synth.py
 
-PROOF += $(SYNTH_RESULT)
+PROOF += $(if $(filter tt,$(CORNERS)),$(SYNTH_RESULT))
 
 .PHONY: synth synth-built
 
@@ -13,5 +13,5 @@ synth: $(VENV)
 
 synth-built: $(SYNTH_RESULT)
 
-$(SYNTH_RESULT): $(BUILD)/measured/atterm_tt.lib $(SYNTH_SOURCES)
+$(SYNTH_RESULT): $(OUT)/measured/atterm_tt.lib $(SYNTH_SOURCES)
 	$(ATTERM) synth --lib $< --out $(@D)

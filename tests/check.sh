@@ -8,6 +8,8 @@ cd "$(dirname "$0")/.."
 PYTHON=${PYTHON:-.venv/bin/python}
 JOBS=${JOBS:-$(nproc)}
 export TMPDIR=/tmp
+# CI builds its own fixed part of the sample, and pytest judges that set
+export SET=ci ATTERM_SET=ci
 mkdir -p build/ci
 passed=0
 failed=0
@@ -31,7 +33,7 @@ step() {
     fi
 }
 
-step build make -j"$JOBS" ci-build
+step build make -j"$JOBS" SET=ci ci-build
 
 # pytest runs beside signoff, whose planted faults work on copies of the
 # project; it counts its own cases, and a listed miss runs as a strict
@@ -41,16 +43,22 @@ echo "=== pytest, beside signoff"
 PYTHONDONTWRITEBYTECODE=1 "$PYTHON" -m pytest -q -rxX -p no:cacheprovider \
     --junitxml=build/ci/pytest.xml > build/ci/pytest.log 2>&1 &
 pytest_pid=$!
-echo "=== signoff"
-signoff run signoff/atterm.toml | tee build/ci/signoff.log
-signoff_status=${PIPESTATUS[0]}
-verdict=$(tail -n 1 build/ci/signoff.log)
-case "$verdict" in
-    "SIGNOFF PASS"*|"SIGNOFF OPEN"*)
-        if [ "$signoff_status" -eq 0 ]; then passed=$((passed + 1)); else failed=$((failed + 1)); failures+=("signoff"); fi ;;
-    *)
-        failed=$((failed + 1)); failures+=("signoff") ;;
-esac
+# signoff runs whole on each configuration of CI's set, one after the other
+verdicts=()
+for config in signoff/atterm.toml signoff/corners.toml; do
+    name=$(basename "$config" .toml)
+    echo "=== signoff $config"
+    signoff run "$config" | tee "build/ci/signoff_$name.log"
+    signoff_status=${PIPESTATUS[0]}
+    verdict=$(tail -n 1 "build/ci/signoff_$name.log")
+    verdicts+=("$config: $verdict")
+    case "$verdict" in
+        "SIGNOFF PASS"*|"SIGNOFF OPEN"*)
+            if [ "$signoff_status" -eq 0 ]; then passed=$((passed + 1)); else failed=$((failed + 1)); failures+=("signoff $name"); fi ;;
+        *)
+            failed=$((failed + 1)); failures+=("signoff $name") ;;
+    esac
+done
 
 wait "$pytest_pid"
 pytest_status=$?
@@ -108,7 +116,9 @@ fi
 # Verdict
 # ------------------------------------------------------------------------------
 echo
-echo "signoff: $verdict"
+for line in "${verdicts[@]}"; do
+    echo "signoff $line"
+done
 echo "pytest: $tests_passed passed, $tests_failed failed, $tests_expected listed misses"
 if [ ${#failures[@]} -gt 0 ]; then
     echo "failed steps: ${failures[*]}"

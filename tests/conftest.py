@@ -50,9 +50,8 @@ def pytest_configure(config):
         "strict expected failure while signoff/pending lists left_out:CELL:CORNER "
         "with that gate among its missed gates")
     config.addinivalue_line(
-        "markers", "left_out_receiver(cell, pin, edge, corner): a receiver playback "
-        "gate that runs as a strict expected failure while signoff/pending lists "
-        "left_out:receiver:CELL:PIN:EDGE:CORNER")
+        "markers", "gate: an accuracy gate of the written library, which the main "
+        "job runs on its own set")
 
 
 def pytest_collection_modifyitems(config, items):
@@ -65,8 +64,6 @@ def pytest_collection_modifyitems(config, items):
             key = f"left_out:{mark.args[0]}:{mark.args[1]}"
             if key in rows and mark.args[2] in (missed_gates(rows[key]) or ()):
                 keys.append(key)
-        keys += ["left_out:receiver:{}:{}:{}:{}".format(*mark.args[:4])
-                 for mark in item.iter_markers("left_out_receiver")]
         for key in keys:
             if key in rows:
                 item.add_marker(pytest.mark.xfail(strict=True, reason=f"{key} {rows[key]}"))
@@ -75,3 +72,37 @@ def pytest_collection_modifyitems(config, items):
 @pytest.fixture(scope="session")
 def root():
     return ROOT
+
+
+# ------------------------------------------------------------------------------
+# Rows of runs outside CI
+# ------------------------------------------------------------------------------
+# A row that CI's own run cannot renew names the set, commit and date of the
+# run that made it, as "set sample, commit 0123abc, 2026-12-20".
+RUN_TAG = re.compile(r"\bset (\w+), commit ([0-9a-f]{7,40}), (\d{4}-\d{2}-\d{2})\b")
+SIGNOFF_CONFIGS = ("atterm", "corners", "sample", "drop")
+
+
+def ci_row(key, ci_cells):
+    """Whether CI's own run renews the row; ci_cells is {corner: [cells]}."""
+    parts = key.split(":")
+
+    def inside(cell, corner):
+        return cell in ci_cells.get(corner, ())
+
+    if parts[0] in SIGNOFF_CONFIGS or parts[0] == "unbuilt":
+        return True
+    if parts[:2] == ["left_out", "receiver"] or parts[0] != "miss" and parts[0] != "left_out":
+        return False
+    if parts[0] == "left_out":
+        return len(parts) == 3 and inside(parts[1], parts[2])
+    kind = parts[1] if len(parts) > 1 else ""
+    if kind == "budget":
+        return parts[2:] == ["ci"]
+    if kind == "playback":
+        return len(parts) == 3 and inside(parts[2], "tt")
+    if kind == "matrix":
+        return len(parts) == 4 and parts[3] == "tt" and inside(parts[2], "tt")
+    if kind == "miller_quiet":
+        return len(parts) == 4 and inside(parts[2], parts[3])
+    return False

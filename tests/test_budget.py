@@ -1,16 +1,17 @@
 # ------------------------------------------------------------------------------
-# test_budget.py      Core-minutes of the CI set of each corner
+# test_budget.py      CPU time of the set's targets and of a CI run
 # ------------------------------------------------------------------------------
 import json
 import math
 
 import pytest
 
-from atterm import cells, sample
+from atterm import budget, cells, sample
+from atterm.budget import BudgetError
 
-BUDGET_CORE_MINUTES = 45
-EVERY_STATE = ("result", "unseen", "receiver", "paths")
+EVERY_STATE = ("result", "unseen", "paths")
 SAMPLE_ONLY = ("matrix", "playback")
+LIMITS = {"ci_core_minutes": 90.0, "ci_wall_minutes_8_cores": 20.0, "ci_wall_minutes": 60.0}
 
 
 def run_seconds(path):
@@ -83,31 +84,78 @@ def test_missing_target_fails(tmp_path):
     write_run(tmp_path / "tt" / cell / cells.states(cell)[0].name, "matrix", {"child_cpu_s": 30.0})
     count = len(cells.states(cell))
     assert corner_seconds(tmp_path, "tt", [cell]) == {
-        "result": count, "unseen": count, "receiver": count, "paths": count, "matrix": 30.0}
+        "result": count, "unseen": count, "paths": count, "matrix": 30.0}
 
 
-def budget_miss(total, budget=BUDGET_CORE_MINUTES):
-    """The text of a corner over its budget, or None within it."""
-    minutes = sum(total.values()) / 60
-    if minutes <= budget:
-        return None
-    parts = ", ".join(f"{kind} {seconds / 60:.1f}" for kind, seconds in total.items())
-    return f"{minutes:.1f} core-minutes ({parts}) against {budget}"
+# ------------------------------------------------------------------------------
+# Budget of a CI run
+# ------------------------------------------------------------------------------
+def test_budgets_are_read():
+    assert budget.budgets() == LIMITS
 
 
 def test_budget_just_inside_and_past():
-    assert budget_miss({"result": 45 * 60.0}) is None
-    assert budget_miss({"result": 30 * 60.0, "receiver": 15 * 60.0}) is None
-    assert budget_miss({"result": 30 * 60.0, "receiver": 15 * 60.0 + 1}) == \
-        "45.0 core-minutes (result 30.0, receiver 15.0) against 45"
+    assert budget.misses(90 * 60.0, 20 * 60.0, 8, LIMITS) == []
+    assert budget.misses(90 * 60.0 + 6, 20 * 60.0, 8, LIMITS) == \
+        ["90.1 core-minutes against 90"]
+    assert budget.misses(90 * 60.0, 20 * 60.0 + 6, 8, LIMITS) == \
+        ["20.1 minutes of wall on 8 cores against 20"]
+    assert budget.misses(60 * 60.0, 60 * 60.0, 2, LIMITS) == []
+    assert budget.misses(60 * 60.0, 60 * 60.0 + 6, 2, LIMITS) == \
+        ["60.1 minutes of wall on 2 cores against 60"]
+
+
+@pytest.mark.parametrize("cpu, wall, cores", [
+    (float("nan"), 60.0, 8), (-1.0, 60.0, 8), (60.0, "12", 8), (60.0, 60.0, 0)])
+def test_garbled_figures_fail(cpu, wall, cores):
+    with pytest.raises(BudgetError):
+        budget.misses(cpu, wall, cores, LIMITS)
+
+
+def test_missing_or_garbled_budget_table_fails(tmp_path):
+    path = tmp_path / "method.toml"
+    path.write_text("[spice]\noptions = 'x'\n")
+    with pytest.raises(BudgetError, match="no \\[budget\\] table"):
+        budget.budgets(path)
+    path.write_text("[budget]\nci_core_minutes = 90\n")
+    with pytest.raises(BudgetError, match="needs ci_core_minutes"):
+        budget.budgets(path)
 
 
 # ------------------------------------------------------------------------------
-# Budget of each built corner
+# Figures of the built set
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("corner_name", [
-    pytest.param(name, marks=pytest.mark.miss(f"budget:{name}")) for name in ("tt", "ff", "ss")])
-def test_ci_set_within_budget(root, corner_name):
+@pytest.mark.parametrize("corner_name", list(sample.set_cells()))
+def test_every_target_of_the_set_has_a_run_entry(root, record_property, corner_name):
+    # the core-minutes per corner and kind are reported with the run; the
+    # budget itself is on the whole .ci/run
     total = corner_seconds(root / "build" / "runs", corner_name, sample.cells(corner_name))
-    miss = budget_miss(total)
-    assert miss is None, f"{corner_name}: {miss}"
+    text = ", ".join(f"{kind} {seconds / 60:.1f}" for kind, seconds in total.items())
+    record_property("core_minutes", f"{sum(total.values()) / 60:.1f} ({text})")
+    print(f"{corner_name}: {sum(total.values()) / 60:.1f} core-minutes ({text})")
+    assert total["result"] > 0
+
+
+@pytest.mark.parametrize("found, rows, passed", [
+    ([], set(), True),
+    (["91.0 core-minutes against 90"], set(), False),
+    (["91.0 core-minutes against 90"], {"miss:budget:ci"}, True),
+    ([], {"miss:budget:ci"}, False),
+])
+def test_budget_row_is_a_strict_listed_miss(found, rows, passed):
+    assert budget.verdict(found, rows)[0] is passed
+
+
+def test_budget_command_reads_the_pending_list(tmp_path, capsys):
+    from atterm import cli
+    pending = tmp_path / "pending"
+    pending.write_text("miss:budget:ci  figures of a run\n")
+    cli.main(["budget", "--cpu-s", "6000", "--wall-s", "600", "--cores", "8",
+              "--pending", str(pending)])
+    assert "listed miss miss:budget:ci: 100.0 core-minutes against 90" in capsys.readouterr().out
+    with pytest.raises(SystemExit):
+        cli.main(["budget", "--cpu-s", "60", "--wall-s", "600", "--cores", "8",
+                  "--pending", str(pending)])
+    with pytest.raises(SystemExit):
+        cli.main(["budget", "--cpu-s", "60", "--wall-s", "600", "--cores", "8",
+                  "--pending", str(tmp_path / "nowhere")])

@@ -8,7 +8,7 @@ import math
 import pytest
 from liberty.parser import parse_liberty
 
-from atterm import cells, cli, liberty, pincap, shipped
+from atterm import cells, cli, liberty, pincap, sample, shipped
 from atterm.liberty import LibertyError
 from atterm.netlist import extract
 
@@ -591,24 +591,36 @@ def receiver_names(cell_group, pin):
     return [table.group_name for group in groups for table in group.groups]
 
 
-def written_with(tmp_path, rows, cell=FLOP):
-    pending = tmp_path / "pending"
-    pending.write_text("".join(f"{row} measured figures\n" for row in rows))
+def written_with(tmp_path, passed, cell=FLOP, corner_name="tt"):
+    """The written library of one cell, with an outcome file that passes the
+    (pin, edge) pairs given, or with none where passed is None."""
     runs = write_runs(tmp_path / "runs", cell)
-    out = tmp_path / f"{cell}.lib"
-    liberty.write_cell(cell, "tt", runs, out, pending)
+    liberty.write_cell(cell, "tt", runs, tmp_path / "cells" / f"{cell}.lib")
+    outcome = None
+    if passed is not None:
+        outcome = tmp_path / "outcome_tt.json"
+        pins = [{"cell": cell, "pin": pin, "edge": edge, "pass": (pin, edge) in passed}
+                for pin in ("CLK", "D") for edge in liberty.EDGES]
+        outcome.write_text(json.dumps({"corner": corner_name, "pins": pins}))
+    out = tmp_path / "lib" / "atterm_tt.lib"
+    liberty.merge("tt", [cell], out, tmp_path / "cells", written=True, receiver=outcome)
     return parse_liberty(out.read_text()).get_groups("cell", cell)[0]
 
 
 ALL_TABLES = ["receiver_capacitance1_rise", "receiver_capacitance1_fall",
               "receiver_capacitance2_rise", "receiver_capacitance2_fall"]
+EVERY_EDGE = {(pin, edge) for pin in ("CLK", "D") for edge in ("rise", "fall")}
 
 
 def test_every_input_carries_four_receiver_tables(tmp_path, fake_kit):
-    written = written_with(tmp_path, [])
+    runs = write_runs(tmp_path / "runs", FLOP)
+    out = tmp_path / f"{FLOP}.lib"
+    liberty.write_cell(FLOP, "tt", runs, out)
+    measured = parse_liberty(out.read_text()).get_groups("cell", FLOP)[0]
     for pin in ("CLK", "D"):
-        assert receiver_names(written, pin) == ALL_TABLES
-    assert receiver_names(written, "QN") == []
+        assert receiver_names(measured, pin) == ALL_TABLES
+    assert receiver_names(measured, "QN") == []
+    assert receiver_names(written_with(tmp_path, EVERY_EDGE), "D") == ALL_TABLES
 
 
 def test_receiver_values_are_the_greatest_pieces(tmp_path, fake_kit):
@@ -632,66 +644,60 @@ def test_receiver_values_are_the_greatest_pieces(tmp_path, fake_kit):
         assert rise == pytest.approx([share * BASE] * len(SLEWS))
 
 
-def test_pin_with_both_edges_listed_has_no_receiver_group(tmp_path, fake_kit):
-    written = written_with(tmp_path, [f"left_out:receiver:{FLOP}:CLK:rise:tt",
-                                      f"left_out:receiver:{FLOP}:CLK:fall:tt"])
+def test_written_library_without_an_outcome_has_no_receiver_group(tmp_path, fake_kit):
+    written = written_with(tmp_path, None)
+    for pin in ("CLK", "D"):
+        assert written.get_groups("pin", pin)[0].get_groups("receiver_capacitance") == []
+        assert float(written.get_groups("pin", pin)[0]["capacitance"]) == pytest.approx(BASE)
+
+
+def test_pin_with_neither_edge_passed_has_no_receiver_group(tmp_path, fake_kit):
+    written = written_with(tmp_path, {("D", "rise"), ("D", "fall")})
     assert written.get_groups("pin", "CLK")[0].get_groups("receiver_capacitance") == []
     assert receiver_names(written, "D") == ALL_TABLES
     assert float(written.get_groups("pin", "CLK")[0]["capacitance"]) == pytest.approx(BASE)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_pin_with_one_edge_listed_keeps_the_other(tmp_path, fake_kit, edge):
+def test_pin_with_one_edge_passed_keeps_that_one(tmp_path, fake_kit, edge):
+    written = written_with(tmp_path, EVERY_EDGE - {("D", edge)})
     other = "fall" if edge == "rise" else "rise"
-    written = written_with(tmp_path, [f"left_out:receiver:{FLOP}:D:{edge}:tt"])
     assert receiver_names(written, "D") == [f"receiver_capacitance1_{other}",
                                             f"receiver_capacitance2_{other}"]
     assert receiver_names(written, "CLK") == ALL_TABLES
 
 
-def test_receiver_row_for_no_input_fails(tmp_path, fake_kit):
-    with pytest.raises(LibertyError, match="receiver rows name QN, which is no input"):
-        written_with(tmp_path, [f"left_out:receiver:{FLOP}:QN:rise:tt"])
+def test_outcome_passing_no_input_fails(tmp_path, fake_kit):
+    runs = write_runs(tmp_path / "runs", FLOP)
+    liberty.write_cell(FLOP, "tt", runs, tmp_path / "cells" / f"{FLOP}.lib")
+    outcome = tmp_path / "outcome_tt.json"
+    outcome.write_text(json.dumps({"corner": "tt", "pins": [
+        {"cell": FLOP, "pin": "QN", "edge": "rise", "pass": True}]}))
+    out = tmp_path / "lib" / "atterm_tt.lib"
+    with pytest.raises(LibertyError, match=r"passes \[\('QN', 'rise'\)\]"):
+        liberty.merge("tt", [FLOP], out, tmp_path / "cells", written=True, receiver=outcome)
+    assert not out.exists()
 
 
-def test_receiver_left_out_reads_its_own_cell_and_corner(tmp_path):
-    pending = tmp_path / "pending"
-    pending.write_text("\n".join([
-        "# left_out:receiver:DFFHQNx2_ASAP7_75t_R:D:rise:tt a note",
-        f"left_out:{FLOP}:tt  unseen points",
-        f"left_out:receiver:{FLOP}:CLK:rise:tt  playback 18%",
-        "",
-        f"left_out:receiver:{FLOP}:D:fall:ff  playback 9%",
-        f"left_out:receiver:{LATCH}:D:rise:tt  playback 7%",
-        f"left_out:receiver:{FLOP}:D:fall:tt",
-        "miss:playback:DHLx1_ASAP7_75t_SL  figures",
-    ]) + "\n")
-    assert liberty.receiver_left_out(FLOP, "tt", pending) == {("CLK", "rise"), ("D", "fall")}
-    assert liberty.receiver_left_out(FLOP, "ff", pending) == {("D", "fall")}
-    assert liberty.receiver_left_out(LATCH, "tt", pending) == {("D", "rise")}
-    assert liberty.receiver_left_out(LATCH, "ss", pending) == set()
-
-
-@pytest.mark.parametrize("row", [
-    f"left_out:receiver:{FLOP}:CLK:rising:tt",
-    f"left_out:receiver:{FLOP}:CLK:tt",
-    f"left_out:receiver:{FLOP}:CLK:rise:tt:again",
-    "left_out:receiver",
+@pytest.mark.parametrize("text, match", [
+    (None, "receiver outcome missing"),
+    ("", "garbled outcome"),
+    ('{"corner": "tt"}', "garbled outcome"),
+    ('{"corner": "tt", "pins": [{"cell": "X", "pin": "D", "edge": "rising", "pass": true}]}',
+     "garbled entry"),
+    ('{"corner": "tt", "pins": [{"cell": "X", "pin": "D", "edge": "rise", "pass": 1}]}',
+     "garbled entry"),
+    ('{"corner": "ff", "pins": []}', "outcome of ff, not tt"),
 ])
-def test_garbled_receiver_row_fails(tmp_path, row):
-    pending = tmp_path / "pending"
-    pending.write_text(f"left_out:receiver:{FLOP}:D:rise:tt  fine\n{row}  figures\n")
-    with pytest.raises(LibertyError, match=f"{pending}: row '{row}' is not left_out:receiver"):
-        liberty.receiver_left_out(LATCH, "tt", pending)
-
-
-def test_missing_pending_file_fails(tmp_path, fake_kit):
-    with pytest.raises(LibertyError, match=f"pending list missing: {tmp_path / 'nowhere'}"):
-        liberty.receiver_left_out(FLOP, "tt", tmp_path / "nowhere")
-    out = tmp_path / "cell.lib"
-    with pytest.raises(LibertyError, match="pending list missing"):
-        liberty.write_cell(FLOP, "tt", write_runs(tmp_path / "runs", FLOP), out,
-                           tmp_path / "nowhere")
+def test_missing_or_garbled_outcome_fails(tmp_path, fake_kit, text, match):
+    runs = write_runs(tmp_path / "runs", FLOP)
+    liberty.write_cell(FLOP, "tt", runs, tmp_path / "cells" / f"{FLOP}.lib")
+    outcome = tmp_path / "outcome_tt.json"
+    if text is not None:
+        outcome.write_text(text)
+    out = tmp_path / "lib" / "atterm_tt.lib"
+    with pytest.raises(LibertyError, match=match):
+        liberty.merge("tt", [FLOP], out, tmp_path / "cells", written=True, receiver=outcome)
     assert not out.exists()
 
 
@@ -763,7 +769,7 @@ def test_merge_of_two_slew_indices_fails(tmp_path, fake_kit, monkeypatch):
 # ------------------------------------------------------------------------------
 # Built libraries
 # ------------------------------------------------------------------------------
-BUILT = ("build/measured/atterm_tt.lib", "build/lib/atterm_tt.lib")
+BUILT = ("measured", "lib")
 
 
 def receiver_rows(path, corner):
@@ -783,19 +789,36 @@ def input_groups(cell_group):
             if str(pin["direction"]) == "input"}
 
 
-@pytest.mark.parametrize("library", BUILT)
-def test_built_library_carries_the_receiver_tables(root, library):
+def outcome_passes(root, corner_name):
+    """(cell, pin, edge) that the set's receiver outcome passes, none without one."""
+    path = root / sample.out() / "receiver" / f"outcome_{corner_name}.json"
+    if not path.is_file():
+        return set()
+    from atterm import receiver
+    return {(cell, pin, edge) for cell, pairs in receiver.passed_pins(path, corner_name).items()
+            for pin, edge in pairs}
+
+
+@pytest.mark.parametrize("kind", BUILT)
+def test_built_library_carries_the_receiver_tables(root, kind):
+    library = sample.out() / kind / "atterm_tt.lib"
     rows = receiver_rows(root / "signoff" / "pending", "tt")
     parsed = shipped.read_liberty(root / library, LibertyError, "built library")
     written = {str(cell.args[0]): cell for cell in parsed.get_groups("cell")}
-    if library.startswith("build/measured/"):
+    passed = outcome_passes(root, "tt")
+    assert not passed & rows, f"the outcome passes listed pins {sorted(passed & rows)}"
+    if kind == "measured":
         assert written, f"{library} holds no cell"
         for cell, pin, edge in rows:
             assert cell in written, f"pending names {cell}, which {library} lacks"
             assert pin in input_groups(written[cell]), f"pending names {cell} {pin}"
 
-    # the measured library carries every table, the written one leaves out the listed
-    listed = set() if library.startswith("build/measured/") else rows
+    # the measured library carries every table, the written one those that the
+    # receiver outcome passes
+    listed = set()
+    if kind == "lib":
+        listed = {(cell, pin, edge) for cell, group in written.items()
+                  for pin in input_groups(group) for edge in liberty.EDGES} - passed
     for cell, group in written.items():
         count = len(pincap.index_slews(cell, "tt"))
         assert count == len(shipped.input_slews(cell, "tt")) + \

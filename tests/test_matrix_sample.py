@@ -8,28 +8,25 @@ import pytest
 from atterm import cells, sample
 
 SAMPLE_CELLS = sample.cells("tt")
-CORNERS = ["tt", "ff", "ss"]
 CHECKS = ("ac_symmetry", "signs_charge", "signs_energy", "signs_ac",
           "charge_energy", "charge_ac", "column_sums_charge",
           "column_sums_energy", "column_sums_ac", "frequency")
 
 
-def sample_states(cell, corner):
-    # as the Makefile's matrix sample: the first and the last state at tt,
-    # the first alone at ff and ss
+def sample_states(cell):
+    # as the Makefile's matrix sample: the first and the last state at tt
     names = [state.name for state in cells.states(cell)]
-    return [names[0], names[-1]] if corner == "tt" else [names[0]]
+    return [names[0], names[-1]]
 
 
-PARAMS = [pytest.param(corner, cell, id=f"{corner}-{cell}",
-                       marks=pytest.mark.miss(f"matrix:{cell}:{corner}"))
-          for corner in CORNERS for cell in SAMPLE_CELLS]
+PARAMS = [pytest.param("tt", cell, id=f"tt-{cell}", marks=pytest.mark.miss(f"matrix:{cell}:tt"))
+          for cell in SAMPLE_CELLS]
 
 
 @pytest.mark.parametrize("corner, cell", PARAMS)
 def test_sample_states_pass_every_check(root, corner, cell):
     problems = []
-    for name in sample_states(cell, corner):
+    for name in sample_states(cell):
         path = root / "build" / "runs" / corner / cell / name / "matrix.json"
         assert path.is_file(), f"{path} missing, run make matrix-sample"
         result = json.loads(path.read_text())

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 import json
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -14,10 +13,6 @@ from atterm.spice import read_raw, run
 BOUNDS = {"stage_pct": 5.0, "stage_ps": 2.0, "path_pct": 10.0}
 CELL = "DFFHQNx2_ASAP7_75t_R"
 DRIVERS = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R")
-
-
-def makefile_cells(root, corner="tt"):
-    return sample.cells(corner, root / "Makefile")
 
 
 # ------------------------------------------------------------------------------
@@ -482,6 +477,16 @@ def test_load_check_needs_every_report():
         sta.load_rows(CELL, "CLK", WRITTEN, reports, {}, DRIVERS)
 
 
+def test_load_check_fails_on_a_warning(root, tmp_path, monkeypatch):
+    text = "Warning 1240: atterm_tt.lib line 3, unknown port direction.\n"
+    assert sta.warnings(text) == [text.strip()]
+    assert sta.warnings("load atterm_load_tt/second_0/Y\n") == []
+    monkeypatch.setattr(sta, "run", lambda *args: text)
+    with pytest.raises(sta.StaError, match="warned 1 times reading .*unknown port direction"):
+        sta.load_check([CELL], "tt", root / "lib" / "measured" / "atterm_tt.lib",
+                       tmp_path / "load.json")
+
+
 def test_verilog_drives_every_input():
     text = sta.verilog([CELL], "top", DRIVERS)
     for pin in ("CLK", "D"):
@@ -552,37 +557,19 @@ def test_expected_loads_take_both_ends():
 # ------------------------------------------------------------------------------
 # Gates on the built sample
 # ------------------------------------------------------------------------------
-def gated_cells(root):
-    """Cells of every corner that mk/paths.mk times."""
-    makefiles = (root / "Makefile", root / "mk" / "paths.mk")
-    return {corner_name: sample.variable(f"CELLS_{corner_name}", *makefiles)
-            for corner_name in sample.variable("PATHS_CORNERS", *makefiles)}
-
-
-def test_gated_corners_are_read_from_the_makefiles(tmp_path):
-    (tmp_path / "mk").mkdir()
-    (tmp_path / "Makefile").write_text("CORNERS := tt ss\nCELLS_tt := A_x1\n"
-                                       "CELLS_ss := $(CELLS_tt)\n")
-    (tmp_path / "mk" / "paths.mk").write_text("PATHS_CORNERS := $(CORNERS)\n")
-    assert gated_cells(tmp_path) == {"tt": ["A_x1"], "ss": ["A_x1"]}
-    (tmp_path / "mk" / "paths.mk").write_text("PATHS_CORNERS := ff\n")
-    with pytest.raises(sample.SampleError, match="no CELLS_ff"):
-        gated_cells(tmp_path)
-
-
 def gate_params():
-    found = gated_cells(Path(__file__).resolve().parent.parent)
     return [pytest.param(corner_name, cell, id=f"{corner_name}-{cell}",
                          marks=pytest.mark.left_out(cell, corner_name, "timed paths"))
-            for corner_name, names in found.items() for cell in names]
+            for corner_name, names in sample.set_cells().items() for cell in names]
 
 
 def corner_params():
-    return list(gated_cells(Path(__file__).resolve().parent.parent))
+    return list(sample.set_cells())
 
 
 # a cell that misses is left out of the written library and listed as
 # left_out:CELL:CORNER; while it is listed its gate must still miss
+@pytest.mark.gate
 @pytest.mark.parametrize("corner_name, cell", gate_params())
 def test_paths_gate(root, record_property, corner_name, cell):
     # both range ends of both edges of every pin, each gated in the state that sets it
@@ -627,12 +614,13 @@ def test_paths_gate(root, record_property, corner_name, cell):
         "\nworst per pin class:\n" + "\n".join(lines)
 
 
+@pytest.mark.gate
 @pytest.mark.parametrize("corner_name", corner_params())
 def test_load_check_passed(root, corner_name):
-    path = root / f"build/proof/sta_load_{corner_name}.json"
+    path = root / sample.out() / "proof" / f"sta_load_{corner_name}.json"
     assert path.is_file(), f"{path} missing; make proof writes it"
     report = json.loads(path.read_text())
-    listed = makefile_cells(root, corner_name)
+    listed = sample.cells(corner_name)
     assert report["cells"] == listed
     for cell in listed:
         _, family = cells.family_of(cell)
@@ -642,14 +630,15 @@ def test_load_check_passed(root, corner_name):
     assert report["pass"] and all(row["pass"] for row in report["rows"])
 
 
+@pytest.mark.gate
 @pytest.mark.parametrize("corner_name", corner_params())
 def test_sta_paths_report_complete(root, corner_name):
     # the difference to ngspice gates nothing, but the report must be whole
-    path = root / f"build/proof/sta_paths_{corner_name}.json"
+    path = root / sample.out() / "proof" / f"sta_paths_{corner_name}.json"
     assert path.is_file(), f"{path} missing; make proof writes it"
     rows = json.loads(path.read_text())["paths"]
     found = {(row["cell"], row["pin"], row["edge"], row["delay"], row["end"]) for row in rows}
-    for cell in makefile_cells(root, corner_name):
+    for cell in sample.cells(corner_name):
         _, family = cells.family_of(cell)
         for pin in cells.input_pins(family):
             for edge in ("rise", "fall"):

@@ -3,13 +3,12 @@
 # ------------------------------------------------------------------------------
 import json
 import math
-from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from atterm import cells, cli, liberty, receiver, sample, shipped
+from atterm import cells, cli, liberty, receiver, shipped
 from atterm.corners import corner, model_card
 from atterm.netlist import extract
 from atterm.receiver import ReceiverError
@@ -798,72 +797,32 @@ def test_rows_command_prints_the_rows(tmp_path, bounds, capsys):
 
 
 # ------------------------------------------------------------------------------
-# Gate on the build
+# Outcome file of the receiver job
 # ------------------------------------------------------------------------------
-def gated_cells(root):
-    """Cells of every corner that mk/receiver.mk plays."""
-    makefiles = (root / "Makefile", root / "mk" / "receiver.mk")
-    return {corner_name: sample.variable(f"CELLS_{corner_name}", *makefiles)
-            for corner_name in sample.variable("RECEIVER_CORNERS", *makefiles)}
-
-
-@lru_cache(maxsize=None)
-def collected(runs, cell, corner_name):
-    return receiver.collect(cell, corner_name, Path(runs))
-
-
-def require_gate(runs, cell, pin, edge, corner_name):
-    found, missing = collected(str(runs), cell, corner_name)
-    gaps = missing[(pin, edge)]
-    assert not gaps, f"{len(gaps)} comparisons of {cell} {pin} {edge} cannot be " \
-                     f"read, first {gaps[0]}"
-    records = found[(pin, edge)]
-    assert records, f"{cell} {pin} {edge} at {corner_name}: no comparison"
-    if not all(record["pass"] for record in records):
-        pytest.fail(receiver.pending_row(cell, pin, edge, corner_name, records))
-
-
-def test_gate_fails_on_a_missing_state_or_cell(tmp_path):
-    (tmp_path / "mk").mkdir()
-    (tmp_path / "Makefile").write_text(f"CELLS_tt := {CELL}\n")
-    (tmp_path / "mk" / "receiver.mk").write_text("RECEIVER_CORNERS := tt\n")
-    assert gated_cells(tmp_path) == {"tt": [CELL]}
-    with pytest.raises(ReceiverError, match="result missing"):
-        require_gate(tmp_path / "runs", CELL, "CLK", "rise", "tt")
-    (tmp_path / "mk" / "receiver.mk").write_text("RECEIVER_CORNERS := ss\n")
-    with pytest.raises(sample.SampleError, match="no CELLS_ss"):
-        gated_cells(tmp_path)
-
-
-def test_gate_fails_on_a_miss_or_a_missing_file(tmp_path, bounds):
+# The receiver job runs outside CI; its outcome file passes the pins and edges
+# whose tables make lib may write, and a miss is listed as
+# left_out:receiver:CELL:PIN:EDGE:CORNER with the figures of that run.
+def test_outcome_passes_only_the_edges_that_hold(tmp_path, bounds):
     def figures(pin, edge, driver, slew):
-        return (10.0, 12.5) if driver == "INVx2_ASAP7_75t_R" else (10.0, 10.0)
+        return (10.0, 12.5) if (pin, edge, driver) == ("D", "rise", "INVx2_ASAP7_75t_R") \
+            else (10.0, 10.0)
     runs = made_up_runs(tmp_path, bounds, figures=figures)
-    with pytest.raises(pytest.fail.Exception, match="worst slew behind INVx2_ASAP7_75t_R"):
-        require_gate(runs, CELL, "D", "rise", "tt")
+    data = receiver.outcome([CELL], "tt", runs, "sample", "abc1234", "2026-12-20")
+    assert (data["set"], data["corner"], data["commit"]) == ("sample", "tt", "abc1234")
+    verdicts = {(entry["pin"], entry["edge"]): entry["pass"] for entry in data["pins"]}
+    assert verdicts == {("CLK", "rise"): True, ("CLK", "fall"): True,
+                        ("D", "rise"): False, ("D", "fall"): True}
+    out = tmp_path / "outcome_tt.json"
+    write_json(out, data)
+    assert receiver.passed_pins(out, "tt") == {CELL: {("CLK", "rise"), ("CLK", "fall"),
+                                                      ("D", "fall")}}
+
+
+def test_outcome_fails_on_a_missing_file(tmp_path, bounds):
+    runs = made_up_runs(tmp_path, bounds)
     name = setters()[("D", "fall")]
     (runs / "tt" / CELL / name / "receiver.json").unlink()
-    collected.cache_clear()
-    with pytest.raises(AssertionError, match="receiver.json missing"):
-        require_gate(runs, CELL, "D", "fall", "tt")
-
-
-def gate_params():
-    params = []
-    for corner_name, names in gated_cells(ROOT).items():
-        for cell in names:
-            _, family = cells.family_of(cell)
-            for pin in cells.input_pins(family):
-                for edge in receiver.EDGES:
-                    params.append(pytest.param(
-                        cell, pin, edge, corner_name, id=f"{corner_name}-{cell}-{pin}-{edge}",
-                        marks=pytest.mark.left_out_receiver(cell, pin, edge, corner_name)))
-    return params
-
-
-# a pin and edge that misses is written without its receiver tables and
-# listed as left_out:receiver:CELL:PIN:EDGE:CORNER; while it is listed its
-# gate must still miss
-@pytest.mark.parametrize("cell, pin, edge, corner_name", gate_params())
-def test_receiver_playback_holds(root, cell, pin, edge, corner_name):
-    require_gate(root / "build" / "runs", cell, pin, edge, corner_name)
+    with pytest.raises(ReceiverError, match="receiver.json missing"):
+        receiver.outcome([CELL], "tt", runs, "sample", "abc1234", "2026-12-20")
+    with pytest.raises(ReceiverError, match="result missing"):
+        receiver.outcome([CELL], "tt", tmp_path / "nowhere", "sample", "abc1234", "2026-12-20")

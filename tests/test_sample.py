@@ -14,8 +14,8 @@ CELL = "DFFHQNx2_ASAP7_75t_R"
 
 @pytest.fixture(scope="module")
 def built(root):
-    path = root / "build" / "measured" / "atterm_tt.lib"
-    assert path.is_file(), "run make lib first"
+    path = root / sample.out() / "measured" / "atterm_tt.lib"
+    assert path.is_file(), f"{path} missing, run make lib first"
     return parse_liberty(path.read_text())
 
 
@@ -43,13 +43,10 @@ def test_rising_clock_spans_the_slew_dependence(root, built):
     assert min(curve[5] for curve in rising) < 0.8 * written
 
 
-SAMPLE_CELLS = sample.cells("tt")
-
-
 @pytest.mark.parametrize("corner, cell", [
     pytest.param(corner, cell, id=f"{corner}-{cell}",
                  marks=pytest.mark.miss(f"miller_quiet:{cell}:{corner}"))
-    for corner in ("tt", "ff", "ss") for cell in SAMPLE_CELLS])
+    for corner, names in sample.set_cells().items() for cell in names])
 def test_quiet_edges_have_no_miller_part(root, corner, cell):
     # where the edge leaves every output at its level, the held case at the
     # middle slew must show a Miller part below the sign resolution
@@ -85,17 +82,19 @@ def left_out_rows(root):
     return rows
 
 
-@pytest.mark.parametrize("corner", ["tt", "ff", "ss"])
+@pytest.mark.parametrize("corner", list(sample.set_cells()))
 def test_written_library_leaves_out_the_listed_cells(root, corner):
+    listed = sample.cells(corner)
+    known = set(sample.cells(corner, "sample"))
     left_out = left_out_rows(root).get(corner, set())
-    assert left_out <= set(SAMPLE_CELLS), f"unknown cells listed: {left_out - set(SAMPLE_CELLS)}"
-    written = root / "build" / "lib" / f"atterm_{corner}.lib"
-    measured = root / "build" / "measured" / f"atterm_{corner}.lib"
+    assert left_out <= known, f"unknown cells listed: {left_out - known}"
+    written = root / sample.out() / "lib" / f"atterm_{corner}.lib"
+    measured = root / sample.out() / "measured" / f"atterm_{corner}.lib"
     assert written.is_file() and measured.is_file(), "run make lib first"
     names = [str(group.args[0]) for group in parse_liberty(written.read_text()).get_groups("cell")]
-    assert sorted(names) == sorted(set(SAMPLE_CELLS) - left_out)
+    assert sorted(names) == sorted(set(listed) - left_out)
     names = [str(group.args[0]) for group in parse_liberty(measured.read_text()).get_groups("cell")]
-    assert sorted(names) == sorted(SAMPLE_CELLS)
+    assert sorted(names) == sorted(listed)
 
 
 def test_every_left_out_row_names_its_missed_gates(root):

@@ -5,11 +5,11 @@ import json
 
 import pytest
 
-from atterm import synth
+from atterm import sample, synth
 from atterm.synth import SynthError
 
-LIBRARY = "build/measured/atterm_tt.lib"
-OUT = "build/proof/synth"
+LIBRARY = str(sample.out() / "measured" / "atterm_tt.lib")
+OUT = str(sample.out() / "proof" / "synth")
 
 PASSING_LOG = """\
 28. Executing EQUIV_STATUS pass.

@@ -18,7 +18,8 @@ PAIR = [5.0, 10.0]
 MIDDLE = math.sqrt(50.0)
 INSIDE = 0.999
 PAST = 1.001
-CASES = Path(__file__).resolve().parent / "cases" / "unseen"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "unseen"
 ROLES = {"CLK": "clock", "D": "data"}
 HEADER = {
     "slew_lower_threshold_pct_rise": "10", "slew_upper_threshold_pct_rise": "90",
@@ -604,10 +605,8 @@ def test_commands_exit_non_zero(tmp_path, capsys):
 # Gate on every state of the gated corners
 # ------------------------------------------------------------------------------
 def gated_cells(root):
-    """Cells of every corner that mk/unseen.mk checks."""
-    makefiles = (root / "Makefile", root / "mk" / "unseen.mk")
-    return {corner_name: sample.variable(f"CELLS_{corner_name}", *makefiles)
-            for corner_name in sample.variable("UNSEEN_CORNERS", *makefiles)}
+    """Cells of every corner of the judged set."""
+    return sample.set_cells(folder=root / "sets")
 
 
 def describe(record):
@@ -704,24 +703,14 @@ def require_gate(root, bounds, only=None):
 
 
 def made_up_root(tmp_path, pct):
-    (tmp_path / "mk").mkdir()
-    (tmp_path / "Makefile").write_text(f"CELLS_tt := {CELL}\n")
-    (tmp_path / "mk" / "unseen.mk").write_text("UNSEEN_CORNERS := tt\n")
+    (tmp_path / "sets").mkdir()
+    sample.set_path(folder=tmp_path / "sets").write_text(f"tt {CELL}\n")
     runs = tmp_path / "build" / "runs"
     write_results(runs)
     write_unseen(runs, pct)
     out = tmp_path / "build" / "proof" / "unseen" / "tt" / f"{CELL}.json"
     unseen.run_cell(CELL, "tt", runs, out)
     return runs, out
-
-
-def test_make_variables_are_expanded(tmp_path):
-    (tmp_path / "Makefile").write_text("CORNERS := tt ff\nCELLS_tt := A_x1 \\\n  B_x2\n"
-                                       "CELLS_ff := $(CELLS_tt)\n")
-    (tmp_path / "unseen.mk").write_text("UNSEEN_CORNERS := tt\n")
-    makefiles = (tmp_path / "Makefile", tmp_path / "unseen.mk")
-    assert sample.variable("CELLS_ff", *makefiles) == ["A_x1", "B_x2"]
-    assert sample.variable("UNSEEN_CORNERS", *makefiles) == ["tt"]
 
 
 def test_gate_holds_on_made_up_states(tmp_path, bounds):
@@ -738,8 +727,8 @@ def test_gate_fails_on_a_missing_state_or_cell(tmp_path, bounds):
     path.unlink()
     with pytest.raises(AssertionError, match=f"2 unseen files missing, first {path}"):
         require_gate(tmp_path, bounds)
-    (tmp_path / "mk" / "unseen.mk").write_text("UNSEEN_CORNERS := ss\n")
-    with pytest.raises(sample.SampleError, match="no CELLS_ss"):
+    sample.set_path(folder=tmp_path / "sets").write_text(f"xx {CELL}\n")
+    with pytest.raises(sample.SampleError, match="'xx' is not one of tt, ff, ss"):
         require_gate(tmp_path, bounds)
 
 
@@ -793,7 +782,7 @@ def test_gate_names_the_worst_miss_of_each_class_and_kind(tmp_path, bounds):
 
 
 def gate_params():
-    found = gated_cells(Path(__file__).resolve().parent.parent)
+    found = gated_cells(ROOT)
     return [pytest.param(corner_name, cell, id=f"{corner_name}-{cell}",
                          marks=pytest.mark.left_out(cell, corner_name, "points between the index"))
             for corner_name, names in found.items() for cell in names]
@@ -801,6 +790,7 @@ def gate_params():
 
 # a cell that misses is left out of the written library and listed as
 # left_out:CELL:CORNER; while it is listed its gate must still miss
+@pytest.mark.gate
 @pytest.mark.parametrize("corner_name, cell", gate_params())
 def test_no_point_between_the_index_misses(root, bounds, corner_name, cell):
     require_gate(root, bounds, only=(corner_name, cell))

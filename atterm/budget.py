@@ -1,0 +1,60 @@
+# ------------------------------------------------------------------------------
+# budget.py           CPU and wall time of a CI run against its budget
+# ------------------------------------------------------------------------------
+import tomllib
+from pathlib import Path
+
+BUDGETS = Path(__file__).resolve().parent / "method.toml"
+
+
+class BudgetError(RuntimeError):
+    pass
+
+
+def budgets(path=BUDGETS):
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle).get("budget")
+    if not table:
+        raise BudgetError(f"{path}: no [budget] table")
+    try:
+        return {key: float(table[key]) for key in ("ci_core_minutes", "ci_wall_minutes_8_cores",
+                                                   "ci_wall_minutes")}
+    except (KeyError, TypeError, ValueError) as error:
+        raise BudgetError(f"{path}: [budget] needs ci_core_minutes, ci_wall_minutes_8_cores "
+                          f"and ci_wall_minutes: {error}") from None
+
+
+def misses(cpu_s, wall_s, cores, limits=None):
+    """The budgets that a run of cpu_s core-seconds and wall_s seconds on
+    cores cores misses, as text; empty within every budget."""
+    limits = limits or budgets()
+    for name, value in (("cpu", cpu_s), ("wall", wall_s), ("cores", cores)):
+        if not isinstance(value, (int, float)) or value != value or value < 0:
+            raise BudgetError(f"{name} {value!r} is no measured figure")
+    if cores < 1:
+        raise BudgetError(f"cores {cores} is no machine")
+    found = []
+    if cpu_s / 60 > limits["ci_core_minutes"]:
+        found.append(f"{cpu_s / 60:.1f} core-minutes against {limits['ci_core_minutes']:g}")
+    # the wall budget is the one of an 8-core machine there, and the
+    # specification's limit on a smaller one
+    wall_limit = limits["ci_wall_minutes_8_cores"] if cores >= 8 else limits["ci_wall_minutes"]
+    if wall_s / 60 > wall_limit:
+        found.append(f"{wall_s / 60:.1f} minutes of wall on {cores} cores against {wall_limit:g}")
+    return found
+
+
+ROW = "miss:budget:ci"
+
+
+def verdict(found, rows):
+    """(passed, text) of a CI run's budget misses against the pending rows; a
+    listed miss passes only while it still misses."""
+    listed = ROW in rows
+    if found and listed:
+        return True, f"listed miss {ROW}: {'; '.join(found)}"
+    if found:
+        return False, f"budget missed and not listed as {ROW}: {'; '.join(found)}"
+    if listed:
+        return False, f"{ROW} is listed, but the run is within every budget"
+    return True, "within every budget"

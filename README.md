@@ -8,16 +8,32 @@ The two commands below set up a fresh machine. The first runs the main job, and 
 
 | command | what it does |
 |---|---|
-| `make -j$(nproc) lib` | creates `.venv`, characterizes every state of the six sample cells at tt, ff and ss, and writes the measured and the written library of each corner |
-| `make check` | creates `.venv`, builds the libraries, the matrix sample and the checks (`make proof`: points between the index, receiver playback, timed paths, OpenSTA and findings at every corner, matrix playback and Yosys at tt), runs pytest and `signoff run signoff/atterm.toml`, prints `signoff/pending`, and ends with a line `ci: N passed, N failed` |
+| `make -j$(nproc) lib` | creates `.venv` and runs the main job on the sample: characterizes every state of the six sample cells at tt, ff and ss, writes the measured and the written library of each corner, runs every gate of the written library (points between the index, timed paths, kit median) and the OpenSTA load check, judges the gates with pytest, and ends with `signoff run signoff/sample.toml`. Its wall time, CPU time and verdicts go to `reports/sample/main_job.txt` |
+| `make check` | creates `.venv`, builds CI's part of the sample with every gate of the written library, the OpenSTA load check and, at tt, the Yosys mapping, the matrix sample and its playback, runs pytest and `signoff run` on `signoff/atterm.toml` and `signoff/corners.toml`, prints `signoff/pending`, and ends with a line `ci: N passed, N failed` |
 
-Every input pin carries its range of capacitance over states and slews and a CCS `receiver_capacitance` group, whose two pieces split the threshold charge at the input threshold. A pin and edge whose receiver model misses its playback is written without those tables and is listed on `signoff/pending` as `left_out:receiver:CELL:PIN:EDGE:CORNER`.
+`.ci/run` installs what it uses, runs `make check`, and ends by printing the CPU time of all its processes beside its wall time, judged against the `[budget]` table of `atterm/method.toml` (90 core-minutes, and 20 minutes of wall on 8 cores), and a closing line that counts the budget as one more step.
 
-The points between the index, the receiver playback and the timed paths run at tt, ff and ss, so a cell is written at each corner on the same terms.
+signoff is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`.
 
-Each corner has two libraries. `build/measured/atterm_CORNER.lib` holds every characterized cell, and the project's own checks read it. `build/lib/atterm_CORNER.lib` is the written library: it leaves out every cell that `signoff/pending` lists as `left_out:CELL:CORNER`, because its model misses an accuracy gate or the gate has not run at that corner. Both are committed under `lib/` as samples.
+### 1.1 Sets
 
-`make matrices` solves the matrix at every state, outside CI, `make sweeps` sweeps each matrix state whose 100 MHz and 1 GHz AC forms disagree from 1 MHz to 10 GHz and names the pole behind the worst element in `reports/matrix_sweep.md`, `make field` solves the cross-section cases of `tests/cases/field` with the 2D field solver (`atterm field CASE.toml --out FILE.csv` for one case) and writes `reports/field_cases.md`, `make wiring` measures every input pin at tt on the transistor-only `.cdl` netlist against the `.sp` one in `reports/wiring_tt.md`, `make energy-repeat` repeats the positive energy-form elements of `tests/cases/energy_repeat.toml` at other ramps and a finer step in `reports/energy_repeat.md`, `atterm hold-scan CELL STATE --corner C --folder DIR --element ROW COL --out FILE` holds each transistor node of a state at its DC voltage in turn and ranks the nodes by the asymmetry and frequency difference of the element that they carry, and `make reports` writes the short reports under `reports/`. One state of one cell is run by `atterm state CELL STATE --corner tt --folder DIR`, and `atterm states CELL` lists the states.
+A set is a committed cell list under `sets/`, one line per corner and its cells, and `SET=NAME` selects it (`make -j lib SET=drop`). The lists are given in the following table.
+
+| set | cells |
+|---|---|
+| `sample` | the six sample cells at tt, ff and ss |
+| `ci` | the six cells at tt, and DFFHQNx2_ASAP7_75t_R and DFFASRHQNx1_ASAP7_75t_SL at ff and ss |
+| `drop` | every sequential cell of the kit, no cell listed yet |
+
+The state results under `build/runs/CORNER/CELL/STATE/` and each cell's Liberty under `build/cells/CORNER/` belong to the cell and serve every set. Every merged output of a set lies under `build/SET/` (`lib/`, `measured/`, `findings/`, `proof/`) and `reports/SET/`, with the set's list as a prerequisite, so one set never overwrites another's library, findings or gate summary. Each state target also depends on a digest of its stage's code under `build/digest/`, which is rewritten only when that code changes, so a main job resumed after a code change remakes what that code made.
+
+Each corner of a set has two libraries. `build/SET/measured/atterm_CORNER.lib` holds every characterized cell with every receiver table, and the project's own checks read it. `build/SET/lib/atterm_CORNER.lib` is the written library. It leaves out every cell that `signoff/pending` lists as `left_out:CELL:CORNER`, because its model misses an accuracy gate, and it keeps a pin's `receiver_capacitance` tables only where the receiver job's outcome file passes them. CI's libraries are committed under `lib/` as samples.
+
+### 1.2 Jobs outside CI
+
+`make receiver` plays the receiver model behind kit inverters and resistors in every state of the set and writes one outcome file per corner, `build/SET/receiver/outcome_CORNER.json`. A pin and edge that misses is listed on `signoff/pending` as `left_out:receiver:CELL:PIN:EDGE:CORNER` with the set, commit and date of the run. CI never runs it, so CI's written libraries carry no receiver table.
+
+`make matrices` solves the matrix at every state, `make sweeps` sweeps each matrix state whose 100 MHz and 1 GHz AC forms disagree from 1 MHz to 10 GHz and names the pole behind the worst element in `reports/matrix_sweep.md`, `make field` solves the cross-section cases of `tests/cases/field` with the 2D field solver (`atterm field CASE.toml --out FILE.csv` for one case) and writes `reports/field_cases.md`, `make wiring` measures every input pin at tt on the transistor-only `.cdl` netlist against the `.sp` one in `reports/wiring_tt.md`, `make energy-repeat` repeats the positive energy-form elements of `tests/cases/energy_repeat.toml` at other ramps and a finer step in `reports/energy_repeat.md`, `atterm hold-scan CELL STATE --corner C --folder DIR --element ROW COL --out FILE` holds each transistor node of a state at its DC voltage in turn and ranks the nodes by the asymmetry and frequency difference of the element that they carry, and `make reports` writes the short reports of the set under `reports/SET/`. One state of one cell is run by `atterm state CELL STATE --corner tt --folder DIR`, and `atterm states CELL` lists the states. Waveforms are deleted once their figures are in JSON, and `KEEP_RAW=1` keeps them.
 
 ## 2 Tools
 
@@ -27,7 +43,7 @@ The kit is read where it lies under `$PDK_ROOT/asap7` and the shipped Liberty un
 |---|---|
 | ngspice | every simulation, with BSIM-CMG loaded through OSDI |
 | OpenSTA (`sta`), Yosys | read the libraries in signoff's liberty check and in the project's load check, timed paths and mapping proof |
-| signoff | the project's sign-off: `signoff run signoff/atterm.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending` |
+| signoff | the project's sign-off, on `signoff/atterm.toml` and `signoff/corners.toml` in CI and on `signoff/sample.toml` in the main job. Only a last line of SIGNOFF PASS is signed off |
 
 The Python packages are installed into `.venv` from `pyproject.toml`. They are numpy (waveform integration), liberty-parser (reading the shipped Liberty), Jinja2 (SPICE deck templates), matplotlib (histograms of the findings), scikit-fem (the field solver's finite elements), gmsh (its cross-section meshes, whose round conductors are curved boundaries) and pytest. The gmsh wheel links the system's GL and X libraries, which `.ci/run` installs with apt where they are missing.
 
@@ -42,8 +58,9 @@ The Python packages are installed into `.venv` from `pyproject.toml`. They are n
 | `atterm/families.toml` | cell families, pin roles, state groups and storage nodes |
 | `atterm/method.toml` | method constants; each target depends on the tables it reads, kept as `build/method/TABLE.json` |
 | `spec/limits.toml` | the specification's bounds (locked) |
-| `signoff/` | signoff configuration, locked limits and the pending list |
-| `lib/`, `reports/` | committed Liberty samples and short reports |
+| `signoff/` | signoff configurations, locked limits and the pending list |
+| `sets/` | the cell list of each set |
+| `lib/`, `reports/` | CI's Liberty samples, and short reports, those of a set under `reports/SET/` |
 | `sta/`, `synth/`, `mk/` | Tcl for OpenSTA, the design and script for Yosys, make fragments of the checks |
 | `tests/cases/`, `tests/faults/` | own test networks, deliberate test bugs |
 | `doc/` | datasheet and design review table |
