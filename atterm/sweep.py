@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, matrix
+from . import cells, matrix, unseen
 from .netlist import extract
 from .state import write_json
 
@@ -122,6 +122,21 @@ def element_pole(frequency, c, nodes, ports, row, col):
 # ------------------------------------------------------------------------------
 # One state
 # ------------------------------------------------------------------------------
+def output_voltages(folder, cell, corner_name, state_name):
+    """Output levels of the state's own run, by lower-case port name."""
+    path = Path(folder) / "result.json"
+    try:
+        result = unseen.read_result(path, cell, corner_name, state_name)
+    except unseen.UnseenError as error:
+        raise SweepError(str(error)) from None
+    levels = result.get("output_levels_v")
+    if not isinstance(levels, dict) or not levels or not all(
+            isinstance(volts, (int, float)) and not isinstance(volts, bool)
+            and math.isfinite(volts) for volts in levels.values()):
+        raise SweepError(f"{path}: output_levels_v {levels!r} are not output voltages")
+    return {pin.lower(): volts for pin, volts in levels.items()}
+
+
 def run_state(cell, corner_name, state_name, folder, out, element=None):
     """Sweep one state whose matrix ran, and name the pole behind the element
     that its frequency check found worst, or the element given."""
@@ -142,9 +157,8 @@ def run_state(cell, corner_name, state_name, folder, out, element=None):
         element = (worst["row"], worst["col"])
 
     state = cells.find_state(cell, state_name)
+    voltages = output_voltages(folder, cell, corner_name, state_name)
     netlist = extract(cell, path=folder / "cell.sp")
-    result = json.loads((folder / "result.json").read_text())
-    voltages = {pin.lower(): volts for pin, volts in result["output_levels_v"].items()}
     device = matrix.state_device(netlist, state, corner_name, folder, voltages)
     own = constants()
     frequency, c, nodes = run_sweep(device, folder / "sweep", own)
@@ -342,9 +356,8 @@ def run_hold_scan(cell, corner_name, state_name, folder, element, out, nodes=Non
     how much of the element's asymmetry and frequency difference they carry."""
     folder = Path(folder)
     state = cells.find_state(cell, state_name)
+    voltages = output_voltages(folder, cell, corner_name, state_name)
     netlist = extract(cell, path=folder / "cell.sp")
-    result = json.loads((folder / "result.json").read_text())
-    voltages = {pin.lower(): volts for pin, volts in result["output_levels_v"].items()}
     device = matrix.state_device(netlist, state, corner_name, folder, voltages)
     node_volts = nodeset_volts(folder / "nodeset.inc")
     if nodes is None:

@@ -3,12 +3,15 @@
 # ------------------------------------------------------------------------------
 import json
 import math
+import re
 
 import numpy as np
 import pytest
 
 from atterm import sweep
+from atterm.corners import corner
 from atterm.matrix import Device
+from atterm.netlist import NetlistError
 from atterm.sweep import SweepError
 
 R_OHM, C_F = 100e3, 10e-15
@@ -81,6 +84,60 @@ def test_state_without_its_matrix_fails(tmp_path):
     with pytest.raises(SweepError, match="garbled"):
         sweep.run_state("DFFHQNx2_ASAP7_75t_R", "tt", "CLK0_D0_IQN0", tmp_path,
                         tmp_path / "out.json")
+
+
+FLOP, FLOP_STATE = "DFFHQNx2_ASAP7_75t_R", "CLK0_D0_IQN0"
+INDEX = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+
+
+def write_result(folder, change=None):
+    """A state result that the Liberty writer takes, with its output levels."""
+    state = sweep.cells.find_state(FLOP, FLOP_STATE)
+    setting = corner("tt")
+    curves = [{"pin": pin, "edge": "rise" if level == 0 else "fall", "slews_ps": INDEX,
+               "c_free_ff": [0.5] * len(INDEX), "c1_ff": [0.4] * len(INDEX),
+               "c2_ff": [0.6] * len(INDEX)} for pin, level in state.levels.items()]
+    data = {"cell": FLOP, "corner": "tt", "state": FLOP_STATE, "levels": state.levels,
+            "variables": state.variables, "outputs": state.outputs,
+            "vdd": setting["vdd"], "temp": setting["temp"], "load_ff": 1.44,
+            "slews_ps": INDEX, "pincap": curves,
+            "output_levels_v": {pin: value * setting["vdd"]
+                                for pin, value in state.outputs.items()}}
+    if change is not None:
+        change(data)
+    (folder / "result.json").write_text(json.dumps(data))
+
+
+def sweep_state(folder):
+    sweep.run_state(FLOP, "tt", FLOP_STATE, folder, folder / "out.json")
+
+
+def hold_scan_state(folder):
+    sweep.run_hold_scan(FLOP, "tt", FLOP_STATE, folder, ("VDD", "D"), folder / "out.json")
+
+
+@pytest.mark.parametrize("stage", [sweep_state, hold_scan_state])
+def test_state_result_missing_or_garbled_is_named(tmp_path, stage):
+    check = {"matrix": {"checks": {"frequency": {"worst": {"row": "VDD", "col": "D"}}}}}
+    (tmp_path / "matrix.json").write_text(json.dumps(check))
+    path = tmp_path / "result.json"
+    with pytest.raises(SweepError, match=re.escape(f"state result missing: {path}")):
+        stage(tmp_path)
+    path.write_text('{"cell": ')
+    with pytest.raises(SweepError, match=re.escape(f"{path}: garbled state result")):
+        stage(tmp_path)
+    write_result(tmp_path, change=lambda data: data.update(state="CLK0_D0_IQN1"))
+    with pytest.raises(SweepError, match=re.escape(f"{path}: state is 'CLK0_D0_IQN1'")):
+        stage(tmp_path)
+    for levels in (None, {}, {"QN": "0.7"}, {"QN": float("nan")}):
+        write_result(tmp_path, change=lambda data: data.update(output_levels_v=levels))
+        with pytest.raises(SweepError, match=re.escape(f"{path}: output_levels_v")):
+            stage(tmp_path)
+    # a result that reads leaves the stage to need the state's own netlist
+    write_result(tmp_path)
+    assert sweep.output_voltages(tmp_path, FLOP, "tt", FLOP_STATE) == {"qn": 0.0}
+    with pytest.raises(NetlistError, match="cell.sp"):
+        stage(tmp_path)
 
 
 def write_matrix(folder, text):
