@@ -1,11 +1,10 @@
 # ------------------------------------------------------------------------------
 # wiring.py           Share of the extracted wiring in pin capacitance
 # ------------------------------------------------------------------------------
-import json
 import re
 from pathlib import Path
 
-from . import cells
+from . import cells, unseen
 from .netlist import (Cell, NetlistError, _ports, _subckt_blocks, extract, netlist_path,
                       rewrite_for_osdi)
 from .state import run_state, write_json
@@ -155,16 +154,6 @@ def share(extracted_ff, transistors_ff):
     return (extracted_ff - transistors_ff) / extracted_ff
 
 
-def read_result(path):
-    path = Path(path)
-    if not path.is_file():
-        raise WiringError(f"{path} missing")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise WiringError(f"{path}: garbled: {error}") from None
-
-
 def run_cell(cell, corner_name, runs, out):
     """Every input pin of the cell, on the .cdl in its first sensitized state,
     against the same state on the .sp netlist."""
@@ -172,10 +161,14 @@ def run_cell(cell, corner_name, runs, out):
     chosen = pin_states(cell)
     records = []
     for state_name in dict.fromkeys(chosen.values()):
+        path = Path(runs) / corner_name / cell / state_name / "result.json"
+        try:
+            extracted = unseen.read_result(path, cell, corner_name, state_name)
+        except unseen.UnseenError as error:
+            raise WiringError(str(error)) from None
         folder = Path(out) / corner_name / cell / state_name
         transistors = run_state(cell, corner_name, state_name, folder, netlist=netlist,
                                 storage=False)
-        extracted = read_result(Path(runs) / corner_name / cell / state_name / "result.json")
         for pin, name in chosen.items():
             if name != state_name:
                 continue

@@ -95,12 +95,17 @@ def test_each_pin_runs_in_a_state_where_it_reaches_storage():
             assert state in cells.sensitized_states(cell, pin)
 
 
-def test_missing_or_garbled_result_fails(tmp_path):
-    with pytest.raises(WiringError, match="missing"):
-        wiring.read_result(tmp_path / "result.json")
-    (tmp_path / "result.json").write_text("{")
-    with pytest.raises(WiringError, match="garbled"):
-        wiring.read_result(tmp_path / "result.json")
+def test_missing_or_garbled_result_fails_before_any_run(tmp_path):
+    cell = "DHLx1_ASAP7_75t_SL"
+    name = next(iter(wiring.pin_states(cell).values()))
+    path = tmp_path / "runs" / "tt" / cell / name / "result.json"
+    with pytest.raises(WiringError, match=re.escape(f"state result missing: {path}")):
+        wiring.run_cell(cell, "tt", tmp_path / "runs", tmp_path / "out")
+    path.parent.mkdir(parents=True)
+    path.write_text("{")
+    with pytest.raises(WiringError, match=re.escape(f"{path}: garbled state result")):
+        wiring.run_cell(cell, "tt", tmp_path / "runs", tmp_path / "out")
+    assert not (tmp_path / "out").exists()
 
 
 # ------------------------------------------------------------------------------
