@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # receiver.py         Receiver tables played back behind real drivers
 # ------------------------------------------------------------------------------
-import json
 import math
 import resource
 import time
@@ -687,14 +686,10 @@ def run_receiver(cell, corner_name, state_name, folder):
 # ------------------------------------------------------------------------------
 def read_receiver(path, cell, corner_name, state_name):
     path = Path(path)
-    if not path.is_file():
-        raise ReceiverError(f"{path} missing; run make receiver")
     try:
-        data = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise ReceiverError(f"{path}: garbled: {error}") from None
-    if not isinstance(data, dict):
-        raise ReceiverError(f"{path}: garbled: not a JSON object")
+        data = unseen._load(path, "receiver comparisons")
+    except UnseenError as error:
+        raise ReceiverError(str(error)) from None
     for key, want in (("cell", cell), ("corner", corner_name), ("state", state_name)):
         if data.get(key) != want:
             raise ReceiverError(f"{path}: {key} is {data.get(key)!r}, {want!r} expected")

@@ -702,9 +702,10 @@ def test_gate_reads_every_state_that_sets_a_value(tmp_path, bounds):
 
 
 @pytest.mark.parametrize("change, match", [
-    (lambda path: path.unlink(), "receiver.json missing"),
-    (lambda path: path.write_text("[1, 2"), "receiver.json: garbled"),
-    (lambda path: path.write_text("[]"), "receiver.json: garbled: not a JSON object"),
+    (lambda path: path.unlink(), "receiver comparisons missing"),
+    (lambda path: path.write_text("[1, 2"), "receiver.json: garbled receiver comparisons"),
+    (lambda path: path.write_text("[]"),
+     "receiver.json: garbled receiver comparisons: not an object"),
     (lambda path: path.write_text(json.dumps(dict(json.loads(path.read_text()),
                                                   corner="ss"))),
      "receiver.json: corner is 'ss', 'tt' expected"),
@@ -844,7 +845,7 @@ def test_gate_fails_on_a_miss_or_a_missing_file(tmp_path, bounds):
     name = setters()[("D", "fall")]
     (runs / "tt" / CELL / name / "receiver.json").unlink()
     collected.cache_clear()
-    with pytest.raises(AssertionError, match="receiver.json missing"):
+    with pytest.raises(AssertionError, match="receiver comparisons missing: .*receiver.json"):
         require_gate(runs, CELL, "D", "fall", "tt")
 
 
