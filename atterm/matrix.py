@@ -143,6 +143,14 @@ def _dc(folder, raw, device):
     return _currents(plot, device, raw)[:, 0]
 
 
+def _levels(device):
+    """Held level of every port, in port order."""
+    missing = [port for port in device.ports if port not in device.levels]
+    if missing:
+        raise MatrixError(f"{device.name}: no held level for {', '.join(missing)}")
+    return np.array([float(device.levels[port]) for port in device.ports])
+
+
 def _transient(folder, raw, device):
     plot = _plot(folder, raw)
     _watch(plot, device, raw)
@@ -150,8 +158,7 @@ def _transient(folder, raw, device):
     if len(time) < 3:
         raise MatrixError(f"{raw}: fewer than three time points")
     volts = np.array([_vector(plot, f"v({port.lower()})", raw) for port in device.ports])
-    levels = np.array([float(device.levels[port]) for port in device.ports])
-    if np.any(np.abs(volts[:, 0] - levels) > 1e-6):
+    if np.any(np.abs(volts[:, 0] - _levels(device)) > 1e-6):
         raise MatrixError(f"{raw}: the ports do not start at their held levels")
     return time, volts, _currents(plot, device, raw)
 
@@ -184,7 +191,7 @@ def _dc_rise(folder, raw, device, group, sign, share, delta):
                       for port in device.ports])
     if volts.shape[1] != 2:
         raise MatrixError(f"{raw}: {volts.shape[1]} points, the held and the raised wanted")
-    levels = np.array([float(device.levels[port]) for port in device.ports])
+    levels = _levels(device)
     raised = levels + np.array([sign * share * delta if k in group else 0.0
                                 for k in range(len(device.ports))])
     for row, wanted in ((0, levels), (1, raised)):

@@ -131,6 +131,31 @@ def test_dc_rise_refuses_a_sweep_off_its_levels(monkeypatch, fault):
         matrix._dc_rise("f", "dc0p_1.raw", device, (0,), 1, 1.0, 0.01)
 
 
+def test_levels_follow_the_port_order():
+    device = Device(name="three", text="", ports=["b", "c", "a"],
+                    levels={"a": 0.1, "b": 0.2, "c": 0.3})
+    assert matrix._levels(device).tolist() == [0.2, 0.3, 0.1]
+    device.levels.pop("c")
+    with pytest.raises(MatrixError, match="three: no held level for c"):
+        matrix._levels(device)
+
+
+@pytest.mark.parametrize("reader", ["transient", "dc_rise"])
+def test_port_without_a_level_fails_in_both_readers(monkeypatch, reader):
+    device, _ = load("conductance")
+    levels = [float(device.levels[port]) for port in device.ports]
+    points = 3 if reader == "transient" else 2
+    plot = _sweep_plot(device, [levels] * points, [[0.0] * len(levels)] * points)
+    plot["time"] = np.linspace(0.0, 2e-12, points)
+    monkeypatch.setattr(matrix, "_plot", lambda folder, raw: plot)
+    device.levels.pop(device.ports[-1])
+    with pytest.raises(MatrixError, match=f"no held level for {device.ports[-1]}"):
+        if reader == "transient":
+            matrix._transient("f", "tran0p_10.raw", device)
+        else:
+            matrix._dc_rise("f", "dc0p_1.raw", device, (0,), 1, 1.0, 0.01)
+
+
 def test_conducted_current_follows_the_curve_through_the_points():
     # I = 2 s + 4 s^2 above a start of 1, at shares 0.5 and 1 (by hand: 2 and 6)
     start = np.array([1.0])
