@@ -63,36 +63,45 @@ def run(deck_text, folder, name="deck"):
 # ------------------------------------------------------------------------------
 # Raw files
 # ------------------------------------------------------------------------------
+def _header(data, pos):
+    """Header fields, vector names and binary flag of the plot at pos, and
+    the position of its data."""
+    header = {}
+    names = []
+    while True:
+        end = data.index(b"\n", pos)
+        line = data[pos:end].decode("latin-1")
+        pos = end + 1
+        if line.startswith("Binary:") or line.startswith("Values:"):
+            return header, names, line.startswith("Binary:"), pos
+        if line.startswith("Variables:"):
+            count = int(header["No. Variables"])
+            for _ in range(count):
+                end = data.index(b"\n", pos)
+                fields = data[pos:end].decode("latin-1").split()
+                pos = end + 1
+                names.append(fields[1].lower())
+            continue
+        if ":" in line:
+            key, value = line.split(":", 1)
+            header[key.strip()] = value.strip()
+
+
 def read_raw(path):
     """Read an ngspice binary raw file into a list of plots (dicts of arrays)."""
     data = Path(path).read_bytes()
     plots = []
     pos = 0
     while pos < len(data):
-        header = {}
-        names = []
-        while True:
-            end = data.index(b"\n", pos)
-            line = data[pos:end].decode("latin-1")
-            pos = end + 1
-            if line.startswith("Binary:") or line.startswith("Values:"):
-                binary = line.startswith("Binary:")
-                break
-            if line.startswith("Variables:"):
-                count = int(header["No. Variables"])
-                for _ in range(count):
-                    end = data.index(b"\n", pos)
-                    fields = data[pos:end].decode("latin-1").split()
-                    pos = end + 1
-                    names.append(fields[1].lower())
-                continue
-            if ":" in line:
-                key, value = line.split(":", 1)
-                header[key.strip()] = value.strip()
+        try:
+            header, names, binary, pos = _header(data, pos)
+            rows = int(header["No. Points"])
+        except (ValueError, KeyError, IndexError) as error:
+            raise SpiceError(f"{path}: garbled raw file header: "
+                             f"{type(error).__name__}: {error}") from None
         if not binary:
             raise SpiceError(f"{path}: ASCII raw files are not read")
         count = len(names)
-        rows = int(header["No. Points"])
         complex_data = "complex" in header.get("Flags", "").lower()
         dtype = np.complex128 if complex_data else np.float64
         size = rows * count * np.dtype(dtype).itemsize

@@ -299,7 +299,7 @@ def test_measure_of_a_cut_raw_file_names_the_file(raw_files, cut, error, message
 def test_measure_of_a_garbled_header_names_the_file(raw_files, text):
     path = raw_files / "garbled.raw"
     path.write_text(text)
-    with pytest.raises(PinCapError, match=re.escape(f"{path}: garbled raw file")):
+    with pytest.raises(SpiceError, match=re.escape(f"{path}: garbled raw file header")):
         measure_raw(raw_files, path.name)
 
 
