@@ -82,10 +82,12 @@ def index_slews(cell, corner_name, added=None):
 
 
 def _crossing(time, sense, level):
+    # a falling edge is searched on the negated waveform
     above = np.nonzero(sense >= level)[0]
-    if above.size == 0 or above[0] == 0:
-        # a falling edge is searched on the negated waveform
+    if above.size == 0:
         raise PinCapError(f"pin never crosses {abs(level):.4g} V")
+    if above[0] == 0:
+        raise PinCapError(f"pin starts past the level {abs(level):.4g} V")
     k = above[0]
     fraction = (level - sense[k - 1]) / (sense[k] - sense[k - 1])
     return time[k - 1] + fraction * (time[k] - time[k - 1])

@@ -64,14 +64,23 @@ def test_falling_crossing():
 
 def test_no_crossing_fails():
     time = np.linspace(0, 10e-12, 11)
-    with pytest.raises(paths.PathError):
+    with pytest.raises(paths.PathError, match="never crosses 0.35 V"):
         paths.crossing(time, np.full(11, 0.2), 0.35, rising=True)
 
 
-def test_waveform_past_the_level_at_start_fails():
+@pytest.mark.parametrize("rising, start", [(True, 0.35), (True, 0.7), (False, 0.35),
+                                           (False, 0.0)])
+def test_waveform_past_the_level_at_start_fails(rising, start):
     time = np.linspace(0, 10e-12, 11)
-    with pytest.raises(paths.PathError):
-        paths.crossing(time, np.full(11, 0.7), 0.35, rising=True)
+    with pytest.raises(paths.PathError, match="starts past the level 0.35 V"):
+        paths.crossing(time, np.full(11, start), 0.35, rising=rising)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_waveform_just_short_of_the_level_at_start_crosses(rising):
+    time = np.linspace(0, 10e-12, 11)
+    volts = np.linspace(0.35 - 1e-9, 0.7, 11) if rising else np.linspace(0.35 + 1e-9, 0.0, 11)
+    assert paths.crossing(time, volts, 0.35, rising) == pytest.approx(0.0, abs=1e-19)
 
 
 def test_empty_waveform_fails():
