@@ -59,7 +59,8 @@ RESOLUTION_FF = 1e-4
 RESOLVED_FF = 2e-5
 
 
-def quiet_edge(root, tmp_path, corner_name, cell, state_name, pin, factor=1, played=None):
+def quiet_edge(root, tmp_path, monkeypatch, corner_name, cell, state_name, pin, factor=1,
+               played=None):
     """C_free and C_held of the pin at 40 ps, with the steps divided by factor
     and the held output played as a PWL source where given."""
     import copy
@@ -85,24 +86,23 @@ def quiet_edge(root, tmp_path, corner_name, cell, state_name, pin, factor=1, pla
         return original(name, holds=[dict(hold, volts=played.get(hold["port"], hold["volts"]))
                                      for hold in holds], **values)
 
-    pincap.method, pincap.render = (lambda: table), render
-    try:
+    with monkeypatch.context() as patch:
+        patch.setattr(pincap, "method", lambda: table)
+        patch.setattr(pincap, "render", render)
         curves, _ = pincap.measure_state(
             extract(cell, path=folder / "cell.sp"), state, corner_name, folder,
             shipped.header(cell, corner_name), [40.0], result["load_ff"], setting["vdd"],
             setting["temp"], model_card(corner_name),
             [node.lower() for node in cells.expected_levels(state, setting["vdd"])],
             result["output_levels_v"])
-    finally:
-        pincap.method, pincap.render = cells.method, original
     curve = next(curve for curve in curves if curve["pin"] == pin)
     return curve["c_free_ff"][0], curve["c_held_ff"][0], folder
 
 
 @pytest.mark.parametrize("corner_name, cell, state_name, pin, output, cause", QUIET,
                          ids=[f"{row[0]}-{row[1]}-{row[3]}" for row in QUIET])
-def test_quiet_edge_residue_cause(root, tmp_path, corner_name, cell, state_name, pin,
-                                  output, cause):
+def test_quiet_edge_residue_cause(root, tmp_path, monkeypatch, corner_name, cell, state_name,
+                                  pin, output, cause):
     from atterm.spice import read_raw
 
     import json
@@ -115,8 +115,8 @@ def test_quiet_edge_residue_cause(root, tmp_path, corner_name, cell, state_name,
     held = curve["c_held_ff"][curve["held_slews_ps"].index(40.0)]
     part = free - held
     assert abs(part) > RESOLUTION_FF, f"{part * 1e3:+.3f} aF is inside the resolution"
-    finer_free, finer_held, _ = quiet_edge(root, tmp_path, corner_name, cell, state_name,
-                                           pin, factor=4)
+    finer_free, finer_held, _ = quiet_edge(root, tmp_path, monkeypatch, corner_name, cell,
+                                           state_name, pin, factor=4)
     moved = abs((finer_free - finer_held) - part)
     if cause == "numerical":
         assert moved > RESOLUTION_FF, f"moved by {moved * 1e3:.3f} aF with the steps"
@@ -125,7 +125,7 @@ def test_quiet_edge_residue_cause(root, tmp_path, corner_name, cell, state_name,
     wave = read_raw(folder / f"pc_{pin}_rise_40.raw")[0]
     points = " ".join(f"{time:.6e} {volts:.9e}" for time, volts in
                       zip(wave["time"], wave[f"v({output.lower()})"]))
-    _, played, _ = quiet_edge(root, tmp_path, corner_name, cell, state_name, pin,
-                              played={output: f"PWL({points})"})
+    _, played, _ = quiet_edge(root, tmp_path, monkeypatch, corner_name, cell, state_name,
+                              pin, played={output: f"PWL({points})"})
     assert abs(played - free) > abs(held - free), \
         f"played {played:.6f} fF lies nearer the free {free:.6f} fF than held {held:.6f} fF"
