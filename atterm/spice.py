@@ -116,3 +116,25 @@ def read_raw(path):
     if not plots:
         raise SpiceError(f"{path}: no plot in raw file")
     return plots
+
+
+def discard(folder, names):
+    """Delete the named raw files of one stage from its folder, once their
+    figures are stored, unless KEEP_RAW is 1. Returns the names deleted."""
+    # A corner leaves about 20,000 receiver waveforms alone, and signoff
+    # copies the build once for each fault. Stages of one state share its
+    # folder and run at once, so each deletes its own files by name.
+    folder = Path(folder)
+    for name in names:
+        if not isinstance(name, str) or Path(name).name != name or not name.endswith(".raw") \
+                or any(mark in name for mark in "*?["):
+            raise SpiceError(f"{name!r} is not the name of a raw file in {folder}")
+    if os.environ.get("KEEP_RAW") == "1":
+        return []
+    deleted = []
+    for name in dict.fromkeys(names):
+        path = folder / name
+        if path.is_file():
+            path.unlink()
+            deleted.append(name)
+    return deleted

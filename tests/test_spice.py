@@ -46,3 +46,61 @@ def test_garbled_header_names_the_file(tmp_path, head):
     path = write_raw(tmp_path / "garbled.raw", head)
     with pytest.raises(SpiceError, match=re.escape(f"{path}: garbled raw file header")):
         spice.read_raw(path)
+
+
+# ------------------------------------------------------------------------------
+# Raw files deleted once their figures are stored
+# ------------------------------------------------------------------------------
+def raw_names(folder):
+    return sorted(path.name for path in folder.iterdir() if path.suffix == ".raw")
+
+
+@pytest.fixture
+def shared(tmp_path):
+    """A state folder with the raw files of two stages and a result."""
+    for name in ("pc_D_rise_40.raw", "ph_D_rise_40.raw", "ud_D_rise_28.28.raw",
+                 "result.json"):
+        (tmp_path / name).write_text("x")
+    return tmp_path
+
+
+@pytest.mark.parametrize("keep", [None, "0", "yes"])
+def test_own_raw_files_go_and_others_stay(shared, monkeypatch, keep):
+    if keep is None:
+        monkeypatch.delenv("KEEP_RAW", raising=False)
+    else:
+        monkeypatch.setenv("KEEP_RAW", keep)
+    deleted = spice.discard(shared, ["pc_D_rise_40.raw", "ph_D_rise_40.raw"])
+    assert deleted == ["pc_D_rise_40.raw", "ph_D_rise_40.raw"]
+    assert raw_names(shared) == ["ud_D_rise_28.28.raw"]
+    assert (shared / "result.json").is_file()
+
+
+def test_keep_raw_keeps_every_file(shared, monkeypatch):
+    monkeypatch.setenv("KEEP_RAW", "1")
+    assert spice.discard(shared, ["pc_D_rise_40.raw", "ph_D_rise_40.raw"]) == []
+    assert raw_names(shared) == ["pc_D_rise_40.raw", "ph_D_rise_40.raw",
+                                 "ud_D_rise_28.28.raw"]
+
+
+def test_file_already_gone_or_named_twice_is_passed_over(shared, monkeypatch):
+    monkeypatch.delenv("KEEP_RAW", raising=False)
+    names = ["pc_D_rise_40.raw", "pc_D_rise_40.raw", "pc_D_rise_80.raw"]
+    assert spice.discard(shared, names) == ["pc_D_rise_40.raw"]
+    assert raw_names(shared) == ["ph_D_rise_40.raw", "ud_D_rise_28.28.raw"]
+
+
+@pytest.mark.parametrize("keep", [None, "1"])
+@pytest.mark.parametrize("name", ["result.json", "*.raw", "sub/pc_D_rise_40.raw",
+                                  "../pc_D_rise_40.raw", "", None])
+def test_only_bare_raw_file_names_are_taken(shared, monkeypatch, keep, name):
+    if keep is None:
+        monkeypatch.delenv("KEEP_RAW", raising=False)
+    else:
+        monkeypatch.setenv("KEEP_RAW", keep)
+    with pytest.raises(SpiceError, match="is not the name of a raw file"):
+        spice.discard(shared, ["pc_D_rise_40.raw", name])
+    assert raw_names(shared) == ["pc_D_rise_40.raw", "ph_D_rise_40.raw",
+                                 "ud_D_rise_28.28.raw"]
+    assert (shared / "result.json").is_file()
+
