@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import json
 import itertools
+import math
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -368,6 +369,10 @@ def check_levels(state, voltages, vdd, share, storage=True):
 # ------------------------------------------------------------------------------
 # Preamble run
 # ------------------------------------------------------------------------------
+PREAMBLE_RAW = "preamble.raw"
+VOLTAGES     = "voltages.json"
+
+
 def rails(ports):
     supply = [port for port in ports if port.upper() == "VDD"]
     ground = [port for port in ports if port.upper() == "VSS"]
@@ -378,6 +383,7 @@ def rails(ports):
 
 def run_preamble(netlist, state, corner_name, folder, load_ff, storage=True):
     from .corners import corner, model_card
+    from .state import write_json
 
     constants = method()["states"]
     setting = corner(corner_name)
@@ -405,11 +411,30 @@ def run_preamble(netlist, state, corner_name, folder, load_ff, storage=True):
                   ports=netlist.ports, step=f"{constants['settle_step_ps']:g}p",
                   stop=f"{stop:g}p", options=method()["spice"]["options"])
     run(deck, folder, "preamble")
-    voltages = final_voltages(folder / "preamble.raw",
+    voltages = final_voltages(folder / PREAMBLE_RAW,
                               constants["settle_check_steps"],
                               constants["settle_tol_v"])
     check_levels(state, voltages, vdd, constants["rail_share"], storage)
+    write_json(folder / VOLTAGES, voltages)
     return voltages
+
+
+def state_voltages(folder):
+    """Final node voltages of the state's own preamble, from its folder."""
+    path = Path(folder) / VOLTAGES
+    if not path.is_file():
+        raise StateError(f"preamble voltages missing: {path}")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise StateError(f"{path}: garbled preamble voltages: {error}") from None
+    if not isinstance(data, dict) or not data:
+        raise StateError(f"{path}: garbled preamble voltages: not a table of nodes")
+    for node, volts in data.items():
+        if isinstance(volts, bool) or not isinstance(volts, (int, float)) \
+                or not math.isfinite(volts):
+            raise StateError(f"{path}: garbled preamble voltages: {node} at {volts!r}")
+    return data
 
 
 # ------------------------------------------------------------------------------

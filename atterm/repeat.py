@@ -106,7 +106,7 @@ def prepare(case, runs, settings):
     checked before any simulation."""
     folder = Path(runs) / case["corner"] / case["cell"] / case["state"]
     what = f"{case['corner']} {case['cell']} {case['state']}"
-    for name in ("preamble.raw", "nodeset.inc", "matrix.json"):
+    for name in (cells.VOLTAGES, "nodeset.inc", "matrix.json"):
         if not (folder / name).is_file():
             raise RepeatError(f"{what}: {folder / name} missing, the state and its "
                               f"matrix must run first")
@@ -222,9 +222,7 @@ def run_variant(case, variant, out):
         settings = variant_settings(matrix.constants(), ramp_ps, step_ps)
         record.update(ramp_ps=settings["energy_ramp_ps"], step_ps=settings["step_ps"])
         state_folder = Path(case["folder"])
-        own = cells.method()["states"]
-        voltages = cells.final_voltages(state_folder / "preamble.raw",
-                                        own["settle_check_steps"], own["settle_tol_v"])
+        voltages = cells.state_voltages(state_folder)
         state = cells.find_state(case["cell"], case["state"])
         device = matrix.state_device(extract(case["cell"]), state, case["corner"],
                                      state_folder, voltages)

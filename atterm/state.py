@@ -88,10 +88,7 @@ def run_matrix(cell, corner_name, state_name, folder):
     folder = Path(folder)
     netlist = extract(cell)
     state = cells.find_state(cell, state_name)
-    constants = cells.method()["states"]
-    voltages = cells.final_voltages(folder / "preamble.raw",
-                                    constants["settle_check_steps"],
-                                    constants["settle_tol_v"])
+    voltages = cells.state_voltages(folder)
     result = {"cell": cell, "corner": corner_name, "state": state.name}
     try:
         result["matrix"] = _matrix(netlist, state, corner_name, folder, voltages,

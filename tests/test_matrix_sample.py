@@ -102,11 +102,8 @@ def test_raised_point_is_solved_from_the_held_state(root, tmp_path):
     from atterm.netlist import extract
 
     folder = root / "build/runs/ss/DHLx1_ASAP7_75t_SL/CLK0_D0_IQ0"
-    assert (folder / "preamble.raw").is_file(), f"{folder} has no preamble, run make states"
     state = cells.find_state("DHLx1_ASAP7_75t_SL", "CLK0_D0_IQ0")
-    constants = cells.method()["states"]
-    voltages = cells.final_voltages(folder / "preamble.raw", constants["settle_check_steps"],
-                                    constants["settle_tol_v"])
+    voltages = cells.state_voltages(folder)
     device = matrix.state_device(extract("DHLx1_ASAP7_75t_SL"), state, "ss", folder, voltages)
     settings = matrix.constants()
     raised = matrix._settings(device, (0,), 1.0)

@@ -160,7 +160,7 @@ def test_port_not_in_the_state_fails():
 def state_folder(root, matrix_text):
     folder = root / "tt" / "DLLx2_ASAP7_75t_R" / "CLK0_D0_IQ0"
     folder.mkdir(parents=True)
-    for name in ("preamble.raw", "nodeset.inc"):
+    for name in ("voltages.json", "nodeset.inc"):
         (folder / name).write_text("")
     if matrix_text is not None:
         (folder / "matrix.json").write_text(matrix_text)
@@ -185,6 +185,15 @@ def test_state_without_a_usable_matrix_fails(tmp_path, matrix_text, message):
     case = {"corner": "tt", "cell": "DLLx2_ASAP7_75t_R", "state": "CLK0_D0_IQ0",
             "element": ["D", "Q"]}
     with pytest.raises(RepeatError, match=message):
+        repeat.prepare(case, tmp_path, matrix.constants())
+
+
+def test_state_without_its_preamble_voltages_fails(tmp_path):
+    folder = state_folder(tmp_path, solved_matrix(["VSS", "VDD", "CLK", "D", "Q"]))
+    (folder / "voltages.json").unlink()
+    case = {"corner": "tt", "cell": "DLLx2_ASAP7_75t_R", "state": "CLK0_D0_IQ0",
+            "element": ["Q", "D"]}
+    with pytest.raises(RepeatError, match="voltages.json missing"):
         repeat.prepare(case, tmp_path, matrix.constants())
 
 

@@ -222,3 +222,31 @@ def test_sensitized_table_missing_or_without_the_pin_fails(monkeypatch):
     monkeypatch.setattr(cells, "families", lambda: dict(table, DHL=partial))
     with pytest.raises(cells.StateError, match="pin D has no sensitized condition"):
         cells.sensitized_states("DHLx1_ASAP7_75t_SL", "D")
+
+
+# ------------------------------------------------------------------------------
+# Preamble voltages of a state folder
+# ------------------------------------------------------------------------------
+def test_voltages_read_back(tmp_path):
+    written = {"qn": 0.7, "x1.n_m5_g": -1e-9, "x1.#branch": 3}
+    (tmp_path / "voltages.json").write_text(json.dumps(written))
+    assert cells.state_voltages(tmp_path) == written
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "preamble voltages missing: {path}"),
+    ('{"qn": 0.7', "{path}: garbled preamble voltages"),
+    ("[0.7]", "{path}: garbled preamble voltages: not a table of nodes"),
+    ("{}", "{path}: garbled preamble voltages: not a table of nodes"),
+    ('{"qn": "0.7"}', "{path}: garbled preamble voltages: qn at '0.7'"),
+    ('{"qn": true}', "{path}: garbled preamble voltages: qn at True"),
+    ('{"qn": NaN}', "{path}: garbled preamble voltages: qn at nan"),
+    ('{"qn": null}', "{path}: garbled preamble voltages: qn at None"),
+])
+def test_missing_or_garbled_voltages_fail_with_the_file(tmp_path, text, message):
+    path = tmp_path / "voltages.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(cells.StateError) as raised:
+        cells.state_voltages(tmp_path)
+    assert str(raised.value).startswith(message.format(path=path))
