@@ -211,6 +211,27 @@ def _conducted(start, points, shape):
     return start + np.vander(shape, len(shares), increasing=True) @ coefficients
 
 
+def _excite_steps(device, form, groups, ramps, settings):
+    """Steps of the deck that _excite runs."""
+    shares = [float(share) for share in settings["dc_shares"]]
+    signs = [int(sign) for sign in settings["signs"]]
+    window = {"charge": lambda ramp: settings["charge_window_ps"],
+              "energy": lambda ramp: settings["energy_window_mult"] * ramp}[form]
+    steps = [{"params": [], "analyses": [_op("base.raw", device)]}]
+    for group in groups:
+        for sign in signs:
+            label = _label(group, sign)
+            for number, ramp in enumerate(ramps):
+                analyses = [] if number else [
+                    {"command": _sweep(share), "raw": f"dc{label}_{share:g}.raw",
+                     "vectors": _vectors(device)} for share in shares]
+                analyses.append(_tran(f"tran{label}_{ramp:g}.raw", device,
+                                      window(ramp), settings))
+                steps.append({"params": _settings(device, group, sign, ramp=ramp),
+                              "analyses": analyses})
+    return steps
+
+
 def _excite(device, folder, form, groups, ramps, settings):
     """One deck: the base point, then for every group and sign one DC sweep
     step per share of the excitation and one transient per ramp.
@@ -229,20 +250,7 @@ def _excite(device, folder, form, groups, ramps, settings):
     shares = [float(share) for share in settings["dc_shares"]]
     signs = [int(sign) for sign in settings["signs"]]
     delta = settings["delta_v"]
-    window = {"charge": lambda ramp: settings["charge_window_ps"],
-              "energy": lambda ramp: settings["energy_window_mult"] * ramp}[form]
-    steps = [{"params": [], "analyses": [_op("base.raw", device)]}]
-    for group in groups:
-        for sign in signs:
-            label = _label(group, sign)
-            for number, ramp in enumerate(ramps):
-                analyses = [] if number else [
-                    {"command": _sweep(share), "raw": f"dc{label}_{share:g}.raw",
-                     "vectors": _vectors(device)} for share in shares]
-                analyses.append(_tran(f"tran{label}_{ramp:g}.raw", device,
-                                      window(ramp), settings))
-                steps.append({"params": _settings(device, group, sign, ramp=ramp),
-                              "analyses": analyses})
+    steps = _excite_steps(device, form, groups, ramps, settings)
     _write_deck(device, form, steps, folder, ramps[0], settings)
 
     _dc(folder, "base.raw", device)
@@ -265,15 +273,23 @@ def _excite(device, folder, form, groups, ramps, settings):
     return results, signs, runs
 
 
+def _plan(device, form, settings):
+    """Groups of ports excited together, and the ramps (ps), of a form."""
+    count = len(device.ports)
+    groups = [(j,) for j in range(count)]
+    if form == "charge":
+        return groups, [settings["charge_ramp_ps"]]
+    groups += [(i, j) for i in range(count) for j in range(i + 1, count)]
+    return groups, [settings["energy_ramp_ps"], 2 * settings["energy_ramp_ps"]]
+
+
 # ------------------------------------------------------------------------------
 # Charge form
 # ------------------------------------------------------------------------------
 def charge_form(device, folder, settings=None):
     settings = settings or constants()
     delta = settings["delta_v"]
-    ramp = settings["charge_ramp_ps"]
-    count = len(device.ports)
-    groups = [(j,) for j in range(count)]
+    groups, (ramp,) = _plan(device, "charge", settings)
     results, signs, runs = _excite(device, folder, "charge", groups, [ramp], settings)
 
     columns, conductance = [], []
@@ -301,10 +317,8 @@ def group_energy(results, signs, group, ramp):
 def energy_form(device, folder, settings=None):
     settings = settings or constants()
     delta = settings["delta_v"]
-    ramps = [settings["energy_ramp_ps"], 2 * settings["energy_ramp_ps"]]
     count = len(device.ports)
-    groups = [(j,) for j in range(count)]
-    groups += [(i, j) for i in range(count) for j in range(i + 1, count)]
+    groups, ramps = _plan(device, "energy", settings)
     results, signs, runs = _excite(device, folder, "energy", groups, ramps, settings)
 
     def matrix(energies):
@@ -359,21 +373,33 @@ def window_frequency(window_s, ramp_s):
     return float(frequencies[int(np.argmin(worst))])
 
 
+def ac_frequencies(settings):
+    """The two frequencies of the frequency check, then the one that sees the
+    charge form's window."""
+    frequencies = [float(value) for value in settings["ac_freq_hz"]]
+    frequencies.append(window_frequency(settings["charge_window_ps"] * 1e-12,
+                                        settings["charge_ramp_ps"] * 1e-12))
+    return frequencies
+
+
+def _ac_steps(device, frequencies):
+    steps = [{"params": [], "analyses": [_op("a_base.raw", device)]}]
+    for j in range(len(device.ports)):
+        analyses = [{"command": f"ac lin 1 {f:.9g} {f:.9g}", "raw": f"a_{j}_{k}.raw",
+                     "vectors": _vectors(device, watch=False)}
+                    for k, f in enumerate(frequencies)]
+        steps.append({"params": _settings(device, ac=j), "analyses": analyses})
+    return steps
+
+
 def ac_form(device, folder, settings=None):
     """The AC matrices at the two frequencies of the frequency check, then at
     the frequency that sees the charge form's window (see window_frequency),
     against which the charge form is checked."""
     settings = settings or constants()
-    frequencies = [float(value) for value in settings["ac_freq_hz"]]
-    frequencies.append(window_frequency(settings["charge_window_ps"] * 1e-12,
-                                        settings["charge_ramp_ps"] * 1e-12))
+    frequencies = ac_frequencies(settings)
     count = len(device.ports)
-    steps = [{"params": [], "analyses": [_op("a_base.raw", device)]}]
-    for j in range(count):
-        analyses = [{"command": f"ac lin 1 {f:.9g} {f:.9g}", "raw": f"a_{j}_{k}.raw",
-                     "vectors": _vectors(device, watch=False)}
-                    for k, f in enumerate(frequencies)]
-        steps.append({"params": _settings(device, ac=j), "analyses": analyses})
+    steps = _ac_steps(device, frequencies)
     _write_deck(device, "ac", steps, folder, settings["charge_ramp_ps"], settings)
 
     _dc(folder, "a_base.raw", device)
@@ -428,12 +454,34 @@ def run_checks(device, forms, analytic=None, bounds=None):
     return records
 
 
+FORMS = {"charge": charge_form, "energy": energy_form, "ac": ac_form}
+
+
 def measure(device, folder, settings=None):
     settings = settings or constants()
     folder = Path(folder)
-    return {"charge": charge_form(device, folder / "charge", settings),
-            "energy": energy_form(device, folder / "energy", settings),
-            "ac": ac_form(device, folder / "ac", settings)}
+    return {form: FORMS[form](device, folder / form, settings) for form in FORMS}
+
+
+def deck_raw_files(steps):
+    """Raw files that the analyses of a deck's steps write."""
+    return [analysis["raw"] for step in steps for analysis in step["analyses"]]
+
+
+def form_raw_files(device, form, settings=None):
+    """Raw files of one form's deck, as measure writes them under its folder."""
+    settings = settings or constants()
+    if form == "ac":
+        return deck_raw_files(_ac_steps(device, ac_frequencies(settings)))
+    if form not in ("charge", "energy"):
+        raise MatrixError(f"no form {form}")
+    groups, ramps = _plan(device, form, settings)
+    return deck_raw_files(_excite_steps(device, form, groups, ramps, settings))
+
+
+def raw_files(device, settings=None):
+    """Raw files of every form, by the folder of each form."""
+    return {form: form_raw_files(device, form, settings) for form in FORMS}
 
 
 def summary(device, forms, records):
@@ -527,8 +575,3 @@ def state_device(netlist, state, corner_name, folder, voltages):
                   levels=levels, model=str(model_card(corner_name)),
                   nodeset=str(nodeset.resolve()), temp=setting["temp"],
                   watch=watch)
-
-
-def solve_state(netlist, state, corner_name, folder, voltages, record=False):
-    device = state_device(netlist, state, corner_name, folder, voltages)
-    return solve(device, folder, record=record)

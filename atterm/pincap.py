@@ -10,6 +10,11 @@ from .cells import family_of, input_pins, method, output_switches, rails, render
 from .spice import SpiceError, read_raw, run
 
 
+# raw file prefixes of the free and the held runs
+FREE = "pc"
+HELD = "ph"
+
+
 class PinCapError(RuntimeError):
     pass
 
@@ -106,8 +111,22 @@ def _points(state, header, slews, pins_slews, constants, prefix):
                            "start": f"{constants['lead_ps']:g}p",
                            "ramp": f"{ramp:.6g}p", "step": f"{step:.4g}p",
                            "stop": f"{stop:.6g}p",
-                           "raw": f"{prefix}_{port}_{edge}_{slew:g}.raw"})
+                           "raw": raw_name(prefix, port, edge, slew)})
     return points
+
+
+def raw_name(prefix, port, edge, slew):
+    return f"{prefix}_{port}_{edge}_{slew:g}.raw"
+
+
+def raw_files(curves):
+    """Raw files that measure_state wrote for its curves."""
+    names = []
+    for curve in curves:
+        for prefix, key in ((FREE, "slews_ps"), (HELD, "held_slews_ps")):
+            names += [raw_name(prefix, curve["pin"], curve["edge"], slew)
+                      for slew in curve.get(key, [])]
+    return names
 
 
 def _measure(points, folder, header, vdd, watch):
@@ -160,7 +179,7 @@ def measure_state(netlist, state, corner_name, folder, header, slews, load_ff,
 
     # output free, loaded by the cell's least table load
     points = _points(state, header, slews, {port: slews for port in inputs},
-                     constants, "pc")
+                     constants, FREE)
     loads = [{"port": pin, "farads": f"{load_ff:g}f"} for pin in state.outputs]
     run(render("pincap.sp", loads=loads, holds=[], points=points, **common),
         folder, "pincap")
@@ -188,7 +207,7 @@ def measure_state(netlist, state, corner_name, folder, header, slews, load_ff,
             switches = output_switches(state, port)
             curves[port]["output_switches"] = switches
             plan[port] = slews if switches else [middle]
-        points = _points(state, header, slews, plan, constants, "ph")
+        points = _points(state, header, slews, plan, constants, HELD)
         holds = [{"port": pin, "volts": f"{output_levels[pin]:.6g}"}
                  for pin in state.outputs]
         run(render("pincap.sp", loads=[], holds=holds, points=points, **common),

@@ -7,7 +7,7 @@ import resource
 import time
 from pathlib import Path
 
-from . import cells, pincap, shipped
+from . import cells, pincap, shipped, spice
 from .corners import corner, model_card
 from .netlist import extract
 
@@ -59,21 +59,31 @@ def run_state(cell, corner_name, state_name, folder, matrix=False, netlist=None,
         "output_levels_v": {pin: voltages[pin.lower()] for pin in state.outputs},
         "pincap": curves,
     }
+    matrix_raw = {}
     if matrix:
-        result["matrix"] = _matrix(netlist, state, corner_name, folder, voltages)
+        result["matrix"], matrix_raw = _matrix(netlist, state, corner_name, folder, voltages)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["run"] = {"wall_s": round(time.time() - started, 2),
                      "child_cpu_s": round(usage.ru_utime + usage.ru_stime, 2),
                      "transients": sum(len(c["slews_ps"]) + len(c.get("held_slews_ps", []))
                                        for c in curves)}
     write_json(folder / "result.json", result)
+    spice.discard(folder, [cells.PREAMBLE_RAW] + pincap.raw_files(curves))
+    _discard(folder, matrix_raw)
     return result
 
 
 def _matrix(netlist, state, corner_name, folder, voltages, record=False):
+    """The solved matrix of the state, and the raw files of its forms by
+    the folder of each form."""
     from . import matrix
-    return matrix.solve_state(netlist, state, corner_name, folder, voltages,
-                              record=record)
+    device = matrix.state_device(netlist, state, corner_name, folder, voltages)
+    return matrix.solve(device, folder, record=record), matrix.raw_files(device)
+
+
+def _discard(folder, raw):
+    for form, names in raw.items():
+        spice.discard(Path(folder) / form, names)
 
 
 def run_matrix(cell, corner_name, state_name, folder):
@@ -90,13 +100,15 @@ def run_matrix(cell, corner_name, state_name, folder):
     state = cells.find_state(cell, state_name)
     voltages = cells.state_voltages(folder)
     result = {"cell": cell, "corner": corner_name, "state": state.name}
+    raw = {}
     try:
-        result["matrix"] = _matrix(netlist, state, corner_name, folder, voltages,
-                                   record=True)
+        result["matrix"], raw = _matrix(netlist, state, corner_name, folder, voltages,
+                                        record=True)
     except (SpiceError, MatrixError, CheckError) as error:
         result["error"] = f"{type(error).__name__}: {error}"
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["run"] = {"wall_s": round(time.time() - started, 2),
                      "child_cpu_s": round(usage.ru_utime + usage.ru_stime, 2)}
     write_json(folder / "matrix.json", result)
+    _discard(folder, raw)
     return result

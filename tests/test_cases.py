@@ -91,6 +91,23 @@ def test_run_counts(solved):
                               "tran": 3 * 2 + 6 * 2 * 2, "ac": 3 * 3}
 
 
+@pytest.mark.parametrize("name", ["two_lead", "three_conductors"])
+def test_raw_files_are_the_ones_each_form_wrote(solved, name):
+    _, _, folder = solved(name)
+    device, _ = load(name)
+    found = matrix.raw_files(device)
+    assert list(found) == ["charge", "energy", "ac"]
+    for form_name, names in found.items():
+        written = sorted(path.name for path in (folder / form_name).glob("*.raw"))
+        assert sorted(names) == written and len(set(names)) == len(names)
+
+
+def test_raw_files_of_an_unknown_form_fail():
+    device, _ = load("two_lead")
+    with pytest.raises(MatrixError, match="no form sweep"):
+        matrix.form_raw_files(device, "sweep")
+
+
 # ------------------------------------------------------------------------------
 # DC points of the conducted current, one sweep step from the held levels
 # ------------------------------------------------------------------------------

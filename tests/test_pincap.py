@@ -239,6 +239,19 @@ def measure_raw(folder, name, watch=()):
     return pincap._measure([point], folder, HEADER, VDD, list(watch))
 
 
+def test_raw_files_of_the_curves_are_the_deck_names():
+    curves = [{"pin": "CLK", "edge": "rise", "slews_ps": [5.0, 113.1], "held_slews_ps": [40.0]},
+              {"pin": "D", "edge": "fall", "slews_ps": [5.0]}]
+    assert pincap.raw_files(curves) == ["pc_CLK_rise_5.raw", "pc_CLK_rise_113.1.raw",
+                                        "ph_CLK_rise_40.raw", "pc_D_fall_5.raw"]
+    state = SimpleNamespace(levels={"CLK": 0, "D": 1})
+    constants = cells.method()["pincap"]
+    points = pincap._points(state, HEADER, None, {"CLK": [5.0, 113.1], "D": [5.0]},
+                            constants, pincap.FREE)
+    points += pincap._points(state, HEADER, None, {"CLK": [40.0]}, constants, pincap.HELD)
+    assert sorted(point["raw"] for point in points) == sorted(pincap.raw_files(curves))
+
+
 def test_measure_reads_a_raw_file(raw_files):
     [(_, found, initial)] = measure_raw(raw_files, "full.raw", ["a"])
     assert found == pytest.approx((0.5, 0.5, 0.5), rel=1e-4)

@@ -6,7 +6,9 @@ import re
 import numpy as np
 import pytest
 
-from atterm import spice
+from atterm import cells, matrix, spice, state
+from atterm.matrix import MatrixError
+from atterm.netlist import extract
 from atterm.spice import SpiceError
 
 VARIABLES = "Variables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"
@@ -104,3 +106,34 @@ def test_only_bare_raw_file_names_are_taken(shared, monkeypatch, keep, name):
                                  "ud_D_rise_28.28.raw"]
     assert (shared / "result.json").is_file()
 
+
+# ------------------------------------------------------------------------------
+# Stages of a state folder
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("fails", [False, True])
+def test_matrix_stage_deletes_its_forms_once_solved(tmp_path, monkeypatch, fails):
+    # the solve is stood in for by one that writes every raw file of the forms
+    cell, name = "DFFHQNx2_ASAP7_75t_R", "CLK0_D0_IQN1"
+    (tmp_path / "voltages.json").write_text('{"qn": 0.7}')
+    (tmp_path / "nodeset.inc").write_text("\n")
+    (tmp_path / "preamble.raw").write_text("x")
+
+    def solve(device, folder, record=False):
+        for form, names in matrix.raw_files(device).items():
+            (folder / form).mkdir()
+            for raw in names:
+                (folder / form / raw).write_text("x")
+        if fails:
+            raise MatrixError("stood in")
+        return {"ports": device.ports}
+
+    monkeypatch.setattr(matrix, "solve", solve)
+    monkeypatch.delenv("KEEP_RAW", raising=False)
+    result = state.run_matrix(cell, "tt", name, tmp_path)
+    assert ("error" in result) is fails
+    left = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*.raw"))
+    device = matrix.state_device(extract(cell), cells.find_state(cell, name), "tt", tmp_path,
+                                 {"qn": 0.7})
+    written = sorted(f"{form}/{raw}" for form, names in matrix.raw_files(device).items()
+                     for raw in names)
+    assert left == sorted((written if fails else []) + ["preamble.raw"])
