@@ -12,7 +12,7 @@ import numpy as np
 from . import cells, liberty, pincap, shipped, spec
 from .corners import corner, model_card
 from .netlist import extract
-from .spice import SpiceError, read_raw, run
+from .spice import SpiceError, discard, read_raw, run
 from .state import write_json
 from . import unseen
 from .unseen import UnseenError, check_slews, interpolate
@@ -261,9 +261,6 @@ def _plot(folder, name, columns):
     missing = [column for column in ["time"] + columns if column not in plot]
     if missing or plot["time"].size == 0:
         raise ReceiverError(f"{path}: empty measure, no {', '.join(missing) or 'time'}")
-    # A corner leaves about 20,000 of these waveforms, and signoff copies the
-    # build once for each fault, so each is removed once it has been read.
-    path.unlink()
     return plot
 
 
@@ -410,6 +407,7 @@ def run_transistor(bench, points):
                         "ports": bench.inverter_ports(cell, "in_drive", "out_drive")}
         deck_points = [transient(bench, points[number], f"rt_{pin}_{number}.raw")
                        for number in members]
+        bench.written += [point["raw"] for point in deck_points]
         source = "in_drive" if inverter else "src_drive"
         deck = cells.render(
             "receiver_transistor.sp", points=deck_points, pin=pin, source=source,
@@ -469,6 +467,7 @@ def run_models(bench, points, name):
                      f"c1={point['c1_ff']:.9g}f", f"c2={point['c2_ff']:.9g}f",
                      f"cf={point['cf_ff']:.9g}f"]
             deck_points.append(transient(bench, point, f"rm_{name}_{number}.raw", loads))
+        bench.written += [point["raw"] for point in deck_points]
         source = "in_drive" if inverter else "src_drive"
         deck = cells.render(
             "receiver_model.sp", points=deck_points, inverter=inverter, source=source,
@@ -678,6 +677,8 @@ def run_receiver(cell, corner_name, state_name, folder):
                 "transistor_transients": transistor_count,
                 "model_transients": model_count, "model_decks": model_decks}}
     write_json(folder / "receiver.json", data)
+    if mine:
+        discard(folder, bench.written)
     return data
 
 

@@ -13,7 +13,7 @@ import numpy as np
 from . import cells, liberty, pincap, shipped, spec
 from .corners import corner, model_card
 from .netlist import extract
-from .spice import run
+from .spice import discard, run
 from .state import write_json
 
 LIMITS = spec.LIMITS
@@ -309,6 +309,7 @@ class Testbench:
     header: dict
     watch: list = field(default_factory=list)
     checked: object = None      # cells.State whose levels every run must hold
+    written: list = field(default_factory=list)     # raw files of its runs
 
     def common(self):
         supply, ground = cells.rails(self.ports)
@@ -340,6 +341,7 @@ def run_direct(bench, points):
             for port, level in bench.levels.items()]
     deck_points = pincap._points(bench, bench.header, None, plan,
                                  cells.method()["pincap"], "ud")
+    bench.written += [point["raw"] for point in deck_points]
     deck = cells.render("pincap.sp", pins=pins, points=deck_points, holds=[],
                         **bench.common())
     run(deck, bench.folder, "unseen_direct")
@@ -502,6 +504,7 @@ def run_unseen(cell, corner_name, state_name, folder):
                            - own_before.ru_utime - own_before.ru_stime, 2),
         "direct_transients": len(points)}
     write_json(folder / "unseen.json", data)
+    discard(folder, bench.written)
     return data
 
 

@@ -478,6 +478,9 @@ def test_each_deck_holds_its_own_driver_alone(tmp_path, own):
     receiver.run_transistor(bench, points)
     receiver.run_models(bench, [dict(point, c1_ff=1.0, c2_ff=1.0, cf_ff=1.0)
                                 for point in points], "one")
+    # every raw file stays until the state's comparisons are written
+    assert sorted(bench.written) == sorted(path.name for path in tmp_path.glob("*.raw"))
+    assert len(bench.written) == 2 * len(points)
     decks = {path.name: path.read_text() for path in tmp_path.glob("receiver_*.sp")
              if path.name != receiver.DRIVERS}
     assert sorted(decks) == sorted([

@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from atterm import cells, matrix, spice, state
+from atterm import cells, matrix, pincap, spice, state, unseen
 from atterm.matrix import MatrixError
 from atterm.netlist import extract
 from atterm.spice import SpiceError
@@ -137,3 +137,24 @@ def test_matrix_stage_deletes_its_forms_once_solved(tmp_path, monkeypatch, fails
     written = sorted(f"{form}/{raw}" for form, names in matrix.raw_files(device).items()
                      for raw in names)
     assert left == sorted((written if fails else []) + ["preamble.raw"])
+
+
+def test_state_and_unseen_stages_delete_their_own_raw_files(tmp_path, monkeypatch):
+    cell, name = "DFFHQNx2_ASAP7_75t_R", "CLK0_D0_IQN1"
+    folder = tmp_path / "tt" / cell / name
+    folder.mkdir(parents=True)
+    other = "path_D_rise_greatest.raw"
+    (folder / other).write_text("x")
+
+    monkeypatch.delenv("KEEP_RAW", raising=False)
+    result = state.run_state(cell, "tt", name, folder)
+    assert raw_names(folder) == [other]
+    voltages = cells.state_voltages(folder)
+    assert result["output_levels_v"] == {"QN": voltages["qn"]}
+
+    monkeypatch.setenv("KEEP_RAW", "1")
+    data = unseen.run_unseen(cell, "tt", name, folder)
+    kept = [pincap.raw_name("ud", run["pin"], run["edge"], run["slew_ps"])
+            for run in data["direct"]]
+    assert kept
+    assert raw_names(folder) == sorted(kept + [other])

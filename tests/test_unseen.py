@@ -451,6 +451,8 @@ def test_direct_runs_of_a_capacitor(tmp_path, level):
     bench = linear_cell(tmp_path, level)
     found = unseen.run_direct(bench, [("A", 7.07), ("A", 226.3)])
     assert len(found) == 2
+    assert sorted(bench.written) == sorted(path.name for path in tmp_path.glob("*.raw"))
+    assert len(bench.written) == 2
     for values in found:
         assert values == pytest.approx((1.0, 1.0, 1.0), rel=2e-3)
 
