@@ -11,7 +11,7 @@ from pathlib import Path
 from . import cells, liberty, pincap, shipped, spec
 from .corners import corner, model_card
 from .netlist import extract
-from .spice import SpiceError, read_raw, run
+from .spice import SpiceError, discard, read_raw, run
 from .state import write_json
 
 LIMITS = spec.LIMITS
@@ -208,6 +208,10 @@ def drivers_text(constants):
     return "".join(extract(constants[key]).text for key in ("first_driver", "second_driver"))
 
 
+def deck_name(pin, edge, end):
+    return f"path_{pin}_{edge}_{end}"
+
+
 def measure_pin(netlist, state, pin, corner_name, folder, header, load_ff,
                 linear_ff, constants, watch, end="greatest"):
     """Transistor and linear chain of one pin; returns both delay sets in ps."""
@@ -220,7 +224,7 @@ def measure_pin(netlist, state, pin, corner_name, folder, header, load_ff,
     ramp = pincap.ramp_ps(constants["input_slew_ps"], lower, upper, derate)
     start = constants["lead_ps"]
     stop = start + ramp + constants["tail_ps"]
-    name = f"path_{pin}_{edge}_{end}"
+    name = deck_name(pin, edge, end)
     raw = f"{name}.raw"
     holds = [{"port": other, "volts": f"{value * vdd:g}"}
              for other, value in state.levels.items() if other != pin]
@@ -329,4 +333,6 @@ def run_state(cell, corner_name, state_name, folder, lib_path, runs):
                 "child_cpu_s": round(usage.ru_utime + usage.ru_stime, 2),
                 "transients": len(records)}}
     write_json(folder / "paths.json", result)
+    discard(folder, [f"{deck_name(record['pin'], record['edge'], record['end'])}.raw"
+                     for record in records])
     return result

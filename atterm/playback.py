@@ -15,7 +15,7 @@ from .cells import (StateError, check_levels, expected_levels, family_of,
                     find_state, input_pins, method, output_pins, rails, render)
 from .corners import corner, model_card
 from .pincap import PinCapError, _crossing
-from .spice import SpiceError, read_raw, run
+from .spice import SpiceError, discard, read_raw, run
 from .state import write_json
 
 KEYS = ("stage_pct", "stage_ps", "neighbour_peak_pct", "neighbour_peak_share")
@@ -135,6 +135,10 @@ def timing(capacitance_f, resistance, settings):
     return step, stop
 
 
+def raw_name(name, kohm, port):
+    return f"{name}_{kohm:g}k_{port}.raw"
+
+
 def play(drive, folder, name, capacitance_f, settings=None):
     """One deck: every input stepped in turn at every R_d. Returns the
     waveforms by (R_d in kOhm, driven port)."""
@@ -163,7 +167,7 @@ def play(drive, folder, name, capacitance_f, settings=None):
                           "params": [f"on_{k}={1 if k == j else 0}"
                                      for k in range(len(inputs))],
                           "step": f"{step / PICO:.6g}p", "stop": f"{stop / PICO:.6g}p",
-                          "raw": f"{name}_{kohm:g}k_{port}.raw"})
+                          "raw": raw_name(name, kohm, port)})
     nodes = [port.lower() for port in drive.ports] + [node.lower() for node in drive.watch]
     deck = render("playback.sp", title=drive.title, model=drive.model,
                   device=str(Path(drive.device).resolve()), nodeset=drive.nodeset,
@@ -411,4 +415,8 @@ def run_state(cell, corner_name, state_name, folder, settings=None, bounds=None)
         "run": {"wall_s": round(clock.time() - started, 2)},
     }
     write_json(folder / "playback.json", result)
+    discard(runs, [raw_name(deck, kohm, port)
+                   for deck, waves in (("linear", linear_waves),
+                                       ("transistor", transistor_waves))
+                   for kohm, port in waves])
     return result

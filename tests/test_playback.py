@@ -67,13 +67,16 @@ def test_single_pole_by_hand(tmp_path, settings):
     drives = [linear_drive(tmp_path, "two_lead_linear", record["ports"],
                            record["levels_v"], ["a"], matrix),
               network_drive("two_lead", record, ["a"])]
+    names = []
     for drive in drives:
         found = played(drive, tmp_path, drive.subckt, [farads], settings)
         assert sorted(kohm for kohm, _ in found) == [20, 100, 500]
+        names += [playback.raw_name(drive.subckt, kohm, port) for kohm, port in found]
         for (kohm, port), measure in found.items():
             tau = kohm * 1e3 * farads
             assert measure["t50_s"] == pytest.approx(math.log(2) * tau, rel=0.01)
             assert measure["slew_s"] == pytest.approx(math.log(9) * tau, rel=0.01)
+    assert sorted(path.name for path in tmp_path.glob("*.raw")) == sorted(names)
 
 
 # ------------------------------------------------------------------------------
