@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, matrix, unseen
+from . import cells, matrix, spice, unseen
 from .netlist import extract
 from .state import write_json
 
@@ -31,20 +31,30 @@ def constants():
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
+def _steps(device, own):
+    command = (f"ac dec {int(own['points_per_decade'])} {float(own['start_hz']):.9g} "
+               f"{float(own['stop_hz']):.9g}")
+    steps = [{"params": [], "analyses": [matrix._op("s_base.raw", device)]}]
+    for j in range(len(device.ports)):
+        steps.append({"params": matrix._settings(device, ac=j),
+                      "analyses": [{"command": command, "raw": f"s_{j}.raw",
+                                    "vectors": ["all"]}]})
+    return steps
+
+
+def raw_files(device, own=None):
+    """Raw files that run_sweep writes."""
+    return matrix.deck_raw_files(_steps(device, own or constants()))
+
+
 def run_sweep(device, folder, own=None, settings=None):
     """C (fF) of every element at every frequency, and the AC voltage of every
     node of the cell, one sweep per excited port."""
     own = own or constants()
     settings = settings or matrix.constants()
     count = len(device.ports)
-    command = (f"ac dec {int(own['points_per_decade'])} {float(own['start_hz']):.9g} "
-               f"{float(own['stop_hz']):.9g}")
-    steps = [{"params": [], "analyses": [matrix._op("s_base.raw", device)]}]
-    for j in range(count):
-        steps.append({"params": matrix._settings(device, ac=j),
-                      "analyses": [{"command": command, "raw": f"s_{j}.raw",
-                                    "vectors": ["all"]}]})
-    matrix._write_deck(device, "sweep", steps, folder, settings["charge_ramp_ps"], settings)
+    matrix._write_deck(device, "sweep", _steps(device, own), folder,
+                       settings["charge_ramp_ps"], settings)
     matrix._dc(folder, "s_base.raw", device)
 
     frequency, columns, nodes = None, [], []
@@ -172,6 +182,7 @@ def run_state(cell, corner_name, state_name, folder, out, element=None):
                                                   "points_per_decade")},
               "frequency_check": frequency_check, "c_at_hz_ff": at, **found}
     write_json(out, record)
+    spice.discard(folder / "sweep", raw_files(device, own))
     return record
 
 
@@ -314,6 +325,11 @@ def rank_holds(base, holds, measure):
     return [node for _, node in sorted(drops, key=lambda item: -item[0])]
 
 
+def hold_folders(nodes):
+    """Folder of the AC form with no node held, then of each node held."""
+    return ["none"] + [f"held_{node}" for node in nodes]
+
+
 def hold_scan(device, folder, nodes, node_volts, element, settings=None):
     """The AC form of the element with no node held, then with each node held
     alone."""
@@ -325,13 +341,14 @@ def hold_scan(device, folder, nodes, node_volts, element, settings=None):
         low, high = (value * 1e15 for value in forms["c"][:2])
         return element_spread(low.tolist(), high.tolist(), ports, *element)
 
-    base = spread(device, "none")
+    folders = hold_folders(nodes)
+    base = spread(device, folders[0])
     holds = {}
-    for node in nodes:
+    for node, name in zip(nodes, folders[1:]):
         key = node.lower()
         if key not in node_volts:
             raise SweepError(f"{node}: no DC voltage in the state's nodesets")
-        holds[node] = spread(held_device(device, {node: node_volts[key]}), f"held_{node}")
+        holds[node] = spread(held_device(device, {node: node_volts[key]}), name)
     return base, holds
 
 
@@ -370,4 +387,7 @@ def run_hold_scan(cell, corner_name, state_name, folder, element, out, nodes=Non
               "by_asymmetry": rank_holds(base, holds, "asymmetry_ff"),
               "by_frequency": rank_holds(base, holds, "frequency_ff")}
     write_json(out, record)
+    names = matrix.form_raw_files(device, "ac")
+    for name in hold_folders(nodes):
+        spice.discard(folder / "holds" / name, names)
     return record

@@ -8,7 +8,7 @@ import re
 import numpy as np
 import pytest
 
-from atterm import sweep
+from atterm import matrix, sweep
 from atterm.corners import corner
 from atterm.matrix import Device
 from atterm.netlist import NetlistError
@@ -30,6 +30,8 @@ def test_rc_pole_by_hand(tmp_path):
     # between its ends at w R C = 1 / sqrt 3
     own = {"start_hz": 1e6, "stop_hz": 1e10, "points_per_decade": 20}
     frequency, c, nodes = sweep.run_sweep(pole_device(), tmp_path, own)
+    assert sorted(path.name for path in tmp_path.glob("*.raw")) == \
+        sorted(sweep.raw_files(pole_device(), own))
     closed = -1.0 - 10.0 / (1 + (frequency / POLE_HZ) ** 2)
     assert c[:, 0, 1] == pytest.approx(closed, rel=1e-3)
     assert c[:, 1, 0] == pytest.approx(closed, rel=1e-3)
@@ -190,6 +192,11 @@ def test_holding_a_node_that_is_not_there_fails():
 def test_holding_the_rc_midpoint_removes_its_frequency_dependence(tmp_path):
     # with mid held, the 1 kOhm and 1 fF no longer form a pole between the ports
     base, holds = sweep.hold_scan(_two(), tmp_path, ["mid"], {"mid": 0.0}, ("a", "b"))
+    assert sorted(path.name for path in tmp_path.iterdir()) == \
+        sorted(sweep.hold_folders(["mid"]))
+    for name in sweep.hold_folders(["mid"]):
+        assert sorted(path.name for path in (tmp_path / name).glob("*.raw")) == \
+            sorted(matrix.form_raw_files(_two(), "ac"))
     assert base["frequency_ff"] > 0
     assert holds["mid"]["frequency_ff"] < 1e-6 * base["frequency_ff"] + 1e-12
 
