@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # test_miller.py      Miller part against a second simulation
 # ------------------------------------------------------------------------------
+import shutil
+
 import pytest
 
 from atterm import cells, pincap, shipped
@@ -12,23 +14,34 @@ STATE = "ENA1_SE0_CLK0_IQ1"
 LARGE_FF = 500.0
 
 
-def test_held_source_against_a_large_load(tmp_path):
+def state_copy(root, tmp_path, corner_name, cell, state_name, folder_name):
+    """The start files of a built state in a folder of the test's own, and the
+    state's preamble voltages."""
+    source = root / "build" / "runs" / corner_name / cell / state_name
+    assert (source / "result.json").is_file(), f"{source} missing, run make lib"
+    folder = tmp_path / folder_name
+    folder.mkdir()
+    for name in ("cell.sp", "nodeset.inc", "ic.inc"):
+        shutil.copy(source / name, folder / name)
+    return folder, cells.state_voltages(source)
+
+
+def test_held_source_against_a_large_load(root, tmp_path):
     # GCLK follows the rising CLK through the gate, so the free output moves with
     # the pin and the Miller part C_free - C_held is negative. A 500 fF load holds
     # GCLK nearly as well as a source, which gives the held value a second way.
     state = cells.find_state(CELL, STATE)
     assert cells.output_switches(state, "CLK")
-    netlist = extract(CELL)
     vdd = corner("tt")["vdd"]
     load = shipped.least_output_load(CELL, "tt")
-    voltages = cells.run_preamble(netlist, state, "tt", tmp_path, load)
-    cells.write_start(tmp_path, netlist, state, voltages, vdd)
+    folder, voltages = state_copy(root, tmp_path, "tt", CELL, STATE, "state")
+    netlist = extract(CELL, path=folder / "cell.sp")
     header = shipped.header(CELL, "tt")
     watch = [node.lower() for node in cells.expected_levels(state, vdd)]
 
     def clock(load_ff):
         curves, _ = pincap.measure_state(
-            netlist, state, "tt", tmp_path, header, [40.0], load_ff, vdd,
+            netlist, state, "tt", folder, header, [40.0], load_ff, vdd,
             corner("tt")["temp"], model_card("tt"), watch,
             output_levels={"GCLK": voltages["gclk"]})
         return next(curve for curve in curves if curve["pin"] == "CLK")
@@ -65,15 +78,12 @@ def quiet_edge(root, tmp_path, monkeypatch, corner_name, cell, state_name, pin, 
     and the held output played as a PWL source where given."""
     import copy
     import json
-    import shutil
 
     source = root / "build" / "runs" / corner_name / cell / state_name
     assert (source / "result.json").is_file(), f"{source} missing, run make lib"
     result = json.loads((source / "result.json").read_text())
-    folder = tmp_path / f"x{factor}{'p' if played else ''}"
-    folder.mkdir()
-    for name in ("cell.sp", "nodeset.inc", "ic.inc"):
-        shutil.copy(source / name, folder / name)
+    folder, _ = state_copy(root, tmp_path, corner_name, cell, state_name,
+                           f"x{factor}{'p' if played else ''}")
     table = copy.deepcopy(cells.method())
     table["pincap"]["steps_per_ramp"] *= factor
     table["pincap"]["max_step_ps"] /= factor
@@ -122,7 +132,10 @@ def test_quiet_edge_residue_cause(root, tmp_path, monkeypatch, corner_name, cell
         assert moved > RESOLUTION_FF, f"moved by {moved * 1e3:.3f} aF with the steps"
         return
     assert moved <= RESOLVED_FF, f"moved by {moved * 1e3:.3f} aF with the steps"
-    wave = read_raw(folder / f"pc_{pin}_rise_40.raw")[0]
+    # the build keeps no waveform, so the free run is made again at the
+    # method's own steps for its output
+    _, _, again = quiet_edge(root, tmp_path, monkeypatch, corner_name, cell, state_name, pin)
+    wave = read_raw(again / pincap.raw_name(pincap.FREE, pin, "rise", 40.0))[0]
     points = " ".join(f"{time:.6e} {volts:.9e}" for time, volts in
                       zip(wave["time"], wave[f"v({output.lower()})"]))
     _, played, _ = quiet_edge(root, tmp_path, monkeypatch, corner_name, cell, state_name,
