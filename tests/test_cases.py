@@ -91,6 +91,23 @@ def test_run_counts(solved):
                               "tran": 3 * 2 + 6 * 2 * 2, "ac": 3 * 3}
 
 
+@pytest.mark.parametrize("name", ["two_lead", "three_conductors"])
+def test_raw_files_are_the_ones_each_form_wrote(solved, name):
+    _, _, folder = solved(name)
+    device, _ = load(name)
+    found = matrix.raw_files(device)
+    assert list(found) == ["charge", "energy", "ac"]
+    for form_name, names in found.items():
+        written = sorted(path.name for path in (folder / form_name).glob("*.raw"))
+        assert sorted(names) == written and len(set(names)) == len(names)
+
+
+def test_raw_files_of_an_unknown_form_fail():
+    device, _ = load("two_lead")
+    with pytest.raises(MatrixError, match="no form sweep"):
+        matrix.form_raw_files(device, "sweep")
+
+
 # ------------------------------------------------------------------------------
 # DC points of the conducted current, one sweep step from the held levels
 # ------------------------------------------------------------------------------
@@ -129,6 +146,31 @@ def test_dc_rise_refuses_a_sweep_off_its_levels(monkeypatch, fault):
     monkeypatch.setattr(matrix, "_plot", lambda folder, raw: plot)
     with pytest.raises(MatrixError, match="dc0p_1.raw"):
         matrix._dc_rise("f", "dc0p_1.raw", device, (0,), 1, 1.0, 0.01)
+
+
+def test_levels_follow_the_port_order():
+    device = Device(name="three", text="", ports=["b", "c", "a"],
+                    levels={"a": 0.1, "b": 0.2, "c": 0.3})
+    assert matrix._levels(device).tolist() == [0.2, 0.3, 0.1]
+    device.levels.pop("c")
+    with pytest.raises(MatrixError, match="three: no held level for c"):
+        matrix._levels(device)
+
+
+@pytest.mark.parametrize("reader", ["transient", "dc_rise"])
+def test_port_without_a_level_fails_in_both_readers(monkeypatch, reader):
+    device, _ = load("conductance")
+    levels = [float(device.levels[port]) for port in device.ports]
+    points = 3 if reader == "transient" else 2
+    plot = _sweep_plot(device, [levels] * points, [[0.0] * len(levels)] * points)
+    plot["time"] = np.linspace(0.0, 2e-12, points)
+    monkeypatch.setattr(matrix, "_plot", lambda folder, raw: plot)
+    device.levels.pop(device.ports[-1])
+    with pytest.raises(MatrixError, match=f"no held level for {device.ports[-1]}"):
+        if reader == "transient":
+            matrix._transient("f", "tran0p_10.raw", device)
+        else:
+            matrix._dc_rise("f", "dc0p_1.raw", device, (0,), 1, 1.0, 0.01)
 
 
 def test_conducted_current_follows_the_curve_through_the_points():

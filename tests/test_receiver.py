@@ -477,6 +477,9 @@ def test_each_deck_holds_its_own_driver_alone(tmp_path, own):
     receiver.run_transistor(bench, points)
     receiver.run_models(bench, [dict(point, c1_ff=1.0, c2_ff=1.0, cf_ff=1.0)
                                 for point in points], "one")
+    # every raw file stays until the state's comparisons are written
+    assert sorted(bench.written) == sorted(path.name for path in tmp_path.glob("*.raw"))
+    assert len(bench.written) == 2 * len(points)
     decks = {path.name: path.read_text() for path in tmp_path.glob("receiver_*.sp")
              if path.name != receiver.DRIVERS}
     assert sorted(decks) == sorted([
@@ -701,9 +704,10 @@ def test_gate_reads_every_state_that_sets_a_value(tmp_path, bounds):
 
 
 @pytest.mark.parametrize("change, match", [
-    (lambda path: path.unlink(), "receiver.json missing"),
-    (lambda path: path.write_text("[1, 2"), "receiver.json: garbled"),
-    (lambda path: path.write_text("[]"), "receiver.json: garbled: not a JSON object"),
+    (lambda path: path.unlink(), "receiver comparisons missing"),
+    (lambda path: path.write_text("[1, 2"), "receiver.json: garbled receiver comparisons"),
+    (lambda path: path.write_text("[]"),
+     "receiver.json: garbled receiver comparisons: not an object"),
     (lambda path: path.write_text(json.dumps(dict(json.loads(path.read_text()),
                                                   corner="ss"))),
      "receiver.json: corner is 'ss', 'tt' expected"),
@@ -822,7 +826,7 @@ def test_outcome_fails_on_a_missing_file(tmp_path, bounds):
     runs = made_up_runs(tmp_path, bounds)
     name = setters()[("D", "fall")]
     (runs / "tt" / CELL / name / "receiver.json").unlink()
-    with pytest.raises(ReceiverError, match="receiver.json missing"):
+    with pytest.raises(ReceiverError, match="receiver comparisons missing: .*receiver.json"):
         receiver.outcome([CELL], "tt", runs, "sample", "abc1234", "2026-12-20")
     with pytest.raises(ReceiverError, match="result missing"):
         receiver.outcome([CELL], "tt", tmp_path / "nowhere", "sample", "abc1234", "2026-12-20")

@@ -3,12 +3,15 @@
 # ------------------------------------------------------------------------------
 import json
 import math
+import re
 
 import numpy as np
 import pytest
 
-from atterm import sweep
+from atterm import matrix, sweep
+from atterm.corners import corner
 from atterm.matrix import Device
+from atterm.netlist import NetlistError
 from atterm.sweep import SweepError
 
 R_OHM, C_F = 100e3, 10e-15
@@ -27,6 +30,8 @@ def test_rc_pole_by_hand(tmp_path):
     # between its ends at w R C = 1 / sqrt 3
     own = {"start_hz": 1e6, "stop_hz": 1e10, "points_per_decade": 20}
     frequency, c, nodes = sweep.run_sweep(pole_device(), tmp_path, own)
+    assert sorted(path.name for path in tmp_path.glob("*.raw")) == \
+        sorted(sweep.raw_files(pole_device(), own))
     closed = -1.0 - 10.0 / (1 + (frequency / POLE_HZ) ** 2)
     assert c[:, 0, 1] == pytest.approx(closed, rel=1e-3)
     assert c[:, 1, 0] == pytest.approx(closed, rel=1e-3)
@@ -83,6 +88,60 @@ def test_state_without_its_matrix_fails(tmp_path):
                         tmp_path / "out.json")
 
 
+FLOP, FLOP_STATE = "DFFHQNx2_ASAP7_75t_R", "CLK0_D0_IQN0"
+INDEX = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+
+
+def write_result(folder, change=None):
+    """A state result that the Liberty writer takes, with its output levels."""
+    state = sweep.cells.find_state(FLOP, FLOP_STATE)
+    setting = corner("tt")
+    curves = [{"pin": pin, "edge": "rise" if level == 0 else "fall", "slews_ps": INDEX,
+               "c_free_ff": [0.5] * len(INDEX), "c1_ff": [0.4] * len(INDEX),
+               "c2_ff": [0.6] * len(INDEX)} for pin, level in state.levels.items()]
+    data = {"cell": FLOP, "corner": "tt", "state": FLOP_STATE, "levels": state.levels,
+            "variables": state.variables, "outputs": state.outputs,
+            "vdd": setting["vdd"], "temp": setting["temp"], "load_ff": 1.44,
+            "slews_ps": INDEX, "pincap": curves,
+            "output_levels_v": {pin: value * setting["vdd"]
+                                for pin, value in state.outputs.items()}}
+    if change is not None:
+        change(data)
+    (folder / "result.json").write_text(json.dumps(data))
+
+
+def sweep_state(folder):
+    sweep.run_state(FLOP, "tt", FLOP_STATE, folder, folder / "out.json")
+
+
+def hold_scan_state(folder):
+    sweep.run_hold_scan(FLOP, "tt", FLOP_STATE, folder, ("VDD", "D"), folder / "out.json")
+
+
+@pytest.mark.parametrize("stage", [sweep_state, hold_scan_state])
+def test_state_result_missing_or_garbled_is_named(tmp_path, stage):
+    check = {"matrix": {"checks": {"frequency": {"worst": {"row": "VDD", "col": "D"}}}}}
+    (tmp_path / "matrix.json").write_text(json.dumps(check))
+    path = tmp_path / "result.json"
+    with pytest.raises(SweepError, match=re.escape(f"state result missing: {path}")):
+        stage(tmp_path)
+    path.write_text('{"cell": ')
+    with pytest.raises(SweepError, match=re.escape(f"{path}: garbled state result")):
+        stage(tmp_path)
+    write_result(tmp_path, change=lambda data: data.update(state="CLK0_D0_IQN1"))
+    with pytest.raises(SweepError, match=re.escape(f"{path}: state is 'CLK0_D0_IQN1'")):
+        stage(tmp_path)
+    for levels in (None, {}, {"QN": "0.7"}, {"QN": float("nan")}):
+        write_result(tmp_path, change=lambda data: data.update(output_levels_v=levels))
+        with pytest.raises(SweepError, match=re.escape(f"{path}: output_levels_v")):
+            stage(tmp_path)
+    # a result that reads leaves the stage to need the state's own netlist
+    write_result(tmp_path)
+    assert sweep.output_voltages(tmp_path, FLOP, "tt", FLOP_STATE) == {"qn": 0.0}
+    with pytest.raises(NetlistError, match="cell.sp"):
+        stage(tmp_path)
+
+
 def write_matrix(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "matrix.json").write_text(text)
@@ -133,6 +192,11 @@ def test_holding_a_node_that_is_not_there_fails():
 def test_holding_the_rc_midpoint_removes_its_frequency_dependence(tmp_path):
     # with mid held, the 1 kOhm and 1 fF no longer form a pole between the ports
     base, holds = sweep.hold_scan(_two(), tmp_path, ["mid"], {"mid": 0.0}, ("a", "b"))
+    assert sorted(path.name for path in tmp_path.iterdir()) == \
+        sorted(sweep.hold_folders(["mid"]))
+    for name in sweep.hold_folders(["mid"]):
+        assert sorted(path.name for path in (tmp_path / name).glob("*.raw")) == \
+            sorted(matrix.form_raw_files(_two(), "ac"))
     assert base["frequency_ff"] > 0
     assert holds["mid"]["frequency_ff"] < 1e-6 * base["frequency_ff"] + 1e-12
 
