@@ -85,39 +85,39 @@ CELL_OPENING = re.compile(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)\s*\{", re.MUL
 
 @lru_cache(maxsize=16)
 def _cut(path):
-    """Header text and {cell: group text} of a Liberty file."""
+    """Text, header end and {cell: start} of a Liberty file."""
     path = Path(path)
     if not path.is_file():
         raise ShippedError(f"shipped Liberty missing: {path}")
     text = path.read_text()
-    openings = list(CELL_OPENING.finditer(text))
+    openings = {match.group(1): match for match in CELL_OPENING.finditer(text)}
     if not openings:
         raise ShippedError(f"{path}: no cell group")
-    groups = {}
-    for match in openings:
-        depth = 0
-        for end in range(match.end() - 1, len(text)):
-            if text[end] == "{":
-                depth += 1
-            elif text[end] == "}":
-                depth -= 1
-                if depth == 0:
-                    break
-        else:
-            raise ShippedError(f"{path}: cell group {match.group(1)} is not closed")
-        groups[match.group(1)] = text[match.start():end + 1]
-    return text[:openings[0].start()], groups
+    return text, min(match.start() for match in openings.values()), openings
+
+
+def _group(path, text, match):
+    """The text of one cell group, from its opening to its closing brace."""
+    depth = 0
+    for end in range(match.end() - 1, len(text)):
+        if text[end] == "{":
+            depth += 1
+        elif text[end] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[match.start():end + 1]
+    raise ShippedError(f"{path}: cell group {match.group(1)} is not closed")
 
 
 @lru_cache(maxsize=64)
 def load_part(path, cell=None):
     """The library with its header and, where named, that one cell group."""
-    head, groups = _cut(path)
-    if cell is not None and cell not in groups:
+    text, header_end, openings = _cut(path)
+    if cell is not None and cell not in openings:
         raise ShippedError(f"{cell} not in {path}")
-    text = head + (groups[cell] if cell is not None else "") + "\n}\n"
+    part = text[:header_end] + (_group(path, text, openings[cell]) if cell else "") + "\n}\n"
     try:
-        return parse_liberty(text)
+        return parse_liberty(part)
     except Exception as problem:
         if cell is None:
             raise ShippedError(f"{path}: cannot parse its header: {problem}") from problem

@@ -94,9 +94,11 @@ the row of the pending list.
        replays the schedule of each state of the six cells against the
        Liberty state group, and
        ``tests/test_states.py::test_flop_resting_high_captures_last`` holds
-       the CLK=1 case. ``tests/test_cells_tt.py::test_state_is_written`` writes
-       all 84 states at tt in ngspice and checks that the opposite bit fails
-       the level check. At ff and ss the 168 state targets of the run of
+       the CLK=1 case. ``tests/test_cells_tt.py::test_state_is_written`` reads
+       the preamble voltages of all 84 states that the build wrote at tt and
+       checks that the state's bit passes the level check and the opposite
+       bit fails it, and ``test_preamble_writes_its_state`` runs one preamble
+       in ngspice itself. At ff and ss the 168 state targets of the run of
        f7cb29e reached their levels, and no test writes every state at those
        corners.
    * - DR-4
@@ -471,8 +473,8 @@ the plan (R-6 to R-8), are listed in the following table.
        run of f7cb29e and in 22 of its 24 matrix targets (R-13 gives the
        other two). ``tests/test_states.py::test_level_check_rejects_the_wrong_bit``
        and ``tests/test_cases.py::test_lost_state_fails`` hold the checks
-       themselves, and ``tests/test_cells_tt.py`` runs the preamble with the
-       options for all 84 states at tt.
+       themselves. Every state target of a build runs the preamble with the
+       options, and ``tests/test_cells_tt.py`` judges its voltages.
    * - R-2
      - high
      - The operating point of the preamble itself failed from scratch on
@@ -480,7 +482,7 @@ the plan (R-6 to R-8), are listed in the following table.
      - Rails and inputs ramp up from 0 V over ``power_up_ps`` (20 ps), and the
        bit is written after that.
      - The 18 state targets of DLLx2_ASAP7_75t_R in the run of f7cb29e, at the
-       three corners, and its 6 states in
+       three corners, and the build's 6 states at tt judged by
        ``tests/test_cells_tt.py::test_state_is_written``. Partly covered. No
        test runs a preamble without the ramp.
    * - R-3

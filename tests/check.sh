@@ -10,6 +10,8 @@ JOBS=${JOBS:-$(nproc)}
 export TMPDIR=/tmp
 # CI builds its own fixed part of the sample, and pytest judges that set
 export SET=ci ATTERM_SET=ci
+# one thread for numpy in every process, as the Makefile sets for its targets
+export OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1
 mkdir -p build/ci
 passed=0
 failed=0

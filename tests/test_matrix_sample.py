@@ -5,7 +5,8 @@ import json
 
 import pytest
 
-from atterm import cells, sample
+from atterm import cells, sample, shipped
+from atterm.corners import corner
 
 SAMPLE_CELLS = sample.cells("tt")
 CHECKS = ("ac_symmetry", "signs_charge", "signs_energy", "signs_ac",
@@ -98,10 +99,15 @@ def test_raised_point_is_solved_from_the_held_state(root, tmp_path):
     from atterm import matrix
     from atterm.netlist import extract
 
-    folder = root / "build/runs/ss/DHLx1_ASAP7_75t_SL/CLK0_D0_IQ0"
-    state = cells.find_state("DHLx1_ASAP7_75t_SL", "CLK0_D0_IQ0")
-    voltages = cells.state_voltages(folder)
-    device = matrix.state_device(extract("DHLx1_ASAP7_75t_SL"), state, "ss", folder, voltages)
+    # CI builds no state of this cell at ss, so its preamble runs here
+    cell = "DHLx1_ASAP7_75t_SL"
+    state = cells.find_state(cell, "CLK0_D0_IQ0")
+    folder = tmp_path / "state"
+    netlist = extract(cell)
+    voltages = cells.run_preamble(netlist, state, "ss", folder,
+                                  shipped.least_output_load(cell, "ss"))
+    cells.write_start(folder, netlist, state, voltages, corner("ss")["vdd"])
+    device = matrix.state_device(netlist, state, "ss", folder, voltages)
     settings = matrix.constants()
     raised = matrix._settings(device, (0,), 1.0)
     steps = [{"params": raised + ["sweep=1"], "analyses": [matrix._op("fresh.raw", device)]},

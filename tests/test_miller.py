@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from atterm import cells, pincap, shipped
+from atterm import cells, pincap, sample, shipped
 from atterm.corners import corner, model_card
 from atterm.netlist import extract
 
@@ -68,6 +68,9 @@ QUIET = [("tt", "DFFHQNx2_ASAP7_75t_R", "CLK0_D0_IQN1", "D", "QN", "physical"),
          ("ff", "DFFHQNx2_ASAP7_75t_R", "CLK0_D0_IQN0", "D", "QN", "physical"),
          ("ff", "SDFHx2_ASAP7_75t_L", "CLK1_SE0_D1_SI1_IQN0", "SE", "QN", "physical"),
          ("ff", "ICGx3_ASAP7_75t_R", "ENA0_SE0_CLK0_IQ0", "CLK", "GCLK", "numerical")]
+# CI builds the states of its own set alone; the rows of the other two name
+# the run that measured them
+QUIET = [row for row in QUIET if row[1] in sample.set_cells().get(row[0], ())]
 RESOLUTION_FF = 1e-4
 RESOLVED_FF = 2e-5
 

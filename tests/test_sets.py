@@ -89,10 +89,12 @@ def make(tree, *targets, dry=False):
     return done.stdout
 
 
-@pytest.fixture
-def tree(root, tmp_path):
+@pytest.fixture(scope="module")
+def tree(root, tmp_path_factory):
     """A copy of the job control and package with two sets, a and b, and stub
-    state results, so that no simulation runs."""
+    state results, so that no simulation runs. The tests below share it and
+    run in file order, the one that changes code last."""
+    tmp_path = tmp_path_factory.mktemp("tree")
     for name in ("Makefile", "pyproject.toml"):
         shutil.copy(root / name, tmp_path / name)
     for name in ("mk", "atterm", "spec"):
@@ -132,9 +134,13 @@ def test_two_sets_in_one_tree_keep_their_own_libraries(tree):
 
 def test_set_list_is_a_prerequisite_of_its_libraries(tree):
     make(tree, "SET=a", "libraries-built")
-    sample.set_path("a", tree / "sets").write_text(f"tt {FLOP} {LATCH}\n")
+    listed = sample.set_path("a", tree / "sets")
+    listed.write_text(f"tt {FLOP} {LATCH}\n")
     make(tree, "SET=a", "libraries-built")
     assert library_cells(tree / "build" / "a" / "lib" / "atterm_tt.lib") == [FLOP, LATCH]
+    listed.write_text(f"tt {FLOP}\n")
+    make(tree, "SET=a", "libraries-built")
+    assert library_cells(tree / "build" / "a" / "lib" / "atterm_tt.lib") == [FLOP]
 
 
 # ------------------------------------------------------------------------------

@@ -48,3 +48,58 @@ def test_missing_attribute_is_a_break():
     entry = dict(GOOD)
     del entry["fall_capacitance_range"]
     assert "no fall_capacitance_range" in shipped.convention_breaks({"SE": entry})[0]
+
+
+# ------------------------------------------------------------------------------
+# Header and one cell cut from the text
+# ------------------------------------------------------------------------------
+def test_cut_parse_equals_the_whole_parse():
+    # the second way: the whole library parsed as one, against each cell cut out
+    path = shipped.library_path("DFFHQNx2_ASAP7_75t_R", "tt")
+    whole = shipped.read_liberty(path)
+    assert [str(item) for item in shipped.load_part(path).attributes] == \
+        [str(item) for item in whole.attributes]
+    names = [str(group.args[0]) for group in whole.get_groups("cell")]
+    assert len(names) == 33
+    for name in names:
+        assert str(shipped.load_part(path, name).get_groups("cell", name)[0]) == \
+            str(whole.get_groups("cell", name)[0]), name
+
+
+LIBRARY = """library (made_up) {
+  nom_voltage : 0.7;
+  cell (A_x1) {
+    area : 1.5;
+    pin (X) { direction : input; capacitance : 0.5; }
+  }
+  cell (B_x2) {
+    area : 3;
+  }
+}
+"""
+
+
+def test_cut_of_a_made_up_library(tmp_path):
+    path = tmp_path / "made_up.lib"
+    path.write_text(LIBRARY)
+    assert float(shipped.load_part(path)["nom_voltage"]) == 0.7
+    assert shipped.load_part(path).get_groups("cell") == []
+    assert float(shipped.load_part(path, "B_x2").get_groups("cell", "B_x2")[0]["area"]) == 3
+    part = shipped.load_part(path, "A_x1")
+    assert [str(group.args[0]) for group in part.get_groups("cell")] == ["A_x1"]
+    with pytest.raises(shipped.ShippedError, match="C_x1 not in"):
+        shipped.load_part(path, "C_x1")
+
+
+@pytest.mark.parametrize("text, match", [
+    (None, "shipped Liberty missing"),
+    ("library (x) {\n  nom_voltage : 0.7;\n}\n", "no cell group"),
+    (LIBRARY.replace("    area : 3;\n  }\n}\n", "    area : 3;\n"), "B_x2 is not closed"),
+    (LIBRARY.replace("area : 1.5;", "area : 1.5 :;"), "cannot parse cell A_x1"),
+])
+def test_missing_or_garbled_library_fails(tmp_path, text, match):
+    path = tmp_path / "garbled.lib"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(shipped.ShippedError, match=match):
+        shipped.load_part(path, "A_x1" if "A_x1" in match else "B_x2")
