@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # receiver.py         Receiver tables played back behind real drivers
 # ------------------------------------------------------------------------------
+import json
 import math
 import resource
 import time
