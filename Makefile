@@ -9,8 +9,8 @@ BUILD  := build
 # numpy's OpenBLAS starts a thread per core in every Python process, and they
 # spin through the imports: on 8 cores the package took 1.8 s of CPU to
 # import against 0.95 s with one thread. Every process takes one, as ngspice.
+# OMP_NUM_THREADS is left alone, because nproc reads it.
 export OPENBLAS_NUM_THREADS := 1
-export OMP_NUM_THREADS := 1
 
 # ------------------------------------------------------------------------------
 # Sets

@@ -10,13 +10,14 @@ atterm design review
 1 Review of the plan
 ====================
 
-The design review of the plan lists twenty-four cases. DR-1 to DR-16 were
-found in the first review, and DR-17 to DR-24 in the second, after the first
-build. Each is given in the following table with its severity, the fix as it
+The design review of the plan lists thirty-three cases. DR-1 to DR-16 were
+found in the first review, DR-17 to DR-24 in the second, after the first
+build, and DR-25 to DR-33 in the third, after the gates ran at every corner. Each is given in the following table with its severity, the fix as it
 stands in the repository, and the test or pending row that covers it. A test
 is named by file and function. DR-1 to DR-16 cite the run of f7cb29e and the
-signoff run of the same tree, and DR-17 to DR-24 the run of
-f1b8859, all described in the atterm datasheet, section 2. Where the part that
+signoff run of the same tree, DR-17 to DR-24 the run of
+f1b8859, and DR-25 to DR-33 the clean-clone CI run and the main job of
+section 13 of the datasheet, all described in the atterm datasheet. Where the part that
 would cover a case is not built, or its test is a listed miss, the table names
 the row of the pending list.
 
@@ -441,6 +442,92 @@ the row of the pending list.
        misses it on both CLK edges, +2.59 ps against 2 ps on the rising edge
        while its path reads +10.2%. The cell stands as
        ``left_out:ICGx3_ASAP7_75t_R:ss``.
+   * - DR-25
+     - high
+     - The receiver tables hold the greatest C1 and C2 over the states, but
+       each state was judged on its own, so a state whose pin reaches less of
+       the cell read another state's greater values and came out slow.
+     - Not built. ``make receiver`` still plays the model of revision 2
+       against every state that sets a table value.
+     - ``unbuilt:receiver_study``.
+   * - DR-26
+     - critical
+     - The clean-clone ``.ci/run`` of 410576f took 324 core-minutes and 59 min
+       42 s on 8 cores, half of each corner receiver playback for tables that
+       no run had written, so a 2-core machine could land nothing.
+     - CI builds its own part of the sample (``sets/ci.txt``): the six cells
+       at tt, and DFFHQNx2_ASAP7_75t_R and DFFASRHQNx1_ASAP7_75t_SL at ff and
+       ss, every state of each. The receiver playback is a job of its own.
+       ``.ci/run`` prints the CPU time of all its processes and its wall time
+       and judges them against the ``[budget]`` table of
+       ``atterm/method.toml``. The pin capacitance decks take a lead and a
+       tail of 5 ps, the shipped Liberty is parsed a cell at a time, and
+       every process takes one numpy thread.
+     - The budget step of ``.ci/run``, whose figures the datasheet gives in
+       section 13, ``tests/test_budget.py::test_budget_just_inside_and_past``
+       and ``tests/test_budget.py::test_budget_row_is_a_strict_listed_miss``.
+   * - DR-27
+     - high
+     - The storage nodes of every cell were written by hand, which does not
+       scale to the 99 cells of the drop.
+     - Not built.
+     - ``unbuilt:storage_rule`` and ``unbuilt:drop``.
+   * - DR-28
+     - medium
+     - The field solver's comparison with the kit had no stack to compare
+       with.
+     - Not built.
+     - ``unbuilt:field_kit_stack``.
+   * - DR-29
+     - medium
+     - A ``left_out`` row written by a run outside CI could stand unchecked or
+       be deleted by hand, since no CI run renews it.
+     - A row that CI's own run cannot renew names the set, commit and date of
+       the run that made it (``set sample, commit b95659d, 2026-12-20``). The
+       receiver rows keep the figures of their last run, the CI run of
+       b95659d, which played the whole sample.
+     - ``tests/test_listed_miss.py::test_every_row_from_a_run_outside_ci_names_its_run``,
+       ``tests/test_listed_miss.py::test_ci_rows_are_told_from_the_others`` and
+       ``tests/test_listed_miss.py::test_run_tag_needs_set_commit_and_date``.
+   * - DR-30
+     - medium
+     - CI's written libraries carry no receiver group, so no tool read one.
+     - The OpenSTA load check reads the measured library of every corner of
+       CI's set, which carries every receiver group, and fails on any
+       warning.
+     - ``tests/test_paths.py::test_load_check_passed`` at every corner of
+       the set, ``tests/test_paths.py::test_load_check_fails_on_a_warning``,
+       and the ``receiver_halves_swapped`` fault on the measured tt library.
+   * - DR-31
+     - high
+     - An interrupted main job resumed after a code change merged results of
+       two code versions, and a broad code prerequisite would have made each
+       fault build rerun every state.
+     - Each state target depends on ``build/digest/state.sha``, the matrix
+       targets on ``matrix.sha`` and the cell Liberty on ``cell.sha``, each a
+       digest of its stage's code that make rewrites only when it changes.
+       ``clk_length_doubled`` reruns the 8 states of DFFHQNx2_ASAP7_75t_R at
+       tt and no other.
+     - ``tests/test_sets.py::test_changed_digest_remakes_its_targets_and_an_unchanged_one_does_not``
+       and the fault builds of the CI run (the atterm datasheet, section 12).
+   * - DR-32
+     - medium
+     - Two sets built in one tree wrote into the same library, findings and
+       reports.
+     - State results and each cell's Liberty belong to the cell and serve
+       every set. Every merged output of a set lies under ``build/SET/`` and
+       ``reports/SET/``, with the set's list as a prerequisite.
+     - ``tests/test_sets.py::test_two_sets_in_one_tree_keep_their_own_libraries``
+       and ``tests/test_sets.py::test_set_list_is_a_prerequisite_of_its_libraries``.
+   * - DR-33
+     - medium
+     - The receiver study in every state would push the main job past its
+       budget.
+     - ``make receiver`` is a job of its own, outside ``make lib`` and CI,
+       and leaves an outcome file per set and corner that ``make lib``
+       reads.
+     - ``tests/test_liberty.py::test_written_library_without_an_outcome_has_no_receiver_group``
+       and the main job's time in the atterm datasheet, section 13.
 
 
 2 Cases found while building
@@ -711,11 +798,9 @@ the plan (R-6 to R-8), are listed in the following table.
        the machine with a build. No transistor or two-piece delay or slew
        moved by more than 0.07 ps, no one-capacitor figure by more than 0.13
        ps, and the state's 29 misses stayed the same.
-     - ``tests/test_receiver.py::test_each_deck_holds_its_own_driver_alone``,
-       ``tests/test_receiver.py::test_models_start_at_the_transistor_slew`` and
-       the budget of each corner in
-       ``tests/test_budget.py::test_ci_set_within_budget`` (the atterm
-       datasheet, section 13).
+     - ``tests/test_receiver.py::test_each_deck_holds_its_own_driver_alone``
+       and ``tests/test_receiver.py::test_models_start_at_the_transistor_slew``.
+       The receiver playback has left CI since (DR-26).
    * - R-18
      - medium
      - At ff the operating point of a transistor deck behind a kit inverter

@@ -6,12 +6,12 @@ set -u
 cd "$(dirname "$0")/.."
 
 PYTHON=${PYTHON:-.venv/bin/python}
-JOBS=${JOBS:-$(nproc)}
+JOBS=${JOBS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 export TMPDIR=/tmp
 # CI builds its own fixed part of the sample, and pytest judges that set
 export SET=ci ATTERM_SET=ci
 # one thread for numpy in every process, as the Makefile sets for its targets
-export OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1
+export OPENBLAS_NUM_THREADS=1
 mkdir -p build/ci
 passed=0
 failed=0
