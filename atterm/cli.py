@@ -62,9 +62,21 @@ def _report(args):
     write[args.kind](args.runs, args.corner, args.cells, args.out)
 
 
+def _state_folders(args):
+    """(state, folder) of each named state: --folder for one, else its run
+    folder under --runs."""
+    if args.folder and len(args.states) != 1:
+        raise ValueError("--folder serves one state; give --runs for several")
+    return [(state, Path(args.folder) if args.folder else
+             Path(args.runs) / args.corner / args.cell / state) for state in args.states]
+
+
 def _paths(args):
     from .paths import run_state
-    run_state(args.cell, args.corner, args.state, args.folder, args.lib, args.runs)
+    # the states of a cell run in one process, which saves a Python start-up
+    # and the reading of the kit netlist for each
+    for state, folder in _state_folders(args):
+        run_state(args.cell, args.corner, state, folder, args.lib, args.runs)
 
 
 def _sta_paths(args):
@@ -95,7 +107,8 @@ def _peer(args):
 
 def _unseen(args):
     from .unseen import run_unseen
-    run_unseen(args.cell, args.corner, args.state, args.folder)
+    for state, folder in _state_folders(args):
+        run_unseen(args.cell, args.corner, state, folder)
 
 
 def _unseen_cell(args):
@@ -302,11 +315,11 @@ def main(argv=None):
     command.add_argument("--out", required=True)
     command.set_defaults(run=_report)
 
-    command = commands.add_parser("paths", help="timed inverter paths of one state")
+    command = commands.add_parser("paths", help="timed inverter paths of states of a cell")
     command.add_argument("cell")
-    command.add_argument("state")
+    command.add_argument("states", nargs="+")
     command.add_argument("--corner", default="tt")
-    command.add_argument("--folder", required=True)
+    command.add_argument("--folder", help="run folder of a single state (default: under --runs)")
     command.add_argument("--lib", required=True, help="written library")
     command.add_argument("--runs", required=True, help="run folders of every state")
     command.set_defaults(run=_paths)
@@ -338,11 +351,12 @@ def main(argv=None):
     command.add_argument("--out", default="reports/peer_charlib.md")
     command.set_defaults(run=_peer)
 
-    command = commands.add_parser("unseen", help="model between the index points, one state")
+    command = commands.add_parser("unseen", help="model between the index points, states of a cell")
     command.add_argument("cell")
-    command.add_argument("state")
+    command.add_argument("states", nargs="+")
     command.add_argument("--corner", default="tt")
-    command.add_argument("--folder", required=True)
+    command.add_argument("--folder", help="run folder of a single state (default: under --runs)")
+    command.add_argument("--runs", default="build/runs")
     command.set_defaults(run=_unseen)
 
     command = commands.add_parser("unseen-cell",

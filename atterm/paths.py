@@ -288,6 +288,7 @@ def own_result(folder, cell, corner_name, state_name):
 
 def run_state(cell, corner_name, state_name, folder, lib_path, runs):
     started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     folder = Path(folder)
     constants = cells.method()["paths"]
     bounds = limits()
@@ -323,14 +324,15 @@ def run_state(cell, corner_name, state_name, folder, lib_path, runs):
                 "transistor": transistor, "linear": linear,
                 "comparisons": found, "pass": all(item["pass"] for item in found)})
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = {
         "cell": cell, "corner": corner_name, "state": state.name,
         "library": str(lib_path), "input_slew_ps": constants["input_slew_ps"],
         "drivers": [constants["first_driver"], constants["second_driver"]],
         "load_ff": load_ff, "bounds": bounds, "paths": records,
         "run": {"wall_s": round(time.time() - started, 2),
-                "child_cpu_s": round(usage.ru_utime + usage.ru_stime, 2),
+                "child_cpu_s": round(after.ru_utime + after.ru_stime
+                                     - before.ru_utime - before.ru_stime, 2),
                 "transients": len(records)}}
     write_json(folder / "paths.json", result)
     discard(folder, [f"{deck_name(record['pin'], record['edge'], record['end'])}.raw"

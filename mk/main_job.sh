@@ -30,7 +30,9 @@ done
 
 # record
 ended=$(date +%s)
-read -r user system < <(times | tail -n 1)
+# times runs in this shell, where it sees the children
+times > "$OUT/times.txt"
+read -r user system < <(tail -n 1 "$OUT/times.txt")
 to_seconds() { awk -v t="$1" 'BEGIN { split(t, part, /[ms]/); print part[1] * 60 + part[2] }'; }
 cpu=$(awk -v u="$(to_seconds "$user")" -v s="$(to_seconds "$system")" 'BEGIN { printf "%.1f", (u + s) / 60 }')
 wall=$((ended - started))

@@ -24,12 +24,12 @@ paths: $(VENV)
 paths-built: $(PATHS_JSON) $(STA_PATHS) $(STA_LOAD)
 
 # A pin and edge is gated on each range end in the state that sets it, so
-# each target reads the results of every state of the cell, through its
-# Liberty, which is the same in every set.
+# the paths read the results of every state of the cell, through its Liberty,
+# which is the same in every set. The states of a cell run in one process.
 define paths_rules
-$(BUILD)/runs/$(1)/$(2)/%/paths.json: $(BUILD)/runs/$(1)/$(2)/%/result.json \
-    $(filter $(BUILD)/runs/$(1)/$(2)/%,$(STATE_JSON)) $(BUILD)/cells/$(1)/$(2).lib $(PATHS_SOURCES)
-	$(ATTERM) paths $(2) $$* --corner $(1) --folder $$(@D) \
+$(filter $(BUILD)/runs/$(1)/$(2)/%,$(PATHS_JSON)) &: $(filter $(BUILD)/runs/$(1)/$(2)/%,$(STATE_JSON)) \
+    $(BUILD)/cells/$(1)/$(2).lib $(PATHS_SOURCES)
+	$(ATTERM) paths $(2) $(call states_of,$(2)) --corner $(1) \
 	  --lib $(BUILD)/cells/$(1)/$(2).lib --runs $(BUILD)/runs
 endef
 

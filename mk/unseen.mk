@@ -21,12 +21,18 @@ unseen: $(VENV)
 
 unseen-built: $(UNSEEN_JSON) $(UNSEEN_CELLS)
 
-# Each state runs its direct points against its own curves. The ranges and
-# receiver tables span every state, so they are compared once per cell, and
-# the cell file is the cell's own in every set.
-$(BUILD)/runs/%/unseen.json: $(BUILD)/runs/%/result.json $(UNSEEN_SOURCES)
-	@corner=$(word 1,$(subst /, ,$*)); cell=$(word 2,$(subst /, ,$*)); state=$(word 3,$(subst /, ,$*)); \
-	$(ATTERM) unseen $$cell $$state --corner $$corner --folder $(@D)
+# Each state runs its direct points against its own curves, and the states of
+# a cell run in one process. The ranges and receiver tables span every state,
+# so they are compared once per cell, and the cell file is the cell's own in
+# every set.
+define unseen_rules
+$(filter $(BUILD)/runs/$(1)/$(2)/%,$(UNSEEN_JSON)) &: $(filter $(BUILD)/runs/$(1)/$(2)/%,$(STATE_JSON)) \
+    $(UNSEEN_SOURCES)
+	$(ATTERM) unseen $(2) $(call states_of,$(2)) --corner $(1) --runs $(BUILD)/runs
+endef
+
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),\
+  $(eval $(call unseen_rules,$(corner),$(cell)))))
 
 define unseen_cell_rules
 $(BUILD)/proof/unseen/$(1)/$(2).json: $(filter $(BUILD)/runs/$(1)/$(2)/%,$(UNSEEN_JSON) $(STATE_JSON)) \

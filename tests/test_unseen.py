@@ -796,3 +796,10 @@ def gate_params():
 @pytest.mark.parametrize("corner_name, cell", gate_params())
 def test_no_point_between_the_index_misses(root, bounds, corner_name, cell):
     require_gate(root, bounds, only=(corner_name, cell))
+
+
+def test_folder_serves_one_state(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["unseen", CELL, "CLK0_D0_IQN0", "CLK0_D0_IQN1", "--folder", str(tmp_path)])
+    assert stop.value.code != 0
+    assert "--folder serves one state" in capsys.readouterr().err
