@@ -766,19 +766,25 @@ def pending_row(cell, pin, edge, corner_name, records):
             f"{describe(worst(records, 'slew'), 'slew')}")
 
 
+def whole(cell, corner_name, runs):
+    """The comparisons of every pin and edge of a cell; any that cannot be
+    read, and a pin and edge without one, fail."""
+    found, missing = collect(cell, corner_name, runs)
+    gaps = [gap for key in missing for gap in missing[key]]
+    if gaps:
+        raise ReceiverError(f"{cell} at {corner_name}: {len(gaps)} comparisons "
+                            f"cannot be read, first {gaps[0]}")
+    for (pin, edge), records in found.items():
+        if not records:
+            raise ReceiverError(f"{cell} {pin} {edge} at {corner_name}: no comparison")
+    return found
+
+
 def pending_rows(cell_names, corner_name, runs):
     """One pending row per pin and edge whose playback misses."""
     rows = []
     for cell in cell_names:
-        found, missing = collect(cell, corner_name, runs)
-        gaps = [gap for key in missing for gap in missing[key]]
-        if gaps:
-            raise ReceiverError(f"{cell} at {corner_name}: {len(gaps)} comparisons "
-                                f"cannot be read, first {gaps[0]}")
-        for (pin, edge), records in found.items():
-            if not records:
-                raise ReceiverError(f"{cell} {pin} {edge} at {corner_name}: "
-                                    f"no comparison")
+        for (pin, edge), records in whole(cell, corner_name, runs).items():
             if not all(record["pass"] for record in records):
                 rows.append(pending_row(cell, pin, edge, corner_name, records))
     return rows
@@ -792,14 +798,7 @@ def outcome(cell_names, corner_name, runs, set_name, commit, date):
     passes where every comparison of every state holds."""
     pins = []
     for cell in cell_names:
-        found, missing = collect(cell, corner_name, runs)
-        gaps = [gap for key in missing for gap in missing[key]]
-        if gaps:
-            raise ReceiverError(f"{cell} at {corner_name}: {len(gaps)} comparisons "
-                                f"cannot be read, first {gaps[0]}")
-        for (pin, edge), records in sorted(found.items()):
-            if not records:
-                raise ReceiverError(f"{cell} {pin} {edge} at {corner_name}: no comparison")
+        for (pin, edge), records in sorted(whole(cell, corner_name, runs).items()):
             misses = sum(not record["pass"] for record in records)
             pins.append({"cell": cell, "pin": pin, "edge": edge, "model": "two-piece",
                          "pass": misses == 0, "comparisons": len(records),

@@ -468,8 +468,9 @@ the row of the pending list.
        and ``tests/test_budget.py::test_budget_row_is_a_strict_listed_miss``.
    * - DR-27
      - high
-     - The storage nodes of every cell were written by hand, which does not
-       scale to the 99 cells of the drop.
+     - The storage nodes of every cell were listed in
+       ``atterm/families.toml`` one cell at a time, from a read of its
+       netlist, which does not scale to the 99 cells of the drop.
      - Not built.
      - ``unbuilt:storage_rule`` and ``unbuilt:drop``.
    * - DR-28
@@ -481,7 +482,7 @@ the row of the pending list.
    * - DR-29
      - medium
      - A ``left_out`` row written by a run outside CI could stand unchecked or
-       be deleted by hand, since no CI run renews it.
+       be deleted without a run that passes it, since no CI run renews it.
      - A row that CI's own run cannot renew names the set, commit and date of
        the run that made it (``set sample, commit b95659d, 2026-12-20``). The
        receiver rows keep the figures of their last run, the CI run of
