@@ -110,11 +110,10 @@ matrix-sample-built: $(MATRIX_SAMPLE)
 matrices-built: $(MATRIX_ALL)
 
 # checks of the models add their targets to PROOF, and the gates of the
-# written library to GATES, in mk/*.mk
+# written library to GATES, in mk/*.mk; the rules that need them follow the
+# include below
 PROOF :=
 GATES :=
-proof-built: libraries-built $(PROOF)
-gates-built: libraries-built $(GATES)
 
 check: $(VENV)
 	bash tests/check.sh
@@ -204,6 +203,9 @@ cell-lib-built:
 # Playback, paths, mapping and the receiver job
 # ------------------------------------------------------------------------------
 include $(wildcard mk/*.mk)
+
+proof-built: libraries-built $(PROOF)
+gates-built: libraries-built $(GATES)
 
 # CI builds the libraries, the gates and at tt the matrix sample with its
 # playback and the mapping in one make, so the checks of a cell start once its

@@ -270,25 +270,21 @@ table                           value at each slew
 ``receiver_capacitance2_fall``  the greatest C2 over the falling-edge states
 ==============================  ==================================================
 
-Each cell is written twice. The measured cell ``build/cells/CORNER/CELL.lib``
-carries every receiver table. The written cell
-``build/written/CORNER/CELL.lib`` leaves out the tables of each pin and edge
-that the pending list names as ``left_out:receiver:CELL:PIN:EDGE:CORNER``,
-where the receiver playback of section 9.2 misses, and a pin that loses both
-edges carries no ``receiver_capacitance`` group. ``make lib`` merges the cells
-of each corner into two libraries. The measured library
-``build/measured/atterm_CORNER.lib`` holds all six measured cells, and the
-project's own checks read it. The written library
-``build/lib/atterm_CORNER.lib`` holds the written cells and leaves out every
-cell that the pending list names as ``left_out:CELL:CORNER``. A cell is left
-out where its model misses the unseen-point or the timed-path gate at that
-corner, or where a gate has not run there, and its row gives the measured error
-or the reason. Files are written under a temporary name and renamed. Both
-libraries of each corner are committed, under ``lib/`` and ``lib/measured/``,
-and signoff's rebuilt check holds each to the built one within 1%. In the run
-of f1b8859 all six cells are written to the tt library without their
-receiver tables (section 9.2), and the ff and ss libraries hold the header and
-no cell (section 14).
+Each cell is written once, to ``build/cells/CORNER/CELL.lib``, with every
+receiver table, and that file serves every set. ``make lib`` merges the cells
+of a set at each corner into two libraries under ``build/SET/``. The measured
+library ``measured/atterm_CORNER.lib`` holds every cell of the set, and the
+project's own checks read it. The written library ``lib/atterm_CORNER.lib``
+leaves out every cell that the pending list names as ``left_out:CELL:CORNER``,
+and it keeps a pin's receiver tables only where the outcome file of the
+receiver job, ``build/SET/receiver/outcome_CORNER.json``, passes that pin and
+edge, so that without one it carries none. A pin that keeps neither edge
+carries no ``receiver_capacitance`` group. A cell is left out where its model
+misses the unseen-point or the timed-path gate at that corner, or where a gate
+has not run there, and its row gives the measured error or the reason. Files
+are written under a temporary name and renamed. CI's libraries are committed,
+under ``lib/`` and ``lib/measured/``, and signoff's rebuilt check holds each to
+the built one within 1%.
 
 1.7 Checks of the models
 ------------------------

@@ -97,7 +97,7 @@ def tree(root, tmp_path_factory):
     tmp_path = tmp_path_factory.mktemp("tree")
     for name in ("Makefile", "pyproject.toml"):
         shutil.copy(root / name, tmp_path / name)
-    for name in ("mk", "atterm", "spec"):
+    for name in ("mk", "atterm", "spec", "sta", "synth"):
         shutil.copytree(root / name, tmp_path / name,
                         ignore=shutil.ignore_patterns("__pycache__"))
     (tmp_path / ".venv").mkdir()
@@ -130,6 +130,18 @@ def test_two_sets_in_one_tree_keep_their_own_libraries(tree):
         [f"{FLOP}.lib", f"{LATCH}.lib"]
     assert "Nothing to be done" in make(tree, "SET=a", "libraries-built") or \
         "merge" not in make(tree, "SET=a", "libraries-built", dry=True)
+
+
+def test_gates_and_proof_of_a_set_hold_their_targets(tree):
+    # the fragments under mk/ fill GATES and PROOF after the Makefile's own
+    # rules are read, so both lists must reach their targets
+    gates = make(tree, "SET=a", "gates-built", dry=True)
+    for command in ("atterm.cli unseen ", "atterm.cli unseen-cell ", "atterm.cli paths ",
+                    "atterm.cli findings ", "atterm.cli sta-load "):
+        assert command in gates, command
+    proof = make(tree, "SET=a", "proof-built", dry=True)
+    for command in ("atterm.cli matrix ", "atterm.cli playback ", "atterm.cli synth "):
+        assert command in proof, command
 
 
 def test_set_list_is_a_prerequisite_of_its_libraries(tree):
