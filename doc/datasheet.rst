@@ -205,8 +205,9 @@ and 1 GHz, lies a factor 3.4 below and 2.9 above it.
 A state takes 163 DC points, 70 transients and 15 AC solves on a 5-port cell,
 219, 96 and 18 on the 6-port ICG, and 283, 126 and 21 on the two 7-port cells,
 in three decks. ``make matrix-sample`` solves the first and the last
-state of each cell at tt and the first state at ff and ss, 24 targets in all,
-and ``make matrices`` solves every state outside CI. The checks of each solved
+state of each cell of the set at tt, 12 targets for CI's set, and ``make
+matrices`` solves every state outside CI. The tables of section 5 were made
+when the matrix sample also solved the first state at ff and ss. The checks of each solved
 state are listed in the following table. Their bounds are the specification's,
 and the column sums apply because the port set of a cell is complete.
 
@@ -302,7 +303,8 @@ points between index   all     direct runs at the midpoints of the index against
                                read linearly in slew, and each state's own curves
 receiver playback      all     receiver tables as a two-piece load against the         5% or 2 ps on the 50% delay and the slew
                                transistors, behind INVxp33, INVx1 and INVx2 and
-                               behind 5, 20 and 80 kOhm capped per pin
+                               behind 5, 20 and 80 kOhm capped per pin, as
+                               ``make receiver`` outside CI and the main job
 timed paths            all     INVx1 and INVx2 chain onto the pin, transistors         each stage 5% or 2 ps, the path 10%
                                against both written range ends
 matrix playback        tt      linear netlist of the charge form against the           5% or 2 ps on the 50% and 10-90% times,
@@ -319,11 +321,13 @@ The unseen-point gate, the timed-path gate and the kit median are accuracy
 gates. A cell whose model misses the unseen-point or the timed-path gate at a
 corner is left out of the written library of that corner and listed by name
 with its measured error. The receiver playback is the gate of the receiver
-tables alone. A pin and edge that misses it is written without its two receiver
-tables and listed with its worst figures, while the cell's other attributes
-stand on their own gates. The kit median is held to its bound at every corner
-by ``tests/test_findings.py::test_kit_median_of_every_built_corner``. The
-unseen-point, receiver and timed-path gates run at tt, ff and ss, so a cell is
+tables alone, and it runs as a job of its own. The written library keeps a
+pin's receiver tables only where that job's outcome file passes them, and a
+pin and edge that misses is listed with its worst figures, while the cell's
+other attributes stand on their own gates. The kit median is held to its bound
+at every corner of a set by
+``tests/test_findings.py::test_kit_median_of_every_built_corner``. The
+unseen-point and timed-path gates run at every corner of a set, so a cell is
 written at each corner on the same terms. The OpenSTA, Yosys and path checks
 read the measured library, so they run whether or not a cell is written.
 
@@ -366,6 +370,11 @@ more than 0.03 ps. Sections 7.4, 8.3, 9.3, 13 and 14 quote it, together with
 the committed written libraries of ff and ss and the pending rows of those
 corners, and sections 12 and 13 the clean-clone CI run of the same commit. The figures were computed from its JSON files by short scripts, which
 are not part of the repository.
+
+Sections 12 to 14 quote the clean-clone CI run of 3ed6db9 and the main job of
+bd61586, which section 13 describes. Their ``result.json`` files carry
+the pin capacitance decks of section 13.2, whose values differ from those of
+the earlier runs by at most 0.0024%.
 
 Time is given in core-seconds, which are the CPU seconds of the ngspice
 processes of a target as recorded in the ``run`` entry of its JSON file. The
@@ -1570,142 +1579,224 @@ command and its error, and the miss stands on the pending list as
 12 Sign-off
 ===========
 
-The verdicts of the signoff step of the clean-clone CI run of b95659d are
-listed in the following table. That run is ``bash .ci/run`` on a fresh clone
-of commit b95659d, the commit that runs the gates at every corner, with an
-empty home folder on 2026-12-20 on the 8-core machine. It read the written
-libraries, whose tt and ff libraries hold all six cells and whose ss library
-holds five, without their receiver tables, and the measured ones in its
-rebuilt check. Its last line was ``SIGNOFF OPEN atterm (not signed off): 5
-passed; open: liberty; not applicable: reference, spec, goals``.
+CI runs signoff whole on each of its two configurations, and the main job on
+the sample's own. The verdicts of the clean-clone CI run of 3ed6db9 are listed
+in the following table. That run is ``bash .ci/run`` on a fresh clone of commit
+3ed6db9 with an empty home folder on 2026-12-20 on the 8-core machine.
+``signoff/atterm.toml`` read the written tt library of the six cells and holds
+the planted faults, and ``signoff/corners.toml`` read the written ff and ss
+libraries of DFFHQNx2_ASAP7_75t_R and DFFASRHQNx1_ASAP7_75t_SL. Both include the
+locked ``signoff/atterm.limits.toml``. Their last lines were ``SIGNOFF PASS
+atterm: 6 passed; not applicable: reference, spec, goals`` and ``SIGNOFF PASS
+corners: 5 passed; not applicable: reference, spec, goals, faults``.
 
-=============  =======  ============  =======  ==========================================================================
-check          verdict  items passed  seconds  result
-=============  =======  ============  =======  ==========================================================================
-``lock``       pass     2 of 2        0        no locked file missing or changed
-``rebuilt``    pass     6 of 6        1        both libraries of each corner equal the committed ones
-``liberty``    open     63 of 64      2        OpenSTA and Yosys read the three written libraries with no complaint. The
-                                               presence item of ICGx3_ASAP7_75t_R at ss fails, because the cell is left
-                                               out there (``atterm:liberty:ICGx3_ASAP7_75t_R/ss/present``)
-``arcs``       pass     48 of 48      31       every written pin capacitance at the three corners within signoff's
-                                               factor of 1.35
-``logic``      pass     17 of 17      29       every function string of the written cells holds on the transistors at
-                                               the three corners
-``reference``  n/a      none          none     the kit ships no table of the same arc and range
-``spec``       n/a      none          none     the configuration has no spec row
-``goals``      n/a      none          none     no goal has a bound
-``faults``     pass     6 of 6        325      each planted fault is caught
-=============  =======  ============  =======  ==========================================================================
+=============  ======================  ======================
+check          ``atterm.toml``         ``corners.toml``
+=============  ======================  ======================
+``lock``       pass, 2 of 2            pass, 1 of 1
+``rebuilt``    pass, 2 of 2            pass, 4 of 4
+``liberty``    pass, 22 of 22          pass, 20 of 20
+``arcs``       pass, 17 of 17, 14 s    pass, 12 of 12, 6 s
+``logic``      pass, 6 of 6, 15 s      pass, 4 of 4, 10 s
+``faults``     pass, 6 of 6, 87 s      n/a, none listed
+``reference``  n/a                     n/a
+``spec``       n/a                     n/a
+``goals``      n/a                     n/a
+=============  ======================  ======================
 
-The open item stands on the pending list with its reason, and it follows from
-the timed-path miss of ICGx3_ASAP7_75t_R at ss (section 8.3). The planted
-faults are listed in the following table. Each is a patch that signoff applies to a copy of the project,
-and the times are the spans of its logs from the patch to the check.
+The rebuilt check holds CI's committed libraries under ``lib/`` to the ones
+just built, and the measured tt library carries every receiver table, so the
+``receiver_halves_swapped`` fault is still caught there. The faults of the
+following table are those of ``signoff/atterm.toml``, and each build names the
+set ``ci``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 26 22 30 6
+   :widths: 18 28 24 30
 
    * - fault
      - what the patch does
      - build
      - caught by
-     - time (s)
    * - ``matrix_transposed``
      - writes column j of the matrix into row i
      - none
      - ``tests/test_cases.py::test_non_reciprocal`` fails
-     - 2
    * - ``clk_length_doubled``
      - doubles L of NM0 and NM13 of DFFHQNx2_ASAP7_75t_R, the transistors
        behind ``PM_DFFHQNx2_ASAP7_75t_R%CLK``
-     - ``make -j3 cell-lib CELL=DFFHQNx2_ASAP7_75t_R CORNER=tt``
+     - ``make -j3 SET=ci cell-lib CELL=DFFHQNx2_ASAP7_75t_R CORNER=tt``
      - the rebuilt check of the measured tt library, where 9 entries differ
-       (CLK ``capacitance`` 0.500251 against 0.577201 fF)
-     - 81
+       (CLK ``capacitance`` 0.500247 against 0.577201 fF)
    * - ``range_swapped``
      - exchanges the least and the greatest of every range
-     - ``make -j4 build/measured/atterm_tt.lib``
+     - ``make -j4 SET=ci build/ci/measured/atterm_tt.lib``
      - the rebuilt check of the measured tt library, where 34 entries differ
-     - 46
    * - ``range_swapped_test``
      - the same patch
      - none
      - ``tests/test_liberty.py::test_range_over_states_and_slews`` fails
-     - 15
    * - ``receiver_halves_swapped``
      - writes C2 into ``receiver_capacitance1`` and C1 into
        ``receiver_capacitance2``
-     - ``make -j4 build/measured/atterm_tt.lib``
+     - ``make -j4 SET=ci build/ci/measured/atterm_tt.lib``
      - the rebuilt check of the measured tt library, where 68 entries differ
-       (CLK ``receiver_capacitance1_rise`` of DFFHQNx2_ASAP7_75t_R 0.325675
-       against 0.347075 fF at 5 ps)
-     - 46
    * - ``receiver_halves_swapped_test``
      - the same patch
      - none
      - ``tests/test_pincap.py::test_receiver_split_voltage_dependent`` fails
-     - 8
 
-The builds ran side by side. The ``clk_length_doubled`` build reruns the 8
-state targets of DFFHQNx2_ASAP7_75t_R at tt on 3 jobs, and the two Liberty
-builds remake the six tt cells and the measured tt library on 4 jobs without
-a simulation. Their core-seconds were not recorded. In the CI run of b95659d
-the entries took 80 s (``clk_length_doubled``), 41 s (``range_swapped``), 40 s
-(``receiver_halves_swapped``), 2 s, 15 s and 8 s, from the patch to the end of
-the build or command. The sum of each entry's wall time times its jobs bounds
-the six at about 589 core-seconds, 9.8 core-minutes, against the budget of 5
-core-minutes, which they may therefore miss. The faults check took 325 s of
-wall time in all, against 153 s in the CI run of 157178a, because signoff
-first copies the project, which now holds the waveforms of every state at three
-corners and is over 3 GB. signoff's note says that the copies lack 328 built
-files of over 1 MB, and every fault was caught without them.
+The patch of ``clk_length_doubled`` changes ``atterm/netlist.py``, so its
+build rewrites the state digest and reruns the states of DFFHQNx2_ASAP7_75t_R
+at tt, while ``cell-lib`` holds the other five cells' Liberty old. The two
+Liberty patches change the cell digest alone and rerun no simulation. Each
+build was run again alone, after signoff, on a copy of the tree of the CI run
+of 3ed6db9. The ``clk_length_doubled`` build rewrote the 8 result files of
+DFFHQNx2_ASAP7_75t_R at tt and that cell's Liberty and no other, in 80.7
+core-seconds. The two Liberty builds took 17.6 and 18.2 core-seconds and the
+three test commands 7.4 together, 2.1 core-minutes in all. The faults step of
+the CI run took 87 s of wall time against 295 s in a local run of the same
+configuration before waveforms were deleted, because signoff copies the
+project and ``build/`` had fallen from 3.0 GB to 338 MB.
+
+The main job of the sample ends with ``signoff run signoff/sample.toml``, which
+reads the written libraries of the six cells at the three corners. In the main
+job of bd61586 (section 13) its last line was ``SIGNOFF OPEN sample (not signed off): 3 passed; open: liberty; not applicable: reference, spec, rebuilt, goals, faults``. The
+open item is the presence of ICGx3_ASAP7_75t_R at ss, which is left out there
+(``sample:liberty:ICGx3_ASAP7_75t_R/ss/present``, section 14).
 
 
-13 CI time and budgets
+13 CI and the main job
 ======================
 
-CI runs the whole CI set at each corner: every state, the matrix sample (two
-states of each cell at tt, one at ff and ss), the points between the index,
-the receiver playback and the timed paths, and at tt the matrix playback. By
-the ``run`` entries of the JSON files of the clean-clone CI run of b95659d
-(section 12), with the Python of the unseen-point and receiver targets
-included, the set took the core-minutes of the following table.
+13.1 What runs where
+--------------------
 
-=========================  =====  =====  =====
-part                       tt     ff     ss
-=========================  =====  =====  =====
-states                     19.3   20.8   20.4
-points between the index   16.0   14.4   15.1
-receiver playback          50.7   46.1   50.4
-timed paths                7.3    6.8    7.2
-matrix sample              12.2   6.6    6.2
-matrix playback            7.6    none   none
-corner                     113.0  94.7   99.2
-=========================  =====  =====  =====
+The work is split by set (README, section 1.1). CI builds its fixed part of
+the sample, the six cells at tt and DFFHQNx2_ASAP7_75t_R and
+DFFASRHQNx1_ASAP7_75t_SL at ff and ss, with every state of each, the
+points between the index, the timed paths, the kit median, the OpenSTA load
+check on the measured library of each corner, and at tt the Yosys mapping,
+the matrix sample (the first and the last state of each cell) and the matrix
+playback. The main job ``make -j lib`` builds the whole sample with every gate
+of the written library and ends with signoff on ``signoff/sample.toml``. The
+receiver playback runs in neither, as ``make receiver``, and no run has
+written its outcome file yet, so no written library carries a receiver table.
 
-The three corners took 306.9 core-minutes in all, and the three-corner run
-read 300.9 (107.8, 97.9 and 95.2). In the clean-clone CI run of 157178a the
-receiver playback alone took 189.2 core-minutes at tt. The decks of section
-9.2 now hold one driver each, the model decks behind a resistor hold no
-transistor, the model starts at the transistor pin's slew, and each window is
-shorter (the atterm design review, R-17), which brings it to 50.7 at tt while
-it plays the same 5424 comparisons with the same 1325 misses as the
-three-corner run. Every corner still misses its 45 core-minutes, by the
-receiver playback, which plays every state that sets a table value, 69 or 70
-states a corner, where the budget of the architecture counted two per pin and
-edge, about 2,400 transistor runs. No state was sampled away and no check
-dropped. ``tests/test_budget.py::test_ci_set_within_budget`` holds each corner
-to the budget and stands on the pending list as ``miss:budget:tt``,
-``miss:budget:ff`` and ``miss:budget:ss``.
+13.2 CI
+-------
 
-The CI run of b95659d took 54 min 39 s of wall time and 370 min of user time.
-Its build step, one ``make -j8 ci-build`` of every state, the matrix sample and
-every check at the three corners, took 2757 s, and the pytest and signoff
-steps, run side by side after it, took about 8 minutes. The CI run of 157178a,
-with the gates at tt alone, took 51 min 8 s. With the receiver decks of this
-run the gates at ff and ss fit inside the specification's 60 minutes, and
-``.ci/run`` still misses its budget of 40.
+``.ci/run`` ends by printing the CPU time of all its processes, as the shell
+that runs ``make check`` counts its reaped children, beside its wall time, and
+judges both against the ``[budget]`` table of ``atterm/method.toml``. The
+clean-clone CI run of 3ed6db9 printed ``ci: CPU time 89 min 22 s of all
+processes, wall 15 min 58 s on 8 cores``, within the 90 core-minutes and the
+20 minutes of wall on 8 cores. The same CPU time is at least 45 minutes of
+wall on a 2-core machine. Its build step took 739 s of wall time, and pytest
+and the two signoff runs, side by side after it, about 4 minutes. By the
+``run`` entries of the JSON files of that run, the ngspice and recorded Python
+time of the build parts was as follows, in core-minutes.
+
+=========================  =====  =====  =====  =====
+part                       tt     ff     ss     all
+=========================  =====  =====  =====  =====
+states                     17.0   5.6    6.0    28.6
+points between the index   8.6    3.3    3.6    15.5
+timed paths                4.0    1.5    1.5    6.9
+matrix sample              12.8   none   none   12.8
+matrix playback            6.5    none   none   6.5
+all parts                  48.9   10.4   11.1   70.3
+=========================  =====  =====  =====  =====
+
+The other 19 core-minutes of the run are not recorded by part. They hold the
+Python start-up and reading of each target, the cell Liberty and the merges,
+OpenSTA, Yosys, the findings, pytest, signoff and the installation of the
+virtual environment.
+The CI run of 410576f, which built the whole sample at three corners with the
+receiver playback, took 324 core-minutes and 59 min 42 s.
+
+The levers of the architecture, section 14, were taken as listed in the
+following table. Each was measured on CI's set, and none moved a written
+value by more than 0.1%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 40 34
+
+   * - lever
+     - values
+     - time
+   * - pytest judges each state on the build's own preamble voltages
+       (``voltages.json``) and runs one preamble itself
+     - none written
+     - ``tests/test_cells_tt.py`` from 288 s to under 5 s
+   * - lead and tail of the pin capacitance decks 5 ps instead of 20
+     - on the 140 states, no C_free, C1, C2 or C_held moved by more than
+       0.0024% (C1 of SI rising on SDFHx2_ASAP7_75t_L); the state that sets
+       the greatest falling SE capacitance of SDFHx2_ASAP7_75t_L changed
+       between two states that agree within that figure
+     - the states' ngspice time from 35.1 to 29.6 core-minutes, in two local
+       runs on a shared machine
+   * - lead and tail of the timed paths 5 and 45 ps instead of 20 and 80
+     - none written; no stage or path delay of the 3204 moved by more than
+       0.0001%
+     - from 11.3 to 8.7 core-minutes
+   * - matrix playback window of 6 R_d C instead of 12
+     - none written; every one of the 840 figures the same
+     - from 6.55 to 2.80 core-minutes (after the run of 3ed6db9)
+   * - one Python process for the points between the index of every state of
+       a cell, and one for its timed paths
+     - none
+     - 20 processes in place of 280
+   * - the shipped Liberty cut to its header and the one cell read
+     - the same parse; each of the 33 cells of the tt RVT library and the
+       header attributes parse alike whole and cut
+       (``tests/test_shipped.py::test_cut_parse_equals_the_whole_parse``),
+       and all 297 cells of the nine SEQ libraries did in a local run
+     - a whole SEQ library took 2.2 s to parse, 4.4 s on a loaded machine,
+       in every target that read the shipped header
+   * - one numpy thread in every process
+     - none
+     - the package's import from 1.8 to 0.95 s of CPU on 8 cores
+   * - waveforms deleted once their figures are in JSON (``KEEP_RAW=1``
+       keeps them)
+     - none
+     - ``build/`` of CI from 3.0 GB to 338 MB, and signoff's copies with it
+
+The multi-edge transients were not built, because the levers above brought
+the run inside its budget.
+
+13.3 Main job
+-------------
+
+The main job of bd61586 is ``make -j8 lib`` on a fresh clone of that commit,
+run from 23:46 on 2026-12-20 to 00:03 on 2026-12-21 on the 8-core machine,
+with nothing else running. Its
+record, ``reports/sample/main_job.txt``, is committed.
+
+Its figures are given in the following table.
+
+==============================  ==========================================================
+item                            main job of bd61586
+==============================  ==========================================================
+cells and corners               the six cells at tt, ff and ss, 252 state targets
+wall time                       16 min 34 s, from the build to the end of signoff
+CPU time                        116.5 core-minutes of all processes after the virtual
+                                environment, as ``times`` counts them
+gates                           44 pytest gates passed, 1 listed miss (the timed paths of
+                                ICGx3_ASAP7_75t_R at ss)
+kit median                      5.19%, 5.00% and 4.94% at tt, ff and ss, against 10%
+signoff                         ``SIGNOFF OPEN sample (not signed off): 3 passed; open:
+                                liberty``, where 63 of 64 items pass and the open one is
+                                the listed presence of ICGx3_ASAP7_75t_R at ss
+``build/``                      520 MB
+==============================  ==========================================================
+
+The findings of each corner are committed as ``reports/sample/findings_CORNER.md``,
+and those of CI's set as ``reports/ci/findings_CORNER.md``.
+
+13.4 Budgets
+------------
 
 The budgets of the architecture, section 14, stand against the runs as
 follows.
@@ -1714,56 +1805,51 @@ follows.
 item                                        budget                  measured
 ==========================================  ======================  ==================================================================
 model loads per deck                        1                       1 in each deck
-ngspice threads per run                     1                       ngspice CPU time at most 0.89 of the wall time of a state
-                                                                    target in the run of f1b8859
-one corner of the sample, CI set            45 core-minutes         missed at every corner, 113.0, 94.7 and 99.2 core-minutes at
-                                                                    tt, ff and ss in the CI run of b95659d
-fault builds, all together                  5 core-minutes          not shown, bounded at about 9.8 core-minutes in the CI run
-                                                                    of b95659d (section 12)
-``.ci/run`` on an 8-core machine            40 minutes              missed, 54 min 39 s in the CI run of b95659d, inside the
-                                                                    specification's 60 minutes
+ngspice threads per run                     1                       ``set num_threads=1`` in every run folder's ``.spiceinit``
+``.ci/run``, CPU of all its processes       90 core-minutes         89.4 in the CI run of 3ed6db9
+``.ci/run`` on an 8-core machine            20 minutes              15 min 58 s in the CI run of 3ed6db9
+fault builds, all together                  5 core-minutes          2.1, each build run again alone on a copy of the tree of the CI
+                                                                    run of 3ed6db9 (section 12)
+main job, sample at three corners, 8 cores  30 minutes              16 min 34 s in the main job of bd61586
+receiver study, three corners, 8 cores      60 minutes              not built (``unbuilt:receiver_study``)
+main job, the drop at one corner            600 core-minutes        not built (``unbuilt:drop``)
 ``make matrices``, every state, 8 cores     40 minutes              not run
 peak memory of one worker                   2 GB                    not recorded
-committed Liberty sample                    100 kB per corner       written 9518, 9517 and 7934 bytes at tt, ff and ss, measured
-                                                                    22698, 22664 and 22713 bytes
+``build/`` after the sample's main job      1 GB                    520 MB in the main job of bd61586
+committed Liberty sample                    100 kB per corner       written 9526, 4098 and 4106 bytes at tt, ff and ss, measured
+                                                                    22702, 8712 and 8752 bytes
 ==========================================  ======================  ==================================================================
 
 
 14 Left out and open
 ====================
 
-The pending list holds 135 rows, and no release is cut while it holds one. The CI step that fails on accuracy gates looks for
-``gate:`` and ``miss:`` rows of the kit median, the unseen points and the timed
-paths, and finds none. A ``left_out:CELL:CORNER`` row names the gates that
-the cell misses (``missed gate: timed paths;`` and then the figures). pytest
-runs each gate that a row names, and the receiver playback of each listed pin
-and edge, as a strict expected failure, so a gate that starts to pass while
-listed fails pytest, and the gates that a row does not name run as usual.
+The pending list holds 134 rows, and no release is cut while it
+holds one. CI prints it and fails where a ``gate:`` row or a ``miss:`` row of
+the kit median, the unseen points or the timed paths stands on it, and it
+finds none. A row that CI's own run cannot renew names the set, commit and
+date of the run that made it (``tests/test_listed_miss.py``).
 
-Five cells are written at every corner. ICGx3_ASAP7_75t_R misses the
-timed-path gate at ss (section 8.3), so it is left out of the written ss
-library and stands as ``left_out:ICGx3_ASAP7_75t_R:ss`` with its figures, and
-signoff's presence item for it at ss stands as
-``atterm:liberty:ICGx3_ASAP7_75t_R/ss/present``. Every pin and edge misses the
-receiver playback at every corner (section 9.3), so no receiver table is
-written, and each stands as ``left_out:receiver:CELL:PIN:EDGE:CORNER``, 102
-rows. The other rows are the following.
+Every cell of CI's set is written at every corner of that set. In the main
+job, ICGx3_ASAP7_75t_R misses the timed-path gate at ss (section 8.3), so it is
+left out of the sample's written ss library and stands as
+``left_out:ICGx3_ASAP7_75t_R:ss`` with its figures, and signoff's presence item
+for it as ``sample:liberty:ICGx3_ASAP7_75t_R/ss/present``. No written library
+carries a receiver table. The 102 ``left_out:receiver:CELL:PIN:EDGE:CORNER``
+rows keep the figures of the last receiver playback, that of the CI run of
+b95659d, which played the whole sample. The other rows are the following.
 
-- ``unbuilt:field_kit_stack``, the comparison of the field solver of
-  section 5.2 with the kit's wiring, whose layer stack is not established.
-- ``miss:matrix:CELL:CORNER``, 17 rows, the matrix sample of section 5 on every
-  cell and corner but ICGx3_ASAP7_75t_R at ff.
+- ``unbuilt:drop``, ``unbuilt:storage_rule``, ``unbuilt:receiver_study`` and
+  ``unbuilt:field_kit_stack``, the parts of the architecture not built yet.
+- ``miss:matrix:CELL:CORNER``, 17 rows. The six at tt are CI's matrix sample;
+  the eleven at ff and ss keep the figures of the CI run of 410576f, since the
+  matrix sample runs at tt alone.
 - ``miss:playback:DHLx1_ASAP7_75t_SL`` and
   ``miss:playback:DFFASRHQNx1_ASAP7_75t_SL``, section 9.1.
-- ``miss:miller_quiet:CELL:CORNER``, five rows, section 6.
+- ``miss:miller_quiet:CELL:CORNER``, five rows, section 6, of which the
+  rows of SDFHx2_ASAP7_75t_L and ICGx3_ASAP7_75t_R at ff keep the figures of
+  the CI run of 410576f.
 - ``miss:peer_charlib`` and ``miss:peer_lctime``, section 11.
-- ``miss:budget:tt``, ``miss:budget:ff`` and ``miss:budget:ss``, the
-  core-minutes of the CI set of each corner, and ``miss:budget:faults``, the
-  bound on the fault builds (sections 12 and 13).
-
-The unseen-point gate passes at every corner, the timed-path gate at tt and ff
-and on five cells at ss, and the kit median at every corner. The findings
-stand as findings rather than misses.
 
 
 15 The asynchronous flop of the sample

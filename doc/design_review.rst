@@ -507,8 +507,8 @@ the row of the pending list.
      - Each state target depends on ``build/digest/state.sha``, the matrix
        targets on ``matrix.sha`` and the cell Liberty on ``cell.sha``, each a
        digest of its stage's code that make rewrites only when it changes.
-       ``clk_length_doubled`` reruns the 8 states of DFFHQNx2_ASAP7_75t_R at
-       tt and no other.
+       ``clk_length_doubled`` reran the 8 states of DFFHQNx2_ASAP7_75t_R at
+       tt and no other, on a copy of the tree of the CI run of 3ed6db9.
      - ``tests/test_sets.py::test_changed_digest_remakes_its_targets_and_an_unchanged_one_does_not``
        and the fault builds of the CI run (the atterm datasheet, section 12).
    * - DR-32

@@ -7,14 +7,14 @@ Each input is measured from every static state that holds it at the level before
 | cell | states | pin | edge | least (fF) | at | greatest (fF) | at |
 |---|---|---|---|---|---|---|---|
 | DFFHQNx2_ASAP7_75t_R | 8 | CLK | fall | 0.3330 | CLK1_D1_IQN0 at 5 ps | 0.4996 | CLK1_D0_IQN0 at 160 ps |
-| DFFHQNx2_ASAP7_75t_R | 8 | CLK | rise | 0.3351 | CLK0_D0_IQN1 at 5 ps | 0.5003 | CLK0_D0_IQN0 at 160 ps |
+| DFFHQNx2_ASAP7_75t_R | 8 | CLK | rise | 0.3351 | CLK0_D0_IQN1 at 5 ps | 0.5002 | CLK0_D0_IQN0 at 160 ps |
 | DFFHQNx2_ASAP7_75t_R | 8 | D | fall | 0.4381 | CLK1_D1_IQN1 at 5 ps | 0.5770 | CLK0_D1_IQN0 at 320 ps |
 | DFFHQNx2_ASAP7_75t_R | 8 | D | rise | 0.4378 | CLK1_D0_IQN0 at 5 ps | 0.5845 | CLK0_D0_IQN1 at 320 ps |
 | SDFHx2_ASAP7_75t_L | 32 | CLK | fall | 0.3485 | CLK1_SE0_D1_SI1_IQN1 at 5 ps | 0.5087 | CLK1_SE0_D0_SI1_IQN0 at 113.1 ps |
 | SDFHx2_ASAP7_75t_L | 32 | CLK | rise | 0.3519 | CLK0_SE1_D1_SI1_IQN1 at 5 ps | 0.5082 | CLK0_SE0_D0_SI1_IQN0 at 160 ps |
 | SDFHx2_ASAP7_75t_L | 32 | D | fall | 0.3550 | CLK0_SE1_D1_SI0_IQN0 at 5 ps | 0.5748 | CLK0_SE0_D1_SI0_IQN1 at 320 ps |
 | SDFHx2_ASAP7_75t_L | 32 | D | rise | 0.3559 | CLK0_SE1_D0_SI0_IQN0 at 320 ps | 0.5622 | CLK0_SE0_D0_SI0_IQN1 at 320 ps |
-| SDFHx2_ASAP7_75t_L | 32 | SE | fall | 0.8152 | CLK0_SE1_D1_SI1_IQN0 at 5 ps | 1.1547 | CLK0_SE1_D0_SI1_IQN0 at 320 ps |
+| SDFHx2_ASAP7_75t_L | 32 | SE | fall | 0.8152 | CLK0_SE1_D1_SI1_IQN0 at 5 ps | 1.1547 | CLK0_SE1_D0_SI1_IQN1 at 320 ps |
 | SDFHx2_ASAP7_75t_L | 32 | SE | rise | 0.7494 | CLK0_SE0_D1_SI1_IQN0 at 5 ps | 1.1472 | CLK0_SE0_D0_SI1_IQN1 at 320 ps |
 | SDFHx2_ASAP7_75t_L | 32 | SI | fall | 0.3635 | CLK0_SE0_D0_SI1_IQN0 at 5 ps | 0.6117 | CLK0_SE1_D0_SI1_IQN0 at 320 ps |
 | SDFHx2_ASAP7_75t_L | 32 | SI | rise | 0.3571 | CLK0_SE0_D1_SI0_IQN0 at 5 ps | 0.5997 | CLK0_SE1_D0_SI0_IQN0 at 320 ps |
