@@ -85,17 +85,6 @@ def worst(records, kind):
 # ------------------------------------------------------------------------------
 # Written tables
 # ------------------------------------------------------------------------------
-def played_states(table, order):
-    """States that set a value of either receiver table of a pin and edge,
-    in the cell's state order."""
-    named = set(table["c1_states"]) | set(table["c2_states"])
-    unknown = sorted(named - set(order))
-    if unknown:
-        raise ReceiverError(f"receiver table names states {', '.join(unknown)}, "
-                            f"which the cell does not have")
-    return [name for name in order if name in named]
-
-
 def free_table(results, pin, edge):
     """Greatest C_free over the states of a pin and edge at every index slew."""
     table = None
@@ -567,14 +556,25 @@ def _read_results(cell, corner_name, runs):
 
 
 def played_pins(results, cell, order):
-    """{(pin, edge): states that set a value of either table} of every input."""
+    """The written tables, and {(pin, edge): every state that measures the
+    pin's edge, in the cell's state order} of every input. Each such state
+    plays the pin, because the slowest state behind a driver need not be one
+    that sets a table value."""
     _, family = cells.family_of(cell)
     pins = cells.input_pins(family)
     try:
         tables = liberty.receiver_tables(results, pins)
     except liberty.LibertyError as error:
         raise ReceiverError(f"{cell}: {error}") from None
-    return tables, {(pin, edge): played_states(tables[pin][edge], order)
+    unknown = sorted(result["state"] for result in results if result["state"] not in order)
+    if unknown:
+        raise ReceiverError(f"{cell}: results name states {', '.join(unknown)}, which the "
+                            f"cell does not have")
+    measured = {}
+    for result in results:
+        for curve in result["pincap"]:
+            measured.setdefault((curve["pin"], curve["edge"]), set()).add(result["state"])
+    return tables, {(pin, edge): [name for name in order if name in measured.get((pin, edge), ())]
                     for pin in pins for edge in EDGES}
 
 
@@ -700,10 +700,33 @@ def read_receiver(path, cell, corner_name, state_name):
     return data
 
 
+def slowest(entries, limit):
+    """The model of one pin, edge, driver and source slew against the
+    greatest transistor figure over the states, the delay and the slew each
+    on its own. entries are (state, record) in the cell's state order, and the
+    first state wins a tie."""
+    if not entries:
+        raise ReceiverError("no state to compare the model with")
+    merged = {}
+    for kind in KINDS:
+        try:
+            state, record = max(entries, key=lambda entry: entry[1][kind]["transistor_ps"])
+            merged[kind] = compare(record[kind]["model_ps"], record[kind]["transistor_ps"],
+                                   limit["stage_pct"], limit["stage_ps"])
+        except (KeyError, TypeError) as error:
+            raise ReceiverError(f"garbled {kind} figure: {error}") from None
+        merged[f"{kind}_state"] = state
+    first = entries[0][1]
+    where = {key: first.get(key) for key in ("pin", "edge", "driver", "kind", "kohm",
+                                             "nominal_kohm", "source_slew_ps")}
+    return dict(where, states=[state for state, _ in entries], **merged,
+                **{"pass": all(merged[kind]["pass"] for kind in KINDS)})
+
+
 def collect(cell, corner_name, runs, limit=None, own=None):
-    """Comparisons of every pin and edge of a cell, read from the states that
-    set a table value, and what is missing there. Every pass is taken again
-    from the locked bounds."""
+    """Comparisons of every pin and edge of a cell, each the model against the
+    slowest of every state that measures the edge, and what is missing there.
+    Every figure is taken again from the locked bounds."""
     limit = limit or bounds()
     own = own or constants()
     runs = Path(runs)
@@ -718,7 +741,8 @@ def collect(cell, corner_name, runs, limit=None, own=None):
     for (pin, edge), states in played.items():
         free = free_table(results, pin, edge)
         _, drivers = plan_drivers(max(free["c_free_ff"]), check, index, header, edge, own)
-        records, gaps = [], []
+        wanted = [(driver["driver"], round(slew, 6)) for driver in drivers for slew in check]
+        entries, gaps = {key: [] for key in wanted}, []
         for name in states:
             path = runs / corner_name / cell / name / "receiver.json"
             try:
@@ -726,25 +750,25 @@ def collect(cell, corner_name, runs, limit=None, own=None):
             except ReceiverError as error:
                 gaps.append(str(error))
                 continue
-            mine = [record for record in data["comparisons"]
-                    if record.get("pin") == pin and record.get("edge") == edge]
             seen = set()
-            for record in mine:
+            for record in data["comparisons"]:
+                if record.get("pin") != pin or record.get("edge") != edge:
+                    continue
                 try:
-                    again = {kind: compare(record[kind]["model_ps"],
-                                           record[kind]["transistor_ps"],
-                                           limit["stage_pct"], limit["stage_ps"])
-                             for kind in KINDS}
+                    for kind in KINDS:
+                        compare(record[kind]["model_ps"], record[kind]["transistor_ps"],
+                                limit["stage_pct"], limit["stage_ps"])
                     key = (record["driver"], round(record["source_slew_ps"], 6))
                 except (KeyError, TypeError, ReceiverError) as error:
                     gaps.append(f"{path}: garbled comparison of {pin} {edge}: {error}")
                     continue
-                seen.add(key)
-                records.append(dict(record, cell=cell, corner=corner_name, **again,
-                                    **{"pass": all(again[kind]["pass"] for kind in KINDS)}))
-            gaps += [f"{path}: no {pin} {edge} behind {driver['driver']} at {slew:.4g} ps"
-                     for driver in drivers for slew in check
-                     if (driver["driver"], round(slew, 6)) not in seen]
+                if key in entries:
+                    seen.add(key)
+                    entries[key].append((name, record))
+            gaps += [f"{path}: no {pin} {edge} behind {driver} at {slew:.4g} ps"
+                     for driver, slew in wanted if (driver, slew) not in seen]
+        records = [dict(slowest(entries[key], limit), cell=cell, corner=corner_name)
+                   for key in wanted if len(entries[key]) == len(states) and states]
         found[(pin, edge)] = records
         missing[(pin, edge)] = gaps
     return found, missing
@@ -752,8 +776,9 @@ def collect(cell, corner_name, runs, limit=None, own=None):
 
 def describe(record, kind):
     figure = record[kind]
+    state = record.get(f"{kind}_state", record.get("state"))
     return (f"behind {record['driver']} at {record['source_slew_ps']:.3g} ps in "
-            f"{record['state']}: {figure['model_ps']:.2f} ps two-piece against "
+            f"{state}: {figure['model_ps']:.2f} ps two-piece against "
             f"{figure['transistor_ps']:.2f} ps ({figure['error_pct']:+.1f}%, "
             f"bound {figure['bound_ps']:.2f} ps)")
 

@@ -447,9 +447,17 @@ the row of the pending list.
      - The receiver tables hold the greatest C1 and C2 over the states, but
        each state was judged on its own, so a state whose pin reaches less of
        the cell read another state's greater values and came out slow.
-     - Not built. ``make receiver`` still plays the model of revision 2
-       against every state that sets a table value.
-     - ``unbuilt:receiver_study``.
+     - Every state that measures a pin's edge plays it, and at each driver
+       and check slew the model is compared with the greatest transistor
+       delay and, on its own, the greatest transistor slew over those states,
+       the first state winning a tie (``receiver.slowest``). The study of the
+       sample has not run with it yet.
+     - ``tests/test_receiver.py::test_model_against_the_slowest_state_in_both_orders``
+       on the planted cases of ``tests/cases/receiver/slowest_state.json``,
+       ``test_tie_goes_to_the_first_state``,
+       ``test_missing_or_garbled_transistor_record_fails`` and
+       ``test_gate_compares_the_model_with_the_slowest_state``;
+       ``unbuilt:receiver_study`` for the run.
    * - DR-26
      - critical
      - The clean-clone ``.ci/run`` of 410576f took 324 core-minutes and 59 min

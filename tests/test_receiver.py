@@ -143,35 +143,25 @@ OTHERS = [("D", "rise", LOW, LOW, LOW), ("CLK", "fall", LOW, LOW, LOW),
           ("D", "fall", LOW, LOW, LOW)]
 
 
-def test_states_that_set_either_table_in_both_orders():
+def test_every_state_that_measures_an_edge_plays_it_in_both_orders():
     order = ["A", "B", "C"]
     first = result_of("A", [("CLK", "rise", LOW, HIGH, LOW)] + OTHERS)
     second = result_of("B", [("CLK", "rise", LOW, LOW, HIGH)])
     never = result_of("C", [("CLK", "rise", HIGH, LOW, LOW)])
     for results in ([first, second, never], [never, second, first], [second, never, first]):
         tables, played = receiver.played_pins(results, CELL, order)
-        assert played[("CLK", "rise")] == ["A", "B"]
+        # C sets neither table and still plays, because it may be the slowest
+        assert played[("CLK", "rise")] == ["A", "B", "C"]
+        assert played[("D", "rise")] == ["A"]
         assert tables["CLK"]["rise"]["c1_states"] == ["A"] * 7
         assert tables["CLK"]["rise"]["c2_states"] == ["B"] * 7
 
 
-def test_states_that_set_some_slews_in_both_orders():
-    order = ["A", "B"]
-    first = result_of("A", [("CLK", "rise", LOW, MIXED, MIXED)] + OTHERS)
-    second = result_of("B", [("CLK", "rise", LOW, MIXED[::-1], LOW)])
-    for results in ([first, second], [second, first]):
-        _, played = receiver.played_pins(results, CELL, order)
-        assert played[("CLK", "rise")] == ["A", "B"]
-    # a state that only ties the first state in order sets nothing
-    equal = result_of("B", [("CLK", "rise", LOW, MIXED, MIXED)])
-    _, played = receiver.played_pins([first, equal], CELL, order)
-    assert played[("CLK", "rise")] == ["A"]
-
-
-def test_table_naming_an_unknown_state_fails():
-    table = {"c1_states": ["A", "Z"], "c2_states": ["A"]}
-    with pytest.raises(ReceiverError, match="names states Z"):
-        receiver.played_states(table, ["A", "B"])
+def test_result_of_an_unknown_state_fails():
+    first = result_of("A", [("CLK", "rise", LOW, HIGH, LOW)] + OTHERS)
+    stranger = result_of("Z", [("CLK", "rise", LOW, LOW, HIGH)])
+    with pytest.raises(ReceiverError, match="results name states Z"):
+        receiver.played_pins([first, stranger], CELL, ["A", "B"])
 
 
 def test_free_table_takes_the_greatest_in_both_orders():
@@ -584,6 +574,15 @@ def write_results(runs, change=None):
         write_json(runs / "tt" / CELL / state.name / "result.json", data)
 
 
+def measuring():
+    """{(pin, edge): every state that measures it} of the made-up results."""
+    found = {}
+    for state in cells.states(CELL):
+        for pin, level in state.levels.items():
+            found.setdefault((pin, receiver.own_edge(level)), []).append(state.name)
+    return found
+
+
 def setters():
     """{(pin, edge): state} of the made-up results."""
     found = {}
@@ -593,25 +592,14 @@ def setters():
     return found
 
 
-def test_made_up_states_play_the_last_state_of_each_edge(tmp_path):
+def test_made_up_states_play_every_state_of_each_edge(tmp_path):
     runs = tmp_path / "runs"
     write_results(runs)
     results = liberty.read_results(CELL, "tt", runs)
     _, played = receiver.played_pins(results, CELL, [s.name for s in cells.states(CELL)])
-    assert played == {key: [name] for key, name in setters().items()}
-    assert played[("CLK", "rise")] == ["CLK0_D1_IQN1"]
-
-
-def test_state_that_sets_no_value_writes_no_comparison(tmp_path):
-    runs = tmp_path / "runs"
-    write_results(runs)
-    name = cells.states(CELL)[0].name
-    assert name not in setters().values()
-    data = receiver.run_receiver(CELL, "tt", name, runs / "tt" / CELL / name)
-    assert data["comparisons"] == [] and data["played"] == [] and data["misses"] == 0
-    assert data["run"]["transistor_transients"] == data["run"]["model_transients"] == 0
-    stored = json.loads((runs / "tt" / CELL / name / "receiver.json").read_text())
-    assert stored["check_slews_ps"] == pytest.approx(CHECK)
+    assert played == measuring()
+    assert played[("CLK", "rise")] == ["CLK0_D0_IQN0", "CLK0_D0_IQN1", "CLK0_D1_IQN0",
+                                       "CLK0_D1_IQN1"]
 
 
 def test_missing_or_garbled_result_fails_with_its_name(tmp_path):
@@ -631,10 +619,11 @@ def test_missing_or_garbled_result_fails_with_its_name(tmp_path):
     assert not (folder / "receiver.json").exists()
 
 
-def test_state_that_sets_values_needs_its_run_folder(tmp_path):
+def test_every_state_needs_its_run_folder(tmp_path):
     runs = tmp_path / "runs"
     write_results(runs)
-    name = setters()[("CLK", "rise")]
+    name = cells.states(CELL)[0].name
+    assert name not in setters().values()
     with pytest.raises(ReceiverError, match="cell.sp missing; run the state first"):
         receiver.run_receiver(CELL, "tt", name, runs / "tt" / CELL / name)
 
@@ -665,13 +654,14 @@ def expected_drivers(runs, pin, edge):
 def write_receivers(runs, bounds, figures=lambda pin, edge, driver, slew: (10.0, 10.0),
                     change=None):
     """receiver.json of every state; figures gives the model's delay and slew
-    against 10 ps from the transistors."""
-    played = setters()
+    against 10 ps from the transistors in every state."""
+    played = measuring()
     for state in cells.states(CELL):
         records = []
-        for (pin, edge), name in played.items():
-            if name != state.name:
+        for (pin, edge), names in played.items():
+            if state.name not in names:
                 continue
+            name = state.name
             for driver in expected_drivers(runs, pin, edge):
                 for slew in CHECK:
                     delay, pin_slew = figures(pin, edge, driver["driver"], slew)
@@ -757,7 +747,8 @@ def test_missing_driver_or_slew_is_named(tmp_path, bounds, change, match):
 
 
 def test_stored_pass_is_taken_again_from_the_bounds(tmp_path, bounds):
-    name = setters()[("CLK", "rise")]
+    # every state reads 10 ps, so the first in order is compared
+    name = measuring()[("CLK", "rise")][0]
 
     def forged(data):
         data["comparisons"][0]["slew"]["model_ps"] = 12.5
@@ -780,7 +771,8 @@ def test_pending_row_names_the_worst_figures(tmp_path, bounds):
         return 10.0, 10.0
     runs = made_up_runs(tmp_path, bounds, figures=figures)
     rows = receiver.pending_rows([CELL], "tt", runs)
-    name = setters()[("CLK", "rise")]
+    # every state reads 10 ps, so the first in order holds the greatest
+    name = measuring()[("CLK", "rise")][0]
     total = len(expected_drivers(runs, "CLK", "rise")) * len(CHECK)
     assert rows == [
         f"left_out:receiver:{CELL}:CLK:rise:tt  receiver playback: 2 of {total} "
@@ -830,3 +822,90 @@ def test_outcome_fails_on_a_missing_file(tmp_path, bounds):
         receiver.outcome([CELL], "tt", runs, "sample", "abc1234", "2026-12-20")
     with pytest.raises(ReceiverError, match="result missing"):
         receiver.outcome([CELL], "tt", tmp_path / "nowhere", "sample", "abc1234", "2026-12-20")
+
+
+# ------------------------------------------------------------------------------
+# The model against the slowest state
+# ------------------------------------------------------------------------------
+SLOWEST = json.loads((ROOT / "tests" / "cases" / "receiver" / "slowest_state.json").read_text())
+
+
+def planted(case, bounds):
+    """(state, record) of each state of a planted case, the model beside each."""
+    return [(name, record_of(case["model"]["delay_ps"], case["model"]["slew_ps"], bounds,
+                             pin="CLK", edge="rise", driver="20 kOhm", source_slew_ps=28.28,
+                             state=name))
+            for name, _ in case["states"]]
+
+
+def with_transistor(entries, case, bounds):
+    figures = dict(case["states"])
+    found = []
+    for name, record in entries:
+        record = dict(record)
+        for kind in receiver.KINDS:
+            record[kind] = receiver.compare(record[kind]["model_ps"],
+                                            figures[name][f"{kind}_ps"],
+                                            bounds["stage_pct"], bounds["stage_ps"])
+        found.append((name, record))
+    return found
+
+
+@pytest.mark.parametrize("case", SLOWEST["cases"], ids=[case["name"] for case in
+                                                         SLOWEST["cases"]])
+def test_model_against_the_slowest_state_in_both_orders(bounds, case):
+    entries = with_transistor(planted(case, bounds), case, bounds)
+    for order in (entries, entries[::-1]):
+        merged = receiver.slowest(order, bounds)
+        assert merged["pass"] is case["pass"]
+        assert (merged["delay_state"], merged["slew_state"]) == \
+            (case["delay_state"], case["slew_state"])
+    if case["name"] == "matches_the_slower_state":
+        # against the faster state alone the model reads slow past the bound
+        fast = [entry for entry in entries if entry[0] == "FAST"]
+        assert receiver.slowest(fast, bounds)["pass"] is False
+
+
+def test_tie_goes_to_the_first_state(bounds):
+    case = SLOWEST["cases"][0]
+    equal = dict(case, states=[["A", {"delay_ps": 40.0, "slew_ps": 100.0}],
+                               ["B", {"delay_ps": 40.0, "slew_ps": 100.0}]])
+    entries = with_transistor(planted(equal, bounds), equal, bounds)
+    assert receiver.slowest(entries, bounds)["delay_state"] == "A"
+    assert receiver.slowest(entries[::-1], bounds)["delay_state"] == "B"
+
+
+def test_missing_or_garbled_transistor_record_fails(bounds):
+    case = SLOWEST["cases"][0]
+    entries = with_transistor(planted(case, bounds), case, bounds)
+    with pytest.raises(ReceiverError, match="no state to compare"):
+        receiver.slowest([], bounds)
+    broken = dict(entries[1][1], slew={"model_ps": 103.0})
+    with pytest.raises(ReceiverError, match="garbled slew figure"):
+        receiver.slowest([entries[0], ("SLOW", broken)], bounds)
+
+
+def test_gate_compares_the_model_with_the_slowest_state(tmp_path, bounds):
+    # one state of CLK rising reads 14 ps behind every driver, the others 10 ps;
+    # a model at 14 ps holds against it, though it reads 40% slow of the rest
+    runs = tmp_path / "runs"
+    write_results(runs)
+    slow = measuring()[("CLK", "rise")][2]
+
+    def slower(data):
+        for record in data["comparisons"]:
+            if record["pin"] == "CLK":
+                for kind in receiver.KINDS:
+                    record[kind] = receiver.compare(14.0, 14.0, bounds["stage_pct"],
+                                                    bounds["stage_ps"])
+    write_receivers(runs, bounds, figures=lambda pin, edge, driver, slew:
+                    (14.0, 14.0) if (pin, edge) == ("CLK", "rise") else (10.0, 10.0),
+                    change=(slow, slower))
+    found, missing = receiver.collect(CELL, "tt", runs)
+    assert not missing[("CLK", "rise")]
+    assert all(record["pass"] and record["delay_state"] == slow
+               for record in found[("CLK", "rise")])
+    # the same model against the fast states alone misses
+    (runs / "tt" / CELL / slow / "receiver.json").unlink()
+    found, missing = receiver.collect(CELL, "tt", runs)
+    assert any("receiver comparisons missing" in gap for gap in missing[("CLK", "rise")])
