@@ -1195,6 +1195,12 @@ given. Playback took 465.2 core-seconds, against 154.9 in the run of f7cb29e.
 9.2 Receiver playback
 ---------------------
 
+The figures of sections 9.2 and 9.3 come from runs that compared the model
+with each state that sets a table value on its own. The playback now runs in
+every state that measures the pin's edge and compares the model with the
+slowest of them, each figure on its own (the atterm design review, DR-25), and
+no run of the sample has been made with it.
+
 The receiver tables are played back where a driver, not an ideal ramp, moves
 the pin. In the transistor deck the cell is driven as in section 1.4, with the
 other inputs held, and the pin is moved by each driver of the following table.
