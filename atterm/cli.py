@@ -128,6 +128,19 @@ def _receiver(args):
         data = receiver.run_receiver(cell, args.corner, state, folder)
         print(f"receiver {cell} {state} at {args.corner}: {data['misses']} of "
               f"{len(data['comparisons'])} comparisons miss")
+    elif args.action == "report":
+        import datetime
+        import subprocess
+        if not args.out or not args.set:
+            raise ValueError("receiver report takes --set and --out")
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True).stdout.strip() or "unknown"
+        lines = receiver.report(args.names, args.corner, args.runs, args.set, commit,
+                                datetime.date.today().isoformat())
+        out = Path(args.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text("\n".join(lines) + "\n")
+        print(f"receiver report at {args.corner}: written to {out}")
     elif args.action == "outcome":
         import datetime
         import subprocess
@@ -369,13 +382,14 @@ def main(argv=None):
 
     command = commands.add_parser("receiver",
                                   help="receiver playback of one state, or its pending rows")
-    command.add_argument("action", choices=["run", "rows", "outcome"])
-    command.add_argument("names", nargs="+", help="run: CELL STATE; rows and outcome: CELLS")
+    command.add_argument("action", choices=["run", "rows", "outcome", "report"])
+    command.add_argument("names", nargs="+", help="run: CELL STATE; rows, outcome and "
+                         "report: CELLS")
     command.add_argument("--corner", default="tt")
     command.add_argument("--runs", default="build/runs")
     command.add_argument("--folder", help="run: default RUNS/CORNER/CELL/STATE")
-    command.add_argument("--set", help="outcome: the set whose job it is")
-    command.add_argument("--out", help="outcome: the outcome file")
+    command.add_argument("--set", help="outcome and report: the set whose job it is")
+    command.add_argument("--out", help="outcome and report: the file written")
     command.set_defaults(run=_receiver)
 
     command = commands.add_parser("synth", help="Yosys mapping and proof on the written library")

@@ -11,13 +11,14 @@ $(foreach corner,$(CORNERS),$(eval RECEIVER_JSON_$(corner) := \
   $(patsubst %/result.json,%/receiver.json,$(filter $(BUILD)/runs/$(corner)/%,$(STATE_JSON)))))
 RECEIVER_JSON     := $(foreach corner,$(CORNERS),$(RECEIVER_JSON_$(corner)))
 RECEIVER_OUTCOMES := $(foreach corner,$(CORNERS),$(call receiver_outcome,$(corner)))
+RECEIVER_REPORTS  := $(foreach corner,$(CORNERS),$(REPORTS)/receiver_$(corner).md)
 
 .PHONY: receiver receiver-built
 
 receiver: $(VENV)
 	$(MAKE) --no-print-directory $@-built
 
-receiver-built: $(RECEIVER_OUTCOMES)
+receiver-built: $(RECEIVER_OUTCOMES) $(RECEIVER_REPORTS)
 
 # The written tables, and so the states that play a pin, are taken over every
 # state of the cell, so each target reads the results of all of them. A state
@@ -31,6 +32,9 @@ endef
 define receiver_outcome_rules
 $(call receiver_outcome,$(1)): $(RECEIVER_JSON_$(1)) $(SET_FILE)
 	$(ATTERM) receiver outcome $(CELLS_$(1)) --corner $(1) --runs $(BUILD)/runs --set $(SET) --out $$@
+
+$(REPORTS)/receiver_$(1).md: $(RECEIVER_JSON_$(1)) $(SET_FILE)
+	$(ATTERM) receiver report $(CELLS_$(1)) --corner $(1) --runs $(BUILD)/runs --set $(SET) --out $$@
 endef
 
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),\

@@ -909,3 +909,31 @@ def test_gate_compares_the_model_with_the_slowest_state(tmp_path, bounds):
     (runs / "tt" / CELL / slow / "receiver.json").unlink()
     found, missing = receiver.collect(CELL, "tt", runs)
     assert any("receiver comparisons missing" in gap for gap in missing[("CLK", "rise")])
+
+
+def test_report_counts_misses_per_class_and_driver(tmp_path, bounds):
+    def figures(pin, edge, driver, slew):
+        return (12.5, 10.0) if (pin, edge, driver) == ("D", "rise", "20 kOhm") else (10.0, 10.0)
+    runs = made_up_runs(tmp_path, bounds, figures=figures)
+    for state in cells.states(CELL):
+        path = runs / "tt" / CELL / state.name / "receiver.json"
+        data = json.loads(path.read_text())
+        data["run"] = {"child_cpu_s": 60.0, "own_cpu_s": 6.0, "wall_s": 70.0,
+                       "transistor_transients": 10, "model_transients": 20}
+        write_json(path, data)
+    lines = receiver.report([CELL], "tt", runs, "sample", "abc1234", "2026-12-20")
+    text = "\n".join(lines)
+    assert lines[0] == "# Receiver study at tt"
+    # the two edges of D behind 20 kOhm, the rising one missing at every slew
+    assert f"| data | 20 kOhm | {2 * len(CHECK)} | {len(CHECK)} |" in text
+    assert "| clock | 20 kOhm |" in text and "3 of 4 pins and edges hold everywhere" in text
+    count = len(cells.states(CELL))
+    assert f"{count * 60 / 60:.1f} core-minutes of ngspice" in text
+    assert f"{count * 10} transistor and {count * 20} model transients" in text
+    # a state without its run entry fails
+    path = runs / "tt" / CELL / cells.states(CELL)[0].name / "receiver.json"
+    data = json.loads(path.read_text())
+    del data["run"]
+    write_json(path, data)
+    with pytest.raises(ReceiverError, match="garbled run entry"):
+        receiver.report([CELL], "tt", runs, "sample", "abc1234", "2026-12-20")
