@@ -148,6 +148,17 @@ def _receiver(args):
             print(row)
 
 
+def _driven(args):
+    from . import driven
+    data = driven.sample_pin(args.folder)
+    command = f"atterm driven --folder {args.folder} --out {args.out}"
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(driven.sample_report(data, command))
+    print(f"driven {data['cell']} {data['state']} {data['pin']} {data['edge']}: "
+          f"second deck within {driven.largest_difference(data) * 100:.3f}%, "
+          f"written to {args.out}")
+
+
 def _synth(args):
     from . import synth
     result = synth.run(args.lib, args.out)
@@ -377,6 +388,12 @@ def main(argv=None):
     command.add_argument("--set", help="outcome: the set whose job it is")
     command.add_argument("--out", help="outcome: the outcome file")
     command.set_defaults(run=_receiver)
+
+    command = commands.add_parser("driven",
+                                  help="driven receiver pieces of the sample pin")
+    command.add_argument("--folder", required=True, help="run folder of the sample state")
+    command.add_argument("--out", default="reports/driven_sample_pin.md")
+    command.set_defaults(run=_driven)
 
     command = commands.add_parser("synth", help="Yosys mapping and proof on the written library")
     command.add_argument("--lib", required=True)
