@@ -1,0 +1,230 @@
+# ------------------------------------------------------------------------------
+# test_driven.py      Pin driven through a resistor: search and split
+# ------------------------------------------------------------------------------
+import json
+import math
+import re
+from pathlib import Path
+
+import pytest
+from scipy.optimize import brentq
+
+from atterm import cells, driven
+from atterm.driven import DrivenError
+
+CASES = Path(__file__).resolve().parent / "cases"
+CONSTANTS = cells.method()["driven"]
+
+
+def case(name, level, folder):
+    """Setting of a pin case with its run folder, as the ideal-ramp tests set it up."""
+    record = json.loads((CASES / f"{name}.json").read_text())
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cell.sp").write_text((CASES / f"{name}.sp").read_text())
+    for empty in ("model.inc", "nodeset.inc", "ic.inc"):
+        (folder / empty).write_text("")
+    setting = driven.Setting(cell=name, state=f"{record['pin']}{level}", corner="case",
+                             model="model.inc", temp=25, ports=record["ports"],
+                             levels={record["pin"]: level}, loads={}, vdd=record["vdd"],
+                             header=record["header"])
+    return record, setting
+
+
+def ramp_into_pole(time, ramp, tau):
+    """Share of the swing on a single pole R C driven by a ramp of the given length."""
+    if time <= ramp:
+        return (time - tau * (1 - math.exp(-time / tau))) / ramp
+    return 1 - tau / ramp * (math.exp(ramp / tau) - 1) * math.exp(-time / tau)
+
+
+def closed_form_slew(ramp, tau, lower=0.1, upper=0.9):
+    end = ramp + 40 * tau
+    first = brentq(lambda t: ramp_into_pole(t, ramp, tau) - lower, 0, end)
+    last = brentq(lambda t: ramp_into_pole(t, ramp, tau) - upper, 0, end)
+    return last - first
+
+
+# ------------------------------------------------------------------------------
+# Linear capacitor
+# ------------------------------------------------------------------------------
+# The trapezoid companion of the capacitor makes the charge between two time
+# points exactly C times the voltage step, so only the three crossings are
+# off, interpolated on a current that decays within the step. At 100 steps per
+# slew that reads up to 0.027% (C1 at 10 ps), second order in the step.
+LINEAR_SHARE = 5e-4
+# The search holds the pin's slew in ngspice within its tolerance, and the
+# crossings interpolated on the step move the closed form by up to 0.03% more.
+SLEW_SHARE = CONSTANTS["tolerance"] + 5e-4
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_linear_capacitor_behind_the_found_resistor(level, tmp_path):
+    record, setting = case("pin_linear", level, tmp_path)
+    edge = "rise" if level == 0 else "fall"
+    capacitance = record["expected_ff"][edge]["c_free"]
+    slews = record["slews_ps"]
+    curve = driven.measure_pin(setting, tmp_path, "A", slews, [capacitance] * len(slews))
+    assert curve["edge"] == edge
+    for key in ("c_free", "c1", "c2"):
+        assert curve[f"{key}_ff"] == pytest.approx([capacitance] * len(slews),
+                                                   rel=LINEAR_SHARE), key
+
+    # hand calculation of the ramp into R C at each found resistor
+    for slew, ohms in zip(slews, curve["ohms"]):
+        tau = ohms * capacitance * 1e-3
+        found = closed_form_slew(CONSTANTS["source_ramp_ps"], tau)
+        assert found == pytest.approx(slew, rel=SLEW_SHARE), slew
+
+
+def test_start_resistor_of_a_single_pole():
+    # ln 9 R C is the 10-90% time of a step into R C: 20 ps on 0.45 fF
+    assert driven.start_ohms(20, 0.45, 1.0) == pytest.approx(20e-12 / (math.log(9) * 0.45e-15))
+    assert closed_form_slew(1e-6, 10.0) == pytest.approx(10 * math.log(9), rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Voltage-dependent capacitor
+# ------------------------------------------------------------------------------
+# The case is memoryless, so the charge between two pin voltages is the same
+# for every waveform, and the driven C_free, C1 and C2 must meet the same
+# closed form as the ideal ramp. Its B element takes ddt to first order in the
+# step, which a constant slope hides but a decaying one does not. At 100 steps
+# per slew it reads 1.3% high on C1, 2.3% on C2 and 2.0% on C_free, against
+# the ideal ramp's 0.5% on the pieces, and the error falls with the step. The
+# test holds that fall and the closed form at 20 times the steps.
+FINE_STEPS = 2000
+FINE_SHARE = 2e-3           # 2.3% scaled to a twentieth is 0.12%
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_voltage_dependent_capacitor_meets_its_closed_form(level, tmp_path):
+    record, setting = case("pin_voltage_dependent", level, tmp_path / "coarse")
+    case("pin_voltage_dependent", level, tmp_path / "fine")
+    edge = "rise" if level == 0 else "fall"
+    expected = record["expected_ff"][edge]
+    slews = [20.0, 80.0]
+    start = [expected["c_free"]] * len(slews)
+    fine = dict(CONSTANTS, steps_per_slew=FINE_STEPS)
+    coarse = driven.measure_pin(setting, tmp_path / "coarse", "A", slews, start)
+    curve = driven.measure_pin(setting, tmp_path / "fine", "A", slews, start, fine)
+    for key in ("c_free", "c1", "c2"):
+        assert curve[f"{key}_ff"] == pytest.approx([expected[key]] * len(slews),
+                                                   rel=FINE_SHARE), key
+    assert curve["c_free_ff"] == pytest.approx([0.3 + 0.4 / 2] * len(slews), rel=FINE_SHARE)
+
+    # first order: twenty times the steps, a twentieth of the error
+    for method_value, fine_value in zip(coarse["c_free_ff"], curve["c_free_ff"]):
+        ratio = (method_value / expected["c_free"] - 1) / (fine_value / expected["c_free"] - 1)
+        assert 10 < ratio < 40
+
+
+# ------------------------------------------------------------------------------
+# Search limits
+# ------------------------------------------------------------------------------
+# On the linear case the 5 ps point needs three simulations, because the
+# source ramp is not negligible there.
+@pytest.mark.parametrize("iterations, passes", [(2, False), (3, True)])
+def test_iteration_limit(iterations, passes, tmp_path):
+    _, setting = case("pin_linear", 0, tmp_path)
+    constants = dict(CONSTANTS, iterations=iterations)
+    if passes:
+        curve = driven.measure_pin(setting, tmp_path, "A", [5.0], [0.45], constants)
+        assert curve["iterations"] == [3]
+        return
+    with pytest.raises(DrivenError, match=r"pin A rise slew 5 ps: no resistor .* after 2 "
+                                          r"iterations"):
+        driven.measure_pin(setting, tmp_path, "A", [5.0], [0.45], constants)
+
+
+def test_one_iteration_fails_naming_pin_edge_and_slew(tmp_path):
+    _, setting = case("pin_linear", 1, tmp_path)
+    constants = dict(CONSTANTS, iterations=1)
+    with pytest.raises(DrivenError, match="pin A fall slew 10 ps: no resistor"):
+        driven.measure_pin(setting, tmp_path, "A", [10.0], [0.45], constants)
+
+
+# The source alone gives 0.8 of its 2 ps ramp, 1.6 ps.
+@pytest.mark.parametrize("slew, passes", [(1.59, False), (1.6, False), (1.65, True)])
+def test_slew_the_source_cannot_reach(slew, passes, tmp_path):
+    _, setting = case("pin_linear", 0, tmp_path)
+    if passes:
+        curve = driven.measure_pin(setting, tmp_path, "A", [slew], [0.45])
+        assert curve["pin_slews_ps"][0] == pytest.approx(slew, rel=CONSTANTS["tolerance"])
+        return
+    with pytest.raises(DrivenError, match=f"pin A rise slew {slew:g} ps: the source ramp "
+                                          f"alone gives 1.6 ps"):
+        driven.measure_pin(setting, tmp_path, "A", [slew], [0.45])
+
+
+def test_pin_that_never_crosses_fails_naming_the_slew(tmp_path):
+    # a window of no time after the source ramp leaves the pin short of 90%
+    _, setting = case("pin_linear", 0, tmp_path)
+    constants = dict(CONSTANTS, window_taus=0)
+    with pytest.raises(DrivenError, match="pin A rise slew 80 ps: .*never crosses"):
+        driven.measure_pin(setting, tmp_path, "A", [80.0], [0.45], constants)
+
+
+# ------------------------------------------------------------------------------
+# Raw files
+# ------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def raw_file(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("driven_raw")
+    _, setting = case("pin_linear", 0, folder)
+    [wave] = driven.drive(setting, folder, "A",
+                          [{"slew": 20.0, "ohms": 20e3, "start_ff": 0.45}], "one")
+    assert wave[1][-1] > 0.6
+    return folder / driven.raw_name("A", "rise", 20.0, 0)
+
+
+def test_missing_raw_file_fails_naming_it(tmp_path):
+    path = tmp_path / "nowhere.raw"
+    with pytest.raises(DrivenError, match=re.escape(f"{path} was not written")):
+        driven.read_waveform(path, "A")
+
+
+@pytest.mark.parametrize("cut", [96, 100])
+def test_cut_raw_file_fails_naming_it(raw_file, cut, tmp_path):
+    data = raw_file.read_bytes()
+    path = tmp_path / f"cut_{cut}.raw"
+    path.write_bytes(data[:len(data) - cut])
+    with pytest.raises(DrivenError, match=re.escape(f"{path}: ")):
+        driven.read_waveform(path, "A")
+
+
+@pytest.mark.parametrize("text", ["not a raw file\n",
+                                  "Title: x\nNo. Points: 5\nVariables:\n\t0\ttime\ttime\nBinary:\n"])
+def test_garbled_raw_file_fails_naming_it(text, tmp_path):
+    path = tmp_path / "garbled.raw"
+    path.write_text(text)
+    with pytest.raises(DrivenError, match=re.escape(f"{path}: garbled raw file")):
+        driven.read_waveform(path, "A")
+
+
+def test_raw_file_without_the_pin_fails_naming_it(raw_file):
+    with pytest.raises(DrivenError, match=re.escape(f"{raw_file}: no v(b), i(vb)")):
+        driven.read_waveform(raw_file, "B")
+
+
+# ------------------------------------------------------------------------------
+# Sample pin on the kit
+# ------------------------------------------------------------------------------
+SECOND_SHARE = 0.01
+
+
+def test_sample_pin_by_a_second_deck(tmp_path):
+    data = driven.sample_pin(tmp_path)
+    assert data["edge"] == "rise"
+    for k, slew in enumerate(data["slews_ps"]):
+        assert data["pin_slews_ps"][k] == pytest.approx(slew, rel=CONSTANTS["tolerance"])
+        for key in ("c_free", "c1", "c2"):
+            assert data["second"][key][k] == pytest.approx(data["driven"][key][k],
+                                                           rel=SECOND_SHARE), (slew, key)
+        # the driven C2 must stand apart from the ideal ramp's by more than the
+        # agreement, so that the second deck tells the two apart
+        assert abs(data["driven"]["c2"][k] / data["ideal"]["c2"][k] - 1) > 2 * SECOND_SHARE
+    assert driven.largest_difference(data) < SECOND_SHARE
+
+    text = driven.sample_report(data, "atterm driven --folder FOLDER")
+    assert text.startswith("Generated by `atterm driven --folder FOLDER`")
+    assert f"{data['driven']['c2'][0]:.4f}" in text
