@@ -7,11 +7,9 @@ import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
-from .cells import method, render
+from .cells import method, rails, render
 from .pincap import PinCapError, _crossing, split_charge, thresholds
-from .spice import SpiceError, read_raw, run
+from .spice import SpiceError, discard, read_raw, run
 
 PREFIX = "dr"
 
@@ -39,7 +37,6 @@ class Setting:
 def state_setting(netlist, state, corner_name, header, load_ff, vdd, temp, model):
     """Deck setting of a kit state, with the outputs free and loaded as in
     the ideal-ramp measurement."""
-    from .cells import rails
     supply, ground = rails(netlist.ports)
     return Setting(cell=state.cell, state=state.name, corner=corner_name,
                    model=str(model), temp=temp, ports=list(netlist.ports),
@@ -165,9 +162,10 @@ def start_ohms(slew_ps, capacitance_ff, derate):
 def _next_ohms(history, target):
     # secant on log R against log slew; slope 1 (slew in proportion to R)
     # until two points are known
-    (ohms, slew), previous = history[-1], history[-2] if len(history) > 1 else None
+    ohms, slew = history[-1]
     slope = 1.0
-    if previous is not None:
+    if len(history) > 1:
+        previous = history[-2]
         gained = math.log(slew) - math.log(previous[1])
         moved = math.log(ohms) - math.log(previous[0])
         if gained * moved > 0:
@@ -177,7 +175,8 @@ def _next_ohms(history, target):
 
 def search(setting, folder, pin, slews, start_ff, constants=None):
     """The resistor of every target slew of the pin, with the waveform it
-    gives; start_ff is the pin's ideal-ramp C_free at each slew."""
+    gives, and the raw files written; start_ff is the pin's ideal-ramp
+    C_free at each slew."""
     constants = constants or method()["driven"]
     edge = edge_of(setting, pin)
     _, _, derate = thresholds(setting.header, edge)
@@ -187,6 +186,7 @@ def search(setting, folder, pin, slews, start_ff, constants=None):
             raise DrivenError(f"{setting.cell} pin {pin} {edge} slew {slew:g} ps: the "
                               f"source ramp alone gives {least:g} ps")
     history = {slew: [] for slew in slews}
+    written = []
     found = {}
     ohms = {slew: start_ohms(slew, start, derate) for slew, start in zip(slews, start_ff)}
     starts = dict(zip(slews, start_ff))
@@ -206,6 +206,7 @@ def search(setting, folder, pin, slews, start_ff, constants=None):
                 raise DrivenError(f"{setting.cell} pin {pin} {edge} slew {slew:g} ps: "
                                   f"{Path(folder) / point['raw']}: {error}") from None
             history[slew].append((point["ohms"], reached))
+            written.append(point["raw"])
             if abs(reached / slew - 1) <= constants["tolerance"]:
                 found[slew] = {"ohms": point["ohms"], "pin_slew_ps": reached,
                                "iterations": iteration, "raw": point["raw"],
@@ -220,13 +221,13 @@ def search(setting, folder, pin, slews, start_ff, constants=None):
                           f"within {constants['tolerance']:g} of the slew after "
                           f"{constants['iterations']} iterations (last {last_ohms:.6g} Ohm "
                           f"gave {last_slew:.6g} ps)")
-    return found
+    return found, written
 
 
 def measure_pin(setting, folder, pin, slews, start_ff, constants=None):
     """Driven C_free, C1 and C2 of the pin at each target slew, as a curve."""
     edge = edge_of(setting, pin)
-    found = search(setting, folder, pin, slews, start_ff, constants)
+    found, written = search(setting, folder, pin, slews, start_ff, constants)
     curve = {"pin": pin, "edge": edge, "slews_ps": list(slews), "ohms": [],
              "pin_slews_ps": [], "iterations": [], "c_free_ff": [], "c1_ff": [],
              "c2_ff": []}
@@ -240,6 +241,7 @@ def measure_pin(setting, folder, pin, slews, start_ff, constants=None):
                            ("c_free_ff", whole), ("c1_ff", first), ("c2_ff", second)):
             curve[key].append(float(value))
         curve["iterations"].append(point["iterations"])
+    discard(folder, written)
     return curve
 
 
