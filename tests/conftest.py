@@ -105,4 +105,5 @@ def ci_row(key, ci_cells):
         return len(parts) == 4 and parts[3] == "tt" and inside(parts[2], "tt")
     if kind == "miller_quiet":
         return len(parts) == 4 and inside(parts[2], parts[3])
-    return False
+    # the peer runs are outside CI; any other miss is a test case that CI runs
+    return not kind.startswith("peer")

@@ -118,6 +118,25 @@ def test_voltage_dependent_capacitor_meets_its_closed_form(level, tmp_path):
         assert 10 < ratio < 40
 
 
+# At the method's own steps the driven figures must meet the closed form as
+# the ideal ramp's pieces do, within 0.5%; they read up to 2.3% high there,
+# and the case stands on the pending list.
+METHOD_SHARE = 5e-3
+
+
+@pytest.mark.miss("driven_voltage_dependent")
+@pytest.mark.parametrize("level", [0, 1])
+def test_voltage_dependent_capacitor_at_the_method_steps(level, tmp_path):
+    record, setting = case("pin_voltage_dependent", level, tmp_path)
+    edge = "rise" if level == 0 else "fall"
+    expected = record["expected_ff"][edge]
+    slews = [20.0, 80.0]
+    curve = driven.measure_pin(setting, tmp_path, "A", slews, [expected["c_free"]] * 2)
+    for key in ("c_free", "c1", "c2"):
+        assert curve[f"{key}_ff"] == pytest.approx([expected[key]] * len(slews),
+                                                   rel=METHOD_SHARE), key
+
+
 # ------------------------------------------------------------------------------
 # Search limits
 # ------------------------------------------------------------------------------

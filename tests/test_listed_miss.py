@@ -94,6 +94,8 @@ CI_CELLS = {"tt": ["A_x1", "B_x2"], "ff": ["A_x1"]}
     ("miss:budget:ci", True),
     ("miss:budget:sample", False),
     ("miss:peer_charlib", False),
+    ("miss:peer_lctime", False),
+    ("miss:driven_voltage_dependent", True),
     ("unbuilt:field_kit_stack", True),
     ("atterm:liberty:tt/present", True),
 ])
