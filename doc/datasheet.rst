@@ -1201,6 +1201,15 @@ every state that measures the pin's edge and compares the model with the
 slowest of them, each figure on its own (the atterm design review, DR-25), and
 no run of the sample has been made with it.
 
+The second model of the study, C1 and C2 of the pin driven through the
+resistor that gives it each index slew, is measured by ``atterm driven`` but
+not yet played. On CLK rising of DFFHQNx2_ASAP7_75t_R in CLK0_D0_IQN0 at tt it
+reads C2 0.6173 fF behind 13.45 kOhm at 20 ps against 0.4410 fF under the
+ideal ramp, and 0.6649 against 0.6281 fF at 80 ps, while C1 reads about 3%
+lower. A second deck that takes the crossings and charges from ngspice's own
+measures agrees within 0.023% (report *Driven receiver pieces of one sample
+pin*, from a local run on 2026-12-21).
+
 The receiver tables are played back where a driver, not an ideal ramp, moves
 the pin. In the transistor deck the cell is driven as in section 1.4, with the
 other inputs held, and the pin is moved by each driver of the following table.
