@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------------------
 # shipped.py          Reading the kit's shipped Liberty
 # ------------------------------------------------------------------------------
+import hashlib
+import json
 import os
 import re
 from functools import lru_cache
 from pathlib import Path
-
-from liberty.parser import parse_liberty
 
 from .corners import corner
 from .netlist import FLAVOURS, flavour
@@ -41,6 +41,13 @@ def library_path(cell_or_flavour, corner_name):
     lib = corner(corner_name)["lib"]
     return (flow_home() / "platforms/asap7/lib/NLDM" /
             f"asap7sc7p5t_SEQ_{threshold}_{lib}_nldm_220123.lib")
+
+
+def parse_liberty(text):
+    # the parser pulls in sympy, 0.6 s a process, so it is imported only
+    # where a library is parsed
+    from liberty.parser import parse_liberty as parse
+    return parse(text)
 
 
 def read_liberty(path, error=ShippedError, what="shipped Liberty"):
@@ -130,6 +137,14 @@ def _value(attribute):
 
 
 def header(cell_or_flavour, corner_name):
+    if cell_or_flavour in FLAVOURS:
+        return _read_header(cell_or_flavour, corner_name)
+    found = dict(cell_facts(cell_or_flavour, corner_name)["header"])
+    found["capacitive_load_unit"] = tuple(found["capacitive_load_unit"])
+    return found
+
+
+def _read_header(cell_or_flavour, corner_name):
     lib = load_part(library_path(cell_or_flavour, corner_name))
     found = {}
     for name in HEADER_ATTRIBUTES:
@@ -170,6 +185,18 @@ def cell_group(cell, corner_name):
 
 
 def input_slews(cell, corner_name):
+    return list(cell_facts(cell, corner_name)["input_slews"])
+
+
+def least_output_load(cell, corner_name):
+    return cell_facts(cell, corner_name)["least_output_load"]
+
+
+def area(cell, corner_name):
+    return cell_facts(cell, corner_name)["area"]
+
+
+def _read_input_slews(cell, corner_name):
     """index_1 of the input pins' timing tables; one index is expected."""
     seen = set()
     for pin in cell_group(cell, corner_name).get_groups("pin"):
@@ -185,7 +212,7 @@ def input_slews(cell, corner_name):
     return list(seen.pop())
 
 
-def least_output_load(cell, corner_name):
+def _read_least_output_load(cell, corner_name):
     loads = []
     for pin in cell_group(cell, corner_name).get_groups("pin"):
         if str(pin["direction"]) != "output":
@@ -201,8 +228,55 @@ def least_output_load(cell, corner_name):
     return min(loads)
 
 
-def area(cell, corner_name):
+def _read_area(cell, corner_name):
     return float(cell_group(cell, corner_name)["area"])
+
+
+# ------------------------------------------------------------------------------
+# Facts of a cell kept beside the build
+# ------------------------------------------------------------------------------
+# Every state target needs the same four facts of its cell, so they are kept
+# as JSON and the parser is not loaded again. A file holds the library's path,
+# size and time and a digest of this code, and one that no longer matches them
+# is written anew.
+CODE = hashlib.sha256(Path(__file__).read_bytes()).hexdigest()
+
+
+def facts_folder():
+    return Path(os.environ.get("ATTERM_SHIPPED_CACHE", "build/shipped"))
+
+
+def _key(path):
+    stat = Path(path).stat()
+    return {"library": str(path), "size": stat.st_size, "mtime_ns": stat.st_mtime_ns,
+            "code": CODE}
+
+
+@lru_cache(maxsize=64)
+def cell_facts(cell, corner_name):
+    path = library_path(cell, corner_name)
+    if not path.is_file():
+        raise ShippedError(f"shipped Liberty missing: {path}")
+    cache = facts_folder() / corner_name / f"{cell}.json"
+    key = _key(path)
+    if cache.is_file():
+        try:
+            data = json.loads(cache.read_text())
+        except (UnicodeDecodeError, json.JSONDecodeError) as error:
+            raise ShippedError(f"{cache}: garbled facts: {error}") from None
+        if not isinstance(data, dict) or not isinstance(data.get("facts"), dict):
+            raise ShippedError(f"{cache}: garbled facts: no facts table")
+        if data.get("key") == key:
+            return data["facts"]
+    facts = {"header": _read_header(cell, corner_name),
+             "input_slews": _read_input_slews(cell, corner_name),
+             "least_output_load": _read_least_output_load(cell, corner_name),
+             "area": _read_area(cell, corner_name)}
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    partial = cache.with_name(f".{cache.name}.{os.getpid()}.part")
+    partial.write_text(json.dumps({"key": key, "facts": facts}, indent=1) + "\n")
+    os.replace(partial, cache)
+    return facts
 
 
 def pin_capacitances(cell, corner_name):

@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # test_shipped.py     The shipped capacitance convention
 # ------------------------------------------------------------------------------
+import json
+
 import pytest
 
 from atterm import shipped
@@ -103,3 +105,54 @@ def test_missing_or_garbled_library_fails(tmp_path, text, match):
         path.write_text(text)
     with pytest.raises(shipped.ShippedError, match=match):
         shipped.load_part(path, "A_x1" if "A_x1" in match else "B_x2")
+
+
+# ------------------------------------------------------------------------------
+# Facts of a cell kept beside the build
+# ------------------------------------------------------------------------------
+CELL = "DFFHQNx2_ASAP7_75t_R"
+
+
+@pytest.fixture
+def facts_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("ATTERM_SHIPPED_CACHE", str(tmp_path))
+    shipped.cell_facts.cache_clear()
+    yield tmp_path
+    shipped.cell_facts.cache_clear()
+
+
+def test_kept_facts_equal_the_parse(facts_folder, monkeypatch):
+    direct = (shipped._read_header(CELL, "tt"), shipped._read_input_slews(CELL, "tt"),
+              shipped._read_least_output_load(CELL, "tt"), shipped._read_area(CELL, "tt"))
+    assert (shipped.header(CELL, "tt"), shipped.input_slews(CELL, "tt"),
+            shipped.least_output_load(CELL, "tt"), shipped.area(CELL, "tt")) == direct
+    assert (facts_folder / "tt" / f"{CELL}.json").is_file()
+
+    # a second process reads the file and parses nothing
+    shipped.cell_facts.cache_clear()
+
+    def refused(*args):
+        raise AssertionError("parsed again")
+    monkeypatch.setattr(shipped, "_read_header", refused)
+    assert shipped.header(CELL, "tt") == direct[0]
+
+
+def test_facts_of_other_code_are_written_anew(facts_folder):
+    shipped.header(CELL, "tt")
+    path = facts_folder / "tt" / f"{CELL}.json"
+    data = json.loads(path.read_text())
+    data["key"]["code"] = "0" * 64
+    data["facts"]["area"] = 99.0
+    path.write_text(json.dumps(data))
+    shipped.cell_facts.cache_clear()
+    assert shipped.area(CELL, "tt") == shipped._read_area(CELL, "tt") != 99.0
+    assert json.loads(path.read_text())["key"]["code"] == shipped.CODE
+
+
+@pytest.mark.parametrize("text", ["{", "[]", '{"key": {}}'])
+def test_garbled_facts_fail_naming_the_file(facts_folder, text):
+    path = facts_folder / "tt" / f"{CELL}.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    with pytest.raises(shipped.ShippedError, match=f"{path}: garbled facts"):
+        shipped.header(CELL, "tt")
