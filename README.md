@@ -31,7 +31,7 @@ Each corner of a set has two libraries. `build/SET/measured/atterm_CORNER.lib` h
 
 ### 1.2 Jobs outside CI
 
-`make receiver` plays the receiver model behind kit inverters and resistors in every state of the set and writes one outcome file per corner, `build/SET/receiver/outcome_CORNER.json`. A pin and edge that misses is listed on `signoff/pending` as `left_out:receiver:CELL:PIN:EDGE:CORNER` with the set, commit and date of the run. CI never runs it, so CI's written libraries carry no receiver table.
+`make receiver` plays the receiver model behind kit inverters and resistors in every state of the set and writes one outcome file per corner, `build/SET/receiver/outcome_CORNER.json`. A pin and edge that misses is listed on `signoff/pending` as `left_out:receiver:CELL:PIN:EDGE:CORNER` with the set, commit and date of the run. It compares the model with the slowest of every state that measures the pin's edge, and writes the report *Receiver study at CORNER* as `reports/SET/receiver_CORNER.md`. CI never runs it, so CI's written libraries carry no receiver table. `atterm driven --folder DIR` measures the second model of the study, C1 and C2 of the pin driven through the resistor that gives it each index slew, on one sample pin, and writes `reports/driven_sample_pin.md`.
 
 `make matrices` solves the matrix at every state, `make sweeps` sweeps each matrix state whose 100 MHz and 1 GHz AC forms disagree from 1 MHz to 10 GHz and names the pole behind the worst element in `reports/matrix_sweep.md`, `make field` solves the cross-section cases of `tests/cases/field` with the 2D field solver (`atterm field CASE.toml --out FILE.csv` for one case) and writes `reports/field_cases.md`, `make wiring` measures every input pin at tt on the transistor-only `.cdl` netlist against the `.sp` one in `reports/wiring_tt.md`, `make energy-repeat` repeats the positive energy-form elements of `tests/cases/energy_repeat.toml` at other ramps and a finer step in `reports/energy_repeat.md`, `atterm hold-scan CELL STATE --corner C --folder DIR --element ROW COL --out FILE` holds each transistor node of a state at its DC voltage in turn and ranks the nodes by the asymmetry and frequency difference of the element that they carry, and `make reports` writes the short reports of the set under `reports/SET/`. One state of one cell is run by `atterm state CELL STATE --corner tt --folder DIR`, and `atterm states CELL` lists the states. Waveforms are deleted once their figures are in JSON, and `KEEP_RAW=1` keeps them.
 
