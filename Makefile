@@ -57,9 +57,11 @@ LIBS = $(foreach corner,$(CORNERS),$(OUT)/lib/atterm_$(corner).lib $(OUT)/measur
 # Method tables and code digests
 # ------------------------------------------------------------------------------
 # Each target depends on the method.toml tables that it reads and on a digest
-# of its stage's code. Both files keep their time where their content is
-# unchanged, so make then holds every target that reads them as up to date,
-# and a job resumed after a code change remakes what that code made.
+# of its stage's code. Both are refreshed when the Makefile is read, and each
+# file is rewritten only where its content changes, so a job resumed after a
+# code change remakes what that code made and nothing else. No rule makes
+# them: GNU make 4.4.1 under -j remade every state of a set when a rule for an
+# unchanged table had run, although the table kept its time.
 method_table = $(BUILD)/method/$(1).json
 METHOD_BASE = $(foreach name,spice states pincap,$(call method_table,$(name)))
 digest = $(BUILD)/digest/$(1).sha
@@ -69,15 +71,13 @@ STATE_CODE  := $(addprefix atterm/,netlist.py spice.py cells.py logic.py pincap.
 MATRIX_CODE := $(addprefix atterm/,matrix.py checks.py decks/matrix.sp)
 CELL_CODE   := $(addprefix atterm/,liberty.py)
 
-define digest_rules
-$(call digest,$(1)): $(2)
-	@mkdir -p $$(@D)
-	@sha256sum $(2) > $$@.part
-	@if cmp -s $$@.part $$@; then rm $$@.part; else mv $$@.part $$@; echo "digest $(1) changed"; fi
-endef
-$(eval $(call digest_rules,state,$(STATE_CODE)))
-$(eval $(call digest_rules,matrix,$(MATRIX_CODE)))
-$(eval $(call digest_rules,cell,$(CELL_CODE)))
+refresh_digest = $(shell mkdir -p $(BUILD)/digest && sha256sum $(2) > $(call digest,$(1)).part && \
+  if cmp -s $(call digest,$(1)).part $(call digest,$(1)); then rm $(call digest,$(1)).part; \
+  else mv $(call digest,$(1)).part $(call digest,$(1)); echo "digest $(1) changed" >&2; fi)
+$(call refresh_digest,state,$(STATE_CODE))
+$(call refresh_digest,matrix,$(MATRIX_CODE))
+$(call refresh_digest,cell,$(CELL_CODE))
+$(if $(wildcard $(PYTHON)),$(shell $(ATTERM) sections --out $(BUILD)/method >&2))
 
 SOURCES = $(call digest,state) $(METHOD_BASE)
 MATRIX_SOURCES = $(call digest,matrix) $(call method_table,matrix)
@@ -141,9 +141,6 @@ reports: $(VENV)
 # ------------------------------------------------------------------------------
 # Stages 1 to 4
 # ------------------------------------------------------------------------------
-$(BUILD)/method/%.json: atterm/method.toml $(VENV)
-	$(ATTERM) section $* --out $@
-
 $(BUILD)/runs/%/result.json: $(SOURCES)
 	@corner=$(word 1,$(subst /, ,$*)); cell=$(word 2,$(subst /, ,$*)); state=$(word 3,$(subst /, ,$*)); \
 	$(ATTERM) state $$cell $$state --corner $$corner --folder $(@D)

@@ -276,6 +276,12 @@ def _section(args):
     cells.write_section(args.name, args.out)
 
 
+def _sections(args):
+    for name, table in cells.method().items():
+        if isinstance(table, dict) and cells.write_section(name, Path(args.out) / f"{name}.json"):
+            print(f"method table {name} changed")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="atterm")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -490,6 +496,11 @@ def main(argv=None):
     command.add_argument("name")
     command.add_argument("--out", required=True)
     command.set_defaults(run=_section)
+
+    command = commands.add_parser("sections", help="every method.toml table, each rewritten "
+                                  "only when it changes")
+    command.add_argument("--out", required=True, help="folder of the table files")
+    command.set_defaults(run=_sections)
 
     command = commands.add_parser("budget", help="CPU and wall time of a CI run against "
                                   "its budget and the pending list")

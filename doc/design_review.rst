@@ -514,7 +514,11 @@ the row of the pending list.
        fault build rerun every state.
      - Each state target depends on ``build/digest/state.sha``, the matrix
        targets on ``matrix.sha`` and the cell Liberty on ``cell.sha``, each a
-       digest of its stage's code that make rewrites only when it changes.
+       digest of its stage's code. The Makefile refreshes the digests and the
+       method tables when it is read, and rewrites a file only when its
+       content changes. A rule that ran for an unchanged table made GNU make
+       4.4.1 under ``-j`` remake every state of the sample, although the
+       table kept its time, so no rule makes them.
        ``clk_length_doubled`` reran the 8 states of DFFHQNx2_ASAP7_75t_R at
        tt and no other, on a copy of the tree of the CI run of 3ed6db9.
      - ``tests/test_sets.py::test_changed_digest_remakes_its_targets_and_an_unchanged_one_does_not``

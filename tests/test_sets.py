@@ -82,11 +82,13 @@ def write_stub_results(tree, cell):
 
 
 def make(tree, *targets, dry=False):
+    """make's output, the notes of the digests and method tables on standard
+    error included."""
     command = ["make", "--no-print-directory", f"PYTHON={sys.executable}"]
     command += (["-n"] if dry else []) + list(targets)
     done = subprocess.run(command, cwd=tree, capture_output=True, text=True)
     assert done.returncode == 0, f"{' '.join(command)}:\n{done.stdout}\n{done.stderr}"
-    return done.stdout
+    return done.stdout + done.stderr
 
 
 @pytest.fixture(scope="module")
@@ -107,8 +109,11 @@ def tree(root, tmp_path_factory):
     (tmp_path / "sets").mkdir()
     sample.set_path("a", tmp_path / "sets").write_text(f"tt {FLOP}\n")
     sample.set_path("b", tmp_path / "sets").write_text(f"tt {LATCH}\n")
-    make(tmp_path, "SET=a", "build/digest/state.sha", "build/digest/cell.sha",
-         "build/method/spice.json", "build/method/states.json", "build/method/pincap.json")
+    # reading the Makefile writes the digests and the method tables
+    make(tmp_path, "SET=a", "build/digest/state.sha")
+    for name in ("digest/state.sha", "digest/cell.sha", "method/spice.json",
+                 "method/states.json", "method/pincap.json"):
+        assert (tmp_path / "build" / name).is_file(), name
     for cell in (FLOP, LATCH):
         write_stub_results(tmp_path, cell)
     return tmp_path
@@ -175,6 +180,13 @@ def test_changed_digest_remakes_its_targets_and_an_unchanged_one_does_not(tree):
         handle.write("\n# changed\n")
     make(tree, "SET=a", "libraries-built")
     assert digest.stat().st_mtime_ns > written
+    assert cell_lib.stat().st_mtime_ns > built
+
+    # an edit of method.toml that leaves the tables alone remakes nothing,
+    # under -j too
+    with open(tree / "atterm" / "method.toml", "a") as handle:
+        handle.write("\n# changed\n")
+    assert "atterm.cli" not in make(tree, "-j4", "SET=a", "libraries-built")
     assert cell_lib.stat().st_mtime_ns > built
 
     # the states depend on their own digest, not on the cell stage's

@@ -25,7 +25,7 @@ A set is a committed cell list under `sets/`, one line per corner and its cells,
 | `ci` | the six cells at tt, and DFFHQNx2_ASAP7_75t_R and DFFASRHQNx1_ASAP7_75t_SL at ff and ss |
 | `drop` | every sequential cell of the kit, no cell listed yet |
 
-The state results under `build/runs/CORNER/CELL/STATE/` and each cell's Liberty under `build/cells/CORNER/` belong to the cell and serve every set. Every merged output of a set lies under `build/SET/` (`lib/`, `measured/`, `findings/`, `proof/`) and `reports/SET/`, with the set's list as a prerequisite, so one set never overwrites another's library, findings or gate summary. Each state target also depends on a digest of its stage's code under `build/digest/`, which is rewritten only when that code changes, so a main job resumed after a code change remakes what that code made.
+The state results under `build/runs/CORNER/CELL/STATE/` and each cell's Liberty under `build/cells/CORNER/` belong to the cell and serve every set. Every merged output of a set lies under `build/SET/` (`lib/`, `measured/`, `findings/`, `proof/`) and `reports/SET/`, with the set's list as a prerequisite, so one set never overwrites another's library, findings or gate summary. Each state target also depends on a digest of its stage's code under `build/digest/` and on the `atterm/method.toml` tables that it reads under `build/method/`. The Makefile refreshes both when it is read and rewrites a file only when its content changes, so a main job resumed after a code change remakes what that code made.
 
 Each corner of a set has two libraries. `build/SET/measured/atterm_CORNER.lib` holds every characterized cell with every receiver table, and the project's own checks read it. `build/SET/lib/atterm_CORNER.lib` is the written library. It leaves out every cell that `signoff/pending` lists as `left_out:CELL:CORNER`, because its model misses an accuracy gate, and it keeps a pin's `receiver_capacitance` tables only where the receiver job's outcome file passes them. CI's libraries are committed under `lib/` as samples.
 
