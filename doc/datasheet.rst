@@ -1198,8 +1198,12 @@ given. Playback took 465.2 core-seconds, against 154.9 in the run of f7cb29e.
 The figures of sections 9.2 and 9.3 come from runs that compared the model
 with each state that sets a table value on its own. The playback now runs in
 every state that measures the pin's edge and compares the model with the
-slowest of them, each figure on its own (the atterm design review, DR-25), and
-no run of the sample has been made with it.
+slowest of them, each figure on its own (the atterm design review, DR-25). It
+ran on the sample at tt alone (report *Receiver study at tt*, set sample,
+commit 98571c2, 2026-12-21). No pin and edge holds there, the 84 targets took
+141.5 core-minutes of ngspice for 13,632 transistor and 26,411 model
+transients, and the run was stopped before ff and ss, whose rows keep the
+figures of the run of b95659d.
 
 The second model of the study, C1 and C2 of the pin driven through the
 resistor that gives it each index slew, is measured by ``atterm driven`` but
@@ -1826,7 +1830,8 @@ ngspice threads per run                     1                       ``set num_th
 fault builds, all together                  5 core-minutes          2.1, each build run again alone on a copy of the tree of the CI
                                                                     run of 3ed6db9 (section 12)
 main job, sample at three corners, 8 cores  30 minutes              16 min 34 s in the main job of bd61586
-receiver study, three corners, 8 cores      60 minutes              not built (``unbuilt:receiver_study``)
+receiver study, three corners, 8 cores      60 minutes              not met as run: tt alone took 141.5 core-minutes of ngspice
+                                                                    (``unbuilt:receiver_study``)
 main job, the drop at one corner            600 core-minutes        not built (``unbuilt:drop``)
 ``make matrices``, every state, 8 cores     40 minutes              not run
 peak memory of one worker                   2 GB                    not recorded
@@ -1839,7 +1844,7 @@ committed Liberty sample                    100 kB per corner       written 9526
 14 Left out and open
 ====================
 
-The pending list holds 134 rows, and no release is cut while it
+The pending list holds 135 rows, and no release is cut while it
 holds one. CI prints it and fails where a ``gate:`` row or a ``miss:`` row of
 the kit median, the unseen points or the timed paths stands on it, and it
 finds none. A row that CI's own run cannot renew names the set, commit and
@@ -1850,9 +1855,10 @@ job, ICGx3_ASAP7_75t_R misses the timed-path gate at ss (section 8.3), so it is
 left out of the sample's written ss library and stands as
 ``left_out:ICGx3_ASAP7_75t_R:ss`` with its figures, and signoff's presence item
 for it as ``sample:liberty:ICGx3_ASAP7_75t_R/ss/present``. No written library
-carries a receiver table. The 102 ``left_out:receiver:CELL:PIN:EDGE:CORNER``
-rows keep the figures of the last receiver playback, that of the CI run of
-b95659d, which played the whole sample. The other rows are the following.
+carries a receiver table. Of the 102 ``left_out:receiver:CELL:PIN:EDGE:CORNER``
+rows, the 34 at tt carry the figures of the receiver study at tt (section
+9.2), and the 68 at ff and ss those of the CI run of b95659d, which played the
+whole sample against each state on its own. The other rows are the following.
 
 - ``unbuilt:drop``, ``unbuilt:storage_rule``, ``unbuilt:receiver_study`` and
   ``unbuilt:field_kit_stack``, the parts of the architecture not built yet.
@@ -1865,6 +1871,8 @@ b95659d, which played the whole sample. The other rows are the following.
   rows of SDFHx2_ASAP7_75t_L and ICGx3_ASAP7_75t_R at ff keep the figures of
   the CI run of 410576f.
 - ``miss:peer_charlib`` and ``miss:peer_lctime``, section 11.
+- ``miss:driven_voltage_dependent``, the driven characterization of the
+  voltage-dependent test network at the method's steps (section 9.2).
 
 
 15 The asynchronous flop of the sample
