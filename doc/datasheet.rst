@@ -1711,7 +1711,12 @@ judges both against the ``[budget]`` table of ``atterm/method.toml``. The
 clean-clone CI run of 3ed6db9 printed ``ci: CPU time 89 min 22 s of all
 processes, wall 15 min 58 s on 8 cores``, within the 90 core-minutes and the
 20 minutes of wall on 8 cores. The same CPU time is at least 45 minutes of
-wall on a 2-core machine. Its build step took 739 s of wall time, and pytest
+wall on a 2-core machine. The clean-clone run of 7157144, with the playback
+window and the shipped facts of section 13.2 besides, took 99 min 20 s of
+CPU time and 18 min 9 s of wall on the idle machine. Its decks took 15 to 39%
+more ngspice time than the same kinds of deck in the run of 3ed6db9, so it
+missed the budget, and it stands on the pending list as ``miss:budget:ci``.
+The cause of the slower decks was not isolated. Its build step took 739 s of wall time, and pytest
 and the two signoff runs, side by side after it, about 4 minutes. By the
 ``run`` entries of the JSON files of that run, the ngspice and recorded Python
 time of the build parts was as follows, in core-minutes.
@@ -1825,8 +1830,10 @@ item                                        budget                  measured
 ==========================================  ======================  ==================================================================
 model loads per deck                        1                       1 in each deck
 ngspice threads per run                     1                       ``set num_threads=1`` in every run folder's ``.spiceinit``
-``.ci/run``, CPU of all its processes       90 core-minutes         89.4 in the CI run of 3ed6db9
-``.ci/run`` on an 8-core machine            20 minutes              15 min 58 s in the CI run of 3ed6db9
+``.ci/run``, CPU of all its processes       90 core-minutes         89.4 in the CI run of 3ed6db9, missed by 99.3 in that of
+                                                                    7157144 (``miss:budget:ci``)
+``.ci/run`` on an 8-core machine            20 minutes              15 min 58 s in the CI run of 3ed6db9, 18 min 9 s in that of
+                                                                    7157144
 fault builds, all together                  5 core-minutes          2.1, each build run again alone on a copy of the tree of the CI
                                                                     run of 3ed6db9 (section 12)
 main job, sample at three corners, 8 cores  30 minutes              16 min 34 s in the main job of bd61586
@@ -1844,7 +1851,7 @@ committed Liberty sample                    100 kB per corner       written 9526
 14 Left out and open
 ====================
 
-The pending list holds 135 rows, and no release is cut while it
+The pending list holds 136 rows, and no release is cut while it
 holds one. CI prints it and fails where a ``gate:`` row or a ``miss:`` row of
 the kit median, the unseen points or the timed paths stands on it, and it
 finds none. A row that CI's own run cannot renew names the set, commit and
@@ -1870,6 +1877,8 @@ whole sample against each state on its own. The other rows are the following.
 - ``miss:miller_quiet:CELL:CORNER``, five rows, section 6, of which the
   rows of SDFHx2_ASAP7_75t_L and ICGx3_ASAP7_75t_R at ff keep the figures of
   the CI run of 410576f.
+- ``miss:budget:ci``, the CPU time of the clean-clone CI run of 7157144
+  (section 13.2).
 - ``miss:peer_charlib`` and ``miss:peer_lctime``, section 11.
 - ``miss:driven_voltage_dependent``, the driven characterization of the
   voltage-dependent test network at the method's steps (section 9.2).
