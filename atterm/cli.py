@@ -118,6 +118,19 @@ def _unseen_cell(args):
           f"{len(data['comparisons'])} range and receiver comparisons miss")
 
 
+def _run_tag(args):
+    """Commit and date that name a run of the receiver job."""
+    import datetime
+    import subprocess
+    if not args.out or not args.set:
+        raise ValueError(f"receiver {args.action} takes --set and --out")
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                          text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        raise ValueError(f"no commit to name the run by: {done.stderr.strip()}")
+    return done.stdout.strip(), datetime.date.today().isoformat()
+
+
 def _receiver(args):
     from . import receiver
     if args.action == "run":
@@ -129,29 +142,16 @@ def _receiver(args):
         print(f"receiver {cell} {state} at {args.corner}: {data['misses']} of "
               f"{len(data['comparisons'])} comparisons miss")
     elif args.action == "report":
-        import datetime
-        import subprocess
-        if not args.out or not args.set:
-            raise ValueError("receiver report takes --set and --out")
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                                text=True).stdout.strip() or "unknown"
-        lines = receiver.report(args.names, args.corner, args.runs, args.set, commit,
-                                datetime.date.today().isoformat())
+        commit, date = _run_tag(args)
+        lines = receiver.report(args.names, args.corner, args.runs, args.set, commit, date)
         out = Path(args.out)
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text("\n".join(lines) + "\n")
         print(f"receiver report at {args.corner}: written to {out}")
     elif args.action == "outcome":
-        import datetime
-        import subprocess
-
         from .state import write_json
-        if not args.out or not args.set:
-            raise ValueError("receiver outcome takes --set and --out")
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                                text=True).stdout.strip() or "unknown"
-        data = receiver.outcome(args.names, args.corner, args.runs, args.set, commit,
-                                datetime.date.today().isoformat())
+        commit, date = _run_tag(args)
+        data = receiver.outcome(args.names, args.corner, args.runs, args.set, commit, date)
         write_json(args.out, data)
         passed = sum(entry["pass"] for entry in data["pins"])
         print(f"receiver outcome at {args.corner}: {passed} of {len(data['pins'])} pins "

@@ -937,3 +937,11 @@ def test_report_counts_misses_per_class_and_driver(tmp_path, bounds):
     write_json(path, data)
     with pytest.raises(ReceiverError, match="garbled run entry"):
         receiver.report([CELL], "tt", runs, "sample", "abc1234", "2026-12-20")
+
+
+def test_outcome_and_report_need_a_set_and_a_file(tmp_path, capsys):
+    for action in ("outcome", "report"):
+        with pytest.raises(SystemExit) as stop:
+            cli.main(["receiver", action, CELL, "--runs", str(tmp_path)])
+        assert stop.value.code != 0
+        assert f"receiver {action} takes --set and --out" in capsys.readouterr().err
