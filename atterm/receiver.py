@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # receiver.py         Receiver tables played back behind real drivers
 # ------------------------------------------------------------------------------
-import json
 import math
 import resource
 import time
@@ -834,11 +833,11 @@ def outcome(cell_names, corner_name, runs, set_name, commit, date):
 
 def passed_pins(path, corner_name):
     """{cell: {(pin, edge)}} that an outcome file passes at the corner."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReceiverError(f"receiver outcome missing: {path}")
     try:
-        data = json.loads(path.read_text())
+        data = unseen._load(path, "receiver outcome")
+    except UnseenError as error:
+        raise ReceiverError(str(error)) from None
+    try:
         if data["corner"] != corner_name:
             raise ReceiverError(f"{path}: outcome of {data['corner']}, not {corner_name}")
         passed = {}
@@ -847,8 +846,8 @@ def passed_pins(path, corner_name):
                 raise ReceiverError(f"{path}: garbled entry {entry}")
             if entry["pass"]:
                 passed.setdefault(entry["cell"], set()).add((entry["pin"], entry["edge"]))
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise ReceiverError(f"{path}: garbled outcome: {error}") from None
+    except (KeyError, TypeError) as error:
+        raise ReceiverError(f"{path}: garbled receiver outcome: {error}") from None
     return passed
 
 

@@ -681,8 +681,8 @@ def test_outcome_passing_no_input_fails(tmp_path, fake_kit):
 
 @pytest.mark.parametrize("text, match", [
     (None, "receiver outcome missing"),
-    ("", "garbled outcome"),
-    ('{"corner": "tt"}', "garbled outcome"),
+    ("", "garbled receiver outcome"),
+    ('{"corner": "tt"}', "garbled receiver outcome"),
     ('{"corner": "tt", "pins": [{"cell": "X", "pin": "D", "edge": "rising", "pass": true}]}',
      "garbled entry"),
     ('{"corner": "tt", "pins": [{"cell": "X", "pin": "D", "edge": "rise", "pass": 1}]}',
