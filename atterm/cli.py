@@ -139,8 +139,9 @@ def _receiver(args):
         cell, state = args.names
         folder = args.folder or f"{args.runs}/{args.corner}/{cell}/{state}"
         data = receiver.run_receiver(cell, args.corner, state, folder)
-        print(f"receiver {cell} {state} at {args.corner}: {data['misses']} of "
-              f"{len(data['comparisons'])} comparisons miss")
+        misses = ", ".join(f"{count} {model}" for model, count in data["misses"].items())
+        print(f"receiver {cell} {state} at {args.corner}: of "
+              f"{len(data['comparisons'])} comparisons miss {misses}")
     elif args.action == "report":
         commit, date = _run_tag(args)
         lines = receiver.report(args.names, args.corner, args.runs, args.set, commit, date)
@@ -157,12 +158,23 @@ def _receiver(args):
         print(f"receiver outcome at {args.corner}: {passed} of {len(data['pins'])} pins "
               f"and edges pass, written to {args.out}")
     else:
-        for row in receiver.pending_rows(args.names, args.corner, args.runs):
+        if not args.outcome:
+            raise ValueError("receiver rows takes --outcome, the outcome file of the run")
+        for row in receiver.pending_rows(args.names, args.corner, args.runs,
+                                         receiver.run_tag(args.outcome)):
             print(row)
 
 
 def _driven(args):
     from . import driven
+    if args.names:
+        if len(args.names) != 2:
+            raise ValueError("driven takes one cell and one state, or none for the sample pin")
+        cell, state = args.names
+        data = driven.run_state(cell, args.corner, state, args.folder)
+        print(f"driven {cell} {state} at {args.corner}: {len(data['pincap'])} pins in "
+              f"{data['run']['transients']} transients")
+        return
     data = driven.sample_pin(args.folder)
     command = f"atterm driven --folder {args.folder} --out {args.out}"
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
@@ -407,11 +419,18 @@ def main(argv=None):
     command.add_argument("--folder", help="run: default RUNS/CORNER/CELL/STATE")
     command.add_argument("--set", help="outcome and report: the set whose job it is")
     command.add_argument("--out", help="outcome and report: the file written")
+    command.add_argument("--outcome", help="rows: the outcome file of the run that "
+                                           "the rows name")
     command.set_defaults(run=_receiver)
 
     command = commands.add_parser("driven",
-                                  help="driven receiver pieces of the sample pin")
-    command.add_argument("--folder", required=True, help="run folder of the sample state")
+                                  help="driven receiver pieces of a state, or of the "
+                                       "sample pin")
+    command.add_argument("names", nargs="*", metavar="CELL STATE",
+                         help="a state whose run folder is --folder; none: the sample pin")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--folder", required=True,
+                         help="run folder of the state, or of the sample state")
     command.add_argument("--out", default="reports/driven_sample_pin.md")
     command.set_defaults(run=_driven)
 

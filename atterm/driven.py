@@ -366,3 +366,97 @@ def sample_report(data, command):
     wrapped = [line if line.startswith(("|", "#", "Generated")) else textwrap.fill(line, 78)
                for line in lines]
     return "\n".join(wrapped)
+
+
+# ------------------------------------------------------------------------------
+# Every pin of a state, and the tables over the states of a cell
+# ------------------------------------------------------------------------------
+def _usage():
+    import resource
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
+
+
+def run_state(cell, corner_name, state_name, folder):
+    """Driven C_free, C1 and C2 of every pin and edge that a state measures,
+    at every index slew, written to driven.json beside the state's result."""
+    import json
+    import time
+    from . import cells, shipped
+    from .corners import model_card
+    from .netlist import extract
+    from .state import write_json
+
+    started, before = time.time(), _usage()
+    folder = Path(folder)
+    for name in ("result.json", "cell.sp", "nodeset.inc", "ic.inc"):
+        if not (folder / name).is_file():
+            raise DrivenError(f"{folder / name} missing; run the state first")
+    try:
+        result = json.loads((folder / "result.json").read_text())
+        curves = [(curve["pin"], curve["edge"], list(curve["slews_ps"]),
+                   list(curve["c_free_ff"])) for curve in result["pincap"]]
+        load_ff, vdd, temp = result["load_ff"], result["vdd"], result["temp"]
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise DrivenError(f"{folder / 'result.json'}: garbled result: "
+                          f"{type(error).__name__}: {error}") from None
+    if result.get("cell") != cell or result.get("state") != state_name or \
+            result.get("corner") != corner_name:
+        raise DrivenError(f"{folder / 'result.json'} is not {cell} {state_name} at "
+                          f"{corner_name}")
+    state = cells.find_state(cell, state_name)
+    setting = state_setting(extract(cell, path=folder / "cell.sp"), state, corner_name,
+                            shipped.header(cell, corner_name), load_ff, vdd, temp,
+                            model_card(corner_name))
+    measured = []
+    for pin, edge, slews, c_free in curves:
+        if edge_of(setting, pin) != edge:
+            raise DrivenError(f"{folder / 'result.json'}: {pin} {edge} is not the edge "
+                              f"that state {state_name} gives the pin")
+        measured.append(measure_pin(setting, folder, pin, slews, c_free))
+    data = {"cell": cell, "corner": corner_name, "state": state_name, "pincap": measured,
+            "run": {"wall_s": round(time.time() - started, 2),
+                    "child_cpu_s": round(_usage() - before, 2),
+                    "transients": sum(sum(curve["iterations"]) for curve in measured)}}
+    write_json(folder / "driven.json", data)
+    return data
+
+
+def read_state(path, cell, corner_name, state_name):
+    """One state's driven.json, with every curve complete."""
+    import json
+    path = Path(path)
+    if not path.is_file():
+        raise DrivenError(f"driven result missing: {path}")
+    try:
+        data = json.loads(path.read_text())
+        for key, want in (("cell", cell), ("corner", corner_name), ("state", state_name)):
+            if data[key] != want:
+                raise DrivenError(f"{path}: {key} is {data[key]!r}, {want!r} expected")
+        for curve in data["pincap"]:
+            size = len(curve["slews_ps"])
+            for key in ("c_free_ff", "c1_ff", "c2_ff"):
+                values = curve[key]
+                if len(values) != size or not all(
+                        isinstance(value, (int, float)) and not isinstance(value, bool)
+                        and math.isfinite(value) and value > 0 for value in values):
+                    raise DrivenError(f"{path}: {curve['pin']} {curve['edge']} {key} is "
+                                      f"not {size} positive numbers")
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise DrivenError(f"{path}: garbled driven result: {error}") from None
+    except (KeyError, TypeError) as error:
+        raise DrivenError(f"{path}: garbled driven result: {type(error).__name__}: "
+                          f"{error}") from None
+    return data
+
+
+def tables(cell, corner_name, runs, pins):
+    """Greatest driven C1 and C2 over the states of each pin and edge, in the
+    shape of liberty.receiver_tables."""
+    from . import cells, liberty
+    results = [read_state(Path(runs) / corner_name / cell / state.name / "driven.json",
+                          cell, corner_name, state.name) for state in cells.states(cell)]
+    try:
+        return liberty.receiver_tables(results, pins)
+    except liberty.LibertyError as error:
+        raise DrivenError(f"{cell} at {corner_name}: {error}") from None

@@ -537,12 +537,34 @@ def cell_block(path, cell, corner_name, header, slews=None):
 # ------------------------------------------------------------------------------
 PIN_OPENING = re.compile(r"^\s*pin \((\S+)\) \{$")
 RECEIVER_OPENING = re.compile(r"^(\s*)receiver_capacitance \(\) \{$")
-RECEIVER_TABLE = re.compile(r"^(\s*)receiver_capacitance[12]_(rise|fall) \(\S+\) \{$")
+RECEIVER_TABLE = re.compile(r"^(\s*)receiver_capacitance(?P<piece>[12])_(?P<edge>rise|fall) "
+                            r"\(\S+\) \{$")
+
+
+RECEIVER_VALUES = re.compile(r'^(\s*)values \("([^"]*)"\);$')
+
+
+def with_values(cell, pin, table, model):
+    """One receiver table's lines, its values those of the driven tables
+    where the model is not the ideal ramp's."""
+    if model == "ideal":
+        return table
+    piece = RECEIVER_TABLE.match(table[0]).group("piece")
+    if len(table) != 3 or not RECEIVER_VALUES.match(table[1]):
+        raise LibertyError(f"{cell}/{pin}: receiver table is not one values line: {table}")
+    match = RECEIVER_VALUES.match(table[1])
+    values = model[f"c{piece}_ff"]
+    if len(values) != len(match.group(2).split(",")):
+        raise LibertyError(f"{cell}/{pin}: driven table of {len(values)} values for "
+                           f"{len(match.group(2).split(','))} slews")
+    return [table[0], match.group(1) + complex_attribute("values", quoted_list(values)),
+            table[2]]
 
 
 def keep_receiver(cell, lines, kept):
     """The cell group's lines with only the receiver tables of the (pin, edge)
-    pairs kept; a receiver group left empty is dropped whole."""
+    pairs kept, {(pin, edge): "ideal" or the driven tables}; a receiver group
+    left empty is dropped whole."""
     out, found, pin, number = [], set(), None, 0
     while number < len(lines):
         line = lines[number]
@@ -567,16 +589,17 @@ def keep_receiver(cell, lines, kept):
                 end += 1
             if end == len(lines):
                 raise LibertyError(f"{cell}/{pin}: receiver table not closed")
-            found.add((pin, table.group(2)))
-            if (pin, table.group(2)) in kept:
-                tables += lines[number:end + 1]
+            edge = table.group("edge")
+            found.add((pin, edge))
+            if (pin, edge) in kept:
+                tables += with_values(cell, pin, lines[number:end + 1], kept[(pin, edge)])
             number = end + 1
         if number == len(lines):
             raise LibertyError(f"{cell}/{pin}: receiver group not closed")
         if tables:
             out += [line] + tables + [closing]
         number += 1
-    unknown = sorted(kept - found)
+    unknown = sorted(set(kept) - found)
     if unknown:
         raise LibertyError(f"{cell}: receiver outcome passes {unknown}, which the "
                            f"cell's Liberty does not hold")

@@ -24,6 +24,17 @@ CONSTANT_KEYS = ("inverters", "driver_kohm", "lead_ps", "slew_headroom", "step_k
                  "iterations", "settle_share", "settle_taus", "hold_ohm", "inverter_kohm",
                  "max_step_ps", "step_width_share")
 DRIVERS = "receiver_drivers.sp"
+# Loads of the model deck and the tables each reads: the two-piece model of
+# the ideal-ramp tables, that of the driven tables, and one capacitor of C_free.
+LOADS = {"two": ("c1", "c2"), "drv": ("d1", "d2"), "one": ("cf",)}
+TABLE_KEYS = ("c1", "c2", "d1", "d2", "cf")
+PIECE_NAMES = {"two": ("c1", "c2"), "drv": ("c1", "c2"), "one": ("c",)}
+# Models of a comparison record: the load that plays it and the key of its
+# figures, the ideal ramp's at the top of the record. The one capacitor is
+# played for reference and passes no pin.
+MODELS = {"ideal": ("two", None), "driven": ("drv", "driven"),
+          "one capacitor": ("one", "one_capacitor")}
+WRITTEN_MODELS = ("ideal", "driven")
 
 
 class ReceiverError(RuntimeError):
@@ -430,9 +441,9 @@ def run_transistor(bench, points):
 # Model runs
 # ------------------------------------------------------------------------------
 def run_models(bench, points, name):
-    """Delay and slew (ps) of the two-piece model and of one capacitor behind
-    each driver, one deck per driver; points hold edge, driver, slew_ps,
-    window_ff and the c1_ff, c2_ff and cf_ff to use."""
+    """Delay and slew (ps) of each load of LOADS behind each driver, one deck
+    per driver; points hold edge, driver, slew_ps, window_ff and the c1_ff,
+    c2_ff, d1_ff, d2_ff and cf_ff to use. Each point gives {load: (delay, slew)}."""
     found = [None] * len(points)
     drivers = {}
     for number, point in enumerate(points):
@@ -444,6 +455,7 @@ def run_models(bench, points, name):
             cell = bench.inverters[_inverter_index(bench, driver) - 1]
             inverter = {"cell": cell.name,
                         "two": bench.inverter_ports(cell, "in_drive", "out2"),
+                        "drv": bench.inverter_ports(cell, "in_drive", "outd"),
                         "one": bench.inverter_ports(cell, "in_drive", "out1")}
         deck_points = []
         for number in members:
@@ -452,9 +464,8 @@ def run_models(bench, points, name):
             middle = bench.thresholds(point["edge"])[2]
             loads = [f"before={0 if rising else bench.vdd:g}",
                      f"after={bench.vdd if rising else 0:g}",
-                     f"sense={1 if rising else -1}", f"vth={middle * bench.vdd:.6g}",
-                     f"c1={point['c1_ff']:.9g}f", f"c2={point['c2_ff']:.9g}f",
-                     f"cf={point['cf_ff']:.9g}f"]
+                     f"sense={1 if rising else -1}", f"vth={middle * bench.vdd:.6g}"]
+            loads += [f"{key}={point[key + '_ff']:.9g}f" for key in TABLE_KEYS]
             deck_points.append(transient(bench, point, f"rm_{name}_{number}.raw", loads))
         bench.written += [point["raw"] for point in deck_points]
         source = "in_drive" if inverter else "src_drive"
@@ -467,81 +478,81 @@ def run_models(bench, points, name):
         for number, deck_point in zip(members, deck_points):
             point = points[number]
             plot = _plot(bench.folder, deck_point["raw"],
-                         [f"v({source})", "v(two)", "v(one)"])
+                         [f"v({source})"] + [f"v({load})" for load in LOADS])
             lower, upper, middle, derate = bench.thresholds(point["edge"])
             source_middle = bench.thresholds(other(point["edge"]))[2] \
                 if kind == "inverter" else middle
-            pair = []
-            for load in ("two", "one"):
+            figures = {}
+            for load in LOADS:
                 try:
-                    pair.append(edge_times(plot["time"], plot[f"v({source})"],
-                                           plot[f"v({load})"], bench.vdd, lower, upper,
-                                           middle, derate, source_middle))
+                    figures[load] = edge_times(plot["time"], plot[f"v({source})"],
+                                               plot[f"v({load})"], bench.vdd, lower, upper,
+                                               middle, derate, source_middle)
                 except ReceiverError as error:
                     raise ReceiverError(f"{Path(bench.folder) / deck_point['raw']} "
                                         f"({_describe(point)}, {load}): {error}") from None
-            found[number] = tuple(pair)
+            found[number] = figures
     return found
 
 
 def settle(bench, points, own=None):
-    """Iterate the two-piece model and the one capacitor to the tables at the
-    pin's slew of their previous run. points hold pin, edge, driver, slew_ps,
-    window_ff and the tables c1, c2 and cf as (slews, values)."""
+    """Iterate each load of LOADS to its tables at the pin's slew of its
+    previous run. points hold pin, edge, driver, slew_ps, window_ff and the
+    tables c1, c2, d1, d2 and cf as (slews, values). Returns {load: [figures
+    of each point]}, the model transients and the model decks."""
     own = own or bench.own
     share = own["settle_share"]
     start, used = [], []
     for point in points:
         where = f"{_describe(point)}, source slew"
         start.append({key: table_value(*point[key], point["slew_ps"], where)
-                      for key in ("c1", "c2", "cf")})
+                      for key in TABLE_KEYS})
         # the pin's slew on the transistors, where known, is nearer the
         # fixed point than the source's and saves about one model run
         first = point.get("first_slew_ps", point["slew_ps"])
         where = f"{_describe(point)}, first read at {first:.4g} ps"
-        used.append({key: table_value(*point[key], first, where)
-                     for key in ("c1", "c2", "cf")})
-    two, one = [None] * len(points), [None] * len(points)
+        used.append({load: {key: table_value(*point[key], first, where)
+                            for key in LOADS[load]} for load in LOADS})
+    settled = {load: [None] * len(points) for load in LOADS}
     count = decks = 0
     for iteration in range(1, own["iterations"] + 1):
-        pending = [k for k in range(len(points)) if two[k] is None or one[k] is None]
+        pending = [k for k in range(len(points))
+                   if any(settled[load][k] is None for load in LOADS)]
         if not pending:
             break
         count += len(pending)
         decks += 1
-        runs = run_models(bench, [dict(points[k], c1_ff=used[k]["c1"], c2_ff=used[k]["c2"],
-                                       cf_ff=used[k]["cf"]) for k in pending],
+        values = [{f"{key}_ff": used[k][load][key] for load in LOADS for key in LOADS[load]}
+                  for k in pending]
+        runs = run_models(bench, [dict(points[k], **value) for k, value in zip(pending, values)],
                           str(iteration))
-        for k, ((two_delay, two_slew), (one_delay, one_slew)) in zip(pending, runs):
+        for k, figures in zip(pending, runs):
             point = points[k]
-            if two[k] is None:
-                where = f"{_describe(point)}, two-piece pin slew"
-                seen = {key: table_value(*point[key], two_slew, where) for key in ("c1", "c2")}
-                if all(abs(seen[key] - used[k][key]) <= share * used[k][key]
-                       for key in seen):
-                    two[k] = {"delay_ps": two_delay, "slew_ps": two_slew,
-                              "read_at_ps": read_slew(point["c1"][0], two_slew),
-                              "c1_ff": used[k]["c1"], "c2_ff": used[k]["c2"],
-                              "c1_at_source_ff": start[k]["c1"],
-                              "c2_at_source_ff": start[k]["c2"], "iterations": iteration}
+            for load, keys in LOADS.items():
+                if settled[load][k] is not None:
+                    continue
+                delay, slew = figures[load]
+                where = f"{_describe(point)}, {load} pin slew"
+                seen = {key: table_value(*point[key], slew, where) for key in keys}
+                if all(abs(seen[key] - used[k][load][key]) <= share * used[k][load][key]
+                       for key in keys):
+                    names = PIECE_NAMES[load]
+                    settled[load][k] = dict(
+                        {"delay_ps": delay, "slew_ps": slew,
+                         "read_at_ps": read_slew(point[keys[0]][0], slew),
+                         "iterations": iteration},
+                        **{f"{names[n]}_ff": used[k][load][key] for n, key in enumerate(keys)},
+                        **{f"{names[n]}_at_source_ff": start[k][key]
+                           for n, key in enumerate(keys)})
                 else:
-                    used[k].update(seen)
-            if one[k] is None:
-                where = f"{_describe(point)}, one-capacitor pin slew"
-                seen = table_value(*point["cf"], one_slew, where)
-                if abs(seen - used[k]["cf"]) <= share * used[k]["cf"]:
-                    one[k] = {"delay_ps": one_delay, "slew_ps": one_slew,
-                              "read_at_ps": read_slew(point["cf"][0], one_slew),
-                              "c_ff": used[k]["cf"], "c_at_source_ff": start[k]["cf"],
-                              "iterations": iteration}
-                else:
-                    used[k]["cf"] = seen
-    pending = [k for k in range(len(points)) if two[k] is None or one[k] is None]
+                    used[k][load].update(seen)
+    pending = [k for k in range(len(points))
+               if any(settled[load][k] is None for load in LOADS)]
     if pending:
         raise ReceiverError(f"{len(pending)} model runs did not settle in "
                             f"{own['iterations']} iterations, first "
                             f"{_describe(points[pending[0]])}")
-    return two, one, count, decks
+    return settled, count, decks
 
 
 # ------------------------------------------------------------------------------
@@ -583,6 +594,22 @@ def _usage():
     return (children.ru_utime + children.ru_stime, own.ru_utime + own.ru_stime)
 
 
+def _driven_tables(cell, corner_name, runs, pins):
+    from . import driven
+    try:
+        return driven.tables(cell, corner_name, runs, pins)
+    except driven.DrivenError as error:
+        raise ReceiverError(str(error)) from None
+
+
+def judged(model, delay, slew, limit):
+    """One model's figures at a point, each against the transistor run."""
+    records = {kind: compare(model[f"{kind}_ps"], measured, limit["stage_pct"],
+                             limit["stage_ps"])
+               for kind, measured in (("delay", delay), ("slew", slew))}
+    return dict(model=model, **records, **{"pass": all(r["pass"] for r in records.values())})
+
+
 def run_receiver(cell, corner_name, state_name, folder):
     started = time.time()
     child_before, own_before = _usage()
@@ -609,6 +636,7 @@ def run_receiver(cell, corner_name, state_name, folder):
         for name in ("cell.sp", "nodeset.inc", "ic.inc"):
             if not (folder / name).is_file():
                 raise ReceiverError(f"{folder / name} missing; run the state first")
+        driven_tables = _driven_tables(cell, corner_name, runs, list(tables))
         setting = corner(corner_name)
         bench = Testbench(
             cell=cell, state=state_name, corner=corner_name, folder=folder,
@@ -625,9 +653,14 @@ def run_receiver(cell, corner_name, state_name, folder):
         points = []
         for pin, edge in mine:
             free = free_table(results, pin, edge)
-            table = tables[pin][edge]
+            table, second = tables[pin][edge], driven_tables[pin][edge]
+            if second["slews_ps"] != table["slews_ps"]:
+                raise ReceiverError(f"{cell} {pin} {edge}: driven tables at "
+                                    f"{second['slews_ps']} ps, ideal-ramp ones at "
+                                    f"{table['slews_ps']} ps")
             greatest_ff = max(free["c_free_ff"])
-            window_ff = max(greatest_ff, max(table["c1_ff"]), max(table["c2_ff"]))
+            window_ff = max(greatest_ff, *(max(values[key]) for values in (table, second)
+                                           for key in ("c1_ff", "c2_ff")))
             limit_kohm, drivers = plan_drivers(greatest_ff, check, index, bench.header,
                                                edge, own)
             choices.append({"pin": pin, "edge": edge, "states": played[(pin, edge)],
@@ -640,37 +673,38 @@ def run_receiver(cell, corner_name, state_name, folder):
                         "window_ff": window_ff,
                         "c1": (table["slews_ps"], table["c1_ff"]),
                         "c2": (table["slews_ps"], table["c2_ff"]),
+                        "d1": (second["slews_ps"], second["c1_ff"]),
+                        "d2": (second["slews_ps"], second["c2_ff"]),
                         "cf": (free["slews_ps"], free["c_free_ff"])})
 
         transistor = run_transistor(bench, points)
         transistor_count = len(points)
         for point, (_, slew) in zip(points, transistor):
             point["first_slew_ps"] = slew
-        two, one, model_count, model_decks = settle(bench, points, own)
-        for point, (delay, slew), model, single in zip(points, transistor, two, one):
-            delay_record = compare(model["delay_ps"], delay, limit["stage_pct"],
-                                   limit["stage_ps"])
-            slew_record = compare(model["slew_ps"], slew, limit["stage_pct"],
-                                  limit["stage_ps"])
-            single = dict(single, delay_error_pct=100 * (single["delay_ps"] - delay) / delay,
-                          slew_error_pct=100 * (single["slew_ps"] - slew) / slew)
-            records.append({
+        settled, model_count, model_decks = settle(bench, points, own)
+        for number, (point, (delay, slew)) in enumerate(zip(points, transistor)):
+            record = {
                 "pin": point["pin"], "edge": point["edge"], "state": state_name,
                 "driver": point["driver"]["driver"], "kind": point["driver"]["kind"],
                 "kohm": point["driver"].get("kohm"),
                 "nominal_kohm": point["driver"].get("nominal_kohm"),
                 "source_slew_ps": point["slew_ps"],
-                "transistor": {"delay_ps": delay, "slew_ps": slew},
-                "model": model, "one_capacitor": single,
-                "delay": delay_record, "slew": slew_record,
-                "pass": delay_record["pass"] and slew_record["pass"]})
+                "transistor": {"delay_ps": delay, "slew_ps": slew}}
+            for model, (load, key) in MODELS.items():
+                found = judged(settled[load][number], delay, slew, limit)
+                if key is None:
+                    record.update(found)
+                else:
+                    record[key] = found
+            records.append(record)
 
     child_after, own_after = _usage()
     data = {
         "cell": cell, "corner": corner_name, "state": state_name,
         "index_ps": index, "check_slews_ps": check, "bounds": limit,
         "played": choices, "comparisons": records,
-        "misses": sum(not record["pass"] for record in records),
+        "misses": {model: sum(not figures(record, model)["pass"] for record in records)
+                   for model in MODELS},
         "run": {"wall_s": round(time.time() - started, 2),
                 "child_cpu_s": round(child_after - child_before, 2),
                 "own_cpu_s": round(own_after - own_before, 2),
@@ -699,7 +733,18 @@ def read_receiver(path, cell, corner_name, state_name):
     return data
 
 
-def slowest(entries, limit):
+def figures(record, model):
+    """A comparison record's figures of one model of MODELS."""
+    if model not in MODELS:
+        raise ReceiverError(f"no model {model!r}; the models are {', '.join(MODELS)}")
+    key = MODELS[model][1]
+    found = record if key is None else record.get(key)
+    if not isinstance(found, dict):
+        raise ReceiverError(f"record holds no {model} figures")
+    return found
+
+
+def slowest(entries, limit, model="ideal"):
     """The model of one pin, edge, driver and source slew against the
     greatest transistor figure over the states, the delay and the slew each
     on its own. entries are (state, record) in the cell's state order, and the
@@ -710,7 +755,12 @@ def slowest(entries, limit):
     for kind in KINDS:
         try:
             state, record = max(entries, key=lambda entry: entry[1][kind]["transistor_ps"])
-            merged[kind] = compare(record[kind]["model_ps"], record[kind]["transistor_ps"],
+            own = figures(record, model)[kind]
+            if own["transistor_ps"] != record[kind]["transistor_ps"]:
+                raise ReceiverError(f"{model} {kind} was compared with "
+                                    f"{own['transistor_ps']} ps, the transistors gave "
+                                    f"{record[kind]['transistor_ps']} ps")
+            merged[kind] = compare(own["model_ps"], own["transistor_ps"],
                                    limit["stage_pct"], limit["stage_ps"])
         except (KeyError, TypeError) as error:
             raise ReceiverError(f"garbled {kind} figure: {error}") from None
@@ -718,11 +768,11 @@ def slowest(entries, limit):
     first = entries[0][1]
     where = {key: first.get(key) for key in ("pin", "edge", "driver", "kind", "kohm",
                                              "nominal_kohm", "source_slew_ps")}
-    return dict(where, states=[state for state, _ in entries], **merged,
+    return dict(where, model=model, states=[state for state, _ in entries], **merged,
                 **{"pass": all(merged[kind]["pass"] for kind in KINDS)})
 
 
-def collect(cell, corner_name, runs, limit=None, own=None):
+def collect(cell, corner_name, runs, limit=None, own=None, model="ideal"):
     """Comparisons of every pin and edge of a cell, each the model against the
     slowest of every state that measures the edge, and what is missing there.
     Every figure is taken again from the locked bounds."""
@@ -757,16 +807,20 @@ def collect(cell, corner_name, runs, limit=None, own=None):
                     for kind in KINDS:
                         compare(record[kind]["model_ps"], record[kind]["transistor_ps"],
                                 limit["stage_pct"], limit["stage_ps"])
+                        own_figure = figures(record, model)[kind]
+                        compare(own_figure["model_ps"], own_figure["transistor_ps"],
+                                limit["stage_pct"], limit["stage_ps"])
                     key = (record["driver"], round(record["source_slew_ps"], 6))
                 except (KeyError, TypeError, ReceiverError) as error:
-                    gaps.append(f"{path}: garbled comparison of {pin} {edge}: {error}")
+                    gaps.append(f"{path}: garbled {model} comparison of {pin} {edge}: "
+                                f"{error}")
                     continue
                 if key in entries:
                     seen.add(key)
                     entries[key].append((name, record))
             gaps += [f"{path}: no {pin} {edge} behind {driver} at {slew:.4g} ps"
                      for driver, slew in wanted if (driver, slew) not in seen]
-        records = [dict(slowest(entries[key], limit), cell=cell, corner=corner_name)
+        records = [dict(slowest(entries[key], limit, model), cell=cell, corner=corner_name)
                    for key in wanted if len(entries[key]) == len(states) and states]
         found[(pin, edge)] = records
         missing[(pin, edge)] = gaps
@@ -777,26 +831,32 @@ def describe(record, kind):
     figure = record[kind]
     state = record.get(f"{kind}_state", record.get("state"))
     return (f"behind {record['driver']} at {record['source_slew_ps']:.3g} ps in "
-            f"{state}: {figure['model_ps']:.2f} ps two-piece against "
+            f"{state}: {figure['model_ps']:.2f} ps against "
             f"{figure['transistor_ps']:.2f} ps ({figure['error_pct']:+.1f}%, "
             f"bound {figure['bound_ps']:.2f} ps)")
 
 
-def pending_row(cell, pin, edge, corner_name, records):
-    missed = sum(not record["pass"] for record in records)
-    return (f"left_out:receiver:{cell}:{pin}:{edge}:{corner_name}  receiver playback: "
-            f"{missed} of {len(records)} comparisons miss; worst delay "
-            f"{describe(worst(records, 'delay'), 'delay')}; worst slew "
-            f"{describe(worst(records, 'slew'), 'slew')}")
+def pending_row(cell, pin, edge, corner_name, by_model, tag):
+    """The row of a pin and edge that no model holds, with each model's worst
+    figures and the run."""
+    parts = []
+    for model in WRITTEN_MODELS:
+        records = by_model[model]
+        missed = sum(not record["pass"] for record in records)
+        parts.append(f"{model}: {missed} of {len(records)} miss, worst delay "
+                     f"{describe(worst(records, 'delay'), 'delay')}, worst slew "
+                     f"{describe(worst(records, 'slew'), 'slew')}")
+    return (f"left_out:receiver:{cell}:{pin}:{edge}:{corner_name}  receiver study "
+            f"({tag}): no model holds; " + "; ".join(parts))
 
 
-def whole(cell, corner_name, runs):
+def whole(cell, corner_name, runs, model="ideal"):
     """The comparisons of every pin and edge of a cell; any that cannot be
     read, and a pin and edge without one, fail."""
-    found, missing = collect(cell, corner_name, runs)
+    found, missing = collect(cell, corner_name, runs, model=model)
     gaps = [gap for key in missing for gap in missing[key]]
     if gaps:
-        raise ReceiverError(f"{cell} at {corner_name}: {len(gaps)} comparisons "
+        raise ReceiverError(f"{cell} at {corner_name}: {len(gaps)} {model} comparisons "
                             f"cannot be read, first {gaps[0]}")
     for (pin, edge), records in found.items():
         if not records:
@@ -804,13 +864,35 @@ def whole(cell, corner_name, runs):
     return found
 
 
-def pending_rows(cell_names, corner_name, runs):
-    """One pending row per pin and edge whose playback misses."""
+def every_model(cell, corner_name, runs):
+    """{(pin, edge): {model: records}} of every model of MODELS."""
+    found = {}
+    for model in MODELS:
+        for key, records in whole(cell, corner_name, runs, model).items():
+            found.setdefault(key, {})[model] = records
+    return found
+
+
+def choose(by_model):
+    """The written model that holds at every comparison, the one with the
+    lesser worst share of its bound where both hold, the ideal ramp on a tie;
+    None where neither holds."""
+    held = []
+    for model in WRITTEN_MODELS:
+        records = by_model[model]
+        if records and all(record["pass"] for record in records):
+            share = max(record[kind]["used"] for record in records for kind in KINDS)
+            held.append((share, WRITTEN_MODELS.index(model), model))
+    return min(held)[2] if held else None
+
+
+def pending_rows(cell_names, corner_name, runs, tag):
+    """One pending row per pin and edge that no model holds."""
     rows = []
     for cell in cell_names:
-        for (pin, edge), records in whole(cell, corner_name, runs).items():
-            if not all(record["pass"] for record in records):
-                rows.append(pending_row(cell, pin, edge, corner_name, records))
+        for (pin, edge), by_model in every_model(cell, corner_name, runs).items():
+            if choose(by_model) is None:
+                rows.append(pending_row(cell, pin, edge, corner_name, by_model, tag))
     return rows
 
 
@@ -819,20 +901,45 @@ def pending_rows(cell_names, corner_name, runs):
 # ------------------------------------------------------------------------------
 def outcome(cell_names, corner_name, runs, set_name, commit, date):
     """Every pin and edge of the cells with its verdict; a pin and edge
-    passes where every comparison of every state holds."""
+    passes where one written model holds at every comparison, and the entry
+    names that model and, for the driven one, carries its tables."""
     pins = []
     for cell in cell_names:
-        for (pin, edge), records in sorted(whole(cell, corner_name, runs).items()):
-            misses = sum(not record["pass"] for record in records)
-            pins.append({"cell": cell, "pin": pin, "edge": edge, "model": "two-piece",
-                         "pass": misses == 0, "comparisons": len(records),
-                         "misses": misses})
+        found = every_model(cell, corner_name, runs)
+        second = None
+        for (pin, edge), by_model in sorted(found.items()):
+            model = choose(by_model)
+            entry = {"cell": cell, "pin": pin, "edge": edge, "model": model,
+                     "pass": model is not None,
+                     "misses": {name: sum(not record["pass"] for record in by_model[name])
+                                for name in MODELS},
+                     "comparisons": len(by_model["ideal"])}
+            if model == "driven":
+                if second is None:
+                    second = _driven_tables(cell, corner_name, Path(runs), 
+                                            sorted({key[0] for key in found}))
+                table = second[pin][edge]
+                entry["tables"] = {key: table[key] for key in ("slews_ps", "c1_ff", "c2_ff")}
+            pins.append(entry)
     return {"set": set_name, "corner": corner_name, "commit": commit, "date": date,
             "pins": pins}
 
 
+def run_tag(path):
+    """The run that wrote an outcome file, as pending rows name it."""
+    try:
+        data = unseen._load(path, "receiver outcome")
+        return f"set {data['set']}, commit {data['commit']}, {data['date']}"
+    except UnseenError as error:
+        raise ReceiverError(str(error)) from None
+    except (KeyError, TypeError) as error:
+        raise ReceiverError(f"{path}: garbled receiver outcome: {error}") from None
+
+
 def passed_pins(path, corner_name):
-    """{cell: {(pin, edge)}} that an outcome file passes at the corner."""
+    """{cell: {(pin, edge): model}} that an outcome file passes at the
+    corner, the model "ideal" or the driven tables {"slews_ps", "c1_ff",
+    "c2_ff"}."""
     try:
         data = unseen._load(path, "receiver outcome")
     except UnseenError as error:
@@ -842,10 +949,27 @@ def passed_pins(path, corner_name):
             raise ReceiverError(f"{path}: outcome of {data['corner']}, not {corner_name}")
         passed = {}
         for entry in data["pins"]:
-            if entry["edge"] not in ("rise", "fall") or not isinstance(entry["pass"], bool):
+            if entry["edge"] not in EDGES or not isinstance(entry["pass"], bool) or \
+                    entry["pass"] != (entry["model"] is not None):
                 raise ReceiverError(f"{path}: garbled entry {entry}")
-            if entry["pass"]:
-                passed.setdefault(entry["cell"], set()).add((entry["pin"], entry["edge"]))
+            if not entry["pass"]:
+                continue
+            if entry["model"] == "ideal":
+                chosen = "ideal"
+            elif entry["model"] == "driven":
+                chosen = {key: list(entry["tables"][key])
+                          for key in ("slews_ps", "c1_ff", "c2_ff")}
+                if not all(len(chosen[key]) == len(chosen["slews_ps"]) and all(
+                        isinstance(value, (int, float)) and not isinstance(value, bool)
+                        and math.isfinite(value) and value > 0 for value in chosen[key])
+                           for key in chosen):
+                    raise ReceiverError(f"{path}: garbled driven tables of {entry['cell']} "
+                                        f"{entry['pin']} {entry['edge']}")
+            else:
+                raise ReceiverError(f"{path}: {entry['cell']} {entry['pin']} "
+                                    f"{entry['edge']} names no written model: "
+                                    f"{entry['model']!r}")
+            passed.setdefault(entry["cell"], {})[(entry["pin"], entry["edge"])] = chosen
     except (KeyError, TypeError) as error:
         raise ReceiverError(f"{path}: garbled receiver outcome: {error}") from None
     return passed
@@ -855,60 +979,98 @@ def passed_pins(path, corner_name):
 # Report
 # ------------------------------------------------------------------------------
 def cost(cell_names, corner_name, runs):
-    """ngspice and Python core-seconds and transients of the receiver targets."""
+    """ngspice and Python core-seconds, summed wall time and transients of
+    the receiver and driven targets."""
+    from . import driven
     total = {"child_cpu_s": 0.0, "own_cpu_s": 0.0, "wall_s": 0.0,
-             "transistor_transients": 0, "model_transients": 0}
+             "transistor_transients": 0, "model_transients": 0,
+             "driven_cpu_s": 0.0, "driven_wall_s": 0.0, "driven_transients": 0}
     for cell in cell_names:
         for state in cells.states(cell):
-            path = Path(runs) / corner_name / cell / state.name / "receiver.json"
-            data = read_receiver(path, cell, corner_name, state.name)
+            folder = Path(runs) / corner_name / cell / state.name
+            data = read_receiver(folder / "receiver.json", cell, corner_name, state.name)
             try:
-                for key in total:
+                second = driven.read_state(folder / "driven.json", cell, corner_name,
+                                           state.name)
+            except driven.DrivenError as error:
+                raise ReceiverError(str(error)) from None
+            try:
+                for key in ("child_cpu_s", "own_cpu_s", "wall_s", "transistor_transients",
+                            "model_transients"):
                     total[key] += data["run"][key]
+                total["driven_cpu_s"] += second["run"]["child_cpu_s"]
+                total["driven_wall_s"] += second["run"]["wall_s"]
+                total["driven_transients"] += second["run"]["transients"]
             except (KeyError, TypeError) as error:
-                raise ReceiverError(f"{path}: garbled run entry: {error}") from None
+                raise ReceiverError(f"{folder}: garbled run entry: {error}") from None
     return total
+
+
+def brief(record, kind):
+    """A worst figure in a table cell: error, model against transistors,
+    driver, source slew and the state of the transistor figure."""
+    figure = record[kind]
+    return (f"{figure['error_pct']:+.1f}% ({figure['model_ps']:.1f} / "
+            f"{figure['transistor_ps']:.1f} ps) {record['driver']}, "
+            f"{record['source_slew_ps']:.3g} ps, {record[f'{kind}_state']}")
 
 
 def report(cell_names, corner_name, runs, set_name, commit, date):
     """The lines of the report Receiver study at CORNER."""
-    classes = {}
-    found = {}
+    classes, found = {}, {}
     for cell in cell_names:
         _, family = cells.family_of(cell)
-        for (pin, edge), records in whole(cell, corner_name, runs).items():
-            found[(cell, pin, edge)] = records
+        for (pin, edge), by_model in every_model(cell, corner_name, runs).items():
+            found[(cell, pin, edge)] = by_model
             role = cells.PIN_CLASSES[family["pins"][pin]]
-            for record in records:
-                row = classes.setdefault((role, record["driver"]), [0, 0])
-                row[0] += 1
-                row[1] += not record["pass"]
+            for model, records in by_model.items():
+                for record in records:
+                    row = classes.setdefault((role, record["driver"]),
+                                             {name: [0, 0] for name in MODELS})
+                    row[model][0] += 1
+                    row[model][1] += not record["pass"]
     spent = cost(cell_names, corner_name, runs)
-    passed = sum(all(record["pass"] for record in records) for records in found.values())
+    held = {model: sum(all(record["pass"] for record in by_model[model])
+                       for by_model in found.values()) for model in MODELS}
+    written = sum(choose(by_model) is not None for by_model in found.values())
+    names = " | ".join(f"{model} misses" for model in MODELS)
     lines = [f"# Receiver study at {corner_name}", "",
-             f"Generated by `atterm receiver report` from the receiver targets of set "
-             f"{set_name} under `{runs}` (set {set_name}, commit {commit}, {date}); do not "
-             f"edit.", "",
-             f"The two-piece model of the written tables is played behind each driver at "
-             f"every check slew and compared with the slowest of every state that measures "
-             f"the pin's edge, the delay and the slew each on its own, within 5% or 2 ps. "
-             f"{passed} of {len(found)} pins and edges hold everywhere. The driven "
-             f"characterization is not played yet.", "",
+             f"Generated by `atterm receiver report` from the receiver and driven targets "
+             f"of set {set_name} under `{runs}` (set {set_name}, commit {commit}, {date}); "
+             f"do not edit.", "",
+             f"Three loads are played behind each driver at every check slew: the "
+             f"two-piece model of the ideal-ramp tables (ideal), the two-piece model of "
+             f"the driven tables (driven) and one capacitor of C_free. Each is compared "
+             f"with the slowest of every state that measures the pin's edge, the delay "
+             f"and the slew each on its own, within 5% or 2 ps. Of {len(found)} pins and "
+             f"edges, {held['ideal']} hold with the ideal model, {held['driven']} with the "
+             f"driven model and {held['one capacitor']} with one capacitor; {written} are "
+             f"written.", "",
              "Misses per pin class and driver are given in the following table.", "",
-             "| pin class | driver | comparisons | misses |", "|---|---|---|---|"]
-    for (role, driver), (count, missed) in sorted(classes.items()):
-        lines.append(f"| {role} | {driver} | {count} | {missed} |")
-    lines += ["", "The worst delay and slew of each pin and edge are given in the following "
-              "table, with the state that sets the transistor figure.", "",
-              "| cell | pin | edge | misses | worst delay | worst slew |", "|---|---|---|---|---|---|"]
-    for (cell, pin, edge), records in sorted(found.items()):
-        missed = sum(not record["pass"] for record in records)
-        lines.append(f"| {cell} | {pin} | {edge} | {missed} of {len(records)} | "
-                     f"{describe(worst(records, 'delay'), 'delay')} | "
-                     f"{describe(worst(records, 'slew'), 'slew')} |")
-    lines += ["", f"The targets took {spent['child_cpu_s'] / 60:.1f} core-minutes of ngspice "
-              f"and {spent['own_cpu_s'] / 60:.1f} of Python for "
+             f"| pin class | driver | comparisons | {names} |",
+             "|---|---|---|" + "---|" * len(MODELS)]
+    for (role, driver), row in sorted(classes.items()):
+        counts = " | ".join(str(row[model][1]) for model in MODELS)
+        lines.append(f"| {role} | {driver} | {row['ideal'][0]} | {counts} |")
+    lines += ["", "The worst delay and slew of each written model for each pin and edge are "
+              "given in the following table: error, model against transistors, driver, "
+              "source slew and the state of the transistor figure.", "",
+              "| cell | pin | edge | written | misses ideal / driven | worst delay ideal | "
+              "worst delay driven | worst slew ideal | worst slew driven |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for (cell, pin, edge), by_model in sorted(found.items()):
+        misses = " / ".join(f"{sum(not r['pass'] for r in by_model[model])}"
+                            for model in WRITTEN_MODELS)
+        cells_of = [brief(worst(by_model[model], kind), kind)
+                    for kind in KINDS for model in WRITTEN_MODELS]
+        lines.append(f"| {cell} | {pin} | {edge} | {choose(by_model) or 'none'} | "
+                     f"{misses} of {len(by_model['ideal'])} | " + " | ".join(cells_of) + " |")
+    lines += ["", f"The receiver targets took {spent['child_cpu_s'] / 60:.1f} core-minutes "
+              f"of ngspice and {spent['own_cpu_s'] / 60:.1f} of Python for "
               f"{spent['transistor_transients']} transistor and "
-              f"{spent['model_transients']} model transients, and "
-              f"{spent['wall_s'] / 60:.1f} minutes of summed wall time."]
+              f"{spent['model_transients']} model transients, in "
+              f"{spent['wall_s'] / 60:.1f} minutes of summed wall time. The driven targets "
+              f"took {spent['driven_cpu_s'] / 60:.1f} core-minutes of ngspice for "
+              f"{spent['driven_transients']} transients, in "
+              f"{spent['driven_wall_s'] / 60:.1f} minutes of summed wall time."]
     return lines

@@ -591,16 +591,23 @@ def receiver_names(cell_group, pin):
     return [table.group_name for group in groups for table in group.groups]
 
 
-def written_with(tmp_path, passed, cell=FLOP, corner_name="tt"):
+def written_with(tmp_path, passed, cell=FLOP, corner_name="tt", driven=None):
     """The written library of one cell, with an outcome file that passes the
-    (pin, edge) pairs given, or with none where passed is None."""
+    (pin, edge) pairs given, or with none where passed is None; driven gives
+    the driven tables of the pairs that it passes with them."""
+    driven = driven or {}
     runs = write_runs(tmp_path / "runs", cell)
     liberty.write_cell(cell, "tt", runs, tmp_path / "cells" / f"{cell}.lib")
     outcome = None
     if passed is not None:
         outcome = tmp_path / "outcome_tt.json"
-        pins = [{"cell": cell, "pin": pin, "edge": edge, "pass": (pin, edge) in passed}
+        pins = [{"cell": cell, "pin": pin, "edge": edge, "pass": (pin, edge) in passed,
+                 "model": ("driven" if (pin, edge) in driven else "ideal")
+                 if (pin, edge) in passed else None}
                 for pin in ("CLK", "D") for edge in liberty.EDGES]
+        for entry in pins:
+            if entry["model"] == "driven":
+                entry["tables"] = driven[(entry["pin"], entry["edge"])]
         outcome.write_text(json.dumps({"corner": corner_name, "pins": pins}))
     out = tmp_path / "lib" / "atterm_tt.lib"
     liberty.merge("tt", [cell], out, tmp_path / "cells", written=True, receiver=outcome)
@@ -658,6 +665,34 @@ def test_pin_with_neither_edge_passed_has_no_receiver_group(tmp_path, fake_kit):
     assert float(written.get_groups("pin", "CLK")[0]["capacitance"]) == pytest.approx(BASE)
 
 
+def values_of(cell_group, pin, name):
+    receiver = cell_group.get_groups("pin", pin)[0].get_groups("receiver_capacitance")[0]
+    return list(receiver.get_groups(name)[0].get_array("values").ravel())
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_driven_model_writes_its_own_tables(tmp_path, fake_kit, edge):
+    # the driven tables of one edge differ at every slew from the ideal ones
+    tables = {"slews_ps": list(SLEWS), "c1_ff": [0.1 + 0.01 * k for k in range(len(SLEWS))],
+              "c2_ff": [0.2 + 0.01 * k for k in range(len(SLEWS))]}
+    ideal = written_with(tmp_path / "ideal", EVERY_EDGE)
+    written = written_with(tmp_path / "driven", EVERY_EDGE, driven={("D", edge): tables})
+    other = "fall" if edge == "rise" else "rise"
+    for piece in (1, 2):
+        assert values_of(written, "D", f"receiver_capacitance{piece}_{edge}") == \
+            pytest.approx(tables[f"c{piece}_ff"])
+        for pin, side in (("D", other), ("CLK", edge), ("CLK", other)):
+            name = f"receiver_capacitance{piece}_{side}"
+            assert values_of(written, pin, name) == values_of(ideal, pin, name)
+    assert receiver_names(written, "D") == ALL_TABLES
+
+
+def test_driven_table_of_another_length_fails(tmp_path, fake_kit):
+    tables = {"slews_ps": [10.0, 20.0], "c1_ff": [0.1, 0.2], "c2_ff": [0.2, 0.3]}
+    with pytest.raises(LibertyError, match="driven table of 2 values for"):
+        written_with(tmp_path, EVERY_EDGE, driven={("D", "rise"): tables})
+
+
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_pin_with_one_edge_passed_keeps_that_one(tmp_path, fake_kit, edge):
     written = written_with(tmp_path, EVERY_EDGE - {("D", edge)})
@@ -672,7 +707,7 @@ def test_outcome_passing_no_input_fails(tmp_path, fake_kit):
     liberty.write_cell(FLOP, "tt", runs, tmp_path / "cells" / f"{FLOP}.lib")
     outcome = tmp_path / "outcome_tt.json"
     outcome.write_text(json.dumps({"corner": "tt", "pins": [
-        {"cell": FLOP, "pin": "QN", "edge": "rise", "pass": True}]}))
+        {"cell": FLOP, "pin": "QN", "edge": "rise", "pass": True, "model": "ideal"}]}))
     out = tmp_path / "lib" / "atterm_tt.lib"
     with pytest.raises(LibertyError, match=r"passes \[\('QN', 'rise'\)\]"):
         liberty.merge("tt", [FLOP], out, tmp_path / "cells", written=True, receiver=outcome)

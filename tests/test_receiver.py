@@ -23,6 +23,7 @@ PAST = 1.001
 LN2 = math.log(2)
 LN9 = math.log(9)
 CELL = "DFFHQNx2_ASAP7_75t_R"
+TAG = "set sample, commit abc1234, 2026-12-20"
 SETTING = corner("tt")
 HEADER = {
     "slew_lower_threshold_pct_rise": "10", "slew_upper_threshold_pct_rise": "90",
@@ -365,9 +366,17 @@ def capacitor_bench(folder, level=0, farads="1f"):
     return bench
 
 
-def model_point(edge, driver, slew, c1, c2, cf, window_ff=None):
+def model_point(edge, driver, slew, c1, c2, cf, window_ff=None, d1=None, d2=None):
+    """A model point whose driven pieces are the ideal ones unless given."""
+    d1, d2 = d1 or c1, d2 or c2
     return {"pin": "A", "edge": edge, "driver": driver, "slew_ps": slew,
-            "window_ff": window_ff or max(c1, c2, cf), "c1_ff": c1, "c2_ff": c2, "cf_ff": cf}
+            "window_ff": window_ff or max(c1, c2, d1, d2, cf), "c1_ff": c1, "c2_ff": c2,
+            "d1_ff": d1, "d2_ff": d2, "cf_ff": cf}
+
+
+def flat(point, farads):
+    """A point whose every load is farads."""
+    return dict(point, **{f"{key}_ff": farads for key in receiver.TABLE_KEYS})
 
 
 RESISTOR = {"driver": "20 kOhm", "kind": "resistor", "kohm": 20.0, "nominal_kohm": [20.0]}
@@ -379,13 +388,19 @@ def test_model_deck_against_numpy(tmp_path, own):
     bench = capacitor_bench(tmp_path)
     cases = [(edge, first, second) for edge in ("rise", "fall")
              for first, second in ((C1, C2), (C2, C1))]
+    # the driven pieces are the ideal ones exchanged, so a load wired to the
+    # other's pieces is caught
     found = receiver.run_models(bench, [model_point(edge, RESISTOR, CHECK[0], first, second,
-                                                    first) for edge, first, second in cases],
-                                "numpy")
+                                                    first, d1=second, d2=first)
+                                        for edge, first, second in cases], "numpy")
     figures = {}
-    for (edge, first, second), (two, one) in zip(cases, found):
+    for (edge, first, second), loads in zip(cases, found):
+        two, one = loads["two"], loads["one"]
         expected = numpy_edge(20.0, first, second, CHECK[0], edge == "rise", own)
         assert two == pytest.approx(expected, rel=TOLERANCE), (edge, first, second)
+        assert loads["drv"] == pytest.approx(numpy_edge(20.0, second, first, CHECK[0],
+                                                        edge == "rise", own),
+                                             rel=TOLERANCE), (edge, first, second)
         # the one capacitor of C1 is the closed form
         assert one == pytest.approx(receiver.linear_edge(CHECK[0] / 0.8, 20 * first,
                                                          0.1, 0.9, 0.5, 1.0), rel=TOLERANCE)
@@ -399,11 +414,14 @@ def test_model_deck_against_numpy(tmp_path, own):
 
 def test_factor_of_two_is_caught(tmp_path, own):
     bench = capacitor_bench(tmp_path)
-    (two, _), = receiver.run_models(bench, [model_point("rise", RESISTOR, CHECK[0],
-                                                        2 * C1, 2 * C2, C1)], "double")
+    loads, = receiver.run_models(bench, [model_point("rise", RESISTOR, CHECK[0],
+                                                     2 * C1, 2 * C2, C1, d1=C1, d2=C2)],
+                                 "double")
     expected = numpy_edge(20.0, C1, C2, CHECK[0], True, own)
-    for found, right in zip(two, expected):
+    for found, right in zip(loads["two"], expected):
         assert abs(found - right) > 10 * TOLERANCE * right
+    # the driven load of the right pieces beside it is not moved
+    assert loads["drv"] == pytest.approx(expected, rel=TOLERANCE)
 
 
 # ------------------------------------------------------------------------------
@@ -436,12 +454,12 @@ def test_inverters_drive_both_decks_alike(tmp_path, level, own):
                "slew_ps": slew, "window_ff": 1.0}
               for name in own["inverters"] for slew in (CHECK[0], CHECK[-1])]
     transistor = receiver.run_transistor(bench, points)
-    models = receiver.run_models(bench, [dict(point, c1_ff=1.0, c2_ff=1.0, cf_ff=1.0)
-                                         for point in points], "alike")
-    for point, figures, (two, one) in zip(points, transistor, models):
+    models = receiver.run_models(bench, [flat(point, 1.0) for point in points], "alike")
+    for point, figures, loads in zip(points, transistor, models):
         assert figures[0] > 0 and figures[1] > 0
-        assert two == pytest.approx(figures, rel=5e-3), point["driver"]["driver"]
-        assert one == pytest.approx(figures, rel=5e-3), point["driver"]["driver"]
+        for load in receiver.LOADS:
+            assert loads[load] == pytest.approx(figures, rel=5e-3), \
+                (point["driver"]["driver"], load)
     # a weaker inverter is slower
     slows = [figures[1] for figures in transistor[::2]]
     assert slows[0] > slows[1] > slows[2]
@@ -465,8 +483,7 @@ def test_each_deck_holds_its_own_driver_alone(tmp_path, own):
     points = [{"pin": "A", "edge": "rise", "driver": driver, "slew_ps": CHECK[0],
                "window_ff": 1.0} for driver in (RESISTOR, inverter, RESISTOR)]
     receiver.run_transistor(bench, points)
-    receiver.run_models(bench, [dict(point, c1_ff=1.0, c2_ff=1.0, cf_ff=1.0)
-                                for point in points], "one")
+    receiver.run_models(bench, [flat(point, 1.0) for point in points], "one")
     # every raw file stays until the state's comparisons are written
     assert sorted(bench.written) == sorted(path.name for path in tmp_path.glob("*.raw"))
     assert len(bench.written) == 2 * len(points)
@@ -483,7 +500,7 @@ def test_each_deck_holds_its_own_driver_alone(tmp_path, own):
             assert not instances and receiver.DRIVERS not in text, name
             assert tran == 2, name
         else:
-            assert len(instances) == (1 if "transistor" in name else 2), name
+            assert len(instances) == (1 if "transistor" in name else len(receiver.LOADS)), name
             assert tran == 1, name
     assert "7nm_TT.pm" not in decks["receiver_model_one_20_kOhm.sp"]
 
@@ -492,15 +509,19 @@ RISING_TABLE = (INDEX, [1.0, 1.1, 1.25, 1.4, 1.5, 1.55, 1.58])
 
 
 def settle_point(tables, driver=RESISTOR, slew=CHECK[0]):
+    """tables: c1, c2 and cf, and d1 and d2 where given, else c1 and c2."""
+    c1, c2, cf = tables[:3]
+    d1, d2 = tables[3:] or (c1, c2)
     return {"pin": "A", "edge": "rise", "driver": driver, "slew_ps": slew,
-            "window_ff": 1.6, "c1": tables[0], "c2": tables[1], "cf": tables[2]}
+            "window_ff": 1.6, "c1": c1, "c2": c2, "d1": d1, "d2": d2, "cf": cf}
 
 
 def test_models_settle_at_the_pins_slew(tmp_path, own):
     bench = capacitor_bench(tmp_path)
     flat = (INDEX, [1.2] * 7)
-    two, one, count, decks = receiver.settle(
-        bench, [settle_point((RISING_TABLE, RISING_TABLE, flat))], own)
+    settled, count, decks = receiver.settle(
+        bench, [settle_point((RISING_TABLE, RISING_TABLE, flat, flat, flat))], own)
+    two, one, driven = settled["two"], settled["one"], settled["drv"]
     found = two[0]
     assert found["iterations"] > 1 and decks == count == max(found["iterations"],
                                                               one[0]["iterations"])
@@ -513,6 +534,9 @@ def test_models_settle_at_the_pins_slew(tmp_path, own):
     assert found["slew_ps"] == pytest.approx(receiver.linear_edge(
         CHECK[0] / 0.8, 20 * found["c1_ff"], 0.1, 0.9, 0.5, 1.0)[1], rel=2e-3)
     assert one[0]["c_ff"] == 1.2 and one[0]["iterations"] == 1
+    # the driven load of flat tables settles in its first run on its own
+    assert driven[0]["c1_ff"] == driven[0]["c2_ff"] == 1.2 and driven[0]["iterations"] == 1
+    assert driven[0]["slew_ps"] < found["slew_ps"]
 
 
 def test_models_start_at_the_transistor_slew(tmp_path, own):
@@ -521,9 +545,10 @@ def test_models_start_at_the_transistor_slew(tmp_path, own):
     bench = capacitor_bench(tmp_path)
     flat = (INDEX, [1.2] * 7)
     point = settle_point((RISING_TABLE, RISING_TABLE, flat))
-    two, _, _, _ = receiver.settle(bench, [point], own)
+    two = receiver.settle(bench, [point], own)[0]["two"]
     fixed = two[0]["slew_ps"]
-    again, _, count, _ = receiver.settle(bench, [dict(point, first_slew_ps=fixed)], own)
+    settled, count, _ = receiver.settle(bench, [dict(point, first_slew_ps=fixed)], own)
+    again = settled["two"]
     assert two[0]["iterations"] > 1 and again[0]["iterations"] == count == 1
     assert again[0]["slew_ps"] == pytest.approx(fixed, rel=own["settle_share"])
     assert again[0]["c1_at_source_ff"] == two[0]["c1_at_source_ff"]
@@ -537,10 +562,12 @@ def test_settle_share_just_inside_and_past(monkeypatch, own):
     for factor, iterations in ((INSIDE, 1), (PAST, 2)):
         pin_slew = (1.1 * (1 + share * factor) - 1) / 0.01
         monkeypatch.setattr(receiver, "run_models", lambda bench, points, name: [
-            ((5.0, pin_slew), (5.0, pin_slew)) for _ in points])
-        two, one, count, decks = receiver.settle(
+            {load: (5.0, pin_slew) for load in receiver.LOADS} for _ in points])
+        settled, count, decks = receiver.settle(
             None, [settle_point((table,) * 3, slew=10.0)], own)
-        assert two[0]["iterations"] == one[0]["iterations"] == decks == iterations
+        two = settled["two"]
+        assert all(settled[load][0]["iterations"] == iterations for load in receiver.LOADS)
+        assert decks == iterations
         assert two[0]["c1_at_source_ff"] == pytest.approx(1.1)
         assert two[0]["c2_ff"] == pytest.approx(1.1 if iterations == 1 else
                                                 1.1 * (1 + share * factor))
@@ -572,6 +599,20 @@ def write_results(runs, change=None):
         if change is not None and state.name == change[0]:
             change[1](data)
         write_json(runs / "tt" / CELL / state.name / "result.json", data)
+        write_driven(runs, state, scale)
+
+
+def write_driven(runs, state, scale):
+    """Made-up driven results of one state: C1 0.8 and C2 1.3 of the values,
+    scaled as the state's results, so the last state sets both tables."""
+    curves = [{"pin": pin, "edge": receiver.own_edge(level), "slews_ps": INDEX,
+               "c_free_ff": [scale * value for value in VALUES],
+               "c1_ff": [0.8 * scale * value for value in VALUES],
+               "c2_ff": [1.3 * scale * value for value in VALUES]}
+              for pin, level in state.levels.items()]
+    write_json(runs / "tt" / CELL / state.name / "driven.json",
+               {"cell": CELL, "corner": "tt", "state": state.name, "pincap": curves,
+                "run": {"wall_s": 30.0, "child_cpu_s": 24.0, "transients": 5}})
 
 
 def measuring():
@@ -651,10 +692,15 @@ def expected_drivers(runs, pin, edge):
                                  shipped.header(CELL, "tt"), edge, receiver.constants())[1]
 
 
-def write_receivers(runs, bounds, figures=lambda pin, edge, driver, slew: (10.0, 10.0),
-                    change=None):
-    """receiver.json of every state; figures gives the model's delay and slew
-    against 10 ps from the transistors in every state."""
+def ten(pin, edge, driver, slew):
+    return 10.0, 10.0
+
+
+def write_receivers(runs, bounds, figures=ten, change=None, driven=None, single=ten):
+    """receiver.json of every state; figures gives the ideal model's delay and
+    slew against 10 ps from the transistors in every state, driven the driven
+    model's (default the ideal one's) and single the one capacitor's."""
+    driven = driven or figures
     played = measuring()
     for state in cells.states(CELL):
         records = []
@@ -665,9 +711,14 @@ def write_receivers(runs, bounds, figures=lambda pin, edge, driver, slew: (10.0,
             for driver in expected_drivers(runs, pin, edge):
                 for slew in CHECK:
                     delay, pin_slew = figures(pin, edge, driver["driver"], slew)
-                    records.append(record_of(delay, pin_slew, bounds, pin=pin, edge=edge,
-                                             state=name, driver=driver["driver"],
-                                             source_slew_ps=slew))
+                    record = record_of(delay, pin_slew, bounds, pin=pin, edge=edge,
+                                       state=name, driver=driver["driver"],
+                                       source_slew_ps=slew)
+                    record["driven"] = record_of(*driven(pin, edge, driver["driver"], slew),
+                                                 bounds)
+                    record["one_capacitor"] = record_of(
+                        *single(pin, edge, driver["driver"], slew), bounds)
+                    records.append(record)
         data = {"cell": CELL, "corner": "tt", "state": state.name, "index_ps": INDEX,
                 "check_slews_ps": CHECK, "comparisons": records}
         if change is not None and state.name == change[0]:
@@ -690,7 +741,7 @@ def test_gate_reads_every_state_that_sets_a_value(tmp_path, bounds):
         assert not missing[key]
         assert len(records) == len(expected_drivers(runs, *key)) * len(CHECK)
         assert all(record["pass"] for record in records)
-    assert receiver.pending_rows([CELL], "tt", runs) == []
+    assert receiver.pending_rows([CELL], "tt", runs, TAG) == []
 
 
 @pytest.mark.parametrize("change, match", [
@@ -713,7 +764,7 @@ def test_missing_or_garbled_receiver_file_is_named(tmp_path, bounds, change, mat
     assert len(missing[("CLK", "rise")]) == 1
     assert name in missing[("CLK", "rise")][0] and match in missing[("CLK", "rise")][0]
     with pytest.raises(ReceiverError, match=match):
-        receiver.pending_rows([CELL], "tt", runs)
+        receiver.pending_rows([CELL], "tt", runs, TAG)
 
 
 def drop(pin, driver=None, slew=None, field=None):
@@ -734,7 +785,7 @@ def drop(pin, driver=None, slew=None, field=None):
     (drop("CLK", driver="INVx1_ASAP7_75t_R"), "behind INVx1_ASAP7_75t_R at 7.071 ps"),
     (drop("CLK", slew=CHECK[-1]), "behind INVxp33_ASAP7_75t_R at 226.3 ps"),
     (drop("CLK", driver="5 kOhm", slew=CHECK[2], field="model_ps"),
-     "garbled comparison of CLK rise"),
+     "garbled ideal comparison of CLK rise"),
 ])
 def test_missing_driver_or_slew_is_named(tmp_path, bounds, change, match):
     runs = tmp_path / "runs"
@@ -769,27 +820,55 @@ def test_pending_row_names_the_worst_figures(tmp_path, bounds):
         if driver == "20 kOhm" and slew == CHECK[3]:
             return 12.5, 10.5
         return 10.0, 10.0
-    runs = made_up_runs(tmp_path, bounds, figures=figures)
-    rows = receiver.pending_rows([CELL], "tt", runs)
+
+    def driven(pin, edge, driver, slew):
+        if (pin, edge, driver, slew) == ("CLK", "rise", "80 kOhm", CHECK[-1]):
+            return 13.0, 7.0
+        return 10.0, 10.0
+    runs = tmp_path / "runs"
+    write_results(runs)
+    write_receivers(runs, bounds, figures=figures, driven=driven)
+    rows = receiver.pending_rows([CELL], "tt", runs, TAG)
     # every state reads 10 ps, so the first in order holds the greatest
     name = measuring()[("CLK", "rise")][0]
     total = len(expected_drivers(runs, "CLK", "rise")) * len(CHECK)
     assert rows == [
-        f"left_out:receiver:{CELL}:CLK:rise:tt  receiver playback: 2 of {total} "
-        f"comparisons miss; worst delay behind 20 kOhm at 56.6 ps in {name}: 12.50 ps "
-        f"two-piece against 10.00 ps (+25.0%, bound 2.00 ps); worst slew behind "
-        f"INVxp33_ASAP7_75t_R at 7.07 ps in {name}: 7.50 ps two-piece against 10.00 ps "
-        f"(-25.0%, bound 2.00 ps)"]
+        f"left_out:receiver:{CELL}:CLK:rise:tt  receiver study ({TAG}): no model holds; "
+        f"ideal: 2 of {total} miss, worst delay behind 20 kOhm at 56.6 ps in {name}: "
+        f"12.50 ps against 10.00 ps (+25.0%, bound 2.00 ps), worst slew behind "
+        f"INVxp33_ASAP7_75t_R at 7.07 ps in {name}: 7.50 ps against 10.00 ps "
+        f"(-25.0%, bound 2.00 ps); driven: 1 of {total} miss, worst delay behind 80 kOhm "
+        f"at 226 ps in {name}: 13.00 ps against 10.00 ps (+30.0%, bound 2.00 ps), worst "
+        f"slew behind 80 kOhm at 226 ps in {name}: 7.00 ps against 10.00 ps (-30.0%, "
+        f"bound 2.00 ps)"]
+    # where the driven model holds, the pin and edge stands on no row
+    write_receivers(runs, bounds, figures=figures)
+    assert len(receiver.pending_rows([CELL], "tt", runs, TAG)) == 1
+    write_receivers(runs, bounds, figures=figures, driven=ten)
+    assert receiver.pending_rows([CELL], "tt", runs, TAG) == []
 
 
 def test_rows_command_prints_the_rows(tmp_path, bounds, capsys):
     def figures(pin, edge, driver, slew):
         return (7.5, 10.0) if (pin, edge) == ("D", "fall") else (10.0, 10.0)
     runs = made_up_runs(tmp_path, bounds, figures=figures)
-    cli.main(["receiver", "rows", CELL, "--corner", "tt", "--runs", str(runs)])
+    out = tmp_path / "outcome_tt.json"
+    write_json(out, receiver.outcome([CELL], "tt", runs, "sample", "abc1234", "2026-12-20"))
+    cli.main(["receiver", "rows", CELL, "--corner", "tt", "--runs", str(runs),
+              "--outcome", str(out)])
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 1
-    assert lines[0].startswith(f"left_out:receiver:{CELL}:D:fall:tt  ")
+    assert lines[0].startswith(f"left_out:receiver:{CELL}:D:fall:tt  receiver study "
+                               f"(set sample, commit abc1234, 2026-12-20): ")
+    # without the outcome file of the run, or with a garbled one, it fails
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["receiver", "rows", CELL, "--corner", "tt", "--runs", str(runs)])
+    assert stop.value.code != 0 and "takes --outcome" in capsys.readouterr().err
+    out.write_text('{"set": "sample"}')
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["receiver", "rows", CELL, "--corner", "tt", "--runs", str(runs),
+                  "--outcome", str(out)])
+    assert stop.value.code != 0 and "garbled receiver outcome" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------
@@ -805,13 +884,99 @@ def test_outcome_passes_only_the_edges_that_hold(tmp_path, bounds):
     runs = made_up_runs(tmp_path, bounds, figures=figures)
     data = receiver.outcome([CELL], "tt", runs, "sample", "abc1234", "2026-12-20")
     assert (data["set"], data["corner"], data["commit"]) == ("sample", "tt", "abc1234")
-    verdicts = {(entry["pin"], entry["edge"]): entry["pass"] for entry in data["pins"]}
-    assert verdicts == {("CLK", "rise"): True, ("CLK", "fall"): True,
-                        ("D", "rise"): False, ("D", "fall"): True}
+    verdicts = {(entry["pin"], entry["edge"]): entry["model"] for entry in data["pins"]}
+    assert verdicts == {("CLK", "rise"): "ideal", ("CLK", "fall"): "ideal",
+                        ("D", "rise"): None, ("D", "fall"): "ideal"}
     out = tmp_path / "outcome_tt.json"
     write_json(out, data)
-    assert receiver.passed_pins(out, "tt") == {CELL: {("CLK", "rise"), ("CLK", "fall"),
-                                                      ("D", "fall")}}
+    assert receiver.passed_pins(out, "tt") == {CELL: {("CLK", "rise"): "ideal",
+                                                      ("CLK", "fall"): "ideal",
+                                                      ("D", "fall"): "ideal"}}
+
+
+def one_ps_off(share):
+    """Figures whose every delay reads share of the bound slow."""
+    return lambda pin, edge, driver, slew: (10.0 + 2.0 * share, 10.0)
+
+
+@pytest.mark.parametrize("ideal, driven, chosen", [
+    (0.5, 0.25, "driven"), (0.25, 0.5, "ideal"), (0.5, 0.5, "ideal"),
+    (PAST, 0.5, "driven"), (0.5, PAST, "ideal"), (PAST, PAST, None),
+    (INSIDE, PAST, "ideal"), (PAST, INSIDE, "driven")])
+def test_outcome_names_the_model_that_holds_in_both_orders(tmp_path, bounds, ideal, driven,
+                                                           chosen):
+    runs = tmp_path / "runs"
+    write_results(runs)
+    write_receivers(runs, bounds, figures=one_ps_off(ideal), driven=one_ps_off(driven))
+    data = receiver.outcome([CELL], "tt", runs, "sample", "abc1234", "2026-12-20")
+    assert {entry["model"] for entry in data["pins"]} == {chosen}
+    for entry in data["pins"]:
+        assert entry["pass"] is (chosen is not None)
+        assert ("tables" in entry) is (chosen == "driven")
+    out = tmp_path / "outcome_tt.json"
+    write_json(out, data)
+    passed = receiver.passed_pins(out, "tt")
+    if chosen is None:
+        assert passed == {}
+    elif chosen == "ideal":
+        assert set(passed[CELL].values()) == {"ideal"}
+    else:
+        # the driven tables are the greatest over the states: the last state
+        # in order that measures the pin's edge sets them
+        last = {key: names[-1] for key, names in measuring().items()}
+        for (pin, edge), tables in passed[CELL].items():
+            scale = 1 + 0.01 * [s.name for s in cells.states(CELL)].index(last[(pin, edge)])
+            assert tables["slews_ps"] == INDEX
+            assert tables["c1_ff"] == pytest.approx([0.8 * scale * v for v in VALUES])
+            assert tables["c2_ff"] == pytest.approx([1.3 * scale * v for v in VALUES])
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda entry: entry.update(model="one capacitor"), "names no written model"),
+    (lambda entry: entry.update(model=None), "garbled entry"),
+    (lambda entry: entry.update(tables=dict(entry["tables"], c2_ff=[0.4, -1.0])),
+     "garbled driven tables"),
+    (lambda entry: entry.pop("tables"), "garbled receiver outcome"),
+])
+def test_garbled_outcome_entry_fails(tmp_path, bounds, change, match):
+    runs = tmp_path / "runs"
+    write_results(runs)
+    write_receivers(runs, bounds, figures=one_ps_off(PAST), driven=one_ps_off(0.5))
+    data = receiver.outcome([CELL], "tt", runs, "sample", "abc1234", "2026-12-20")
+    change(data["pins"][0])
+    out = tmp_path / "outcome_tt.json"
+    write_json(out, data)
+    with pytest.raises(ReceiverError, match=match):
+        receiver.passed_pins(out, "tt")
+
+
+def test_driven_figures_are_read_for_the_driven_model(tmp_path, bounds):
+    runs = made_up_runs(tmp_path, bounds)
+    name = setters()[("CLK", "rise")]
+    path = runs / "tt" / CELL / name / "receiver.json"
+    data = json.loads(path.read_text())
+    for record in data["comparisons"]:
+        record.pop("driven")
+    write_json(path, data)
+    found, missing = receiver.collect(CELL, "tt", runs)
+    assert not missing[("CLK", "rise")]
+    _, missing = receiver.collect(CELL, "tt", runs, model="driven")
+    assert any("garbled driven comparison of CLK rise: record holds no driven figures" in gap
+               for gap in missing[("CLK", "rise")])
+    with pytest.raises(ReceiverError, match="no model 'twice'"):
+        receiver.figures(data["comparisons"][0], "twice")
+
+
+def test_driven_figures_against_other_transistor_figures_fail(bounds):
+    case = SLOWEST["cases"][0]
+    entries = with_transistor(planted(case, bounds), case, bounds)
+    for name, record in entries:
+        record["driven"] = {kind: dict(record[kind]) for kind in receiver.KINDS}
+    assert receiver.slowest(entries, bounds, "driven")["pass"] is case["pass"]
+    entries[0][1]["driven"]["delay"]["transistor_ps"] += 1.0
+    entries[1][1]["driven"]["delay"]["transistor_ps"] += 1.0
+    with pytest.raises(ReceiverError, match="driven delay was compared with"):
+        receiver.slowest(entries, bounds, "driven")
 
 
 def test_outcome_fails_on_a_missing_file(tmp_path, bounds):
@@ -914,7 +1079,12 @@ def test_gate_compares_the_model_with_the_slowest_state(tmp_path, bounds):
 def test_report_counts_misses_per_class_and_driver(tmp_path, bounds):
     def figures(pin, edge, driver, slew):
         return (12.5, 10.0) if (pin, edge, driver) == ("D", "rise", "20 kOhm") else (10.0, 10.0)
-    runs = made_up_runs(tmp_path, bounds, figures=figures)
+
+    def driven(pin, edge, driver, slew):
+        return (10.0, 7.5) if (pin, driver) == ("CLK", "5 kOhm") else (10.0, 10.0)
+    runs = tmp_path / "runs"
+    write_results(runs)
+    write_receivers(runs, bounds, figures=figures, driven=driven, single=figures)
     for state in cells.states(CELL):
         path = runs / "tt" / CELL / state.name / "receiver.json"
         data = json.loads(path.read_text())
@@ -925,17 +1095,31 @@ def test_report_counts_misses_per_class_and_driver(tmp_path, bounds):
     text = "\n".join(lines)
     assert lines[0] == "# Receiver study at tt"
     # the two edges of D behind 20 kOhm, the rising one missing at every slew
-    assert f"| data | 20 kOhm | {2 * len(CHECK)} | {len(CHECK)} |" in text
-    assert "| clock | 20 kOhm |" in text and "3 of 4 pins and edges hold everywhere" in text
+    # for the ideal model and the one capacitor; both edges of CLK behind
+    # 5 kOhm for the driven one
+    size = 2 * len(CHECK)
+    assert f"| data | 20 kOhm | {size} | {len(CHECK)} | 0 | {len(CHECK)} |" in text
+    assert f"| clock | 5 kOhm | {size} | 0 | {size} | 0 |" in text
+    assert ("Of 4 pins and edges, 3 hold with the ideal model, 2 with the driven model "
+            "and 3 with one capacitor; 4 are written.") in text
+    rise = [line for line in lines if line.startswith(f"| {CELL} | D | rise |")]
+    assert len(rise) == 1 and rise[0].startswith(
+        f"| {CELL} | D | rise | driven | {len(CHECK)} / 0 of ")
+    assert "| +25.0% (12.5 / 10.0 ps) 20 kOhm, 7.07 ps, " in rise[0]
     count = len(cells.states(CELL))
     assert f"{count * 60 / 60:.1f} core-minutes of ngspice" in text
     assert f"{count * 10} transistor and {count * 20} model transients" in text
-    # a state without its run entry fails
+    assert f"The driven targets took {count * 24 / 60:.1f} core-minutes of ngspice for " \
+           f"{count * 5} transients" in text
+    # a state without its run entry fails, and so does one without its driven run
     path = runs / "tt" / CELL / cells.states(CELL)[0].name / "receiver.json"
     data = json.loads(path.read_text())
     del data["run"]
     write_json(path, data)
     with pytest.raises(ReceiverError, match="garbled run entry"):
+        receiver.report([CELL], "tt", runs, "sample", "abc1234", "2026-12-20")
+    path.parent.joinpath("driven.json").unlink()
+    with pytest.raises(ReceiverError, match="driven result missing"):
         receiver.report([CELL], "tt", runs, "sample", "abc1234", "2026-12-20")
 
 

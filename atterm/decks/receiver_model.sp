@@ -6,22 +6,26 @@
 .temp {{ temp }}
 .options {{ options }}
 .param before=0 after=0 sense=1 vth={{ vth }} swidth={{ width }}
-.param c1=1f c2=1f cf=1f cu=1f r=1k start=1 ramp=10p
+.param c1=1f c2=1f d1=1f d2=1f cf=1f cu=1f r=1k start=1 ramp=10p
 * rails
 V{{ ground }} {{ ground }} 0 0
 V{{ supply }} {{ supply }} 0 {{ vdd }}
 
 {% if inverter -%}
-* one kit inverter into the two-piece model (two) and one into one capacitor (one)
+* one kit inverter into each two-piece model (two from the ideal ramp, drv
+* from the driven pin) and one into one capacitor (one)
 Vdrive_src in_drive 0 PWL(0 'after' 'start' 'after' 'start+ramp' 'before')
 XT {{ inverter.two | join(' ') }} {{ inverter.cell }}
 RT out2 two {{ hold }}
+XD {{ inverter.drv | join(' ') }} {{ inverter.cell }}
+RD outd drv {{ hold }}
 XO {{ inverter.one | join(' ') }} {{ inverter.cell }}
 RO out1 one {{ hold }}
 {% else -%}
-* one resistor into the two-piece model (two) and one into one capacitor (one)
+* one resistor into each two-piece model and one into one capacitor
 Vdrive_src src_drive 0 PWL(0 'before' 'start' 'before' 'start+ramp' 'after')
 RT src_drive two 'r'
+RD src_drive drv 'r'
 RO src_drive one 'r'
 {% endif %}
 * loads: C1 below the input threshold, C2 above it. The second piece is the
@@ -34,6 +38,11 @@ BT q 0 V={(c2-c1)/cu}*(0.5*(v(two)-{vth})+{sense}*0.5*{swidth}*(abs((v(two)-{vth
 VT q qc 0
 CQ qc 0 'cu'
 FT two 0 VT 1
+CD drv 0 'd1'
+BD qd 0 V={(d2-d1)/cu}*(0.5*(v(drv)-{vth})+{sense}*0.5*{swidth}*(abs((v(drv)-{vth})/{swidth})+ln(1+exp(-2*abs((v(drv)-{vth})/{swidth})))-ln(2)))
+VQD qd qdc 0
+CQD qdc 0 'cu'
+FD drv 0 VQD 1
 CO one 0 'cf'
 
 .control
@@ -44,7 +53,7 @@ alterparam {{ setting }}
 reset
 stop after {{ max_points }}
 tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
-write {{ point.raw }} v({{ source }}) v(two) v(one)
+write {{ point.raw }} v({{ source }}) v(two) v(drv) v(one)
 {% endfor -%}
 .endc
 .end
