@@ -31,7 +31,7 @@ done
 # record
 ended=$(date +%s)
 source mk/record.sh
-cpu_minutes "$OUT/times.txt" > "$OUT/cpu.txt"
+cpu_minutes "$OUT/times.txt" > "$OUT/cpu.txt" || { echo "no CPU time" > "$OUT/cpu.txt"; status=1; }
 cpu=$(cat "$OUT/cpu.txt")
 wall=$((ended - started))
 {

@@ -159,3 +159,30 @@ def test_budget_command_reads_the_pending_list(tmp_path, capsys):
     with pytest.raises(SystemExit):
         cli.main(["budget", "--cpu-s", "60", "--wall-s", "600", "--cores", "8",
                   "--pending", str(tmp_path / "nowhere")])
+
+
+# ------------------------------------------------------------------------------
+# Job records
+# ------------------------------------------------------------------------------
+def test_job_record_counts_the_childrens_cpu_time(tmp_path):
+    # a child that spends about 1.5 core-seconds, against a second count of
+    # its own, from Python's resource usage
+    import resource
+    import subprocess
+    script = ("source mk/record.sh; "
+              "python3 -c 'import resource, time\n"
+              "end = time.process_time() + 1.5\n"
+              "while time.process_time() < end: pass' ; "
+              f"cpu_minutes {tmp_path / 'times.txt'}")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["bash", "-c", script], capture_output=True, text=True,
+                          cwd=sample.ROOT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    assert done.returncode == 0, done.stderr
+    spent = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    assert float(done.stdout) == pytest.approx(spent, abs=0.0051)
+    assert 0.02 <= float(done.stdout) <= 0.04
+    # a times file that cannot be read gives no figure
+    bad = subprocess.run(["bash", "-c", f"source mk/record.sh; cpu_minutes /nowhere/times.txt"],
+                         capture_output=True, text=True, cwd=sample.ROOT)
+    assert bad.returncode != 0 and bad.stdout.strip() == ""
