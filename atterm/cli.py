@@ -30,6 +30,15 @@ def _check(args):
         print(f"{cell} {netlist_path(cell, args.kit)}")
 
 
+def _drop(args):
+    from . import drop
+    if args.check:
+        listed = drop.check(args.out, args.kit)
+        print(f"{args.out}: {len(listed)} cells, each in its netlist")
+    else:
+        print(drop.write(args.out, args.kit))
+
+
 def _state(args):
     from .state import run_state
     run_state(args.cell, args.corner, args.state, args.folder, matrix=args.matrix)
@@ -306,6 +315,13 @@ def main(argv=None):
     command.add_argument("cells", nargs="+")
     command.add_argument("--kit", default="asap7")
     command.set_defaults(run=_check)
+
+    command = commands.add_parser("drop", help="the drop's cell list from the kit netlists")
+    command.add_argument("--out", default="sets/drop.txt")
+    command.add_argument("--kit", default="asap7")
+    command.add_argument("--check", action="store_true",
+                         help="check the list against the netlists instead of writing it")
+    command.set_defaults(run=_drop)
 
     command = commands.add_parser("state", help="preamble and measurements of one state")
     command.add_argument("cell")

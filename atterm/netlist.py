@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import re
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 from .spice import kit_root
@@ -111,12 +112,30 @@ def extract(cell, kit="asap7", path=None):
     return Cell(cell, ports, text + "\n", path)
 
 
+@lru_cache(maxsize=8)
+def subckt_names(path):
+    """Cell subcircuits of one netlist, in file order, without the PM_ ones."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"kit netlist missing: {path}")
+    names = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line[:8].lower() == ".subckt " and not line.split()[1].startswith("PM_"):
+            names.append(line.split()[1])
+    return tuple(names)
+
+
 def cell_names(kit="asap7"):
     check_kit(kit)
     names = []
     for stem, _ in FLAVOURS.values():
-        path = kit_root() / kit / "netlist" / f"{stem}.sp"
-        for line in path.read_text(errors="replace").splitlines():
-            if line[:8].lower() == ".subckt " and not line.split()[1].startswith("PM_"):
-                names.append(line.split()[1])
+        names += subckt_names(kit_root() / kit / "netlist" / f"{stem}.sp")
     return names
+
+
+def find(cell, kit="asap7"):
+    """The netlist that holds the cell; a missing cell names the netlist searched."""
+    path = netlist_path(cell, kit)
+    if cell not in subckt_names(path):
+        raise NetlistError(f"cell {cell} not found in {path}")
+    return path

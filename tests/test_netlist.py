@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 import pytest
 
-from atterm.netlist import NetlistError, extract, netlist_path, rewrite_for_osdi
+from atterm.netlist import (NetlistError, cell_names, extract, find, netlist_path,
+                            rewrite_for_osdi, subckt_names)
 from atterm.cli import main
 
 
@@ -52,6 +53,30 @@ def test_sample_names_fail_on_the_missing_cell(capsys):
     assert stop.value.code == 1
     message = capsys.readouterr().err
     assert "ASYNC_DFFHx1_ASAP7_75t_SL" in message and "asap7sc7p5t_28_SL.sp" in message
+
+
+def test_find_names_the_cell_and_the_netlist_searched():
+    assert find("ICGx4DC_ASAP7_75t_L").name == "asap7sc7p5t_28_L.sp"
+    with pytest.raises(NetlistError) as error:
+        find("ASYNC_DFFHx1_ASAP7_75t_SL")
+    assert str(error.value) == ("cell ASYNC_DFFHx1_ASAP7_75t_SL not found in "
+                                f"{netlist_path('ASYNC_DFFHx1_ASAP7_75t_SL')}")
+    with pytest.raises(NetlistError, match="unknown kit 'nokit'"):
+        find("DFFHQNx2_ASAP7_75t_R", kit="nokit")
+
+
+def test_cell_names_of_every_flavour():
+    names = cell_names()
+    assert len(names) == len(set(names)) == 3 * len(subckt_names(netlist_path("DFFHQNx2_ASAP7_75t_R")))
+    assert "ICGx8DC_ASAP7_75t_SL" in names and not any(name.startswith("PM_") for name in names)
+
+
+def test_subckt_names_leave_out_parasitics(tmp_path):
+    path = tmp_path / "two.sp"
+    path.write_text(".subckt PM_A_x1%D a b\n.ends\n.SUBCKT A_x1 VSS VDD D\n.ends\n")
+    assert subckt_names(path) == ("A_x1",)
+    with pytest.raises(NetlistError, match=f"kit netlist missing: {tmp_path / 'none.sp'}"):
+        subckt_names(tmp_path / "none.sp")
 
 
 def test_unknown_kit_fails():

@@ -26,7 +26,9 @@ def test_committed_sets(root):
     ci = sample.set_cells("ci", root / "sets")
     assert ci["tt"] == everything["tt"]
     assert ci["ff"] == ci["ss"] == [FLOP, "DFFASRHQNx1_ASAP7_75t_SL"]
-    assert sample.set_cells("drop", root / "sets") == {}
+    drop = sample.set_cells("drop", root / "sets")
+    assert list(drop) == ["tt"] and len(drop["tt"]) == 99
+    assert set(everything["tt"]) <= set(drop["tt"])
 
 
 def test_corner_on_several_lines(tmp_path):
