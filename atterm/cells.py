@@ -381,19 +381,28 @@ def rails(ports):
     return supply[0], ground[0]
 
 
-def run_preamble(netlist, state, corner_name, folder, load_ff, storage=True):
+def signal_ports(netlist, family):
+    """Rails of the netlist, after its other ports are found to be exactly
+    the family's pins. Decks join pins by name, because the netlists do not
+    share one port order (ICGx3 lists ENA SE CLK, ICGx4DC lists CLK ENA SE)."""
+    supply, ground = rails(netlist.ports)
+    signals = [port for port in netlist.ports if port not in (supply, ground)]
+    if sorted(signals) != sorted(family["pins"]):
+        raise StateError(f"{netlist.name}: netlist pins {signals} are not the "
+                         f"family's {list(family['pins'])}")
+    return supply, ground
+
+
+def preamble_deck(netlist, state, corner_name, load_ff):
+    """Deck text of the state's preamble."""
     from .corners import corner, model_card
-    from .state import write_json
 
     constants = method()["states"]
     setting = corner(corner_name)
     vdd = setting["vdd"]
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cell.sp").write_text(netlist.text)
-
+    _, family = family_of(state.cell)
+    supply, ground = signal_ports(netlist, family)
     moves, stop = schedule(state, constants)
-    supply, ground = rails(netlist.ports)
     # Rails and inputs ramp up from 0 V. The operating point of the powered
     # cell does not always converge from scratch (DLLx2_ASAP7_75t_R), and the
     # unpowered one always does; the bit is written after the power-up.
@@ -410,7 +419,19 @@ def run_preamble(netlist, state, corner_name, folder, load_ff, storage=True):
                   temp=setting["temp"], sources=sources, loads=loads,
                   ports=netlist.ports, step=f"{constants['settle_step_ps']:g}p",
                   stop=f"{stop:g}p", options=method()["spice"]["options"])
-    run(deck, folder, "preamble")
+    return deck
+
+
+def run_preamble(netlist, state, corner_name, folder, load_ff, storage=True):
+    from .corners import corner
+    from .state import write_json
+
+    constants = method()["states"]
+    vdd = corner(corner_name)["vdd"]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cell.sp").write_text(netlist.text)
+    run(preamble_deck(netlist, state, corner_name, load_ff), folder, "preamble")
     voltages = final_voltages(folder / PREAMBLE_RAW,
                               constants["settle_check_steps"],
                               constants["settle_tol_v"])

@@ -233,6 +233,83 @@ def _read_area(cell, corner_name):
 
 
 # ------------------------------------------------------------------------------
+# State group and functions of one cell
+# ------------------------------------------------------------------------------
+STATE_GROUPS     = ("ff", "latch", "statetable")
+GROUP_ATTRIBUTES = ("clocked_on", "next_state", "enable", "data_in", "clear", "preset",
+                    "clear_preset_var1", "clear_preset_var2")
+GATE_PINS        = ("clock_gate_clock_pin", "clock_gate_enable_pin",
+                    "clock_gate_test_pin", "clock_gate_out_pin")
+TABLE_LEVELS     = {"inputs": "LH-", "current": "LH-", "next": "LHN-X"}
+
+
+def statetable_rows(text, inputs, variables, where="statetable"):
+    """Rows of a statetable as (inputs, current, next) tuples of level
+    letters; a row of the wrong width or with another letter fails."""
+    rows = []
+    body = re.sub(r"\\\s*", " ", text)
+    for number, row in enumerate(body.split(","), 1):
+        parts = [part.split() for part in row.split(":")]
+        widths = (len(inputs), len(variables), len(variables))
+        if len(parts) != 3 or tuple(len(part) for part in parts) != widths:
+            raise ShippedError(f"{where}: statetable row {number} {row.strip()!r} is not "
+                               f"{len(inputs)} inputs : {len(variables)} : {len(variables)}")
+        for part, kind in zip(parts, TABLE_LEVELS):
+            wrong = [level for level in part if level not in TABLE_LEVELS[kind]]
+            if wrong:
+                raise ShippedError(f"{where}: statetable row {number} holds {wrong[0]!r} "
+                                   f"among its {kind}")
+        rows.append(tuple(tuple(part) for part in parts))
+    return rows
+
+
+def _true(group, name):
+    return group[name] is not None and _value(group[name]) == "true"
+
+
+def functions(cell, corner_name):
+    """State group, pin directions, functions and clock attributes of a
+    shipped cell, as text."""
+    group = cell_group(cell, corner_name)
+    where = f"{library_path(cell, corner_name)}: {cell}"
+    found = [child for child in group.groups if child.group_name in STATE_GROUPS]
+    if len(found) != 1:
+        raise ShippedError(f"{where}: {len(found)} state groups, one expected")
+    state = found[0]
+    facts = {"group": state.group_name, "attributes": {}, "pins": {}, "functions": {},
+             "clocks": [], "gate_pins": {}, "gating": None}
+
+    # ff and latch name their variables, a statetable its inputs too
+    if state.group_name == "statetable":
+        inputs, variables = (_value(argument).split() for argument in state.args)
+        if state["table"] is None:
+            raise ShippedError(f"{where}: statetable without a table")
+        facts["inputs"] = inputs
+        facts["table"] = statetable_rows(_value(state["table"]), inputs, variables, where)
+    else:
+        variables = [_value(argument) for argument in state.args]
+        for name in GROUP_ATTRIBUTES:
+            if state[name] is not None:
+                facts["attributes"][name] = _value(state[name])
+    facts["variables"] = variables
+
+    for pin in group.get_groups("pin"):
+        name = _value(pin.args[0])
+        facts["pins"][name] = _value(pin["direction"])
+        for key in ("function", "state_function"):
+            if pin[key] is not None:
+                facts["functions"][name] = _value(pin[key])
+        if _true(pin, "clock"):
+            facts["clocks"].append(name)
+        for key in GATE_PINS:
+            if _true(pin, key):
+                facts["gate_pins"][name] = key
+    if group["clock_gating_integrated_cell"] is not None:
+        facts["gating"] = _value(group["clock_gating_integrated_cell"])
+    return facts
+
+
+# ------------------------------------------------------------------------------
 # Facts of a cell kept beside the build
 # ------------------------------------------------------------------------------
 # Every state target needs the same four facts of its cell, so they are kept

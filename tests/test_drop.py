@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import pytest
 
-from atterm import drop, netlist, sample
+from atterm import cells, drop, netlist, sample
 from atterm.cli import main
 
 FAMILY_CELLS = {"DFFHQN": 3, "DFFLQN": 3, "DFFHQ": 1, "DFFLQ": 1, "DFFASRHQN": 1,
@@ -40,6 +40,28 @@ def test_committed_list_runs_at_tt_and_holds_the_sample(root):
     assert list(listed) == ["tt"] and len(listed["tt"]) == 99
     assert set(sample.cells("tt", "sample", root / "sets")) <= set(listed["tt"])
     assert drop.check(root / "sets" / "drop.txt") == listed["tt"]
+
+
+def netlist_ports(path):
+    lines = path.read_text(errors="replace").splitlines()
+    return {block[0].split()[1]: netlist._ports(block)
+            for block in netlist._subckt_blocks(lines)}
+
+
+def test_drop_ports_are_the_family_pins_by_name(found):
+    # decks join ports by name, so only the set of names must agree; the DC
+    # clock gates list theirs in another order
+    table = cells.families()
+    orders = set()
+    for suffix, families in found.items():
+        ports = netlist_ports(netlist.netlist_path(families["DFFHQN"][0]))
+        for name, names in families.items():
+            for cell in names:
+                signals = [port for port in ports[cell] if port not in ("VDD", "VSS")]
+                assert sorted(signals) == sorted(table[name]["pins"]), cell
+                if name == "ICG":
+                    orders.add((" ".join(signals), "DC" in cell))
+    assert orders == {("ENA SE CLK GCLK", False), ("CLK ENA SE GCLK", True)}
 
 
 # ------------------------------------------------------------------------------

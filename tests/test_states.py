@@ -3,13 +3,16 @@
 # ------------------------------------------------------------------------------
 import json
 import os
+import re
 
 import pytest
 
-from atterm import cells, logic
+from atterm import cells, logic, sample
+from atterm.netlist import Cell, extract
 
 SAMPLE = {"DFFHQNx2_ASAP7_75t_R": 8, "SDFHx2_ASAP7_75t_L": 32, "DHLx1_ASAP7_75t_SL": 6,
           "DLLx2_ASAP7_75t_R": 6, "ICGx3_ASAP7_75t_R": 12, "DFFASRHQNx1_ASAP7_75t_SL": 20}
+DROP = sample.cells("tt", "drop")
 
 
 @pytest.mark.parametrize("cell, count", SAMPLE.items())
@@ -61,7 +64,7 @@ def replay(cell, moves, constants):
     return levels, bit, clock_moves, data_moves
 
 
-@pytest.mark.parametrize("cell", SAMPLE)
+@pytest.mark.parametrize("cell", DROP)
 def test_preamble_writes_the_bit_then_moves_data(cell):
     constants = cells.method()["states"]
     _, family = cells.family_of(cell)
@@ -84,6 +87,32 @@ def test_flop_resting_high_captures_last():
     moves, _ = cells.schedule(state, constants)
     assert moves["CLK"][-1][1] == 1
     assert moves["D"][0][1] == 0
+
+
+@pytest.mark.parametrize("name, clock", [
+    ("CLK0_D0_IQN0", [1, 0]),
+    ("CLK1_D0_IQN0", [1, 0, 1]),
+])
+def test_negative_edge_flop_captures_on_the_falling_clock(name, clock):
+    # the clock starts high, falls to capture D = 1, and rises again only
+    # where the state rests high; D moves to 0 after the last clock move
+    constants = cells.method()["states"]
+    state = cells.find_state("DFFLQNx1_ASAP7_75t_R", name)
+    moves, _ = cells.schedule(state, constants)
+    assert [level for _, level in moves["CLK"]] == clock
+    assert [level for _, level in moves["D"]] == [1, 0]
+    assert moves["D"][1][0] >= moves["CLK"][-1][0] + constants["edge_ps"] + \
+        constants["hold_margin_ps"]
+
+
+@pytest.mark.parametrize("cell, family", [
+    ("DFFLQNx2_ASAP7_75t_L", "DFFLQN"), ("DFFHQx4_ASAP7_75t_R", "DFFHQ"),
+    ("DFFLQx4_ASAP7_75t_SL", "DFFLQ"), ("SDFLx3_ASAP7_75t_R", "SDFL"),
+    ("ICGx2p67DC_ASAP7_75t_R", "ICG"), ("ICGx8DC_ASAP7_75t_SL", "ICG"),
+    ("DFFHQNx1_ASAP7_75t_R", "DFFHQN"), ("DFFHQx4_ASAP7_75t_L", "DFFHQ"),
+])
+def test_family_of_the_new_cells(cell, family):
+    assert cells.family_of(cell)[0] == family
 
 
 def test_unknown_state_fails():
@@ -127,6 +156,22 @@ def test_flop_output_after_edge(name, pin, switches):
     assert cells.output_switches(state, pin) is switches
 
 
+@pytest.mark.parametrize("cell, name, pin, after", [
+    ("DFFLQNx1_ASAP7_75t_R", "CLK1_D0_IQN0", "CLK", {"QN": 1}),   # falling captures !D
+    ("DFFLQNx1_ASAP7_75t_R", "CLK1_D1_IQN1", "CLK", {"QN": 0}),
+    ("DFFLQNx1_ASAP7_75t_R", "CLK0_D0_IQN0", "CLK", {"QN": 0}),   # rising captures nothing
+    ("DFFLQNx1_ASAP7_75t_R", "CLK1_D1_IQN0", "D", {"QN": 0}),
+    ("DFFLQx4_ASAP7_75t_R", "CLK1_D1_IQ0", "CLK", {"Q": 1}),
+    ("DFFLQx4_ASAP7_75t_R", "CLK0_D1_IQ0", "CLK", {"Q": 0}),
+    ("DFFHQx4_ASAP7_75t_R", "CLK0_D1_IQ0", "CLK", {"Q": 1}),
+    ("DFFHQx4_ASAP7_75t_R", "CLK1_D1_IQ0", "CLK", {"Q": 0}),
+    ("SDFLx1_ASAP7_75t_R", "CLK1_SE1_D0_SI1_IQN1", "CLK", {"QN": 0}),  # scan in captured
+    ("SDFLx1_ASAP7_75t_R", "CLK1_SE0_D0_SI1_IQN0", "CLK", {"QN": 1}),  # data captured
+])
+def test_negative_and_true_output_flops_after_edge(cell, name, pin, after):
+    assert cells.after_edge(cells.find_state(cell, name), pin).outputs == after
+
+
 def test_latch_follows_data_only_while_open():
     open_state = cells.find_state("DHLx1_ASAP7_75t_SL", "CLK1_D0_IQ0")
     closed = cells.find_state("DHLx1_ASAP7_75t_SL", "CLK0_D0_IQ0")
@@ -153,6 +198,84 @@ def test_asynchronous_release_and_assert():
     free = cells.find_state(cell, "CLK0_D0_RESETN1_SETN1_IQN1")
     assert cells.after_edge(free, "SETN").outputs == {"QN": 0}
     assert not cells.output_switches(free, "RESETN")
+
+
+# ------------------------------------------------------------------------------
+# The drop
+# ------------------------------------------------------------------------------
+FAMILY_STATES = {"DFFHQN": 8, "DFFLQN": 8, "DFFHQ": 8, "DFFLQ": 8, "DFFASRHQN": 20,
+                 "SDFH": 32, "SDFL": 32, "DHL": 6, "DLL": 6, "ICG": 12}
+
+
+def test_drop_state_and_transient_counts():
+    # free transients run at each of the 9 characterization slews, held ones
+    # at every slew where the edge switches an output and once elsewhere
+    states = pairs = switching = 0
+    switches = {}
+    for cell in DROP:
+        family_name, family = cells.family_of(cell)
+        found = cells.states(cell)
+        assert len(found) == FAMILY_STATES[family_name], cell
+        assert len({state.name for state in found}) == len(found), cell
+        states += len(found)
+        pins = cells.input_pins(family)
+        pairs += len(found) * len(pins)
+        # the edges of a family do not depend on the drive strength
+        if family_name not in switches:
+            switches[family_name] = sum(cells.output_switches(state, pin)
+                                        for state in found for pin in pins)
+        switching += switches[family_name]
+    assert (states, pairs, switching) == (1488, 4992, 576)
+    assert pairs * 9 + switching * 9 + (pairs - switching) == 54528
+
+
+def test_clock_gates_of_both_port_orders_share_their_states():
+    plain = [state.name for state in cells.states("ICGx3_ASAP7_75t_R")]
+    assert [state.name for state in cells.states("ICGx4DC_ASAP7_75t_R")] == plain
+    assert plain[0].startswith("ENA0_SE0_CLK0_")
+
+
+def source_levels(deck, vdd):
+    """Last level (0 or 1) of each PWL source of a deck, by the node it drives."""
+    levels = {}
+    for line in deck.splitlines():
+        match = re.match(r"^V(\S+) (\S+) 0 PWL\((.*)\)$", line)
+        if match:
+            assert match.group(1) == match.group(2), line
+            volts = float(match.group(3).split()[-1])
+            levels[match.group(2)] = round(volts / vdd)
+    return levels
+
+
+@pytest.mark.parametrize("cell, ports", [
+    ("ICGx3_ASAP7_75t_R", "VSS VDD ENA SE CLK GCLK"),
+    ("ICGx4DC_ASAP7_75t_R", "VSS VDD CLK ENA SE GCLK"),
+    ("ICGx2p67DC_ASAP7_75t_SL", "VSS VDD CLK ENA SE GCLK"),
+])
+def test_preamble_deck_joins_pins_by_name(cell, ports):
+    netlist = extract(cell)
+    assert " ".join(netlist.ports) == ports
+    for name in ("ENA1_SE0_CLK0_IQ1", "ENA0_SE1_CLK1_IQ0"):
+        state = cells.find_state(cell, name)
+        deck = cells.preamble_deck(netlist, state, "tt", 1.0)
+        assert f"\nX1 {ports} {cell}\n" in deck
+        levels = source_levels(deck, 0.7)
+        assert {pin: levels[pin] for pin in state.levels} == state.levels, name
+        assert levels["VDD"] == 1 and "CLGCLK GCLK 0 1f" in deck
+
+
+@pytest.mark.parametrize("ports, message", [
+    (["VSS", "VDD", "CLK", "EN", "SE", "GCLK"], r"netlist pins \['CLK', 'EN', 'SE', 'GCLK'\]"),
+    (["VSS", "VDD", "CLK", "ENA", "SE"], "are not the family's"),
+    (["VSS", "VDD", "CLK", "ENA", "SE", "GCLK", "TE"], "are not the family's"),
+    (["VSS", "VSS", "CLK", "ENA", "SE", "GCLK"], "need one VDD and one VSS"),
+])
+def test_preamble_deck_fails_on_pins_unlike_the_family(ports, message):
+    cell = "ICGx4DC_ASAP7_75t_R"
+    netlist = Cell(cell, ports, "", extract(cell).source)
+    state = cells.find_state(cell, "ENA1_SE0_CLK0_IQ1")
+    with pytest.raises(cells.StateError, match=message):
+        cells.preamble_deck(netlist, state, "tt", 1.0)
 
 
 # ------------------------------------------------------------------------------
@@ -197,7 +320,7 @@ def reaches_storage(family, pin, levels):
             != logic.evaluate(family["data_in"], flipped))
 
 
-@pytest.mark.parametrize("cell", SAMPLE)
+@pytest.mark.parametrize("cell", DROP)
 def test_sensitized_states_follow_the_function(cell):
     _, family = cells.family_of(cell)
     for pin in cells.input_pins(family):
