@@ -67,7 +67,8 @@ METHOD_BASE = $(foreach name,spice states pincap,$(call method_table,$(name)))
 digest = $(BUILD)/digest/$(1).sha
 
 STATE_CODE  := $(addprefix atterm/,netlist.py spice.py cells.py logic.py pincap.py state.py \
-                 shipped.py corners.py families.toml decks/preamble.sp decks/pincap.sp)
+                 shipped.py corners.py families.toml storage.toml decks/preamble.sp \
+                 decks/pincap.sp)
 MATRIX_CODE := $(addprefix atterm/,matrix.py checks.py decks/matrix.sp)
 CELL_CODE   := $(addprefix atterm/,liberty.py)
 

@@ -343,15 +343,28 @@ def final_voltages(raw_path, check_steps, tolerance):
     return voltages
 
 
+def storage_nodes(cell):
+    """The cell's storage nodes from atterm/storage.toml, each with the state
+    variable that it carries (a leading ! for the inverted sense)."""
+    table = load_toml("storage.toml")
+    if cell not in table:
+        raise StateError(f"{cell}: no storage nodes in atterm/storage.toml, "
+                         f"which python -m atterm.storage writes")
+    return table[cell]
+
+
 def expected_levels(state, vdd, storage=True):
     """Outputs and, unless storage is off, the storage nodes of the kit
     netlist, each at the level that the state gives it."""
-    _, family = family_of(state.cell)
     expected = {pin: value * vdd for pin, value in state.outputs.items()}
-    nodes = family.get("storage", {}).get(state.cell, {}) if storage else {}
+    nodes = storage_nodes(state.cell) if storage else {}
     for node, variable in nodes.items():
         inverted = variable.startswith("!")
-        value = state.variables[variable.lstrip("!")]
+        name = variable.lstrip("!")
+        if name not in state.variables:
+            raise StateError(f"{state.cell}: storage node {node} carries {variable}, "
+                             f"not a variable of the family")
+        value = state.variables[name]
         expected[f"x1.{node.lower()}"] = (1 - value if inverted else value) * vdd
     return expected
 

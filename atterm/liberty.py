@@ -45,8 +45,7 @@ GROUP_KEYS = {
 
 
 # family keys that are no state group attribute
-FAMILY_KEYS = ("group", "variables", "pins", "functions", "storage", "sensitized",
-               "clock_gating")
+FAMILY_KEYS = ("group", "variables", "pins", "functions", "sensitized", "clock_gating")
 CLEAR_PRESET_LEVELS = ("L", "H", "N", "T", "X")
 
 # pin roles and the clock-gating attribute each one carries on a gating cell

@@ -98,12 +98,12 @@ def test_unknown_family_fails():
 
 def test_level_check_rejects_the_wrong_bit():
     state = cells.find_state("DFFHQNx2_ASAP7_75t_R", "CLK0_D0_IQN1")
-    good = {"qn": 0.7, "x1.n_m9_g": 0.7, "x1.n_m11_g": 0.0}
+    good = {"qn": 0.7, "x1.n_m9_g": 0.7, "x1.n_m10_g": 0.0}
     cells.check_levels(state, good, 0.7, 0.10)
-    for node, volts in [("qn", 0.62), ("x1.n_m9_g", 0.62), ("x1.n_m11_g", 0.08)]:
+    for node, volts in [("qn", 0.62), ("x1.n_m9_g", 0.62), ("x1.n_m10_g", 0.08)]:
         with pytest.raises(cells.StateError, match=f"(?i){node}"):
             cells.check_levels(state, dict(good, **{node: volts}), 0.7, 0.10)
-    for node, volts in [("qn", 0.64), ("x1.n_m11_g", 0.06)]:
+    for node, volts in [("qn", 0.64), ("x1.n_m10_g", 0.06)]:
         cells.check_levels(state, dict(good, **{node: volts}), 0.7, 0.10)
 
 
@@ -111,6 +111,42 @@ def test_level_check_needs_every_node():
     state = cells.find_state("DFFHQNx2_ASAP7_75t_R", "CLK0_D0_IQN1")
     with pytest.raises(cells.StateError, match="not in results"):
         cells.check_levels(state, {"qn": 0.7}, 0.7, 0.10)
+
+
+def storage_table(monkeypatch, table):
+    load = cells.load_toml
+    monkeypatch.setattr(cells, "load_toml",
+                        lambda name: table if name == "storage.toml" else load(name))
+
+
+def test_levels_come_from_the_generated_table(monkeypatch):
+    state = cells.find_state("DFFHQNx2_ASAP7_75t_R", "CLK0_D0_IQN1")
+    assert cells.expected_levels(state, 0.7) == {
+        "QN": 0.7, "x1.n_m9_g": 0.7, "x1.n_m10_g": 0.0}
+    assert cells.expected_levels(state, 0.7, storage=False) == {"QN": 0.7}
+    storage_table(monkeypatch, {"DFFHQNx2_ASAP7_75t_R": {"N_M7_g": "!IQNN"}})
+    assert cells.expected_levels(state, 0.7) == {"QN": 0.7, "x1.n_m7_g": 0.7}
+
+
+@pytest.mark.parametrize("table, message", [
+    ({}, "DFFHQNx2_ASAP7_75t_R: no storage nodes in atterm/storage.toml"),
+    ({"DFFHQNx2_ASAP7_75t_R": {"N_M9_g": "IQ"}},
+     "DFFHQNx2_ASAP7_75t_R: storage node N_M9_g carries IQ, not a variable"),
+    ({"DFFHQNx2_ASAP7_75t_R": {"N_M9_g": "!IQ"}},
+     "DFFHQNx2_ASAP7_75t_R: storage node N_M9_g carries !IQ, not a variable"),
+])
+def test_cell_missing_from_the_table_or_with_an_unknown_variable_fails(monkeypatch, table,
+                                                                       message):
+    state = cells.find_state("DFFHQNx2_ASAP7_75t_R", "CLK0_D0_IQN1")
+    storage_table(monkeypatch, table)
+    with pytest.raises(cells.StateError, match=message):
+        cells.expected_levels(state, 0.7)
+    assert cells.expected_levels(state, 0.7, storage=False) == {"QN": 0.7}
+
+
+def test_family_rows_hold_no_storage_nodes():
+    for name, family in cells.families().items():
+        assert "storage" not in family, name
 
 
 # ------------------------------------------------------------------------------

@@ -75,6 +75,16 @@ def test_committed_table_is_the_rule(found, root):
         committed.splitlines(keepends=True)[:5])
 
 
+@pytest.mark.parametrize("cell", LISTED)
+def test_table_serves_the_level_checks(found, cell):
+    for state in cells.states(cell):
+        levels = cells.expected_levels(state, 0.7)
+        for node, sense in found[cell].nodes.items():
+            bit = state.variables[sense.lstrip("!")]
+            want = 1 - bit if sense.startswith("!") else bit
+            assert levels[f"x1.{node.lower()}"] == want * 0.7, (state.name, node)
+
+
 # ------------------------------------------------------------------------------
 # Every sequential cell of the kit, steps 1 to 6
 # ------------------------------------------------------------------------------
