@@ -266,50 +266,24 @@ def graph(circuit):
 
 def strong_components(arcs):
     """Strongly connected components of the arcs that hold a cycle, in a
-    fixed order."""
-    nodes = sorted(set(arcs) | {target for targets in arcs.values() for target in targets})
-    index = {}
-    low = {}
-    stack = []
-    on_stack = set()
-    found = []
-    counter = itertools.count()
-    for start in nodes:
-        if start in index:
-            continue
-        index[start] = low[start] = next(counter)
-        stack.append(start)
-        on_stack.add(start)
-        work = [(start, iter(sorted(arcs.get(start, ()))))]
+    fixed order. A cell has tens of nets, so each net's reach is searched
+    on its own."""
+    nets = sorted(set(arcs) | set().union(*arcs.values()))
+    reach = {}
+    for start in nets:
+        seen = set()
+        work = [start]
         while work:
-            node, targets = work[-1]
-            advanced = False
-            for target in targets:
-                if target not in index:
-                    index[target] = low[target] = next(counter)
-                    stack.append(target)
-                    on_stack.add(target)
-                    work.append((target, iter(sorted(arcs.get(target, ())))))
-                    advanced = True
-                    break
-                if target in on_stack:
-                    low[node] = min(low[node], index[target])
-            if advanced:
-                continue
-            work.pop()
-            if work:
-                low[work[-1][0]] = min(low[work[-1][0]], low[node])
-            if low[node] == index[node]:
-                component = set()
-                while True:
-                    member = stack.pop()
-                    on_stack.discard(member)
-                    component.add(member)
-                    if member == node:
-                        break
-                if len(component) > 1 or node in arcs.get(node, ()):
-                    found.append(component)
-    return sorted(found, key=lambda component: sorted(component))
+            for target in arcs.get(work.pop(), ()):
+                if target not in seen:
+                    seen.add(target)
+                    work.append(target)
+        reach[start] = seen
+    found = []
+    for start in nets:
+        if start in reach[start] and not any(start in component for component in found):
+            found.append({net for net in reach[start] if start in reach[net]})
+    return found
 
 
 def _neighbours(graph, net):
