@@ -30,9 +30,17 @@ CORNERS := $(shell awk '!/^[[:space:]]*(\#|$$)/ {print $$1}' $(SET_FILE) | awk '
 $(foreach corner,$(CORNERS),$(eval CELLS_$(corner) := $(call set_column,$(corner))))
 
 # one make target per cell, corner and state; the state lists are asked of the
-# package once per cell, and only once the virtual environment exists
+# package in one call, and only once the virtual environment exists
 ALL_CELLS := $(sort $(foreach corner,$(CORNERS),$(CELLS_$(corner))))
-$(if $(wildcard $(PYTHON)),$(foreach cell,$(ALL_CELLS),$(eval STATES_$(cell) := $(shell $(ATTERM) states $(cell)))))
+STATES_MK := $(BUILD)/states/$(SET).mk
+ifneq ($(wildcard $(PYTHON)),)
+$(shell mkdir -p $(BUILD)/states && $(ATTERM) states --make $(ALL_CELLS) > $(STATES_MK).part)
+ifneq ($(.SHELLSTATUS),0)
+$(error atterm states failed for set $(SET))
+endif
+$(shell mv $(STATES_MK).part $(STATES_MK))
+include $(STATES_MK)
+endif
 states_of = $(STATES_$(1))
 STATE_JSON = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),\
   $(foreach state,$(call states_of,$(cell)),$(BUILD)/runs/$(corner)/$(cell)/$(state)/result.json)))

@@ -10,8 +10,14 @@ from .netlist import NetlistError, check_kit, extract, netlist_path
 
 
 def _states(args):
-    for state in cells.states(args.cell):
-        print(state.name)
+    if not args.make and len(args.cells) != 1:
+        raise ValueError("states lists one cell, or takes --make")
+    for cell in args.cells:
+        names = [state.name for state in cells.states(cell)]
+        if args.make:
+            print(f"STATES_{cell} := {' '.join(names)}")
+        else:
+            print("\n".join(names))
 
 
 def _check(args):
@@ -308,7 +314,9 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("states", help="list the static states of a cell")
-    command.add_argument("cell")
+    command.add_argument("cells", nargs="+", metavar="cell")
+    command.add_argument("--make", action="store_true",
+                         help="one make assignment per cell, for every cell given")
     command.set_defaults(run=_states)
 
     command = commands.add_parser("check", help="find cells in the kit netlists")

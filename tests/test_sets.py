@@ -125,6 +125,19 @@ def library_cells(path):
     return [str(group.args[0]) for group in parse_liberty(path.read_text()).get_groups("cell")]
 
 
+def test_state_lists_are_read_in_one_call_and_a_failure_stops_make(tree):
+    listed = (tree / "build" / "states" / "a.mk").read_text().splitlines()
+    assert listed == [f"STATES_{FLOP} := " + " ".join(s.name for s in cells.states(FLOP))]
+    sample.set_path("nocell", tree / "sets").write_text("tt NOSUCHCELLx1_ASAP7_75t_R\n")
+    command = ["make", "--no-print-directory", f"PYTHON={sys.executable}", "-n", "SET=nocell",
+               "states-built"]
+    done = subprocess.run(command, cwd=tree, capture_output=True, text=True)
+    sample.set_path("nocell", tree / "sets").unlink()
+    assert done.returncode != 0
+    assert "atterm states failed for set nocell" in done.stderr
+    assert "NOSUCHCELLx1_ASAP7_75t_R" in done.stderr
+
+
 def test_two_sets_in_one_tree_keep_their_own_libraries(tree):
     make(tree, "SET=a", "libraries-built")
     make(tree, "SET=b", "libraries-built")
