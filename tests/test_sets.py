@@ -31,6 +31,17 @@ def test_committed_sets(root):
     assert set(everything["tt"]) <= set(drop["tt"])
 
 
+@pytest.mark.parametrize("name", ["sample", "drop"])
+def test_signoff_configuration_names_the_cells_of_its_set(root, name):
+    import tomllib
+    config = tomllib.loads((root / "signoff" / f"{name}.toml").read_text())
+    listed = sample.set_cells(name, root / "sets")
+    assert [corner["name"] for corner in config["corner"]] == list(listed)
+    for corner in config["corner"]:
+        assert corner["lib"] == [f"build/{name}/lib/atterm_{corner['name']}.lib"]
+        assert sorted(config["library"]["cells"]) == sorted(listed[corner["name"]])
+
+
 def test_corner_on_several_lines(tmp_path):
     sample.set_path("a", tmp_path).write_text(
         "# corner  cells\ntt A_x1 B_x2  # first\n\ntt C_x1\nss A_x1\n")
