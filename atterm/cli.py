@@ -201,9 +201,11 @@ def _driven(args):
 
 def _synth(args):
     from . import synth
-    result = synth.run(args.lib, args.out)
+    result = synth.run(args.lib, args.out, plan=synth.PLANS[args.design])
     print(f"synth: {result['proof']['equiv']} $equiv cells proven, "
           f"{sum(result['cells'].values())} cells mapped")
+    for record in result["elements"]:
+        print(f"  {record['element']:<24} {', '.join(record['cells'])}")
 
 
 def _findings(args):
@@ -459,6 +461,7 @@ def main(argv=None):
     command.set_defaults(run=_driven)
 
     command = commands.add_parser("synth", help="Yosys mapping and proof on the written library")
+    command.add_argument("--design", choices=("sample", "drop"), default="sample")
     command.add_argument("--lib", required=True)
     command.add_argument("--out", required=True)
     command.set_defaults(run=_synth)
