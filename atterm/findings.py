@@ -4,11 +4,13 @@
 import bisect
 import json
 import math
+import re
 import statistics
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, liberty, shipped, spec
+from . import cells, liberty, netlist, shipped, spec
 
 LIMITS = spec.LIMITS
 
@@ -553,7 +555,7 @@ def summarize(corner_name, compared, bound_pct, kit_median_pct):
                 worst[comparison.pin_class] = {"cell": comparison.cell, "pin": comparison.pin,
                                                "attribute": name, "e_pct": 100 * value}
     pins = [{"cell": comparison.cell, "pin": comparison.pin, "class": comparison.pin_class,
-             "finding": comparison.finding,
+             "finding": comparison.finding, "cause": comparison.cause,
              "errors_pct": {name: 100 * e for name, e in comparison.errors.items()},
              "missing": comparison.missing, "not_compared": comparison.not_compared}
             for comparison in every]
@@ -739,6 +741,390 @@ def report_text(summary, command, library):
 
 
 # ------------------------------------------------------------------------------
+# Families, flavours and drive strengths
+# ------------------------------------------------------------------------------
+FLAVOUR_ORDER = ("R", "L", "SL")        # highest threshold first
+DRIVE = re.compile(r"^x(?P<whole>\d+)(?:p(?P<part>\d+))?(?P<kind>[A-Z]*)$")
+RECORD_KEYS = ("cell", "pin", "class", "cause")
+EVERY = {2: "both", 3: "all three"}
+
+
+@dataclass(frozen=True)
+class Placed:
+    cell: str
+    pin: str
+    pin_class: str
+    cause: str | None
+    family: str
+    flavour: str
+    drive: str
+
+
+@dataclass
+class Tally:
+    cells: set = field(default_factory=set)
+    pins: int = 0
+    causes: Counter = field(default_factory=Counter)
+
+    @property
+    def findings(self):
+        return sum(self.causes.values())
+
+
+def drive_key(drive):
+    match = DRIVE.match(drive)
+    return float(f"{match['whole']}.{match['part'] or 0}"), match["kind"]
+
+
+def place(cell):
+    """Family, flavour and drive strength of a cell, from its name."""
+    try:
+        family, _ = cells.family_of(cell)
+        flavour = netlist.flavour(cell)
+    except (cells.StateError, netlist.NetlistError) as error:
+        raise FindingsError(str(error)) from error
+    drive = cell[len(family):].split("_", 1)[0]
+    if not DRIVE.match(drive):
+        raise FindingsError(f"{cell}: drive strength {drive!r} is not x and a number")
+    return family, flavour, drive
+
+
+def record_name(record, index):
+    if isinstance(record, dict) and isinstance(record.get("cell"), str) \
+            and isinstance(record.get("pin"), str):
+        return f"pin record {record['cell']}/{record['pin']}"
+    return f"pin record {index}"
+
+
+def placed_pins(cell_names, records):
+    """The compared pins of the set, in the order of its cells and of their
+    families' pins. Each cell must carry one record for every input pin of
+    its family."""
+    if len(set(cell_names)) != len(cell_names):
+        raise FindingsError(f"cells listed twice: {cell_names}")
+    places = {cell: place(cell) for cell in cell_names}
+
+    found = {}
+    for index, record in enumerate(records):
+        name = record_name(record, index)
+        if not isinstance(record, dict):
+            raise FindingsError(f"{name}: not a table of {', '.join(RECORD_KEYS)}")
+        for key in RECORD_KEYS:
+            if key not in record:
+                raise FindingsError(f"{name}: no {key}")
+            if key != "cause" and not isinstance(record[key], str):
+                raise FindingsError(f"{name}: {key} {record[key]!r} is not a name")
+        cell, pin, cause = record["cell"], record["pin"], record["cause"]
+        if cell not in places:
+            raise FindingsError(f"{name}: {cell} is not a cell of the set")
+        if cause is not None and cause not in CAUSES:
+            raise FindingsError(f"{name}: cause {cause!r} is not one of {', '.join(CAUSES)}")
+        classes = pin_classes(cell)
+        if pin not in classes:
+            raise FindingsError(f"{name}: {pin} has no input role in families.toml")
+        if record["class"] != classes[pin]:
+            raise FindingsError(f"{name}: class {record['class']!r}, families.toml "
+                                f"gives {classes[pin]!r}")
+        if (cell, pin) in found:
+            raise FindingsError(f"{name}: listed twice")
+        found[(cell, pin)] = Placed(cell, pin, classes[pin], cause, *places[cell])
+
+    placed = []
+    for cell in cell_names:
+        classes = pin_classes(cell)
+        missing = [pin for pin in classes if (cell, pin) not in found]
+        if missing:
+            raise FindingsError(f"{cell}: no pin record of {', '.join(missing)}")
+        placed += [found[(cell, pin)] for pin in classes]
+    return placed
+
+
+def tally(placed, key, order=None):
+    """{value of key: Tally}, in the order given or else as met."""
+    rows = {}
+    for item in placed:
+        row = rows.setdefault(key(item), Tally())
+        row.cells.add(item.cell)
+        row.pins += 1
+        if item.cause is not None:
+            row.causes[item.cause] += 1
+    if order is None:
+        return rows
+    return {name: rows[name] for name in order if name in rows}
+
+
+def most_common(causes):
+    """The causes of the greatest count, in the order of CAUSES."""
+    if not causes:
+        return []
+    top = max(causes.values())
+    return [cause for cause in CAUSES if causes[cause] == top]
+
+
+def flavours_of(items):
+    return [name for name in FLAVOUR_ORDER if any(item.flavour == name for item in items)]
+
+
+def drives_of(items):
+    return sorted({item.drive for item in items}, key=drive_key)
+
+
+def families_of(placed):
+    return list(dict.fromkeys(item.family for item in placed))
+
+
+# ------------------------------------------------------------------------------
+# Sentences
+# ------------------------------------------------------------------------------
+def joined(names):
+    names = list(names)
+    if len(names) < 2:
+        return "".join(names)
+    return ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def counted(count, word, plural=None):
+    return f"{count} {word if count == 1 else plural or word + 's'}"
+
+
+def flavour_clause(compared, found):
+    if len(compared) == 1:
+        return f"in {compared[0]}, the one flavour compared,"
+    if found == compared:
+        return f"in {EVERY.get(len(compared), 'every')} flavours"
+    if len(found) == 1:
+        return f"only in the {found[0]} flavour"
+    rest = [name for name in compared if name not in found]
+    return f"in the {joined(found)} flavours but not in {joined(rest)}"
+
+
+def drive_clause(compared, found):
+    if len(compared) == 1:
+        return f"at {compared[0]}, the one drive strength compared"
+    if found == compared:
+        return "at both drive strengths" if len(compared) == 2 else "at every drive strength"
+    return f"only at {joined(found)}"
+
+
+def repeated(groups, compared):
+    """The members of compared whose group holds two entries or more."""
+    return [name for name in compared if len(groups.get(name, ())) > 1]
+
+
+def repeat_sentences(family, items, cause):
+    hit = [item for item in items if item.cause == cause]
+    flavours, drives = flavours_of(items), drives_of(items)
+    cells_hit = list(dict.fromkeys(item.cell for item in hit))
+    pins = list(dict.fromkeys(item.pin for item in hit))
+    place_text = flavour_clause(flavours, flavours_of(hit))
+    place_text += (", and " if " but not " in place_text else " and ") \
+        + drive_clause(drives, drives_of(hit))
+    text = (f"In {family}, {cause} appears {place_text} "
+            f"({len(cells_hit)} of {counted(len({item.cell for item in items}), 'cell')}, "
+            f"on {joined(pins)}).")
+    if len(flavours) < 2 or len(drives) < 2 or len(cells_hit) < 2:
+        return text
+
+    # one cell's neighbours: the other flavours at its drive strength and
+    # the other drive strengths of its flavour
+    by_drive, by_flavour = {}, {}
+    for item in hit:
+        by_drive.setdefault(item.drive, set()).add(item.flavour)
+        by_flavour.setdefault(item.flavour, set()).add(item.drive)
+    across_flavours = repeated(by_drive, drives)
+    across_drives = repeated(by_flavour, flavours)
+    if across_flavours == drives:
+        of_drives = "every drive strength"
+    else:
+        of_drives = joined(across_flavours) or "no drive strength"
+    if across_drives == flavours:
+        of_flavours = "every flavour"
+    elif across_drives:
+        of_flavours = f"the {joined(across_drives)} " \
+            + ("flavour" if len(across_drives) == 1 else "flavours")
+    else:
+        of_flavours = "no flavour"
+    return text + (f" It repeats across the flavours of {of_drives}, and across the "
+                   f"drive strengths of {of_flavours}.")
+
+
+def compared_families(placed):
+    """Families compared in more than one flavour, and those compared at more
+    than one drive strength."""
+    by_family = {family: [item for item in placed if item.family == family]
+                 for family in families_of(placed)}
+    return ([family for family, items in by_family.items() if len(flavours_of(items)) > 1],
+            [family for family, items in by_family.items() if len(drives_of(items)) > 1])
+
+
+def repeats(placed, cause):
+    """Families that carry the cause in two flavours or more, and those that
+    carry it at two drive strengths or more."""
+    hit = [item for item in placed if item.cause == cause]
+    by_family = {family: [item for item in hit if item.family == family]
+                 for family in families_of(placed)}
+    return ([family for family, items in by_family.items() if len(flavours_of(items)) > 1],
+            [family for family, items in by_family.items() if len(drives_of(items)) > 1])
+
+
+# ------------------------------------------------------------------------------
+# Families, flavours and drive strengths in the report
+# ------------------------------------------------------------------------------
+def count_table(heading, rows):
+    lines = [f"| {heading} | cells | pins compared | pins with findings | "
+             + " | ".join(CAUSES) + " |",
+             "|---|---|---|---|" + "---|" * len(CAUSES)]
+    for name, row in rows.items():
+        lines.append(f"| {name} | {len(row.cells)} | {row.pins} | {row.findings} | "
+                     + " | ".join(str(row.causes[cause]) for cause in CAUSES) + " |")
+    return lines
+
+
+def cause_counts(causes):
+    return ", ".join(f"{cause} {causes[cause]}" for cause in CAUSES if causes[cause]) or "none"
+
+
+def cell_entry(items):
+    if not items:
+        return "not compared"
+    text = f"{sum(item.cause is not None for item in items)} of {len(items)}"
+    for cause in CAUSES:
+        pins = [item.pin for item in items if item.cause == cause]
+        if pins:
+            text += f", {cause} ({', '.join(pins)})"
+    return text
+
+
+def family_table(items):
+    flavours, drives = flavours_of(items), drives_of(items)
+    by_cell = {}
+    for item in items:
+        by_cell.setdefault((item.drive, item.flavour), []).append(item)
+    per_flavour = tally(items, lambda item: item.flavour, flavours)
+    lines = ["| drive strength | " + " | ".join(flavours) + " |",
+             "|---|" + "---|" * len(flavours)]
+    for drive in drives:
+        lines.append(f"| {drive} | " + " | ".join(cell_entry(by_cell.get((drive, flavour)))
+                                                  for flavour in flavours) + " |")
+    lines.append("| cells compared | "
+                 + " | ".join(str(len(per_flavour[name].cells)) for name in flavours) + " |")
+    lines.append("| pins with findings | "
+                 + " | ".join(f"{per_flavour[name].findings} of {per_flavour[name].pins}"
+                              for name in flavours) + " |")
+    lines.append("| causes | "
+                 + " | ".join(cause_counts(per_flavour[name].causes) for name in flavours)
+                 + " |")
+    return lines
+
+
+def family_lines(family, items, number):
+    lines = ["", f"### 5.{number} {family}", "",
+             f"The pins with findings of each {family} cell are given in the following "
+             "table by drive strength and flavour, as the count of pins with findings "
+             "over the pins compared and the pins of each cause.", ""]
+    lines += family_table(items)
+    causes = [cause for cause in CAUSES if any(item.cause == cause for item in items)]
+    lines.append("")
+    if not causes:
+        lines.append(f"No pin of {family} is a finding in its "
+                     f"{counted(len({item.cell for item in items}), 'cell')}.")
+        return lines
+    lines.append(" ".join(repeat_sentences(family, items, cause) for cause in causes))
+    return lines
+
+
+def neighbour_text(summary):
+    """Section 5 of the report, from the pin records of the summary."""
+    placed = placed_pins(summary["cells"], summary["pins"])
+    every = tally(placed, lambda item: "set").get("set", Tally())
+    breaks = sum(finding["cause"] == CONVENTION for finding in summary["findings"])
+    lines = [
+        "## 5 Families, flavours and drive strengths",
+        "",
+        "Each compared pin is placed by its cell's name. The family is the part before "
+        "the drive strength as matched in `atterm/families.toml`, the drive strength "
+        "runs from there to the first underscore (x1, x2p67DC), and the flavour is the "
+        "suffix (R, L or SL). A pin with a finding counts once, under its likely cause.",
+        "",
+        "### 5.1 Counts",
+        "",
+        "The pins compared and the pins with findings of each likely cause are counted "
+        "by family, by flavour and by pin class in the following three tables.",
+        "",
+    ]
+    lines += count_table("family", tally(placed, lambda item: item.family))
+    lines.append("")
+    lines += count_table("flavour", tally(placed, lambda item: item.flavour, FLAVOUR_ORDER))
+    lines.append("")
+    lines += count_table("class", tally(placed, lambda item: item.pin_class, CLASS_ORDER))
+
+    top = most_common(every.causes)
+    if not top:
+        verdict = "No compared pin is a finding, so no cause is counted."
+    elif len(top) == 1:
+        verdict = (f"The most common cause is {top[0]}, on {every.causes[top[0]]} of the "
+                   f"{counted(every.findings, 'pin')} with findings.")
+    else:
+        verdict = (f"The most common causes are {joined(top)}, on "
+                   f"{every.causes[top[0]]} pins each of the "
+                   f"{counted(every.findings, 'pin')} with findings.")
+    if breaks:
+        verdict += (f" The {counted(breaks, 'shipped convention break')} of section 2 "
+                    f"{'is' if breaks == 1 else 'are'} not counted here, because they "
+                    "come from the shipped pins alone.")
+    lines += ["", verdict]
+
+    # families compared in one cell have no neighbour to be set beside
+    families = families_of(placed)
+    by_family = {family: [item for item in placed if item.family == family]
+                 for family in families}
+    single = [family for family in families
+              if len({item.cell for item in by_family[family]}) == 1]
+    several = [family for family in families if family not in single]
+    causes = [cause for cause in CAUSES if every.causes[cause]]
+    lines += ["", "### 5.2 Repeats", ""]
+    if not several:
+        lines.append("Every family of the set is compared in one cell, so no cause can "
+                     "repeat across flavours or drive strengths.")
+    elif not causes:
+        lines.append("No compared pin is a finding, so no cause repeats.")
+    else:
+        flavour_families, drive_families = compared_families(placed)
+        lines += ["A cause repeats across flavours where two flavours of one family carry "
+                  "it, and across drive strengths where two drive strengths of one family "
+                  "do. The families in which each cause repeats are given in the following "
+                  f"table, out of the {counted(len(flavour_families), 'family', 'families')} "
+                  "compared in more than one flavour and the "
+                  f"{counted(len(drive_families), 'family', 'families')} compared at more "
+                  "than one drive strength.", "",
+                  "| cause | pins | cells | families | across flavours "
+                  "| across drive strengths |",
+                  "|---|---|---|---|---|---|"]
+        for cause in causes:
+            hit = [item for item in placed if item.cause == cause]
+            across_flavours, across_drives = repeats(placed, cause)
+            carried = [family for family in families if family in families_of(hit)]
+            lines.append(f"| {cause} | {len(hit)} | {len({item.cell for item in hit})} "
+                         f"| {', '.join(carried)} "
+                         f"| {', '.join(across_flavours) or 'none'} "
+                         f"| {', '.join(across_drives) or 'none'} |")
+    if single and several:
+        lines.append("")
+        if len(single) == 1:
+            lines.append(f"{single[0]} is compared in one cell, so it has no table below.")
+        else:
+            lines.append(f"{joined(single)} are compared in one cell each, so they have "
+                         "no table below.")
+    for number, family in enumerate(several, start=3):
+        lines += family_lines(family, by_family[family], number)
+    return "\n".join(lines) + "\n"
+
+
+def report_document(summary, command, library):
+    return report_text(summary, command, library) + "\n" + neighbour_text(summary)
+
+
+# ------------------------------------------------------------------------------
 # One corner
 # ------------------------------------------------------------------------------
 def run(corner_name, cell_names, library, runs_folder, out_folder, report,
@@ -771,5 +1157,5 @@ def run(corner_name, cell_names, library, runs_folder, out_folder, report,
     summary["plots"] = write_plots(summary, folder)
     write_text(folder / "findings.json", json.dumps(summary, indent=1) + "\n")
     if report:
-        write_text(report, report_text(summary, command, library))
+        write_text(report, report_document(summary, command, library))
     return summary
