@@ -707,7 +707,7 @@ def report_text(summary, command, library):
               "whose rise or fall value is not the greatest of its range, is a finding too. "
               + ("Such pins: " + "; ".join(f"{finding['cell']} {finding['detail']}"
                                            for finding in breaks)
-                 if breaks else "No shipped pin of the sample breaks that convention") + ".",
+                 if breaks else "No shipped pin of these cells breaks that convention") + ".",
               ""]
 
     lines += [

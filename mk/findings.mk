@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
 # findings.mk         Findings against the shipped Liberty, per corner
 # ------------------------------------------------------------------------------
-FINDINGS_SOURCES := atterm/findings.py atterm/shipped.py atterm/families.toml spec/limits.toml
+FINDINGS_SOURCES := $(addprefix atterm/,findings.py shipped.py cells.py netlist.py families.toml) \
+                    spec/limits.toml
 FINDINGS_JSON    := $(foreach corner,$(CORNERS),$(OUT)/findings/$(corner)/findings.json)
 FINDINGS_REPORTS := $(foreach corner,$(CORNERS),$(REPORTS)/findings_$(corner).md)
 
