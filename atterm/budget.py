@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # budget.py           CPU and wall time of a CI run against its budget
 # ------------------------------------------------------------------------------
+import json
+import math
 import tomllib
 from pathlib import Path
 
@@ -58,3 +60,47 @@ def verdict(found, rows):
     if listed:
         return False, f"{ROW} is listed, but the run is within every budget"
     return True, "within every budget"
+
+
+# ------------------------------------------------------------------------------
+# Core-minutes per stage
+# ------------------------------------------------------------------------------
+# every state runs these targets, the matrix sample only some
+EVERY_STATE = ("result", "unseen", "paths")
+SOME_STATES = ("matrix", "playback", "driven", "receiver")
+
+
+def run_seconds(path):
+    """CPU seconds of ngspice and of the target's own Python, from its run entry."""
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"{path} missing")
+    try:
+        data = json.loads(path.read_text())
+        run = data["run"]
+        if "cpu_s" in data:
+            # matrix playback keeps its ngspice time per netlist
+            seconds = sum(float(value) for value in data["cpu_s"].values())
+        else:
+            seconds = float(run["child_cpu_s"]) + float(run.get("own_cpu_s", 0.0))
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError,
+            ValueError, AttributeError) as error:
+        raise BudgetError(f"{path}: no readable run entry: {error}") from None
+    if not math.isfinite(seconds) or seconds < 0:
+        raise BudgetError(f"{path}: run entry gives {seconds} s")
+    return seconds
+
+
+def stage_seconds(runs, corner_name, cell_names):
+    """Core-seconds per stage of the cells' states at a corner."""
+    from . import cells
+    total = {}
+    for cell in cell_names:
+        for state in cells.states(cell):
+            folder = Path(runs) / corner_name / cell / state.name
+            for kind in EVERY_STATE:
+                total[kind] = total.get(kind, 0.0) + run_seconds(folder / f"{kind}.json")
+            for kind in SOME_STATES:
+                if (folder / f"{kind}.json").is_file():
+                    total[kind] = total.get(kind, 0.0) + run_seconds(folder / f"{kind}.json")
+    return total

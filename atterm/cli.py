@@ -287,6 +287,14 @@ def _field_report(args):
     print(f"field cases: {len(args.cases)} cases, report in {args.out}")
 
 
+def _stages(args):
+    from . import budget, sample
+    for corner_name, names in sample.set_cells(args.set).items():
+        total = budget.stage_seconds(args.runs, corner_name, names)
+        text = ", ".join(f"{kind} {seconds / 60:.1f}" for kind, seconds in total.items())
+        print(f"{corner_name}: {sum(total.values()) / 60:.1f} core-minutes ({text})")
+
+
 def _budget(args):
     from . import budget
     rows = set()
@@ -547,6 +555,11 @@ def main(argv=None):
                                   "only when it changes")
     command.add_argument("--out", required=True, help="folder of the table files")
     command.set_defaults(run=_sections)
+
+    command = commands.add_parser("stages", help="core-minutes per stage of a set's states")
+    command.add_argument("--set", required=True)
+    command.add_argument("--runs", default="build/runs")
+    command.set_defaults(run=_stages)
 
     command = commands.add_parser("budget", help="CPU and wall time of a CI run against "
                                   "its budget and the pending list")

@@ -13,6 +13,7 @@ $MAKE --no-print-directory SET="$SET" libraries-built gates-built || status=1
 ATTERM_SET=$SET TMPDIR=/tmp "$PYTHON" -m pytest -q -p no:cacheprovider -m gate tests \
     > "$OUT/gates.log" 2>&1 || status=1
 echo "gates: $(tail -n 1 "$OUT/gates.log")"
+"$PYTHON" -m atterm.cli stages --set "$SET" > "$OUT/stages.txt" 2>&1 || status=1
 
 # signoff, whole on each configuration of the set
 verdicts=()
@@ -42,6 +43,9 @@ wall=$((ended - started))
     echo "wall     $((wall / 60)) min $((wall % 60)) s"
     echo "cpu      $cpu core-minutes"
     echo "gates    $(tail -n 1 "$OUT/gates.log")"
+    while read -r line; do
+        echo "stages   $line"
+    done < "$OUT/stages.txt"
     for line in "${verdicts[@]}"; do
         echo "signoff  $line"
     done

@@ -9,41 +9,18 @@ import pytest
 from atterm import budget, cells, sample
 from atterm.budget import BudgetError
 
-EVERY_STATE = ("result", "unseen", "paths")
-SAMPLE_ONLY = ("matrix", "playback")
 LIMITS = {"ci_core_minutes": 90.0, "ci_wall_minutes_8_cores": 20.0, "ci_wall_minutes": 60.0}
 
 
 def run_seconds(path):
-    """CPU seconds of ngspice and of the target's own Python, from its run entry."""
-    if not path.is_file():
-        raise AssertionError(f"{path} missing")
     try:
-        data = json.loads(path.read_text())
-        run = data["run"]
-        if "cpu_s" in data:
-            # matrix playback keeps its ngspice time per netlist
-            seconds = sum(float(value) for value in data["cpu_s"].values())
-        else:
-            seconds = float(run["child_cpu_s"]) + float(run.get("own_cpu_s", 0.0))
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-        raise AssertionError(f"{path}: no readable run entry: {error}") from None
-    if not math.isfinite(seconds) or seconds < 0:
-        raise AssertionError(f"{path}: run entry gives {seconds} s")
-    return seconds
+        return budget.run_seconds(path)
+    except BudgetError as error:
+        raise AssertionError(str(error)) from None
 
 
 def corner_seconds(runs, corner_name, cell_names):
-    total = {}
-    for cell in cell_names:
-        for state in cells.states(cell):
-            folder = runs / corner_name / cell / state.name
-            for kind in EVERY_STATE:
-                total[kind] = total.get(kind, 0.0) + run_seconds(folder / f"{kind}.json")
-            for kind in SAMPLE_ONLY:
-                if (folder / f"{kind}.json").is_file():
-                    total[kind] = total.get(kind, 0.0) + run_seconds(folder / f"{kind}.json")
-    return total
+    return budget.stage_seconds(runs, corner_name, cell_names)
 
 
 # ------------------------------------------------------------------------------
@@ -75,9 +52,9 @@ def test_garbled_run_entry_fails(tmp_path, text):
 def test_missing_target_fails(tmp_path):
     cell = "DLLx2_ASAP7_75t_R"
     for state in cells.states(cell):
-        for kind in EVERY_STATE[:-1]:
+        for kind in budget.EVERY_STATE[:-1]:
             write_run(tmp_path / "tt" / cell / state.name, kind, {"child_cpu_s": 1.0})
-    with pytest.raises(AssertionError, match="paths.json missing"):
+    with pytest.raises(BudgetError, match="paths.json missing"):
         corner_seconds(tmp_path, "tt", [cell])
     for state in cells.states(cell):
         write_run(tmp_path / "tt" / cell / state.name, "paths", {"child_cpu_s": 1.0})
@@ -186,3 +163,22 @@ def test_job_record_counts_the_childrens_cpu_time(tmp_path):
     bad = subprocess.run(["bash", "-c", f"source mk/record.sh; cpu_minutes /nowhere/times.txt"],
                          capture_output=True, text=True, cwd=sample.ROOT)
     assert bad.returncode != 0 and bad.stdout.strip() == ""
+
+
+def test_stages_command_prints_each_corner(tmp_path, monkeypatch, capsys):
+    from atterm import cli
+    cell = "DLLx2_ASAP7_75t_R"
+    for state in cells.states(cell):
+        for kind in budget.EVERY_STATE:
+            write_run(tmp_path / "tt" / cell / state.name, kind, {"child_cpu_s": 6.0})
+    monkeypatch.setattr(sample, "set_cells", lambda name: {"tt": [cell]})
+    cli.main(["stages", "--set", "x", "--runs", str(tmp_path)])
+    count = len(cells.states(cell))
+    each = f"{count * 6.0 / 60:.1f}"
+    assert capsys.readouterr().out == (
+        f"tt: {3 * count * 6.0 / 60:.1f} core-minutes (result {each}, unseen {each}, "
+        f"paths {each})\n")
+    (tmp_path / "tt" / cell / cells.states(cell)[0].name / "paths.json").unlink()
+    with pytest.raises(SystemExit):
+        cli.main(["stages", "--set", "x", "--runs", str(tmp_path)])
+    assert "paths.json missing" in capsys.readouterr().err
