@@ -23,7 +23,7 @@ A set is a committed cell list under `sets/`, one line per corner and its cells,
 |---|---|
 | `sample` | the six sample cells at tt, ff and ss |
 | `ci` | the six cells at tt, and DFFHQNx2_ASAP7_75t_R and DFFASRHQNx1_ASAP7_75t_SL at ff and ss |
-| `drop` | every sequential cell of the kit, no cell listed yet |
+| `drop` | every flop, latch and clock gate of the kit's R, L and SL netlists at tt, 99 cells, written by `atterm drop` from the netlists |
 
 The state results under `build/runs/CORNER/CELL/STATE/` and each cell's Liberty under `build/cells/CORNER/` belong to the cell and serve every set. Every merged output of a set lies under `build/SET/` (`lib/`, `measured/`, `findings/`, `proof/`) and `reports/SET/`, with the set's list as a prerequisite, so one set never overwrites another's library, findings or gate summary. Each state target also depends on a digest of its stage's code under `build/digest/` and on the `atterm/method.toml` tables that it reads under `build/method/`. The Makefile refreshes both when it is read and rewrites a file only when its content changes, so a main job resumed after a code change remakes what that code made.
 
@@ -31,9 +31,9 @@ Each corner of a set has two libraries. `build/SET/measured/atterm_CORNER.lib` h
 
 ### 1.2 Jobs outside CI
 
-`make receiver` plays the receiver model behind kit inverters and resistors in every state of the set and writes one outcome file per corner, `build/SET/receiver/outcome_CORNER.json`. A pin and edge that misses is listed on `signoff/pending` as `left_out:receiver:CELL:PIN:EDGE:CORNER` with the set, commit and date of the run. It compares the model with the slowest of every state that measures the pin's edge, and writes the report *Receiver study at CORNER* as `reports/SET/receiver_CORNER.md`. CI never runs it, so CI's written libraries carry no receiver table. `atterm driven --folder DIR` measures the second model of the study, C1 and C2 of the pin driven through the resistor that gives it each index slew, on one sample pin, and writes `reports/driven_sample_pin.md`.
+`make receiver` is the receiver study. In every state of the set it measures the driven characterization (C1 and C2 of the pin driven through the resistor that gives it each index slew), then plays the two-piece model of the ideal-ramp tables, that of the driven tables and one capacitor behind kit inverters and resistors, and compares each with the slowest of every state that measures the pin's edge. It writes one outcome file per corner, `build/SET/receiver/outcome_CORNER.json`, which names the model that holds for each pin and edge, the report *Receiver study at CORNER* as `reports/SET/receiver_CORNER.md`, and its wall and CPU time in `reports/SET/receiver_job.txt`. A pin and edge that no model holds is listed on `signoff/pending` as `left_out:receiver:CELL:PIN:EDGE:CORNER` with both models' worst figures and the run (`atterm receiver rows CELL... --corner C --outcome FILE`). CI never runs it, so CI's written libraries carry no receiver table. `atterm driven --folder DIR` runs the driven characterization on one sample pin with a second deck that takes ngspice's own measures, and writes `reports/driven_sample_pin.md`.
 
-`make matrices` solves the matrix at every state, `make sweeps` sweeps each matrix state whose 100 MHz and 1 GHz AC forms disagree from 1 MHz to 10 GHz and names the pole behind the worst element in `reports/matrix_sweep.md`, `make field` solves the cross-section cases of `tests/cases/field` with the 2D field solver (`atterm field CASE.toml --out FILE.csv` for one case) and writes `reports/field_cases.md`, `make wiring` measures every input pin at tt on the transistor-only `.cdl` netlist against the `.sp` one in `reports/wiring_tt.md`, `make energy-repeat` repeats the positive energy-form elements of `tests/cases/energy_repeat.toml` at other ramps and a finer step in `reports/energy_repeat.md`, `atterm hold-scan CELL STATE --corner C --folder DIR --element ROW COL --out FILE` holds each transistor node of a state at its DC voltage in turn and ranks the nodes by the asymmetry and frequency difference of the element that they carry, and `make reports` writes the short reports of the set under `reports/SET/`. One state of one cell is run by `atterm state CELL STATE --corner tt --folder DIR`, and `atterm states CELL` lists the states. Waveforms are deleted once their figures are in JSON, and `KEEP_RAW=1` keeps them.
+`make matrices` solves the matrix at every state, `make sweeps` sweeps each matrix state whose 100 MHz and 1 GHz AC forms disagree from 1 MHz to 10 GHz and names the pole behind the worst element in `reports/matrix_sweep.md`, `make field` solves the cross-section cases of `tests/cases/field` with the 2D field solver (`atterm field CASE.toml --out FILE.csv` for one case) and writes `reports/field_cases.md`, `make wiring` measures every input pin at tt on the transistor-only `.cdl` netlist against the `.sp` one in `reports/wiring_tt.md`, `make energy-repeat` repeats the positive energy-form elements of `tests/cases/energy_repeat.toml` at other ramps and a finer step in `reports/energy_repeat.md`, `atterm hold-scan CELL STATE --corner C --folder DIR --element ROW COL --out FILE` holds each transistor node of a state at its DC voltage in turn and ranks the nodes by the asymmetry and frequency difference of the element that they carry, and `make reports` writes the short reports of the set under `reports/SET/`. One state of one cell is run by `atterm state CELL STATE --corner tt --folder DIR`, and `atterm states CELL` lists the states. `atterm drop` writes `sets/drop.txt` from the kit netlists. Waveforms are deleted once their figures are in JSON, and `KEEP_RAW=1` keeps them.
 
 ## 2 Tools
 
@@ -43,7 +43,7 @@ The kit is read where it lies under `$PDK_ROOT/asap7` and the shipped Liberty un
 |---|---|
 | ngspice | every simulation, with BSIM-CMG loaded through OSDI |
 | OpenSTA (`sta`), Yosys | read the libraries in signoff's liberty check and in the project's load check, timed paths and mapping proof |
-| signoff | the project's sign-off, on `signoff/atterm.toml` and `signoff/corners.toml` in CI and on `signoff/sample.toml` in the main job. Only a last line of SIGNOFF PASS is signed off |
+| signoff | the project's sign-off, on `signoff/atterm.toml` and `signoff/corners.toml` in CI, on `signoff/sample.toml` in the main job and on `signoff/drop.toml` in the drop's main job. Only a last line of SIGNOFF PASS is signed off |
 
 The Python packages are installed into `.venv` from `pyproject.toml`. They are numpy (waveform integration), liberty-parser (reading the shipped Liberty), Jinja2 (SPICE deck templates), matplotlib (histograms of the findings), scikit-fem (the field solver's finite elements), gmsh (its cross-section meshes, whose round conductors are curved boundaries) and pytest. The gmsh wheel links the system's GL and X libraries, which `.ci/run` installs with apt where they are missing.
 
@@ -55,7 +55,8 @@ The Python packages are installed into `.venv` from `pyproject.toml`. They are n
 |---|---|
 | `atterm/` | the package and the `atterm` command |
 | `atterm/decks/` | SPICE deck templates |
-| `atterm/families.toml` | cell families, pin roles, state groups and storage nodes |
+| `atterm/families.toml` | cell families, pin roles and state groups |
+| `atterm/storage.toml` | storage nodes of every cell of the sample and the drop, generated by `python -m atterm.storage sample drop` from the kit netlists |
 | `atterm/method.toml` | method constants; each target depends on the tables it reads, kept as `build/method/TABLE.json` |
 | `spec/limits.toml` | the specification's bounds (locked) |
 | `signoff/` | signoff configurations, locked limits and the pending list |
