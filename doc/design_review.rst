@@ -479,8 +479,19 @@ the row of the pending list.
      - The storage nodes of every cell were listed in
        ``atterm/families.toml`` one cell at a time, from a read of its
        netlist, which does not scale to the 99 cells of the drop.
-     - Not built.
-     - ``unbuilt:storage_rule`` and ``unbuilt:drop``.
+     - ``atterm/storage.py`` finds them by the rule of the architecture,
+       section 5.1, and writes ``atterm/storage.toml`` for every cell of the
+       sample and the drop, which the level checks and the ``.ic`` lines of
+       every state read. On the six sample cells it finds each listed net
+       with its sense, DFFHQNx2_ASAP7_75t_R's N_M11_g as N_M10_g through its
+       ``PM_`` subcircuit, and on DFFASRHQNx1_ASAP7_75t_SL one node where two
+       were listed on the same net. The hand-written rows are gone.
+     - ``tests/test_storage.py::test_rule_finds_every_listed_net_with_its_sense``,
+       ``test_committed_table_is_the_rule``,
+       ``test_every_sequential_cell_has_one_consistent_output_loop`` (all 99
+       cells) and ``test_made_up_cell_fails_with_its_name`` (no loop, two
+       loops, an odd loop, a garbled netlist); the preamble of every state of
+       the drop at tt in the drop's main job.
    * - DR-28
      - medium
      - The field solver's comparison with the kit had no stack to compare
