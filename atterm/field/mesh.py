@@ -7,6 +7,10 @@ from dataclasses import dataclass, field
 import numpy as np
 
 
+CORNER_SHARE = 0.25             # element size at a rectangle's corner, of the size on its sides
+CORNER_REACH = 4.0              # distance over which it grows back, in sizes on the sides
+
+
 class MeshError(ValueError):
     pass
 
@@ -14,12 +18,14 @@ class MeshError(ValueError):
 @dataclass
 class Conductor:
     name: str
-    kind: str                       # circle, annulus, plane, plate
+    kind: str                       # circle, annulus, plane, plate, rect
     center: tuple = (0.0, 0.0)
     radius: float = 0.0             # circle; inner radius of an annulus
     outer_radius: float = 0.0       # annulus
     level: float = 0.0              # plane or plate: its y
     port: bool = True               # a conductor that is no port stays at 0 V
+    width: float = 0.0              # rect, about its centre
+    height: float = 0.0             # rect
 
 
 @dataclass
@@ -39,7 +45,23 @@ class Geometry:
 # Checks of the geometry
 # ------------------------------------------------------------------------------
 def _reach(conductor):
+    if conductor.kind == "rect":
+        return math.hypot(conductor.width, conductor.height) / 2
     return conductor.outer_radius if conductor.kind == "annulus" else conductor.radius
+
+
+def _feature(conductor):
+    """The length that the element size at a conductor is a share of."""
+    if conductor.kind == "rect":
+        return min(conductor.width, conductor.height)
+    return conductor.radius
+
+
+def _corners(conductor):
+    x, y = conductor.center
+    half_x, half_y = conductor.width / 2, conductor.height / 2
+    return [(x - half_x, y - half_y), (x + half_x, y - half_y),
+            (x + half_x, y + half_y), (x - half_x, y + half_y)]
 
 
 def check(geometry):
@@ -65,6 +87,22 @@ def check(geometry):
             nested = ((first.kind == "annulus" and gap + _reach(second) < first.radius)
                       or (second.kind == "annulus" and gap + _reach(first) < second.radius))
             if not nested and gap <= _reach(first) + _reach(second):
+                raise MeshError(f"conductors {first.name} and {second.name} touch")
+    rects = [c for c in geometry.conductors if c.kind == "rect"]
+    for number, first in enumerate(rects):
+        if first.width <= 0 or first.height <= 0:
+            raise MeshError(f"conductor {first.name}: width and height must be positive")
+        corners = np.array(_corners(first))
+        if geometry.outer in ("circle", "halfdisk") and np.any(
+                np.hypot(corners[:, 0] - geometry.center[0],
+                         corners[:, 1] - geometry.center[1]) >= geometry.radius):
+            raise MeshError(f"conductor {first.name} touches the outer boundary")
+        if geometry.outer == "halfdisk" and corners[:, 1].min() <= 0:
+            raise MeshError(f"conductor {first.name} touches the ground plane")
+        for second in rects[number + 1:]:
+            apart_x = abs(first.center[0] - second.center[0]) - (first.width + second.width) / 2
+            apart_y = abs(first.center[1] - second.center[1]) - (first.height + second.height) / 2
+            if apart_x <= 0 and apart_y <= 0:
                 raise MeshError(f"conductors {first.name} and {second.name} touch")
 
 
@@ -98,6 +136,10 @@ def build(geometry, size):
                                    conductor.outer_radius)
                 core = occ.addDisk(*conductor.center, 0, conductor.radius, conductor.radius)
                 holes += occ.cut([(2, ring)], [(2, core)])[0]
+            elif conductor.kind == "rect":
+                low_x, low_y = _corners(conductor)[0]
+                holes.append((2, occ.addRectangle(low_x, low_y, 0, conductor.width,
+                                                  conductor.height)))
         if holes:
             domain = occ.cut(domain, holes)[0]
         cuts = [(2, occ.addRectangle(-1e3 * large, low, 0, 2e3 * large, high - low))
@@ -122,7 +164,24 @@ def build(geometry, size):
         field.setNumber(ramp, "SizeMax", large)
         field.setNumber(ramp, "DistMin", 0.0)
         field.setNumber(ramp, "DistMax", 8 * large)
-        field.setAsBackgroundMesh(ramp)
+        background = ramp
+
+        # the field is singular at the corners of a rectangle, so they are refined further
+        corners = [tag for _, tag in occ.getEntities(0)
+                   if _at_corner(geometry, gmsh.model.getValue(0, tag, []))]
+        if corners:
+            near = field.add("Distance")
+            field.setNumbers(near, "PointsList", corners)
+            sharp = field.add("Threshold")
+            field.setNumber(sharp, "InField", near)
+            field.setNumber(sharp, "SizeMin", CORNER_SHARE * small)
+            field.setNumber(sharp, "SizeMax", small)
+            field.setNumber(sharp, "DistMin", 0.0)
+            field.setNumber(sharp, "DistMax", CORNER_REACH * small)
+            field.setNumber(sharp, "StopAtDistMax", 1)
+            background = field.add("Min")
+            field.setNumbers(background, "FieldsList", [ramp, sharp])
+        field.setAsBackgroundMesh(background)
         gmsh.option.setNumber("Mesh.MeshSizeExtendFromBoundary", 0)
         gmsh.option.setNumber("Mesh.MeshSizeFromPoints", 0)
         gmsh.option.setNumber("Mesh.MeshSizeFromCurvature", 0)
@@ -150,8 +209,9 @@ def _domain(occ, geometry, size):
         gap = geometry.height
         return [(2, occ.addRectangle(0, 0, 0, geometry.width, geometry.height))], \
             size * gap, size * gap
-    round_ones = [c.radius for c in geometry.conductors if c.kind in ("circle", "annulus")]
-    small = size * min(round_ones)
+    features = [_feature(c) for c in geometry.conductors
+                if c.kind in ("circle", "annulus", "rect")]
+    small = size * min(features)
     large = max(small, 2 * math.pi * geometry.radius / 96)
     disk = occ.addDisk(*geometry.center, 0, geometry.radius, geometry.radius)
     if geometry.outer == "circle":
@@ -159,6 +219,13 @@ def _domain(occ, geometry, size):
     below = occ.addRectangle(-2 * geometry.radius, -2 * geometry.radius, 0,
                              4 * geometry.radius, 2 * geometry.radius)
     return occ.cut([(2, disk)], [(2, below)])[0], small, large
+
+
+def _at_corner(geometry, point):
+    reach = 1e-7 * scale(geometry)
+    return any(math.hypot(point[0] - x, point[1] - y) < reach
+               for conductor in geometry.conductors if conductor.kind == "rect"
+               for x, y in _corners(conductor))
 
 
 def _in_domain(occ, geometry, entity):
@@ -179,8 +246,11 @@ def _near_conductor(occ, geometry, curve):
                 if (math.hypot(x - conductor.center[0], y - conductor.center[1])
                         < 1e-6 * radius and abs(length - 2 * math.pi * radius) < 1e-6 * radius):
                     return True
-    # a plane or plate is not refined along its whole length, the round
-    # conductors set the size near it
+        elif conductor.kind == "rect" and _on_rect(conductor, np.array([[x, y]]),
+                                                    1e-7 * scale(geometry))[0]:
+            return True
+    # a plane or plate is not refined along its whole length, the round and
+    # rectangular conductors set the size near it
     return False
 
 
@@ -189,6 +259,14 @@ def _near_conductor(occ, geometry, curve):
 # ------------------------------------------------------------------------------
 def _distance(points, conductor):
     return np.hypot(points[:, 0] - conductor.center[0], points[:, 1] - conductor.center[1])
+
+
+def _on_rect(conductor, points, reach):
+    offset_x = np.abs(points[:, 0] - conductor.center[0])
+    offset_y = np.abs(points[:, 1] - conductor.center[1])
+    half_x, half_y = conductor.width / 2, conductor.height / 2
+    return (((np.abs(offset_x - half_x) < reach) & (offset_y < half_y + reach))
+            | ((np.abs(offset_y - half_y) < reach) & (offset_x < half_x + reach)))
 
 
 def inside(geometry, points):
@@ -208,6 +286,9 @@ def inside(geometry, points):
         elif conductor.kind == "annulus":
             distance = _distance(points, conductor)
             keep &= (distance < conductor.radius) | (distance > conductor.outer_radius)
+        elif conductor.kind == "rect":
+            keep &= ((np.abs(points[:, 0] - conductor.center[0]) > conductor.width / 2)
+                     | (np.abs(points[:, 1] - conductor.center[1]) > conductor.height / 2))
     return keep
 
 
@@ -227,6 +308,8 @@ def on_conductor(geometry, conductor, points, tolerance=1e-7):
                 | (np.abs(distance - conductor.outer_radius) < reach))
     if conductor.kind in ("plane", "plate"):
         return np.abs(points[:, 1] - conductor.level) < reach
+    if conductor.kind == "rect":
+        return _on_rect(conductor, points, reach)
     raise MeshError(f"conductor {conductor.name}: unknown kind {conductor.kind}")
 
 

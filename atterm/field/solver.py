@@ -34,8 +34,8 @@ def solve(geometry, size):
     """C per unit length (F/m) by the flux form (Equation 7, the charge on
     each conductor as the residual of the assembled system on its nodes) and
     by the energy form (Equation 8), with the mesh that gave them."""
-    from skfem import (Basis, BilinearForm, ElementTriP0, ElementTriP2, FacetBasis, MeshTri,
-                       asm, condense, solve as linear_solve)
+    from scipy.sparse.linalg import splu
+    from skfem import Basis, BilinearForm, ElementTriP0, ElementTriP2, FacetBasis, MeshTri, asm
     from skfem.helpers import dot, grad
 
     points, triangles = build(geometry, size)
@@ -81,11 +81,18 @@ def solve(geometry, size):
     dofs = {name: basis.get_dofs(facets=found).all() for name, found in surfaces.items()}
     fixed = np.unique(np.concatenate(list(dofs.values())))
     names = ports(geometry)
+
+    # every excitation holds the same nodes, so one factorization serves them all
+    free = np.setdiff1d(np.arange(basis.N), fixed)
+    system = system.tocsr()
+    factor = splu(system[free][:, free].tocsc())
+    coupled = system[free][:, fixed]
     solutions = []
     for name in names:
         potential = np.zeros(basis.N)
         potential[dofs[name]] = 1.0
-        solutions.append(linear_solve(*condense(system, np.zeros(basis.N), x=potential, D=fixed)))
+        potential[free] = factor.solve(-(coupled @ potential[fixed]))
+        solutions.append(potential)
 
     count = len(names)
     flux, energy = np.zeros((count, count)), np.zeros((count, count))
