@@ -287,6 +287,16 @@ def _field_report(args):
     print(f"field cases: {len(args.cases)} cases, report in {args.out}")
 
 
+def _field_kit_report(args):
+    from .field.kit_report import run_report
+    results = run_report(args.case, args.out)
+    text = ", ".join(f"{round(result['width'] * 1000)} nm: permittivity "
+                     f"{result['permittivity']:.3f}, "
+                     f"{sum(not row['passed'] for row in result['held_out'])} of "
+                     f"{len(result['held_out'])} held-out values miss" for result in results)
+    print(f"field kit stack: {text}; report in {args.out}")
+
+
 def _stages(args):
     from . import budget, sample
     for corner_name, names in sample.set_cells(args.set).items():
@@ -544,6 +554,12 @@ def main(argv=None):
     command.add_argument("--convergence", required=True, help="the case whose sizes are swept")
     command.add_argument("--out", default="reports/field_cases.md")
     command.set_defaults(run=_field_report)
+
+    command = commands.add_parser("field-kit-report", help="the field solver against the "
+                                  "flow's OpenRCX rules through a fitted stack")
+    command.add_argument("--case", default="tests/cases/field_kit/stack.toml")
+    command.add_argument("--out", default="reports/field_kit_stack.md")
+    command.set_defaults(run=_field_kit_report)
 
     command = commands.add_parser("section", help="one method.toml table, rewritten only "
                                   "when it changes")
