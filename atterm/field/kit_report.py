@@ -152,8 +152,10 @@ def _held_section(case, results):
             "up to the switch, the least spacing at which the coupling is folded into the "
             f"ground term. Each must agree within {case['bound_pct']:g}%. The families and "
             "rows that are not used are listed with their reasons in the case file "
-            f"`tests/cases/field_kit/{case['path'].name}`. The {count} values of each width "
-            "are given in the following table, in aF/um.\n\n"
+            f"`tests/cases/field_kit/{case['path'].name}`. Each value is a case of "
+            "`tests/test_field_stack.py` named `field_kit:WIDTH:GROUP:SPACING:QUANTITY`. "
+            f"The {count} values of each width are given in the following table, in "
+            "aF/um.\n\n"
             "| table | spacing (nm) | quantity | rules |"
             + "".join(f" {_nm(result['width'])} nm | error |" for result in results)
             + "\n|---|---|---|---|" + "---|---|" * len(results) + "\n")
@@ -231,7 +233,8 @@ def _setrc_section(layers, m2_rows):
     for layer, (resistance, capacitance) in layers.items():
         text += f"| {layer} | {resistance:.6g} | {capacitance * 1000:.4g} |\n"
     text += ("\nThe solver's M2 figures at the fitted stack are given beside them in the "
-             "following table, in aF/um, the C_ii of the middle line at 18 nm spacing.\n\n"
+             "following table, in aF/um, with the middle line's C_ii taken at 18 nm "
+             "spacing.\n\n"
              "| line width (nm) | isolated over M1 | middle over M1 | isolated over the "
              "substrate | middle over the substrate |\n|---|---|---|---|---|\n")
     for width, *values in m2_rows:
@@ -257,7 +260,7 @@ def report_text(case, results, confirmed, layers, m2_rows, run, cpu_seconds,
     text += _setrc_section(layers, m2_rows)
     text += ("## 6 Cost\n\nThe fit, the held-out values, the convergence tables and the "
              f"M2 figures took {cpu_seconds / 60:.1f} core-minutes of one process in this "
-             f"run, and the OpenRCX runs {rcx_seconds:.1f} core-seconds.\n")
+             f"run, and the OpenRCX runs took {rcx_seconds:.1f} core-seconds.\n")
     return text
 
 
