@@ -770,8 +770,36 @@ the element size. On a closed domain the two forms are the same number, since
 the charge that the residual gives is the energy of the same solution. They
 differ where the outer edge is open, because the absorbing condition stands
 for the field beyond it and the volume integral holds only the field within.
-The comparison with the kit's wiring needs a layer stack that the machine does
-not give directly and stands as ``unbuilt:field_kit_stack``.
+The kit gives no vertical stack, so the solver is compared with the flow's
+OpenRCX pattern rules through a stack fitted to three of their values (report
+*Field solver against the flow's extraction rules*, a local run of ``make
+field-kit`` at 5d69b43 on 2026-12-21). The fit values and the held-out values
+were fixed in ``tests/cases/field_kit/stack.toml`` before any solve. OpenRCX
+itself, run on two generated layouts of three M2 lines and one isolated line,
+wrote each of the 16 coupling and ground figures within 0.01% of the reading of
+the DIST columns. Its resistance is the RESOVER table's value, twice the
+fourth column, so that column's reading stands as ``miss:field_kit:rcx_resistance``.
+The fitted stack is a result of the fit and no kit data, as listed in the
+following table, with one dielectric above a grounded plane and an open edge.
+
+=====================  ============  =================  ====================  ==========================
+line width             permittivity  M1-to-M2 gap (nm)  M2 over substrate     held-out values that miss
+                                                        (nm)                  5%
+=====================  ============  =================  ====================  ==========================
+18 nm (drawn)          3.463         39.77              153.39                10 of 28
+13 nm (extracted)      4.247         61.10              289.26                20 of 28
+=====================  ============  =================  ====================  ==========================
+
+At 18 nm every C_ii over the M1 plane holds within 3.3%, while the coupling
+falls faster with spacing than the rules' (-7.07% at 72 nm). Over the
+substrate the rules' own C_ii rises at 72 and 90 nm, where the solver's falls,
+and those two values miss by -18.6% and -17.7%. At 13 nm the coupling reads
+10 to 17% high. Each of the 30 held-out values that misses stands on the
+pending list as ``miss:field_kit:WIDTH:PLANE:SPACING:QUANTITY`` with its error.
+Every fitted case lies within 0.054% of the finest mesh at an element size of
+0.2 of the line width, and a domain from 5 to 80 times moves no value by more
+than 0.002%. The tests of the fit and the comparison took 49 to 83
+core-seconds in local runs on the loaded machine.
 
 
 6 Miller part

@@ -496,8 +496,13 @@ the row of the pending list.
      - medium
      - The field solver's comparison with the kit had no stack to compare
        with.
-     - Not built.
-     - ``unbuilt:field_kit_stack``.
+     - The solver is compared with the flow's OpenRCX pattern rules through a
+       fitted stack, the fit and held-out values fixed in
+       ``tests/cases/field_kit/stack.toml`` before any solve; OpenRCX's own
+       SPEF confirms the reading of the coupling and ground columns. 30 of
+       the 56 held-out values miss 5% (datasheet, section 5.2).
+     - ``tests/test_field_rules.py``, ``tests/test_field_stack.py`` and the
+       ``miss:field_kit`` rows.
    * - DR-29
      - medium
      - A ``left_out`` row written by a run outside CI could stand unchecked or
