@@ -18,6 +18,10 @@ class DrivenError(RuntimeError):
     pass
 
 
+class SlewUnreachable(DrivenError):
+    """No resistor gives the pin the slew within the tolerance."""
+
+
 @dataclass
 class Setting:
     cell: str               # subcircuit name in cell.sp
@@ -244,11 +248,24 @@ def search(setting, folder, pin, slews, start_ff, constants=None):
     if missed:
         slew = missed[0]
         last_ohms, last_slew = history[slew][-1]
-        raise DrivenError(f"{setting.cell} pin {pin} {edge} slew {slew:g} ps: no resistor "
-                          f"within {constants['tolerance']:g} of the slew after "
-                          f"{constants['iterations']} iterations (last {last_ohms:.6g} Ohm "
-                          f"gave {last_slew:.6g} ps)")
+        raise SlewUnreachable(f"{setting.cell} pin {pin} {edge} slew {slew:g} ps: no "
+                              f"resistor within {constants['tolerance']:g} of the slew after "
+                              f"{constants['iterations']} iterations (last {last_ohms:.6g} "
+                              f"Ohm gave {last_slew:.6g} ps){bracket(history[slew], slew)}")
     return found, written
+
+
+def bracket(history, slew):
+    """The nearest resistors on either side of the slew, where the search
+    has seen both, as text."""
+    below = [(ohms, reached) for ohms, reached in history if reached < slew]
+    above = [(ohms, reached) for ohms, reached in history if reached > slew]
+    if not below or not above:
+        return ""
+    low = max(below, key=lambda item: item[1])
+    high = min(above, key=lambda item: item[1])
+    return (f"; {low[0]:.6g} Ohm gave {low[1]:.6g} ps and {high[0]:.6g} Ohm "
+            f"{high[1]:.6g} ps")
 
 
 def measure_pin(setting, folder, pin, slews, start_ff, constants=None):
@@ -440,11 +457,18 @@ def run_state(cell, corner_name, state_name, folder):
         if edge_of(setting, pin) != edge:
             raise DrivenError(f"{folder / 'result.json'}: {pin} {edge} is not the edge "
                               f"that state {state_name} gives the pin")
-        measured.append(measure_pin(setting, folder, pin, slews, c_free))
+        # a slew that no resistor gives is a result of the pin, kept with
+        # its reason in place of the curve
+        try:
+            measured.append(measure_pin(setting, folder, pin, slews, c_free))
+        except SlewUnreachable as error:
+            measured.append({"pin": pin, "edge": edge, "slews_ps": list(slews),
+                             "error": str(error)})
     data = {"cell": cell, "corner": corner_name, "state": state_name, "pincap": measured,
             "run": {"wall_s": round(time.time() - started, 2),
                     "child_cpu_s": round(_usage() - before, 2),
-                    "transients": sum(sum(curve["iterations"]) for curve in measured)}}
+                    "transients": sum(sum(curve.get("iterations", []))
+                                      for curve in measured)}}
     write_json(folder / "driven.json", data)
     return data
 
@@ -462,6 +486,12 @@ def read_state(path, cell, corner_name, state_name):
                 raise DrivenError(f"{path}: {key} is {data[key]!r}, {want!r} expected")
         for curve in data["pincap"]:
             size = len(curve["slews_ps"])
+            if "error" in curve:
+                if not isinstance(curve["error"], str) or not curve["error"] or \
+                        any(key in curve for key in ("c_free_ff", "c1_ff", "c2_ff")):
+                    raise DrivenError(f"{path}: {curve['pin']} {curve['edge']} holds a "
+                                      f"garbled error entry")
+                continue
             for key in ("c_free_ff", "c1_ff", "c2_ff"):
                 values = curve[key]
                 if len(values) != size or not all(
@@ -483,7 +513,26 @@ def tables(cell, corner_name, runs, pins):
     from . import cells, liberty
     results = [read_state(Path(runs) / corner_name / cell / state.name / "driven.json",
                           cell, corner_name, state.name) for state in cells.states(cell)]
+    # a pin and edge that some state could not measure has no table, only the
+    # reason of the first such state in order
+    failed = {}
+    for result in results:
+        for curve in result["pincap"]:
+            if "error" in curve:
+                failed.setdefault((curve["pin"], curve["edge"]),
+                                  f"state {result['state']}: {curve['error']}")
+    kept = [dict(result, pincap=[curve for curve in result["pincap"]
+                                 if (curve["pin"], curve["edge"]) not in failed])
+            for result in results]
     try:
-        return liberty.receiver_tables(results, pins)
+        found = liberty.receiver_tables(kept, pins, edges_required=False)
     except liberty.LibertyError as error:
         raise DrivenError(f"{cell} at {corner_name}: {error}") from None
+    for (pin, edge), reason in failed.items():
+        found.setdefault(pin, {})[edge] = {"error": reason}
+    missing = [(pin, edge) for pin in pins for edge in ("rise", "fall")
+               if edge not in found.get(pin, {})]
+    if missing:
+        raise DrivenError(f"{cell} at {corner_name}: no state gives "
+                          f"{', '.join(f'{pin} {edge}' for pin, edge in missing)}")
+    return found

@@ -306,7 +306,7 @@ def capacitance_lines(edges):
 # ------------------------------------------------------------------------------
 # Receiver model
 # ------------------------------------------------------------------------------
-def receiver_tables(results, pins):
+def receiver_tables(results, pins, edges_required=True):
     """Greatest C1 and C2 over the states of each pin and edge at every slew,
     with the state that sets each value; the first state in order wins a tie.
     {pin: {edge: {"slews_ps", "c1_ff", "c1_states", "c2_ff", "c2_states"}}}"""
@@ -327,7 +327,7 @@ def receiver_tables(results, pins):
                         values[k], states[k] = value, result["state"]
     for pin, edges in tables.items():
         for edge in EDGES:
-            if edge not in edges:
+            if edge not in edges and edges_required:
                 raise LibertyError(f"{pin} has no {edge} edge in any state")
     return tables
 

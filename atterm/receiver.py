@@ -654,6 +654,11 @@ def run_receiver(cell, corner_name, state_name, folder):
         for pin, edge in mine:
             free = free_table(results, pin, edge)
             table, second = tables[pin][edge], driven_tables[pin][edge]
+            unmeasured = second.get("error")
+            if unmeasured:
+                # the deck keeps its three loads; the driven one reads the
+                # ideal tables here and its figures are not kept
+                second = table
             if second["slews_ps"] != table["slews_ps"]:
                 raise ReceiverError(f"{cell} {pin} {edge}: driven tables at "
                                     f"{second['slews_ps']} ps, ideal-ramp ones at "
@@ -675,7 +680,8 @@ def run_receiver(cell, corner_name, state_name, folder):
                         "c2": (table["slews_ps"], table["c2_ff"]),
                         "d1": (second["slews_ps"], second["c1_ff"]),
                         "d2": (second["slews_ps"], second["c2_ff"]),
-                        "cf": (free["slews_ps"], free["c_free_ff"])})
+                        "cf": (free["slews_ps"], free["c_free_ff"]),
+                        "unmeasured": unmeasured})
 
         transistor = run_transistor(bench, points)
         transistor_count = len(points)
@@ -692,6 +698,8 @@ def run_receiver(cell, corner_name, state_name, folder):
                 "transistor": {"delay_ps": delay, "slew_ps": slew}}
             for model, (load, key) in MODELS.items():
                 found = judged(settled[load][number], delay, slew, limit)
+                if model == "driven" and point["unmeasured"]:
+                    found = {"unmeasured": point["unmeasured"]}
                 if key is None:
                     record.update(found)
                 else:
@@ -703,8 +711,8 @@ def run_receiver(cell, corner_name, state_name, folder):
         "cell": cell, "corner": corner_name, "state": state_name,
         "index_ps": index, "check_slews_ps": check, "bounds": limit,
         "played": choices, "comparisons": records,
-        "misses": {model: sum(not figures(record, model)["pass"] for record in records)
-                   for model in MODELS},
+        "misses": {model: sum(not figures(record, model).get("pass", False)
+                              for record in records) for model in MODELS},
         "run": {"wall_s": round(time.time() - started, 2),
                 "child_cpu_s": round(child_after - child_before, 2),
                 "own_cpu_s": round(own_after - own_before, 2),
@@ -772,6 +780,15 @@ def slowest(entries, limit, model="ideal"):
                 **{"pass": all(merged[kind]["pass"] for kind in KINDS)})
 
 
+class Unmeasured(list):
+    """No comparison of a model for a pin and edge, with the reason: the
+    driven tables that some state could not measure."""
+
+    def __init__(self, reason):
+        super().__init__()
+        self.reason = reason
+
+
 def collect(cell, corner_name, runs, limit=None, own=None, model="ideal"):
     """Comparisons of every pin and edge of a cell, each the model against the
     slowest of every state that measures the edge, and what is missing there.
@@ -791,7 +808,7 @@ def collect(cell, corner_name, runs, limit=None, own=None, model="ideal"):
         free = free_table(results, pin, edge)
         _, drivers = plan_drivers(max(free["c_free_ff"]), check, index, header, edge, own)
         wanted = [(driver["driver"], round(slew, 6)) for driver in drivers for slew in check]
-        entries, gaps = {key: [] for key in wanted}, []
+        entries, gaps, unmeasured = {key: [] for key in wanted}, [], None
         for name in states:
             path = runs / corner_name / cell / name / "receiver.json"
             try:
@@ -802,6 +819,12 @@ def collect(cell, corner_name, runs, limit=None, own=None, model="ideal"):
             seen = set()
             for record in data["comparisons"]:
                 if record.get("pin") != pin or record.get("edge") != edge:
+                    continue
+                key = MODELS.get(model, (None, None))[1]
+                reason = record.get(key, {}).get("unmeasured") if key else None
+                if reason:
+                    unmeasured = unmeasured or reason
+                    seen.add((record.get("driver"), round(record.get("source_slew_ps", 0), 6)))
                     continue
                 try:
                     for kind in KINDS:
@@ -820,6 +843,10 @@ def collect(cell, corner_name, runs, limit=None, own=None, model="ideal"):
                     entries[key].append((name, record))
             gaps += [f"{path}: no {pin} {edge} behind {driver} at {slew:.4g} ps"
                      for driver, slew in wanted if (driver, slew) not in seen]
+        if unmeasured:
+            found[(pin, edge)] = Unmeasured(unmeasured)
+            missing[(pin, edge)] = gaps
+            continue
         records = [dict(slowest(entries[key], limit, model), cell=cell, corner=corner_name)
                    for key in wanted if len(entries[key]) == len(states) and states]
         found[(pin, edge)] = records
@@ -842,6 +869,9 @@ def pending_row(cell, pin, edge, corner_name, by_model, tag):
     parts = []
     for model in WRITTEN_MODELS:
         records = by_model[model]
+        if isinstance(records, Unmeasured):
+            parts.append(f"{model}: not measured, {records.reason}")
+            continue
         missed = sum(not record["pass"] for record in records)
         parts.append(f"{model}: {missed} of {len(records)} miss, worst delay "
                      f"{describe(worst(records, 'delay'), 'delay')}, worst slew "
@@ -859,7 +889,7 @@ def whole(cell, corner_name, runs, model="ideal"):
         raise ReceiverError(f"{cell} at {corner_name}: {len(gaps)} {model} comparisons "
                             f"cannot be read, first {gaps[0]}")
     for (pin, edge), records in found.items():
-        if not records:
+        if not records and not isinstance(records, Unmeasured):
             raise ReceiverError(f"{cell} {pin} {edge} at {corner_name}: no comparison")
     return found
 
@@ -912,7 +942,10 @@ def outcome(cell_names, corner_name, runs, set_name, commit, date):
             entry = {"cell": cell, "pin": pin, "edge": edge, "model": model,
                      "pass": model is not None,
                      "misses": {name: sum(not record["pass"] for record in by_model[name])
-                                for name in MODELS},
+                                for name in MODELS
+                                if not isinstance(by_model[name], Unmeasured)},
+                     "unmeasured": {name: by_model[name].reason for name in MODELS
+                                    if isinstance(by_model[name], Unmeasured)},
                      "comparisons": len(by_model["ideal"])}
             if model == "driven":
                 if second is None:
@@ -1030,8 +1063,12 @@ def report(cell_names, corner_name, runs, set_name, commit, date):
                     row[model][0] += 1
                     row[model][1] += not record["pass"]
     spent = cost(cell_names, corner_name, runs)
-    held = {model: sum(all(record["pass"] for record in by_model[model])
+    held = {model: sum(bool(by_model[model]) and all(record["pass"]
+                                                     for record in by_model[model])
                        for by_model in found.values()) for model in MODELS}
+    unmeasured = {(cell, pin, edge, model): by_model[model].reason
+                  for (cell, pin, edge), by_model in found.items() for model in MODELS
+                  if isinstance(by_model[model], Unmeasured)}
     written = sum(choose(by_model) is not None for by_model in found.values())
     names = " | ".join(f"{model} misses" for model in MODELS)
     lines = [f"# Receiver study at {corner_name}", "",
@@ -1045,8 +1082,15 @@ def report(cell_names, corner_name, runs, set_name, commit, date):
              f"and the slew each on its own, within 5% or 2 ps. Of {len(found)} pins and "
              f"edges, {held['ideal']} hold with the ideal model, {held['driven']} with the "
              f"driven model and {held['one capacitor']} with one capacitor; {written} are "
-             f"written.", "",
-             "Misses per pin class and driver are given in the following table.", "",
+             f"written.", ""]
+    if unmeasured:
+        lines += [f"{len(unmeasured)} pins and edges have no tables of a model, because a "
+                  f"state could not be measured, as given in the following table.", "",
+                  "| cell | pin | edge | model | reason |", "|---|---|---|---|---|"]
+        lines += [f"| {cell} | {pin} | {edge} | {model} | {reason} |"
+                  for (cell, pin, edge, model), reason in sorted(unmeasured.items())]
+        lines.append("")
+    lines += ["Misses per pin class and driver are given in the following table.", "",
              f"| pin class | driver | comparisons | {names} |",
              "|---|---|---|" + "---|" * len(MODELS)]
     for (role, driver), row in sorted(classes.items()):
@@ -1059,9 +1103,11 @@ def report(cell_names, corner_name, runs, set_name, commit, date):
               "worst delay driven | worst slew ideal | worst slew driven |",
               "|---|---|---|---|---|---|---|---|---|"]
     for (cell, pin, edge), by_model in sorted(found.items()):
-        misses = " / ".join(f"{sum(not r['pass'] for r in by_model[model])}"
+        misses = " / ".join("not measured" if isinstance(by_model[model], Unmeasured)
+                            else f"{sum(not r['pass'] for r in by_model[model])}"
                             for model in WRITTEN_MODELS)
-        cells_of = [brief(worst(by_model[model], kind), kind)
+        cells_of = ["not measured" if isinstance(by_model[model], Unmeasured)
+                    else brief(worst(by_model[model], kind), kind)
                     for kind in KINDS for model in WRITTEN_MODELS]
         lines.append(f"| {cell} | {pin} | {edge} | {choose(by_model) or 'none'} | "
                      f"{misses} of {len(by_model['ideal'])} | " + " | ".join(cells_of) + " |")

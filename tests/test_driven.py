@@ -377,3 +377,65 @@ def test_other_ngspice_error_fails_at_once(monkeypatch, tmp_path, text):
     with pytest.raises(DrivenError, match="ngspice error on deck.sp"):
         driven.drive_nudged(None, tmp_path, "ENA", [{"slew": 20.0, "ohms": 1e4}], "deck")
     assert len(calls) == 1
+
+
+# ------------------------------------------------------------------------------
+# A slew that no resistor gives
+# ------------------------------------------------------------------------------
+def test_slew_that_jumps_past_the_target_fails_with_its_bracket(monkeypatch, tmp_path):
+    # the pin's slew jumps from 18 to 22 ps between 14.9 and 15.0 kOhm, as on
+    # ENA falling of ICGx3_ASAP7_75t_R in ENA1_SE0_CLK0_IQ1 at ff
+    def fake(setting, folder, pin, points, name, constants=None):
+        return [("wave", point["ohms"]) for point in points]
+    monkeypatch.setattr(driven, "drive_nudged", fake)
+    monkeypatch.setattr(driven, "pin_slew", lambda wave, ohms, *rest: (
+        18.0 * ohms / 14950.0 if ohms < 14950.0 else 22.0 * ohms / 14950.0))
+    setting = driven.Setting(cell="CELL", state="S", corner="ff", model="m", temp=0,
+                             ports=["VSS", "VDD", "ENA"], levels={"ENA": 1}, loads={},
+                             vdd=0.77, header={"slew_lower_threshold_pct_fall": "10",
+                                               "slew_upper_threshold_pct_fall": "90",
+                                               "slew_derate_from_library": "1"})
+    with pytest.raises(driven.SlewUnreachable) as error:
+        driven.search(setting, tmp_path, "ENA", [20.0], [0.5])
+    text = str(error.value)
+    assert "CELL pin ENA fall slew 20 ps: no resistor within 0.001" in text
+    found = re.search(r"; (\S+) Ohm gave (\S+) ps and (\S+) Ohm (\S+) ps$", text)
+    low_ohms, low_slew, high_ohms, high_slew = map(float, found.groups())
+    assert low_slew < 20.0 < high_slew and low_ohms < 14950.0 <= high_ohms
+    assert driven.bracket([(1.0, 19.0), (3.0, 19.5), (2.0, 21.0), (4.0, 20.5)], 20.0) == \
+        "; 3 Ohm gave 19.5 ps and 4 Ohm 20.5 ps"
+    assert driven.bracket([(1.0, 19.0)], 20.0) == ""
+
+
+def test_state_that_could_not_be_measured_leaves_its_pin_without_tables(tmp_path):
+    # the first state in order that could not measure a pin and edge gives
+    # the reason, whichever states fail
+    names = [state.name for state in cells.states(CELL)]
+    rising = [number for number, state in enumerate(cells.states(CELL))
+              if state.levels["CLK"] == 0][:2]
+    for first, second in (rising, rising[::-1]):
+        runs = tmp_path / str(first)
+        write_states(runs, {})
+        for number in (first, second):
+            path = runs / "tt" / CELL / names[number] / "driven.json"
+            data = json.loads(path.read_text())
+            for curve in data["pincap"]:
+                if curve["pin"] == "CLK":
+                    for key in ("c_free_ff", "c1_ff", "c2_ff"):
+                        curve.pop(key)
+                    curve["error"] = f"no resistor in {names[number]}"
+            path.write_text(json.dumps(data))
+        tables = driven.tables(CELL, "tt", runs, ["CLK", "D"])
+        earlier = names[min(first, second)]
+        assert tables["CLK"]["rise"] == {"error": f"state {earlier}: no resistor in {earlier}"}
+        assert tables["CLK"]["fall"]["c1_ff"] == [0.3] * 3
+        assert tables["D"]["rise"]["c2_ff"] == [0.3] * 3
+    # an error entry beside values, or an empty one, is garbled
+    for change in ({"error": "no resistor", "c1_ff": [0.3] * 3}, {"error": ""}):
+        write_states(runs, {})
+        path = runs / "tt" / CELL / names[first] / "driven.json"
+        data = json.loads(path.read_text())
+        data["pincap"][0].update(change)
+        path.write_text(json.dumps(data))
+        with pytest.raises(DrivenError, match="garbled error entry"):
+            driven.tables(CELL, "tt", runs, ["CLK", "D"])

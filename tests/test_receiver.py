@@ -24,6 +24,7 @@ LN2 = math.log(2)
 LN9 = math.log(9)
 CELL = "DFFHQNx2_ASAP7_75t_R"
 TAG = "set sample, commit abc1234, 2026-12-20"
+UNMEASURED = "state CLK0_D0_IQN0: no resistor within 0.001 of the slew"
 SETTING = corner("tt")
 HEADER = {
     "slew_lower_threshold_pct_rise": "10", "slew_upper_threshold_pct_rise": "90",
@@ -696,10 +697,12 @@ def ten(pin, edge, driver, slew):
     return 10.0, 10.0
 
 
-def write_receivers(runs, bounds, figures=ten, change=None, driven=None, single=ten):
+def write_receivers(runs, bounds, figures=ten, change=None, driven=None, single=ten,
+                    unmeasured=()):
     """receiver.json of every state; figures gives the ideal model's delay and
     slew against 10 ps from the transistors in every state, driven the driven
-    model's (default the ideal one's) and single the one capacitor's."""
+    model's (default the ideal one's) and single the one capacitor's. The
+    (pin, edge) pairs of unmeasured have no driven tables."""
     driven = driven or figures
     played = measuring()
     for state in cells.states(CELL):
@@ -716,6 +719,8 @@ def write_receivers(runs, bounds, figures=ten, change=None, driven=None, single=
                                        source_slew_ps=slew)
                     record["driven"] = record_of(*driven(pin, edge, driver["driver"], slew),
                                                  bounds)
+                    if (pin, edge) in unmeasured:
+                        record["driven"] = {"unmeasured": UNMEASURED}
                     record["one_capacitor"] = record_of(
                         *single(pin, edge, driver["driver"], slew), bounds)
                     records.append(record)
@@ -1129,3 +1134,48 @@ def test_outcome_and_report_need_a_set_and_a_file(tmp_path, capsys):
             cli.main(["receiver", action, CELL, "--runs", str(tmp_path)])
         assert stop.value.code != 0
         assert f"receiver {action} takes --set and --out" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# A pin and edge without driven tables
+# ------------------------------------------------------------------------------
+def test_pin_without_driven_tables_is_judged_on_the_ideal_model_alone(tmp_path, bounds):
+    runs = tmp_path / "runs"
+    write_results(runs)
+    write_receivers(runs, bounds, figures=one_ps_off(PAST), driven=one_ps_off(0.5),
+                    unmeasured={("CLK", "rise")})
+    found, missing = receiver.collect(CELL, "tt", runs, model="driven")
+    assert not missing[("CLK", "rise")]
+    assert isinstance(found[("CLK", "rise")], receiver.Unmeasured)
+    assert found[("CLK", "rise")].reason == UNMEASURED and found[("D", "rise")]
+    data = receiver.outcome([CELL], "tt", runs, "sample", "abc1234", "2026-12-20")
+    entries = {(entry["pin"], entry["edge"]): entry for entry in data["pins"]}
+    assert entries[("CLK", "rise")]["model"] is None
+    assert entries[("CLK", "rise")]["unmeasured"] == {"driven": UNMEASURED}
+    assert "driven" not in entries[("CLK", "rise")]["misses"]
+    assert entries[("D", "rise")]["model"] == "driven"
+    rows = receiver.pending_rows([CELL], "tt", runs, TAG)
+    assert len(rows) == 1 and rows[0].startswith(f"left_out:receiver:{CELL}:CLK:rise:tt  ")
+    assert rows[0].endswith(f"; driven: not measured, {UNMEASURED}")
+    # the ideal model holding there writes it
+    write_receivers(runs, bounds, figures=ten, unmeasured={("CLK", "rise")})
+    data = receiver.outcome([CELL], "tt", runs, "sample", "abc1234", "2026-12-20")
+    assert {entry["model"] for entry in data["pins"]} == {"ideal"}
+
+
+def test_report_lists_the_pins_without_driven_tables(tmp_path, bounds):
+    runs = tmp_path / "runs"
+    write_results(runs)
+    write_receivers(runs, bounds, figures=one_ps_off(PAST), driven=ten,
+                    unmeasured={("D", "fall")})
+    for state in cells.states(CELL):
+        path = runs / "tt" / CELL / state.name / "receiver.json"
+        data = json.loads(path.read_text())
+        data["run"] = {"child_cpu_s": 1.0, "own_cpu_s": 1.0, "wall_s": 1.0,
+                       "transistor_transients": 1, "model_transients": 1}
+        write_json(path, data)
+    text = "\n".join(receiver.report([CELL], "tt", runs, "sample", "abc1234", "2026-12-20"))
+    # three edges hold with the driven model; the fourth is not measured
+    assert "0 hold with the ideal model, 3 with the driven model" in text
+    assert f"| {CELL} | D | fall | driven | {UNMEASURED} |" in text
+    assert f"| {CELL} | D | fall | none | {len(CHECK) * 6} / not measured of " in text
