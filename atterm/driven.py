@@ -133,9 +133,9 @@ def drive_nudged(setting, folder, pin, points, name, constants=None):
     """drive, with every resistor of the deck moved up by op_nudge where
     ngspice finds no operating point, at most op_retries times. The operating
     point does not depend on the resistor, which carries no current there,
-    but Newton's path does: ICGx3_ASAP7_75t_R in ENA1_SE0_CLK0_IQ1 at ff found
-    none behind 16207.8299 Ohm and one behind 16200 Ohm. The search goes on
-    from the slew that the moved resistor gives."""
+    but Newton's path did before the deck set the pin's level: ICGx3_ASAP7_75t_R
+    in ENA1_SE0_CLK0_IQ1 at ff found none behind 16207.8299 Ohm and one behind
+    16200 Ohm. The search goes on from the slew that the moved resistor gives."""
     constants = constants or method()["driven"]
     for attempt in range(constants["op_retries"] + 1):
         try:

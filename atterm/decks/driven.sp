@@ -17,6 +17,9 @@ V{{ hold.port }} {{ hold.port }} 0 {{ hold.volts }}
 VS{{ pin }} source_{{ pin }} 0 PWL(0 {{ before }} {{ start }} {{ before }} {{ end }} {{ after }})
 RD{{ pin }} source_{{ pin }} sense_{{ pin }} 'ohms'
 V{{ pin }} sense_{{ pin }} {{ pin }} 0
+* the resistor carries no current at the operating point, so the pin sits at
+* the source's level there
+.ic v({{ pin }})={{ before }} v(sense_{{ pin }})={{ before }}
 
 * output loads
 {% for load in loads -%}

@@ -25,9 +25,13 @@ Vdrive_src in_drive 0 PWL(0 {{ after }} 'start' {{ after }} 'start+ramp' {{ befo
 Xdrive {{ inverter.ports | join(' ') }} {{ inverter.cell }}
 Rdrive out_drive {{ pin }} {{ hold }}
 {% else -%}
-* driven input behind a resistor from a full-swing ramp
+* driven input behind a resistor from a full-swing ramp. The resistor carries
+* no current at the operating point, so the pin is set to the source's level
+* there: at ff, Newton found no operating point behind 5 kOhm on the rising
+* CLK of DFFHQNx2_ASAP7_75t_R in CLK0_D0_IQN1 without it.
 Vdrive_src src_drive 0 PWL(0 {{ before }} 'start' {{ before }} 'start+ramp' {{ after }})
 Rdrive src_drive {{ pin }} 'r'
+.ic v({{ pin }})={{ before }}
 {% endif %}
 * output loads
 {% for load in loads -%}
