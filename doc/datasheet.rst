@@ -1220,241 +1220,117 @@ ENA1_SE1_CLK1_IQ1). Both of their ports are held, and those that reach an input
 are below 0.2 aF. Every value equals that of the run of f7cb29e to the digits
 given. Playback took 465.2 core-seconds, against 154.9 in the run of f7cb29e.
 
-9.2 Receiver playback
----------------------
-
-The figures of sections 9.2 and 9.3 come from runs that compared the model
-with each state that sets a table value on its own. The playback now runs in
-every state that measures the pin's edge and compares the model with the
-slowest of them, each figure on its own (the atterm design review, DR-25). It
-ran on the sample at tt alone (report *Receiver study at tt*, set sample,
-commit 98571c2, 2026-12-21). No pin and edge holds there, the 84 targets took
-141.5 core-minutes of ngspice for 13,632 transistor and 26,411 model
-transients, and the run was stopped before ff and ss, whose rows keep the
-figures of the run of b95659d.
-
-The second model of the study, C1 and C2 of the pin driven through the
-resistor that gives it each index slew, is measured by ``atterm driven`` but
-not yet played. On CLK rising of DFFHQNx2_ASAP7_75t_R in CLK0_D0_IQN0 at tt it
-reads C2 0.6173 fF behind 13.45 kOhm at 20 ps against 0.4410 fF under the
-ideal ramp, and 0.6649 against 0.6281 fF at 80 ps, while C1 reads about 3%
-lower. A second deck that takes the crossings and charges from ngspice's own
-measures agrees within 0.023% (report *Driven receiver pieces of one sample
-pin*, from a local run on 2026-12-21).
+9.2 Receiver study
+------------------
 
 The receiver tables are played back where a driver, not an ideal ramp, moves
 the pin. In the transistor deck the cell is driven as in section 1.4, with the
-other inputs held, and the pin is moved by each driver of the following table.
-Each deck holds one driver of one pin and runs its check slews one after the
-other, because an idle kit inverter costs as much per time step as an active
-one. The model deck drives the two-piece load and, beside it, one grounded
-capacitor of C_free through the same driver, and the model decks behind a
-resistor hold no transistor. Each source ramp takes every check slew of section
-7, after a quiet lead of 5 ps, and the run ends four times R times the greatest
-C after the ramp (20 kOhm for an inverter).
+other inputs held, and the pin is moved by each driver of the following table
+at every check slew of section 7, after a quiet lead of 5 ps. Each deck holds
+one driver of one pin, because an idle kit inverter costs as much per time
+step as an active one.
 
 ==================================================  ==============================================================
 driver                                              source
 ==================================================  ==============================================================
 INVxp33_ASAP7_75t_R, INVx1_ASAP7_75t_R and          the kit inverter from its netlist, fed by the opposite ramp,
 INVx2_ASAP7_75t_R                                   its output joined to the pin through 1 Ohm
-5, 20 and 80 kOhm                                   a resistor from a full-swing ramp, capped per pin and edge
+5, 20 and 80 kOhm                                   a resistor from a full-swing ramp, capped per pin and edge so
+                                                    that the one-capacitor pin slew stays below 95% of the last
+                                                    index point (304 ps)
 ==================================================  ==============================================================
 
-A resistor that would take the one-capacitor pin slew past 95% of the last
-index point, 304 ps, at the pin's greatest C_free and the largest check slew is
-replaced by the largest resistance on a 0.1 kOhm grid that stays below it. The
-pins where this replaced the 80 kOhm driver are listed in the following table.
+The model deck drives three loads through the same driver: the two-piece model
+of the ideal-ramp tables (ideal), the two-piece model of the driven tables
+(driven) and one capacitor of C_free. A two-piece load is a capacitor of C1 and
+a second piece that adds C2 - C1 once the pin has crossed the input threshold,
+placed as the charge (C2 - C1) F(v) of a B source on a unit capacitor, F the
+integral of a tanh step 0.1% of VDD wide. Each load reads its tables at the
+pin's slew of its own last run, from the transistor run's slew, until no value
+moves by more than 0.1%, in at most 12 iterations.
+``tests/test_receiver.py::test_model_deck_against_numpy`` integrates both
+two-piece loads behind 20 kOhm in numpy, with the pieces of the driven load
+exchanged against the ideal one, and holds the ngspice figures within 2%.
 
-========================  ====  ====  ====================  ==========================
-cell                      pin   edge  greatest C_free (fF)  80 kOhm replaced by (kOhm)
-========================  ====  ====  ====================  ==========================
-SDFHx2_ASAP7_75t_L        SE    fall  1.1547                79.6
-ICGx3_ASAP7_75t_R         CLK   fall  2.2800                40.3
-ICGx3_ASAP7_75t_R         CLK   rise  2.2236                41.3
-DFFASRHQNx1_ASAP7_75t_SL  SETN  rise  1.2418                74
-DFFASRHQNx1_ASAP7_75t_SL  SETN  fall  1.2419                74
-========================  ====  ====  ====================  ==========================
+The driven tables are the greatest over the states of C1 and C2 of the pin
+driven through the resistor that gives it each index slew, found by a secant
+search on the pin's own 10-90% time within 0.1%, from a 2 ps source ramp, and
+split at the input threshold as in section 1.4. On CLK rising of
+DFFHQNx2_ASAP7_75t_R in CLK0_D0_IQN0 at tt they read C2 0.6173 fF behind 13.45
+kOhm at 20 ps against 0.4410 fF under the ideal ramp, and a second deck that
+takes ngspice's own measures agrees within 0.023% (report *Driven receiver
+pieces of one sample pin*). A resistor-driven pin is set to its source's level
+at the operating point, where the resistor carries no current, because
+without it Newton found no operating point at ff in two decks. Where no
+resistor gives the slew, the pin and edge has no driven tables and the reason
+is kept. On ENA falling of ICGx3_ASAP7_75t_R in ENA1_SE0_CLK0_IQ1 at ff the
+slew jumps from 18.16 ps behind 14.93 kOhm to 21.66 ps behind 15.21 kOhm, so
+20 ps is not reached.
 
-The two-piece load is built in ``atterm/receiver.py`` and its deck as a
-capacitor of C1 from the pin to ground and a second piece that adds the
-difference C2 - C1 once the pin has crossed the input threshold. That piece is
-the charge (C2 - C1) F(v), placed by a B source on a unit capacitor, where F is
-the integral of a tanh step at the input threshold, 0.1% of VDD wide, and the
-current of the unit capacitor is copied into the pin by an F element. A B
-source of current (C2 - C1) s(v) ddt(v) was tried first and rang past the
-supply on an edge behind 20 kOhm, so the charge form replaced it. C1, C2 and
-the one capacitor are first read from the tables at the pin's slew of the
-transistor run, and then at the slew that their own last run gives the pin,
-until no value moves by more than 0.1%, in at most 12 iterations. Every table is read linearly in slew, and where the pin's slew
-leaves the index (2.9 ps behind INVx2_ASAP7_75t_R at 7.07 ps, up to 341 ps
-behind 40.3 kOhm at 226 ps) it is read at its end point, with the pin's slew
-kept beside it in the record.
+At each driver and check slew, each model's 50% time and slew are compared
+with the greatest transistor figure over every state that measures the pin's
+edge, each figure on its own (the atterm design review, DR-25), within 5% or 2
+ps, whichever is larger. A pin and edge holds with a model where every
+comparison holds. The outcome file of the corner names the model, the one
+with the lesser worst share of its bound where both hold, and the written
+library takes that model's tables. Where neither holds, the pin and edge is
+written without its tables and stands on the pending list as
+``left_out:receiver:CELL:PIN:EDGE:CORNER`` with both models' worst figures and
+the run.
 
-A second simulation holds the model deck.
-``tests/test_receiver.py::test_model_deck_against_numpy`` integrates the same
-two-piece load behind 20 kOhm by fourth-order Runge-Kutta in numpy, on both
-edges with C1 and C2 in both orders (0.33 and 0.64 fF), and requires the
-ngspice delay and slew within 2%, while exchanged pieces move both figures by
-more than ten times that.
-``tests/test_receiver.py::test_numpy_load_of_equal_pieces_is_the_closed_form``
-holds the numpy load to the closed form of one capacitor, and
-``tests/test_receiver.py::test_inverters_drive_both_decks_alike`` holds the
-wiring of the two decks to each other behind every inverter.
+The study ran on the sample at tt, ff and ss as ``make -k -j8 receiver``
+(set sample, commit 10ec9fa, 2026-12-21) on the 8-core machine. Its 13 targets
+at ff that failed or waited on a failed one, the 12 of ICGx3_ASAP7_75t_R and
+one transistor deck of DFFHQNx2_ASAP7_75t_R, were run again by hand at commit
+934e389, which adds the operating-point level above and the pins without
+driven tables and changes nothing else, and the outcome files and reports were
+written there (reports *Receiver study at tt*, *at ff* and *at ss*). The
+results per corner are given in the following table.
 
-The pin's 50% time after the source's and its slew between the library
-thresholds must agree with the transistor netlist within 5% or 2 ps, whichever
-is larger, behind every driver and at every check slew, in every state that
-sets a value of either table of the pin and edge. This is the gate of the
-receiver tables. A pin and edge that misses is written without its two tables
-and stands on the pending list as ``left_out:receiver:CELL:PIN:EDGE:CORNER``
-with its worst delay and slew. The one-capacitor figures are reported beside
-the two-piece figures and gate nothing.
+======  ===========  ============  ====================  ================  =================  ============
+corner  pins and     held ideal /  comparisons           misses ideal /    ngspice core-min,  driven
+        edges        driven        per model             driven / one C    receiver, driven   unmeasured
+======  ===========  ============  ====================  ================  =================  ============
+tt      34           0 / 0         1632                  349 / 268 / 637   135.6, 69.0        none
+ff      34           0 / 0         1632                  327 / 284 / 535   135.0, 91.3        ICGx3 ENA fall
+ss      34           0 / 1         1632                  322 / 226 / 698   134.8, 94.9        none
+======  ===========  ============  ====================  ================  =================  ============
 
-The receiver playback of the run of f1b8859 is counted per cell in
-the following table.
+One pin and edge holds, the falling D of DHLx1_ASAP7_75t_SL at ss with the
+driven model (worst delay -3.0% and slew -5.3% of 27.8 ps, within 2 ps),
+where the ideal model misses three comparisons. A merge of the ss cells with
+that outcome (``atterm merge --written``, in the study's tree) writes its
+driven tables and OpenSTA reads the library, but no main job has run with the
+outcome since. The other 101 pins and edges stand on the pending list. The
+misses of the three corners by driver are given in the following table.
 
-========================  =========  ======  ===========  ======  ============  ===========
-cell                      pin edges  states  comparisons  misses  delay misses  slew misses
-========================  =========  ======  ===========  ======  ============  ===========
-DFFHQNx2_ASAP7_75t_R      4          7       480          97      27            74
-SDFHx2_ASAP7_75t_L        8          26      2016         455     141           396
-DHLx1_ASAP7_75t_SL        4          6       384          91      31            68
-DLLx2_ASAP7_75t_R         4          5       336          71      17            60
-ICGx3_ASAP7_75t_R         6          10      912          313     17            305
-DFFASRHQNx1_ASAP7_75t_SL  8          15      1296         299     93            258
-all six                   34         69      5424         1326    326           1161
-========================  =========  ======  ===========  ======  ============  ===========
+===================  ===========  =====  ======  =============
+driver               comparisons  ideal  driven  one capacitor
+===================  ===========  =====  ======  =============
+INVxp33_ASAP7_75t_R  816          128    22      456
+INVx1_ASAP7_75t_R    816          25     8       107
+INVx2_ASAP7_75t_R    816          11     4       36
+5 kOhm               816          39     13      66
+20 kOhm              816          350    241     499
+80 kOhm or its cap   816          445    490     706
+===================  ===========  =====  ======  =============
 
-Every pin and edge misses, so every receiver table is left out of the written
-library, and the measured library carries them all. The results per pin class
-are listed in the following table, with the worst delay and slew as two-piece /
-transistor values and the error against the transistors.
+The driven model removes most misses behind the kit inverters and 5 kOhm,
+where the ideal model came out short in slew (DR-17), and a third of those
+behind 20 kOhm. Behind 80 kOhm and its caps both models miss more than half
+of the comparisons. There the transistor pin arrives later at 50% than either
+model, by up to 19% on the rising CLK of DHLx1_ASAP7_75t_SL at ss at the
+slowest source, and the driven model comes out long in slew at the fastest
+source (+8.8% on the same pin). The cause of those misses is not isolated. By pin
+class the misses of the ideal / driven models are 490 / 377 of 1728 on
+clocks, 170 / 137 of 1440 on data pins and 95 / 87 of 576 on the asynchronous
+pins.
 
-==========================  ===========  ============  ======================  ===========  ========================
-pin class                   comparisons  delay misses  worst delay (ps)        slew misses  worst slew (ps)
-==========================  ===========  ============  ======================  ===========  ========================
-clock                       2160         107           37.4 / 47.8 (-21.8%)    609          226.0 / 162.2 (+39.4%)
-data                        1392         83            41.4 / 50.2 (-17.5%)    141          105.1 / 79.4 (+32.4%)
-scan enable                 288          22            20.1 / 24.6 (-18.5%)    74           217.0 / 180.7 (+20.1%)
-scan in                     432          45            30.5 / 21.9 (+39.0%)    52           111.9 / 85.0 (+31.7%)
-clock-gate enable           192          2             26.9 / 30.5 (-11.8%)    50           15.1 / 28.7 (-47.2%)
-clock-gate test             384          8             29.5 / 32.8 (-10.1%)    74           83.2 / 57.8 (+44.0%)
-asynchronous set and reset  576          59            55.2 / 47.1 (+17.1%)    161          214.3 / 147.2 (+45.6%)
-==========================  ===========  ============  ======================  ===========  ========================
-
-The worst comparison of each class, by share of its bound, lies where the
-following table gives. The last column is the pin's slew in the two-piece run.
-
-==========================  =====  ====================================  ==========  =========  ==========================  ==========  =============
-pin class                   kind   pin and edge                          driver      slew (ps)  state                       bound (ps)  pin slew (ps)
-==========================  =====  ====================================  ==========  =========  ==========================  ==========  =============
-clock                       delay  DHLx1_ASAP7_75t_SL CLK rise           80 kOhm     226        CLK0_D1_IQ1                 2.39        250
-clock                       slew   ICGx3_ASAP7_75t_R CLK fall            40.3 kOhm   7.07       ENA0_SE0_CLK1_IQ1           8.11        226
-data                        delay  DFFHQNx2_ASAP7_75t_R D rise           80 kOhm     226        CLK0_D0_IQN0                2.51        252
-data                        slew   SDFHx2_ASAP7_75t_L D fall             80 kOhm     7.07       CLK1_SE1_D1_SI1_IQN1        3.97        105
-scan enable                 delay  SDFHx2_ASAP7_75t_L SE rise            20 kOhm     226        CLK0_SE0_D0_SI1_IQN0        2.00        234
-scan enable                 slew   SDFHx2_ASAP7_75t_L SE fall            79.6 kOhm   7.07       CLK0_SE1_D0_SI0_IQN0        9.04        217
-scan in                     delay  SDFHx2_ASAP7_75t_L SI fall            80 kOhm     7.07       CLK1_SE0_D0_SI1_IQN0        2.00        112
-scan in                     slew   SDFHx2_ASAP7_75t_L SI fall            80 kOhm     7.07       CLK1_SE1_D0_SI1_IQN1        4.25        112
-clock-gate enable           delay  ICGx3_ASAP7_75t_R ENA rise            80 kOhm     226        ENA0_SE0_CLK1_IQ1           2.00        251
-clock-gate enable           slew   ICGx3_ASAP7_75t_R ENA fall            20 kOhm     7.07       ENA1_SE0_CLK1_IQ0           2.00        15
-clock-gate test             delay  ICGx3_ASAP7_75t_R SE fall             80 kOhm     226        ENA0_SE1_CLK1_IQ0           2.00        244
-clock-gate test             slew   ICGx3_ASAP7_75t_R SE rise             80 kOhm     7.07       ENA1_SE0_CLK1_IQ0           2.89        83
-asynchronous set and reset  delay  DFFASRHQNx1_ASAP7_75t_SL SETN fall    74 kOhm     7.07       CLK1_D0_RESETN1_SETN1_IQN0  2.35        214
-asynchronous set and reset  slew   DFFASRHQNx1_ASAP7_75t_SL SETN fall    74 kOhm     7.07       CLK0_D1_RESETN1_SETN1_IQN0  7.36        214
-==========================  =====  ====================================  ==========  =========  ==========================  ==========  =============
-
-The comparisons by driver are listed in the following table, with the misses
-that one capacitor of C_free would give under the same bound beside them.
-
-===================  ===========  ==========================  ==========================  ===========================
-driver               comparisons  two-piece misses            one capacitor misses        one capacitor, worst e (%)
-                                  (delay, slew, either)       (delay, slew, either)       (delay, slew)
-===================  ===========  ==========================  ==========================  ===========================
-INVxp33_ASAP7_75t_R  904          10, 180, 184                337, 413, 487               +18.2, -28.7
-INVx1_ASAP7_75t_R    904          1, 42, 43                   79, 72, 111                 +15.0, -24.6
-INVx2_ASAP7_75t_R    904          0, 12, 12                   21, 41, 45                  +14.4, -26.0
-5 kOhm               904          3, 37, 40                   21, 49, 61                  +27.2, -27.6
-20 kOhm              904          99, 339, 426                207, 430, 541               +26.6, -46.9
-80 kOhm or its cap   904          213, 551, 621               811, 358, 816               +35.7, +36.9
-===================  ===========  ==========================  ==========================  ===========================
-
-The misses come in two kinds. The first is the case of the atterm design
-review, DR-17. Behind a weak driver the transistor pin draws charge that the
-ideal-ramp measurement does not hold, so the model comes out short in slew and
-early at 50%. 407 of the 1161 slew misses read short, 115 of them behind
-INVxp33_ASAP7_75t_R and 211 behind 20 kOhm, and 211 of the 326 delay misses
-read early, every one behind a resistor from a source slew of 67.3 ps or more.
-On the rising CLK of DFFHQNx2_ASAP7_75t_R behind INVxp33_ASAP7_75t_R at 7.07 ps
-in CLK0_D1_IQN1, the transistor pin takes 16.55 ps, the two-piece model 13.63
-ps and one capacitor 13.35 ps. The second kind lies in states that set no value
-that the model reads. The tables hold the greatest C1 and C2 over the states,
-and a state in which the pin reaches less of the cell reads another state's
-values at its own slew, so the model comes out slow. 754 slew misses read long
-and 115 delay misses late, 539 of those slew misses behind 80 kOhm or its cap.
-412 of them, and all 115 late delays, lie in a state that sets none of the C1
-and C2 values around the pin's slew. Of the 1326 misses, 595 lie in a state
-that sets none of the four C1 and C2 values around the pin's slew, and 64 in a
-state that sets all four, so the two-piece model also misses where it plays its
-own values. One capacitor would miss 2061 of the same comparisons.
-
-The 84 receiver targets ran 5424 transistor transients and 14229 model
-transients in 307 model decks, in 8648.8 core-seconds, with 352.6 s of Python
-beside them. The 69 states that set a table value ran them all, and the others
-wrote an empty record. No load needed more than 8 iterations.
-
-
-9.3 Receiver playback at every corner
--------------------------------------
-
-The receiver playback of the three-corner run, with the decks of this section,
-is counted per corner and cell in the following table.
-
-======  ========================  =========  ======  ===========  ======  ============  ===========
-corner  cell                      pin edges  states  comparisons  misses  delay misses  slew misses
-======  ========================  =========  ======  ===========  ======  ============  ===========
-tt      DFFHQNx2_ASAP7_75t_R      4          7       480          97      27            74
-tt      SDFHx2_ASAP7_75t_L        8          26      2016         456     141           397
-tt      DHLx1_ASAP7_75t_SL        4          6       384          90      31            67
-tt      DLLx2_ASAP7_75t_R         4          5       336          71      17            59
-tt      ICGx3_ASAP7_75t_R         6          10      912          313     17            305
-tt      DFFASRHQNx1_ASAP7_75t_SL  8          15      1296         298     93            257
-tt      all six                   34         69      5424         1325    326           1159
-ff      DFFHQNx2_ASAP7_75t_R      4          7       432          90      18            78
-ff      SDFHx2_ASAP7_75t_L        8          26      2112         466     143           398
-ff      DHLx1_ASAP7_75t_SL        4          6       384          76      32            50
-ff      DLLx2_ASAP7_75t_R         4          5       336          75      15            66
-ff      ICGx3_ASAP7_75t_R         6          10      864          286     35            268
-ff      DFFASRHQNx1_ASAP7_75t_SL  8          15      1200         234     82            183
-ff      all six                   34         69      5328         1227    325           1043
-ss      DFFHQNx2_ASAP7_75t_R      4          7       480          101     15            86
-ss      SDFHx2_ASAP7_75t_L        8          24      1968         377     102           332
-ss      DHLx1_ASAP7_75t_SL        4          6       384          81      19            63
-ss      DLLx2_ASAP7_75t_R         4          5       336          66      9             57
-ss      ICGx3_ASAP7_75t_R         6          12      1008         308     10            301
-ss      DFFASRHQNx1_ASAP7_75t_SL  8          16      1392         278     93            239
-ss      all six                   34         70      5568         1211    248           1078
-======  ========================  =========  ======  ===========  ======  ============  ===========
-
-Every pin and edge misses at every corner, so no receiver table is written, and
-each pin and edge stands on the pending list once per corner with its worst
-figures. The worst delay at ff is +42.7% on the falling SI of
-SDFHx2_ASAP7_75t_L behind 80 kOhm at 7.07 ps in CLK1_SE0_D0_SI1_IQN0 (35.28 ps
-two-piece against 24.73 ps), and at ss +22.5% on the rising SETN of
-DFFASRHQNx1_ASAP7_75t_SL behind 78.4 kOhm at 7.07 ps. The worst slew is on the
-falling SETN of DFFASRHQNx1_ASAP7_75t_SL behind its capped resistor at 7.07 ps
-in CLK0_D1_RESETN1_SETN1_IQN0 at every corner, +45.6% at tt, +42.0% at ff and
-+46.3% at ss. One capacitor of C_free would miss 2063, 1769 and 2258 of the same
-comparisons. At tt the decks of this section give 1325 misses where those of
-the run of f1b8859 gave 1326, one slew comparison fewer; the tables of section
-9.2 keep the figures of that run.
-
-The receiver targets ran 5424, 5328 and 5568 transistor transients at tt, ff
-and ss, and 10376, 9725 and 11119 model transients in 239, 217 and 255 rounds
-of model decks, one deck per driver in a round, in 2506.4, 2664.5 and 2469.2 core-seconds of ngspice with 283.9, 288.8
-and 265.7 s of Python beside them. The run of f1b8859 took 8648.8
-core-seconds at tt.
+The job took 95 min 19 s of wall and 669.8 core-minutes (record
+``reports/sample/receiver_job.txt``), and the run again 5 min 3 s and 28.4
+core-minutes, against the 60 minutes of section 13.4. Two builds at the lowest
+priority ran beside it and took the cores it left idle. The study stands as
+``miss:budget:receiver_study``.
 
 10 Findings
 ===========
@@ -1727,8 +1603,8 @@ check on the measured library of each corner, and at tt the Yosys mapping,
 the matrix sample (the first and the last state of each cell) and the matrix
 playback. The main job ``make -j lib`` builds the whole sample with every gate
 of the written library and ends with signoff on ``signoff/sample.toml``. The
-receiver playback runs in neither, as ``make receiver``, and no run has
-written its outcome file yet, so no written library carries a receiver table.
+receiver study runs in neither, as ``make receiver`` (section 9.2), and CI's
+written libraries carry no receiver table.
 
 13.2 CI
 -------
@@ -1865,8 +1741,9 @@ ngspice threads per run                     1                       ``set num_th
 fault builds, all together                  5 core-minutes          2.1, each build run again alone on a copy of the tree of the CI
                                                                     run of 3ed6db9 (section 12)
 main job, sample at three corners, 8 cores  30 minutes              16 min 34 s in the main job of bd61586
-receiver study, three corners, 8 cores      60 minutes              not met as run: tt alone took 141.5 core-minutes of ngspice
-                                                                    (``unbuilt:receiver_study``)
+receiver study, three corners, 8 cores      60 minutes              missed: 95 min 19 s and 669.8 core-minutes in the run of
+                                                                    10ec9fa, and 5 min 3 s for 13 targets run again
+                                                                    (``miss:budget:receiver_study``)
 main job, the drop at one corner            600 core-minutes        not built (``unbuilt:drop``)
 ``make matrices``, every state, 8 cores     40 minutes              not run
 peak memory of one worker                   2 GB                    not recorded

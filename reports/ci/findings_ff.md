@@ -26,7 +26,7 @@ A state set is a named subset of the pin's states or slews whose measured end re
 |---|---|---|---|---|
 | DFFHQNx2_ASAP7_75t_R | D | rise_capacitance_range least | 0.5621 | sensitized states 0.5503, 20 ps 0.5078, 40 ps 0.5093, 56.6 ps 0.51, 80 ps 0.5107, 113.1 ps 0.5112, 160 ps 0.5115, 320 ps 0.5123 |
 
-A shipped pin whose capacitance is not the larger of rise and fall, or whose rise or fall value is not the greatest of its range, is a finding too. No shipped pin of the sample breaks that convention.
+A shipped pin whose capacitance is not the larger of rise and fall, or whose rise or fall value is not the greatest of its range, is a finding too. No shipped pin of these cells breaks that convention.
 
 ## 3 Worst error per class
 
@@ -54,3 +54,33 @@ The count of compared attributes per bin of e and pin class is given in the foll
 | 10 to 25 | 0 | 0 | 0 |
 | 25 to 50 | 0 | 0 | 0 |
 | above 50 | 0 | 0 | 0 |
+
+## 5 Families, flavours and drive strengths
+
+Each compared pin is placed by its cell's name. The family is the part before the drive strength as matched in `atterm/families.toml`, the drive strength runs from there to the first underscore (x1, x2p67DC), and the flavour is the suffix (R, L or SL). A pin with a finding counts once, under its likely cause.
+
+### 5.1 Counts
+
+The pins compared and the pins with findings of each likely cause are counted by family, by flavour and by pin class in the following three tables.
+
+| family | cells | pins compared | pins with findings | unit scale | swapped edge | Miller omission | missing range | state set | unexplained |
+|---|---|---|---|---|---|---|---|---|---|
+| DFFHQN | 1 | 2 | 1 | 0 | 0 | 0 | 0 | 1 | 0 |
+| DFFASRHQN | 1 | 4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+| flavour | cells | pins compared | pins with findings | unit scale | swapped edge | Miller omission | missing range | state set | unexplained |
+|---|---|---|---|---|---|---|---|---|---|
+| R | 1 | 2 | 1 | 0 | 0 | 0 | 0 | 1 | 0 |
+| SL | 1 | 4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+| class | cells | pins compared | pins with findings | unit scale | swapped edge | Miller omission | missing range | state set | unexplained |
+|---|---|---|---|---|---|---|---|---|---|
+| clock | 2 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| data | 2 | 2 | 1 | 0 | 0 | 0 | 0 | 1 | 0 |
+| asynchronous set and reset | 1 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The most common cause is state set, on 1 of the 1 pin with findings.
+
+### 5.2 Repeats
+
+Every family of the set is compared in one cell, so no cause can repeat across flavours or drive strengths.

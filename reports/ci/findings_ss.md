@@ -28,7 +28,7 @@ A state set is a named subset of the pin's states or slews whose measured end re
 | DFFHQNx2_ASAP7_75t_R | D | rise_capacitance_range least | 0.4507 | sensitized states 0.4152, 10 ps 0.408, 20 ps 0.4126, 40 ps 0.4148, 56.6 ps 0.4157, 80 ps 0.4166, 113.1 ps 0.4173, 160 ps 0.4178, 320 ps 0.419 |
 | DFFHQNx2_ASAP7_75t_R | D | fall_capacitance_range least | 0.442 | sensitized states 0.4173, 10 ps 0.4078, 20 ps 0.4121, 40 ps 0.4141, 56.6 ps 0.4149, 80 ps 0.4158, 113.1 ps 0.4164, 160 ps 0.4168, 320 ps 0.4178 |
 
-A shipped pin whose capacitance is not the larger of rise and fall, or whose rise or fall value is not the greatest of its range, is a finding too. No shipped pin of the sample breaks that convention.
+A shipped pin whose capacitance is not the larger of rise and fall, or whose rise or fall value is not the greatest of its range, is a finding too. No shipped pin of these cells breaks that convention.
 
 ## 3 Worst error per class
 
@@ -56,3 +56,33 @@ The count of compared attributes per bin of e and pin class is given in the foll
 | 10 to 25 | 0 | 0 | 0 |
 | 25 to 50 | 0 | 0 | 0 |
 | above 50 | 0 | 0 | 0 |
+
+## 5 Families, flavours and drive strengths
+
+Each compared pin is placed by its cell's name. The family is the part before the drive strength as matched in `atterm/families.toml`, the drive strength runs from there to the first underscore (x1, x2p67DC), and the flavour is the suffix (R, L or SL). A pin with a finding counts once, under its likely cause.
+
+### 5.1 Counts
+
+The pins compared and the pins with findings of each likely cause are counted by family, by flavour and by pin class in the following three tables.
+
+| family | cells | pins compared | pins with findings | unit scale | swapped edge | Miller omission | missing range | state set | unexplained |
+|---|---|---|---|---|---|---|---|---|---|
+| DFFHQN | 1 | 2 | 1 | 0 | 0 | 0 | 0 | 1 | 0 |
+| DFFASRHQN | 1 | 4 | 1 | 0 | 1 | 0 | 0 | 0 | 0 |
+
+| flavour | cells | pins compared | pins with findings | unit scale | swapped edge | Miller omission | missing range | state set | unexplained |
+|---|---|---|---|---|---|---|---|---|---|
+| R | 1 | 2 | 1 | 0 | 0 | 0 | 0 | 1 | 0 |
+| SL | 1 | 4 | 1 | 0 | 1 | 0 | 0 | 0 | 0 |
+
+| class | cells | pins compared | pins with findings | unit scale | swapped edge | Miller omission | missing range | state set | unexplained |
+|---|---|---|---|---|---|---|---|---|---|
+| clock | 2 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| data | 2 | 2 | 2 | 0 | 1 | 0 | 0 | 1 | 0 |
+| asynchronous set and reset | 1 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The most common causes are swapped edge and state set, on 1 pins each of the 2 pins with findings.
+
+### 5.2 Repeats
+
+Every family of the set is compared in one cell, so no cause can repeat across flavours or drive strengths.

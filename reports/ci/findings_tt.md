@@ -28,7 +28,7 @@ A state set is a named subset of the pin's states or slews whose measured end re
 
 | cell | pin | range end | shipped (fF) | subsets that reproduce it |
 |---|---|---|---|---|
-| DFFHQNx2_ASAP7_75t_R | D | rise_capacitance_range least | 0.4988 | sensitized states 0.4697, 40 ps 0.4496, 56.6 ps 0.4503, 80 ps 0.4511, 113.1 ps 0.4516, 160 ps 0.452, 320 ps 0.453 |
+| DFFHQNx2_ASAP7_75t_R | D | rise_capacitance_range least | 0.4988 | sensitized states 0.4698, 40 ps 0.4496, 56.6 ps 0.4503, 80 ps 0.4511, 113.1 ps 0.4516, 160 ps 0.452, 320 ps 0.453 |
 | SDFHx2_ASAP7_75t_L | SE | rise_capacitance_range least | 0.896 | 20 ps 0.8194, 40 ps 0.8455, 56.6 ps 0.8285, 80 ps 0.8327, 113.1 ps 0.8163 |
 | SDFHx2_ASAP7_75t_L | D | rise_capacitance_range least | 0.4422 | sensitized states 0.4309 |
 | SDFHx2_ASAP7_75t_L | D | fall_capacitance_range least | 0.4785 | sensitized states 0.4689 |
@@ -37,7 +37,7 @@ A state set is a named subset of the pin's states or slews whose measured end re
 | ICGx3_ASAP7_75t_R | ENA | rise_capacitance_range least | 0.3272 | sensitized states 0.307 |
 | ICGx3_ASAP7_75t_R | ENA | fall_capacitance_range least | 0.2911 | sensitized states 0.2799 |
 
-A shipped pin whose capacitance is not the larger of rise and fall, or whose rise or fall value is not the greatest of its range, is a finding too. No shipped pin of the sample breaks that convention.
+A shipped pin whose capacitance is not the larger of rise and fall, or whose rise or fall value is not the greatest of its range, is a finding too. No shipped pin of these cells breaks that convention.
 
 ## 3 Worst error per class
 
@@ -69,3 +69,42 @@ The count of compared attributes per bin of e and pin class is given in the foll
 | 10 to 25 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | 25 to 50 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | above 50 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+## 5 Families, flavours and drive strengths
+
+Each compared pin is placed by its cell's name. The family is the part before the drive strength as matched in `atterm/families.toml`, the drive strength runs from there to the first underscore (x1, x2p67DC), and the flavour is the suffix (R, L or SL). A pin with a finding counts once, under its likely cause.
+
+### 5.1 Counts
+
+The pins compared and the pins with findings of each likely cause are counted by family, by flavour and by pin class in the following three tables.
+
+| family | cells | pins compared | pins with findings | unit scale | swapped edge | Miller omission | missing range | state set | unexplained |
+|---|---|---|---|---|---|---|---|---|---|
+| DFFHQN | 1 | 2 | 1 | 0 | 0 | 0 | 0 | 1 | 0 |
+| SDFH | 1 | 4 | 3 | 0 | 0 | 0 | 0 | 3 | 0 |
+| DHL | 1 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| DLL | 1 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ICG | 1 | 3 | 1 | 0 | 0 | 0 | 0 | 1 | 0 |
+| DFFASRHQN | 1 | 4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+| flavour | cells | pins compared | pins with findings | unit scale | swapped edge | Miller omission | missing range | state set | unexplained |
+|---|---|---|---|---|---|---|---|---|---|
+| R | 3 | 7 | 2 | 0 | 0 | 0 | 0 | 2 | 0 |
+| L | 1 | 4 | 3 | 0 | 0 | 0 | 0 | 3 | 0 |
+| SL | 2 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+| class | cells | pins compared | pins with findings | unit scale | swapped edge | Miller omission | missing range | state set | unexplained |
+|---|---|---|---|---|---|---|---|---|---|
+| clock | 6 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| data | 5 | 5 | 2 | 0 | 0 | 0 | 0 | 2 | 0 |
+| scan enable | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 1 | 0 |
+| scan in | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 1 | 0 |
+| clock-gate enable | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 1 | 0 |
+| clock-gate test | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| asynchronous set and reset | 1 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The most common cause is state set, on 5 of the 5 pins with findings.
+
+### 5.2 Repeats
+
+Every family of the set is compared in one cell, so no cause can repeat across flavours or drive strengths.
