@@ -450,14 +450,19 @@ the row of the pending list.
      - Every state that measures a pin's edge plays it, and at each driver
        and check slew the model is compared with the greatest transistor
        delay and, on its own, the greatest transistor slew over those states,
-       the first state winning a tie (``receiver.slowest``). The study of the
-       sample has not run with it yet.
+       the first state winning a tie (``receiver.slowest``), for the ideal
+       and the driven model alike. The study of the sample ran with it at
+       tt, ff and ss (set sample, commit 10ec9fa, with 13 targets at ff run
+       again at 934e389): one pin and edge holds, with the driven model, and
+       101 stand on the pending list with both models' figures (datasheet,
+       section 9.2).
      - ``tests/test_receiver.py::test_model_against_the_slowest_state_in_both_orders``
        on the planted cases of ``tests/cases/receiver/slowest_state.json``,
        ``test_tie_goes_to_the_first_state``,
-       ``test_missing_or_garbled_transistor_record_fails`` and
-       ``test_gate_compares_the_model_with_the_slowest_state``;
-       ``unbuilt:receiver_study`` for the run.
+       ``test_missing_or_garbled_transistor_record_fails``,
+       ``test_gate_compares_the_model_with_the_slowest_state`` and
+       ``test_outcome_names_the_model_that_holds_in_both_orders``; the
+       reports *Receiver study at tt*, *at ff* and *at ss*.
    * - DR-26
      - critical
      - The clean-clone ``.ci/run`` of 410576f took 324 core-minutes and 59 min
@@ -554,7 +559,9 @@ the row of the pending list.
        budget.
      - ``make receiver`` is a job of its own, outside ``make lib`` and CI,
        and leaves an outcome file per set and corner that ``make lib``
-       reads.
+       reads. On the sample at three corners it took 95 min 19 s and 669.8
+       core-minutes on 8 cores, against its 60 minutes
+       (``miss:budget:receiver_study``).
      - ``tests/test_liberty.py::test_written_library_without_an_outcome_has_no_receiver_group``
        and the main job's time in the atterm datasheet, section 13.
 
