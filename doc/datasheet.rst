@@ -1620,7 +1620,10 @@ window and the shipped facts of section 13.2 besides, took 99 min 20 s of
 CPU time and 18 min 9 s of wall on the idle machine. Its decks took 15 to 39%
 more ngspice time than the same kinds of deck in the run of 3ed6db9, so it
 missed the budget, and it stands on the pending list as ``miss:budget:ci``.
-The cause of the slower decks was not isolated. Its build step took 739 s of wall time, and pytest
+The cause of the slower decks was not isolated. The clean-clone run of
+8eef33d, with the tests of the drop's families, the storage rule, the drop's
+mapping and the field comparison, took 111.3 core-minutes and 22 min 46 s, its
+build 902 s and pytest 407 s beside signoff, so it misses the wall budget too. Its build step took 739 s of wall time, and pytest
 and the two signoff runs, side by side after it, about 4 minutes. By the
 ``run`` entries of the JSON files of that run, the ngspice and recorded Python
 time of the build parts was as follows, in core-minutes.
@@ -1734,10 +1737,10 @@ item                                        budget                  measured
 ==========================================  ======================  ==================================================================
 model loads per deck                        1                       1 in each deck
 ngspice threads per run                     1                       ``set num_threads=1`` in every run folder's ``.spiceinit``
-``.ci/run``, CPU of all its processes       90 core-minutes         89.4 in the CI run of 3ed6db9, missed by 99.3 in that of
-                                                                    7157144 (``miss:budget:ci``)
-``.ci/run`` on an 8-core machine            20 minutes              15 min 58 s in the CI run of 3ed6db9, 18 min 9 s in that of
-                                                                    7157144
+``.ci/run``, CPU of all its processes       90 core-minutes         89.4 in the CI run of 3ed6db9, missed by 111.3 in that of
+                                                                    8eef33d (``miss:budget:ci``)
+``.ci/run`` on an 8-core machine            20 minutes              15 min 58 s in the CI run of 3ed6db9, missed by 22 min 46 s in
+                                                                    that of 8eef33d
 fault builds, all together                  5 core-minutes          2.1, each build run again alone on a copy of the tree of the CI
                                                                     run of 3ed6db9 (section 12)
 main job, sample at three corners, 8 cores  30 minutes              16 min 34 s in the main job of bd61586
