@@ -1278,14 +1278,15 @@ written without its tables and stands on the pending list as
 ``left_out:receiver:CELL:PIN:EDGE:CORNER`` with both models' worst figures and
 the run.
 
-The study ran on the sample at tt, ff and ss as ``make -k -j8 receiver``
-(set sample, commit 10ec9fa, 2026-12-21) on the 8-core machine. Its 13 targets
-at ff that failed or waited on a failed one, the 12 of ICGx3_ASAP7_75t_R and
-one transistor deck of DFFHQNx2_ASAP7_75t_R, were run again by hand at commit
-934e389, which adds the operating-point level above and the pins without
-driven tables and changes nothing else, and the outcome files and reports were
-written there (reports *Receiver study at tt*, *at ff* and *at ss*). The
-results per corner are given in the following table.
+The study ran on the sample at tt, ff and ss as ``make -k -j8 receiver`` (set
+sample, commit 10ec9fa, 2026-12-21) on the 8-core machine. Its 13 targets at ff
+that failed or waited on a failed one, the 12 of ICGx3_ASAP7_75t_R and one
+transistor deck of DFFHQNx2_ASAP7_75t_R, were run again with ``atterm driven``
+and ``atterm receiver run`` outside make at commit 934e389, which adds the
+operating-point level above and the pins without driven tables and changes
+nothing else, and the outcome files and reports were written there (reports
+*Receiver study at tt*, *at ff* and *at ss*). The results per corner are given
+in the following table.
 
 ======  ===========  ============  ====================  ================  =================  ============
 corner  pins and     held ideal /  comparisons           misses ideal /    ngspice core-min,  driven
