@@ -1845,11 +1845,16 @@ kit's SEQ RVT library at tt, which stands in for the drop's own library in
 
 The main job ``make -k -j8 lib SET=drop`` ran on a fresh clone of 94bc546 from
 04:05 on 2026-12-21, at the lowest priority beside the receiver study and CI's
-build, and was held at 05:38 with 703 of the 1488 state targets written, for
-CI's run to have the machine. Seven state targets failed, each because
-ngspice found no operating point for the transients of a pin capacitance deck,
-free or with the outputs held, from the preamble's nodesets and ``.ic`` lines.
-They are listed in the following table.
+build, was held from 05:38 to 06:02 for CI's run to have the machine, and was
+stopped at 06:36 with 1481 of the 1488 state targets written, in 453.0
+core-minutes by their run entries, and the Liberty of 91 cells. By the
+proportions of CI's run of 8eef33d, where the points between the index and
+the timed paths took 0.54 and 0.25 of the states' time, the whole job would
+take about 810 core-minutes against its 600, an estimate that no run has
+made. Seven state targets failed, each because ngspice found no operating
+point for the transients of a pin capacitance deck, free or with the outputs
+held, from the preamble's nodesets and ``.ic`` lines. They are listed in the
+following table.
 
 ====================  ====================  ====  ========================  ==========
 cell                  state                 deck  transients without an     node named
@@ -1866,7 +1871,9 @@ SDFLx4_ASAP7_75t_R    CLK0_SE0_D1_SI1_IQN1  free  36 of 36                  qn
 
 On DHLx2_ASAP7_75t_R in CLK0_D0_IQ0 the first transient of the deck without
 the ``.ic`` lines finds an operating point, and whether it keeps the stored
-bit was not checked. A cell with a failed state has no Liberty,
+bit was not checked. The timed-path deck of DFFHQNx3_ASAP7_75t_R in
+CLK1_D0_IQN1 (CLK falling) found no operating point either, at the node
+xt1.n_m0_d of its driving inverter. A cell with a failed state has no Liberty,
 and the measured library of the set needs every cell, so the drop has no
 library, gate, findings report, mapping or signoff verdict yet. It stands as
 ``unbuilt:drop``, and the drop at ff and ss and its receiver tables as
