@@ -126,33 +126,6 @@ def drive(setting, folder, pin, points, name, constants=None):
     return [read_waveform(Path(folder) / point["raw"], pin) for point in points]
 
 
-OPERATING_POINT = re.compile(r"Transient op failed|operating point could not be simulated")
-
-
-def drive_nudged(setting, folder, pin, points, name, constants=None):
-    """drive, with every resistor of the deck moved up by op_nudge where
-    ngspice finds no operating point, at most op_retries times. The operating
-    point does not depend on the resistor, which carries no current there,
-    but Newton's path did before the deck set the pin's level: ICGx3_ASAP7_75t_R
-    in ENA1_SE0_CLK0_IQ1 at ff found none behind 16207.8299 Ohm and one behind
-    16200 Ohm. The search goes on from the slew that the moved resistor gives."""
-    constants = constants or method()["driven"]
-    for attempt in range(constants["op_retries"] + 1):
-        try:
-            return drive(setting, folder, pin, points, name, constants)
-        except SpiceError as error:
-            log = Path(folder) / f"{name}.log"
-            text = log.read_text(errors="replace") if log.is_file() else ""
-            if not OPERATING_POINT.search(text):
-                raise DrivenError(str(error)) from None
-            if attempt == constants["op_retries"]:
-                raise DrivenError(f"{error}; no operating point after "
-                                  f"{constants['op_retries']} moves of the resistors "
-                                  f"by {constants['op_nudge']:g}") from None
-        for point in points:
-            point["ohms"] *= 1 + constants["op_nudge"]
-
-
 # ------------------------------------------------------------------------------
 # Slew and split
 # ------------------------------------------------------------------------------
@@ -227,8 +200,8 @@ def search(setting, folder, pin, slews, start_ff, constants=None):
             break
         points = [{"slew": slew, "ohms": ohms[slew], "start_ff": starts[slew],
                    "raw": raw_name(pin, edge, slew, iteration)} for slew in open_slews]
-        waves = drive_nudged(setting, folder, pin, points,
-                             f"driven_{pin}_{edge}_{iteration}", constants)
+        waves = drive(setting, folder, pin, points,
+                      f"driven_{pin}_{edge}_{iteration}", constants)
         for point, wave in zip(points, waves):
             slew = point["slew"]
             try:

@@ -330,53 +330,18 @@ def test_state_without_its_run_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# No operating point
+# Operating point
 # ------------------------------------------------------------------------------
-def failing_drive(failures, text):
-    """A drive that writes a log of text and fails the first failures calls,
-    recording the resistors of each call."""
-    calls = []
-
-    def fake(setting, folder, pin, points, name, constants=None):
-        calls.append([point["ohms"] for point in points])
-        if len(calls) <= failures:
-            (Path(folder) / f"{name}.log").write_text(text)
-            raise driven.SpiceError(f"ngspice error on {name}.sp")
-        return ["wave"] * len(points)
-    return fake, calls
-
-
-OP_LOG = "Note: Transient op started\nError: Transient op failed, timestep too small\n"
-
-
-@pytest.mark.parametrize("failures", [1, CONSTANTS["op_retries"]])
-def test_resistors_move_where_no_operating_point_is_found(monkeypatch, tmp_path, failures):
-    fake, calls = failing_drive(failures, OP_LOG)
-    monkeypatch.setattr(driven, "drive", fake)
-    points = [{"slew": 20.0, "ohms": 16207.8299}, {"slew": 80.0, "ohms": 60000.0}]
-    assert driven.drive_nudged(None, tmp_path, "ENA", points, "deck") == ["wave"] * 2
-    assert len(calls) == failures + 1
-    step = 1 + CONSTANTS["op_nudge"]
-    for number, ohms in enumerate(calls):
-        assert ohms == pytest.approx([16207.8299 * step ** number, 60000.0 * step ** number],
-                                     rel=1e-12)
-
-
-def test_operating_point_past_the_retries_fails(monkeypatch, tmp_path):
-    fake, calls = failing_drive(CONSTANTS["op_retries"] + 1, OP_LOG)
-    monkeypatch.setattr(driven, "drive", fake)
-    with pytest.raises(DrivenError, match="no operating point after 3 moves"):
-        driven.drive_nudged(None, tmp_path, "ENA", [{"slew": 20.0, "ohms": 1e4}], "deck")
-    assert len(calls) == CONSTANTS["op_retries"] + 1
-
-
-@pytest.mark.parametrize("text", ["Error: unknown subckt\n", ""])
-def test_other_ngspice_error_fails_at_once(monkeypatch, tmp_path, text):
-    fake, calls = failing_drive(1, text)
-    monkeypatch.setattr(driven, "drive", fake)
-    with pytest.raises(DrivenError, match="ngspice error on deck.sp"):
-        driven.drive_nudged(None, tmp_path, "ENA", [{"slew": 20.0, "ohms": 1e4}], "deck")
-    assert len(calls) == 1
+@pytest.mark.parametrize("level", [0, 1])
+def test_deck_sets_the_pin_at_its_source_level(tmp_path, level):
+    # the resistor carries no current at the operating point, so the pin and
+    # its sense node sit at the source's level there
+    _, setting = case("pin_linear", level, tmp_path)
+    pin = next(iter(setting.levels))
+    text = driven.deck(setting, pin, [{"slew": 20.0, "ohms": 1e4, "start_ff": 0.5,
+                                       "raw": "x.raw"}])
+    volts = f"{level * setting.vdd:g}"
+    assert f".ic v({pin})={volts} v(sense_{pin})={volts}" in text
 
 
 # ------------------------------------------------------------------------------
@@ -387,7 +352,7 @@ def test_slew_that_jumps_past_the_target_fails_with_its_bracket(monkeypatch, tmp
     # ENA falling of ICGx3_ASAP7_75t_R in ENA1_SE0_CLK0_IQ1 at ff
     def fake(setting, folder, pin, points, name, constants=None):
         return [("wave", point["ohms"]) for point in points]
-    monkeypatch.setattr(driven, "drive_nudged", fake)
+    monkeypatch.setattr(driven, "drive", fake)
     monkeypatch.setattr(driven, "pin_slew", lambda wave, ohms, *rest: (
         18.0 * ohms / 14950.0 if ohms < 14950.0 else 22.0 * ohms / 14950.0))
     setting = driven.Setting(cell="CELL", state="S", corner="ff", model="m", temp=0,

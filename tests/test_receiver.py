@@ -504,6 +504,9 @@ def test_each_deck_holds_its_own_driver_alone(tmp_path, own):
             assert len(instances) == (1 if "transistor" in name else len(receiver.LOADS)), name
             assert tran == 1, name
     assert "7nm_TT.pm" not in decks["receiver_model_one_20_kOhm.sp"]
+    # behind a resistor the pin sits at its source's level at the operating point
+    assert "\n.ic v(A)=0\n" in decks["receiver_transistor_A_20_kOhm.sp"]
+    assert ".ic v(A)" not in decks[f"receiver_transistor_A_{own['inverters'][0]}.sp"]
 
 
 RISING_TABLE = (INDEX, [1.0, 1.1, 1.25, 1.4, 1.5, 1.55, 1.58])
