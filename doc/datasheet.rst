@@ -372,7 +372,8 @@ corners, and sections 12 and 13 the clean-clone CI run of the same commit. The f
 are not part of the repository.
 
 Sections 12 to 14 quote the clean-clone CI run of 3ed6db9 and the main job of
-bd61586, which section 13 describes. Their ``result.json`` files carry
+bd61586, which section 13 describes, and sections 13.2 and 13.4 take CI's time
+from the clean-clone CI run of d7ce04d. Their ``result.json`` files carry
 the pin capacitance decks of section 13.2, whose values differ from those of
 the earlier runs by at most 0.0024%.
 
@@ -1613,34 +1614,27 @@ written libraries carry no receiver table.
 ``.ci/run`` ends by printing the CPU time of all its processes, as the shell
 that runs ``make check`` counts its reaped children, beside its wall time, and
 judges both against the ``[budget]`` table of ``atterm/method.toml``. The
-clean-clone CI run of 3ed6db9 printed ``ci: CPU time 89 min 22 s of all
-processes, wall 15 min 58 s on 8 cores``, within the 90 core-minutes and the
-20 minutes of wall on 8 cores. The same CPU time is at least 45 minutes of
-wall on a 2-core machine. The clean-clone run of 7157144, with the playback
-window and the shipped facts of section 13.2 besides, took 99 min 20 s of
-CPU time and 18 min 9 s of wall on the idle machine. Its decks took 15 to 39%
-more ngspice time than the same kinds of deck in the run of 3ed6db9, so it
-missed the budget, and it stands on the pending list as ``miss:budget:ci``.
-The cause of the slower decks was not isolated. The clean-clone run of
-8eef33d, with the tests of the drop's families, the storage rule, the drop's
-mapping and the field comparison, took 111.3 core-minutes and 22 min 46 s, its
-build 902 s and pytest 407 s beside signoff, so it misses the wall budget too. Its build step took 739 s of wall time, and pytest
-and the two signoff runs, side by side after it, about 4 minutes. By the
-``run`` entries of the JSON files of that run, the ngspice and recorded Python
-time of the build parts was as follows, in core-minutes.
+clean-clone CI run of d7ce04d, with an empty HOME on an idle 8-core machine,
+printed ``ci: CPU time 53 min 49 s of all processes, wall 11 min 18 s on 8
+cores``, within the 90 core-minutes and the 20 minutes of wall on 8 cores. The
+same CPU time is at least 26.9 minutes of wall on a 2-core machine. Its build
+step took 409 s of wall time, and pytest took 223 s beside the two signoff
+runs after it. By the ``run`` entries of the JSON files of that run, the
+ngspice and recorded Python time of the build parts was as follows, in
+core-minutes (``atterm stages --set ci``).
 
 =========================  =====  =====  =====  =====
 part                       tt     ff     ss     all
 =========================  =====  =====  =====  =====
-states                     17.0   5.6    6.0    28.6
-points between the index   8.6    3.3    3.6    15.5
-timed paths                4.0    1.5    1.5    6.9
-matrix sample              12.8   none   none   12.8
-matrix playback            6.5    none   none   6.5
-all parts                  48.9   10.4   11.1   70.3
+states                     11.0   4.1    4.2    19.4
+points between the index   5.3    1.9    1.9    9.2
+timed paths                2.7    1.0    0.9    4.7
+matrix sample              6.9    none   none   6.9
+matrix playback            1.7    none   none   1.7
+all parts                  27.7   7.0    7.1    41.8
 =========================  =====  =====  =====  =====
 
-The other 19 core-minutes of the run are not recorded by part. They hold the
+The other 12.0 core-minutes of the run are not recorded by part. They hold the
 Python start-up and reading of each target, the cell Liberty and the merges,
 OpenSTA, Yosys, the findings, pytest, signoff and the installation of the
 virtual environment.
@@ -1738,10 +1732,8 @@ item                                        budget                  measured
 ==========================================  ======================  ==================================================================
 model loads per deck                        1                       1 in each deck
 ngspice threads per run                     1                       ``set num_threads=1`` in every run folder's ``.spiceinit``
-``.ci/run``, CPU of all its processes       90 core-minutes         89.4 in the CI run of 3ed6db9, missed by 111.3 in that of
-                                                                    8eef33d (``miss:budget:ci``)
-``.ci/run`` on an 8-core machine            20 minutes              15 min 58 s in the CI run of 3ed6db9, missed by 22 min 46 s in
-                                                                    that of 8eef33d
+``.ci/run``, CPU of all its processes       90 core-minutes         53.8 in the clean-clone CI run of d7ce04d
+``.ci/run`` on an 8-core machine            20 minutes              11 min 18 s in the clean-clone CI run of d7ce04d
 fault builds, all together                  5 core-minutes          2.1, each build run again alone on a copy of the tree of the CI
                                                                     run of 3ed6db9 (section 12)
 main job, sample at three corners, 8 cores  30 minutes              16 min 34 s in the main job of bd61586
@@ -1760,7 +1752,7 @@ committed Liberty sample                    100 kB per corner       written 9526
 14 Left out and open
 ====================
 
-The pending list holds 166 rows, and no release is cut while it holds one. CI
+The pending list holds 165 rows, and no release is cut while it holds one. CI
 prints it and fails where a ``gate:`` row or a ``miss:`` row of the kit
 median, the unseen points or the timed paths stands on it, and it finds none.
 A row that CI's own run cannot renew names the set, commit and date of the
@@ -1787,8 +1779,7 @@ following.
 - ``miss:miller_quiet:CELL:CORNER``, five rows, section 6, of which the
   rows of SDFHx2_ASAP7_75t_L and ICGx3_ASAP7_75t_R at ff keep the figures of
   the CI run of 410576f.
-- ``miss:budget:ci``, the CPU time of the clean-clone CI run of 7157144
-  (section 13.2), and ``miss:budget:receiver_study`` (section 9.2).
+- ``miss:budget:receiver_study``, the receiver study's time (section 9.2).
 - ``miss:peer_charlib`` and ``miss:peer_lctime``, section 11.
 - ``miss:driven_voltage_dependent``, the driven characterization of the
   voltage-dependent test network at the method's steps (section 9.2).
